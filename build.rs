@@ -1,0 +1,11 @@
+// ---------------------------------------------------------------------------
+// build.rs : link against the shared libngspice
+// ---------------------------------------------------------------------------
+
+fn main() {
+    let dir = std::env::var("NGSPICE_LIB_DIR").unwrap_or_else(|_| "/usr/local/lib".to_string());
+    println!("cargo:rustc-link-search=native={dir}");
+    println!("cargo:rustc-link-lib=dylib=ngspice");
+    println!("cargo:rustc-link-arg=-Wl,-rpath,{dir}");
+    println!("cargo:rerun-if-env-changed=NGSPICE_LIB_DIR");
+}
