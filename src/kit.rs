@@ -1,0 +1,343 @@
+// ---------------------------------------------------------------------------
+// kit.rs : kit description, corners, netlists and cell areas
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+use crate::error::{io, Error, Result};
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Supply {
+    pub pin: String,
+    pub pg_type: String,
+    pub level: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct KitFile {
+    name: String,
+    prefix: String,
+    limits: String,
+    liberty: String,
+    netlist: String,
+    lef: String,
+    models: String,
+    spiceinit: String,
+    qualified: [f64; 2],
+    cells: Vec<String>,
+    sections: BTreeMap<String, String>,
+    supply: Vec<Supply>,
+    #[serde(default)]
+    env: BTreeMap<String, String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Debug, Deserialize)]
+struct LimitsFile {
+    #[serde(default)]
+    corner: Vec<Corner>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub name: String,
+    pub dir: PathBuf,
+    pub prefix: String,
+    pub liberty: PathBuf,
+    pub netlist: PathBuf,
+    pub lef: PathBuf,
+    pub models: PathBuf,
+    pub spiceinit: PathBuf,
+    pub qualified: [f64; 2],
+    pub cells: Vec<String>,
+    pub sections: BTreeMap<String, String>,
+    pub supplies: Vec<Supply>,
+    pub env: BTreeMap<String, String>,
+    pub corners: Vec<Corner>,
+}
+
+/// A subcircuit cut from the kit netlist.
+#[derive(Debug, Clone)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub text: String,
+}
+
+/// Expands `$NAME` and `${NAME}` from the environment; an unset name is an error.
+pub fn expand(text: &str) -> Result<String> {
+    let mut out = String::new();
+    let mut chars = text.chars().peekable();
+    while let Some(c) = chars.next() {
+        if c != '$' {
+            out.push(c);
+            continue;
+        }
+        let braced = chars.peek() == Some(&'{');
+        if braced {
+            chars.next();
+        }
+        let mut name = String::new();
+        while let Some(&n) = chars.peek() {
+            if n.is_ascii_alphanumeric() || n == '_' {
+                name.push(n);
+                chars.next();
+            } else {
+                break;
+            }
+        }
+        if braced && chars.next() != Some('}') {
+            return Err(Error::Kit(format!("unclosed ${{ in '{text}'")));
+        }
+        if name.is_empty() {
+            return Err(Error::Kit(format!("bare $ in '{text}'")));
+        }
+        let value = std::env::var(&name)
+            .map_err(|_| Error::Kit(format!("'{text}' names ${name}, which is not set")))?;
+        out.push_str(&value);
+    }
+    Ok(out)
+}
+
+impl Kit {
+    /// Reads `kits/NAME/kit.toml` under `root` and the corners of its locked limits.
+    pub fn load(root: &Path, name: &str) -> Result<Kit> {
+        let dir = root.join("kits").join(name);
+        let path = dir.join("kit.toml");
+        if name.is_empty() || name.contains('/') || !path.is_file() {
+            let known: Vec<String> = fs::read_dir(root.join("kits"))
+                .map(|entries| {
+                    let mut names: Vec<String> = entries
+                        .filter_map(|e| e.ok())
+                        .filter(|e| e.path().join("kit.toml").is_file())
+                        .map(|e| e.file_name().to_string_lossy().into_owned())
+                        .collect();
+                    names.sort();
+                    names
+                })
+                .unwrap_or_default();
+            return Err(Error::Kit(format!(
+                "unknown kit '{name}': no {} (kits: {})",
+                path.display(),
+                if known.is_empty() { "none".to_string() } else { known.join(", ") }
+            )));
+        }
+        let text = fs::read_to_string(&path).map_err(io(&path))?;
+        let file: KitFile = toml::from_str(&text)
+            .map_err(|e| Error::Kit(format!("{}: {e}", path.display())))?;
+        if file.name != name {
+            return Err(Error::Kit(format!("{} names kit '{}'", path.display(), file.name)));
+        }
+
+        // corners of the locked limits
+        let limits_path = root.join(&file.limits);
+        let limits_text = fs::read_to_string(&limits_path).map_err(io(&limits_path))?;
+        let limits: LimitsFile = toml::from_str(&limits_text)
+            .map_err(|e| Error::Kit(format!("{}: {e}", limits_path.display())))?;
+        if limits.corner.is_empty() {
+            return Err(Error::Kit(format!("{} holds no corner", limits_path.display())));
+        }
+
+        let path_of = |text: &str| -> Result<PathBuf> { Ok(PathBuf::from(expand(text)?)) };
+        Ok(Kit {
+            name: file.name.clone(),
+            dir,
+            prefix: file.prefix,
+            liberty: path_of(&file.liberty)?,
+            netlist: path_of(&file.netlist)?,
+            lef: path_of(&file.lef)?,
+            models: path_of(&file.models)?,
+            spiceinit: path_of(&file.spiceinit)?,
+            qualified: file.qualified,
+            cells: file.cells,
+            sections: file.sections,
+            supplies: file.supply,
+            env: file.env,
+            corners: limits.corner,
+        })
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners.iter().find(|c| c.name == name).ok_or_else(|| {
+            let names: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
+            Error::Kit(format!(
+                "kit {} has no corner '{name}' (corners: {})",
+                self.name,
+                names.join(", ")
+            ))
+        })
+    }
+
+    pub fn section(&self, corner: &Corner) -> Result<&str> {
+        self.sections.get(&corner.process).map(String::as_str).ok_or_else(|| {
+            Error::Kit(format!("kit {} has no model section for process '{}'", self.name, corner.process))
+        })
+    }
+
+    /// True outside the temperature range over which the models are qualified.
+    pub fn extrapolated(&self, corner: &Corner) -> bool {
+        corner.temp < self.qualified[0] || corner.temp > self.qualified[1]
+    }
+
+    pub fn full_name(&self, cell: &str) -> String {
+        if cell.starts_with(&self.prefix) {
+            cell.to_string()
+        } else {
+            format!("{}{}", self.prefix, cell)
+        }
+    }
+
+    /// Supply or well level in volts at a corner.
+    pub fn level(&self, supply: &Supply, corner: &Corner) -> Result<f64> {
+        match supply.level.as_str() {
+            "vdd" => Ok(corner.vdd),
+            other => other
+                .parse::<f64>()
+                .map_err(|_| Error::Kit(format!("supply {} has level '{other}'", supply.pin))),
+        }
+    }
+
+    pub fn is_supply(&self, pin: &str) -> bool {
+        self.supplies.iter().any(|s| s.pin == pin)
+    }
+
+    /// Start-up file text, read from the kit.
+    pub fn spiceinit_text(&self) -> Result<String> {
+        fs::read_to_string(&self.spiceinit).map_err(io(&self.spiceinit))
+    }
+
+    pub fn subckt(&self, cell: &str) -> Result<Subckt> {
+        let text = fs::read_to_string(&self.netlist).map_err(io(&self.netlist))?;
+        subckt_from(&text, cell).ok_or_else(|| {
+            Error::Kit(format!("{} has no subckt {cell}", self.netlist.display()))
+        })
+    }
+
+    /// Cell area in um2 from the LEF SIZE statement.
+    pub fn area(&self, cell: &str) -> Result<f64> {
+        let text = fs::read_to_string(&self.lef).map_err(io(&self.lef))?;
+        area_from(&text, cell)
+            .ok_or_else(|| Error::Kit(format!("{} has no SIZE for MACRO {cell}", self.lef.display())))
+    }
+
+    /// Exports the kit's environment (sg13g2 start-up lines read $PDK).
+    pub fn apply_env(&self) {
+        for (key, value) in &self.env {
+            std::env::set_var(key, value);
+        }
+    }
+}
+
+/// Cuts `.subckt NAME ... .ends` out of a netlist, joining `+` continuation lines.
+pub fn subckt_from(netlist: &str, name: &str) -> Option<Subckt> {
+    let mut lines: Vec<String> = Vec::new();
+    let mut inside = false;
+    for raw in netlist.lines() {
+        let line = raw.trim_end();
+        let lower = line.trim_start().to_ascii_lowercase();
+        if !inside {
+            let mut words = line.split_whitespace();
+            if lower.starts_with(".subckt") {
+                words.next();
+                if words.next() == Some(name) {
+                    inside = true;
+                    lines.push(line.to_string());
+                }
+            }
+            continue;
+        }
+        if let Some(rest) = line.trim_start().strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(rest.trim());
+                continue;
+            }
+        }
+        lines.push(line.to_string());
+        if lower.starts_with(".ends") {
+            let ports = lines[0].split_whitespace().skip(2).map(str::to_string).collect();
+            let mut text = lines.join("\n");
+            text.push('\n');
+            return Some(Subckt { name: name.to_string(), ports, text });
+        }
+    }
+    None
+}
+
+pub fn area_from(lef: &str, cell: &str) -> Option<f64> {
+    let mut inside = false;
+    for line in lef.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] => inside = *name == cell,
+            ["END", name, ..] if inside && *name == cell => return None,
+            ["SIZE", w, "BY", h, ..] if inside => {
+                let width: f64 = w.parse().ok()?;
+                let height: f64 = h.parse().ok()?;
+                return Some(width * height);
+            }
+            _ => {}
+        }
+    }
+    None
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn nokit_fails_with_a_clear_error() {
+        let err = Kit::load(&root(), "nokit").unwrap_err().to_string();
+        assert!(err.contains("unknown kit 'nokit'"), "found: {err}");
+        assert!(err.contains("sky130_fd_sc_hd"), "found: {err}");
+    }
+
+    #[test]
+    fn corners_come_from_the_locked_limits() {
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let corner = kit.corner("typ_1p20V_150C").unwrap();
+        assert_eq!((corner.vdd, corner.temp), (1.2, 150.0), "found {corner:?}");
+        assert!(kit.extrapolated(corner));
+        assert!(!kit.extrapolated(kit.corner("typ_1p20V_125C").unwrap()));
+        assert!(kit.corner("typ_1p20V_99C").is_err());
+    }
+
+    #[test]
+    fn subckt_joins_continuations() {
+        let netlist = "* x\n.subckt inv A Y\n+ VDD VSS\nm1 Y A VSS VSS n\n.ends\n.subckt other A\n.ends\n";
+        let cell = subckt_from(netlist, "inv").unwrap();
+        assert_eq!(cell.ports, vec!["A", "Y", "VDD", "VSS"], "found {:?}", cell.ports);
+        assert!(subckt_from(netlist, "nand").is_none());
+    }
+
+    #[test]
+    fn area_from_lef_size() {
+        let lef = "MACRO a\n  SIZE 1.0 BY 2.0 ;\nEND a\nMACRO b\n  SIZE 2.30 BY 2.72 ;\nEND b\n";
+        let area = area_from(lef, "b").unwrap();
+        assert!((area - 6.256).abs() < 1e-9, "found {area}, expected 6.256");
+        assert!(area_from(lef, "c").is_none());
+    }
+
+    #[test]
+    fn unset_variable_fails() {
+        assert!(expand("$FOLDLEAK_NOT_SET_ANYWHERE/x").is_err());
+    }
+}
