@@ -1,0 +1,91 @@
+# ---------------------------------------------------------------------------
+# Makefile : leakage libraries, checks and sign-off
+# ---------------------------------------------------------------------------
+
+KITS                    := sky130_fd_sc_hd sg13g2_stdcell
+CORNERS_sky130_fd_sc_hd := tt_n40C_1v80 tt_125C_1v80 tt_150C_1v80
+CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_125C typ_1p20V_150C
+
+CARGO                   := cargo
+FOLDLEAK                := target/release/foldleak
+LAUNCH                  :=
+YOSYS                   := yosys
+SIGNOFF                 := signoff
+
+export OMP_NUM_THREADS  := 1
+export TMPDIR           := /tmp
+
+.DELETE_ON_ERROR:
+.SECONDARY:
+.PHONY: all help test unit oracle mapping signoff pending
+
+# cells in kit.toml order
+cells_of = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
+lib_of   = build/lib/$(1)/foldleak_$(1)__$(2).lib
+
+LIBS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call lib_of,$(k),$(c))))
+ORACLES  := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),build/reports/oracle_$(k)_$(c).txt))
+MAPPINGS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),build/reports/mapping_$(k)_$(c).txt))
+SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
+
+all: $(LIBS)
+
+help:
+	@echo "make          every library of every kit and corner (build/lib/KIT/)"
+	@echo "make test     unit tests, oracle, Yosys mapping and both signoff runs"
+	@echo "make oracle   direct-op check of every written library"
+	@echo "make mapping  Yosys mapping of designs/mapdemo.v onto every library"
+	@echo "make signoff  signoff run of both configurations"
+	@echo "make pending  print signoff/pending"
+	@echo "LAUNCH=...    prefix of each worker, e.g. 'srun -n1 -c1'"
+
+$(FOLDLEAK): $(SOURCES)
+	$(CARGO) build --release
+
+# ---- workers, header and merge ----
+
+define corner_rules
+build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) kits/$(1)/kit.toml kits/$(1)/leakage.sp
+	$$(LAUNCH) $(FOLDLEAK) characterise --kit $(1) --corner $(2) --cell $$*
+
+build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib)
+	$(FOLDLEAK) header --kit $(1) --corner $(2)
+
+$(call lib_of,$(1),$(2)): build/lib/$(1)/$(2)/header.lib
+	cat $$< $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib) build/lib/$(1)/$(2)/footer.lib > $$@.tmp
+	mv $$@.tmp $$@
+
+build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2))
+	$(FOLDLEAK) oracle --kit $(1) --corner $(2)
+
+build/reports/mapping_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) designs/mapdemo.v synth/map.tcl
+	@mkdir -p build/reports build/mapping/$(1)_$(2)
+	LIB=$$< DESIGN=designs/mapdemo.v TOP=mapdemo REPORT=$$@ $(YOSYS) -q -l build/mapping/$(1)_$(2)/yosys.log -c synth/map.tcl
+endef
+
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
+
+# ---- checks ----
+
+unit: $(FOLDLEAK)
+	$(CARGO) test --release
+
+oracle: $(ORACLES)
+
+mapping: $(MAPPINGS)
+
+signoff/%.run: all
+	$(SIGNOFF) run signoff/$*.toml
+
+signoff: $(foreach k,$(KITS),signoff/$(k).run)
+
+pending:
+	@cat signoff/pending
+
+# stages in order, each with its wall time
+test: all
+	@for stage in unit "oracle mapping" signoff; do \
+	    begin=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s"; \
+	done

@@ -1,0 +1,66 @@
+// ---------------------------------------------------------------------------
+// results.rs : per-cell results record (results.json)
+// ---------------------------------------------------------------------------
+
+use serde::{Deserialize, Serialize};
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Source {
+    pub name: String,
+    pub pin: String,
+    pub role: String,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Reading {
+    pub source: String,
+    pub volts: f64,
+    pub current_a: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct StateResult {
+    pub when: String,
+    pub literals: Vec<(String, bool)>,
+    pub power_w: f64,
+    pub power_gmin10_w: f64,
+    pub readings: Vec<Reading>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise_f: f64,
+    pub fall_f: f64,
+    pub cap_f: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Results {
+    pub generator: String,
+    pub kit: String,
+    pub corner: String,
+    pub cell: String,
+    pub process: String,
+    pub vdd_v: f64,
+    pub temp_c: f64,
+    pub extrapolated: bool,
+    pub key: String,
+    pub ngspice: String,
+    pub options: Vec<String>,
+    pub sources: Vec<Source>,
+    pub states: Vec<StateResult>,
+    pub capacitance: Vec<PinCapacitance>,
+}
+
+impl Results {
+    /// A record is complete when it holds every expected state and pin, each with finite figures.
+    pub fn complete(&self, states: usize, pins: usize) -> bool {
+        self.states.len() == states
+            && self.capacitance.len() == pins
+            && self.states.iter().all(|s| {
+                s.power_w.is_finite() && s.power_gmin10_w.is_finite() && s.readings.len() == self.sources.len()
+            })
+            && self.capacitance.iter().all(|c| c.cap_f.is_finite() && c.cap_f > 0.0)
+    }
+}
