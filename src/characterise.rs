@@ -10,7 +10,7 @@ use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit, Subckt};
 use crate::liberty::read::{self as reader, Cell as KitCell};
 use crate::liberty::write;
-use crate::logic::states::{combinational, State};
+use crate::logic::{combinational, State};
 use crate::results::{PinCapacitance, Reading, Results, Source, StateResult};
 use crate::spice::session::Session;
 
