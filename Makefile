@@ -69,6 +69,7 @@ $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),
 
 unit: $(FOLDLEAK)
 	$(CARGO) test --release
+	bash tests/synth_check.sh
 
 oracle: $(ORACLES)
 
