@@ -1,0 +1,520 @@
+// ---------------------------------------------------------------------------
+// liberty_read.rs : Liberty reader tests on cases and kit files
+// ---------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use foldleak::liberty::error::LibertyError;
+use foldleak::liberty::read::{self, Library};
+
+// ---- expected figures ----
+// handmade.lib is written in 1 nW and 1 pF.
+//   inv leakage "A"      0.75 nW  = 7.5e-10 W
+//   inv cell leakage     0.5 nW   = 5e-10 W
+//   inv pin A            0.002 pF = 2e-15 F
+// With leakage_power_unit "10nW" the inv "!A" value 0.25 is 2.5e-9 W, and with
+// capacitive_load_unit (1, ff) the same pin is 0.002 fF = 2e-18 F.
+// Kit files, counted with a regular expression outside this reader:
+//   sky130 tt_025C_1v80  428 cells  6244 leakage_power groups
+//   sg13g2 typ_1p20V_25C  84 cells   637 leakage_power groups
+
+const HANDMADE: &str = "handmade.lib";
+
+// ===========================================================================
+// Helpers
+// ===========================================================================
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
+}
+
+fn kit_file(kit: &str, file: &str) -> PathBuf {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let library = if kit == "sky130A" { "sky130_fd_sc_hd" } else { "sg13g2_stdcell" };
+    Path::new(&root).join(kit).join("libs.ref").join(library).join("lib").join(file)
+}
+
+fn handmade() -> Library {
+    read::read(&case(HANDMADE)).unwrap_or_else(|error| panic!("{error}"))
+}
+
+// handmade.lib with one edit, which must match exactly once
+fn variant(from: &str, to: &str) -> Result<Library, LibertyError> {
+    let text = std::fs::read_to_string(case(HANDMADE)).unwrap();
+    let found = text.matches(from).count();
+    assert_eq!(found, 1, "'{from}' occurs {found} times in {HANDMADE}, expected once");
+    read::parse(&text.replacen(from, to, 1))
+}
+
+fn close(found: f64, expected: f64, what: &str) {
+    let tolerance = 1e-12 * expected.abs().max(f64::MIN_POSITIVE);
+    assert!((found - expected).abs() <= tolerance, "{what}: found {found:e}, expected {expected:e}");
+}
+
+fn fails(result: Result<Library, LibertyError>, what: &str) -> LibertyError {
+    match result {
+        Ok(library) => panic!("{what}: read {} cells, expected an error", library.cells.len()),
+        Err(error) => error,
+    }
+}
+
+fn syntax_message(error: &LibertyError) -> &str {
+    match error {
+        LibertyError::Syntax { message, .. } => message,
+        LibertyError::InFile { source, .. } => syntax_message(source),
+        other => panic!("found {other:?}, expected a syntax error"),
+    }
+}
+
+// ===========================================================================
+// Hand-written library
+// ===========================================================================
+
+#[test]
+fn handmade_header() {
+    let library = handmade();
+    assert_eq!(library.name, "handmade_tt");
+    assert_eq!(library.comment.as_deref(), Some("hand-written reader case, values are made up"));
+    assert_eq!(library.units.leakage_power_w, 1e-9, "leakage_power_w");
+    assert_eq!(library.units.capacitance_f, 1e-12, "capacitance_f");
+    assert_eq!(library.units.voltage_v, 1.0, "voltage_v");
+    assert_eq!(library.units.time_s, 1e-9, "time_s");
+    assert_eq!(library.units.current_a, Some(1e-6), "current_a");
+    assert_eq!(library.nom_process, Some(1.0));
+    assert_eq!(library.nom_voltage, Some(1.8));
+    assert_eq!(library.nom_temperature, Some(25.0));
+    assert_eq!(library.default_operating_conditions.as_deref(), Some("typical"));
+    assert_eq!(library.operating_conditions.len(), 1, "operating_conditions groups");
+    let conditions = &library.operating_conditions[0];
+    assert_eq!(conditions.name, "typical");
+    assert_eq!((conditions.process, conditions.voltage, conditions.temperature), (Some(1.0), Some(1.8), Some(25.0)));
+    assert_eq!(library.voltage_map, vec![("VPWR".to_string(), 1.8), ("VGND".to_string(), 0.0)]);
+    let names: Vec<&str> = library.cells.iter().map(|cell| cell.name.as_str()).collect();
+    assert_eq!(names, ["inv", "nand2", "ebuf", "dff", "dlat"]);
+    assert_eq!(library.warnings, 0, "warnings");
+}
+
+#[test]
+fn handmade_inverter() {
+    let library = handmade();
+    let inv = library.cell("inv").expect("cell inv");
+    assert_eq!(inv.area, Some(3.75));
+    assert_eq!(inv.cell_leakage_power, Some(0.5));
+    let states: Vec<(Option<&str>, f64, Option<&str>)> = inv
+        .leakage
+        .iter()
+        .map(|leakage| (leakage.when.as_deref(), leakage.value, leakage.related_pg_pin.as_deref()))
+        .collect();
+    assert_eq!(states, [(Some("!A"), 0.25, Some("VPWR")), (Some("A"), 0.75, Some("VPWR"))]);
+
+    let pg: Vec<(&str, Option<&str>, Option<&str>)> = inv
+        .pg_pins
+        .iter()
+        .map(|pin| (pin.name.as_str(), pin.pg_type.as_deref(), pin.voltage_name.as_deref()))
+        .collect();
+    assert_eq!(pg, [("VPWR", Some("primary_power"), Some("VPWR")), ("VGND", Some("primary_ground"), Some("VGND"))]);
+
+    let a = &inv.pins[0];
+    assert_eq!((a.name.as_str(), a.direction.as_str(), a.capacitance), ("A", "input", Some(0.002)));
+    assert_eq!((a.related_power_pin.as_deref(), a.related_ground_pin.as_deref()), (Some("VPWR"), Some("VGND")));
+    let y = &inv.pins[1];
+    assert_eq!((y.name.as_str(), y.direction.as_str(), y.function.as_deref()), ("Y", "output", Some("!A")));
+    assert_eq!((y.three_state.as_deref(), y.capacitance), (None, None));
+    assert!(library.cell("nokit_inv").is_none(), "found a cell that is not in the file");
+}
+
+#[test]
+fn handmade_values_in_si() {
+    let library = handmade();
+    let inv = library.cell("inv").unwrap();
+    close(inv.leakage[1].value * library.units.leakage_power_w, 7.5e-10, "inv A leakage W");
+    close(inv.cell_leakage_power.unwrap() * library.units.leakage_power_w, 5e-10, "inv cell leakage W");
+    close(inv.pins[0].capacitance.unwrap() * library.units.capacitance_f, 2e-15, "inv A capacitance F");
+
+    let scaled = variant("\"1nW\"", "\"10nW\"").unwrap();
+    let inv = scaled.cell("inv").unwrap();
+    close(inv.leakage[0].value * scaled.units.leakage_power_w, 2.5e-9, "inv !A leakage W under 10nW");
+
+    let femto = variant("(1.0000000000, \"pf\")", "(1, ff)").unwrap();
+    let inv = femto.cell("inv").unwrap();
+    close(inv.pins[0].capacitance.unwrap() * femto.units.capacitance_f, 2e-18, "inv A capacitance F under ff");
+}
+
+#[test]
+fn one_pin_group_names_two_pins() {
+    let library = handmade();
+    let nand = library.cell("nand2").expect("cell nand2");
+    let pins: Vec<(&str, &str, Option<f64>)> =
+        nand.pins.iter().map(|pin| (pin.name.as_str(), pin.direction.as_str(), pin.capacitance)).collect();
+    assert_eq!(pins, [("A", "input", Some(0.0015)), ("B", "input", Some(0.0015)), ("Y", "output", None)]);
+    assert_eq!(nand.cell_leakage_power, Some(0.125));
+    assert_eq!(nand.area, Some(5.0));
+}
+
+#[test]
+fn three_state_output() {
+    let library = handmade();
+    let ebuf = library.cell("ebuf").expect("cell ebuf");
+    let z = ebuf.pins.iter().find(|pin| pin.name == "Z").expect("pin Z");
+    assert_eq!((z.function.as_deref(), z.three_state.as_deref(), z.capacitance), (Some("A"), Some("TE_B"), Some(0.003)));
+    let whens: Vec<&str> = ebuf.leakage.iter().map(|leakage| leakage.when.as_deref().unwrap()).collect();
+    assert_eq!(whens, ["A&!TE_B", "!A&!TE_B", "TE_B&Z", "TE_B&!Z"]);
+}
+
+#[test]
+fn storage_groups() {
+    let library = handmade();
+    let dff = library.cell("dff").expect("cell dff");
+    assert_eq!(dff.storage.len(), 1, "dff storage groups");
+    let ff = &dff.storage[0];
+    assert_eq!((ff.kind.as_str(), ff.variables.clone()), ("ff", vec!["IQ".to_string(), "IQN".to_string()]));
+    let attributes: Vec<(&str, &str)> = ff.attributes.iter().map(|(name, value)| (name.as_str(), value.as_str())).collect();
+    assert_eq!(attributes, [("next_state", "D"), ("clocked_on", "CLK"), ("clear", "!RESET_B")]);
+
+    let dlat = library.cell("dlat").expect("cell dlat");
+    let latch = &dlat.storage[0];
+    assert_eq!((latch.kind.as_str(), latch.variables.clone()), ("latch", vec!["IQ".to_string(), "IQN".to_string()]));
+    let attributes: Vec<(&str, &str)> = latch.attributes.iter().map(|(name, value)| (name.as_str(), value.as_str())).collect();
+    assert_eq!(attributes, [("enable", "GATE"), ("data_in", "D")]);
+    assert!(library.cell("inv").unwrap().storage.is_empty(), "inv has a storage group");
+}
+
+// ===========================================================================
+// Units
+// ===========================================================================
+
+#[test]
+fn leakage_units() {
+    let accepted = [
+        ("1W", 1.0),
+        ("100mW", 1e-1),
+        ("1mW", 1e-3),
+        ("1uW", 1e-6),
+        ("10nW", 1e-8),
+        ("1nW", 1e-9),
+        ("100pW", 1e-10),
+        ("1pW", 1e-12),
+        ("1fW", 1e-15),
+    ];
+    for (text, scale) in accepted {
+        let library = variant("\"1nW\"", &format!("\"{text}\"")).unwrap_or_else(|error| panic!("{text}: {error}"));
+        close(library.units.leakage_power_w, scale, text);
+        let inv = library.cell("inv").unwrap();
+        close(inv.leakage[0].value * library.units.leakage_power_w, 0.25 * scale, &format!("0.25 under {text}"));
+    }
+
+    // just past the smallest and largest prefix, and no usable multiplier
+    for text in ["1aW", "1kW", "0nW", "nW", "-1nW", "1nV", "1n"] {
+        let error = fails(variant("\"1nW\"", &format!("\"{text}\"")), text);
+        assert!(matches!(error, LibertyError::Value { line: 11, .. }), "{text}: found {error:?}, expected a value error on line 11");
+    }
+}
+
+#[test]
+fn capacitance_units() {
+    let accepted = [("(1, pf)", 1e-12), ("(1,ff)", 1e-15), ("(1.0000000000, \"pf\")", 1e-12), ("(10, ff)", 1e-14), ("(1, PF)", 1e-12)];
+    for (text, scale) in accepted {
+        let library = variant("(1.0000000000, \"pf\")", text).unwrap_or_else(|error| panic!("{text}: {error}"));
+        close(library.units.capacitance_f, scale, text);
+    }
+    for text in ["(1, nf)", "(0, pf)", "(1)", "(1, pf, 2)", "(pf, 1)"] {
+        let error = fails(variant("(1.0000000000, \"pf\")", text), text);
+        assert!(matches!(error, LibertyError::Value { line: 12, .. }), "{text}: found {error:?}, expected a value error on line 12");
+    }
+}
+
+#[test]
+fn voltage_time_and_current_units() {
+    let library = variant("\"1V\"", "\"100mV\"").unwrap();
+    close(library.units.voltage_v, 0.1, "100mV");
+    let library = variant("\"1ns\"", "\"10ps\"").unwrap();
+    close(library.units.time_s, 1e-11, "10ps");
+    let library = variant("\"1uA\"", "\"1mA\"").unwrap();
+    close(library.units.current_a.unwrap(), 1e-3, "1mA");
+
+    // Liberty defaults when absent
+    let library = variant("  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n", "").unwrap();
+    assert_eq!((library.units.voltage_v, library.units.time_s), (1.0, 1e-9), "default voltage and time units");
+    let library = variant("  current_unit : \"1uA\";\n", "").unwrap();
+    assert_eq!(library.units.current_a, None, "current unit without current_unit");
+
+    let error = fails(variant("\"1ns\"", "\"1nW\""), "time unit in watts");
+    assert!(matches!(error, LibertyError::Value { line: 8, .. }), "found {error:?}, expected a value error on line 8");
+}
+
+#[test]
+fn second_unit_fails() {
+    let error = fails(variant("  current_unit : \"1uA\";\n", "  leakage_power_unit : \"1pW\";\n"), "second leakage unit");
+    assert!(matches!(error, LibertyError::Duplicate { .. }), "found {error:?}, expected a duplicate error");
+    let error = fails(variant("  current_unit : \"1uA\";\n", "  capacitive_load_unit (1, ff);\n"), "second capacitance unit");
+    assert!(matches!(error, LibertyError::Duplicate { .. }), "found {error:?}, expected a duplicate error");
+}
+
+#[test]
+fn missing_units_fail() {
+    for (file, what) in [("no_leakage_unit.lib", "leakage_power_unit"), ("no_capacitance_unit.lib", "capacitive_load_unit")] {
+        let error = fails(read::read(&case(file)), file);
+        let LibertyError::InFile { source, .. } = &error else { panic!("{file}: found {error:?}, expected an error in the file") };
+        match source.as_ref() {
+            LibertyError::Missing { what: found, .. } => assert_eq!(found, what, "{file}"),
+            other => panic!("{file}: found {other:?}, expected no {what}"),
+        }
+    }
+}
+
+// ===========================================================================
+// Numbers
+// ===========================================================================
+
+#[test]
+fn number_limits() {
+    let library = variant("area : 3.75;", "area : 1e308;").unwrap();
+    assert_eq!(library.cell("inv").unwrap().area, Some(1e308));
+    let library = variant("value : 0.25;", "value : -2.5e-1;").unwrap();
+    assert_eq!(library.cell("inv").unwrap().leakage[0].value, -0.25);
+
+    // just past the largest double, and words that parse to no finite number
+    for text in ["1e309", "-1e309", "inf", "NaN", "0.25.1", "0x10", "3.75nW"] {
+        let error = fails(variant("area : 3.75;", &format!("area : {text};")), text);
+        match &error {
+            LibertyError::Value { line, attribute, value, .. } => {
+                assert_eq!((*line, attribute.as_str(), value.as_str()), (29, "area", text), "{text}")
+            }
+            other => panic!("{text}: found {other:?}, expected a value error"),
+        }
+    }
+}
+
+// ===========================================================================
+// Garbled input
+// ===========================================================================
+
+#[test]
+fn unbalanced_braces_fail() {
+    let error = fails(read::read(&case("unbalanced_open.lib")), "unbalanced_open.lib");
+    let message = syntax_message(&error);
+    assert!(message.contains("end of file inside library group opened at line 5"), "found '{message}'");
+
+    let error = fails(read::read(&case("unbalanced_close.lib")), "unbalanced_close.lib");
+    let message = syntax_message(&error);
+    assert!(message.contains("after the library group closed"), "found '{message}'");
+    assert_eq!(error.line(), Some(18), "line of the stray text");
+}
+
+#[test]
+fn bad_number_fails_naming_line_cell_and_state() {
+    let path = case("bad_number.lib");
+    let error = fails(read::read(&path), "bad_number.lib");
+    assert_eq!(error.line(), Some(11), "line of the bad value");
+    let text = error.to_string();
+    for part in [path.display().to_string(), "cell inv".into(), "when \"A\"".into(), "'0.O5'".into()] {
+        assert!(text.contains(&part), "message '{text}' does not name {part}");
+    }
+}
+
+#[test]
+fn truncated_file_fails() {
+    let error = fails(read::read(&case("truncated.lib")), "truncated.lib");
+    let message = syntax_message(&error);
+    assert!(message.contains("end of file"), "found '{message}'");
+
+    // cut the hand-written library at every line end
+    let text = std::fs::read_to_string(case(HANDMADE)).unwrap();
+    let ends: Vec<usize> = text.match_indices('\n').map(|(index, _)| index).collect();
+    let last_brace = text.trim_end().len() - 1;
+    for &end in ends.iter().filter(|&&end| end < last_brace) {
+        if let Ok(library) = read::parse(&text[..end]) {
+            panic!("cut at byte {end} read {} cells, expected an error", library.cells.len());
+        }
+    }
+}
+
+#[test]
+fn missing_file_fails_naming_path() {
+    let path = case("nokit_absent.lib");
+    let error = fails(read::read(&path), "absent file");
+    assert!(matches!(error, LibertyError::Io { .. }), "found {error:?}, expected an io error");
+    assert!(error.to_string().contains(&path.display().to_string()), "message '{error}' does not name the path");
+}
+
+#[test]
+fn syntax_faults_fail() {
+    let faults = [
+        ("area : 3.75;", "area : 3.75", "missing semicolon"),
+        ("when : \"!A\";", "when : \"!A;", "string never closed"),
+        ("/* ---- inverter ---- */", "/* ---- inverter ----", "comment closed by the next one"),
+        ("/* ---- latch ---- */", "/* ---- latch ----", "comment never closed"),
+        ("area : 3.75;", "area : ;", "empty value"),
+        ("area : 3.75;", "area 3.75;", "missing colon"),
+        ("area : 3.75;", "area : \"3.75\" 4;", "string then word"),
+        ("pin (A, B)", "pin (A,, B)", "empty argument"),
+        ("pin (A, B)", "pin (A, B", "argument list never closed"),
+        ("cell (inv) {", "cell (inv) { {", "brace without a name"),
+        ("library (handmade_tt) {", "library (handmade_tt) { ;", "stray semicolon"),
+    ];
+    for (from, to, what) in faults {
+        let error = fails(variant(from, to), what);
+        assert!(matches!(error, LibertyError::Syntax { .. }), "{what}: found {error:?}, expected a syntax error");
+    }
+
+    for (text, what) in [("", "empty text"), ("/* nothing */\n", "comment only"), ("cell (inv) { area : 1; }", "no library group")] {
+        let error = fails(read::parse(text), what);
+        assert!(matches!(error, LibertyError::Syntax { .. }), "{what}: found {error:?}, expected a syntax error");
+    }
+    let text = std::fs::read_to_string(case(HANDMADE)).unwrap();
+    let error = fails(read::parse(&format!("{text}\n{text}")), "two libraries");
+    assert!(syntax_message(&error).contains("after the library group closed"), "two libraries: found {error:?}");
+}
+
+#[test]
+fn model_faults_fail() {
+    let faults = [
+        ("cell (\"nand2\")", "cell (inv)", "second cell inv"),
+        ("when : \"A\";", "when : \"!A\";", "second leakage state !A"),
+        ("pin (A, B)", "pin (A, A)", "second pin A"),
+        ("      value : 0.25;\n", "", "leakage without value"),
+        ("      direction : output;\n      function : \"!A\";", "      function : \"!A\";", "pin without direction"),
+        ("direction : output;\n      function : \"!A\";", "direction : outptu;\n      function : \"!A\";", "bad direction"),
+        ("ff (IQ, IQN)", "ff (IQ)", "ff with one variable"),
+        ("cell (dlat)", "cell ()", "cell without a name"),
+        ("library (handmade_tt)", "library (handmade_tt, nokit)", "library with two names"),
+        ("voltage_map (VPWR, 1.8);", "voltage_map (VPWR);", "voltage_map without voltage"),
+        ("voltage_map (VPWR, 1.8);", "voltage_map (VPWR, high);", "voltage_map with a word"),
+        ("    process : 1;", "    process : typical;", "process with a word"),
+    ];
+    for (from, to, what) in faults {
+        let error = fails(variant(from, to), what);
+        assert!(
+            matches!(error, LibertyError::Value { .. } | LibertyError::Missing { .. } | LibertyError::Duplicate { .. }),
+            "{what}: found {error:?}, expected a value, missing or duplicate error"
+        );
+    }
+}
+
+#[test]
+fn nesting_limit() {
+    // library and cell take two levels, so 30 more reach the limit of 32
+    let nested = |levels: usize| {
+        let open = "deep () { ".repeat(levels);
+        let close = "} ".repeat(levels);
+        variant("area : 3.75;", &format!("area : 3.75; {open}{close}"))
+    };
+    let library = nested(30).unwrap_or_else(|error| panic!("32 levels: {error}"));
+    assert_eq!(library.warnings, 1, "warnings for one unknown group");
+    let error = fails(nested(31), "33 levels");
+    assert!(syntax_message(&error).contains("nested deeper than 32"), "33 levels: found {error:?}");
+}
+
+#[test]
+fn line_numbers_count_continuations_and_strings() {
+    // one extra line inside the comment string and one after a backslash
+    let text = std::fs::read_to_string(case(HANDMADE))
+        .unwrap()
+        .replacen("reader case, values", "reader case,\\\nvalues", 1)
+        .replacen("  cell (inv) {", "  cell (inv) \\\n  {", 1)
+        .replacen("area : 3.75;", "area : 3.75x;", 1);
+    let error = fails(read::parse(&text), "bad area after continuations");
+    assert_eq!(error.line(), Some(31), "line of the bad area");
+}
+
+// ===========================================================================
+// Warnings
+// ===========================================================================
+
+#[test]
+fn unknown_attribute_counts_one_warning() {
+    let library = read::read(&case("unknown_attribute.lib")).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(library.warnings, 1, "warnings");
+    let inv = library.cell("inv").unwrap();
+    assert_eq!((inv.area, inv.leakage.len(), inv.pins.len()), (Some(3.75), 1, 1), "inv area, leakage groups, pins");
+}
+
+#[test]
+fn defined_attribute_is_no_warning() {
+    let library = variant("area : 3.75;", "area : 3.75;\n    drive_note : \"weak\";").unwrap();
+    assert_eq!(library.warnings, 1, "warnings without define");
+    let text = std::fs::read_to_string(case(HANDMADE))
+        .unwrap()
+        .replacen("area : 3.75;", "area : 3.75;\n    drive_note : \"weak\";", 1)
+        .replacen("  delay_model", "  define (drive_note, cell, string);\n  delay_model", 1);
+    let library = read::parse(&text).unwrap();
+    assert_eq!(library.warnings, 0, "warnings with define");
+}
+
+#[test]
+fn skipped_groups_count_warnings() {
+    let bus = "bus (DATA) {\n      bus_type : data2;\n      pin (DATA[0]) {\n        direction : input;\n      }\n    }\n    pin (A) {";
+    let library = variant("pin (A) {\n      direction : input;\n      capacitance : 0.002;", &bus.replace("pin (A) {", "pin (A) {\n      direction : input;\n      capacitance : 0.002;")).unwrap();
+    assert_eq!(library.warnings, 1, "warnings for one bus");
+    assert_eq!(library.cell("inv").unwrap().pins.len(), 2, "inv pins beside the bus");
+
+    let table = "statetable (\"CLK GATE\", \"M0\") {\n      table : \"L L : - : L\";\n    }\n    pin (D) {";
+    let library = variant("pin (D) {\n      direction : input;\n      capacitance : 0.0016;", &table.replace("pin (D) {", "pin (D) {\n      direction : input;\n      capacitance : 0.0016;")).unwrap();
+    assert_eq!(library.warnings, 1, "warnings for one statetable");
+}
+
+// ===========================================================================
+// Kit files
+// ===========================================================================
+
+#[test]
+fn sky130_typical() {
+    let path = kit_file("sky130A", "sky130_fd_sc_hd__tt_025C_1v80.lib");
+    let library = read::read(&path).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(library.name, "sky130_fd_sc_hd__tt_025C_1v80");
+    assert_eq!((library.units.leakage_power_w, library.units.capacitance_f), (1e-9, 1e-12), "1 nW and 1 pF");
+    assert_eq!((library.units.voltage_v, library.units.time_s, library.units.current_a), (1.0, 1e-9, Some(1e-3)));
+    assert_eq!((library.nom_voltage, library.nom_temperature), (Some(1.8), Some(25.0)));
+    assert_eq!(library.default_operating_conditions.as_deref(), Some("tt_025C_1v80"));
+    assert_eq!(library.cells.len(), 428, "cells");
+    let groups: usize = library.cells.iter().map(|cell| cell.leakage.len()).sum();
+    assert_eq!(groups, 6244, "leakage_power groups");
+    assert_eq!(library.warnings, 6, "warnings, one per statetable");
+
+    let nand = library.cell("sky130_fd_sc_hd__nand4_1").expect("nand4_1");
+    assert_eq!(nand.leakage.len(), 16, "nand4_1 leakage groups");
+    assert_eq!(nand.leakage[0].when.as_deref(), Some("!A&!B&!C&D"));
+    assert_eq!(nand.area, Some(6.256));
+    let a = nand.pins.iter().find(|pin| pin.name == "A").expect("pin A");
+    assert_eq!((a.direction.as_str(), a.capacitance), ("input", Some(0.002312)));
+    let y = nand.pins.iter().find(|pin| pin.name == "Y").expect("pin Y");
+    assert_eq!(y.function.as_deref(), Some("(!A) | (!B) | (!C) | (!D)"));
+    let types: Vec<(&str, &str)> =
+        nand.pg_pins.iter().map(|pin| (pin.name.as_str(), pin.pg_type.as_deref().unwrap_or(""))).collect();
+    assert_eq!(types, [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]);
+
+    let ebuf = library.cell("sky130_fd_sc_hd__ebufn_2").expect("ebufn_2");
+    let z = ebuf.pins.iter().find(|pin| pin.name == "Z").expect("pin Z");
+    assert_eq!(z.three_state.as_deref(), Some("(TE_B)"));
+    let dff = library.cell("sky130_fd_sc_hd__dfrtp_1").expect("dfrtp_1");
+    assert_eq!(dff.storage[0].variables, ["IQ", "IQ_N"]);
+}
+
+#[test]
+fn sg13g2_typical() {
+    let path = kit_file("ihp-sg13g2", "sg13g2_stdcell_typ_1p20V_25C.lib");
+    let library = read::read(&path).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(library.name, "sg13g2_stdcell_typ_1p20V_25C");
+    assert_eq!((library.units.leakage_power_w, library.units.capacitance_f), (1e-12, 1e-12), "1 pW and 1 pF");
+    assert_eq!((library.units.voltage_v, library.units.time_s, library.units.current_a), (1.0, 1e-9, Some(1e-6)));
+    assert_eq!((library.nom_voltage, library.nom_temperature), (Some(1.2), Some(25.0)));
+    assert_eq!(library.cells.len(), 84, "cells");
+    let groups: usize = library.cells.iter().map(|cell| cell.leakage.len()).sum();
+    assert_eq!(groups, 637, "leakage_power groups");
+    assert_eq!(library.warnings, 2, "warnings, one per statetable");
+
+    let nand = library.cell("sg13g2_nand4_1").expect("nand4_1");
+    assert_eq!(nand.leakage.len(), 16, "nand4_1 leakage groups");
+    assert_eq!(nand.leakage[15].when.as_deref(), Some("A&B&C&D&!Y"));
+    assert_eq!(nand.area, Some(10.8864));
+    let a = nand.pins.iter().find(|pin| pin.name == "A").expect("pin A");
+    assert_eq!((a.direction.as_str(), a.capacitance), ("input", Some(0.00287103)));
+    let y = nand.pins.iter().find(|pin| pin.name == "Y").expect("pin Y");
+    assert_eq!(y.function.as_deref(), Some("!(A*B*C*D)"));
+    assert!(nand.pg_pins.is_empty(), "sg13g2 cells carry no pg_pin groups");
+
+    let dff = library.cell("sg13g2_dfrbp_1").expect("dfrbp_1");
+    let attributes: Vec<(&str, &str)> =
+        dff.storage[0].attributes.iter().map(|(name, value)| (name.as_str(), value.as_str())).collect();
+    assert_eq!(attributes, [("clear", "!RESET_B"), ("clocked_on", "CLK"), ("next_state", "D")]);
+}
