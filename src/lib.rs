@@ -3,8 +3,12 @@
 // ---------------------------------------------------------------------------
 
 pub mod cache;
+pub mod characterise;
 pub mod error;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod oracle;
+pub mod results;
 pub mod spice;
+pub mod weight;
