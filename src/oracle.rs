@@ -1,0 +1,992 @@
+// ---------------------------------------------------------------------------
+// oracle.rs : direct batch op check of written leakage
+// ---------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
+
+use serde::{Deserialize, Serialize};
+
+use crate::cache::{include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
+use crate::error::{io, Error, Result};
+use crate::kit::{Corner, Kit};
+use crate::liberty::read::{read, Cell, Library};
+use crate::logic::{combinational, parse_when, State};
+use crate::spice::trouble;
+
+// ---- bounds and options ----
+
+/// Relative bound on a written state against its instance.
+pub const REL: f64 = 0.05;
+
+/// Current floor of the bound, multiplied by the corner's supply.
+pub const FLOOR_A: f64 = 10e-12;
+
+pub const OPTIONS: &str = "gmin=1e-18 abstol=1e-18 vntol=1e-9 itl1=1000";
+
+/// Seed of the state sample for cells with more than 10 inputs. It must equal
+/// the worker's SAMPLE_SEED, or a sampled cell's states will not match.
+pub const STATE_SEED: u64 = 0x5eed_f01d;
+
+// ---- results ----
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct StatePower {
+    pub when: String,
+    pub power_w: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+struct Stored {
+    kit: String,
+    corner: String,
+    cell: String,
+    states: Vec<StatePower>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Judged {
+    pub error: f64,
+    pub bound_w: f64,
+    pub pass: bool,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Entry {
+    pub cell: String,
+    pub when: String,
+    pub written_w: f64,
+    pub simulated_w: f64,
+    pub error: f64,
+    pub bound_w: f64,
+    pub pass: bool,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellRun {
+    pub cell: String,
+    pub folder: PathBuf,
+    pub key: String,
+    pub cached: bool,
+    pub seconds: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Report {
+    pub kit: String,
+    pub corner: String,
+    pub vdd_v: f64,
+    pub temp_c: f64,
+    pub extrapolated: bool,
+    pub library: PathBuf,
+    pub ngspice: String,
+    pub runs: Vec<CellRun>,
+    pub entries: Vec<Entry>,
+    pub max_error: f64,
+    pub pass: bool,
+}
+
+// ---- judge ----
+
+/// A written value passes within REL of the simulated one or FLOOR_A times vdd,
+/// whichever is larger. The error is relative to the simulated value.
+pub fn judge(written_w: f64, simulated_w: f64, vdd_v: f64) -> Judged {
+    let bound_w = (REL * simulated_w.abs()).max(FLOOR_A * vdd_v);
+    let difference = (written_w - simulated_w).abs();
+    let error = if simulated_w != 0.0 {
+        difference / simulated_w.abs()
+    } else if difference == 0.0 {
+        0.0
+    } else {
+        f64::INFINITY
+    };
+    let error = if error.is_nan() { f64::INFINITY } else { error };
+    Judged { error, bound_w, pass: difference.is_finite() && difference <= bound_w }
+}
+
+/// Largest error and the pass flag over every entry. An empty list fails.
+pub fn summarise(entries: &[Entry]) -> (f64, bool) {
+    let max_error = entries.iter().map(|e| e.error).fold(0.0, f64::max);
+    let pass = !entries.is_empty() && entries.iter().all(|e| e.pass);
+    (max_error, pass)
+}
+
+struct Place<'a> {
+    kit: &'a str,
+    corner: &'a str,
+    cell: &'a str,
+}
+
+impl Place<'_> {
+    fn fail(&self, state: &str, message: impl std::fmt::Display) -> Error {
+        Error::Check(format!(
+            "kit {} corner {} cell {} state {state}: {message}",
+            self.kit, self.corner, self.cell
+        ))
+    }
+}
+
+/// Written value in watts of every enumerated state, in enumeration order.
+/// Each `leakage_power` group must name exactly one state, and each state
+/// must be written exactly once.
+fn written_states(place: &Place, cell: &Cell, unit_w: f64, states: &[State]) -> Result<Vec<f64>> {
+    if !(unit_w.is_finite() && unit_w > 0.0) {
+        return Err(place.fail("(any)", format!("leakage_power_unit gives {unit_w} W")));
+    }
+    let inputs: BTreeSet<&str> = states
+        .first()
+        .map(|s| s.literals.iter().map(|(pin, _)| pin.as_str()).collect())
+        .unwrap_or_default();
+    let index: BTreeMap<Vec<(String, bool)>, usize> = states
+        .iter()
+        .enumerate()
+        .map(|(i, s)| {
+            let mut literals = s.literals.clone();
+            literals.sort();
+            (literals, i)
+        })
+        .collect();
+
+    let mut written: Vec<Option<(f64, String)>> = vec![None; states.len()];
+    for (group, leakage) in cell.leakage.iter().enumerate() {
+        let Some(when) = leakage.when.as_deref() else {
+            return Err(place.fail(&format!("(none, group {})", group + 1), "leakage_power group has no when"));
+        };
+        let mut literals = parse_when(when).map_err(|e| place.fail(when, e))?;
+        if let Some((pin, _)) = literals.iter().find(|(pin, _)| !inputs.contains(pin.as_str())) {
+            return Err(place.fail(when, format!("names {pin}, which is not an input of the kit's cell")));
+        }
+        if literals.len() != inputs.len() {
+            let left = states
+                .iter()
+                .filter(|s| literals.iter().all(|(pin, value)| s.value(pin) == Some(*value)))
+                .count();
+            return Err(place.fail(
+                when,
+                format!("names {} of {} inputs, so it matches {left} states", literals.len(), inputs.len()),
+            ));
+        }
+        literals.sort();
+        let Some(&slot) = index.get(&literals) else {
+            return Err(place.fail(when, "matches no enumerated state"));
+        };
+        if let Some((_, first)) = &written[slot] {
+            return Err(place.fail(
+                &states[slot].when(),
+                format!("written twice, as \"{first}\" and \"{when}\""),
+            ));
+        }
+        if !leakage.value.is_finite() {
+            return Err(place.fail(when, format!("value {} is not a number", leakage.value)));
+        }
+        written[slot] = Some((leakage.value * unit_w, when.to_string()));
+    }
+
+    written
+        .into_iter()
+        .zip(states)
+        .map(|(value, state)| value.map(|(w, _)| w).ok_or_else(|| place.fail(&state.when(), "not written")))
+        .collect()
+}
+
+fn entries(cell: &str, states: &[State], written_w: &[f64], simulated: &[StatePower], vdd_v: f64) -> Vec<Entry> {
+    states
+        .iter()
+        .zip(written_w)
+        .zip(simulated)
+        .map(|((state, &written_w), simulated)| {
+            let judged = judge(written_w, simulated.power_w, vdd_v);
+            Entry {
+                cell: cell.to_string(),
+                when: state.when(),
+                written_w,
+                simulated_w: simulated.power_w,
+                error: judged.error,
+                bound_w: judged.bound_w,
+                pass: judged.pass,
+            }
+        })
+        .collect()
+}
+
+// ---- deck ----
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Source {
+    pub name: String,
+    pub volts: f64,
+}
+
+/// Rendered oracle deck and the sources of each instance, in state order.
+#[derive(Debug, Clone)]
+pub struct Deck {
+    pub text: String,
+    pub sources: Vec<Vec<Source>>,
+}
+
+/// Input pins of a cell in the kit Liberty's pin order.
+pub fn input_pins(kit_library: &Library, cell: &str) -> Result<Vec<String>> {
+    let found = kit_library
+        .cell(cell)
+        .ok_or_else(|| Error::Kit(format!("kit Liberty has no cell {cell}")))?;
+    Ok(found
+        .pins
+        .iter()
+        .filter(|pin| pin.direction.eq_ignore_ascii_case("input"))
+        .map(|pin| pin.name.clone())
+        .collect())
+}
+
+/// Replaces every `{name}` of a template. An unknown or unused name fails.
+fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut out = String::with_capacity(template.len());
+    let mut used = BTreeSet::new();
+    let mut rest = template;
+    while let Some(open) = rest.find('{') {
+        out.push_str(&rest[..open]);
+        let close = rest[open..]
+            .find('}')
+            .ok_or_else(|| Error::Deck(format!("template has an unclosed '{{' in '{}'", &rest[open..].lines().next().unwrap_or(""))))?;
+        let name = &rest[open + 1..open + close];
+        let (_, value) = values
+            .iter()
+            .find(|(key, _)| *key == name)
+            .ok_or_else(|| Error::Deck(format!("template names unknown field {{{name}}}")))?;
+        out.push_str(value);
+        used.insert(name);
+        rest = &rest[open + close + 1..];
+    }
+    out.push_str(rest);
+    if let Some((name, _)) = values.iter().find(|(key, _)| !used.contains(key)) {
+        return Err(Error::Deck(format!("template has no field {{{name}}}")));
+    }
+    Ok(out)
+}
+
+/// One instance of the cell per state, each with its own supply, well and
+/// input sources. Outputs are left open.
+pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Result<Deck> {
+    let template_path = kit.dir.join("oracle.sp");
+    let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
+    let subckt = kit.subckt(cell)?;
+    let fail = |message: String| Error::Deck(format!("kit {} corner {} cell {cell}: {message}", kit.name, corner.name));
+
+    // ports
+    let nodes: BTreeSet<String> = subckt.ports.iter().map(|p| p.to_ascii_lowercase()).collect();
+    if nodes.len() != subckt.ports.len() {
+        return Err(fail(format!("ports {:?} repeat a name", subckt.ports)));
+    }
+    let has_port = |pin: &str| subckt.ports.iter().any(|p| p.eq_ignore_ascii_case(pin));
+    for supply in &kit.supplies {
+        if !has_port(&supply.pin) {
+            return Err(fail(format!("subckt has no supply port {}", supply.pin)));
+        }
+    }
+    for state in states {
+        for (pin, _) in &state.literals {
+            if !has_port(pin) {
+                return Err(fail(format!("subckt has no port for input {pin}")));
+            }
+        }
+    }
+
+    // lines per state
+    let mut sources: Vec<Vec<Source>> = Vec::new();
+    let mut blocks: Vec<(String, Vec<(String, String, f64)>, String)> = Vec::new();
+    for (index, state) in states.iter().enumerate() {
+        let mut lines = Vec::new();
+        let mut state_sources = Vec::new();
+        let mut connections = Vec::new();
+        for port in &subckt.ports {
+            let node = format!("s{index}_{}", port.to_ascii_lowercase());
+            let supply = kit.supplies.iter().find(|s| s.pin.eq_ignore_ascii_case(port));
+            let input = state.literals.iter().find(|(pin, _)| pin.eq_ignore_ascii_case(port));
+            let volts = match (supply, input) {
+                (Some(_), Some(_)) => return Err(fail(format!("pin {port} is both a supply and an input"))),
+                (Some(supply), None) => Some(kit.level(supply, corner)?),
+                (None, Some((_, high))) => Some(if *high { corner.vdd } else { 0.0 }),
+                (None, None) => None,
+            };
+            if let Some(volts) = volts {
+                let name = format!("v{index}_{}", port.to_ascii_lowercase());
+                lines.push((name.clone(), node.clone(), volts));
+                state_sources.push(Source { name, volts });
+            }
+            connections.push(node);
+        }
+        sources.push(state_sources);
+        let when = state.when();
+        let label = if when.is_empty() { format!("* state {index}") } else { format!("* state {index}  {when}") };
+        blocks.push((label, lines, format!("x{index}  {}  {cell}", connections.join(" "))));
+    }
+
+    // aligned columns
+    let name_width = blocks.iter().flat_map(|b| b.1.iter().map(|l| l.0.len())).max().unwrap_or(1);
+    let node_width = blocks.iter().flat_map(|b| b.1.iter().map(|l| l.1.len())).max().unwrap_or(1);
+    let mut text = String::new();
+    let mut prints = String::new();
+    for (label, lines, instance) in &blocks {
+        if !text.is_empty() {
+            text.push('\n');
+        }
+        writeln!(text, "{label}").unwrap();
+        for (name, node, volts) in lines {
+            writeln!(text, "{name:<name_width$}  {node:<node_width$}  0  {volts}").unwrap();
+            writeln!(prints, "print {name}#branch").unwrap();
+        }
+        writeln!(text, "{instance}").unwrap();
+    }
+
+    let section = kit.section(corner)?;
+    let deck = fill(
+        &template,
+        &[
+            ("kit", kit.name.clone()),
+            ("corner", corner.name.clone()),
+            ("cell", cell.to_string()),
+            ("models", kit.models.display().to_string()),
+            ("section", section.to_string()),
+            ("netlist", kit.netlist.display().to_string()),
+            ("temp", format!("{}", corner.temp)),
+            ("options", OPTIONS.to_string()),
+            ("states", text.trim_end().to_string()),
+            ("prints", prints.trim_end().to_string()),
+        ],
+    )
+    .map_err(|e| fail(format!("{}: {e}", template_path.display())))?;
+    Ok(Deck { text: deck, sources })
+}
+
+// ---- batch output ----
+
+/// Power of every state from the printed branch currents. ngspice's branch
+/// current flows into the + node, so a source delivers -V*I.
+pub fn parse_output(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<f64>> {
+    let mut currents: BTreeMap<String, f64> = BTreeMap::new();
+    let mut temps = 0;
+    for line in output.lines() {
+        let text = line.trim();
+        if let Some(rest) = text.strip_prefix("Doing analysis at TEMP = ") {
+            let value: f64 = rest
+                .split_whitespace()
+                .next()
+                .and_then(|word| word.parse().ok())
+                .ok_or_else(|| Error::Deck(format!("unparsed line '{text}'")))?;
+            if (value - temp_c).abs() > 1e-6 {
+                return Err(Error::Deck(format!("solved at {value} C, expected {temp_c} C")));
+            }
+            temps += 1;
+            continue;
+        }
+        let Some((name, value)) = text.split_once("#branch") else { continue };
+        let value = value
+            .trim_start()
+            .strip_prefix('=')
+            .map(str::trim)
+            .and_then(|word| word.parse::<f64>().ok())
+            .filter(|v| v.is_finite())
+            .ok_or_else(|| Error::Deck(format!("unparsed line '{text}'")))?;
+        if currents.insert(name.to_ascii_lowercase(), value).is_some() {
+            return Err(Error::Deck(format!("{name}#branch printed twice")));
+        }
+    }
+    if temps == 0 {
+        return Err(Error::Deck("output holds no 'Doing analysis at TEMP' line".to_string()));
+    }
+
+    let mut powers = Vec::with_capacity(deck.sources.len());
+    for sources in &deck.sources {
+        let mut power_w = 0.0;
+        for source in sources {
+            let current = currents
+                .remove(&source.name)
+                .ok_or_else(|| Error::Deck(format!("output has no current for {}", source.name)))?;
+            power_w -= source.volts * current;
+        }
+        powers.push(power_w);
+    }
+    if let Some(name) = currents.keys().next() {
+        return Err(Error::Deck(format!("output names {name}#branch, which the deck does not hold")));
+    }
+    Ok(powers)
+}
+
+// ---- batch run ----
+
+/// Every output line goes through the session's classifier; the first hit fails.
+fn check_lines(stdout: &str, stderr: &str) -> std::result::Result<(), String> {
+    for line in stdout.lines().chain(stderr.lines()) {
+        if let Some(reason) = trouble(line) {
+            return Err(format!("{reason}: '{}'", line.trim()));
+        }
+    }
+    Ok(())
+}
+
+fn ngspice_version() -> Result<String> {
+    let output = Command::new("ngspice")
+        .arg("--version")
+        .output()
+        .map_err(|e| Error::Run { context: "ngspice --version".to_string(), message: e.to_string() })?;
+    if !output.status.success() {
+        return Err(Error::Run {
+            context: "ngspice --version".to_string(),
+            message: format!("exit status {}", output.status),
+        });
+    }
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    if !text.contains("ngspice") {
+        return Err(Error::Run { context: "ngspice --version".to_string(), message: format!("unexpected output '{}'", text.trim()) });
+    }
+    Ok(text)
+}
+
+/// Writes the deck and the kit's start-up file into `folder` and runs
+/// `ngspice -b` there. Returns the power of every state in watts.
+pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, folder: &Path) -> Result<Vec<f64>> {
+    let context = format!("oracle kit {} corner {} cell {cell}", kit.name, corner.name);
+    fs::create_dir_all(folder).map_err(io(folder))?;
+    let deck_path = folder.join("oracle.sp");
+    fs::write(&deck_path, &deck.text).map_err(io(&deck_path))?;
+    let spiceinit = folder.join(".spiceinit");
+    fs::write(&spiceinit, kit.spiceinit_text()?).map_err(io(&spiceinit))?;
+
+    // HOME is pointed at the run folder as well, although ngspice reads the
+    // start-up file of the current folder first.
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg("oracle.sp")
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .env("HOME", folder)
+        .envs(&kit.env)
+        .output()
+        .map_err(|e| Error::Run { context: context.clone(), message: format!("cannot start ngspice: {e}") })?;
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    let log = folder.join("oracle.log");
+    fs::write(&log, format!("{stdout}{stderr}")).map_err(io(&log))?;
+
+    check_lines(&stdout, &stderr)
+        .map_err(|message| Error::Run { context: context.clone(), message: format!("{message} (log {})", log.display()) })?;
+    if !output.status.success() {
+        return Err(Error::Run { context, message: format!("ngspice -b ended with {} (log {})", output.status, log.display()) });
+    }
+    parse_output(&stdout, deck, corner.temp)
+        .map_err(|e| Error::Run { context, message: format!("{e} (log {})", log.display()) })
+}
+
+/// A cache hit must hold every state, in order, with a finite value.
+fn complete(stored: &Stored, whens: &[String]) -> bool {
+    stored.states.len() == whens.len()
+        && stored.states.iter().zip(whens).all(|(state, when)| &state.when == when && state.power_w.is_finite())
+}
+
+fn cache_key(deck: &Deck, deck_path: &Path, spiceinit: &str, version: &str) -> Result<String> {
+    let mut key = KeyBuilder::new();
+    key.text("oracle deck", &deck.text);
+    for file in include_closure(deck_path)? {
+        key.file(&file)?;
+    }
+    for file in osdi_files(spiceinit)? {
+        key.file(&file)?;
+    }
+    key.text("spiceinit", spiceinit);
+    key.text("ngspice version", version);
+    Ok(key.finish())
+}
+
+// ---- check ----
+
+/// Checks every selected cell's written states in `lib` (by default
+/// `build/lib/KIT/foldleak_KIT__CORNER.lib`) against a batch op of the kit's
+/// own netlist. An empty cell list selects the kit's cells.
+pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&Path>) -> Result<Report> {
+    let kit = Kit::load(root, kit)?;
+    let corner = kit.corner(corner)?.clone();
+    kit.apply_env();
+    let cells: Vec<String> = if cells.is_empty() { kit.cells.clone() } else { cells.to_vec() };
+    let library_path = match lib {
+        Some(path) => path.to_path_buf(),
+        None => root
+            .join("build/lib")
+            .join(&kit.name)
+            .join(format!("foldleak_{}__{}.lib", kit.name, corner.name)),
+    };
+
+    // libraries
+    let library = read(&library_path).map_err(|e| {
+        Error::Check(format!("kit {} corner {}: library {}: {e}", kit.name, corner.name, library_path.display()))
+    })?;
+    let kit_library = read(&kit.liberty).map_err(|e| {
+        Error::Kit(format!("kit {} Liberty {}: {e}", kit.name, kit.liberty.display()))
+    })?;
+    let unit_w = library.units.leakage_power_w;
+
+    // states and written values before any simulation
+    let mut plans = Vec::new();
+    for cell in &cells {
+        let full = kit.full_name(cell);
+        let place = Place { kit: &kit.name, corner: &corner.name, cell: &full };
+        let states = combinational(&input_pins(&kit_library, &full)?, STATE_SEED);
+        let written_cell = library
+            .cell(&full)
+            .ok_or_else(|| place.fail("(any)", format!("library {} has no such cell", library_path.display())))?;
+        let written = written_states(&place, written_cell, unit_w, &states)?;
+        plans.push((full, states, written));
+    }
+
+    // simulate or reuse
+    let version = ngspice_version()?;
+    let spiceinit = kit.spiceinit_text()?;
+    let cache = Cache::new(root.join("build/cache/oracle"));
+    let mut runs = Vec::new();
+    let mut all = Vec::new();
+    for (cell, states, written) in &plans {
+        let folder = root.join("build/oracle").join(&kit.name).join(&corner.name).join(cell);
+        let deck = render(&kit, &corner, cell, states)?;
+        fs::create_dir_all(&folder).map_err(io(&folder))?;
+        let deck_path = folder.join("oracle.sp");
+        fs::write(&deck_path, &deck.text).map_err(io(&deck_path))?;
+        let key = cache_key(&deck, &deck_path, &spiceinit, &version)?;
+
+        let whens: Vec<String> = states.iter().map(State::when).collect();
+        let start = Instant::now();
+        let (simulated, cached) = match cache.get::<Stored>(&key, |stored| complete(stored, &whens)) {
+            Some(stored) => (stored.states, true),
+            None => {
+                let powers = simulate(&kit, &corner, cell, &deck, &folder)?;
+                let simulated: Vec<StatePower> = whens
+                    .iter()
+                    .zip(powers)
+                    .map(|(when, power_w)| StatePower { when: when.clone(), power_w })
+                    .collect();
+                let stored = Stored {
+                    kit: kit.name.clone(),
+                    corner: corner.name.clone(),
+                    cell: cell.clone(),
+                    states: simulated.clone(),
+                };
+                cache.put(&key, &stored)?;
+                (simulated, false)
+            }
+        };
+        runs.push(CellRun { cell: cell.clone(), folder, key, cached, seconds: start.elapsed().as_secs_f64() });
+        all.extend(entries(cell, states, written, &simulated, corner.vdd));
+    }
+
+    let (max_error, pass) = summarise(&all);
+    let ngspice = version
+        .split_whitespace()
+        .find(|word| word.starts_with("ngspice-"))
+        .unwrap_or("ngspice, version not named")
+        .to_string();
+    Ok(Report {
+        kit: kit.name.clone(),
+        corner: corner.name.clone(),
+        vdd_v: corner.vdd,
+        temp_c: corner.temp,
+        extrapolated: kit.extrapolated(&corner),
+        library: library_path,
+        ngspice,
+        runs,
+        entries: all,
+        max_error,
+        pass,
+    })
+}
+
+// ---- report ----
+
+pub fn report_text(report: &Report) -> String {
+    let mut text = String::new();
+    let verdict = if report.pass { "pass" } else { "FAIL" };
+    let models = if report.extrapolated { ", models extrapolated" } else { "" };
+    writeln!(text, "foldleak oracle report").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "kit        {}", report.kit).unwrap();
+    writeln!(text, "corner     {} ({} V, {} C{models})", report.corner, report.vdd_v, report.temp_c).unwrap();
+    writeln!(text, "library    {}", report.library.display()).unwrap();
+    writeln!(text, "simulator  {}, ngspice -b, options {OPTIONS}", report.ngspice).unwrap();
+    writeln!(text, "bound      {} % or {} pA times vdd, whichever is larger", REL * 100.0, FLOOR_A * 1e12).unwrap();
+    writeln!(text, "result     {verdict}, largest error {:.2} %", report.max_error * 100.0).unwrap();
+
+    writeln!(text).unwrap();
+    writeln!(text, "{:<28} {:<10} {:>8}  key", "cell", "source", "seconds").unwrap();
+    for run in &report.runs {
+        let source = if run.cached { "cache" } else { "ngspice" };
+        writeln!(text, "{:<28} {:<10} {:>8.2}  {}", run.cell, source, run.seconds, run.key).unwrap();
+    }
+
+    let when_width = report.entries.iter().map(|e| e.when.len()).max().unwrap_or(4).max(4);
+    writeln!(text).unwrap();
+    writeln!(
+        text,
+        "{:<28} {:<when_width$} {:>14} {:>14} {:>10}  result",
+        "cell", "when", "written_w", "simulated_w", "error_%"
+    )
+    .unwrap();
+    for entry in &report.entries {
+        writeln!(
+            text,
+            "{:<28} {:<when_width$} {:>14.6e} {:>14.6e} {:>10.3}  {}",
+            entry.cell,
+            entry.when,
+            entry.written_w,
+            entry.simulated_w,
+            entry.error * 100.0,
+            if entry.pass { "pass" } else { "FAIL" }
+        )
+        .unwrap();
+    }
+    text
+}
+
+/// Writes the report, by default to `build/reports/oracle_KIT_CORNER.txt`.
+pub fn write_report(report: &Report, path: &Path) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        fs::create_dir_all(parent).map_err(io(parent))?;
+    }
+    write_atomic(path, &report_text(report))
+}
+
+pub fn report_path(root: &Path, kit: &str, corner: &str) -> PathBuf {
+    root.join("build/reports").join(format!("oracle_{kit}_{corner}.txt"))
+}
+
+// ---- tests ----
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn case(name: &str) -> PathBuf {
+        root().join("tests/cases/oracle").join(name)
+    }
+
+    fn pins(names: &[&str]) -> Vec<String> {
+        names.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn entry(error: f64, pass: bool) -> Entry {
+        Entry {
+            cell: "c".to_string(),
+            when: "A".to_string(),
+            written_w: 0.0,
+            simulated_w: 0.0,
+            error,
+            bound_w: 0.0,
+            pass,
+        }
+    }
+
+    const PLACE: Place = Place { kit: "sg13g2_stdcell", corner: "typ_1p20V_25C", cell: "x" };
+
+    fn when_case(cell: &str) -> Result<Vec<f64>> {
+        let library = read(&case("when_cases.lib")).unwrap();
+        let found = library.cell(cell).unwrap();
+        let place = Place { cell, ..PLACE };
+        written_states(&place, found, library.units.leakage_power_w, &combinational(&pins(&["A", "B"]), STATE_SEED))
+    }
+
+    // ---- judge ----
+
+    #[test]
+    fn relative_bound_just_inside_and_past() {
+        // 1 nW at 1.2 V: 5 % is 50 pW, above the 12 pW floor
+        for (written_w, expected) in [(1.0499e-9, true), (1.0501e-9, false), (0.9501e-9, true), (0.9499e-9, false)] {
+            let found = judge(written_w, 1e-9, 1.2);
+            assert_eq!(found.pass, expected, "written {written_w:e} W against 1e-9 W: found {found:?}, expected pass {expected}");
+            assert!((found.bound_w - 5e-11).abs() < 1e-24, "bound found {:e}, expected 5e-11", found.bound_w);
+        }
+    }
+
+    #[test]
+    fn floor_just_inside_and_past() {
+        // 1 pW at 1.2 V: the floor of 12 pW is above 5 %
+        for (written_w, expected) in [(12.9e-12, true), (13.1e-12, false)] {
+            let found = judge(written_w, 1e-12, 1.2);
+            assert_eq!(found.pass, expected, "written {written_w:e} W against 1e-12 W: found {found:?}, expected pass {expected}");
+            assert!((found.bound_w - 12e-12).abs() < 1e-24, "bound found {:e}, expected 12e-12", found.bound_w);
+        }
+        let found = judge(0.0, 12.1e-12, 1.2);
+        assert!(!found.pass, "written 0 W against 12.1 pW: found {found:?}, expected a fail");
+        let found = judge(0.0, 11.9e-12, 1.2);
+        assert!(found.pass, "written 0 W against 11.9 pW: found {found:?}, expected a pass");
+    }
+
+    #[test]
+    fn bound_takes_the_larger_term() {
+        // floor larger, then relative term larger
+        let found = judge(0.0, 100e-12, 1.8).bound_w;
+        assert!((found - 18e-12).abs() < 1e-24, "found {found:e}, expected 18e-12");
+        let found = judge(0.0, 1e-9, 0.5).bound_w;
+        assert!((found - 50e-12).abs() < 1e-24, "found {found:e}, expected 50e-12");
+    }
+
+    #[test]
+    fn error_is_relative_to_simulated() {
+        let found = judge(1.1e-9, 1e-9, 1.2).error;
+        assert!((found - 0.1).abs() < 1e-12, "found {found}, expected 0.1");
+        let found = judge(1e-12, 0.0, 1.2);
+        assert_eq!(found.error, f64::INFINITY, "found {found:?}, expected an infinite error");
+        let found = judge(f64::NAN, 1e-9, 1.2);
+        assert!(!found.pass, "a NaN written value passed: {found:?}");
+    }
+
+    #[test]
+    fn summary_takes_the_largest_error_in_either_order() {
+        let small = entry(0.01, true);
+        let large = entry(0.04, true);
+        for entries in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let (found, pass) = summarise(&entries);
+            assert_eq!(found, 0.04, "found {found}, expected 0.04");
+            assert!(pass);
+        }
+        let (_, pass) = summarise(&[small, entry(0.06, false)]);
+        assert!(!pass, "a failed entry left the summary passing");
+        let (_, pass) = summarise(&[]);
+        assert!(!pass, "an empty check passed");
+    }
+
+    // ---- written states ----
+
+    #[test]
+    fn every_state_once_in_any_order() {
+        let found = when_case("good").unwrap();
+        let expected = [10e-12, 20e-12, 30e-12, 40e-12];
+        for (found, expected) in found.iter().zip(expected) {
+            assert!((found - expected).abs() < 1e-24, "found {found:e} W, expected {expected:e} W");
+        }
+    }
+
+    fn fails_with(cell: &str, words: &[&str]) {
+        let err = when_case(cell).unwrap_err().to_string();
+        for word in ["sg13g2_stdcell", "typ_1p20V_25C", cell].iter().chain(words) {
+            assert!(err.contains(word), "error for {cell} lacks '{word}': {err}");
+        }
+    }
+
+    #[test]
+    fn missing_when_fails() {
+        fails_with("no_when", &["no when", "group 3"]);
+    }
+
+    #[test]
+    fn doubly_matched_state_fails() {
+        fails_with("twice", &["state A&B", "written twice"]);
+    }
+
+    #[test]
+    fn partial_when_matching_two_states_fails() {
+        fails_with("partial", &["state A:", "matches 2 states"]);
+    }
+
+    #[test]
+    fn unknown_pin_fails() {
+        fails_with("unknown_pin", &["state A&C", "names C"]);
+    }
+
+    #[test]
+    fn missing_state_fails() {
+        fails_with("missing_state", &["state A&B", "not written"]);
+    }
+
+    #[test]
+    fn garbled_when_fails() {
+        fails_with("garbled_when", &["state A&|B"]);
+    }
+
+    #[test]
+    fn nw_values_under_uw_unit_fail() {
+        // made-up simulated figures of the two states
+        let simulated = [
+            StatePower { when: "!A".to_string(), power_w: 40e-12 },
+            StatePower { when: "A".to_string(), power_w: 80e-12 },
+        ];
+        let states = combinational(&pins(&["A"]), STATE_SEED);
+        let judged = |name: &str| {
+            let library = read(&case(name)).unwrap();
+            let cell = library.cell("sg13g2_inv_1").unwrap();
+            let place = Place { cell: "sg13g2_inv_1", ..PLACE };
+            let written = written_states(&place, cell, library.units.leakage_power_w, &states).unwrap();
+            summarise(&entries("sg13g2_inv_1", &states, &written, &simulated, 1.2))
+        };
+
+        let (error, pass) = judged("inv_1_nw_under_uw.lib");
+        assert!(!pass, "nW values under a uW unit passed with error {error}");
+        assert!((error - 999.0).abs() < 1e-6, "error found {error}, expected 999");
+
+        let (error, pass) = judged("inv_1_nw.lib");
+        assert!(pass && error < 1e-9, "the same values under a nW unit: found pass {pass} error {error}, expected a pass at 0");
+    }
+
+    // ---- run ----
+
+    #[test]
+    fn missing_library_fails() {
+        let gone = case("no_such.lib");
+        let err = run(&root(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["inv_1"]), Some(&gone)).unwrap_err().to_string();
+        for word in ["sg13g2_stdcell", "typ_1p20V_25C", "no_such.lib"] {
+            assert!(err.contains(word), "error lacks '{word}': {err}");
+        }
+    }
+
+    #[test]
+    fn missing_cell_fails() {
+        let lib = case("inv_1_nw.lib");
+        let err = run(&root(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["nand2_1"]), Some(&lib)).unwrap_err().to_string();
+        for word in ["sg13g2_stdcell", "typ_1p20V_25C", "sg13g2_nand2_1", "has no such cell"] {
+            assert!(err.contains(word), "error lacks '{word}': {err}");
+        }
+    }
+
+    #[test]
+    fn nokit_fails() {
+        let lib = case("inv_1_nw.lib");
+        let err = run(&root(), "nokit", "typ_1p20V_25C", &[], Some(&lib)).unwrap_err().to_string();
+        assert!(err.contains("unknown kit 'nokit'"), "found: {err}");
+    }
+
+    #[test]
+    fn stored_entry_with_wrong_states_misses() {
+        let whens = pins(&["!A", "A"]);
+        let stored = |states: &[(&str, f64)]| Stored {
+            kit: "sg13g2_stdcell".to_string(),
+            corner: "typ_1p20V_25C".to_string(),
+            cell: "sg13g2_inv_1".to_string(),
+            states: states.iter().map(|(when, power_w)| StatePower { when: when.to_string(), power_w: *power_w }).collect(),
+        };
+        assert!(complete(&stored(&[("!A", 1e-11), ("A", 2e-11)]), &whens));
+        assert!(!complete(&stored(&[("!A", 1e-11)]), &whens), "one state of two was a hit");
+        assert!(!complete(&stored(&[("!A", 1e-11), ("A", 2e-11), ("A", 2e-11)]), &whens), "three states of two was a hit");
+        assert!(!complete(&stored(&[("A", 2e-11), ("!A", 1e-11)]), &whens), "states out of order was a hit");
+        assert!(!complete(&stored(&[("!A", 1e-11), ("A", f64::NAN)]), &whens), "a NaN state was a hit");
+    }
+
+    // ---- deck ----
+
+    fn nand2_deck() -> Deck {
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let corner = kit.corner("typ_1p20V_25C").unwrap();
+        let states = combinational(&pins(&["A", "B"]), STATE_SEED);
+        render(&kit, corner, "sg13g2_nand2_1", &states).unwrap()
+    }
+
+    #[test]
+    fn nand2_deck_holds_four_instances_with_own_sources() {
+        let deck = nand2_deck();
+        let lines: Vec<&str> = deck.text.lines().collect();
+        assert_eq!(lines[0], "foldleak oracle sg13g2_stdcell typ_1p20V_25C sg13g2_nand2_1");
+        assert!(deck.text.contains("\n.temp 25\n"), "no .temp 25 in\n{}", deck.text);
+        assert!(deck.text.contains(&format!("\n.options {OPTIONS}\n")), "no options in\n{}", deck.text);
+        assert!(deck.text.contains("/cornerMOSlv.lib mos_tt\n"), "no model section in\n{}", deck.text);
+        assert!(deck.text.contains(".include /") && deck.text.contains("/sg13g2_stdcell.spice\n"), "no netlist in\n{}", deck.text);
+
+        // ports Y A B VDD VSS; states in counting order
+        let expected = [
+            "x0  s0_y s0_a s0_b s0_vdd s0_vss  sg13g2_nand2_1",
+            "x1  s1_y s1_a s1_b s1_vdd s1_vss  sg13g2_nand2_1",
+            "x2  s2_y s2_a s2_b s2_vdd s2_vss  sg13g2_nand2_1",
+            "x3  s3_y s3_a s3_b s3_vdd s3_vss  sg13g2_nand2_1",
+        ];
+        let instances: Vec<&str> = lines.iter().copied().filter(|l| l.starts_with('x')).collect();
+        assert_eq!(instances, expected);
+
+        let levels = [("0", "0"), ("0", "1.2"), ("1.2", "0"), ("1.2", "1.2")];
+        for (index, (a, b)) in levels.iter().enumerate() {
+            for (pin, volts) in [("vdd", "1.2"), ("vss", "0"), ("a", a), ("b", b)] {
+                let words = [format!("v{index}_{pin}"), format!("s{index}_{pin}"), "0".to_string(), volts.to_string()];
+                let found = lines.iter().any(|l| l.split_whitespace().eq(words.iter().map(String::as_str)));
+                assert!(found, "no source line {words:?} in\n{}", deck.text);
+                assert!(deck.text.contains(&format!("\nprint v{index}_{pin}#branch\n")), "no print of v{index}_{pin}");
+            }
+        }
+        let sources = lines.iter().filter(|l| l.starts_with('v')).count();
+        assert_eq!(sources, 16, "source lines found {sources}, expected 16");
+        assert_eq!(deck.sources.len(), 4, "source groups found {}, expected 4", deck.sources.len());
+        assert!(!deck.text.contains('{'), "unfilled field in\n{}", deck.text);
+    }
+
+    #[test]
+    fn template_fields_must_match() {
+        let values = [("a", "1".to_string())];
+        assert_eq!(fill("x {a} y", &values).unwrap(), "x 1 y");
+        assert!(fill("x {b} y", &values).is_err(), "an unknown field was filled");
+        assert!(fill("x y", &values).is_err(), "an unused field passed");
+        assert!(fill("x {a y", &values).is_err(), "an unclosed field passed");
+    }
+
+    // ---- batch output ----
+
+    fn two_sources() -> Deck {
+        Deck {
+            text: String::new(),
+            sources: vec![vec![
+                Source { name: "v0_vdd".to_string(), volts: 1.2 },
+                Source { name: "v0_a".to_string(), volts: 1.2 },
+            ]],
+        }
+    }
+
+    const TEMP_LINE: &str = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n";
+
+    #[test]
+    fn power_is_minus_v_times_i() {
+        let output = format!("{TEMP_LINE}v0_vdd#branch = -3.0e-11\nv0_a#branch = -1.0e-11\n");
+        let found = parse_output(&output, &two_sources(), 25.0).unwrap();
+        assert!((found[0] - 4.8e-11).abs() < 1e-24, "found {:e} W, expected 4.8e-11 W", found[0]);
+    }
+
+    #[test]
+    fn missing_or_garbled_current_fails() {
+        let cases = [
+            (format!("{TEMP_LINE}v0_vdd#branch = -3.0e-11\n"), "no current for v0_a"),
+            (format!("{TEMP_LINE}v0_vdd#branch = -3.0e-11\nv0_a#branch = -1.0e-1x\n"), "unparsed line"),
+            (format!("{TEMP_LINE}v0_vdd#branch = -3.0e-11\nv0_a#branch = nan\n"), "unparsed line"),
+            (format!("{TEMP_LINE}v0_vdd#branch = -3.0e-11\nv0_a#branch = 1e-11\nv0_a#branch = 1e-11\n"), "printed twice"),
+            (format!("{TEMP_LINE}v0_vdd#branch = 1\nv0_a#branch = 1\nv9_a#branch = 1\n"), "does not hold"),
+            ("v0_vdd#branch = 1\nv0_a#branch = 1\n".to_string(), "no 'Doing analysis"),
+            (format!("{}v0_vdd#branch = 1\nv0_a#branch = 1\n", TEMP_LINE.replace("25.0", "125.0")), "solved at 125"),
+        ];
+        for (output, expected) in cases {
+            let err = parse_output(&output, &two_sources(), 25.0).unwrap_err().to_string();
+            assert!(err.contains(expected), "found '{err}', expected '{expected}' for\n{output}");
+        }
+    }
+
+    #[test]
+    fn trouble_line_fails() {
+        let err = check_lines("Circuit: x\n", "Error: unknown subckt: x0 s0_a sg13g2_nand9_1\n").unwrap_err();
+        assert!(err.contains("sg13g2_nand9_1"), "found '{err}'");
+        assert!(check_lines("Circuit: x\n", "").is_ok());
+    }
+
+    // ---- ngspice ----
+
+    #[test]
+    fn inv_1_batch_run() {
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let corner = kit.corner("typ_1p20V_25C").unwrap();
+        kit.apply_env();
+        let states = combinational(&pins(&["A"]), STATE_SEED);
+        let deck = render(&kit, corner, "sg13g2_inv_1", &states).unwrap();
+        let folder = std::env::temp_dir().join(format!("foldleak-oracle-inv-{}", std::process::id()));
+        let powers = simulate(&kit, corner, "sg13g2_inv_1", &deck, &folder).unwrap();
+
+        assert_eq!(powers.len(), 2, "states found {}, expected 2", powers.len());
+        let (low, high) = (powers[0], powers[1]);
+        eprintln!("sg13g2_inv_1 typ_1p20V_25C: !A {low:e} W, A {high:e} W");
+        assert!(low > 0.0 && high > 0.0, "state power found !A {low:e} W and A {high:e} W, expected both positive");
+        assert!(high > low, "found A {high:e} W against !A {low:e} W, expected A high to draw more");
+        let _ = fs::remove_dir_all(&folder);
+    }
+}
