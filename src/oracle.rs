@@ -417,11 +417,13 @@ pub fn parse_output(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<f64>> 
 
 // ---- batch run ----
 
-/// Every output line goes through the session's classifier; the first hit fails.
+/// Every output line goes through the session's classifier, marked with its
+/// stream as SendChar marks it, so that any stderr line fails.
 fn check_lines(stdout: &str, stderr: &str) -> std::result::Result<(), String> {
-    for line in stdout.lines().chain(stderr.lines()) {
-        if let Some(reason) = trouble(line) {
-            return Err(format!("{reason}: '{}'", line.trim()));
+    let marked = stdout.lines().map(|line| ("stdout", line)).chain(stderr.lines().map(|line| ("stderr", line)));
+    for (stream, line) in marked {
+        if let Some(reason) = trouble(&format!("{stream} {line}")) {
+            return Err(format!("{reason} on {stream}: '{}'", line.trim()));
         }
     }
     Ok(())
@@ -966,8 +968,10 @@ mod tests {
     #[test]
     fn trouble_line_fails() {
         let err = check_lines("Circuit: x\n", "Error: unknown subckt: x0 s0_a sg13g2_nand9_1\n").unwrap_err();
-        assert!(err.contains("sg13g2_nand9_1"), "found '{err}'");
-        assert!(check_lines("Circuit: x\n", "").is_ok());
+        assert!(err.contains("sg13g2_nand9_1") && err.contains("stderr"), "found '{err}'");
+        let err = check_lines("Circuit: x\nWarning: Dynamic gmin stepping completed\n", "").unwrap_err();
+        assert!(err.contains("gmin"), "found '{err}'");
+        assert!(check_lines("Circuit: x\nNo. of Data Rows : 1\n", "").is_ok());
     }
 
     // ---- ngspice ----
