@@ -18,7 +18,6 @@ use crate::spice::session::Session;
 
 pub const GMIN: f64 = 1e-18;
 pub const GMIN_CHECK: f64 = 1e-17;
-pub const OPTIONS: &str = "gmin=1e-18 abstol=1e-18 vntol=1e-9 itl1=1000";
 pub const GMIN_REL: f64 = 0.01;
 pub const GMIN_FLOOR_A: f64 = 0.2e-12;
 pub const SAMPLE_SEED: u64 = 0x5eed_f01d;
@@ -29,6 +28,10 @@ const RAMP_START: f64 = 0.1e-9;
 const RAMP_EDGE: f64 = 100e-12;
 const RAMP_HOLD: f64 = 1.1e-9;
 const TRAN_STEP: f64 = 5e-12;
+
+/// The ramps move femtocoulombs, so abstol=1e-18 buys nothing there and stalls sky130's
+/// first timestep on some pins.
+pub const CAP_OPTION: &str = "option abstol=1e-15";
 
 /// Everything one worker needs, resolved from the kit before ngspice starts.
 pub struct Job {
@@ -125,7 +128,7 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
     let inputs: Vec<String> = job
         .inputs
         .iter()
-        .map(|pin| format!("{:<8} {:<8} 0  dc 0  pwl(0 0 1 0)", source(pin), node(pin)))
+        .map(|pin| format!("{:<8} {:<8} 0  dc 0", source(pin), node(pin)))
         .collect();
     let ports: Vec<String> = job.subckt.ports.iter().map(|p| node(p)).collect();
     let instance = format!("xdut {} {}", ports.join(" "), job.subckt.name);
@@ -140,7 +143,7 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
             ("section", kit.section(corner)?.to_string()),
             ("netlist", "cell.sp".to_string()),
             ("temp", format!("{}", corner.temp)),
-            ("options", OPTIONS.to_string()),
+            ("options", kit.options.clone()),
             ("supplies", supplies.join("\n")),
             ("inputs", inputs.join("\n")),
             ("instance", instance),
@@ -240,7 +243,7 @@ impl Solver<'_> {
 
     fn solve(&mut self, state: &State) -> Result<(f64, Vec<Reading>)> {
         self.set_inputs(state)?;
-        self.command("op")?;
+        self.command("op").map_err(|e| self.job.fail(format!("state {}: {e}", state.when())))?;
         let mut readings = Vec::new();
         for (src, volts) in &self.sources {
             let values = self.vector(&format!("{}#branch", src.name))?;
@@ -328,14 +331,14 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     // cache key
     let gmin_commands = [format!("option gmin={GMIN_CHECK:e}"), format!("option gmin={GMIN:e}")];
     let mut key = KeyBuilder::new();
-    key.text("deck", &deck).text("spiceinit", &spiceinit).text("options", OPTIONS);
+    key.text("deck", &deck).text("spiceinit", &spiceinit).text("options", &job.kit.options);
     for file in include_closure(&deck_path)? {
         key.file(&file)?;
     }
     for file in osdi_files(&spiceinit)? {
         key.file(&file)?;
     }
-    for command in &gmin_commands {
+    for command in gmin_commands.iter().map(String::as_str).chain([CAP_OPTION]) {
         key.text("command", command);
     }
     for state in &job.states {
@@ -409,6 +412,7 @@ fn simulate(
     solver.command(&gmin_commands[1])?;
 
     // pin capacitance
+    solver.command(CAP_OPTION)?;
     let mut capacitance = Vec::new();
     for pin in &job.inputs {
         capacitance.push(solver.capacitance(pin)?);
@@ -425,7 +429,7 @@ fn simulate(
         extrapolated: job.kit.extrapolated(&job.corner),
         key: key.to_string(),
         ngspice: ngspice.to_string(),
-        options: vec![format!(".options {OPTIONS}"), gmin_commands[0].clone(), gmin_commands[1].clone()],
+        options: vec![format!(".options {}", job.kit.options), gmin_commands[0].clone(), gmin_commands[1].clone(), CAP_OPTION.to_string()],
         sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
         states,
         capacitance,

@@ -48,8 +48,10 @@ impl Args {
             .ok_or_else(|| Error::Usage(format!("{} needs --{name}\n{USAGE}", self.command)))
     }
 
-    fn root(&self) -> PathBuf {
-        PathBuf::from(self.options.get("root").map(String::as_str).unwrap_or("."))
+    /// Absolute, because the worker changes into its run folder.
+    fn root(&self) -> Result<PathBuf> {
+        let root = self.options.get("root").map(String::as_str).unwrap_or(".");
+        fs::canonicalize(root).map_err(io(root))
     }
 
     fn check_known(&self, known: &[&str]) -> Result<()> {
@@ -95,7 +97,7 @@ fn header(root: &Path, kit_name: &str, corner_name: &str) -> Result<()> {
 
 fn run() -> Result<()> {
     let args = parse_args()?;
-    let root = args.root();
+    let root = args.root()?;
     match args.command.as_str() {
         "characterise" => {
             args.check_known(&["kit", "corner", "cell"])?;

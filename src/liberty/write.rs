@@ -65,6 +65,12 @@ fn number(value: f64) -> String {
     format!("{value:.6e}")
 }
 
+/// Plain decimal with at most six places, for areas.
+fn decimal(value: f64) -> String {
+    let text = format!("{value:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
 // ---- header ----
 
 pub fn header(kit: &Kit, corner: &Corner, units: &Units, ngspice: &str) -> Result<String> {
@@ -151,7 +157,7 @@ pub fn cell(results: &Results, view: &CellView, units: &Units) -> Result<String>
 
     let mut out = String::new();
     let _ = writeln!(out, "  cell ({}) {{", view.name);
-    let _ = writeln!(out, "    area : {};", view.area_um2);
+    let _ = writeln!(out, "    area : {};", decimal(view.area_um2));
     let _ = writeln!(out, "    cell_leakage_power : {};", watts(cell_leakage_w(results)?));
 
     // supplies
