@@ -12,13 +12,14 @@ use std::time::Instant;
 use serde::{Deserialize, Serialize};
 
 use crate::cache::{include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
+use crate::characterise::{OPTIONS, SAMPLE_SEED};
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
 use crate::liberty::read::{read, Cell, Library};
 use crate::logic::{combinational, parse_when, State};
 use crate::spice::trouble;
 
-// ---- bounds and options ----
+// ---- bounds ----
 
 /// Relative bound on a written state against its instance.
 pub const REL: f64 = 0.05;
@@ -26,11 +27,6 @@ pub const REL: f64 = 0.05;
 /// Current floor of the bound, multiplied by the corner's supply.
 pub const FLOOR_A: f64 = 10e-12;
 
-pub const OPTIONS: &str = "gmin=1e-18 abstol=1e-18 vntol=1e-9 itl1=1000";
-
-/// Seed of the state sample for cells with more than 10 inputs. It must equal
-/// the worker's SAMPLE_SEED, or a sampled cell's states will not match.
-pub const STATE_SEED: u64 = 0x5eed_f01d;
 
 // ---- results ----
 
@@ -218,6 +214,7 @@ fn entries(cell: &str, states: &[State], written_w: &[f64], simulated: &[StatePo
 #[derive(Debug, Clone, PartialEq)]
 pub struct Source {
     pub name: String,
+    pub node: String,
     pub volts: f64,
 }
 
@@ -296,9 +293,8 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
 
     // lines per state
     let mut sources: Vec<Vec<Source>> = Vec::new();
-    let mut blocks: Vec<(String, Vec<(String, String, f64)>, String)> = Vec::new();
+    let mut blocks: Vec<(String, String)> = Vec::new();
     for (index, state) in states.iter().enumerate() {
-        let mut lines = Vec::new();
         let mut state_sources = Vec::new();
         let mut connections = Vec::new();
         for port in &subckt.ports {
@@ -313,28 +309,27 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
             };
             if let Some(volts) = volts {
                 let name = format!("v{index}_{}", port.to_ascii_lowercase());
-                lines.push((name.clone(), node.clone(), volts));
-                state_sources.push(Source { name, volts });
+                state_sources.push(Source { name, node: node.clone(), volts });
             }
             connections.push(node);
         }
         sources.push(state_sources);
         let when = state.when();
         let label = if when.is_empty() { format!("* state {index}") } else { format!("* state {index}  {when}") };
-        blocks.push((label, lines, format!("x{index}  {}  {cell}", connections.join(" "))));
+        blocks.push((label, format!("x{index}  {}  {cell}", connections.join(" "))));
     }
 
     // aligned columns
-    let name_width = blocks.iter().flat_map(|b| b.1.iter().map(|l| l.0.len())).max().unwrap_or(1);
-    let node_width = blocks.iter().flat_map(|b| b.1.iter().map(|l| l.1.len())).max().unwrap_or(1);
+    let name_width = sources.iter().flatten().map(|s| s.name.len()).max().unwrap_or(1);
+    let node_width = sources.iter().flatten().map(|s| s.node.len()).max().unwrap_or(1);
     let mut text = String::new();
     let mut prints = String::new();
-    for (label, lines, instance) in &blocks {
+    for ((label, instance), state_sources) in blocks.iter().zip(&sources) {
         if !text.is_empty() {
             text.push('\n');
         }
         writeln!(text, "{label}").unwrap();
-        for (name, node, volts) in lines {
+        for Source { name, node, volts } in state_sources {
             writeln!(text, "{name:<name_width$}  {node:<node_width$}  0  {volts}").unwrap();
             writeln!(prints, "print {name}#branch").unwrap();
         }
@@ -457,8 +452,8 @@ pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, folder: &Pa
     let spiceinit = folder.join(".spiceinit");
     fs::write(&spiceinit, kit.spiceinit_text()?).map_err(io(&spiceinit))?;
 
-    // HOME is pointed at the run folder as well, although ngspice reads the
-    // start-up file of the current folder first.
+    // ngspice reads the home folder's start-up file only when the current
+    // folder has none. HOME is pointed at the run folder all the same.
     let output = Command::new("ngspice")
         .arg("-b")
         .arg("oracle.sp")
@@ -512,6 +507,10 @@ pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&
     let corner = kit.corner(corner)?.clone();
     kit.apply_env();
     let cells: Vec<String> = if cells.is_empty() { kit.cells.clone() } else { cells.to_vec() };
+    let distinct: BTreeSet<String> = cells.iter().map(|cell| kit.full_name(cell)).collect();
+    if distinct.len() != cells.len() {
+        return Err(Error::Usage(format!("cell list {} names a cell twice", cells.join(","))));
+    }
     let library_path = match lib {
         Some(path) => path.to_path_buf(),
         None => root
@@ -534,7 +533,7 @@ pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&
     for cell in &cells {
         let full = kit.full_name(cell);
         let place = Place { kit: &kit.name, corner: &corner.name, cell: &full };
-        let states = combinational(&input_pins(&kit_library, &full)?, STATE_SEED);
+        let states = combinational(&input_pins(&kit_library, &full)?, SAMPLE_SEED);
         let written_cell = library
             .cell(&full)
             .ok_or_else(|| place.fail("(any)", format!("library {} has no such cell", library_path.display())))?;
@@ -549,7 +548,8 @@ pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&
     let mut runs = Vec::new();
     let mut all = Vec::new();
     for (cell, states, written) in &plans {
-        let folder = root.join("build/oracle").join(&kit.name).join(&corner.name).join(cell);
+        let short = cell.strip_prefix(&kit.prefix).unwrap_or(cell);
+        let folder = root.join("build/oracle").join(&kit.name).join(&corner.name).join(short);
         let deck = render(&kit, &corner, cell, states)?;
         fs::create_dir_all(&folder).map_err(io(&folder))?;
         let deck_path = folder.join("oracle.sp");
@@ -696,7 +696,7 @@ mod tests {
         let library = read(&case("when_cases.lib")).unwrap();
         let found = library.cell(cell).unwrap();
         let place = Place { cell, ..PLACE };
-        written_states(&place, found, library.units.leakage_power_w, &combinational(&pins(&["A", "B"]), STATE_SEED))
+        written_states(&place, found, library.units.leakage_power_w, &combinational(&pins(&["A", "B"]), SAMPLE_SEED))
     }
 
     // ---- judge ----
@@ -814,7 +814,7 @@ mod tests {
             StatePower { when: "!A".to_string(), power_w: 40e-12 },
             StatePower { when: "A".to_string(), power_w: 80e-12 },
         ];
-        let states = combinational(&pins(&["A"]), STATE_SEED);
+        let states = combinational(&pins(&["A"]), SAMPLE_SEED);
         let judged = |name: &str| {
             let library = read(&case(name)).unwrap();
             let cell = library.cell("sg13g2_inv_1").unwrap();
@@ -879,7 +879,7 @@ mod tests {
     fn nand2_deck() -> Deck {
         let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
         let corner = kit.corner("typ_1p20V_25C").unwrap();
-        let states = combinational(&pins(&["A", "B"]), STATE_SEED);
+        let states = combinational(&pins(&["A", "B"]), SAMPLE_SEED);
         render(&kit, corner, "sg13g2_nand2_1", &states).unwrap()
     }
 
@@ -889,7 +889,8 @@ mod tests {
         let lines: Vec<&str> = deck.text.lines().collect();
         assert_eq!(lines[0], "foldleak oracle sg13g2_stdcell typ_1p20V_25C sg13g2_nand2_1");
         assert!(deck.text.contains("\n.temp 25\n"), "no .temp 25 in\n{}", deck.text);
-        assert!(deck.text.contains(&format!("\n.options {OPTIONS}\n")), "no options in\n{}", deck.text);
+        let options = "\n.options gmin=1e-18 abstol=1e-18 vntol=1e-9 itl1=1000\n";
+        assert!(deck.text.contains(options), "no '{}' in\n{}", options.trim(), deck.text);
         assert!(deck.text.contains("/cornerMOSlv.lib mos_tt\n"), "no model section in\n{}", deck.text);
         assert!(deck.text.contains(".include /") && deck.text.contains("/sg13g2_stdcell.spice\n"), "no netlist in\n{}", deck.text);
 
@@ -933,8 +934,8 @@ mod tests {
         Deck {
             text: String::new(),
             sources: vec![vec![
-                Source { name: "v0_vdd".to_string(), volts: 1.2 },
-                Source { name: "v0_a".to_string(), volts: 1.2 },
+                Source { name: "v0_vdd".to_string(), node: "s0_vdd".to_string(), volts: 1.2 },
+                Source { name: "v0_a".to_string(), node: "s0_a".to_string(), volts: 1.2 },
             ]],
         }
     }
@@ -981,7 +982,7 @@ mod tests {
         let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
         let corner = kit.corner("typ_1p20V_25C").unwrap();
         kit.apply_env();
-        let states = combinational(&pins(&["A"]), STATE_SEED);
+        let states = combinational(&pins(&["A"]), SAMPLE_SEED);
         let deck = render(&kit, corner, "sg13g2_inv_1", &states).unwrap();
         let folder = std::env::temp_dir().join(format!("foldleak-oracle-inv-{}", std::process::id()));
         let powers = simulate(&kit, corner, "sg13g2_inv_1", &deck, &folder).unwrap();
@@ -992,5 +993,22 @@ mod tests {
         assert!(low > 0.0 && high > 0.0, "state power found !A {low:e} W and A {high:e} W, expected both positive");
         assert!(high > low, "found A {high:e} W against !A {low:e} W, expected A high to draw more");
         let _ = fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn nw_under_uw_library_fails_the_run() {
+        let lib = case("inv_1_nw_under_uw.lib");
+        let report = run(&root(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["inv_1"]), Some(&lib)).unwrap();
+        assert!(!report.pass, "the run passed with largest error {}", report.max_error);
+        assert_eq!(report.entries.len(), 2, "entries found {}, expected 2", report.entries.len());
+        assert!(report.max_error > 900.0, "largest error found {}, expected above 900", report.max_error);
+
+        let path = std::env::temp_dir().join(format!("foldleak-oracle-report-{}.txt", std::process::id()));
+        write_report(&report, &path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        for word in ["sg13g2_stdcell", "typ_1p20V_25C", "inv_1_nw_under_uw.lib", "ngspice-", "FAIL"] {
+            assert!(text.contains(word), "report lacks '{word}':\n{text}");
+        }
+        let _ = fs::remove_file(&path);
     }
 }
