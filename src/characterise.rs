@@ -159,10 +159,11 @@ pub fn power(readings: &[Reading]) -> f64 {
     -readings.iter().map(|r| r.volts * r.current_a).sum::<f64>()
 }
 
-/// The re-solve at ten times gmin must agree within 1% or 0.2 pA, whichever is larger.
+/// The re-solve at ten times gmin must agree within 1% (of the smaller) or 0.2 pA,
+/// whichever is larger.
 pub fn gmin_agrees(power_w: f64, check_w: f64, vdd: f64) -> std::result::Result<(), String> {
     let diff_a = (power_w - check_w).abs() / vdd;
-    let bound_a = (GMIN_REL * power_w.abs() / vdd).max(GMIN_FLOOR_A);
+    let bound_a = (GMIN_REL * power_w.abs().min(check_w.abs()) / vdd).max(GMIN_FLOOR_A);
     if diff_a <= bound_a {
         Ok(())
     } else {
@@ -489,10 +490,11 @@ mod tests {
 
     #[test]
     fn charge_with_the_wrong_sign_fails() {
-        let time = [0.0, 1e-10, 2e-10, 3e-10];
-        let current = [0.0, 1e-5, 0.0, 0.0];
-        assert!(charge_over_swing(&time, &current, [0.0, 1.5e-10, 3e-10], 1.0).is_err());
-        assert!(charge_over_swing(&time, &current[..2], [0.0, 1.5e-10, 3e-10], 1.0).is_err());
+        // current into the source while the pin rises
+        let time = [0.0, 1e-10, 2e-10, 3e-10, 4e-10];
+        let current = [0.0, 1e-5, 0.0, 0.0, 0.0];
+        assert!(charge_over_swing(&time, &current, [0.0, 2.5e-10, 4e-10], 1.0).is_err());
+        assert!(charge_over_swing(&time, &current[..2], [0.0, 2.5e-10, 4e-10], 1.0).is_err());
     }
 
     #[test]

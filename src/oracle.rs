@@ -12,7 +12,7 @@ use std::time::Instant;
 use serde::{Deserialize, Serialize};
 
 use crate::cache::{include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
-use crate::characterise::{OPTIONS, SAMPLE_SEED};
+use crate::characterise::SAMPLE_SEED;
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
 use crate::liberty::read::{read, Cell, Library};
@@ -80,6 +80,7 @@ pub struct Report {
     pub extrapolated: bool,
     pub library: PathBuf,
     pub ngspice: String,
+    pub options: String,
     pub runs: Vec<CellRun>,
     pub entries: Vec<Entry>,
     pub max_error: f64,
@@ -347,7 +348,7 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
             ("section", section.to_string()),
             ("netlist", kit.netlist.display().to_string()),
             ("temp", format!("{}", corner.temp)),
-            ("options", OPTIONS.to_string()),
+            ("options", kit.options.clone()),
             ("states", text.trim_end().to_string()),
             ("prints", prints.trim_end().to_string()),
         ],
@@ -595,6 +596,7 @@ pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&
         extrapolated: kit.extrapolated(&corner),
         library: library_path,
         ngspice,
+        options: kit.options.clone(),
         runs,
         entries: all,
         max_error,
@@ -613,7 +615,7 @@ pub fn report_text(report: &Report) -> String {
     writeln!(text, "kit        {}", report.kit).unwrap();
     writeln!(text, "corner     {} ({} V, {} C{models})", report.corner, report.vdd_v, report.temp_c).unwrap();
     writeln!(text, "library    {}", report.library.display()).unwrap();
-    writeln!(text, "simulator  {}, ngspice -b, options {OPTIONS}", report.ngspice).unwrap();
+    writeln!(text, "simulator  {}, ngspice -b, options {}", report.ngspice, report.options).unwrap();
     writeln!(text, "bound      {} % or {} pA times vdd, whichever is larger", REL * 100.0, FLOOR_A * 1e12).unwrap();
     writeln!(text, "result     {verdict}, largest error {:.2} %", report.max_error * 100.0).unwrap();
 
@@ -889,7 +891,7 @@ mod tests {
         let lines: Vec<&str> = deck.text.lines().collect();
         assert_eq!(lines[0], "foldleak oracle sg13g2_stdcell typ_1p20V_25C sg13g2_nand2_1");
         assert!(deck.text.contains("\n.temp 25\n"), "no .temp 25 in\n{}", deck.text);
-        let options = "\n.options gmin=1e-18 abstol=1e-18 vntol=1e-9 itl1=1000\n";
+        let options = "\n.options gmin=1e-18 abstol=1e-16 vntol=1e-9 itl1=1000\n";
         assert!(deck.text.contains(options), "no '{}' in\n{}", options.trim(), deck.text);
         assert!(deck.text.contains("/cornerMOSlv.lib mos_tt\n"), "no model section in\n{}", deck.text);
         assert!(deck.text.contains(".include /") && deck.text.contains("/sg13g2_stdcell.spice\n"), "no netlist in\n{}", deck.text);
