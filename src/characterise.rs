@@ -19,7 +19,8 @@ use crate::spice::session::Session;
 pub const GMIN: f64 = 1e-18;
 pub const GMIN_CHECK: f64 = 1e-17;
 pub const GMIN_REL: f64 = 0.01;
-pub const GMIN_FLOOR_A: f64 = 0.2e-12;
+/// 0.43 fA was the largest shift seen on any state of the first libraries.
+pub const GMIN_FLOOR_A: f64 = 1e-15;
 pub const SAMPLE_SEED: u64 = 0x5eed_f01d;
 
 // ---- pin capacitance ramp ----
@@ -159,7 +160,7 @@ pub fn power(readings: &[Reading]) -> f64 {
     -readings.iter().map(|r| r.volts * r.current_a).sum::<f64>()
 }
 
-/// The re-solve at ten times gmin must agree within 1% (of the smaller) or 0.2 pA,
+/// The re-solve at ten times gmin must agree within 1% (of the smaller) or 1 fA,
 /// whichever is larger.
 pub fn gmin_agrees(power_w: f64, check_w: f64, vdd: f64) -> std::result::Result<(), String> {
     let diff_a = (power_w - check_w).abs() / vdd;
@@ -460,10 +461,10 @@ mod tests {
         assert!(gmin_agrees(100e-12, 100.99e-12, vdd).is_ok());
         assert!(gmin_agrees(100e-12, 101.01e-12, vdd).is_err());
         assert!(gmin_agrees(101.01e-12, 100e-12, vdd).is_err());
-        // floor of 0.2 pA for small states
-        assert!(gmin_agrees(1e-12, 1.19e-12, vdd).is_ok());
-        assert!(gmin_agrees(1e-12, 1.21e-12, vdd).is_err());
-        assert!(gmin_agrees(1.21e-12, 1e-12, vdd).is_err());
+        // floor of 1 fA for small states
+        assert!(gmin_agrees(10e-15, 10.99e-15, vdd).is_ok());
+        assert!(gmin_agrees(10e-15, 11.01e-15, vdd).is_err());
+        assert!(gmin_agrees(11.01e-15, 10e-15, vdd).is_err());
     }
 
     #[test]

@@ -24,8 +24,10 @@ use crate::spice::trouble;
 /// Relative bound on a written state against its instance.
 pub const REL: f64 = 0.05;
 
-/// Current floor of the bound, multiplied by the corner's supply.
-pub const FLOOR_A: f64 = 10e-12;
+/// Current floor of the bound, multiplied by the corner's supply. It sits at the
+/// solver's resolution, because sky130 states at -40 and 25 C leak only femtoamperes
+/// and a picoampere floor would pass a written zero there.
+pub const FLOOR_A: f64 = 0.1e-15;
 
 
 // ---- results ----
@@ -616,7 +618,7 @@ pub fn report_text(report: &Report) -> String {
     writeln!(text, "corner     {} ({} V, {} C{models})", report.corner, report.vdd_v, report.temp_c).unwrap();
     writeln!(text, "library    {}", report.library.display()).unwrap();
     writeln!(text, "simulator  {}, ngspice -b, options {}", report.ngspice, report.options).unwrap();
-    writeln!(text, "bound      {} % or {} pA times vdd, whichever is larger", REL * 100.0, FLOOR_A * 1e12).unwrap();
+    writeln!(text, "bound      {} % or {} fA times vdd, whichever is larger", REL * 100.0, FLOOR_A * 1e15).unwrap();
     writeln!(text, "result     {verdict}, largest error {:.2} %", report.max_error * 100.0).unwrap();
 
     writeln!(text).unwrap();
@@ -705,7 +707,7 @@ mod tests {
 
     #[test]
     fn relative_bound_just_inside_and_past() {
-        // 1 nW at 1.2 V: 5 % is 50 pW, above the 12 pW floor
+        // 1 nW at 1.2 V: 5 % is 50 pW, above the 0.12 fW floor
         for (written_w, expected) in [(1.0499e-9, true), (1.0501e-9, false), (0.9501e-9, true), (0.9499e-9, false)] {
             let found = judge(written_w, 1e-9, 1.2);
             assert_eq!(found.pass, expected, "written {written_w:e} W against 1e-9 W: found {found:?}, expected pass {expected}");
@@ -715,23 +717,25 @@ mod tests {
 
     #[test]
     fn floor_just_inside_and_past() {
-        // 1 pW at 1.2 V: the floor of 12 pW is above 5 %
-        for (written_w, expected) in [(12.9e-12, true), (13.1e-12, false)] {
-            let found = judge(written_w, 1e-12, 1.2);
-            assert_eq!(found.pass, expected, "written {written_w:e} W against 1e-12 W: found {found:?}, expected pass {expected}");
-            assert!((found.bound_w - 12e-12).abs() < 1e-24, "bound found {:e}, expected 12e-12", found.bound_w);
+        // 1 aW at 1.2 V: the floor of 0.12 fW is above 5 %
+        for (written_w, expected) in [(0.1209e-15, true), (0.1211e-15, false)] {
+            let found = judge(written_w, 1e-18, 1.2);
+            assert_eq!(found.pass, expected, "written {written_w:e} W against 1e-18 W: found {found:?}, expected pass {expected}");
+            assert!((found.bound_w - 0.12e-15).abs() < 1e-27, "bound found {:e}, expected 1.2e-16", found.bound_w);
         }
-        let found = judge(0.0, 12.1e-12, 1.2);
-        assert!(!found.pass, "written 0 W against 12.1 pW: found {found:?}, expected a fail");
-        let found = judge(0.0, 11.9e-12, 1.2);
-        assert!(found.pass, "written 0 W against 11.9 pW: found {found:?}, expected a pass");
+        let found = judge(0.0, 0.121e-15, 1.2);
+        assert!(!found.pass, "written 0 W against 0.121 fW: found {found:?}, expected a fail");
+        let found = judge(0.0, 0.119e-15, 1.2);
+        assert!(found.pass, "written 0 W against 0.119 fW: found {found:?}, expected a pass");
+        // sky130 nand4_1 all low at 25 C leaks 0.055 pW: a written zero fails
+        assert!(!judge(0.0, 0.055e-12, 1.8).pass, "a written zero passed against 0.055 pW");
     }
 
     #[test]
     fn bound_takes_the_larger_term() {
         // floor larger, then relative term larger
-        let found = judge(0.0, 100e-12, 1.8).bound_w;
-        assert!((found - 18e-12).abs() < 1e-24, "found {found:e}, expected 18e-12");
+        let found = judge(0.0, 1e-18, 1.8).bound_w;
+        assert!((found - 0.18e-15).abs() < 1e-27, "found {found:e}, expected 1.8e-16");
         let found = judge(0.0, 1e-9, 0.5).bound_w;
         assert!((found - 50e-12).abs() < 1e-24, "found {found:e}, expected 50e-12");
     }
