@@ -88,7 +88,12 @@ fn header(root: &Path, kit_name: &str, corner_name: &str) -> Result<()> {
         return Err(Error::Check(format!("cells of {kit_name} {corner_name} ran on ngspice {versions:?}")));
     }
 
-    let text = write::header(&kit, corner, &units, &versions[0])?;
+    // the release name alone, because the full text runs over several lines
+    let release = versions[0]
+        .split_whitespace()
+        .find(|word| word.starts_with("ngspice-"))
+        .ok_or_else(|| Error::Check(format!("no ngspice release in '{}'", versions[0])))?;
+    let text = write::header(&kit, corner, &units, release)?;
     let dir = root.join("build/lib").join(&kit.name).join(&corner.name);
     fs::create_dir_all(&dir).map_err(io(&dir))?;
     foldleak::cache::write_atomic(&dir.join("header.lib"), &text)?;
