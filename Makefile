@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 
 KITS                    := sky130_fd_sc_hd sg13g2_stdcell
-CORNERS_sky130_fd_sc_hd := tt_n40C_1v80 tt_125C_1v80 tt_150C_1v80
+# sky130 tt_125C_1v80 and tt_150C_1v80 are left out (signoff/pending)
+CORNERS_sky130_fd_sc_hd := tt_n40C_1v80
 CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_125C typ_1p20V_150C
 
 CARGO                   := cargo
@@ -55,7 +56,7 @@ $(call lib_of,$(1),$(2)): build/lib/$(1)/$(2)/header.lib
 	cat $$< $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib) build/lib/$(1)/$(2)/footer.lib > $$@.tmp
 	mv $$@.tmp $$@
 
-build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2))
+build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) kits/$(1)/oracle.sp
 	$(FOLDLEAK) oracle --kit $(1) --corner $(2)
 
 build/reports/mapping_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) designs/mapdemo.v synth/map.tcl

@@ -26,6 +26,7 @@ struct KitFile {
     limits: String,
     liberty: String,
     netlist: String,
+    netlist_kind: String,
     lef: String,
     models: String,
     spiceinit: String,
@@ -58,7 +59,9 @@ pub struct Kit {
     pub dir: PathBuf,
     pub prefix: String,
     pub liberty: PathBuf,
-    pub netlist: PathBuf,
+    /// Netlist path; `{cell}` stands for the cell's full name.
+    pub netlist: String,
+    pub netlist_kind: String,
     pub lef: PathBuf,
     pub models: PathBuf,
     pub spiceinit: PathBuf,
@@ -159,7 +162,11 @@ impl Kit {
             dir,
             prefix: file.prefix,
             liberty: path_of(&file.liberty)?,
-            netlist: path_of(&file.netlist)?,
+            netlist: {
+                let text = expand(&file.netlist)?;
+                if Path::new(&text).is_absolute() { text } else { root.join(text).display().to_string() }
+            },
+            netlist_kind: file.netlist_kind,
             lef: path_of(&file.lef)?,
             models: path_of(&file.models)?,
             spiceinit: path_of(&file.spiceinit)?,
@@ -222,11 +229,16 @@ impl Kit {
         fs::read_to_string(&self.spiceinit).map_err(io(&self.spiceinit))
     }
 
+    /// The netlist that holds a cell, read as it is by the worker and the oracle.
+    pub fn netlist_for(&self, cell: &str) -> PathBuf {
+        PathBuf::from(self.netlist.replace("{cell}", cell))
+    }
+
     pub fn subckt(&self, cell: &str) -> Result<Subckt> {
-        let text = fs::read_to_string(&self.netlist).map_err(io(&self.netlist))?;
-        subckt_from(&text, cell).ok_or_else(|| {
-            Error::Kit(format!("{} has no subckt {cell}", self.netlist.display()))
-        })
+        let path = self.netlist_for(cell);
+        let text = fs::read_to_string(&path).map_err(io(&path))?;
+        subckt_from(&text, cell)
+            .ok_or_else(|| Error::Kit(format!("{} has no subckt {cell}", path.display())))
     }
 
     /// Cell area in um2 from the LEF SIZE statement.

@@ -348,7 +348,7 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
             ("cell", cell.to_string()),
             ("models", kit.models.display().to_string()),
             ("section", section.to_string()),
-            ("netlist", kit.netlist.display().to_string()),
+            ("netlist", kit.netlist_for(cell).display().to_string()),
             ("temp", format!("{}", corner.temp)),
             ("options", kit.options.clone()),
             ("states", text.trim_end().to_string()),
