@@ -18,7 +18,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping signoff pending
+.PHONY: all help test unit oracle mapping signoff pending samples
 
 # cells in kit.toml order
 cells_of = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -38,6 +38,7 @@ help:
 	@echo "make mapping  Yosys mapping of designs/mapdemo.v onto every library"
 	@echo "make signoff  signoff run of both configurations"
 	@echo "make pending  print signoff/pending"
+	@echo "make samples  refresh the Liberty samples under liberty/ from build/lib"
 	@echo "LAUNCH=...    prefix of each worker, e.g. 'srun -n1 -c1'"
 
 $(FOLDLEAK): $(SOURCES)
@@ -83,6 +84,17 @@ signoff: $(foreach k,$(KITS),signoff/$(k).run)
 
 pending:
 	@cat signoff/pending
+
+# samples held to the rebuilt libraries by [[rebuilt]]
+SAMPLES := liberty/foldleak_sg13g2_stdcell__typ_1p20V_125C.lib liberty/foldleak_sky130_fd_sc_hd__tt_n40C_1v80.lib
+
+samples: $(SAMPLES)
+
+liberty/%.lib: build/lib/sg13g2_stdcell/%.lib
+	cp $< $@
+
+liberty/%.lib: build/lib/sky130_fd_sc_hd/%.lib
+	cp $< $@
 
 # stages in order, each with its wall time
 test: all

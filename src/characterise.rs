@@ -455,6 +455,14 @@ mod tests {
     }
 
     #[test]
+    fn power_of_a_two_source_case_by_hand() {
+        // 1.2 V supply delivering 30 pA and ground taking it back: 36 pW
+        let readings = [reading("v_vdd", 1.2, -30e-12), reading("v_vss", 0.0, 30e-12)];
+        let p = power(&readings);
+        assert!((p - 36e-12).abs() < 1e-24, "found {p:e} W, expected 3.6e-11 W");
+    }
+
+    #[test]
     fn gmin_agreement_bounds() {
         let vdd = 1.0;
         // 1% of 100 pA is 1 pA
