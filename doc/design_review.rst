@@ -104,3 +104,115 @@ built yet, the table names that part and its row in ``signoff/pending``.
      - ``weight::tests::three_state_disabled_states_weigh_half`` and
        ``unequal_probabilities_in_both_orders``; the writer calls the same
        routine (``liberty::write::cell_leakage_w``).
+
+2. Findings while building the first slice
+==========================================
+
+The cases below were met while the first slice was built and run. Each was
+shown by a short ngspice run, which the table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - A cold ``op`` of sg13g2 nand2_1 and nand4_1 at typ 125 C with
+       abstol 1e-18 A fails Newton and falls into gmin and source stepping,
+       whatever itl1 (1000 and 10000 tried). At -40, 25 and 150 C it
+       converged.
+     - high
+     - abstol is set per kit in ``kit.toml``: 1e-16 A on sg13g2, where every
+       cell and corner tried converged directly and gave the same six digits
+       as the states that converged at 1e-18. signoff's ``[spice] options``
+       follow each kit.
+     - ``make`` at typ_1p20V_125C; any stepping line fails the worker
+       (``spice::session::trouble``).
+   * - 11
+     - The PSP103 models of sg13g2, loaded as OSDI, ignore ngspice's gmin:
+       the supply current of an inverter was identical to every digit at
+       1e-18, 1e-17 and 1e-12 S. The re-solve at ten times gmin can never
+       fail there.
+     - low
+     - None needed for the leakage: gmin adds no shunt to those devices. The
+       re-solve stays on both kits and is the check that matters on sky130.
+     - Session probe of the first slice (inverter, three gmin values).
+   * - 12
+     - Input sources written with both ``dc`` and ``pwl`` make ngspice print
+       ``dc value used for op instead of transient time=0 value`` on stderr
+       once a state raises the input, which fails the run.
+     - medium
+     - Inputs are DC sources. The capacitance ramp is set by
+       ``alter @SRC[pwl]`` after every state has been solved.
+     - ``make``; the note fails the worker through the stderr rule.
+   * - 13
+     - The first timestep of a sky130 capacitance ramp stalls (``Timestep too
+       small ... trouble with node v_d#branch``) at abstol 1e-18 A.
+     - medium
+     - The ramps run after ``option abstol=1e-15``, which changes a pin's
+       charge by under 1e-24 C against about 3e-15 C, and is part of the
+       cache key.
+     - ``second_simulation`` tests: inv_1 capacitance against Cox W L by hand.
+   * - 14
+     - The gmin agreement as first written took 1% of the first figure only,
+       so 100 against 101.01 pA failed in one order and passed in the other.
+     - low
+     - 1% of the smaller figure, or 1 fA.
+     - ``characterise::tests::gmin_agreement_bounds`` (both orders).
+
+3. Cases from the second review of the plan
+===========================================
+
+The cases below were raised from the plan alone and run here at the
+shortest simulation that shows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - What was run and found
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 1
+     - One batch op of all 16 nand4_1 states per netlist and temperature
+       against the kit's tables: the plain sky130 netlist gave ours/kit
+       medians of 1.98 at 25 C and 0.18 (0.019 to 0.60) at 100 C. A
+       Magic-extracted netlist gave 0.43 at 25 C and 0.77 at 100 C, and at
+       -40 C its states fell to 1e-17 W and below, some negative, which is
+       floating-point residue. The case holds for the plain netlist.
+     - high
+     - sky130 tt_125C_1v80 and tt_150C_1v80 are left out of the written
+       libraries until a netlist meets the kit comparison at the 100 C
+       table. The kit comparison is to judge that table.
+     - ``signoff/pending``: ``sky130_fd_sc_hd:liberty:tt_125C_1v80/present``,
+       ``tt_150C_1v80/present`` and ``foldleak:part:kit_comparison``.
+   * - 2
+     - The oracle's 10 pA floor is 18 pW at 1.8 V, above every sky130
+       nand4_1 state at -40 C (1.9e-14 to 1.1e-11 W in the first library),
+       so a written zero passed there. The case holds.
+     - high
+     - The floor is 0.1 fA times the supply. The first libraries agree with
+       the oracle within 0.52% at every state. The gmin check's floor is
+       1 fA, above the 0.43 fA largest shift that was measured.
+     - ``oracle::tests::floor_just_inside_and_past`` (a written zero against
+       0.055 pW fails); ``make oracle``.
+   * - 3
+     - Not run: the kit comparison is not built. The rule is in the pending
+       row of the comparison.
+     - medium
+     - Each cell's own error at each reference corner is judged as well as
+       the pooled figure.
+     - ``foldleak:part:kit_comparison``.
+   * - 4
+     - Not run: storage cells are not built. The rule is in the pending row
+       of the latch.
+     - medium
+     - The two transparent states are written as ``D&GATE`` and
+       ``!D&GATE``.
+     - ``foldleak:part:cell_dlxtp_1``.
