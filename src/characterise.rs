@@ -13,6 +13,7 @@ use crate::liberty::write;
 use crate::logic::{combinational, State};
 use crate::results::{PinCapacitance, Reading, Results, Source, StateResult};
 use crate::spice::session::Session;
+use crate::template::fill;
 
 // ---- solver settings ----
 
@@ -104,19 +105,6 @@ pub fn prepare_netlist(subckt: &Subckt) -> String {
     subckt.text.clone()
 }
 
-/// Replaces `{name}` fields; a field left over is an error.
-pub fn render(template: &str, fields: &[(&str, String)]) -> Result<String> {
-    let mut text = template.to_string();
-    for (name, value) in fields {
-        text = text.replace(&format!("{{{name}}}"), value);
-    }
-    if let Some(start) = text.find('{') {
-        let end = text[start..].find('}').map(|e| start + e + 1).unwrap_or(text.len());
-        return Err(Error::Deck(format!("template field {} has no value", &text[start..end])));
-    }
-    Ok(text)
-}
-
 pub fn render_deck(job: &Job, template: &str) -> Result<String> {
     let kit = &job.kit;
     let corner = &job.corner;
@@ -134,7 +122,7 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
     let ports: Vec<String> = job.subckt.ports.iter().map(|p| node(p)).collect();
     let instance = format!("xdut {} {}", ports.join(" "), job.subckt.name);
 
-    render(
+    fill(
         template,
         &[
             ("kit", kit.name.clone()),
@@ -504,11 +492,5 @@ mod tests {
         let current = [0.0, 1e-5, 0.0, 0.0, 0.0];
         assert!(charge_over_swing(&time, &current, [0.0, 2.5e-10, 4e-10], 1.0).is_err());
         assert!(charge_over_swing(&time, &current[..2], [0.0, 2.5e-10, 4e-10], 1.0).is_err());
-    }
-
-    #[test]
-    fn render_leaves_no_field() {
-        assert_eq!(render("a {x} b", &[("x", "1".into())]).unwrap(), "a 1 b");
-        assert!(render("a {x} {y}", &[("x", "1".into())]).is_err());
     }
 }

@@ -11,4 +11,5 @@ pub mod logic;
 pub mod oracle;
 pub mod results;
 pub mod spice;
+pub mod template;
 pub mod weight;

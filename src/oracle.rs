@@ -241,31 +241,6 @@ pub fn input_pins(kit_library: &Library, cell: &str) -> Result<Vec<String>> {
         .collect())
 }
 
-/// Replaces every `{name}` of a template. An unknown or unused name fails.
-fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
-    let mut out = String::with_capacity(template.len());
-    let mut used = BTreeSet::new();
-    let mut rest = template;
-    while let Some(open) = rest.find('{') {
-        out.push_str(&rest[..open]);
-        let close = rest[open..]
-            .find('}')
-            .ok_or_else(|| Error::Deck(format!("template has an unclosed '{{' in '{}'", &rest[open..].lines().next().unwrap_or(""))))?;
-        let name = &rest[open + 1..open + close];
-        let (_, value) = values
-            .iter()
-            .find(|(key, _)| *key == name)
-            .ok_or_else(|| Error::Deck(format!("template names unknown field {{{name}}}")))?;
-        out.push_str(value);
-        used.insert(name);
-        rest = &rest[open + close + 1..];
-    }
-    out.push_str(rest);
-    if let Some((name, _)) = values.iter().find(|(key, _)| !used.contains(key)) {
-        return Err(Error::Deck(format!("template has no field {{{name}}}")));
-    }
-    Ok(out)
-}
 
 /// One instance of the cell per state, each with its own supply, well and
 /// input sources. Outputs are left open.
@@ -340,7 +315,7 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
     }
 
     let section = kit.section(corner)?;
-    let deck = fill(
+    let deck = crate::template::fill(
         &template,
         &[
             ("kit", kit.name.clone()),
@@ -923,15 +898,6 @@ mod tests {
         assert_eq!(sources, 16, "source lines found {sources}, expected 16");
         assert_eq!(deck.sources.len(), 4, "source groups found {}, expected 4", deck.sources.len());
         assert!(!deck.text.contains('{'), "unfilled field in\n{}", deck.text);
-    }
-
-    #[test]
-    fn template_fields_must_match() {
-        let values = [("a", "1".to_string())];
-        assert_eq!(fill("x {a} y", &values).unwrap(), "x 1 y");
-        assert!(fill("x {b} y", &values).is_err(), "an unknown field was filled");
-        assert!(fill("x y", &values).is_err(), "an unused field passed");
-        assert!(fill("x {a y", &values).is_err(), "an unclosed field passed");
     }
 
     // ---- batch output ----
