@@ -11,7 +11,7 @@ use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
-use crate::cache::{include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
+use crate::cache::{build_identity, include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
 use crate::characterise::SAMPLE_SEED;
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
@@ -472,6 +472,7 @@ fn cache_key(deck: &Deck, deck_path: &Path, spiceinit: &str, version: &str) -> R
     }
     key.text("spiceinit", spiceinit);
     key.text("ngspice version", version);
+    key.text("build", &build_identity()?);
     Ok(key.finish())
 }
 
@@ -594,7 +595,7 @@ pub fn report_text(report: &Report) -> String {
     writeln!(text, "library    {}", report.library.display()).unwrap();
     writeln!(text, "simulator  {}, ngspice -b, options {}", report.ngspice, report.options).unwrap();
     writeln!(text, "bound      {} % or {} fA times vdd, whichever is larger", REL * 100.0, FLOOR_A * 1e15).unwrap();
-    writeln!(text, "result     {verdict}, largest error {:.2} %", report.max_error * 100.0).unwrap();
+    writeln!(text, "result     {verdict}, largest error {:.3e} %", report.max_error * 100.0).unwrap();
 
     writeln!(text).unwrap();
     writeln!(text, "{:<28} {:<10} {:>8}  key", "cell", "source", "seconds").unwrap();
