@@ -18,7 +18,7 @@ pub enum SpiceError {
     NullPointer { call: &'static str },
     Exited { call: String, status: i32 },
     Trouble { command: String, kind: &'static str, line: String },
-    Undrained { command: String, waited_s: u64 },
+    Undrained { command: String },
     MissingVector { name: String, plot: String },
     EmptyVector { name: String, plot: String },
     ComplexVector { name: String, plot: String },
@@ -50,8 +50,8 @@ impl fmt::Display for SpiceError {
             SpiceError::Trouble { command, kind, line } => {
                 write!(f, "'{command}' reported {kind}: {line}")
             }
-            SpiceError::Undrained { command, waited_s } => {
-                write!(f, "output of '{command}' did not arrive within {waited_s} s")
+            SpiceError::Undrained { command } => {
+                write!(f, "output of '{command}' had not arrived when the call returned")
             }
             SpiceError::MissingVector { name, plot } => {
                 write!(f, "vector {name} not found in plot {plot}")

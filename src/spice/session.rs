@@ -10,8 +10,7 @@ use std::os::raw::{c_char, c_int, c_void};
 use std::path::{Path, PathBuf};
 use std::ptr;
 use std::sync::atomic::{AtomicBool, AtomicU64, Ordering};
-use std::sync::{Condvar, Mutex, MutexGuard};
-use std::time::{Duration, Instant};
+use std::sync::{Mutex, MutexGuard};
 
 use super::error::SpiceError;
 use super::ffi;
@@ -19,9 +18,8 @@ use super::ffi;
 // A libngspice built without low_latency passes printed lines to SendChar
 // from a thread of its own, after the call has returned. The library here
 // calls SendChar during the call, but each command is still followed by an
-// echo of a numbered marker, and its lines are read only once the marker has
-// arrived. The wait is bounded so that a stalled library becomes an error.
-const DRAIN_LIMIT: Duration = Duration::from_secs(120);
+// echo of a numbered marker, and a marker missing when the echo returns is an
+// error, so that output handed over later is never read as a clean command.
 
 // ---- process-wide record --------------------------------------------------
 
@@ -31,7 +29,6 @@ struct Record {
 }
 
 static RECORD: Mutex<Record> = Mutex::new(Record { lines: Vec::new(), exit: None });
-static ARRIVED: Condvar = Condvar::new();
 static STARTED: AtomicBool = AtomicBool::new(false);
 static MARKER: AtomicU64 = AtomicU64::new(0);
 
@@ -45,7 +42,6 @@ unsafe extern "C" fn on_char(text: *mut c_char, _id: c_int, _user: *mut c_void) 
     if !text.is_null() {
         let line = CStr::from_ptr(text).to_string_lossy().into_owned();
         record().lines.push(line);
-        ARRIVED.notify_all();
     }
     0
 }
@@ -58,7 +54,6 @@ unsafe extern "C" fn on_stat(_status: *mut c_char, _id: c_int, _user: *mut c_voi
 // later call fails on the recorded status.
 unsafe extern "C" fn on_exit(status: c_int, _immediate: bool, _quit: bool, _id: c_int, _user: *mut c_void) -> c_int {
     record().exit = Some(status);
-    ARRIVED.notify_all();
     0
 }
 
@@ -155,26 +150,17 @@ fn drain(command: &str) -> Result<(), SpiceError> {
     let marker = format!("foldleak-drain-{}", MARKER.fetch_add(1, Ordering::Relaxed));
     send(&format!("echo {marker}"))?;
 
+    // SendChar runs inside the call, so the marker is already recorded
     let expected = format!("stdout {marker}");
-    let deadline = Instant::now() + DRAIN_LIMIT;
     let mut record = record();
-    loop {
-        if let Some(at) = record.lines.iter().rposition(|line| *line == expected) {
-            record.lines.remove(at);
-            return Ok(());
-        }
-        if let Some(status) = record.exit {
-            return Err(SpiceError::Exited { call: format!("ngSpice_Command({command:?})"), status });
-        }
-        let now = Instant::now();
-        if now >= deadline {
-            return Err(SpiceError::Undrained { command: command.to_string(), waited_s: DRAIN_LIMIT.as_secs() });
-        }
-        record = ARRIVED
-            .wait_timeout(record, deadline - now)
-            .unwrap_or_else(|poisoned| poisoned.into_inner())
-            .0;
+    if let Some(at) = record.lines.iter().rposition(|line| *line == expected) {
+        record.lines.remove(at);
+        return Ok(());
     }
+    if let Some(status) = record.exit {
+        return Err(SpiceError::Exited { call: format!("ngSpice_Command({command:?})"), status });
+    }
+    Err(SpiceError::Undrained { command: command.to_string() })
 }
 
 fn first_trouble(command: &str, from: usize) -> Result<(), SpiceError> {
