@@ -198,6 +198,17 @@ pub fn charge_over_swing(time: &[f64], current: &[f64], edges: [f64; 3], swing: 
     Ok((rise, fall))
 }
 
+/// Largest move of a held input during another pin's ramp.
+pub const HOLD_TOL_V: f64 = 1e-3;
+
+pub fn held(trace: &[f64], level_v: f64) -> std::result::Result<(), String> {
+    let moved = trace.iter().map(|v| (v - level_v).abs()).fold(0.0, f64::max);
+    if trace.is_empty() || trace.iter().any(|v| !v.is_finite()) || !(moved <= HOLD_TOL_V) {
+        return Err(format!("moved {moved:.3e} V from {level_v} V while held"));
+    }
+    Ok(())
+}
+
 // ---- worker ----
 
 fn level(value: bool, vdd: f64) -> f64 {
@@ -255,8 +266,8 @@ impl Solver<'_> {
         let vdd = self.job.corner.vdd;
         let first = self.job.states[0].clone();
         self.set_inputs(&first)?;
-        let held = first.value(pin).map(|v| level(v, vdd)).unwrap_or(0.0);
-        if held != 0.0 {
+        let start_v = first.value(pin).map(|v| level(v, vdd)).unwrap_or(0.0);
+        if start_v != 0.0 {
             return Err(self.job.fail(format!("pin {pin} is high in the first state")));
         }
         let t0 = RAMP_START;
@@ -271,6 +282,14 @@ impl Solver<'_> {
         self.command(&format!("tran {TRAN_STEP:e} {t2:e} 0 {TRAN_STEP:e}"))?;
         let time = self.vector("time")?;
         let current = self.vector(&format!("{name}#branch"))?;
+
+        // a ramp left on another source would move that pin too
+        for (other, value) in &first.literals {
+            if other != pin {
+                let trace = self.vector(&node(other))?;
+                held(&trace, level(*value, vdd)).map_err(|e| self.job.fail(format!("ramp of {pin}: pin {other} {e}")))?;
+            }
+        }
         self.command("destroy all")?;
         self.command(&format!("alter @{name}[pwl] = [ 0 0 1 0 ]"))?;
         let (rise_f, fall_f) = charge_over_swing(&time, &current, [t0, t1, t2], vdd)
@@ -440,6 +459,15 @@ mod tests {
         let readings = [reading("v_vpwr", 1.8, -10e-12), reading("v_a", 1.8, -2e-12), reading("v_vgnd", 0.0, 12e-12)];
         let p = power(&readings);
         assert!((p - 21.6e-12).abs() < 1e-24, "found {p:e} W, expected 2.16e-11 W");
+    }
+
+    #[test]
+    fn held_input_bounds() {
+        assert!(held(&[0.0, 0.0009, -0.0009], 0.0).is_ok());
+        assert!(held(&[0.0, 0.0011], 0.0).is_err());
+        assert!(held(&[1.8, 1.7989], 1.8).is_err());
+        assert!(held(&[], 0.0).is_err());
+        assert!(held(&[f64::NAN], 0.0).is_err());
     }
 
     #[test]
