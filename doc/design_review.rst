@@ -188,10 +188,12 @@ shortest simulation that shows them.
        floating-point residue. The case holds for the plain netlist.
      - high
      - sky130 tt_125C_1v80 and tt_150C_1v80 are left out of the written
-       libraries until a netlist meets the kit comparison at the 100 C
-       table. The kit comparison is to judge that table.
+       libraries, judged like for like against the kit's tt 1.8 V table at
+       100 C. They come back once one netlist meets the kit comparison at
+       every sky130 table.
      - ``signoff/pending``: ``sky130_fd_sc_hd:liberty:tt_125C_1v80/present``,
-       ``tt_150C_1v80/present`` and ``foldleak:part:kit_comparison``.
+       ``tt_150C_1v80/present``, ``foldleak:part:sky130_netlist`` and
+       ``foldleak:part:kit_comparison``.
    * - 2
      - The oracle's 10 pA floor is 18 pW at 1.8 V, above every sky130
        nand4_1 state at -40 C (1.9e-14 to 1.1e-11 W in the first library),
@@ -216,3 +218,88 @@ shortest simulation that shows them.
      - The two transparent states are written as ``D&GATE`` and
        ``!D&GATE``.
      - ``foldleak:part:cell_dlxtp_1``.
+
+4. Review of the first slice's changes
+======================================
+
+The changes above were reviewed by a reviewer who had no part in them and was
+given only the requirements and the amended plan. Each finding was shown with
+ngspice probes of the reviewer's own. The table keeps each finding and what
+was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test, run or pending row
+   * - R1
+     - tt_n40C_1v80 is written from the plain netlist, which misses the
+       kit's -40 C tables: simulated at the kit's own corners, the four
+       cells' 24 states were 188% off at ss_n40C_1v60 and 195% at
+       ff_n40C_1v95. The tt states read 3.60 and 2.23 of those tables.
+     - high
+     - Not left out now: the kit ships no tt table at -40 C, so no
+       like-for-like comparison exists, and the plain netlist's -40 C states
+       are judged at ss_n40C_1v60 and ff_n40C_1v95 by the kit comparison.
+       tt_n40C_1v80 leaves with those corners if they fail.
+     - ``foldleak:part:sky130_netlist``, ``foldleak:part:kit_comparison``.
+   * - R2
+     - The rule for bringing back the hot corners named only the 100 C
+       table, which the extracted nand4_1 passes (0.774) while it misses at
+       25 C (0.434).
+     - medium
+     - The hot corners come back only for a netlist that meets every sky130
+       table: 25 C, 100 C and both -40 C tables.
+     - ``sky130_fd_sc_hd:liberty:tt_125C_1v80/present``.
+   * - R3
+     - The extracted netlist cannot be judged at -40 C: nand4_1 at
+       ss_n40C_1v60 needs gmin stepping with Sparse and KLU, and Sparse and
+       KLU give 1.83e-16 and 2.97e-16 W for its all-low state at tt.
+     - medium
+     - Listed with the netlist study.
+     - ``foldleak:part:sky130_netlist``.
+   * - R4
+     - A ramp set by ``alter @SRC[pwl]`` stays on the source, so a later
+       pin's ramp also moves the earlier pin (B of nand4_1 read 1.333 fF
+       against 1.473 fF).
+     - high
+     - Already handled: the worker puts a flat ramp at 0 V back on each
+       source after its measurement. A probe ramped A, reset it, then ramped
+       B: A stayed at 0 V and B's charge equalled a fresh deck's. The worker
+       now also fails a ramp during which another input moves more than
+       1 mV.
+     - ``characterise::tests::held_input_bounds``; every worker run.
+   * - R5
+     - sg13g2 ebufn_2, enabled with A and TE_B low, at fast_1p32V_m40C falls
+       into gmin stepping from any start at abstol 1e-15 to 1e-18, and
+       converges in 10 iterations with ``.nodeset v(Z)=0``.
+     - medium
+     - Not built yet: each state is to start with its outputs at their
+       logic levels.
+     - ``foldleak:part:cell_ebufn_2``.
+   * - R6
+     - Ramping every pin after every state would cost about 16.5 and 27.6
+       CPU minutes for mux4_1 alone.
+     - none
+     - The case does not hold: each pin is ramped once, in the first state,
+       after every state has been solved.
+     - ``src/characterise.rs``, ``simulate``.
+   * - R7
+     - The ``when`` swap fault was to be judged at tt_125C_1v80, which is no
+       longer written. At tt_n40C_1v80 the two states are 1.087e-11 and
+       1.868e-14 W. The doubled length moves A&B&C&!D there by 0.2%.
+     - low
+     - The fault is to be judged at tt_n40C_1v80. The length fault stays a
+       listed miss on sky130.
+     - ``foldleak:part:fault_when_swap``,
+       ``foldleak:part:fault_long_bottom_nmos``.
+
+The reviewer did not reproduce the reason for the sg13g2 abstol of finding
+10: single-state cold ops of nand2_1 and nand4_1 at 125 C converged at
+1e-18. The stepping was seen on the first op of the worker's state walk
+(all inputs low) and in the counting-order walk of the first slice's probe.
+abstol stays at 1e-16, at which both converged everywhere.
