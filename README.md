@@ -46,4 +46,4 @@ The Liberty reader is a small hand parser, not the `liberty-db` crate (0.17.5), 
 
 ## 5. Corners and cells
 
-This release writes nand4_1, buf_8, inv_1 and nand2_1 of both kits, at sky130 tt_n40C_1v80 and at sg13g2 typ_1p20V_m40C, typ_1p20V_125C and typ_1p20V_150C. 150 C lies outside the models' qualified range of -40 to 125 C, and every output at that temperature says that its values are an extrapolation. `signoff/pending` lists each part of the specification not built yet and each corner left out, with its reason. sky130 tt_125C_1v80 and tt_150C_1v80 are left out, because the kit's plain netlist has no junction areas and its nand4_1 states read a median 0.18 of the kit's 100 C table.
+This release writes nand4_1, buf_8, inv_1 and nand2_1 of both kits, at sky130 tt_n40C_1v80 and at sg13g2 typ_1p20V_m40C, typ_1p20V_125C and typ_1p20V_150C. 150 C lies outside the models' qualified range of -40 to 125 C, and every output at that temperature says that its values are an extrapolation. `signoff/pending` lists each part of the specification not built yet and each corner left out, with its reason. sky130 tt_125C_1v80 and tt_150C_1v80 are left out, because the kit's plain netlist has no junction areas and its nand4_1 states read a median 0.18 of the kit's tt 1.8 V table at 100 C. The same netlist reads about twice the kit's 25 C table and three times its -40 C tables, which the kit comparison is to judge.
