@@ -76,8 +76,7 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
             return Err(Error::Kit(format!("{full}: subckt port {port} is neither a supply nor a Liberty pin")));
         }
     }
-    let inputs: Vec<String> =
-        kit_cell.pins.iter().filter(|p| p.direction == "input").map(|p| p.name.clone()).collect();
+    let inputs = kit_cell.input_pins();
     if inputs.is_empty() {
         return Err(Error::Kit(format!("{full} has no input pin")));
     }

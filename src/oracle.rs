@@ -12,7 +12,8 @@ use std::time::Instant;
 use serde::{Deserialize, Serialize};
 
 use crate::cache::{build_identity, include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
-use crate::characterise::SAMPLE_SEED;
+use crate::characterise::{power, SAMPLE_SEED};
+use crate::results::Reading;
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
 use crate::liberty::read::{read, Cell, Library};
@@ -233,12 +234,7 @@ pub fn input_pins(kit_library: &Library, cell: &str) -> Result<Vec<String>> {
     let found = kit_library
         .cell(cell)
         .ok_or_else(|| Error::Kit(format!("kit Liberty has no cell {cell}")))?;
-    Ok(found
-        .pins
-        .iter()
-        .filter(|pin| pin.direction.eq_ignore_ascii_case("input"))
-        .map(|pin| pin.name.clone())
-        .collect())
+    Ok(found.input_pins())
 }
 
 
@@ -373,14 +369,14 @@ pub fn parse_output(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<f64>> 
 
     let mut powers = Vec::with_capacity(deck.sources.len());
     for sources in &deck.sources {
-        let mut power_w = 0.0;
+        let mut readings = Vec::with_capacity(sources.len());
         for source in sources {
-            let current = currents
+            let current_a = currents
                 .remove(&source.name)
                 .ok_or_else(|| Error::Deck(format!("output has no current for {}", source.name)))?;
-            power_w -= source.volts * current;
+            readings.push(Reading { source: source.name.clone(), volts: source.volts, current_a });
         }
-        powers.push(power_w);
+        powers.push(power(&readings));
     }
     if let Some(name) = currents.keys().next() {
         return Err(Error::Deck(format!("output names {name}#branch, which the deck does not hold")));

@@ -92,6 +92,17 @@ impl Library {
     }
 }
 
+impl Cell {
+    /// Input pins in the library's pin order, which orders every state.
+    pub fn input_pins(&self) -> Vec<String> {
+        self.pins
+            .iter()
+            .filter(|pin| pin.direction.eq_ignore_ascii_case("input"))
+            .map(|pin| pin.name.clone())
+            .collect()
+    }
+}
+
 pub fn read(path: &Path) -> Result<Library, LibertyError> {
     let text = std::fs::read_to_string(path)
         .map_err(|source| LibertyError::Io { path: path.to_path_buf(), source })?;
