@@ -195,11 +195,9 @@ mod tests {
         states: Vec<f64>,
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("foldleak-cache-{name}-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&dir);
-        fs::create_dir_all(&dir).unwrap();
-        dir
+    /// Folder of one test, removed when dropped.
+    fn scratch(name: &str) -> tempfile::TempDir {
+        tempfile::Builder::new().prefix(&format!("foldleak-cache-{name}-")).tempdir().unwrap()
     }
 
     fn deck_key(deck: &Path, options: &str) -> String {
@@ -214,7 +212,8 @@ mod tests {
 
     #[test]
     fn changed_include_misses() {
-        let dir = scratch("include");
+        let folder = scratch("include");
+        let dir = folder.path();
         fs::write(dir.join("deck.sp"), "t\n.lib models.lib tt\n.include cell.sp\n.end\n").unwrap();
         fs::write(dir.join("models.lib"), ".lib tt\n.include tt.mod\n.endl\n.lib ss\n.include ss.mod\n.endl\n").unwrap();
         fs::write(dir.join("tt.mod"), "* tt\n.include inner.mod\n").unwrap();
@@ -239,7 +238,8 @@ mod tests {
 
     #[test]
     fn changed_option_misses() {
-        let dir = scratch("option");
+        let folder = scratch("option");
+        let dir = folder.path();
         fs::write(dir.join("deck.sp"), "t\n.end\n").unwrap();
         let a = deck_key(&dir.join("deck.sp"), "gmin=1e-18");
         let b = deck_key(&dir.join("deck.sp"), "gmin=1e-17");
@@ -248,15 +248,17 @@ mod tests {
 
     #[test]
     fn missing_include_fails() {
-        let dir = scratch("missing");
+        let folder = scratch("missing");
+        let dir = folder.path();
         fs::write(dir.join("deck.sp"), "t\n.include gone.sp\n.end\n").unwrap();
         assert!(include_closure(&dir.join("deck.sp")).is_err());
     }
 
     #[test]
     fn truncated_or_incomplete_entry_misses() {
-        let dir = scratch("entry");
-        let cache = Cache::new(&dir);
+        let folder = scratch("entry");
+        let dir = folder.path();
+        let cache = Cache::new(dir);
         let entry = Entry { states: vec![1.0, 2.0] };
         cache.put("k", &entry).unwrap();
         assert_eq!(cache.get::<Entry>("k", |e| e.states.len() == 2), Some(entry));

@@ -2,10 +2,11 @@
 // main.rs : foldleak command line
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
 
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
@@ -13,55 +14,49 @@ use foldleak::liberty::{read, write};
 use foldleak::results::Results;
 use foldleak::{characterise, oracle};
 
-const USAGE: &str = "\
-usage: foldleak COMMAND [--root DIR] OPTIONS
+#[derive(Debug, Parser)]
+#[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
+struct Cli {
+    /// Project root holding kits/ and spec/
+    #[arg(long, global = true, default_value = ".")]
+    root: PathBuf,
 
-  characterise --kit KIT --corner CORNER --cell CELL
-  header       --kit KIT --corner CORNER
-  oracle       --kit KIT --corner CORNER [--cells A,B] [--lib FILE]
-";
-
-struct Args {
-    command: String,
-    options: BTreeMap<String, String>,
+    #[command(subcommand)]
+    command: Command,
 }
 
-fn parse_args() -> Result<Args> {
-    let mut words = std::env::args().skip(1);
-    let command = words.next().ok_or_else(|| Error::Usage(USAGE.into()))?;
-    let mut options = BTreeMap::new();
-    while let Some(word) = words.next() {
-        let name = word
-            .strip_prefix("--")
-            .ok_or_else(|| Error::Usage(format!("unexpected argument '{word}'\n{USAGE}")))?;
-        let value = words.next().ok_or_else(|| Error::Usage(format!("--{name} needs a value")))?;
-        options.insert(name.to_string(), value);
-    }
-    Ok(Args { command, options })
-}
-
-impl Args {
-    fn get(&self, name: &str) -> Result<&str> {
-        self.options
-            .get(name)
-            .map(String::as_str)
-            .ok_or_else(|| Error::Usage(format!("{} needs --{name}\n{USAGE}", self.command)))
-    }
-
-    /// Absolute, because the worker changes into its run folder.
-    fn root(&self) -> Result<PathBuf> {
-        let root = self.options.get("root").map(String::as_str).unwrap_or(".");
-        fs::canonicalize(root).map_err(io(root))
-    }
-
-    fn check_known(&self, known: &[&str]) -> Result<()> {
-        for name in self.options.keys() {
-            if name != "root" && !known.contains(&name.as_str()) {
-                return Err(Error::Usage(format!("{} takes no --{name}\n{USAGE}", self.command)));
-            }
-        }
-        Ok(())
-    }
+#[derive(Debug, Subcommand)]
+enum Command {
+    /// Characterise one cell at one corner: results.json and the Liberty fragment
+    Characterise {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+    },
+    /// Write the library header and footer of one corner
+    Header {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+    },
+    /// Hold a written library to a batch op of the kit's netlists
+    Oracle {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        /// Cells to check, comma separated (default: the kit's cell list)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// Library to check (default: the corner's written library); the report
+        /// then takes the library's file name
+        #[arg(long)]
+        lib: Option<PathBuf>,
+    },
 }
 
 // ---- header ----
@@ -101,12 +96,14 @@ fn header(root: &Path, kit_name: &str, corner_name: &str) -> Result<()> {
 }
 
 fn run() -> Result<()> {
-    let args = parse_args()?;
-    let root = args.root()?;
-    match args.command.as_str() {
-        "characterise" => {
-            args.check_known(&["kit", "corner", "cell"])?;
-            let results = characterise::run(&root, args.get("kit")?, args.get("corner")?, args.get("cell")?)?;
+    let cli = Cli::parse();
+
+    // absolute, because the worker changes into its run folder
+    let root = fs::canonicalize(&cli.root).map_err(io(&cli.root))?;
+    let build = root.join("build");
+    match cli.command {
+        Command::Characterise { kit, corner, cell } => {
+            let results = characterise::run(&root, &kit, &corner, &cell)?;
             let low = results.states.iter().map(|s| s.power_w).fold(f64::INFINITY, f64::min);
             let high = results.states.iter().map(|s| s.power_w).fold(0.0, f64::max);
             println!(
@@ -120,21 +117,10 @@ fn run() -> Result<()> {
             );
             Ok(())
         }
-        "header" => {
-            args.check_known(&["kit", "corner"])?;
-            header(&root, args.get("kit")?, args.get("corner")?)
-        }
-        "oracle" => {
-            args.check_known(&["kit", "corner", "cells", "lib"])?;
-            let cells: Vec<String> = match args.options.get("cells") {
-                Some(list) => list.split(',').map(str::to_string).collect(),
-                None => Vec::new(),
-            };
-            let lib = args.options.get("lib").map(PathBuf::from);
-            let kit = args.get("kit")?;
-            let corner = args.get("corner")?;
-            let report = oracle::run(&root, kit, corner, &cells, lib.as_deref())?;
-            let path = root.join("build/reports").join(format!("oracle_{kit}_{corner}.txt"));
+        Command::Header { kit, corner } => header(&root, &kit, &corner),
+        Command::Oracle { kit, corner, cells, lib } => {
+            let report = oracle::run(&root, &build, &kit, &corner, &cells, lib.as_deref())?;
+            let path = oracle::report_path(&build, &kit, &corner, lib.as_deref());
             oracle::write_report(&report, &path)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
             if report.pass {
@@ -143,11 +129,6 @@ fn run() -> Result<()> {
                 Err(Error::Check(format!("oracle misses on {kit} {corner}, see {}", path.display())))
             }
         }
-        "help" | "--help" | "-h" => {
-            print!("{USAGE}");
-            Ok(())
-        }
-        other => Err(Error::Usage(format!("unknown command '{other}'\n{USAGE}"))),
     }
 }
 

@@ -475,9 +475,10 @@ fn cache_key(deck: &Deck, deck_path: &Path, spiceinit: &str, version: &str) -> R
 // ---- check ----
 
 /// Checks every selected cell's written states in `lib` (by default
-/// `build/lib/KIT/foldleak_KIT__CORNER.lib`) against a batch op of the kit's
-/// own netlist. An empty cell list selects the kit's cells.
-pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&Path>) -> Result<Report> {
+/// `BUILD/lib/KIT/foldleak_KIT__CORNER.lib`) against a batch op of the kit's
+/// own netlist. Run folders and the cache go under `build`. An empty cell list
+/// selects the kit's cells.
+pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&Path>) -> Result<Report> {
     let kit = Kit::load(root, kit)?;
     let corner = kit.corner(corner)?.clone();
     kit.apply_env();
@@ -488,8 +489,8 @@ pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&
     }
     let library_path = match lib {
         Some(path) => path.to_path_buf(),
-        None => root
-            .join("build/lib")
+        None => build
+            .join("lib")
             .join(&kit.name)
             .join(format!("foldleak_{}__{}.lib", kit.name, corner.name)),
     };
@@ -519,12 +520,12 @@ pub fn run(root: &Path, kit: &str, corner: &str, cells: &[String], lib: Option<&
     // simulate or reuse
     let version = ngspice_version()?;
     let spiceinit = kit.spiceinit_text()?;
-    let cache = Cache::new(root.join("build/cache/oracle"));
+    let cache = Cache::new(build.join("cache/oracle"));
     let mut runs = Vec::new();
     let mut all = Vec::new();
     for (cell, states, written) in &plans {
         let short = cell.strip_prefix(&kit.prefix).unwrap_or(cell);
-        let folder = root.join("build/oracle").join(&kit.name).join(&corner.name).join(short);
+        let folder = build.join("oracle").join(&kit.name).join(&corner.name).join(short);
         let deck = render(&kit, &corner, cell, states)?;
         fs::create_dir_all(&folder).map_err(io(&folder))?;
         let deck_path = folder.join("oracle.sp");
@@ -624,7 +625,6 @@ pub fn report_text(report: &Report) -> String {
     text
 }
 
-/// Writes the report, by default to `build/reports/oracle_KIT_CORNER.txt`.
 pub fn write_report(report: &Report, path: &Path) -> Result<()> {
     if let Some(parent) = path.parent() {
         fs::create_dir_all(parent).map_err(io(parent))?;
@@ -632,8 +632,15 @@ pub fn write_report(report: &Report, path: &Path) -> Result<()> {
     write_atomic(path, &report_text(report))
 }
 
-pub fn report_path(root: &Path, kit: &str, corner: &str) -> PathBuf {
-    root.join("build/reports").join(format!("oracle_{kit}_{corner}.txt"))
+/// `BUILD/reports/oracle_KIT_CORNER.txt` for the corner's own library. A library
+/// named on the command line gets a report of its own name, so that the corner's
+/// report is never overwritten by a check of another file.
+pub fn report_path(build: &Path, kit: &str, corner: &str, lib: Option<&Path>) -> PathBuf {
+    let name = match lib.and_then(Path::file_stem) {
+        Some(stem) => format!("oracle_{kit}_{corner}__{}.txt", stem.to_string_lossy()),
+        None => format!("oracle_{kit}_{corner}.txt"),
+    };
+    build.join("reports").join(name)
 }
 
 // ---- tests ----
@@ -648,6 +655,11 @@ mod tests {
 
     fn case(name: &str) -> PathBuf {
         root().join("tests/cases/oracle").join(name)
+    }
+
+    /// Build folder of one test, removed when dropped.
+    fn scratch() -> tempfile::TempDir {
+        tempfile::Builder::new().prefix("foldleak-oracle-").tempdir().unwrap()
     }
 
     fn pins(names: &[&str]) -> Vec<String> {
@@ -814,7 +826,7 @@ mod tests {
     #[test]
     fn missing_library_fails() {
         let gone = case("no_such.lib");
-        let err = run(&root(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["inv_1"]), Some(&gone)).unwrap_err().to_string();
+        let err = run(&root(), scratch().path(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["inv_1"]), Some(&gone)).unwrap_err().to_string();
         for word in ["sg13g2_stdcell", "typ_1p20V_25C", "no_such.lib"] {
             assert!(err.contains(word), "error lacks '{word}': {err}");
         }
@@ -823,7 +835,7 @@ mod tests {
     #[test]
     fn missing_cell_fails() {
         let lib = case("inv_1_nw.lib");
-        let err = run(&root(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["nand2_1"]), Some(&lib)).unwrap_err().to_string();
+        let err = run(&root(), scratch().path(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["nand2_1"]), Some(&lib)).unwrap_err().to_string();
         for word in ["sg13g2_stdcell", "typ_1p20V_25C", "sg13g2_nand2_1", "has no such cell"] {
             assert!(err.contains(word), "error lacks '{word}': {err}");
         }
@@ -832,7 +844,7 @@ mod tests {
     #[test]
     fn nokit_fails() {
         let lib = case("inv_1_nw.lib");
-        let err = run(&root(), "nokit", "typ_1p20V_25C", &[], Some(&lib)).unwrap_err().to_string();
+        let err = run(&root(), scratch().path(), "nokit", "typ_1p20V_25C", &[], Some(&lib)).unwrap_err().to_string();
         assert!(err.contains("unknown kit 'nokit'"), "found: {err}");
     }
 
@@ -953,31 +965,31 @@ mod tests {
         kit.apply_env();
         let states = combinational(&pins(&["A"]), SAMPLE_SEED);
         let deck = render(&kit, corner, "sg13g2_inv_1", &states).unwrap();
-        let folder = std::env::temp_dir().join(format!("foldleak-oracle-inv-{}", std::process::id()));
-        let powers = simulate(&kit, corner, "sg13g2_inv_1", &deck, &folder).unwrap();
+        let folder = scratch();
+        let powers = simulate(&kit, corner, "sg13g2_inv_1", &deck, folder.path()).unwrap();
 
         assert_eq!(powers.len(), 2, "states found {}, expected 2", powers.len());
         let (low, high) = (powers[0], powers[1]);
         eprintln!("sg13g2_inv_1 typ_1p20V_25C: !A {low:e} W, A {high:e} W");
         assert!(low > 0.0 && high > 0.0, "state power found !A {low:e} W and A {high:e} W, expected both positive");
         assert!(high > low, "found A {high:e} W against !A {low:e} W, expected A high to draw more");
-        let _ = fs::remove_dir_all(&folder);
     }
 
     #[test]
     fn nw_under_uw_library_fails_the_run() {
         let lib = case("inv_1_nw_under_uw.lib");
-        let report = run(&root(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["inv_1"]), Some(&lib)).unwrap();
+        let build = scratch();
+        let report = run(&root(), build.path(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["inv_1"]), Some(&lib)).unwrap();
         assert!(!report.pass, "the run passed with largest error {}", report.max_error);
         assert_eq!(report.entries.len(), 2, "entries found {}, expected 2", report.entries.len());
         assert!(report.max_error > 900.0, "largest error found {}, expected above 900", report.max_error);
 
-        let path = std::env::temp_dir().join(format!("foldleak-oracle-report-{}.txt", std::process::id()));
+        let path = report_path(build.path(), "sg13g2_stdcell", "typ_1p20V_25C", Some(&lib));
+        assert!(path.ends_with("reports/oracle_sg13g2_stdcell_typ_1p20V_25C__inv_1_nw_under_uw.txt"), "report path {}", path.display());
         write_report(&report, &path).unwrap();
         let text = fs::read_to_string(&path).unwrap();
         for word in ["sg13g2_stdcell", "typ_1p20V_25C", "inv_1_nw_under_uw.lib", "ngspice-", "FAIL"] {
             assert!(text.contains(word), "report lacks '{word}':\n{text}");
         }
-        let _ = fs::remove_file(&path);
     }
 }

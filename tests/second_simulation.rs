@@ -26,13 +26,11 @@ fn repo() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// A scratch project root that shares the kits and the locked limits.
-fn scratch(name: &str) -> PathBuf {
-    let root = std::env::temp_dir().join(format!("foldleak-second-{name}-{}", std::process::id()));
-    let _ = fs::remove_dir_all(&root);
-    fs::create_dir_all(&root).unwrap();
+/// A scratch project root that shares the kits and the locked limits, removed when dropped.
+fn scratch(name: &str) -> tempfile::TempDir {
+    let root = tempfile::Builder::new().prefix(&format!("foldleak-second-{name}-")).tempdir().unwrap();
     for dir in ["kits", "spec"] {
-        std::os::unix::fs::symlink(repo().join(dir), root.join(dir)).unwrap();
+        std::os::unix::fs::symlink(repo().join(dir), root.path().join(dir)).unwrap();
     }
     root
 }
@@ -101,10 +99,11 @@ fn cox(tox_m: f64) -> f64 {
 
 #[test]
 fn sky130_inv_1_against_a_second_deck_and_gate_area() {
-    let root = scratch("sky130");
-    let results = characterise(&root, "sky130_fd_sc_hd", "tt_n40C_1v80", "inv_1");
+    let scratch = scratch("sky130");
+    let root = scratch.path();
+    let results = characterise(root, "sky130_fd_sc_hd", "tt_n40C_1v80", "inv_1");
     let spiceinit = PathBuf::from(std::env::var("PDK_ROOT").unwrap()).join("sky130A/libs.tech/combined/spinit");
-    let currents = second_deck(&root, "sky130_fd_sc_hd", &spiceinit, &[]);
+    let currents = second_deck(root, "sky130_fd_sc_hd", &spiceinit, &[]);
 
     // every source at 1.8 V: supply, n-well and the input
     assert_eq!(currents.len(), 3, "found {currents:?}");
@@ -115,15 +114,15 @@ fn sky130_inv_1_against_a_second_deck_and_gate_area() {
     let hand = cox(4.148e-9) * 0.65e-6 * 0.15e-6 + cox(4.23e-9) * 1.0e-6 * 0.15e-6;
     let found = capacitance(&results, "A");
     assert!((found - hand).abs() <= 0.25 * hand, "found {found:e} F, hand figure {hand:e} F");
-    let _ = fs::remove_dir_all(&root);
 }
 
 #[test]
 fn sg13g2_inv_1_against_a_second_deck_and_gate_area() {
-    let root = scratch("sg13g2");
-    let results = characterise(&root, "sg13g2_stdcell", "typ_1p20V_125C", "inv_1");
+    let scratch = scratch("sg13g2");
+    let root = scratch.path();
+    let results = characterise(root, "sg13g2_stdcell", "typ_1p20V_125C", "inv_1");
     let spiceinit = PathBuf::from(std::env::var("PDK_ROOT").unwrap()).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
-    let currents = second_deck(&root, "sg13g2_stdcell", &spiceinit, &[("PDK", "ihp-sg13g2")]);
+    let currents = second_deck(root, "sg13g2_stdcell", &spiceinit, &[("PDK", "ihp-sg13g2")]);
 
     // supply and input at 1.2 V
     assert_eq!(currents.len(), 2, "found {currents:?}");
@@ -134,5 +133,4 @@ fn sg13g2_inv_1_against_a_second_deck_and_gate_area() {
     let hand = cox(2.2404e-9) * (0.74e-6 + 1.12e-6) * 0.13e-6;
     let found = capacitance(&results, "A");
     assert!((found - hand).abs() <= 0.25 * hand, "found {found:e} F, hand figure {hand:e} F");
-    let _ = fs::remove_dir_all(&root);
 }

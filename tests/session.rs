@@ -23,6 +23,7 @@ const SECOND_I: f64 = -SECOND_V / RESISTOR_OHM;
 // ---- one process per session ---------------------------------------------
 
 const CASE: &str = "FOLDLEAK_SESSION_CASE";
+const FOLDER: &str = "FOLDLEAK_SESSION_FOLDER";
 
 // libngspice keeps global state, so each session case re-runs this binary
 // with only that case selected and the case name in the environment.
@@ -32,10 +33,13 @@ fn isolated(case: &str, body: fn()) {
         return;
     }
 
+    // the case's run folders go in a folder of its own, removed when it ends
+    let folder = tempfile::Builder::new().prefix("foldleak-session-").tempdir().expect("temporary folder");
     let exe = env::current_exe().expect("path of the test binary");
     let output = Command::new(exe)
         .args([case, "--exact", "--nocapture", "--test-threads=1"])
         .env(CASE, case)
+        .env(FOLDER, folder.path())
         .env("OMP_NUM_THREADS", "1")
         .output()
         .expect("re-run of the test binary");
@@ -50,11 +54,8 @@ fn isolated(case: &str, body: fn()) {
 }
 
 fn run_dir(case: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("session").join(case);
-    if dir.exists() {
-        fs::remove_dir_all(&dir).expect("clear the old run folder");
-    }
-    dir
+    let base = env::var(FOLDER).expect("run folders are made only inside an isolated case");
+    Path::new(&base).join(case)
 }
 
 fn deck(name: &str) -> PathBuf {
