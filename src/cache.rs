@@ -52,6 +52,100 @@ impl KeyBuilder {
     }
 }
 
+// ---- simulator ----
+
+/// A shared library mapped into this process, found by its file name's stem in
+/// /proc/self/maps. libngspice is linked at run time, so the key hashes the file
+/// that was actually loaded.
+pub fn loaded_library(stem: &str) -> Result<PathBuf> {
+    let maps = fs::read_to_string("/proc/self/maps").map_err(io("/proc/self/maps"))?;
+    maps.lines()
+        .filter_map(|line| line.split_whitespace().nth(5))
+        .map(PathBuf::from)
+        .find(|path| {
+            path.file_name()
+                .map(|name| name.to_string_lossy().starts_with(&format!("{stem}.so")))
+                .unwrap_or(false)
+        })
+        .ok_or_else(|| Error::Cache(format!("no {stem}.so is mapped into this process")))
+}
+
+/// First executable file of that name on PATH.
+pub fn program_on_path(name: &str) -> Result<PathBuf> {
+    let path = std::env::var_os("PATH").ok_or_else(|| Error::Cache("PATH is not set".to_string()))?;
+    std::env::split_paths(&path)
+        .map(|dir| dir.join(name))
+        .find(|candidate| {
+            use std::os::unix::fs::PermissionsExt;
+            fs::metadata(candidate).map(|m| m.is_file() && m.permissions().mode() & 0o111 != 0).unwrap_or(false)
+        })
+        .ok_or_else(|| Error::Cache(format!("no program {name} on PATH")))
+}
+
+/// ngspice's own start-up file for the install that holds `binary`:
+/// $SPICE_LIB_DIR/scripts/spinit, else PREFIX/share/ngspice/scripts/spinit.
+pub fn system_spinit(binary: &Path) -> Result<PathBuf> {
+    let lib_dir = match std::env::var_os("SPICE_LIB_DIR") {
+        Some(dir) => PathBuf::from(dir),
+        None => {
+            let prefix = binary.parent().and_then(Path::parent).ok_or_else(|| {
+                Error::Cache(format!("{} lies in no install prefix", binary.display()))
+            })?;
+            prefix.join("share/ngspice")
+        }
+    };
+    let spinit = lib_dir.join("scripts/spinit");
+    if !spinit.is_file() {
+        return Err(Error::Cache(format!("ngspice start-up file {} not found", spinit.display())));
+    }
+    Ok(spinit)
+}
+
+/// Code models and OSDI files that a start-up text loads, with whether each exists.
+fn loaded_files(startup: &str) -> Result<Vec<(PathBuf, bool)>> {
+    let mut files = Vec::new();
+    for line in startup.lines() {
+        let mut words = line.split_whitespace();
+        let (Some(command), Some(path)) = (words.next(), words.next()) else { continue };
+        if !(command.eq_ignore_ascii_case("codemodel") || command.eq_ignore_ascii_case("osdi")) {
+            continue;
+        }
+        let path = PathBuf::from(expand(path.trim_matches(|c| c == '"' || c == '\''))?);
+        let present = path.is_file();
+        files.push((path, present));
+    }
+    Ok(files)
+}
+
+impl KeyBuilder {
+    /// The simulator that runs a deck: its binary (libngspice or the ngspice program),
+    /// ngspice's own start-up file, the kit's start-up text, and every code model or
+    /// OSDI file that either loads. ngspice's own file names some files that an install
+    /// leaves out, inside conditions that skip them, so those are keyed as absent; a
+    /// file that the kit's start-up text names must exist.
+    pub fn simulator(&mut self, binary: &Path, kit_startup: &str) -> Result<&mut Self> {
+        let spinit = system_spinit(binary)?;
+        let system = fs::read_to_string(&spinit).map_err(io(&spinit))?;
+        self.file(binary)?;
+        self.file(&spinit)?;
+        self.text("kit start-up", kit_startup);
+        for (path, present) in loaded_files(&system)? {
+            if present {
+                self.file(&path)?;
+            } else {
+                self.text("absent", &path.to_string_lossy());
+            }
+        }
+        for (path, present) in loaded_files(kit_startup)? {
+            if !present {
+                return Err(Error::Deck(format!("the kit's start-up file loads {}, which is not found", path.display())));
+            }
+            self.file(&path)?;
+        }
+        Ok(self)
+    }
+}
+
 /// Hash of the running characteriser, so that a new build misses every entry.
 pub fn build_identity() -> Result<String> {
     let exe = std::env::current_exe().map_err(io("current executable"))?;
@@ -252,6 +346,75 @@ mod tests {
         let dir = folder.path();
         fs::write(dir.join("deck.sp"), "t\n.include gone.sp\n.end\n").unwrap();
         assert!(include_closure(&dir.join("deck.sp")).is_err());
+    }
+
+    /// A made-up ngspice install: PREFIX/lib/libngspice.so, its start-up file and one code model.
+    fn install(dir: &Path) -> (PathBuf, PathBuf, PathBuf) {
+        let library = dir.join("lib/libngspice.so");
+        let spinit = dir.join("share/ngspice/scripts/spinit");
+        let model = dir.join("lib/ngspice/analog.cm");
+        for path in [&library, &spinit, &model] {
+            fs::create_dir_all(path.parent().unwrap()).unwrap();
+        }
+        fs::write(&library, "library 1").unwrap();
+        fs::write(&model, "model 1").unwrap();
+        let text = format!("if $?xspice_enabled\n codemodel {}\n codemodel {}/absent.cm\nend\n", model.display(), dir.display());
+        fs::write(&spinit, text).unwrap();
+        (library, spinit, model)
+    }
+
+    fn simulator_key(binary: &Path, startup: &str) -> String {
+        let mut key = KeyBuilder::new();
+        key.simulator(binary, startup).unwrap();
+        key.finish()
+    }
+
+    #[test]
+    fn changed_simulator_misses() {
+        let folder = scratch("simulator");
+        let (library, spinit, model) = install(folder.path());
+        let kit_startup = "set ngbehavior=hsa\n";
+        let base = simulator_key(&library, kit_startup);
+        assert_eq!(base, simulator_key(&library, kit_startup), "the same simulator gave two keys");
+
+        fs::write(&library, "library 2").unwrap();
+        let rebuilt = simulator_key(&library, kit_startup);
+        assert_ne!(base, rebuilt, "a rebuilt library kept the key");
+
+        fs::write(&model, "model 2").unwrap();
+        let remodelled = simulator_key(&library, kit_startup);
+        assert_ne!(rebuilt, remodelled, "a changed code model kept the key");
+
+        fs::write(folder.path().join("absent.cm"), "new").unwrap();
+        let added = simulator_key(&library, kit_startup);
+        assert_ne!(remodelled, added, "a code model that appeared kept the key");
+
+        let text = fs::read_to_string(&spinit).unwrap();
+        fs::write(&spinit, format!("{text}set x11lineararcs\n")).unwrap();
+        let restarted = simulator_key(&library, kit_startup);
+        assert_ne!(added, restarted, "a changed ngspice start-up file kept the key");
+
+        assert_ne!(restarted, simulator_key(&library, "set ngbehavior=hs\n"), "a changed kit start-up file kept the key");
+    }
+
+    #[test]
+    fn kit_startup_naming_an_absent_file_fails() {
+        let folder = scratch("startup");
+        let (library, _, _) = install(folder.path());
+        let startup = format!("osdi '{}/gone.osdi'\n", folder.path().display());
+        let mut key = KeyBuilder::new();
+        let err = key.simulator(&library, &startup).err().expect("an absent OSDI file passed").to_string();
+        assert!(err.contains("gone.osdi"), "found: {err}");
+    }
+
+    #[test]
+    fn loaded_library_and_program_are_found() {
+        // this test binary maps libc, and PATH holds sh
+        let libc = loaded_library("libc").unwrap();
+        assert!(libc.is_file(), "found {}", libc.display());
+        assert!(loaded_library("libnolibrary").is_err());
+        assert!(program_on_path("sh").unwrap().is_file());
+        assert!(program_on_path("no-such-program-here").is_err());
     }
 
     #[test]

@@ -5,23 +5,28 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::cache::{build_identity, include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
+use crate::cache::{build_identity, include_closure, loaded_library, write_atomic, Cache, KeyBuilder};
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit, Subckt};
 use crate::liberty::read::{self as reader, Cell as KitCell};
 use crate::liberty::write;
 use crate::logic::{combinational, State};
-use crate::results::{PinCapacitance, Reading, Results, Source, StateResult};
+use crate::results::{PinCapacitance, Reading, Resolve, Results, Source, StateResult};
 use crate::spice::session::Session;
 use crate::template::fill;
 
 // ---- solver settings ----
 
 pub const GMIN: f64 = 1e-18;
+
+// The re-solve raises gmin tenfold and adds a shunt of the same conductance from
+// every node to ground. sg13g2's PSP models, loaded through OSDI, ignore gmin, so
+// the shunt is what moves their solution.
 pub const GMIN_CHECK: f64 = 1e-17;
-pub const GMIN_REL: f64 = 0.01;
+pub const RSHUNT_CHECK_OHM: f64 = 1e17;
+pub const RESOLVE_REL: f64 = 0.01;
 /// 0.43 fA was the largest shift seen on any state of the first libraries.
-pub const GMIN_FLOOR_A: f64 = 1e-15;
+pub const RESOLVE_FLOOR_A: f64 = 1e-15;
 pub const SAMPLE_SEED: u64 = 0x5eed_f01d;
 
 // ---- pin capacitance ramp ----
@@ -69,6 +74,7 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
         .cloned()
         .ok_or_else(|| Error::Kit(format!("{} has no cell {full}", kit.liberty.display())))?;
     let subckt = kit.subckt(&full)?;
+    refuse_unbuilt(&kit_cell)?;
 
     // every subckt port is a supply or a Liberty pin
     for port in &subckt.ports {
@@ -85,6 +91,24 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
     let run_dir = root.join("build/run").join(&kit.name).join(&corner.name).join(cell);
     let units = library.units.clone();
     Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, area_um2, units, run_dir })
+}
+
+/// Storage and three-state cells need methods of their own, which are not built yet,
+/// so such a cell fails here rather than being written as a combinational one.
+pub fn refuse_unbuilt(cell: &KitCell) -> Result<()> {
+    if let Some(storage) = cell.storage.first() {
+        return Err(Error::Kit(format!(
+            "{} holds a {} group: the storage-state method (stored value written by a transient and read back) is not built yet",
+            cell.name, storage.kind
+        )));
+    }
+    if let Some(pin) = cell.pins.iter().find(|pin| pin.three_state.is_some()) {
+        return Err(Error::Kit(format!(
+            "{} has a three-state output {}: the three-state method (disabled states with the output held at 0 and at 1) is not built yet",
+            cell.name, pin.name
+        )));
+    }
+    Ok(())
 }
 
 // ---- deck ----
@@ -118,6 +142,12 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
         .iter()
         .map(|pin| format!("{:<8} {:<8} 0  dc 0", source(pin), node(pin)))
         .collect();
+    for port in &job.subckt.ports {
+        let output = job.kit_cell.pins.iter().any(|pin| &pin.name == port && pin.direction == "output");
+        if !(kit.is_supply(port) || job.inputs.contains(port) || output) {
+            return Err(job.fail(format!("subckt port {port} is neither a supply, a driven input nor an output")));
+        }
+    }
     let ports: Vec<String> = job.subckt.ports.iter().map(|p| node(p)).collect();
     let instance = format!("xdut {} {}", ports.join(" "), job.subckt.name);
 
@@ -147,18 +177,39 @@ pub fn power(readings: &[Reading]) -> f64 {
     -readings.iter().map(|r| r.volts * r.current_a).sum::<f64>()
 }
 
-/// The re-solve at ten times gmin must agree within 1% (of the smaller) or 1 fA,
-/// whichever is larger.
-pub fn gmin_agrees(power_w: f64, check_w: f64, vdd: f64) -> std::result::Result<(), String> {
+/// The re-solve must agree within 1% (of the smaller) or 1 fA, whichever is larger.
+pub fn resolve_agrees(power_w: f64, check_w: f64, vdd: f64) -> std::result::Result<(), String> {
     let diff_a = (power_w - check_w).abs() / vdd;
-    let bound_a = (GMIN_REL * power_w.abs().min(check_w.abs()) / vdd).max(GMIN_FLOOR_A);
+    let bound_a = (RESOLVE_REL * power_w.abs().min(check_w.abs()) / vdd).max(RESOLVE_FLOOR_A);
     if diff_a <= bound_a {
         Ok(())
     } else {
         Err(format!(
-            "gmin {GMIN:e} gives {power_w:.6e} W and {GMIN_CHECK:e} gives {check_w:.6e} W: {diff_a:.3e} A apart, bound {bound_a:.3e} A"
+            "the solve gives {power_w:.6e} W and the re-solve {check_w:.6e} W: {diff_a:.3e} A apart, bound {bound_a:.3e} A"
         ))
     }
+}
+
+/// Value of one `name=value` word of an options line.
+pub fn option_value<'a>(options: &'a str, name: &str) -> Option<&'a str> {
+    options
+        .split_whitespace()
+        .filter_map(|word| word.split_once('='))
+        .find(|(key, _)| key.eq_ignore_ascii_case(name))
+        .map(|(_, value)| value)
+}
+
+/// Commands of the re-solve, sent after the pin-capacitance ramps: the kit's abstol
+/// again, then the raised floor. ngspice cannot take a shunt away once it is set,
+/// so the re-solve comes last in the session.
+pub fn resolve_commands(kit_options: &str) -> Result<Vec<String>> {
+    let abstol = option_value(kit_options, "abstol")
+        .ok_or_else(|| Error::Kit(format!("kit options '{kit_options}' set no abstol")))?;
+    Ok(vec![
+        format!("option abstol={abstol}"),
+        format!("option gmin={GMIN_CHECK:e}"),
+        format!("option rshunt={RSHUNT_CHECK_OHM:e}"),
+    ])
 }
 
 /// Charge over swing of one ramp up and down, less the DC current held at the end of each window.
@@ -218,6 +269,7 @@ struct Solver<'a> {
     job: &'a Job,
     session: Session,
     sources: Vec<(Source, f64)>,
+    ramped: bool,
 }
 
 impl Solver<'_> {
@@ -233,6 +285,13 @@ impl Solver<'_> {
         let vdd = self.job.corner.vdd;
         for (pin, value) in &state.literals {
             let volts = level(*value, vdd);
+
+            // Once a ramp has given the sources a waveform, ngspice notes on stderr
+            // every op whose DC level differs from the waveform at time 0, so the
+            // waveform is held at the same level.
+            if self.ramped {
+                self.command(&format!("alter @{}[pwl] = [ 0 {volts} 1 {volts} ]", source(pin)))?;
+            }
             self.command(&format!("alter {} dc={volts}", source(pin)))?;
             if let Some(entry) = self.sources.iter_mut().find(|(s, _)| &s.pin == pin) {
                 entry.1 = volts;
@@ -291,6 +350,7 @@ impl Solver<'_> {
         }
         self.command("destroy all")?;
         self.command(&format!("alter @{name}[pwl] = [ 0 0 1 0 ]"))?;
+        self.ramped = true;
         let (rise_f, fall_f) = charge_over_swing(&time, &current, [t0, t1, t2], vdd)
             .map_err(|e| self.job.fail(format!("pin {pin}: {e}")))?;
         Ok(PinCapacitance { pin: pin.to_string(), rise_f, fall_f, cap_f: 0.5 * (rise_f + fall_f) })
@@ -337,29 +397,15 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     }
 
     // cache key
-    let gmin_commands = [format!("option gmin={GMIN_CHECK:e}"), format!("option gmin={GMIN:e}")];
-    let mut key = KeyBuilder::new();
-    key.text("deck", &deck).text("spiceinit", &spiceinit).text("options", &job.kit.options);
-    for file in include_closure(&deck_path)? {
-        key.file(&file)?;
-    }
-    for file in osdi_files(&spiceinit)? {
-        key.file(&file)?;
-    }
-    for command in gmin_commands.iter().map(String::as_str).chain([CAP_OPTION]) {
-        key.text("command", command);
-    }
-    for state in &job.states {
-        key.text("state", &state.when());
-    }
-    key.text("ngspice", &ngspice).text("build", &build_identity()?);
-    let key = key.finish();
+    let resolve = resolve_commands(&job.kit.options)?;
+    let library = loaded_library("libngspice")?;
+    let key = worker_key(&job, &deck, &deck_path, &spiceinit, &ngspice, &library, &resolve)?;
     let cache = Cache::new(root.join("build/cache/worker"));
 
     let results = match cache.get::<Results>(&key, |r| r.complete(job.states.len(), job.inputs.len())) {
         Some(hit) => hit,
         None => {
-            let results = simulate(&job, session, sources, &key, &ngspice, &gmin_commands)?;
+            let results = simulate(&job, session, sources, &key, &ngspice, &resolve)?;
             cache.put(&key, &results)?;
             results
         }
@@ -382,15 +428,45 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     Ok(results)
 }
 
+/// Cache key of one worker: the deck and every file it includes, the simulator that
+/// was loaded and its start-up files, the options and commands, the states, the
+/// qualified temperature range (which sets the extrapolation flag), the ngspice
+/// version and the characteriser's build.
+pub fn worker_key(
+    job: &Job,
+    deck: &str,
+    deck_path: &Path,
+    spiceinit: &str,
+    ngspice: &str,
+    library: &Path,
+    resolve: &[String],
+) -> Result<String> {
+    let mut key = KeyBuilder::new();
+    key.text("deck", deck).text("options", &job.kit.options);
+    for file in include_closure(deck_path)? {
+        key.file(&file)?;
+    }
+    key.simulator(library, spiceinit)?;
+    for command in resolve.iter().map(String::as_str).chain([CAP_OPTION]) {
+        key.text("command", command);
+    }
+    for state in &job.states {
+        key.text("state", &state.when());
+    }
+    key.text("qualified", &format!("{:?}", job.kit.qualified));
+    key.text("ngspice", ngspice).text("build", &build_identity()?);
+    Ok(key.finish())
+}
+
 fn simulate(
     job: &Job,
     session: Session,
     sources: Vec<(Source, f64)>,
     key: &str,
     ngspice: &str,
-    gmin_commands: &[String; 2],
+    resolve: &[String],
 ) -> Result<Results> {
-    let mut solver = Solver { job, session, sources };
+    let mut solver = Solver { job, session, sources, ramped: false };
     solver
         .session
         .source(&job.run_dir.join("leakage.sp"))
@@ -402,28 +478,29 @@ fn simulate(
         solved.push(solver.solve(state)?);
     }
 
-    // re-solve at ten times gmin
-    solver.command(&gmin_commands[0])?;
-    let mut states = Vec::new();
-    for (state, (power_w, readings)) in job.states.iter().zip(solved) {
-        let (check_w, _) = solver.solve(state)?;
-        gmin_agrees(power_w, check_w, job.corner.vdd)
-            .map_err(|e| job.fail(format!("state {}: {e}", state.when())))?;
-        states.push(StateResult {
-            when: state.when(),
-            literals: state.literals.clone(),
-            power_w,
-            power_gmin10_w: check_w,
-            readings,
-        });
-    }
-    solver.command(&gmin_commands[1])?;
-
     // pin capacitance
     solver.command(CAP_OPTION)?;
     let mut capacitance = Vec::new();
     for pin in &job.inputs {
         capacitance.push(solver.capacitance(pin)?);
+    }
+
+    // re-solve with the raised floor
+    for command in resolve {
+        solver.command(command)?;
+    }
+    let mut states = Vec::new();
+    for (state, (power_w, readings)) in job.states.iter().zip(solved) {
+        let (check_w, _) = solver.solve(state)?;
+        resolve_agrees(power_w, check_w, job.corner.vdd)
+            .map_err(|e| job.fail(format!("state {}: {e}", state.when())))?;
+        states.push(StateResult {
+            when: state.when(),
+            literals: state.literals.clone(),
+            power_w,
+            power_resolve_w: check_w,
+            readings,
+        });
     }
 
     Ok(Results {
@@ -437,7 +514,15 @@ fn simulate(
         extrapolated: job.kit.extrapolated(&job.corner),
         key: key.to_string(),
         ngspice: ngspice.to_string(),
-        options: vec![format!(".options {}", job.kit.options), gmin_commands[0].clone(), gmin_commands[1].clone(), CAP_OPTION.to_string()],
+        options: vec![format!(".options {}", job.kit.options), CAP_OPTION.to_string()],
+        resolve: Resolve {
+            commands: resolve.to_vec(),
+            perturbed: format!(
+                "gmin raised from {GMIN:e} to {GMIN_CHECK:e} S, and a shunt of {RSHUNT_CHECK_OHM:e} ohm ({:e} S) added from every node to ground",
+                1.0 / RSHUNT_CHECK_OHM
+            ),
+            agreement: format!("{} % or {:e} A, whichever is larger", RESOLVE_REL * 100.0, RESOLVE_FLOOR_A),
+        },
         sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
         states,
         capacitance,
@@ -450,6 +535,76 @@ mod tests {
 
     fn reading(source: &str, volts: f64, current_a: f64) -> Reading {
         Reading { source: source.into(), volts, current_a }
+    }
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn storage_and_three_state_cells_fail_until_their_method_is_built() {
+        for (kit, corner, cell, words) in [
+            ("sky130_fd_sc_hd", "tt_n40C_1v80", "dfxtp_1", &["sky130_fd_sc_hd__dfxtp_1", "ff group", "storage-state method"][..]),
+            ("sky130_fd_sc_hd", "tt_n40C_1v80", "ebufn_2", &["sky130_fd_sc_hd__ebufn_2", "three-state output Z", "three-state method"][..]),
+            ("sg13g2_stdcell", "typ_1p20V_125C", "dlhq_1", &["sg13g2_dlhq_1", "latch group", "storage-state method"][..]),
+        ] {
+            let err = match prepare(&root(), kit, corner, cell) {
+                Ok(_) => panic!("{kit} {cell} was prepared for characterisation"),
+                Err(err) => err.to_string(),
+            };
+            for word in words {
+                assert!(err.contains(word), "error for {cell} lacks '{word}': {err}");
+            }
+        }
+        let job = prepare(&root(), "sky130_fd_sc_hd", "tt_n40C_1v80", "nand4_1").unwrap();
+        assert_eq!(job.states.len(), 16, "nand4_1 states found {}, expected 16", job.states.len());
+    }
+
+    #[test]
+    fn changed_library_or_qualified_range_misses() {
+        let folder = tempfile::Builder::new().prefix("foldleak-worker-key-").tempdir().unwrap();
+        let mut job = prepare(&root(), "sg13g2_stdcell", "typ_1p20V_125C", "nand2_1").unwrap();
+        let template = fs::read_to_string(root().join("kits/sg13g2_stdcell/leakage.sp")).unwrap();
+        let deck = render_deck(&job, &template).unwrap();
+        let deck_path = folder.path().join("leakage.sp");
+        fs::write(&deck_path, &deck).unwrap();
+        fs::write(folder.path().join("cell.sp"), prepare_netlist(&job.subckt)).unwrap();
+        job.kit.apply_env();
+        let spiceinit = job.kit.spiceinit_text().unwrap();
+        let resolve = resolve_commands(&job.kit.options).unwrap();
+
+        // a made-up install whose library is then rebuilt
+        let library = folder.path().join("lib/libngspice.so");
+        fs::create_dir_all(library.parent().unwrap()).unwrap();
+        fs::write(&library, "library 1").unwrap();
+        let scripts = folder.path().join("share/ngspice/scripts");
+        fs::create_dir_all(&scripts).unwrap();
+        fs::write(scripts.join("spinit"), "alias exit quit\n").unwrap();
+
+        let key = |job: &Job, library: &Path| worker_key(job, &deck, &deck_path, &spiceinit, "ngspice-45", library, &resolve).unwrap();
+        let base = key(&job, &library);
+        assert_eq!(base, key(&job, &library), "one worker gave two keys");
+
+        let mut bytes = fs::read(&library).unwrap();
+        bytes.push(0);
+        fs::write(&library, bytes).unwrap();
+        let rebuilt = key(&job, &library);
+        assert_ne!(base, rebuilt, "a rebuilt libngspice kept the key");
+
+        job.kit.qualified = [-40.0, 150.0];
+        assert_ne!(rebuilt, key(&job, &library), "a changed qualified range kept the key");
+    }
+
+    #[test]
+    fn deck_with_an_undriven_port_fails() {
+        let template = fs::read_to_string(root().join("kits/sg13g2_stdcell/leakage.sp")).unwrap();
+        let mut job = prepare(&root(), "sg13g2_stdcell", "typ_1p20V_125C", "nand4_1").unwrap();
+        render_deck(&job, &template).expect("the whole pin list renders");
+
+        // a pin list that skips D leaves that port undriven
+        job.inputs.retain(|pin| pin != "D");
+        let err = render_deck(&job, &template).unwrap_err().to_string();
+        assert!(err.contains("port D") && err.contains("neither a supply, a driven input nor an output"), "found: {err}");
     }
 
     #[test]
@@ -478,16 +633,26 @@ mod tests {
     }
 
     #[test]
-    fn gmin_agreement_bounds() {
+    fn resolve_agreement_bounds() {
         let vdd = 1.0;
         // 1% of 100 pA is 1 pA
-        assert!(gmin_agrees(100e-12, 100.99e-12, vdd).is_ok());
-        assert!(gmin_agrees(100e-12, 101.01e-12, vdd).is_err());
-        assert!(gmin_agrees(101.01e-12, 100e-12, vdd).is_err());
+        assert!(resolve_agrees(100e-12, 100.99e-12, vdd).is_ok());
+        assert!(resolve_agrees(100e-12, 101.01e-12, vdd).is_err());
+        assert!(resolve_agrees(101.01e-12, 100e-12, vdd).is_err());
         // floor of 1 fA for small states
-        assert!(gmin_agrees(10e-15, 10.99e-15, vdd).is_ok());
-        assert!(gmin_agrees(10e-15, 11.01e-15, vdd).is_err());
-        assert!(gmin_agrees(11.01e-15, 10e-15, vdd).is_err());
+        assert!(resolve_agrees(10e-15, 10.99e-15, vdd).is_ok());
+        assert!(resolve_agrees(10e-15, 11.01e-15, vdd).is_err());
+        assert!(resolve_agrees(11.01e-15, 10e-15, vdd).is_err());
+        // the floor scales with the supply: 1 fA at 1.8 V is 1.8 fW
+        assert!(resolve_agrees(10e-15, 11.79e-15, 1.8).is_ok());
+        assert!(resolve_agrees(10e-15, 11.81e-15, 1.8).is_err());
+    }
+
+    #[test]
+    fn resolve_restores_the_kit_abstol_then_raises_the_floor() {
+        let found = resolve_commands("gmin=1e-18 abstol=1e-16 vntol=1e-9 itl1=1000").unwrap();
+        assert_eq!(found, ["option abstol=1e-16", "option gmin=1e-17", "option rshunt=1e17"], "found {found:?}");
+        assert!(resolve_commands("gmin=1e-18 vntol=1e-9").is_err(), "options without abstol passed");
     }
 
     #[test]

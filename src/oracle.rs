@@ -11,12 +11,11 @@ use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
-use crate::cache::{build_identity, include_closure, osdi_files, write_atomic, Cache, KeyBuilder};
-use crate::characterise::{power, SAMPLE_SEED};
-use crate::results::Reading;
+use crate::cache::{build_identity, include_closure, program_on_path, write_atomic, Cache, KeyBuilder};
+use crate::characterise::SAMPLE_SEED;
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
-use crate::liberty::read::{read, Cell, Library};
+use crate::liberty::read::{read, Cell};
 use crate::logic::{combinational, parse_when, State};
 use crate::spice::trouble;
 
@@ -193,6 +192,50 @@ fn written_states(place: &Place, cell: &Cell, unit_w: f64, states: &[State]) -> 
         .collect()
 }
 
+/// Written `cell_leakage_power` in watts. A cell without one fails.
+fn written_mean(place: &Place, cell: &Cell, unit_w: f64) -> Result<f64> {
+    let value = cell.cell_leakage_power.ok_or_else(|| place.fail(MEAN, "not written"))?;
+    if !value.is_finite() {
+        return Err(place.fail(MEAN, format!("value {value} is not a number")));
+    }
+    Ok(value * unit_w)
+}
+
+/// Label of the mean in errors and in the report.
+pub const MEAN: &str = "cell_leakage_power";
+
+/// Mean leakage with every pin at probability 0.5: each state weighs the product of
+/// its literals' probabilities, renormalised over the states given. Kept apart from
+/// the writer's own weighting, so that an error in one shows against the other.
+pub fn mean_at_half(states: &[State], powers_w: &[f64]) -> f64 {
+    let mut weight_sum = 0.0;
+    let mut power_sum = 0.0;
+    for (state, power_w) in states.iter().zip(powers_w) {
+        let weight = 0.5_f64.powi(state.literals.len() as i32);
+        weight_sum += weight;
+        power_sum += weight * power_w;
+    }
+    if states.len() != powers_w.len() || weight_sum <= 0.0 {
+        return f64::NAN;
+    }
+    power_sum / weight_sum
+}
+
+fn mean_entry(cell: &str, states: &[State], written_w: f64, simulated: &[StatePower], vdd_v: f64) -> Entry {
+    let powers: Vec<f64> = simulated.iter().map(|s| s.power_w).collect();
+    let simulated_w = mean_at_half(states, &powers);
+    let judged = judge(written_w, simulated_w, vdd_v);
+    Entry {
+        cell: cell.to_string(),
+        when: MEAN.to_string(),
+        written_w,
+        simulated_w,
+        error: judged.error,
+        bound_w: judged.bound_w,
+        pass: judged.pass,
+    }
+}
+
 fn entries(cell: &str, states: &[State], written_w: &[f64], simulated: &[StatePower], vdd_v: f64) -> Vec<Entry> {
     states
         .iter()
@@ -220,6 +263,7 @@ pub struct Source {
     pub name: String,
     pub node: String,
     pub volts: f64,
+    pub input: bool,
 }
 
 /// Rendered oracle deck and the sources of each instance, in state order.
@@ -229,18 +273,40 @@ pub struct Deck {
     pub sources: Vec<Vec<Source>>,
 }
 
-/// Input pins of a cell in the kit Liberty's pin order.
-pub fn input_pins(kit_library: &Library, cell: &str) -> Result<Vec<String>> {
-    let found = kit_library
-        .cell(cell)
-        .ok_or_else(|| Error::Kit(format!("kit Liberty has no cell {cell}")))?;
-    Ok(found.input_pins())
+/// Input pins as the oracle drives them, in the subcircuit's port order: every port
+/// must be a supply of the kit or a pin that the kit's Liberty calls an input or an
+/// output. The worker takes its pin list from the Liberty instead, so that a pin
+/// dropped on either side shows as a difference.
+pub fn input_ports(kit: &Kit, cell: &Cell) -> Result<Vec<String>> {
+    let subckt = kit.subckt(&cell.name)?;
+    let mut inputs = Vec::new();
+    for port in &subckt.ports {
+        if kit.supplies.iter().any(|s| s.pin.eq_ignore_ascii_case(port)) {
+            continue;
+        }
+        let direction = cell.pins.iter().find(|pin| pin.name.eq_ignore_ascii_case(port)).map(|pin| pin.direction.as_str());
+        match direction {
+            Some("input") => inputs.push(port.clone()),
+            Some("output") => {}
+            _ => {
+                return Err(Error::Kit(format!(
+                    "{}: subckt port {port} is neither a supply, an input nor an output of the kit's Liberty",
+                    cell.name
+                )))
+            }
+        }
+    }
+    if inputs.is_empty() {
+        return Err(Error::Kit(format!("{} has no input port", cell.name)));
+    }
+    Ok(inputs)
 }
 
 
 /// One instance of the cell per state, each with its own supply, well and
-/// input sources. Outputs are left open.
-pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Result<Deck> {
+/// input sources. Outputs are left open, and any other port fails.
+pub fn render(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State]) -> Result<Deck> {
+    let cell = kit_cell.name.as_str();
     let template_path = kit.dir.join("oracle.sp");
     let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
     let subckt = kit.subckt(cell)?;
@@ -275,15 +341,22 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
             let node = format!("s{index}_{}", port.to_ascii_lowercase());
             let supply = kit.supplies.iter().find(|s| s.pin.eq_ignore_ascii_case(port));
             let input = state.literals.iter().find(|(pin, _)| pin.eq_ignore_ascii_case(port));
-            let volts = match (supply, input) {
+            let output = kit_cell
+                .pins
+                .iter()
+                .any(|pin| pin.name.eq_ignore_ascii_case(port) && pin.direction == "output");
+            let driven = match (supply, input) {
                 (Some(_), Some(_)) => return Err(fail(format!("pin {port} is both a supply and an input"))),
-                (Some(supply), None) => Some(kit.level(supply, corner)?),
-                (None, Some((_, high))) => Some(if *high { corner.vdd } else { 0.0 }),
-                (None, None) => None,
+                (Some(supply), None) => Some((kit.level(supply, corner)?, false)),
+                (None, Some((_, high))) => Some((if *high { corner.vdd } else { 0.0 }, true)),
+                (None, None) if output => None,
+                (None, None) => {
+                    return Err(fail(format!("subckt port {port} is neither a supply, a driven input nor an output")))
+                }
             };
-            if let Some(volts) = volts {
+            if let Some((volts, input)) = driven {
                 let name = format!("v{index}_{}", port.to_ascii_lowercase());
-                state_sources.push(Source { name, node: node.clone(), volts });
+                state_sources.push(Source { name, node: node.clone(), volts, input });
             }
             connections.push(node);
         }
@@ -303,7 +376,7 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
             text.push('\n');
         }
         writeln!(text, "{label}").unwrap();
-        for Source { name, node, volts } in state_sources {
+        for Source { name, node, volts, .. } in state_sources {
             writeln!(text, "{name:<name_width$}  {node:<node_width$}  0  {volts}").unwrap();
             writeln!(prints, "print {name}#branch").unwrap();
         }
@@ -332,9 +405,8 @@ pub fn render(kit: &Kit, corner: &Corner, cell: &str, states: &[State]) -> Resul
 
 // ---- batch output ----
 
-/// Power of every state from the printed branch currents. ngspice's branch
-/// current flows into the + node, so a source delivers -V*I.
-pub fn parse_output(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<f64>> {
+/// Branch current of every source of every state, in the deck's order.
+pub fn parse_currents(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<Vec<f64>>> {
     let mut currents: BTreeMap<String, f64> = BTreeMap::new();
     let mut temps = 0;
     for line in output.lines() {
@@ -367,21 +439,33 @@ pub fn parse_output(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<f64>> 
         return Err(Error::Deck("output holds no 'Doing analysis at TEMP' line".to_string()));
     }
 
-    let mut powers = Vec::with_capacity(deck.sources.len());
+    let mut states = Vec::with_capacity(deck.sources.len());
     for sources in &deck.sources {
-        let mut readings = Vec::with_capacity(sources.len());
+        let mut state = Vec::with_capacity(sources.len());
         for source in sources {
             let current_a = currents
                 .remove(&source.name)
                 .ok_or_else(|| Error::Deck(format!("output has no current for {}", source.name)))?;
-            readings.push(Reading { source: source.name.clone(), volts: source.volts, current_a });
+            state.push(current_a);
         }
-        powers.push(power(&readings));
+        states.push(state);
     }
     if let Some(name) = currents.keys().next() {
         return Err(Error::Deck(format!("output names {name}#branch, which the deck does not hold")));
     }
-    Ok(powers)
+    Ok(states)
+}
+
+/// Power that a state's sources deliver: supplies, wells and inputs alike.
+/// ngspice's branch current flows into the + node, so a source delivers -V*I.
+pub fn delivered_power(sources: &[Source], currents: &[f64]) -> f64 {
+    sources.iter().zip(currents).map(|(source, current_a)| -source.volts * current_a).sum()
+}
+
+/// Power of every state from the printed branch currents.
+pub fn parse_output(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<f64>> {
+    let currents = parse_currents(output, deck, temp_c)?;
+    Ok(deck.sources.iter().zip(&currents).map(|(sources, currents)| delivered_power(sources, currents)).collect())
 }
 
 // ---- batch run ----
@@ -398,8 +482,8 @@ fn check_lines(stdout: &str, stderr: &str) -> std::result::Result<(), String> {
     Ok(())
 }
 
-fn ngspice_version() -> Result<String> {
-    let output = Command::new("ngspice")
+fn ngspice_version(program: &Path) -> Result<String> {
+    let output = Command::new(program)
         .arg("--version")
         .output()
         .map_err(|e| Error::Run { context: "ngspice --version".to_string(), message: e.to_string() })?;
@@ -417,8 +501,8 @@ fn ngspice_version() -> Result<String> {
 }
 
 /// Writes the deck and the kit's start-up file into `folder` and runs
-/// `ngspice -b` there. Returns the power of every state in watts.
-pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, folder: &Path) -> Result<Vec<f64>> {
+/// `ngspice -b` there. Returns the current of every source of every state.
+pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, program: &Path, folder: &Path) -> Result<Vec<Vec<f64>>> {
     let context = format!("oracle kit {} corner {} cell {cell}", kit.name, corner.name);
     fs::create_dir_all(folder).map_err(io(folder))?;
     let deck_path = folder.join("oracle.sp");
@@ -428,7 +512,7 @@ pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, folder: &Pa
 
     // ngspice reads the home folder's start-up file only when the current
     // folder has none. HOME is pointed at the run folder all the same.
-    let output = Command::new("ngspice")
+    let output = Command::new(program)
         .arg("-b")
         .arg("oracle.sp")
         .current_dir(folder)
@@ -447,7 +531,7 @@ pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, folder: &Pa
     if !output.status.success() {
         return Err(Error::Run { context, message: format!("ngspice -b ended with {} (log {})", output.status, log.display()) });
     }
-    parse_output(&stdout, deck, corner.temp)
+    parse_currents(&stdout, deck, corner.temp)
         .map_err(|e| Error::Run { context, message: format!("{e} (log {})", log.display()) })
 }
 
@@ -457,16 +541,13 @@ fn complete(stored: &Stored, whens: &[String]) -> bool {
         && stored.states.iter().zip(whens).all(|(state, when)| &state.when == when && state.power_w.is_finite())
 }
 
-fn cache_key(deck: &Deck, deck_path: &Path, spiceinit: &str, version: &str) -> Result<String> {
+fn cache_key(deck: &Deck, deck_path: &Path, program: &Path, spiceinit: &str, version: &str) -> Result<String> {
     let mut key = KeyBuilder::new();
     key.text("oracle deck", &deck.text);
     for file in include_closure(deck_path)? {
         key.file(&file)?;
     }
-    for file in osdi_files(spiceinit)? {
-        key.file(&file)?;
-    }
-    key.text("spiceinit", spiceinit);
+    key.simulator(program, spiceinit)?;
     key.text("ngspice version", version);
     key.text("build", &build_identity()?);
     Ok(key.finish())
@@ -509,39 +590,44 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
     for cell in &cells {
         let full = kit.full_name(cell);
         let place = Place { kit: &kit.name, corner: &corner.name, cell: &full };
-        let states = combinational(&input_pins(&kit_library, &full)?, SAMPLE_SEED);
+        let kit_cell = kit_library
+            .cell(&full)
+            .ok_or_else(|| Error::Kit(format!("kit {} Liberty {} has no cell {full}", kit.name, kit.liberty.display())))?;
+        let states = combinational(&input_ports(&kit, kit_cell)?, SAMPLE_SEED);
         let written_cell = library
             .cell(&full)
             .ok_or_else(|| place.fail("(any)", format!("library {} has no such cell", library_path.display())))?;
         let written = written_states(&place, written_cell, unit_w, &states)?;
-        plans.push((full, states, written));
+        let written_mean = written_mean(&place, written_cell, unit_w)?;
+        plans.push((full, kit_cell, states, written, written_mean));
     }
 
     // simulate or reuse
-    let version = ngspice_version()?;
+    let program = program_on_path("ngspice")?;
+    let version = ngspice_version(&program)?;
     let spiceinit = kit.spiceinit_text()?;
     let cache = Cache::new(build.join("cache/oracle"));
     let mut runs = Vec::new();
     let mut all = Vec::new();
-    for (cell, states, written) in &plans {
+    for (cell, kit_cell, states, written, written_mean) in &plans {
         let short = cell.strip_prefix(&kit.prefix).unwrap_or(cell);
         let folder = build.join("oracle").join(&kit.name).join(&corner.name).join(short);
-        let deck = render(&kit, &corner, cell, states)?;
+        let deck = render(&kit, &corner, kit_cell, states)?;
         fs::create_dir_all(&folder).map_err(io(&folder))?;
         let deck_path = folder.join("oracle.sp");
         fs::write(&deck_path, &deck.text).map_err(io(&deck_path))?;
-        let key = cache_key(&deck, &deck_path, &spiceinit, &version)?;
+        let key = cache_key(&deck, &deck_path, &program, &spiceinit, &version)?;
 
         let whens: Vec<String> = states.iter().map(State::when).collect();
         let start = Instant::now();
         let (simulated, cached) = match cache.get::<Stored>(&key, |stored| complete(stored, &whens)) {
             Some(stored) => (stored.states, true),
             None => {
-                let powers = simulate(&kit, &corner, cell, &deck, &folder)?;
+                let currents = simulate(&kit, &corner, cell, &deck, &program, &folder)?;
                 let simulated: Vec<StatePower> = whens
                     .iter()
-                    .zip(powers)
-                    .map(|(when, power_w)| StatePower { when: when.clone(), power_w })
+                    .zip(deck.sources.iter().zip(&currents))
+                    .map(|(when, (sources, currents))| StatePower { when: when.clone(), power_w: delivered_power(sources, currents) })
                     .collect();
                 let stored = Stored {
                     kit: kit.name.clone(),
@@ -555,6 +641,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
         };
         runs.push(CellRun { cell: cell.clone(), folder, key, cached, seconds: start.elapsed().as_secs_f64() });
         all.extend(entries(cell, states, written, &simulated, corner.vdd));
+        all.push(mean_entry(cell, states, *written_mean, &simulated, corner.vdd));
     }
 
     let (max_error, pass) = summarise(&all);
@@ -584,11 +671,18 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
 pub fn report_text(report: &Report) -> String {
     let mut text = String::new();
     let verdict = if report.pass { "pass" } else { "FAIL" };
-    let models = if report.extrapolated { ", models extrapolated" } else { "" };
     writeln!(text, "foldleak oracle report").unwrap();
     writeln!(text).unwrap();
     writeln!(text, "kit        {}", report.kit).unwrap();
-    writeln!(text, "corner     {} ({} V, {} C{models})", report.corner, report.vdd_v, report.temp_c).unwrap();
+    writeln!(text, "corner     {} ({} V, {} C)", report.corner, report.vdd_v, report.temp_c).unwrap();
+    if report.extrapolated {
+        writeln!(
+            text,
+            "models     {} C lies outside the qualified range, so the values are an extrapolation of the models",
+            report.temp_c
+        )
+        .unwrap();
+    }
     writeln!(text, "library    {}", report.library.display()).unwrap();
     writeln!(text, "simulator  {}, ngspice -b, options {}", report.ngspice, report.options).unwrap();
     writeln!(text, "bound      {} % or {} fA times vdd, whichever is larger", REL * 100.0, FLOOR_A * 1e15).unwrap();
@@ -866,11 +960,40 @@ mod tests {
 
     // ---- deck ----
 
+    fn kit_cell(kit: &Kit, name: &str) -> Cell {
+        read(&kit.liberty).unwrap().cell(name).unwrap().clone()
+    }
+
     fn nand2_deck() -> Deck {
         let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
         let corner = kit.corner("typ_1p20V_25C").unwrap();
         let states = combinational(&pins(&["A", "B"]), SAMPLE_SEED);
-        render(&kit, corner, "sg13g2_nand2_1", &states).unwrap()
+        render(&kit, corner, &kit_cell(&kit, "sg13g2_nand2_1"), &states).unwrap()
+    }
+
+    #[test]
+    fn own_pin_list_comes_from_the_subckt_ports() {
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let found = input_ports(&kit, &kit_cell(&kit, "sg13g2_nand4_1")).unwrap();
+        assert_eq!(found, ["A", "B", "C", "D"], "found {found:?}");
+
+        // a port that the Liberty does not name as an input or output fails
+        let mut cell = kit_cell(&kit, "sg13g2_nand4_1");
+        cell.pins.retain(|pin| pin.name != "C");
+        let err = input_ports(&kit, &cell).unwrap_err().to_string();
+        assert!(err.contains("port C"), "found: {err}");
+    }
+
+    #[test]
+    fn deck_with_an_undriven_port_fails() {
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let corner = kit.corner("typ_1p20V_25C").unwrap();
+        let cell = kit_cell(&kit, "sg13g2_nand4_1");
+
+        // a pin list that misses D
+        let states = combinational(&pins(&["A", "B", "C"]), SAMPLE_SEED);
+        let err = render(&kit, corner, &cell, &states).unwrap_err().to_string();
+        assert!(err.contains("port D") && err.contains("neither a supply, a driven input nor an output"), "found: {err}");
     }
 
     #[test]
@@ -915,8 +1038,8 @@ mod tests {
         Deck {
             text: String::new(),
             sources: vec![vec![
-                Source { name: "v0_vdd".to_string(), node: "s0_vdd".to_string(), volts: 1.2 },
-                Source { name: "v0_a".to_string(), node: "s0_a".to_string(), volts: 1.2 },
+                Source { name: "v0_vdd".to_string(), node: "s0_vdd".to_string(), volts: 1.2, input: false },
+                Source { name: "v0_a".to_string(), node: "s0_a".to_string(), volts: 1.2, input: true },
             ]],
         }
     }
@@ -953,6 +1076,10 @@ mod tests {
         assert!(err.contains("sg13g2_nand9_1") && err.contains("stderr"), "found '{err}'");
         let err = check_lines("Circuit: x\nWarning: Dynamic gmin stepping completed\n", "").unwrap_err();
         assert!(err.contains("gmin"), "found '{err}'");
+
+        // the pseudo-transient operating point alone, with no stepping line before it
+        let err = check_lines("Circuit: x\nTransient op finished successfully\n", "").unwrap_err();
+        assert!(err.contains("pseudo-transient"), "found '{err}'");
         assert!(check_lines("Circuit: x\nNo. of Data Rows : 1\n", "").is_ok());
     }
 
@@ -964,9 +1091,11 @@ mod tests {
         let corner = kit.corner("typ_1p20V_25C").unwrap();
         kit.apply_env();
         let states = combinational(&pins(&["A"]), SAMPLE_SEED);
-        let deck = render(&kit, corner, "sg13g2_inv_1", &states).unwrap();
+        let deck = render(&kit, corner, &kit_cell(&kit, "sg13g2_inv_1"), &states).unwrap();
         let folder = scratch();
-        let powers = simulate(&kit, corner, "sg13g2_inv_1", &deck, folder.path()).unwrap();
+        let program = program_on_path("ngspice").unwrap();
+        let currents = simulate(&kit, corner, "sg13g2_inv_1", &deck, &program, folder.path()).unwrap();
+        let powers: Vec<f64> = deck.sources.iter().zip(&currents).map(|(s, c)| delivered_power(s, c)).collect();
 
         assert_eq!(powers.len(), 2, "states found {}, expected 2", powers.len());
         let (low, high) = (powers[0], powers[1]);
@@ -976,12 +1105,86 @@ mod tests {
     }
 
     #[test]
+    fn power_without_the_input_terms_fails_where_an_input_carries_current() {
+        // sg13g2's PSP models carry gate current, so a state with inputs high draws
+        // part of its leakage through the input sources
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let corner = kit.corner("typ_1p20V_25C").unwrap();
+        kit.apply_env();
+        let cell = kit_cell(&kit, "sg13g2_nand4_1");
+        let states = combinational(&input_ports(&kit, &cell).unwrap(), SAMPLE_SEED);
+        let deck = render(&kit, corner, &cell, &states).unwrap();
+        let folder = scratch();
+        let program = program_on_path("ngspice").unwrap();
+        let currents = simulate(&kit, corner, &cell.name, &deck, &program, folder.path()).unwrap();
+
+        let mut caught = Vec::new();
+        for ((state, sources), currents) in states.iter().zip(&deck.sources).zip(&currents) {
+            let whole = delivered_power(sources, currents);
+            let supplies: Vec<(Source, f64)> =
+                sources.iter().cloned().zip(currents.iter().copied()).filter(|(s, _)| !s.input).collect();
+            let (kept, kept_currents): (Vec<Source>, Vec<f64>) = supplies.into_iter().unzip();
+            let without_inputs = delivered_power(&kept, &kept_currents);
+            let judged = judge(without_inputs, whole, corner.vdd);
+            eprintln!("{} {}: all sources {whole:.6e} W, supplies only {without_inputs:.6e} W, error {:.2} %", cell.name, state.when(), judged.error * 100.0);
+            if !judged.pass {
+                caught.push(state.when());
+            }
+        }
+        assert!(!caught.is_empty(), "no state of sg13g2_nand4_1 at typ_1p20V_25C caught a sum without input terms");
+        assert!(caught.contains(&"A&B&C&D".to_string()), "all inputs high not caught; caught {caught:?}");
+    }
+
+    #[test]
+    fn mean_at_half_by_hand() {
+        // two-input cell: plain mean of 10, 20, 30 and 40 pW is 25 pW
+        let states = combinational(&pins(&["A", "B"]), SAMPLE_SEED);
+        let found = mean_at_half(&states, &[10e-12, 20e-12, 30e-12, 40e-12]);
+        assert!((found - 25e-12).abs() < 1e-24, "found {found:e} W, expected 2.5e-11 W");
+        let reversed = mean_at_half(&states, &[40e-12, 30e-12, 20e-12, 10e-12]);
+        assert!((reversed - 25e-12).abs() < 1e-24, "found {reversed:e} W in the other order, expected 2.5e-11 W");
+        assert!(mean_at_half(&states, &[10e-12]).is_nan(), "a short list gave a mean");
+    }
+
+    #[test]
+    fn written_mean_off_by_6_percent_fails() {
+        // made-up simulated states of 40 and 80 pW: their mean is 60 pW
+        let simulated = [
+            StatePower { when: "!A".to_string(), power_w: 40e-12 },
+            StatePower { when: "A".to_string(), power_w: 80e-12 },
+        ];
+        let states = combinational(&pins(&["A"]), SAMPLE_SEED);
+        let judged = |name: &str| {
+            let library = read(&case(name)).unwrap();
+            let cell = library.cell("sg13g2_inv_1").unwrap();
+            let place = Place { cell: "sg13g2_inv_1", ..PLACE };
+            let written = written_mean(&place, cell, library.units.leakage_power_w).unwrap();
+            mean_entry("sg13g2_inv_1", &states, written, &simulated, 1.2)
+        };
+        let off = judged("inv_1_mean_off.lib");
+        assert!(!off.pass, "a mean 6 % off passed: {off:?}");
+        assert!((off.error - 0.06).abs() < 1e-9, "error found {}, expected 0.06", off.error);
+        let good = judged("inv_1_nw.lib");
+        assert!(good.pass && good.error < 1e-9, "the right mean: {good:?}");
+
+        // just inside the bound
+        let inside = mean_entry("sg13g2_inv_1", &states, 62.9e-12, &simulated, 1.2);
+        assert!(inside.pass, "a mean 4.8 % off failed: {inside:?}");
+
+        // a cell without cell_leakage_power fails
+        let library = read(&case("when_cases.lib")).unwrap();
+        let place = Place { cell: "good", ..PLACE };
+        let err = written_mean(&place, library.cell("good").unwrap(), 1e-12).unwrap_err().to_string();
+        assert!(err.contains("cell_leakage_power") && err.contains("not written"), "found: {err}");
+    }
+
+    #[test]
     fn nw_under_uw_library_fails_the_run() {
         let lib = case("inv_1_nw_under_uw.lib");
         let build = scratch();
         let report = run(&root(), build.path(), "sg13g2_stdcell", "typ_1p20V_25C", &pins(&["inv_1"]), Some(&lib)).unwrap();
         assert!(!report.pass, "the run passed with largest error {}", report.max_error);
-        assert_eq!(report.entries.len(), 2, "entries found {}, expected 2", report.entries.len());
+        assert_eq!(report.entries.len(), 3, "entries found {}, expected 2 states and the mean", report.entries.len());
         assert!(report.max_error > 900.0, "largest error found {}, expected above 900", report.max_error);
 
         let path = report_path(build.path(), "sg13g2_stdcell", "typ_1p20V_25C", Some(&lib));

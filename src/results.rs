@@ -23,7 +23,7 @@ pub struct StateResult {
     pub when: String,
     pub literals: Vec<(String, bool)>,
     pub power_w: f64,
-    pub power_gmin10_w: f64,
+    pub power_resolve_w: f64,
     pub readings: Vec<Reading>,
 }
 
@@ -33,6 +33,14 @@ pub struct PinCapacitance {
     pub rise_f: f64,
     pub fall_f: f64,
     pub cap_f: f64,
+}
+
+/// What the re-solve changed, and the agreement it was held to.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Resolve {
+    pub commands: Vec<String>,
+    pub perturbed: String,
+    pub agreement: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -48,6 +56,7 @@ pub struct Results {
     pub key: String,
     pub ngspice: String,
     pub options: Vec<String>,
+    pub resolve: Resolve,
     pub sources: Vec<Source>,
     pub states: Vec<StateResult>,
     pub capacitance: Vec<PinCapacitance>,
@@ -59,7 +68,7 @@ impl Results {
         self.states.len() == states
             && self.capacitance.len() == pins
             && self.states.iter().all(|s| {
-                s.power_w.is_finite() && s.power_gmin10_w.is_finite() && s.readings.len() == self.sources.len()
+                s.power_w.is_finite() && s.power_resolve_w.is_finite() && s.readings.len() == self.sources.len()
             })
             && self.capacitance.iter().all(|c| c.cap_f.is_finite() && c.cap_f > 0.0)
     }

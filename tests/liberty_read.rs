@@ -77,8 +77,8 @@ fn handmade_header() {
     assert_eq!(library.comment.as_deref(), Some("hand-written reader case, values are made up"));
     assert_eq!(library.units.leakage_power_w, 1e-9, "leakage_power_w");
     assert_eq!(library.units.capacitance_f, 1e-12, "capacitance_f");
-    assert_eq!(library.units.voltage_v, 1.0, "voltage_v");
-    assert_eq!(library.units.time_s, 1e-9, "time_s");
+    assert_eq!(library.units.voltage_v, Some(1.0), "voltage_v");
+    assert_eq!(library.units.time_s, Some(1e-9), "time_s");
     assert_eq!(library.units.current_a, Some(1e-6), "current_a");
     assert_eq!(library.nom_process, Some(1.0));
     assert_eq!(library.nom_voltage, Some(1.8));
@@ -226,15 +226,15 @@ fn capacitance_units() {
 #[test]
 fn voltage_time_and_current_units() {
     let library = variant("\"1V\"", "\"100mV\"").unwrap();
-    close(library.units.voltage_v, 0.1, "100mV");
+    close(library.units.voltage_v.unwrap(), 0.1, "100mV");
     let library = variant("\"1ns\"", "\"10ps\"").unwrap();
-    close(library.units.time_s, 1e-11, "10ps");
+    close(library.units.time_s.unwrap(), 1e-11, "10ps");
     let library = variant("\"1uA\"", "\"1mA\"").unwrap();
     close(library.units.current_a.unwrap(), 1e-3, "1mA");
 
-    // Liberty defaults when absent
+    // absent units are read as absent, never as Liberty's defaults
     let library = variant("  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n", "").unwrap();
-    assert_eq!((library.units.voltage_v, library.units.time_s), (1.0, 1e-9), "default voltage and time units");
+    assert_eq!((library.units.voltage_v, library.units.time_s), (None, None), "absent voltage and time units");
     let library = variant("  current_unit : \"1uA\";\n", "").unwrap();
     assert_eq!(library.units.current_a, None, "current unit without current_unit");
 
@@ -442,7 +442,7 @@ fn defined_attribute_is_no_warning() {
 }
 
 #[test]
-fn skipped_groups_count_warnings() {
+fn skipped_groups_count_warnings_and_statetable_is_read() {
     let bus = "bus (DATA) {\n      bus_type : data2;\n      pin (DATA[0]) {\n        direction : input;\n      }\n    }\n    pin (A) {";
     let library = variant("pin (A) {\n      direction : input;\n      capacitance : 0.002;", &bus.replace("pin (A) {", "pin (A) {\n      direction : input;\n      capacitance : 0.002;")).unwrap();
     assert_eq!(library.warnings, 1, "warnings for one bus");
@@ -450,7 +450,9 @@ fn skipped_groups_count_warnings() {
 
     let table = "statetable (\"CLK GATE\", \"M0\") {\n      table : \"L L : - : L\";\n    }\n    pin (D) {";
     let library = variant("pin (D) {\n      direction : input;\n      capacitance : 0.0016;", &table.replace("pin (D) {", "pin (D) {\n      direction : input;\n      capacitance : 0.0016;")).unwrap();
-    assert_eq!(library.warnings, 1, "warnings for one statetable");
+    assert_eq!(library.warnings, 0, "warnings for one statetable, which is read");
+    let table = library.cells.iter().flat_map(|cell| &cell.storage).find(|s| s.kind == "statetable").expect("the statetable");
+    assert_eq!(table.variables, ["CLK GATE", "M0"]);
 }
 
 // ===========================================================================
@@ -463,13 +465,15 @@ fn sky130_typical() {
     let library = read::read(&path).unwrap_or_else(|error| panic!("{error}"));
     assert_eq!(library.name, "sky130_fd_sc_hd__tt_025C_1v80");
     assert_eq!((library.units.leakage_power_w, library.units.capacitance_f), (1e-9, 1e-12), "1 nW and 1 pF");
-    assert_eq!((library.units.voltage_v, library.units.time_s, library.units.current_a), (1.0, 1e-9, Some(1e-3)));
+    assert_eq!((library.units.voltage_v, library.units.time_s, library.units.current_a), (Some(1.0), Some(1e-9), Some(1e-3)));
     assert_eq!((library.nom_voltage, library.nom_temperature), (Some(1.8), Some(25.0)));
     assert_eq!(library.default_operating_conditions.as_deref(), Some("tt_025C_1v80"));
     assert_eq!(library.cells.len(), 428, "cells");
     let groups: usize = library.cells.iter().map(|cell| cell.leakage.len()).sum();
     assert_eq!(groups, 6244, "leakage_power groups");
-    assert_eq!(library.warnings, 6, "warnings, one per statetable");
+    assert_eq!(library.warnings, 0, "warnings");
+    let tables = library.cells.iter().flat_map(|cell| &cell.storage).filter(|storage| storage.kind == "statetable").count();
+    assert_eq!(tables, 6, "statetable groups");
 
     let nand = library.cell("sky130_fd_sc_hd__nand4_1").expect("nand4_1");
     assert_eq!(nand.leakage.len(), 16, "nand4_1 leakage groups");
@@ -496,12 +500,14 @@ fn sg13g2_typical() {
     let library = read::read(&path).unwrap_or_else(|error| panic!("{error}"));
     assert_eq!(library.name, "sg13g2_stdcell_typ_1p20V_25C");
     assert_eq!((library.units.leakage_power_w, library.units.capacitance_f), (1e-12, 1e-12), "1 pW and 1 pF");
-    assert_eq!((library.units.voltage_v, library.units.time_s, library.units.current_a), (1.0, 1e-9, Some(1e-6)));
+    assert_eq!((library.units.voltage_v, library.units.time_s, library.units.current_a), (Some(1.0), Some(1e-9), Some(1e-6)));
     assert_eq!((library.nom_voltage, library.nom_temperature), (Some(1.2), Some(25.0)));
     assert_eq!(library.cells.len(), 84, "cells");
     let groups: usize = library.cells.iter().map(|cell| cell.leakage.len()).sum();
     assert_eq!(groups, 637, "leakage_power groups");
-    assert_eq!(library.warnings, 2, "warnings, one per statetable");
+    assert_eq!(library.warnings, 0, "warnings");
+    let tables = library.cells.iter().flat_map(|cell| &cell.storage).filter(|storage| storage.kind == "statetable").count();
+    assert_eq!(tables, 2, "statetable groups");
 
     let nand = library.cell("sg13g2_nand4_1").expect("nand4_1");
     assert_eq!(nand.leakage.len(), 16, "nand4_1 leakage groups");

@@ -15,6 +15,9 @@
 //     sg13g2  sg13_lv toxo 2.2404 nm: Cox 15.41 fF/um2, (0.74 + 1.12) x 0.13 um
 //             hand figure 3.73 fF
 //   to agree within 25 %, which a factor of 2 or a lost gate breaks
+//
+//   the re-solve (gmin and a shunt from every node raised to 1e-17 S) must move at
+//   least one state of each kit; its shifts are printed
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -93,6 +96,21 @@ fn capacitance(results: &serde_json::Value, pin: &str) -> f64 {
         .unwrap()
 }
 
+/// Every state's re-solve shift, printed; at least one state must move, or the
+/// re-solve does not reach the kit's models.
+fn resolve_moves(results: &serde_json::Value, label: &str) {
+    println!("{label} re-solve: {}", results["resolve"]["perturbed"]);
+    let mut moved = 0;
+    for state in results["states"].as_array().unwrap() {
+        let (solve, resolve) = (state["power_w"].as_f64().unwrap(), state["power_resolve_w"].as_f64().unwrap());
+        println!("{label} {:<6} {solve:.15e} W, re-solve {resolve:.15e} W, shift {:+.3e} W", state["when"].as_str().unwrap(), resolve - solve);
+        if resolve != solve {
+            moved += 1;
+        }
+    }
+    assert!(moved > 0, "{label}: no state moved under the re-solve");
+}
+
 fn cox(tox_m: f64) -> f64 {
     3.9 * EPS0 / tox_m
 }
@@ -102,6 +120,7 @@ fn sky130_inv_1_against_a_second_deck_and_gate_area() {
     let scratch = scratch("sky130");
     let root = scratch.path();
     let results = characterise(root, "sky130_fd_sc_hd", "tt_n40C_1v80", "inv_1");
+    resolve_moves(&results, "sky130_fd_sc_hd tt_n40C_1v80 inv_1");
     let spiceinit = PathBuf::from(std::env::var("PDK_ROOT").unwrap()).join("sky130A/libs.tech/combined/spinit");
     let currents = second_deck(root, "sky130_fd_sc_hd", &spiceinit, &[]);
 
@@ -121,6 +140,7 @@ fn sg13g2_inv_1_against_a_second_deck_and_gate_area() {
     let scratch = scratch("sg13g2");
     let root = scratch.path();
     let results = characterise(root, "sg13g2_stdcell", "typ_1p20V_125C", "inv_1");
+    resolve_moves(&results, "sg13g2_stdcell typ_1p20V_125C inv_1");
     let spiceinit = PathBuf::from(std::env::var("PDK_ROOT").unwrap()).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
     let currents = second_deck(root, "sg13g2_stdcell", &spiceinit, &[("PDK", "ihp-sg13g2")]);
 

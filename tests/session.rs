@@ -121,7 +121,11 @@ const TROUBLED: &[(&str, &str)] = &[
     ("stderr foo_command: no such command available in ngspice", "an error"),
     ("stderr Any of the following steps may fail.!", "an error"),
     ("stderr Warning: vector a not or not yet available!", "a warning"),
-    ("stderr Note: Transient op started", "a message on stderr"),
+    ("stderr Note: Transient op started", "a pseudo-transient operating point"),
+    ("stdout Note: Transient op started", "a pseudo-transient operating point"),
+    ("stdout Transient op finished successfully", "a pseudo-transient operating point"),
+    ("stderr Note: Transient op finished successfully", "a pseudo-transient operating point"),
+    ("Transient op finished successfully", "a pseudo-transient operating point"),
     ("stderr d1 a 0 nomodel", "a message on stderr"),
 ];
 

@@ -30,8 +30,8 @@ pub struct Library {
 pub struct Units {
     pub leakage_power_w: f64,
     pub capacitance_f: f64,
-    pub voltage_v: f64,
-    pub time_s: f64,
+    pub voltage_v: Option<f64>,
+    pub time_s: Option<f64>,
     pub current_a: Option<f64>,
 }
 
@@ -436,8 +436,7 @@ impl<'a> Parser<'a> {
 
 // Standard Liberty names that hold timing, power tables, limits, test and
 // tool hints are skipped without a warning. Anything else the model leaves
-// out counts one warning, and so does statetable because it holds cell
-// function.
+// out counts one warning.
 const LIBRARY_SKIP: &[&str] = &[
     "bus_naming_style",               "date",
     "default_cell_leakage_power",     "default_fanout_load",
@@ -593,7 +592,7 @@ impl Lower {
         let mut current_a = None;
         let mut library = Library {
             name,
-            units: Units { leakage_power_w: 0.0, capacitance_f: 0.0, voltage_v: 0.0, time_s: 0.0, current_a: None },
+            units: Units { leakage_power_w: 0.0, capacitance_f: 0.0, voltage_v: None, time_s: None, current_a: None },
             nom_voltage: None,
             nom_temperature: None,
             nom_process: None,
@@ -684,9 +683,9 @@ impl Lower {
         library.units = Units {
             leakage_power_w: leakage_power_w.ok_or_else(|| missing("leakage_power_unit"))?,
             capacitance_f: capacitance_f.ok_or_else(|| missing("capacitive_load_unit"))?,
-            // Liberty defaults
-            voltage_v: voltage_v.unwrap_or(1.0),
-            time_s: time_s.unwrap_or(1e-9),
+            // absent units stay absent, so that a writer cannot take a default for them
+            voltage_v,
+            time_s,
             current_a,
         };
 
@@ -763,7 +762,7 @@ impl Lower {
                             cell.pins.push(pin);
                         }
                     }
-                    "ff" | "latch" => cell.storage.push(self.storage(inner, &place)?),
+                    "ff" | "latch" | "statetable" => cell.storage.push(self.storage(inner, &place)?),
                     _ => self.skip("cell", CELL_SKIP, item, &place),
                 },
                 _ => self.skip("cell", CELL_SKIP, item, &place),

@@ -38,11 +38,17 @@ fn unit_name(scale: f64, unit: &str) -> Result<String> {
 
 impl Units {
     /// The kit's own units, matched so that the written values sit on the kit's scale.
+    /// Every unit that is written must be in the kit's header.
     pub fn from_library(units: &read::Units) -> Result<Units> {
-        let current = units.current_a.unwrap_or(1e-3);
+        let given = |value: Option<f64>, attribute: &str| {
+            value.ok_or_else(|| Error::Kit(format!("the kit's Liberty header has no {attribute}")))
+        };
+        let time = given(units.time_s, "time_unit")?;
+        let voltage = given(units.voltage_v, "voltage_unit")?;
+        let current = given(units.current_a, "current_unit")?;
         Ok(Units {
-            time: (unit_name(units.time_s, "s")?, units.time_s),
-            voltage: (unit_name(units.voltage_v, "V")?, units.voltage_v),
+            time: (unit_name(time, "s")?, time),
+            voltage: (unit_name(voltage, "V")?, voltage),
             current: (unit_name(current, "A")?, current),
             leakage_power: (unit_name(units.leakage_power_w, "W")?, units.leakage_power_w),
             capacitance: (unit_name(units.capacitance_f, "F")?, units.capacitance_f),
@@ -159,6 +165,13 @@ pub fn cell(results: &Results, view: &CellView, units: &Units) -> Result<String>
 
     let mut out = String::new();
     let _ = writeln!(out, "  cell ({}) {{", view.name);
+    if results.extrapolated {
+        let _ = writeln!(
+            out,
+            "    /* {} C lies outside the models' qualified range, so these values are an extrapolation of the models. */",
+            results.temp_c
+        );
+    }
     let _ = writeln!(out, "    area : {};", decimal(view.area_um2));
     let _ = writeln!(out, "    cell_leakage_power : {};", watts(cell_leakage_w(results)?));
 
@@ -215,7 +228,7 @@ mod tests {
             when: when.into(),
             literals: vec![("A".into(), a)],
             power_w,
-            power_gmin10_w: power_w,
+            power_resolve_w: power_w,
             readings: vec![],
         };
         Results {
@@ -230,6 +243,7 @@ mod tests {
             key: "0".into(),
             ngspice: "ngspice-45".into(),
             options: vec![],
+            resolve: crate::results::Resolve { commands: vec![], perturbed: String::new(), agreement: String::new() },
             sources: vec![],
             states: vec![state("!A", false, 2e-12), state("A", true, 6e-12)],
             capacitance: vec![PinCapacitance { pin: "A".into(), rise_f: 1.0e-15, fall_f: 3.0e-15, cap_f: 2.0e-15 }],
@@ -254,6 +268,48 @@ mod tests {
             related_ground_pin: None,
         };
         vec![pin("A", "input", None), pin("Y", "output", Some("!A"))]
+    }
+
+    #[test]
+    fn extrapolated_fragment_carries_the_mark() {
+        let units = Units {
+            time: ("1ns".into(), 1e-9),
+            voltage: ("1V".into(), 1.0),
+            current: ("1mA".into(), 1e-3),
+            leakage_power: ("1nW".into(), 1e-9),
+            capacitance: ("1pf".into(), 1e-12),
+        };
+        let supplies = supplies();
+        let pins = pins();
+        let view = CellView { name: "inv", area_um2: 3.75, pins: &pins, supplies: &supplies };
+        let qualified = cell(&results(), &view, &units).unwrap();
+        assert!(!qualified.contains("extrapolation of the models"), "a 25 C fragment carries the mark:\n{qualified}");
+        let hot = Results { temp_c: 150.0, extrapolated: true, ..results() };
+        let text = cell(&hot, &view, &units).unwrap();
+        assert!(text.contains("150 C") && text.contains("extrapolation of the models"), "no mark in\n{text}");
+        read::parse(&format!("library (t) {{\n  leakage_power_unit : \"1nW\";\n  capacitive_load_unit (1, pf);\n{text}}}\n"))
+            .expect("the marked fragment reads back");
+    }
+
+    #[test]
+    fn every_written_unit_comes_from_the_kit() {
+        let full = read::Units {
+            leakage_power_w: 1e-9,
+            capacitance_f: 1e-12,
+            voltage_v: Some(1.0),
+            time_s: Some(1e-9),
+            current_a: Some(1e-6),
+        };
+        let found = Units::from_library(&full).unwrap();
+        assert_eq!((found.current.0.as_str(), found.time.0.as_str()), ("1uA", "1ns"), "found {found:?}");
+        for (attribute, units) in [
+            ("current_unit", read::Units { current_a: None, ..full.clone() }),
+            ("voltage_unit", read::Units { voltage_v: None, ..full.clone() }),
+            ("time_unit", read::Units { time_s: None, ..full.clone() }),
+        ] {
+            let err = Units::from_library(&units).unwrap_err().to_string();
+            assert!(err.contains(attribute), "a header without {attribute} gave: {err}");
+        }
     }
 
     #[test]

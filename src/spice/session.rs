@@ -82,6 +82,12 @@ pub fn trouble(line: &str) -> Option<&'static str> {
     if has(&["singular matrix"]) {
         return Some("a singular matrix");
     }
+
+    // ngspice 45 falls back on a pseudo-transient operating point when every
+    // stepping method fails, and reports success on a state that has not settled
+    if has(&["transient op"]) && !has(&["timestep too small", "time step too small"]) {
+        return Some("a pseudo-transient operating point");
+    }
     if has(&["gmin"]) {
         return Some("gmin stepping");
     }

@@ -13,6 +13,7 @@ library (oracle_nw) {
   capacitive_load_unit (1, pf);
 
   cell (sg13g2_inv_1) {
+    cell_leakage_power : 0.06;
     leakage_power () {
       when           : "!A";
       value          : 0.04;
