@@ -19,7 +19,7 @@ The outputs of one run are listed below.
 |------|----------|
 | `build/lib/KIT/foldleak_KIT__CORNER.lib` | the corner's library |
 | `build/run/KIT/CORNER/CELL/` | rendered deck, cell netlist, start-up file, `results.json` |
-| `build/cache/worker/`, `build/cache/oracle/` | results keyed by SHA-256 of the deck, its includes, the start-up file, options, states, ngspice version and build |
+| `build/cache/worker/`, `build/cache/oracle/` | results keyed by SHA-256 of the deck and every file it includes, the simulator that runs it (the loaded libngspice or the `ngspice` program, ngspice's own start-up file and every code model or OSDI file that either start-up file loads), the kit's start-up file, options and commands, states, the qualified temperature range, the ngspice version and the build |
 | `build/reports/oracle_KIT_CORNER.txt` | every written state against a batch op |
 | `build/reports/mapping_KIT_CORNER.txt` | Yosys `stat -liberty` of the mapped design |
 | `build/signoff/NAME/` | signoff's report and logs |
@@ -36,11 +36,13 @@ The solver options of each kit are given below.
 | sky130_fd_sc_hd | `gmin=1e-18 abstol=1e-18 vntol=1e-9 itl1=1000` | the kit's plain SPICE netlist |
 | sg13g2_stdcell | `gmin=1e-18 abstol=1e-16 vntol=1e-9 itl1=1000` | the kit's plain SPICE netlist |
 
-abstol is 1e-16 A on sg13g2 because a cold `op` of nand2_1 and nand4_1 at 125 C does not converge at 1e-18 A and falls into gmin stepping. Every state is solved again at ten times gmin and must agree within 1% or 1 fA. Any error, stepping or convergence message in ngspice's output fails the run, and a failed run writes nothing. The pin-capacitance ramps run at abstol 1e-15 A.
+abstol is 1e-16 A on sg13g2 because a cold `op` of nand2_1 and nand4_1 at 125 C does not converge at 1e-18 A and falls into gmin stepping. After the pin-capacitance ramps, which run at abstol 1e-15 A, every state is solved again with the kit's abstol, gmin raised to 1e-17 S and a shunt of 1e17 ohm (`option rshunt`) from every node to ground, and must agree within 1% or 1 fA times the supply. The shunt is there because sg13g2's PSP models, loaded through OSDI, ignore gmin. `results.json` records the commands of the re-solve and every state's `power_resolve_w`. Any error, stepping or convergence message in ngspice's output fails the run, and so does the pseudo-transient operating point that ngspice 45 falls back on. A failed run writes nothing.
+
+Latches, flip-flops and three-state cells (a cell with an `ff`, `latch` or `statetable` group, or a `three_state` output) are refused with a message that names the missing method, until the storage-state and three-state methods are built. Every unit written in a library (time, voltage, current, leakage power, capacitance) is read from the kit's Liberty header, and a header without one fails the run.
 
 ## 4. Checks
 
-`foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
+`foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. The written `cell_leakage_power` is held to the same bound against the mean of the oracle's own states with every pin at 0.5. The oracle keeps its own code for what the worker also computes: its input pins come from the subcircuit's ports and the pin directions of the kit's Liberty, its power sum is its own, and its deck keeps the model library's `.lib` line. Both decks fail on a subcircuit port that is neither a supply, a driven input nor an output. `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
 
 The Liberty reader is a small hand parser, not the `liberty-db` crate (0.17.5), which was tried first on both kits' typical files and on a hand-written library. `liberty-db` read the units and leakage values of both kits correctly, but it read `value : zz` as 0 without an error, dropped a `leakage_power_unit` of `"1fW"` without an error, rewrote `when` and `function` strings into its own form, and raised the release build of the crate from 43 s to 3 min 51 s. The hand parser reads every Liberty file of both kits, fails on a malformed value with its line, and counts an unknown attribute as a warning.
 
