@@ -72,6 +72,22 @@ pub fn include_closure(deck: &Path) -> Result<Vec<PathBuf>> {
     Ok(files.into_iter().collect())
 }
 
+/// Every file that `.lib MODELS SECTION` reads, the models file included.
+pub fn section_closure(models: &Path, section: &str) -> Result<Vec<PathBuf>> {
+    let text = fs::read_to_string(models).map_err(io(models))?;
+    let opens = |line: &str| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.len() == 2 && words[0].eq_ignore_ascii_case(".lib") && words[1].eq_ignore_ascii_case(section)
+    };
+    if !text.lines().any(opens) {
+        return Err(Error::Deck(format!("{} has no section {section}", models.display())));
+    }
+    let mut seen: BTreeSet<(PathBuf, String)> = BTreeSet::new();
+    let mut files: BTreeSet<PathBuf> = BTreeSet::new();
+    walk(models, Some(section), &mut seen, &mut files)?;
+    Ok(files.into_iter().collect())
+}
+
 fn walk(
     path: &Path,
     section: Option<&str>,
@@ -234,6 +250,24 @@ mod tests {
         // the unused section is not part of the key
         fs::write(dir.join("ss.mod"), "* ss changed\n").unwrap();
         assert_eq!(after, deck_key(&dir.join("deck.sp"), "gmin=1e-18"));
+    }
+
+    #[test]
+    fn section_closure_follows_one_section() {
+        let folder = scratch("section");
+        let dir = folder.path();
+        fs::write(dir.join("models.lib"), ".lib tt\n.include tt.mod\n.endl\n.lib ss\n.include ss.mod\n.endl\n").unwrap();
+        fs::write(dir.join("tt.mod"), "* tt\n.include inner.mod\n").unwrap();
+        fs::write(dir.join("inner.mod"), "* inner\n").unwrap();
+        fs::write(dir.join("ss.mod"), "* ss\n").unwrap();
+
+        let files = section_closure(&dir.join("models.lib"), "TT").unwrap();
+        let names: Vec<String> =
+            files.iter().map(|p| p.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        assert_eq!(names, vec!["inner.mod", "models.lib", "tt.mod"], "found {names:?}");
+
+        let err = section_closure(&dir.join("models.lib"), "ff").unwrap_err().to_string();
+        assert!(err.contains("no section ff"), "found: {err}");
     }
 
     #[test]

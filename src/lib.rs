@@ -11,5 +11,6 @@ pub mod logic;
 pub mod oracle;
 pub mod results;
 pub mod spice;
+pub mod stamp;
 pub mod template;
 pub mod weight;

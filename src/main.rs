@@ -12,7 +12,7 @@ use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::{read, write};
 use foldleak::results::Results;
-use foldleak::{characterise, oracle};
+use foldleak::{characterise, oracle, stamp};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -56,6 +56,13 @@ enum Command {
         /// then takes the library's file name
         #[arg(long)]
         lib: Option<PathBuf>,
+    },
+    /// Write build/stamp/KIT/CORNER.stamp when the corner's record or key has changed
+    Stamp {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
     },
 }
 
@@ -128,6 +135,13 @@ fn run() -> Result<()> {
             } else {
                 Err(Error::Check(format!("oracle misses on {kit} {corner}, see {}", path.display())))
             }
+        }
+        Command::Stamp { kit, corner } => {
+            let (path, written) = stamp::update(&root, &kit, &corner)?;
+            if written {
+                println!("{} written", path.strip_prefix(&root).unwrap_or(&path).display());
+            }
+            Ok(())
         }
     }
 }

@@ -18,6 +18,7 @@ fn help_on_every_subcommand() {
         ("characterise", &["--kit", "--corner", "--cell"][..]),
         ("header", &["--kit", "--corner"][..]),
         ("oracle", &["--kit", "--corner", "--cells", "--lib"][..]),
+        ("stamp", &["--kit", "--corner"][..]),
     ] {
         let output = foldleak(&[command, "--help"]);
         let found = text(&output);
