@@ -18,11 +18,12 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping signoff pending samples
+.PHONY: all help test unit oracle mapping signoff pending samples FORCE
 
 # cells in kit.toml order
 cells_of = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
 lib_of   = build/lib/$(1)/foldleak_$(1)__$(2).lib
+stamp_of = build/stamp/$(1)/$(2).stamp
 
 LIBS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call lib_of,$(k),$(c))))
 ORACLES  := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),build/reports/oracle_$(k)_$(c).txt))
@@ -32,22 +33,30 @@ SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 all: $(LIBS)
 
 help:
-	@echo "make          every library of every kit and corner (build/lib/KIT/)"
-	@echo "make test     unit tests, oracle, Yosys mapping and both signoff runs"
-	@echo "make oracle   direct-op check of every written library"
-	@echo "make mapping  Yosys mapping of designs/mapdemo.v onto every library"
-	@echo "make signoff  signoff run of both configurations"
-	@echo "make pending  print signoff/pending"
-	@echo "make samples  refresh the Liberty samples under liberty/ from build/lib"
-	@echo "LAUNCH=...    prefix of each worker, e.g. 'srun -n1 -c1'"
+	@echo "make                every library of every kit and corner (build/lib/KIT/)"
+	@echo "make test           unit tests, oracle, Yosys mapping and both signoff runs"
+	@echo "make oracle         direct-op check of every written library"
+	@echo "make mapping        Yosys mapping of designs/mapdemo.v onto every library"
+	@echo "make signoff        signoff run of both configurations"
+	@echo "make pending        print signoff/pending"
+	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
+	@echo "LAUNCH=...          prefix of each worker, e.g. 'srun -n1 -c1'"
 
 $(FOLDLEAK): $(SOURCES)
 	$(CARGO) build --release
 
-# ---- workers, header and merge ----
+# ---- corner stamps, workers, header and merge ----
+
+# A stamp's recipe runs on every make but rewrites the stamp only when the corner's
+# record or key changed. Make reads the stamp's time again after the recipe, so the
+# fragments of an unchanged corner are not rebuilt. The stamp must never be .PHONY.
+FORCE:
 
 define corner_rules
-build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) kits/$(1)/kit.toml kits/$(1)/leakage.sp
+$(call stamp_of,$(1),$(2)): $(FOLDLEAK) FORCE
+	@$(FOLDLEAK) stamp --kit $(1) --corner $(2)
+
+build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) $(call stamp_of,$(1),$(2)) kits/$(1)/kit.toml kits/$(1)/leakage.sp
 	$$(LAUNCH) $(FOLDLEAK) characterise --kit $(1) --corner $(2) --cell $$*
 
 build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib)
@@ -72,6 +81,7 @@ $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),
 unit: $(FOLDLEAK)
 	$(CARGO) test --release
 	bash tests/synth_check.sh
+	bash tests/stamp_check.sh
 
 oracle: $(ORACLES)
 
