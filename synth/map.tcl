@@ -23,6 +23,35 @@ proc mapcheck::require_file {name path} {
 
 # ------------------------------------------------------------------------------
 
+# The library's own comment is the one source of the extrapolation mark, so the
+# sentence that carries it is copied, not rebuilt from the corner.
+proc mapcheck::extrapolation_note {lib} {
+  set phrase "extrapolation of the models"
+  set handle [open $lib r]
+  set text [read $handle]
+  close $handle
+
+  # first comment attribute, the library's own
+  if {![regexp {comment\s*:\s*"([^"]*)"} $text -> comment]} {
+    return ""
+  }
+  set at [string first $phrase $comment]
+  if {$at < 0} {
+    return ""
+  }
+
+  # sentence around the phrase
+  set start [string last ". " $comment $at]
+  set start [expr {$start < 0 ? 0 : $start + 2}]
+  set end [string first "." $comment [expr {$at + [string length $phrase]}]]
+  if {$end < 0} {
+    set end end
+  }
+  return [string trim [string range $comment $start $end]]
+}
+
+# ------------------------------------------------------------------------------
+
 proc mapcheck::run {lib design top report} {
   require_file LIB    $lib
   require_file DESIGN $design
@@ -55,8 +84,18 @@ proc mapcheck::run {lib design top report} {
   yosys select -assert-none   $top/t:\$*
   yosys select -assert-none   $top/t:* =A:mapcheck_cell %C %d
 
-  # report
+  # report, headed by the library's extrapolation note
+  set note [extrapolation_note $lib]
   yosys tee -q -o $report stat -liberty $lib
+  if {$note ne ""} {
+    set handle [open $report r]
+    set stat [read $handle]
+    close $handle
+    set handle [open $report w]
+    puts $handle "Library note: $note"
+    puts -nonewline $handle $stat
+    close $handle
+  }
 }
 
 # ------------------------------------------------------------------------------

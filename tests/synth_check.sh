@@ -87,6 +87,25 @@ expect_fail() {
   fi
 }
 
+# run that must map and head its report with the given note, or with none
+expect_note() {
+  local name=$1 lib=$2 note=$3
+  mapcheck "$name" "$lib" "$root/designs/mapdemo.v" mapdemo
+  if [ "$status" -ne 0 ]; then
+    record "$name" bad "exit status $status, expected 0"
+    return
+  fi
+  local first
+  first=$(head -n 1 "$work/$name.rpt")
+  if [ -n "$note" ] && [ "$first" != "Library note: $note" ]; then
+    record "$name" bad "first report line '$first', expected 'Library note: $note'"
+  elif [ -z "$note" ] && grep -q "extrapolation of the models" "$work/$name.rpt"; then
+    record "$name" bad "report carries an extrapolation note, expected none"
+  else
+    record "$name" ok ""
+  fi
+}
+
 # ---- cases -------------------------------------------------------------------
 
 # ABC hangs without TERM when the temporary folder path is longer than about
@@ -123,6 +142,13 @@ expect_fail wrong_top           "$cases/mapcheck_sky130.lib" \
             "$root/designs/mapdemo.v"     nokit_top   "Module \`nokit_top' not found"
 expect_fail garbled_top         "$cases/mapcheck_sky130.lib" \
             "$root/designs/mapdemo.v"     "map demo"  "TOP map demo is not a plain module name"
+
+# The report copies the library comment's sentence that marks an extrapolation.
+note="150 C lies outside the models' qualified range of -40 to 125 C, so these values are an extrapolation of the models."
+sed "s/^library (mapcheck_sg13g2) {\$/&\n  comment : \"Made-up cells at 1.2 V. $note\";/" \
+  "$cases/mapcheck_sg13g2.lib" > "$work/mapcheck_sg13g2_hot.lib"
+expect_note extrapolation_note  "$work/mapcheck_sg13g2_hot.lib" "$note"
+expect_note no_note             "$cases/mapcheck_sg13g2.lib"    ""
 
 # A failed run must remove the report of an earlier run.
 echo stale > "$work/stale_report.rpt"
