@@ -18,7 +18,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping signoff pending samples FORCE
+.PHONY: all help test unit oracle mapping extrapolation signoff pending samples FORCE
 
 # cells in kit.toml order
 cells_of = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -34,9 +34,10 @@ all: $(LIBS)
 
 help:
 	@echo "make                every library of every kit and corner (build/lib/KIT/)"
-	@echo "make test           unit tests, oracle, Yosys mapping and both signoff runs"
+	@echo "make test           unit tests, oracle, mapping, extrapolation marks and both signoff runs"
 	@echo "make oracle         direct-op check of every written library"
 	@echo "make mapping        Yosys mapping of designs/mapdemo.v onto every library"
+	@echo "make extrapolation  extrapolation mark of every sg13g2 output at 125 and 150 C"
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
 	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
@@ -87,6 +88,9 @@ oracle: $(ORACLES)
 
 mapping: $(MAPPINGS)
 
+extrapolation: oracle mapping
+	bash tests/extrapolation_check.sh
+
 signoff/%.run: all
 	$(SIGNOFF) run signoff/$*.toml
 
@@ -108,7 +112,7 @@ liberty/%.lib: build/lib/sky130_fd_sc_hd/%.lib
 
 # stages in order, each with its wall time
 test: all
-	@for stage in unit "oracle mapping" signoff; do \
+	@for stage in unit "oracle mapping" extrapolation signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s"; \
