@@ -137,7 +137,7 @@ fn run() -> Result<()> {
             }
         }
         Command::Stamp { kit, corner } => {
-            let (path, written) = stamp::update(&root, &kit, &corner)?;
+            let (path, written) = stamp::update(&root, &kit, &corner, &stamp::simulators()?)?;
             if written {
                 println!("{} written", path.strip_prefix(&root).unwrap_or(&path).display());
             }

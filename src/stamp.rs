@@ -6,7 +6,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::cache::{osdi_files, section_closure, write_atomic, KeyBuilder};
+use crate::cache::{loaded_library, osdi_files, program_on_path, section_closure, write_atomic, KeyBuilder};
 use crate::error::{io, Result};
 use crate::kit::{Corner, Kit};
 
@@ -42,34 +42,43 @@ pub fn record(kit: &Kit, corner: &Corner) -> Result<String> {
 /// SHA-256 over the record and every file read before the cell: the model section's
 /// closure, the start-up file and the OSDI files it loads. The kit's environment must
 /// be applied first, because the start-up lines name $PDK.
-pub fn key(kit: &Kit, corner: &Corner, record: &str) -> Result<String> {
+pub fn key(kit: &Kit, corner: &Corner, record: &str, simulators: &[PathBuf]) -> Result<String> {
     let mut key = KeyBuilder::new();
     key.text("record", record);
     for file in section_closure(&kit.models, kit.section(corner)?)? {
         key.file(&file)?;
     }
     key.file(&kit.spiceinit)?;
-    for file in osdi_files(&kit.spiceinit_text()?)? {
+    let startup = kit.spiceinit_text()?;
+    for file in osdi_files(&startup)? {
         key.file(&file)?;
+    }
+    for binary in simulators {
+        key.simulator(binary, &startup)?;
     }
     Ok(key.finish())
 }
 
+/// The worker's loaded libngspice and the oracle's `ngspice` program.
+pub fn simulators() -> Result<Vec<PathBuf>> {
+    Ok(vec![loaded_library("libngspice")?, program_on_path("ngspice")?])
+}
+
 // ---- stamp file ----
 
-pub fn text(kit: &Kit, corner: &Corner) -> Result<String> {
+pub fn text(kit: &Kit, corner: &Corner, simulators: &[PathBuf]) -> Result<String> {
     let record = record(kit, corner)?;
-    let key = key(kit, corner, &record)?;
+    let key = key(kit, corner, &record, simulators)?;
     Ok(format!("{record}{:<14}{key}\n", "key"))
 }
 
 /// Writes the stamp of one corner unless it already holds the same text, so that its
 /// modification time moves only on a change. Returns the path and whether it was written.
-pub fn update(root: &Path, kit_name: &str, corner_name: &str) -> Result<(PathBuf, bool)> {
+pub fn update(root: &Path, kit_name: &str, corner_name: &str, simulators: &[PathBuf]) -> Result<(PathBuf, bool)> {
     let kit = Kit::load(root, kit_name)?;
     let corner = kit.corner(corner_name)?;
     kit.apply_env();
-    let text = text(&kit, corner)?;
+    let text = text(&kit, corner, simulators)?;
 
     let path = path(root, &kit.name, &corner.name);
     if fs::read_to_string(&path).ok().as_deref() == Some(text.as_str()) {
@@ -111,6 +120,11 @@ mod tests {
         fs::write(&limits, format!("{before}{}", after.replacen(&old, &format!("temp    = {to}\n"), 1))).unwrap();
     }
 
+    /// The batch program only: libngspice is not mapped into this test binary.
+    fn programs() -> Vec<PathBuf> {
+        vec![program_on_path("ngspice").unwrap()]
+    }
+
     fn modified(path: &Path) -> std::time::SystemTime {
         fs::metadata(path).unwrap().modified().unwrap()
     }
@@ -118,7 +132,7 @@ mod tests {
     #[test]
     fn stamp_holds_the_record_and_a_key() {
         let folder = scratch_root("record");
-        let (path, written) = update(folder.path(), KIT, "typ_1p20V_150C").unwrap();
+        let (path, written) = update(folder.path(), KIT, "typ_1p20V_150C", &programs()).unwrap();
         assert!(written);
         let text = fs::read_to_string(&path).unwrap();
         for line in ["temp          150\n", "qualified     -40 125\n", "extrapolated  true\n", "section       mos_tt\n"] {
@@ -127,7 +141,7 @@ mod tests {
         let key = text.lines().last().unwrap().strip_prefix("key").unwrap().trim();
         assert_eq!(key.len(), 64, "found key '{key}'");
 
-        let (path, _) = update(folder.path(), KIT, "typ_1p20V_125C").unwrap();
+        let (path, _) = update(folder.path(), KIT, "typ_1p20V_125C", &programs()).unwrap();
         assert!(fs::read_to_string(&path).unwrap().contains("extrapolated  false\n"));
     }
 
@@ -135,18 +149,18 @@ mod tests {
     fn only_the_changed_corner_is_rewritten() {
         let folder = scratch_root("rewrite");
         let root = folder.path();
-        let (hot, _) = update(root, KIT, "typ_1p20V_150C").unwrap();
-        let (warm, _) = update(root, KIT, "typ_1p20V_125C").unwrap();
+        let (hot, _) = update(root, KIT, "typ_1p20V_150C", &programs()).unwrap();
+        let (warm, _) = update(root, KIT, "typ_1p20V_125C", &programs()).unwrap();
         let hot_before = (fs::read_to_string(&hot).unwrap(), modified(&hot));
         let warm_before = (fs::read_to_string(&warm).unwrap(), modified(&warm));
 
         // unchanged limits leave both stamps alone
-        assert!(!update(root, KIT, "typ_1p20V_150C").unwrap().1);
+        assert!(!update(root, KIT, "typ_1p20V_150C", &programs()).unwrap().1);
         assert_eq!(modified(&hot), hot_before.1);
 
         set_temp(root, "typ_1p20V_150C", "150", "140");
-        assert!(update(root, KIT, "typ_1p20V_150C").unwrap().1);
-        assert!(!update(root, KIT, "typ_1p20V_125C").unwrap().1);
+        assert!(update(root, KIT, "typ_1p20V_150C", &programs()).unwrap().1);
+        assert!(!update(root, KIT, "typ_1p20V_125C", &programs()).unwrap().1);
         let hot_after = fs::read_to_string(&hot).unwrap();
         assert!(hot_after.contains("temp          140\n"), "found\n{hot_after}");
         assert_ne!(hot_after.lines().last(), hot_before.0.lines().last(), "the key kept its value");
@@ -156,8 +170,8 @@ mod tests {
     #[test]
     fn unknown_corner_writes_nothing() {
         let folder = scratch_root("unknown");
-        assert!(update(folder.path(), KIT, "typ_1p20V_99C").is_err());
-        assert!(update(folder.path(), "nokit", "typ_1p20V_150C").is_err());
+        assert!(update(folder.path(), KIT, "typ_1p20V_99C", &programs()).is_err());
+        assert!(update(folder.path(), "nokit", "typ_1p20V_150C", &programs()).is_err());
         assert!(!folder.path().join("build").exists());
     }
 }
