@@ -139,7 +139,7 @@ shown by a short ngspice run, which the table names.
        fail there.
      - low
      - None needed for the leakage: gmin adds no shunt to those devices. The
-       re-solve stays on both kits and is the check that matters on sky130.
+       re-solve could not fail there, which repair case 1 of section 5 fixes.
      - Session probe of the first slice (inverter, three gmin values).
    * - 12
      - Input sources written with both ``dc`` and ``pwl`` make ngspice print
@@ -147,7 +147,9 @@ shown by a short ngspice run, which the table names.
        once a state raises the input, which fails the run.
      - medium
      - Inputs are DC sources. The capacitance ramp is set by
-       ``alter @SRC[pwl]`` after every state has been solved.
+       ``alter @SRC[pwl]`` after every state has been solved. Since the
+       re-solve now follows the ramps, each later state holds the waveform at
+       its DC level, which ngspice takes without the note.
      - ``make``; the note fails the worker through the stderr rule.
    * - 13
      - The first timestep of a sky130 capacitance ramp stalls (``Timestep too
@@ -162,7 +164,7 @@ shown by a short ngspice run, which the table names.
        so 100 against 101.01 pA failed in one order and passed in the other.
      - low
      - 1% of the smaller figure, or 1 fA.
-     - ``characterise::tests::gmin_agreement_bounds`` (both orders).
+     - ``characterise::tests::resolve_agreement_bounds`` (both orders).
 
 3. Cases from the second review of the plan
 ===========================================
@@ -303,3 +305,134 @@ The reviewer did not reproduce the reason for the sg13g2 abstol of finding
 1e-18. The stepping was seen on the first op of the worker's state walk
 (all inputs low) and in the counting-order walk of the first slice's probe.
 abstol stays at 1e-16, at which both converged everywhere.
+
+5. Repair of the first slice
+============================
+
+A read of the first slice's code found the holes below, each with a case that
+was run or read. Each row gives the case, the fix at its cause and the test
+that covers it. No bound of the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The solver-floor re-solve could not fail on sg13g2: its PSP models,
+       loaded through OSDI, ignore gmin, so ``power_gmin10_w`` equalled
+       ``power_w`` in every sg13g2 state.
+     - high
+     - The re-solve raises gmin to 1e-17 S and adds ``option rshunt=1e17``,
+       a shunt of the same conductance from every node to ground, after the
+       capacitance ramps (ngspice cannot take a shunt away once set). The
+       agreement stays 1% or 1 fA times the supply. ``results.json`` records
+       the commands and ``power_resolve_w``. Measured shifts of inv_1:
+       sg13g2 typ_1p20V_125C +2.85e-17 W (!A) and +2.48e-17 W (A); sky130
+       tt_n40C_1v80 +2.95e-16 W (!A) and +2.21e-16 W (A).
+     - ``second_simulation`` tests (every state's shift printed, at least
+       one must move on each kit);
+       ``characterise::tests::resolve_agreement_bounds`` (just past 1% and
+       just past 1 fA, both orders).
+   * - 2
+     - ``characterise --cell dfxtp_1`` exited 0 with 4 states, ``IQ`` as a
+       function, no ``ff`` group and no clock.
+     - high
+     - A cell with an ``ff``, ``latch`` or ``statetable`` group (the reader
+       now reads statetable) or a three-state output fails with a message
+       that names the missing method.
+     - ``characterise::tests::storage_and_three_state_cells_fail_until_their_method_is_built``
+       (dfxtp_1, ebufn_2 and dlhq_1 fail, nand4_1 passes).
+   * - 3
+     - The oracle used the worker's ``power()`` and ``input_pins()``, and
+       both decks left an unlisted port undriven, so a sum of the delivering
+       terms only or a dropped pin passed both.
+     - high
+     - The oracle takes its inputs from the subcircuit's ports and the kit
+       Liberty's pin directions, and sums V times I itself. Both decks fail
+       on a port that is neither a supply, a driven input nor an output.
+     - ``characterise::tests::deck_with_an_undriven_port_fails``,
+       ``oracle::tests::deck_with_an_undriven_port_fails``,
+       ``own_pin_list_comes_from_the_subckt_ports`` and
+       ``power_without_the_input_terms_fails_where_an_input_carries_current``
+       (sg13g2 nand4_1 at typ_1p20V_25C: 11 of 16 states caught, all high
+       32% off).
+   * - 4
+     - Nothing simulated ``cell_leakage_power``.
+     - medium
+     - The oracle recomputes the mean with every pin at 0.5 from its own
+       states, with a weighting of its own, and holds the written value to
+       the state bound.
+     - ``oracle::tests::written_mean_off_by_6_percent_fails`` (6% fails,
+       4.8% passes, a missing mean fails) and ``mean_at_half_by_hand``.
+   * - 5
+     - The cache key hashed foldleak's executable only, so a rebuilt
+       libngspice, code model or a changed qualified range gave the same keys.
+     - medium
+     - The key hashes the libngspice mapped into the worker (read from
+       ``/proc/self/maps``), the ``ngspice`` program the oracle runs (found on
+       PATH and run by that path), ngspice's own start-up file, every code
+       model and OSDI file that either start-up file loads, and the qualified
+       range.
+     - ``cache::tests::changed_simulator_misses``,
+       ``kit_startup_naming_an_absent_file_fails``,
+       ``characterise::tests::changed_library_or_qualified_range_misses``.
+   * - 6
+     - Changing typ_1p20V_150C's temperature left make with nothing to do.
+     - medium
+     - ``foldleak stamp`` keeps one stamp per kit and corner with the
+       corner's record and a key over its model section, start-up files,
+       OSDI files and simulator, rewritten only on a change. The corner's
+       fragments depend on it, on kit.toml and on the template.
+     - ``tests/stamp_check.sh`` in ``make test`` (150 C changed to 140 C in a
+       copy: that corner's four fragments rebuilt, no other, the library says
+       140); ``stamp::tests``.
+   * - 7
+     - The 150 C mapping report and fragments carried no extrapolation mark.
+     - low
+     - Every output at an extrapolated corner says that its values are an
+       extrapolation of the models: library header, each fragment,
+       ``results.json``, the oracle and the mapping report (the latter copies
+       the library's sentence).
+     - ``tests/extrapolation_check.sh`` in ``make test`` (typ_1p20V_150C
+       marked, typ_1p20V_125C not);
+       ``liberty::write::tests::extrapolated_fragment_carries_the_mark``.
+   * - 8
+     - A kit header without ``current_unit`` had "1mA" written, and the
+       voltage and time units had defaults too.
+     - medium
+     - The reader keeps an absent unit absent, and the writer fails on any
+       unit that the kit's header does not give.
+     - ``liberty::write::tests::every_written_unit_comes_from_the_kit``.
+   * - 9
+     - ``characterise --help`` answered "--help needs a value", a repeated
+       ``--kit`` took the last, and ``oracle --lib`` overwrote the corner's
+       report.
+     - low
+     - clap, with ``--help`` on every subcommand and an error on a repeated
+       or unknown flag. ``oracle --lib FILE`` writes
+       ``oracle_KIT_CORNER__FILE.txt``.
+     - ``tests/cli.rs``; ``oracle::tests::nw_under_uw_library_fails_the_run``
+       (report path).
+   * - 10
+     - Unit tests wrote into the repository's ``build/`` and left folders
+       under ``/tmp``.
+     - low
+     - ``oracle::run`` takes a build folder. Every test writes into a
+       temporary folder of its own that is removed when the test ends,
+       including the session cases, which ran in ``target/tmp``.
+     - ``cargo test`` leaves no ``build/oracle``, ``build/cache/oracle`` or
+       ``/tmp/foldleak-*``.
+   * - 11
+     - ngspice 45's pseudo-transient operating point prints "Transient op
+       ... finished successfully" on an unsettled state, and the classifier
+       had no word for it.
+     - high
+     - Any line that names the transient op fails the worker and the oracle
+       (a "timestep too small" line keeps its own name).
+     - ``tests/session.rs`` ``troubled_lines_are_named``;
+       ``oracle::tests::trouble_line_fails`` (the line alone).
