@@ -8,6 +8,7 @@ pub mod error;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod models;
 pub mod oracle;
 pub mod results;
 pub mod spice;
