@@ -238,6 +238,43 @@ mod tests {
     }
 
     #[test]
+    fn changed_include_of_a_written_out_section_misses() {
+        let dir = scratch("section");
+        fs::create_dir_all(dir.join("models")).unwrap();
+        fs::write(dir.join("models/models.lib"), ".lib tt\n.param corner=1\n.include tt.mod\n.endl\n.lib ss\n.include ss.mod\n.endl\n").unwrap();
+        fs::write(dir.join("models/tt.mod"), "* tt\n.include inner.mod\n").unwrap();
+        fs::write(dir.join("models/inner.mod"), "* v1\n").unwrap();
+        fs::write(dir.join("models/ss.mod"), "* ss\n").unwrap();
+        fs::write(dir.join("cell.sp"), "* cell\n").unwrap();
+        let render = || {
+            let lines = crate::models::section_lines(&dir.join("models/models.lib"), "tt").unwrap();
+            fs::write(dir.join("deck.sp"), format!("t\n{}\n.include cell.sp\n.end\n", lines.join("\n"))).unwrap();
+            deck_key(&dir.join("deck.sp"), "gmin=1e-18")
+        };
+
+        let before = render();
+        let files = include_closure(&dir.join("deck.sp")).unwrap();
+        let names: Vec<String> =
+            files.iter().map(|p| p.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        assert_eq!(names, vec!["cell.sp", "inner.mod", "tt.mod"], "found {names:?}");
+
+        // a file two includes deep
+        fs::write(dir.join("models/inner.mod"), "* v2\n").unwrap();
+        let after = render();
+        assert_ne!(before, after, "a changed file under the written-out section kept the key");
+
+        // the section's own lines
+        fs::write(dir.join("models/models.lib"), ".lib tt\n.param corner=2\n.include tt.mod\n.endl\n.lib ss\n.include ss.mod\n.endl\n").unwrap();
+        let edited = render();
+        assert_ne!(after, edited, "a changed .param of the section kept the key");
+
+        // the unused section is not part of the key
+        fs::write(dir.join("models/ss.mod"), "* ss changed\n").unwrap();
+        assert_eq!(edited, render());
+        let _ = fs::remove_dir_all(&dir);
+    }
+
+    #[test]
     fn changed_option_misses() {
         let dir = scratch("option");
         fs::write(dir.join("deck.sp"), "t\n.end\n").unwrap();
