@@ -11,6 +11,7 @@ use crate::kit::{Corner, Kit, Subckt};
 use crate::liberty::read::{self as reader, Cell as KitCell};
 use crate::liberty::write;
 use crate::logic::{combinational, State};
+use crate::models::section_lines;
 use crate::results::{PinCapacitance, Reading, Results, Source, StateResult};
 use crate::spice::session::Session;
 use crate::template::fill;
@@ -129,6 +130,7 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
             ("cell", job.cell.clone()),
             ("models", kit.models.display().to_string()),
             ("section", kit.section(corner)?.to_string()),
+            ("section_lines", section_lines(&kit.models, kit.section(corner)?)?.join("\n")),
             ("netlist", "cell.sp".to_string()),
             ("temp", format!("{}", corner.temp)),
             ("options", kit.options.clone()),

@@ -4,7 +4,10 @@ foldleak leakage {kit} {corner} {cell}
 * ---------------------------------------------------------------------------
 
 * ---- models ----
-.lib {models} {section}
+* section {section} of {models}
+* The section's lines are written out, because a .lib line makes ngspice read
+* the files of every section (sky130 opens models_fet.spice 19 times).
+{section_lines}
 .include {netlist}
 
 * ---- corner ----
