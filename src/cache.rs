@@ -195,11 +195,27 @@ mod tests {
         states: Vec<f64>,
     }
 
-    fn scratch(name: &str) -> PathBuf {
+    struct Scratch(PathBuf);
+
+    impl std::ops::Deref for Scratch {
+        type Target = PathBuf;
+
+        fn deref(&self) -> &PathBuf {
+            &self.0
+        }
+    }
+
+    impl Drop for Scratch {
+        fn drop(&mut self) {
+            let _ = fs::remove_dir_all(&self.0);
+        }
+    }
+
+    fn scratch(name: &str) -> Scratch {
         let dir = std::env::temp_dir().join(format!("foldleak-cache-{name}-{}", std::process::id()));
         let _ = fs::remove_dir_all(&dir);
         fs::create_dir_all(&dir).unwrap();
-        dir
+        Scratch(dir)
     }
 
     fn deck_key(deck: &Path, options: &str) -> String {
@@ -271,7 +287,6 @@ mod tests {
         // the unused section is not part of the key
         fs::write(dir.join("models/ss.mod"), "* ss changed\n").unwrap();
         assert_eq!(edited, render());
-        let _ = fs::remove_dir_all(&dir);
     }
 
     #[test]
@@ -293,7 +308,7 @@ mod tests {
     #[test]
     fn truncated_or_incomplete_entry_misses() {
         let dir = scratch("entry");
-        let cache = Cache::new(&dir);
+        let cache = Cache::new(dir.as_path());
         let entry = Entry { states: vec![1.0, 2.0] };
         cache.put("k", &entry).unwrap();
         assert_eq!(cache.get::<Entry>("k", |e| e.states.len() == 2), Some(entry));
