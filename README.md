@@ -43,6 +43,8 @@ abstol is 1e-16 A on sg13g2 because a cold `op` of nand2_1 and nand4_1 at 125 C 
 
 Latches, flip-flops and three-state cells (a cell with an `ff`, `latch` or `statetable` group, or a `three_state` output) are refused with a message that names the missing method, until the storage-state and three-state methods are built. Every unit written in a library (time, voltage, current, leakage power, capacitance) is read from the kit's Liberty header, and a header without one fails the run.
 
+The worker's deck holds the kit's model section written out in place of `.lib FILE SECTION`, as the section's `.param` lines and its `.include` lines with absolute paths. A `.lib` line makes ngspice read the files of every section of the library, and a sky130 nand4_1 worker takes about 0.7 s with the written-out section against 8 s with `.lib`. The oracle keeps the `.lib` form, so a fault in the written-out lines shows as a difference between the two. `tests/inline_section.rs` solves every cell of each kit with both forms and requires every source current to be equal at 15 printed digits.
+
 ## 4. Checks
 
 `foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. The written `cell_leakage_power` is held to the same bound against the mean of the oracle's own states with every pin at 0.5. The oracle keeps its own code for what the worker also computes: its input pins come from the subcircuit's ports and the pin directions of the kit's Liberty, its power sum is its own, and its deck keeps the model library's `.lib` line. Both decks fail on a subcircuit port that is neither a supply, a driven input nor an output. `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
