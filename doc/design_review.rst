@@ -436,3 +436,56 @@ that covers it. No bound of the specification was changed.
        (a "timestep too small" line keeps its own name).
      - ``tests/session.rs`` ``troubled_lines_are_named``;
        ``oracle::tests::trouble_line_fails`` (the line alone).
+   * - 12
+     - A sky130 worker spent about 8 s of its 11 s loading
+       ``.lib sky130.lib.spice tt``, because ngspice opens every include of
+       the library once per section (19 sections).
+     - medium
+     - The worker's deck holds the section's own lines (its ``.param``
+       lines, and its ``.include`` and nested ``.lib`` lines with absolute
+       paths, from ``models::section_lines``). The oracle keeps the ``.lib``
+       form. The cache key still covers every included file and the
+       section's own text. The sky130 nand4_1 worker fell from a median 8.0 s
+       to 0.69 s, and ``make -j3 all`` from an empty ``build/`` from about
+       16 s to 2.1 s, with byte-identical libraries.
+     - ``tests/inline_section.rs`` (every cell of each kit, all inputs high,
+       both forms by ``ngspice -b``: every current equal at 15 digits on
+       sky130 tt_n40C_1v80 and sg13g2 typ_1p20V_125C);
+       ``models::tests``; ``cache::tests::changed_include_of_a_written_out_section_misses``.
+   * - 13
+     - The locked sky130 limits gained tt_100C_1v80, the kit's only hot
+       table at tt and 1.8 V, as a reference corner.
+     - low
+     - The lock was copied again. The corner is not written until the kit
+       comparison judges it.
+     - ``signoff lock``; ``sky130_fd_sc_hd:liberty:tt_100C_1v80/present`` in
+       ``signoff/pending``.
+
+6. Findings 14 and 15 of the second review of the plan
+======================================================
+
+The second review of the plan raised two findings that this repair builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - Making every fragment depend on the whole limits file rebuilds every
+       corner of a kit when one corner changes.
+     - medium
+     - One stamp per kit and corner (repair case 6), rewritten only when its
+       content changes.
+     - ``tests/stamp_check.sh`` in ``make test``.
+   * - 15
+     - Inlining the model section in both the worker's and the oracle's
+       decks would hide a fault in the inlining from the oracle.
+     - medium
+     - The oracle keeps the ``.lib`` form (repair case 12).
+     - ``tests/inline_section.rs`` (both forms, every cell of each kit at one
+       corner); every ``make oracle`` run compares the two forms' figures.
