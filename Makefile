@@ -3,9 +3,11 @@
 # ---------------------------------------------------------------------------
 
 KITS                    := sky130_fd_sc_hd sg13g2_stdcell
-# sky130 tt_125C_1v80 and tt_150C_1v80 are left out (signoff/pending)
-CORNERS_sky130_fd_sc_hd := tt_n40C_1v80
-CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_125C typ_1p20V_150C
+CORNERS_sky130_fd_sc_hd := tt_n40C_1v80 tt_025C_1v80 tt_100C_1v80 tt_125C_1v80 tt_150C_1v80 ss_n40C_1v60 ff_n40C_1v95
+CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p20V_150C slow_1p08V_125C fast_1p32V_m40C
+# written libraries (signoff/pending lists the rest)
+WRITTEN_sky130_fd_sc_hd := tt_n40C_1v80
+WRITTEN_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_125C typ_1p20V_150C
 
 CARGO                   := cargo
 FOLDLEAK                := target/release/foldleak
@@ -18,16 +20,16 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping extrapolation signoff pending samples FORCE
+.PHONY: all help test unit oracle mapping extrapolation signoff pending samples check-cells FORCE
 
 # cells in kit.toml order
 cells_of = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
 lib_of   = build/lib/$(1)/foldleak_$(1)__$(2).lib
 stamp_of = build/stamp/$(1)/$(2).stamp
 
-LIBS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call lib_of,$(k),$(c))))
-ORACLES  := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),build/reports/oracle_$(k)_$(c).txt))
-MAPPINGS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),build/reports/mapping_$(k)_$(c).txt))
+LIBS     := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),$(call lib_of,$(k),$(c))))
+ORACLES  := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/oracle_$(k)_$(c).txt))
+MAPPINGS := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/mapping_$(k)_$(c).txt))
 SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
 all: $(LIBS)
@@ -41,6 +43,8 @@ help:
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
 	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
+	@echo "make check-cells KIT=K CORNER=C CELLS='A B'"
+	@echo "                    direct-op check of those cells alone, as a fault's command"
 	@echo "LAUNCH=...          prefix of each worker, e.g. 'srun -n1 -c1'"
 
 $(FOLDLEAK): $(SOURCES)
@@ -98,6 +102,21 @@ signoff: $(foreach k,$(KITS),signoff/$(k).run)
 
 pending:
 	@cat signoff/pending
+
+# ---- one kit, corner and cell list ----
+
+# A planted fault is judged on the cells its patch touches. Their fragments are
+# remade through the header, then merged into a library of those cells alone.
+empty    :=
+space    := $(empty) $(empty)
+comma    := ,
+CHECKED   = build/check/foldleak_$(KIT)__$(CORNER).lib
+
+check-cells: build/lib/$(KIT)/$(CORNER)/header.lib $(foreach c,$(CELLS),build/lib/$(KIT)/$(CORNER)/$(c).lib)
+	@test -n "$(KIT)" -a -n "$(CORNER)" -a -n "$(CELLS)" || { echo "check-cells needs KIT, CORNER and CELLS"; exit 1; }
+	@mkdir -p build/check
+	cat $< $(foreach c,$(CELLS),build/lib/$(KIT)/$(CORNER)/$(c).lib) build/lib/$(KIT)/$(CORNER)/footer.lib > $(CHECKED)
+	$(FOLDLEAK) oracle --kit $(KIT) --corner $(CORNER) --cells $(subst $(space),$(comma),$(strip $(CELLS))) --lib $(CHECKED)
 
 # samples held to the rebuilt libraries by [[rebuilt]]
 SAMPLES := liberty/foldleak_sg13g2_stdcell__typ_1p20V_125C.lib liberty/foldleak_sky130_fd_sc_hd__tt_n40C_1v80.lib
