@@ -34,9 +34,9 @@ built yet, the table names that part and its row in ``signoff/pending``.
      - The fault is a patch to the step that prepares the worker's netlist,
        planted in the sg13g2 configuration and judged at typ_1p20V_25C
        (31.5 to 83.7 pA). The sky130 case stays listed as a miss.
-     - Planted faults part (``foldleak:part:fault_long_bottom_nmos``).
-       The worker's netlist step is ``prepare_netlist`` in
-       ``src/characterise.rs``.
+     - The ``long_bottom_nmos`` fault of section 7, a patch to
+       ``prepare_netlist`` in ``src/characterise.rs``. The sky130 case is
+       ``foldleak:part:fault_long_bottom_nmos_sky130``.
    * - 2
      - Kit states matched as text: the kits name Q in storage-cell strings
        and sg13g2 writes mux4_1's pins in another order, sometimes with ``*``,
@@ -54,9 +54,8 @@ built yet, the table names that part and its row in ``signoff/pending``.
      - Oracle results are cached like worker results. Each fault's command
        checks only the kit, corner and cells that its patch touches, at the
        corner where the fault shows.
-     - The oracle cache is built (``src/oracle.rs``). The per-fault commands
-       come with the planted faults part. CI prints the wall time of every
-       stage.
+     - The oracle cache is built (``src/oracle.rs``). Each fault's command
+       is given in section 7. CI prints the wall time of every stage.
    * - 4
      - The cache key hashed only the top model file, and a killed worker
        left a partial entry that later runs hit.
@@ -297,8 +296,8 @@ was done.
      - low
      - The fault is to be judged at tt_n40C_1v80. The length fault stays a
        listed miss on sky130.
-     - ``foldleak:part:fault_when_swap``,
-       ``foldleak:part:fault_long_bottom_nmos``.
+     - The ``when_swap`` and ``long_bottom_nmos`` faults and the sky130
+       length miss of section 7.
 
 The reviewer did not reproduce the reason for the sg13g2 abstol of finding
 10: single-state cold ops of nand2_1 and nand4_1 at 125 C converged at
@@ -489,3 +488,87 @@ The second review of the plan raised two findings that this repair builds.
      - The oracle keeps the ``.lib`` form (repair case 12).
      - ``tests/inline_section.rs`` (both forms, every cell of each kit at one
        corner); every ``make oracle`` run compares the two forms' figures.
+
+7. Planted faults
+=================
+
+Each fault of the plan's section 9.5 is a patch under ``tests/faults/`` and a
+``[[fault]]`` entry of the sg13g2 sign-off configuration. signoff applies the
+patch to a copy of the project and its build, runs the entry's command on a
+clean copy and on the patched one, and requires the clean run to pass and the
+patched run to fail and print ``oracle misses``. Each command is ``make
+check-cells`` at the corner where the fault shows, which remakes that corner's
+fragments and holds the named cells to the oracle.
+
+The table below gives each fault with the state it is judged on. The figures
+are the written value against the oracle's, in watts, from ``make
+check-cells`` in copies of the tree. ``signoff run --only faults`` printed the
+same figures and passed all four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 7 21 18 22
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Planted as
+     - Command
+     - Clean and faulted
+   * - ``when_swap``
+     - nand4_1 written with its all-high and all-low values under each
+       other's ``when`` string.
+     - high
+     - The writer swaps the two ``when`` strings of nand4_1 alone.
+     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS=nand4_1``
+     - ``A&B&C&D``: 1.405934e-8 against 1.405935e-8 clean, 2.578492e-10
+       against 1.405935e-8 faulted (98.2%). ``!A&!B&!C&!D`` faulted
+       1.405934e-8 against 2.578492e-10 (5353%).
+   * - ``nw_under_uw``
+     - Leakage written in nW under ``leakage_power_unit : "1uW"``.
+     - high
+     - The header declares 1 uW and the cell writer divides by 1 nW. The
+       header is shared, so all four cells are checked. The factor is the
+       same at every corner.
+     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS='nand4_1 buf_8
+       inv_1 nand2_1'``
+     - Clean: largest error 5.9e-5%. Faulted: all 28 entries (24 states
+       and four means) 999 times high, for example nand4_1 ``A&B&C&D``
+       1.405934e-5 against 1.405935e-8.
+   * - ``temp_125_at_25``
+     - A 125 C corner simulated at 25 C by the worker.
+     - high
+     - ``render_deck`` writes ``.temp 25`` when the corner is at 125 C. The
+       oracle's template is untouched.
+     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS='nand4_1 buf_8
+       inv_1 nand2_1'``
+     - nand4_1 ``A&B&C&D``: 1.405934e-8 against 1.405935e-8 clean,
+       3.181143e-10 against 1.405935e-8 faulted (97.7%). All 28 entries
+       fail, from 66.2% to 97.7%.
+   * - ``long_bottom_nmos``
+     - nand4_1's bottom NMOS (XN3, gate D, source on VSS) at twice its
+       length, in a state where it is off.
+     - medium
+     - ``prepare_netlist`` writes XN3 with ``l=260.00n`` in place of
+       ``l=130.00n``. The oracle includes the kit's netlist.
+     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_25C CELLS=nand4_1``
+     - ``A&B&C&!D``: 3.775994e-11 against 3.775993e-11 clean (31.5 pA),
+       1.003803e-10 against 3.775993e-11 faulted (83.7 pA, 166%).
+   * - sky130 length (listed miss)
+     - The same doubled length on sky130 nand4_1 (X4, gate D, on VGND).
+     - low
+     - Not planted. Measured with the same change to ``prepare_netlist`` in
+       a copy of the tree.
+     - ``KIT=sky130_fd_sc_hd CORNER=tt_n40C_1v80 CELLS=nand4_1``
+     - ``A&B&C&!D``: 1.264660e-13 clean, 1.266862e-13 faulted (0.17%), and
+       the oracle passed it at 0.12%. At tt_125C_1v80 and tt_150C_1v80 the
+       oracle failed it (7.4% and 11.2%), but both corners are left out.
+       Listed as ``foldleak:part:fault_long_bottom_nmos_sky130``.
+
+Finding 1 gave the 10 pA floor as the reason for the sky130 miss. The floor
+has been 0.1 fA times the supply since case 2 of section 3, and with it the
+oracle catches the doubled length at both hot sky130 corners. The case stays a
+miss only because tt_n40C_1v80 is the one sky130 corner written. The ``when``
+swap is judged on sg13g2 at typ_1p20V_125C rather than at sky130
+tt_n40C_1v80 as row R7 proposed, which is the corner that section 9.5 of the
+plan names.
