@@ -10,9 +10,8 @@ use clap::{Parser, Subcommand};
 
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
-use foldleak::liberty::{read, write};
-use foldleak::results::Results;
-use foldleak::{characterise, oracle, stamp};
+use foldleak::liberty::write;
+use foldleak::{assemble, characterise, oracle, stamp};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -57,6 +56,11 @@ enum Command {
         #[arg(long)]
         lib: Option<PathBuf>,
     },
+    /// Write every corner library that the comparison's verdict writes
+    Assemble {
+        #[arg(long)]
+        kit: String,
+    },
     /// Write build/stamp/KIT/CORNER.stamp when the corner's record or key has changed
     Stamp {
         #[arg(long)]
@@ -68,35 +72,12 @@ enum Command {
 
 // ---- header ----
 
-/// Writes build/lib/KIT/CORNER/header.lib from the kit and the cells' results.
-fn header(root: &Path, kit_name: &str, corner_name: &str) -> Result<()> {
+/// Writes build/lib/KIT/CORNER/header.lib for every cell of the kit, and the footer.
+fn header(root: &Path, build: &Path, kit_name: &str, corner_name: &str) -> Result<()> {
     let kit = Kit::load(root, kit_name)?;
     let corner = kit.corner(corner_name)?;
-    let library = read::read(&kit.liberty).map_err(|e| Error::Kit(format!("{}: {e}", kit.liberty.display())))?;
-    let units = write::Units::from_library(&library.units)?;
-
-    // one ngspice version across the cells
-    let mut versions = Vec::new();
-    for cell in &kit.cells {
-        let path = root.join("build/run").join(&kit.name).join(&corner.name).join(cell).join("results.json");
-        let text = fs::read_to_string(&path).map_err(io(&path))?;
-        let results: Results = serde_json::from_str(&text)
-            .map_err(|e| Error::Check(format!("{}: {e}", path.display())))?;
-        if !versions.contains(&results.ngspice) {
-            versions.push(results.ngspice);
-        }
-    }
-    if versions.len() != 1 {
-        return Err(Error::Check(format!("cells of {kit_name} {corner_name} ran on ngspice {versions:?}")));
-    }
-
-    // the release name alone, because the full text runs over several lines
-    let release = versions[0]
-        .split_whitespace()
-        .find(|word| word.starts_with("ngspice-"))
-        .ok_or_else(|| Error::Check(format!("no ngspice release in '{}'", versions[0])))?;
-    let text = write::header(&kit, corner, &units, release)?;
-    let dir = root.join("build/lib").join(&kit.name).join(&corner.name);
+    let text = assemble::header_text(build, &kit, corner, &kit.cells)?;
+    let dir = build.join("lib").join(&kit.name).join(&corner.name);
     fs::create_dir_all(&dir).map_err(io(&dir))?;
     foldleak::cache::write_atomic(&dir.join("header.lib"), &text)?;
     foldleak::cache::write_atomic(&dir.join("footer.lib"), write::footer())
@@ -124,7 +105,13 @@ fn run() -> Result<()> {
             );
             Ok(())
         }
-        Command::Header { kit, corner } => header(&root, &kit, &corner),
+        Command::Header { kit, corner } => header(&root, &build, &kit, &corner),
+        Command::Assemble { kit } => {
+            for path in assemble::run(&root, &build, &kit)? {
+                println!("{}", path.display());
+            }
+            Ok(())
+        }
         Command::Oracle { kit, corner, cells, lib } => {
             let report = oracle::run(&root, &build, &kit, &corner, &cells, lib.as_deref())?;
             let path = oracle::report_path(&build, &kit, &corner, lib.as_deref());

@@ -1,0 +1,238 @@
+// ---------------------------------------------------------------------------
+// assemble.rs : corner libraries from the comparison's verdict
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeSet;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+use crate::cache::write_atomic;
+use crate::error::{io, Error, Result};
+use crate::kit::{Corner, Kit};
+use crate::liberty::{read, write};
+use crate::results::Results;
+
+// ---- verdict as read ----
+
+#[derive(Debug, Deserialize)]
+struct CornerVerdict {
+    name: String,
+    written: Vec<String>,
+}
+
+#[derive(Debug, Deserialize)]
+struct PendingRow {
+    row: String,
+    reason: String,
+}
+
+#[derive(Debug, Deserialize)]
+struct Verdict {
+    kit: String,
+    corners: Vec<CornerVerdict>,
+    pending: Vec<PendingRow>,
+}
+
+pub fn library_path(build: &Path, kit: &str, corner: &str) -> PathBuf {
+    build.join("lib").join(kit).join(format!("{}.lib", write::library_name(kit, corner)))
+}
+
+pub fn written_list_path(build: &Path, kit: &str) -> PathBuf {
+    build.join("lib").join(kit).join("written.txt")
+}
+
+// ---- header ----
+
+/// Library header of a corner for the given cells. Every cell's results must come
+/// from one ngspice release, which the header names.
+pub fn header_text(build: &Path, kit: &Kit, corner: &Corner, cells: &[String]) -> Result<String> {
+    let library = read::read(&kit.liberty).map_err(|e| Error::Kit(format!("{}: {e}", kit.liberty.display())))?;
+    let units = write::Units::from_library(&library.units)?;
+
+    let mut versions: Vec<String> = Vec::new();
+    for cell in cells {
+        let path = build.join("run").join(&kit.name).join(&corner.name).join(cell).join("results.json");
+        let text = fs::read_to_string(&path).map_err(io(&path))?;
+        let results: Results =
+            serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: {e}", path.display())))?;
+        if !versions.contains(&results.ngspice) {
+            versions.push(results.ngspice);
+        }
+    }
+    if versions.len() != 1 {
+        return Err(Error::Check(format!("cells of {} {} ran on ngspice {versions:?}", kit.name, corner.name)));
+    }
+
+    // the release name alone, because the full text runs over several lines
+    let release = versions[0]
+        .split_whitespace()
+        .find(|word| word.starts_with("ngspice-"))
+        .ok_or_else(|| Error::Check(format!("no ngspice release in '{}'", versions[0])))?;
+    write::header(kit, corner, &units, release, cells.len())
+}
+
+// ---- libraries ----
+
+/// Writes the library of every corner that the verdict writes cells at, removes the
+/// library of every other corner, and lists the written libraries. The signoff
+/// configuration and the pending list must agree with the verdict.
+pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
+    let kit = Kit::load(root, kit_name)?;
+    let verdict_path = build.join("compare").join(format!("{}.json", kit.name));
+    let text = fs::read_to_string(&verdict_path).map_err(io(&verdict_path))?;
+    let verdict: Verdict =
+        serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: {e}", verdict_path.display())))?;
+    if verdict.kit != kit.name {
+        return Err(Error::Check(format!("{} holds kit {}", verdict_path.display(), verdict.kit)));
+    }
+
+    let mut written = Vec::new();
+    for corner in &kit.corners {
+        let judged = verdict
+            .corners
+            .iter()
+            .find(|c| c.name == corner.name)
+            .ok_or_else(|| Error::Check(format!("{} has no corner {}", verdict_path.display(), corner.name)))?;
+        let path = library_path(build, &kit.name, &corner.name);
+        if judged.written.is_empty() {
+            if path.exists() {
+                fs::remove_file(&path).map_err(io(&path))?;
+            }
+            continue;
+        }
+        for cell in &judged.written {
+            if !kit.cells.contains(cell) {
+                return Err(Error::Check(format!("verdict writes {cell}, which kit {} does not list", kit.name)));
+            }
+        }
+
+        let fragments = build.join("lib").join(&kit.name).join(&corner.name);
+        let mut text = header_text(build, &kit, corner, &judged.written)?;
+        for cell in &judged.written {
+            let fragment = fragments.join(format!("{cell}.lib"));
+            text.push_str(&fs::read_to_string(&fragment).map_err(io(&fragment))?);
+        }
+        text.push_str(write::footer());
+        fs::create_dir_all(path.parent().expect("library has a folder")).map_err(io(&path))?;
+        write_atomic(&path, &text)?;
+        written.push(path);
+    }
+
+    let rows: Vec<(String, String)> = verdict.pending.iter().map(|r| (r.row.clone(), r.reason.clone())).collect();
+    agree(root, &kit.name, &written, &rows)?;
+
+    let list: String = written.iter().map(|p| format!("{}\n", p.display())).collect();
+    write_atomic(&written_list_path(build, &kit.name), &list)?;
+    Ok(written)
+}
+
+// ---- configuration and pending list ----
+
+/// Paths after `build/`, as the signoff configuration names them.
+fn from_build(path: &Path) -> Option<String> {
+    let text = path.to_string_lossy();
+    text.find("build/lib/").map(|at| text[at..].to_string())
+}
+
+/// The libraries that signoff/KIT.toml names must be exactly the written ones, and
+/// signoff/pending must hold exactly the verdict's rows among the kit's
+/// `liberty:...present` rows. A mismatch fails with the lines to change.
+pub fn agree(root: &Path, kit: &str, written: &[PathBuf], rows: &[(String, String)]) -> Result<()> {
+    let config_path = root.join("signoff").join(format!("{kit}.toml"));
+    let text = fs::read_to_string(&config_path).map_err(io(&config_path))?;
+    let config: toml::Value =
+        toml::from_str(&text).map_err(|e| Error::Check(format!("{}: {e}", config_path.display())))?;
+    let named: BTreeSet<String> = config
+        .get("corner")
+        .and_then(|c| c.as_array())
+        .into_iter()
+        .flatten()
+        .filter_map(|corner| corner.get("lib").and_then(|l| l.as_array()))
+        .flatten()
+        .filter_map(|lib| lib.as_str().map(str::to_string))
+        .collect();
+    let built: BTreeSet<String> = written.iter().filter_map(|p| from_build(p)).collect();
+
+    let pending_path = root.join("signoff/pending");
+    let pending = fs::read_to_string(&pending_path).map_err(io(&pending_path))?;
+    let prefix = format!("{kit}:liberty:");
+    let listed: BTreeSet<String> = pending
+        .lines()
+        .filter(|line| !line.trim_start().starts_with('#'))
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with(&prefix) && key.ends_with("/present"))
+        .map(str::to_string)
+        .collect();
+    let expected: BTreeSet<String> = rows.iter().map(|(row, _)| row.clone()).collect();
+
+    let mut problems = Vec::new();
+    for lib in built.difference(&named) {
+        problems.push(format!("{} names no written library {lib}", config_path.display()));
+    }
+    for lib in named.difference(&built) {
+        problems.push(format!("{} names {lib}, which the verdict does not write", config_path.display()));
+    }
+    for (row, reason) in rows.iter().filter(|(row, _)| !listed.contains(row)) {
+        problems.push(format!("signoff/pending lacks the row: {row}   {reason}"));
+    }
+    for row in listed.difference(&expected) {
+        problems.push(format!("signoff/pending holds {row}, which the verdict writes"));
+    }
+    if problems.is_empty() {
+        Ok(())
+    } else {
+        Err(Error::Check(format!("kit {kit}: the verdict and the committed lists differ:\n  {}", problems.join("\n  "))))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn project(config: &str, pending: &str) -> tempfile::TempDir {
+        let folder = tempfile::Builder::new().prefix("foldleak-assemble-").tempdir().unwrap();
+        fs::create_dir_all(folder.path().join("signoff")).unwrap();
+        fs::write(folder.path().join("signoff/k.toml"), config).unwrap();
+        fs::write(folder.path().join("signoff/pending"), pending).unwrap();
+        folder
+    }
+
+    const CONFIG: &str = "[[corner]]\nname = \"a\"\nlib = [\"build/lib/k/foldleak_k__a.lib\"]\n\n[[corner]]\nname = \"b\"\n";
+    const PENDING: &str = "# rows\nk:liberty:b/present   left out\nk:liberty:k_inv/a/present   left out\nother:liberty:c/present  x\n";
+
+    fn rows(keys: &[&str]) -> Vec<(String, String)> {
+        keys.iter().map(|k| (k.to_string(), "left out".to_string())).collect()
+    }
+
+    #[test]
+    fn lists_that_agree_pass() {
+        let folder = project(CONFIG, PENDING);
+        let written = [PathBuf::from("/x/build/lib/k/foldleak_k__a.lib")];
+        agree(folder.path(), "k", &written, &rows(&["k:liberty:b/present", "k:liberty:k_inv/a/present"])).unwrap();
+    }
+
+    #[test]
+    fn every_disagreement_is_named() {
+        let folder = project(CONFIG, PENDING);
+        let written = [PathBuf::from("/x/build/lib/k/foldleak_k__b.lib")];
+        let err = agree(folder.path(), "k", &written, &rows(&["k:liberty:a/present", "k:liberty:k_inv/a/present"]))
+            .unwrap_err()
+            .to_string();
+        for word in [
+            "names no written library build/lib/k/foldleak_k__b.lib",
+            "names build/lib/k/foldleak_k__a.lib, which the verdict does not write",
+            "lacks the row: k:liberty:a/present",
+            "holds k:liberty:b/present, which the verdict writes",
+        ] {
+            assert!(err.contains(word), "no '{word}' in: {err}");
+        }
+    }
+
+    #[test]
+    fn missing_configuration_fails() {
+        let folder = project(CONFIG, PENDING);
+        assert!(agree(folder.path(), "nokit", &[], &[]).is_err());
+    }
+}
