@@ -2,6 +2,7 @@
 // lib.rs : foldleak, state-dependent leakage characteriser
 // ---------------------------------------------------------------------------
 
+pub mod audit;
 pub mod cache;
 pub mod characterise;
 pub mod error;
