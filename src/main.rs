@@ -64,6 +64,11 @@ enum Command {
         #[arg(long)]
         corner: String,
     },
+    /// Hold the kit's own leakage tables against each other (build/reports/audit_KIT.txt)
+    Audit {
+        #[arg(long)]
+        kit: String,
+    },
 }
 
 // ---- header ----
@@ -141,6 +146,11 @@ fn run() -> Result<()> {
             if written {
                 println!("{} written", path.strip_prefix(&root).unwrap_or(&path).display());
             }
+            Ok(())
+        }
+        Command::Audit { kit } => {
+            let path = foldleak::audit::write(&root, &kit)?;
+            print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
             Ok(())
         }
     }
