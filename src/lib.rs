@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod assemble;
+pub mod audit;
 pub mod cache;
 pub mod characterise;
 pub mod error;
