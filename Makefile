@@ -5,9 +5,6 @@
 KITS                    := sky130_fd_sc_hd sg13g2_stdcell
 CORNERS_sky130_fd_sc_hd := tt_n40C_1v80 tt_025C_1v80 tt_100C_1v80 tt_125C_1v80 tt_150C_1v80 ss_n40C_1v60 ff_n40C_1v95
 CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p20V_150C slow_1p08V_125C fast_1p32V_m40C
-# written libraries (signoff/pending lists the rest)
-WRITTEN_sky130_fd_sc_hd := tt_n40C_1v80
-WRITTEN_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_125C typ_1p20V_150C
 
 CARGO                   := cargo
 FOLDLEAK                := target/release/foldleak
@@ -20,22 +17,30 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping extrapolation signoff pending samples check-cells FORCE
+.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples check-cells FORCE
 
-# cells in kit.toml order
-cells_of = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
-lib_of   = build/lib/$(1)/foldleak_$(1)__$(2).lib
-stamp_of = build/stamp/$(1)/$(2).stamp
+# cells and reference corners in kit.toml order
+cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
+refs_of      = $(shell sed -n 's/^reference *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
+lib_of       = build/lib/$(1)/foldleak_$(1)__$(2).lib
+stamp_of     = build/stamp/$(1)/$(2).stamp
+written_of   = build/lib/$(1)/written.txt
+fragments_of = $(foreach c,$(2),$(foreach x,$(call cells_of,$(1)),build/lib/$(1)/$(c)/$(x).lib))
 
-LIBS     := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),$(call lib_of,$(k),$(c))))
+# Corners whose library the kit comparison writes, as the last `make all` left them.
+# The checks run in a make of their own after `all`, so they read the fresh lists.
+$(foreach k,$(KITS),$(eval WRITTEN_$(k) := $(shell cat $(call written_of,$(k)) 2>/dev/null)))
+
+WRITTEN  := $(foreach k,$(KITS),$(call written_of,$(k)))
 ORACLES  := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/oracle_$(k)_$(c).txt))
 MAPPINGS := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/mapping_$(k)_$(c).txt))
 SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
-all: $(LIBS)
+all: $(WRITTEN)
 
 help:
-	@echo "make                every library of every kit and corner (build/lib/KIT/)"
+	@echo "make                every kit and corner characterised, compared with the kit's tables,"
+	@echo "                    and the libraries that pass written (build/lib/KIT/)"
 	@echo "make test           unit tests, oracle, mapping, extrapolation marks and both signoff runs"
 	@echo "make oracle         direct-op check of every written library"
 	@echo "make mapping        Yosys mapping of designs/mapdemo.v onto every library"
@@ -67,10 +72,6 @@ build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) $(call stamp_of,$(1),$(2)) kits/$(1)/kit.
 build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib)
 	$(FOLDLEAK) header --kit $(1) --corner $(2)
 
-$(call lib_of,$(1),$(2)): build/lib/$(1)/$(2)/header.lib
-	cat $$< $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib) build/lib/$(1)/$(2)/footer.lib > $$@.tmp
-	mv $$@.tmp $$@
-
 build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) kits/$(1)/oracle.sp
 	$(FOLDLEAK) oracle --kit $(1) --corner $(2)
 
@@ -81,6 +82,18 @@ endef
 
 $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
 
+# ---- kit comparison and libraries ----
+
+define kit_rules
+build/compare/$(1).json: $(FOLDLEAK) $(call fragments_of,$(1),$(call refs_of,$(1)))
+	$(FOLDLEAK) compare --kit $(1)
+
+$(call written_of,$(1)): build/compare/$(1).json $(call fragments_of,$(1),$(CORNERS_$(1))) signoff/$(1).toml signoff/pending
+	$(FOLDLEAK) assemble --kit $(1)
+endef
+
+$(foreach k,$(KITS),$(eval $(call kit_rules,$(k))))
+
 # ---- checks ----
 
 unit: $(FOLDLEAK)
@@ -88,9 +101,15 @@ unit: $(FOLDLEAK)
 	bash tests/synth_check.sh
 	bash tests/stamp_check.sh
 
-oracle: $(ORACLES)
+oracle: all
+	@$(MAKE) --no-print-directory oracle-reports
 
-mapping: $(MAPPINGS)
+mapping: all
+	@$(MAKE) --no-print-directory mapping-reports
+
+oracle-reports: $(ORACLES)
+
+mapping-reports: $(MAPPINGS)
 
 extrapolation: oracle mapping
 	bash tests/extrapolation_check.sh

@@ -76,7 +76,7 @@ pub fn header_text(build: &Path, kit: &Kit, corner: &Corner, cells: &[String]) -
 // ---- libraries ----
 
 /// Writes the library of every corner that the verdict writes cells at, removes the
-/// library of every other corner, and lists the written libraries. The signoff
+/// library of every other corner, and lists the written corners in written.txt. The signoff
 /// configuration and the pending list must agree with the verdict.
 pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
     let kit = Kit::load(root, kit_name)?;
@@ -89,6 +89,7 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
     }
 
     let mut written = Vec::new();
+    let mut corners = String::new();
     for corner in &kit.corners {
         let judged = verdict
             .corners
@@ -118,13 +119,13 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
         fs::create_dir_all(path.parent().expect("library has a folder")).map_err(io(&path))?;
         write_atomic(&path, &text)?;
         written.push(path);
+        corners.push_str(&format!("{}\n", corner.name));
     }
 
     let rows: Vec<(String, String)> = verdict.pending.iter().map(|r| (r.row.clone(), r.reason.clone())).collect();
     agree(root, &kit.name, &written, &rows)?;
 
-    let list: String = written.iter().map(|p| format!("{}\n", p.display())).collect();
-    write_atomic(&written_list_path(build, &kit.name), &list)?;
+    write_atomic(&written_list_path(build, &kit.name), &corners)?;
     Ok(written)
 }
 
