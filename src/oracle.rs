@@ -482,7 +482,7 @@ fn check_lines(stdout: &str, stderr: &str) -> std::result::Result<(), String> {
     Ok(())
 }
 
-fn ngspice_version(program: &Path) -> Result<String> {
+pub fn ngspice_version(program: &Path) -> Result<String> {
     let output = Command::new(program)
         .arg("--version")
         .output()
