@@ -13,5 +13,6 @@ pub mod oracle;
 pub mod results;
 pub mod spice;
 pub mod stamp;
+pub mod study;
 pub mod template;
 pub mod weight;
