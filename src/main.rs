@@ -12,7 +12,7 @@ use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::{read, write};
 use foldleak::results::Results;
-use foldleak::{characterise, oracle, stamp};
+use foldleak::{characterise, oracle, stamp, study};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -63,6 +63,12 @@ enum Command {
         kit: String,
         #[arg(long)]
         corner: String,
+    },
+    /// Study of the sky130 cells on signoff's extracted netlists beside the plain ones
+    StudyExtracted {
+        /// ngspice runs at once
+        #[arg(long, default_value_t = 1)]
+        jobs: usize,
     },
 }
 
@@ -141,6 +147,13 @@ fn run() -> Result<()> {
             if written {
                 println!("{} written", path.strip_prefix(&root).unwrap_or(&path).display());
             }
+            Ok(())
+        }
+        Command::StudyExtracted { jobs } => {
+            let found = study::run(&root, jobs)?;
+            let (json, report) = study::write(&root, &found)?;
+            print!("{}", fs::read_to_string(&report).map_err(io(&report))?);
+            println!("{} and {} written", json.display(), report.display());
             Ok(())
         }
     }

@@ -19,6 +19,7 @@ fn help_on_every_subcommand() {
         ("header", &["--kit", "--corner"][..]),
         ("oracle", &["--kit", "--corner", "--cells", "--lib"][..]),
         ("stamp", &["--kit", "--corner"][..]),
+        ("study-extracted", &["--jobs"][..]),
     ] {
         let output = foldleak(&[command, "--help"]);
         let found = text(&output);
