@@ -842,7 +842,7 @@ mod tests {
         let plain = [low(1.0), plain_high()];
         let extracted = [low(0.5), extracted_high()];
 
-        // extracted over plain: 0.5 and 8.6 / 3.6
+        // extracted over plain: 0.5 on !A, and 9.0 pW over 3.6 pW on A
         let forward = ratios(&plain, &extracted).unwrap();
         let expected = [0.5, (2.0 + 3.0) / 2.0];
         for (found, expected) in forward.iter().zip(expected) {
