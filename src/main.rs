@@ -11,7 +11,7 @@ use clap::{Parser, Subcommand};
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::write;
-use foldleak::{assemble, characterise, oracle, stamp};
+use foldleak::{assemble, characterise, oracle, stamp, study};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -72,6 +72,12 @@ enum Command {
     Audit {
         #[arg(long)]
         kit: String,
+    },
+    /// Study of the sky130 cells on signoff's extracted netlists beside the plain ones
+    StudyExtracted {
+        /// ngspice runs at once
+        #[arg(long, default_value_t = 1)]
+        jobs: usize,
     },
 }
 
@@ -138,6 +144,13 @@ fn run() -> Result<()> {
         Command::Audit { kit } => {
             let path = foldleak::audit::write(&root, &kit)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
+            Ok(())
+        }
+        Command::StudyExtracted { jobs } => {
+            let found = study::run(&root, jobs)?;
+            let (json, report) = study::write(&root, &found)?;
+            print!("{}", fs::read_to_string(&report).map_err(io(&report))?);
+            println!("{} and {} written", json.display(), report.display());
             Ok(())
         }
     }
