@@ -18,6 +18,22 @@ pub struct Supply {
     pub level: String,
 }
 
+/// The three cells that ABC needs to map a design onto a library.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Mapping {
+    pub inverter: String,
+    pub buffer: String,
+    pub gate: String,
+}
+
+impl Mapping {
+    /// Role and cell, in the order a report names them.
+    pub fn roles(&self) -> [(&'static str, &str); 3] {
+        [("inverter", &self.inverter), ("buffer", &self.buffer), ("two-input gate", &self.gate)]
+    }
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct KitFile {
@@ -25,6 +41,8 @@ struct KitFile {
     prefix: String,
     limits: String,
     liberty: String,
+    tables: String,
+    reference: Vec<String>,
     netlist: String,
     netlist_kind: String,
     lef: String,
@@ -34,6 +52,7 @@ struct KitFile {
     qualified: [f64; 2],
     cells: Vec<String>,
     sections: BTreeMap<String, String>,
+    mapping: Mapping,
     supply: Vec<Supply>,
     #[serde(default)]
     env: BTreeMap<String, String>,
@@ -59,6 +78,10 @@ pub struct Kit {
     pub dir: PathBuf,
     pub prefix: String,
     pub liberty: PathBuf,
+    /// The kit's Liberty of a shipped corner; `{corner}` stands for the corner's name.
+    pub tables: String,
+    /// Shipped corners that the kit comparison judges, in kit.toml order.
+    pub reference: Vec<String>,
     /// Netlist path; `{cell}` stands for the cell's full name.
     pub netlist: String,
     pub netlist_kind: String,
@@ -69,6 +92,7 @@ pub struct Kit {
     pub qualified: [f64; 2],
     pub cells: Vec<String>,
     pub sections: BTreeMap<String, String>,
+    pub mapping: Mapping,
     pub supplies: Vec<Supply>,
     pub env: BTreeMap<String, String>,
     pub corners: Vec<Corner>,
@@ -156,12 +180,36 @@ impl Kit {
             return Err(Error::Kit(format!("{} holds no corner", limits_path.display())));
         }
 
+        // reference corners and mapping cells
+        for name in &file.reference {
+            if !limits.corner.iter().any(|c| &c.name == name) {
+                return Err(Error::Kit(format!(
+                    "{}: reference corner '{name}' is not a corner of {}",
+                    path.display(),
+                    limits_path.display()
+                )));
+            }
+        }
+        if file.reference.iter().collect::<std::collections::BTreeSet<_>>().len() != file.reference.len() {
+            return Err(Error::Kit(format!("{}: reference names a corner twice", path.display())));
+        }
+        for (role, cell) in file.mapping.roles() {
+            if !file.cells.contains(&cell.to_string()) {
+                return Err(Error::Kit(format!("{}: mapping {role} {cell} is not in cells", path.display())));
+            }
+        }
+        if !file.tables.contains("{corner}") {
+            return Err(Error::Kit(format!("{}: tables '{}' has no {{corner}}", path.display(), file.tables)));
+        }
+
         let path_of = |text: &str| -> Result<PathBuf> { Ok(PathBuf::from(expand(text)?)) };
         Ok(Kit {
             name: file.name.clone(),
             dir,
             prefix: file.prefix,
             liberty: path_of(&file.liberty)?,
+            tables: expand(&file.tables)?,
+            reference: file.reference,
             netlist: {
                 let text = expand(&file.netlist)?;
                 if Path::new(&text).is_absolute() { text } else { root.join(text).display().to_string() }
@@ -174,6 +222,7 @@ impl Kit {
             qualified: file.qualified,
             cells: file.cells,
             sections: file.sections,
+            mapping: file.mapping,
             supplies: file.supply,
             env: file.env,
             corners: limits.corner,
@@ -189,6 +238,15 @@ impl Kit {
                 names.join(", ")
             ))
         })
+    }
+
+    /// The kit's own Liberty of a shipped corner.
+    pub fn table_for(&self, corner: &str) -> PathBuf {
+        PathBuf::from(self.tables.replace("{corner}", corner))
+    }
+
+    pub fn is_reference(&self, corner: &str) -> bool {
+        self.reference.iter().any(|name| name == corner)
     }
 
     pub fn section(&self, corner: &Corner) -> Result<&str> {
@@ -333,6 +391,48 @@ mod tests {
         assert!(kit.extrapolated(corner));
         assert!(!kit.extrapolated(kit.corner("typ_1p20V_125C").unwrap()));
         assert!(kit.corner("typ_1p20V_99C").is_err());
+    }
+
+    #[test]
+    fn reference_corners_tables_and_mapping() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        assert_eq!(kit.reference, ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"]);
+        assert!(kit.is_reference("tt_100C_1v80") && !kit.is_reference("tt_125C_1v80"));
+        let table = kit.table_for("ss_n40C_1v60");
+        assert!(table.ends_with("sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"), "found {}", table.display());
+        assert_eq!((kit.mapping.inverter.as_str(), kit.mapping.buffer.as_str(), kit.mapping.gate.as_str()), ("inv_1", "buf_8", "nand2_1"));
+
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        assert_eq!(kit.reference, ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]);
+        let table = kit.table_for("fast_1p32V_m40C");
+        assert!(table.ends_with("sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"), "found {}", table.display());
+    }
+
+    /// A project root with a copy of one kit's kit.toml, edited, and its locked limits.
+    fn edited_kit(from: &str, to: &str) -> tempfile::TempDir {
+        let scratch = tempfile::Builder::new().prefix("foldleak-kit-").tempdir().unwrap();
+        let kit = scratch.path().join("kits/sg13g2_stdcell");
+        fs::create_dir_all(&kit).unwrap();
+        fs::create_dir_all(scratch.path().join("spec")).unwrap();
+        let text = fs::read_to_string(root().join("kits/sg13g2_stdcell/kit.toml")).unwrap();
+        assert!(text.contains(from), "kit.toml holds no '{from}'");
+        fs::write(kit.join("kit.toml"), text.replace(from, to)).unwrap();
+        fs::copy(root().join("spec/sg13g2_stdcell.limits.toml"), scratch.path().join("spec/sg13g2_stdcell.limits.toml")).unwrap();
+        scratch
+    }
+
+    #[test]
+    fn reference_outside_the_limits_or_unlisted_mapping_cell_fails() {
+        let cases = [
+            ("\"typ_1p20V_25C\", \"slow", "\"typ_1p20V_99C\", \"slow", "reference corner 'typ_1p20V_99C'"),
+            ("buffer   = \"buf_8\"", "buffer   = \"buf_16\"", "mapping buffer buf_16 is not in cells"),
+            ("_{corner}.lib", "_typ.lib", "has no {corner}"),
+        ];
+        for (from, to, expected) in cases {
+            let scratch = edited_kit(from, to);
+            let err = Kit::load(scratch.path(), "sg13g2_stdcell").unwrap_err().to_string();
+            assert!(err.contains(expected), "found '{err}', expected '{expected}'");
+        }
     }
 
     #[test]
