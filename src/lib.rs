@@ -4,6 +4,7 @@
 
 pub mod cache;
 pub mod characterise;
+pub mod compare;
 pub mod error;
 pub mod kit;
 pub mod liberty;
