@@ -12,7 +12,7 @@ use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::{read, write};
 use foldleak::results::Results;
-use foldleak::{characterise, oracle, stamp};
+use foldleak::{characterise, compare, oracle, stamp};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -56,6 +56,11 @@ enum Command {
         /// then takes the library's file name
         #[arg(long)]
         lib: Option<PathBuf>,
+    },
+    /// Judge every cell at the kit's reference corners against the kit's own tables
+    Compare {
+        #[arg(long)]
+        kit: String,
     },
     /// Write build/stamp/KIT/CORNER.stamp when the corner's record or key has changed
     Stamp {
@@ -134,6 +139,16 @@ fn run() -> Result<()> {
                 Ok(())
             } else {
                 Err(Error::Check(format!("oracle misses on {kit} {corner}, see {}", path.display())))
+            }
+        }
+        Command::Compare { kit } => {
+            let comparison = compare::run(&root, &kit)?;
+            let (_, report) = compare::write(&build, &comparison)?;
+            print!("{}", compare::report_text(&comparison));
+            if comparison.verdict.pass {
+                Ok(())
+            } else {
+                Err(Error::Check(format!("kit {kit} misses the per-kit median bound, see {}", report.display())))
             }
         }
         Command::Stamp { kit, corner } => {

@@ -19,6 +19,7 @@ fn help_on_every_subcommand() {
         ("header", &["--kit", "--corner"][..]),
         ("oracle", &["--kit", "--corner", "--cells", "--lib"][..]),
         ("stamp", &["--kit", "--corner"][..]),
+        ("compare", &["--kit"][..]),
     ] {
         let output = foldleak(&[command, "--help"]);
         let found = text(&output);
@@ -60,6 +61,10 @@ fn missing_flag_fails() {
 #[test]
 fn nokit_fails_with_a_clear_error() {
     let output = foldleak(&["characterise", "--kit", "nokit", "--corner", "c", "--cell", "inv_1"]);
+    let found = text(&output);
+    assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
+
+    let output = foldleak(&["compare", "--kit", "nokit"]);
     let found = text(&output);
     assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
 }
