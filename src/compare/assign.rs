@@ -20,18 +20,34 @@ pub fn text(assignment: &Assignment) -> String {
 
 /// Reads a `when` string of `cell` into an assignment, in any pin order and
 /// with `&` or `*`. A literal on an output whose function names the internal
-/// variable of an `ff` or `latch` group is the stored value and is kept.
-/// Any other output literal must agree with the output's function on the
+/// variables of the cell's `ff` or `latch` group gives the stored value, which
+/// is kept under the name of the output whose function is the variable itself
+/// (Q). Any other output literal must agree with the output's function on the
 /// string's inputs and is then dropped.
 pub fn assignment(cell: &Cell, corner: &str, when: &str) -> Result<Assignment> {
     let fail = |message: String| Error::Check(format!("cell {} corner {corner} when \"{when}\": {message}", cell.name));
     let literals = parse_when(when).map_err(|e| fail(e.to_string()))?;
-    let stored: BTreeSet<&str> =
-        cell.storage.iter().flat_map(|group| group.variables.iter().map(String::as_str)).collect();
+    let group = cell.storage.iter().find(|group| matches!(group.kind.as_str(), "ff" | "latch"));
+    let variables: BTreeSet<&str> = cell.storage.iter().flat_map(|group| group.variables.iter().map(String::as_str)).collect();
+    let parsed = |name: &str, function: &str| parse(function).map_err(|e| fail(format!("function of {name}: {e}")));
+
+    // output that carries the stored value
+    let mut carrier = None;
+    if let Some(group) = group {
+        for pin in cell.pins.iter().filter(|pin| matches!(pin.direction.as_str(), "output" | "inout")) {
+            if let Some(function) = pin.function.as_deref() {
+                if parsed(&pin.name, function)? == Expr::Var(group.variables[0].clone()) {
+                    carrier = Some(pin.name.clone());
+                    break;
+                }
+            }
+        }
+    }
 
     // sort literals
     let mut kept = Assignment::new();
     let mut inputs = BTreeMap::new();
+    let mut stored: Vec<(String, bool, Expr)> = Vec::new();
     let mut checked: Vec<(String, bool, Expr, String)> = Vec::new();
     for (name, value) in literals {
         let Some(pin) = cell.pins.iter().find(|pin| pin.name == name) else {
@@ -46,11 +62,13 @@ pub fn assignment(cell: &Cell, corner: &str, when: &str) -> Result<Assignment> {
                 let Some(function) = pin.function.as_deref() else {
                     return Err(fail(format!("names output {name}, which has no function to check it against")));
                 };
-                let expr = parse(function).map_err(|e| fail(format!("function of {name}: {e}")))?;
-                if expr.vars().iter().any(|var| stored.contains(var.as_str())) {
-                    kept.insert(name, value);
-                } else {
+                let expr = parsed(&name, function)?;
+                if !expr.vars().iter().any(|var| variables.contains(var.as_str())) {
                     checked.push((name, value, expr, function.to_string()));
+                } else if carrier.is_some() {
+                    stored.push((name, value, expr));
+                } else {
+                    kept.insert(name, value);
                 }
             }
             other => return Err(fail(format!("names {name}, whose direction is {other}"))),
@@ -68,6 +86,33 @@ pub fn assignment(cell: &Cell, corner: &str, when: &str) -> Result<Assignment> {
                 if value { "" } else { "!" },
                 u8::from(found)
             )));
+        }
+    }
+
+    // stored value that every storage output term allows
+    if let (Some(group), Some(carrier)) = (group, carrier) {
+        let mut allowed = vec![false, true];
+        for (name, value, expr) in &stored {
+            let mut found = Vec::new();
+            for stored_value in [false, true] {
+                let mut values = inputs.clone();
+                values.insert(group.variables[0].clone(), stored_value);
+                values.insert(group.variables[1].clone(), !stored_value);
+                let result = expr
+                    .eval(&values)
+                    .map_err(|e| fail(format!("output {name} cannot be checked against its function: {e}")))?;
+                if result == *value {
+                    found.push(stored_value);
+                }
+            }
+            allowed.retain(|stored_value| found.contains(stored_value));
+        }
+        match allowed.as_slice() {
+            [] => return Err(fail(format!("its output terms contradict one another on the stored value {carrier}"))),
+            [value] if !stored.is_empty() => {
+                kept.insert(carrier, *value);
+            }
+            _ => {}
         }
     }
     Ok(kept)
@@ -102,6 +147,15 @@ mod tests {
         )
     }
 
+    fn flip_flop() -> Cell {
+        cell(
+            "cell (dff) {\n  ff (\"IQ\", \"IQ_N\") { next_state : \"D\"; clocked_on : \"CLK\"; }\n\
+             pin (CLK) { direction : input; }\n  pin (D) { direction : input; }\n\
+             pin (Q) { direction : output; function : \"IQ\"; }\n\
+             pin (Q_N) { direction : output; function : \"IQ_N\"; }\n}",
+        )
+    }
+
     fn values(pairs: &[(&str, bool)]) -> Assignment {
         pairs.iter().map(|(pin, value)| (pin.to_string(), *value)).collect()
     }
@@ -119,6 +173,17 @@ mod tests {
         let found = assignment(&latch(), "c", "!GATE&D&!Q").unwrap();
         assert_eq!(found, values(&[("D", true), ("GATE", false), ("Q", false)]));
         assert_eq!(text(&found), "D&!GATE&!Q");
+    }
+
+    #[test]
+    fn complement_output_is_checked_and_dropped() {
+        let expected = values(&[("CLK", false), ("D", true), ("Q", true)]);
+        assert_eq!(assignment(&flip_flop(), "c", "!CLK&D&Q&!Q_N").unwrap(), expected);
+        assert_eq!(assignment(&flip_flop(), "c", "!Q_N*D*!CLK").unwrap(), expected);
+        assert_eq!(assignment(&flip_flop(), "c", "D&!CLK").unwrap(), values(&[("CLK", false), ("D", true)]));
+
+        let err = assignment(&flip_flop(), "c", "!CLK&D&Q&Q_N").unwrap_err().to_string();
+        assert!(err.contains("contradict one another on the stored value Q"), "found: {err}");
     }
 
     #[test]
@@ -154,6 +219,37 @@ mod tests {
         for when in ["A|B", "A&", "A&A"] {
             let err = assignment(&nand2(), "c", when).unwrap_err().to_string();
             assert!(err.contains(&format!("when \"{when}\"")), "found: {err}");
+        }
+    }
+}
+
+#[cfg(test)]
+mod kit_strings {
+    use super::*;
+    use crate::kit::Kit;
+    use crate::liberty::read::read;
+
+    #[test]
+    fn every_when_of_our_cells_in_the_kits_tables_reads() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        for name in ["sky130_fd_sc_hd", "sg13g2_stdcell"] {
+            let kit = Kit::load(&root, name).unwrap();
+            for corner in &kit.reference {
+                let library = read(&kit.table_for(corner)).unwrap();
+                let mut count = 0;
+                for cell in &kit.cells {
+                    let found = library.cell(&kit.full_name(cell)).unwrap();
+                    let inputs: BTreeSet<String> = found.input_pins().into_iter().collect();
+                    for when in found.leakage.iter().filter_map(|group| group.when.as_deref()) {
+                        let values = assignment(found, corner, when).unwrap();
+                        let named: BTreeSet<String> = values.keys().cloned().collect();
+                        assert_eq!(named, inputs, "{name} {corner} {} \"{when}\"", found.name);
+                        count += 1;
+                    }
+                }
+                println!("{name} {corner}: {count} when strings read");
+                assert!(count > 0, "{name} {corner}: no when string");
+            }
         }
     }
 }
