@@ -6,6 +6,7 @@ pub mod assemble;
 pub mod audit;
 pub mod cache;
 pub mod characterise;
+pub mod compare;
 pub mod error;
 pub mod kit;
 pub mod liberty;

@@ -11,7 +11,7 @@ use clap::{Parser, Subcommand};
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::write;
-use foldleak::{assemble, characterise, oracle, stamp, study};
+use foldleak::{assemble, characterise, compare, oracle, stamp, study};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -58,6 +58,11 @@ enum Command {
     },
     /// Write every corner library that the comparison's verdict writes
     Assemble {
+        #[arg(long)]
+        kit: String,
+    },
+    /// Judge every cell at the kit's reference corners against the kit's own tables
+    Compare {
         #[arg(long)]
         kit: String,
     },
@@ -132,6 +137,16 @@ fn run() -> Result<()> {
                 Ok(())
             } else {
                 Err(Error::Check(format!("oracle misses on {kit} {corner}, see {}", path.display())))
+            }
+        }
+        Command::Compare { kit } => {
+            let comparison = compare::run(&root, &kit)?;
+            let (_, report) = compare::write(&build, &comparison)?;
+            print!("{}", compare::report_text(&comparison));
+            if comparison.verdict.pass {
+                Ok(())
+            } else {
+                Err(Error::Check(format!("kit {kit} misses the per-kit median bound, see {}", report.display())))
             }
         }
         Command::Stamp { kit, corner } => {

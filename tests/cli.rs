@@ -20,6 +20,7 @@ fn help_on_every_subcommand() {
         ("oracle", &["--kit", "--corner", "--cells", "--lib"][..]),
         ("stamp", &["--kit", "--corner"][..]),
         ("study-extracted", &["--jobs"][..]),
+        ("compare", &["--kit"][..]),
     ] {
         let output = foldleak(&[command, "--help"]);
         let found = text(&output);
@@ -61,6 +62,10 @@ fn missing_flag_fails() {
 #[test]
 fn nokit_fails_with_a_clear_error() {
     let output = foldleak(&["characterise", "--kit", "nokit", "--corner", "c", "--cell", "inv_1"]);
+    let found = text(&output);
+    assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
+
+    let output = foldleak(&["compare", "--kit", "nokit"]);
     let found = text(&output);
     assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
 }

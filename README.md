@@ -24,6 +24,8 @@ The outputs of one run are listed below.
 | `build/run/KIT/CORNER/CELL/` | rendered deck, cell netlist, start-up file, `results.json` |
 | `build/cache/worker/`, `build/cache/oracle/` | results keyed by SHA-256 of the deck and every file it includes, the simulator that runs it (the loaded libngspice or the `ngspice` program, ngspice's own start-up file and every code model or OSDI file that either start-up file loads), the kit's start-up file, options and commands, states, the qualified temperature range, the ngspice version and the build |
 | `build/reports/oracle_KIT_CORNER.txt` | every written state against a batch op |
+| `build/compare/KIT.json` | the kit comparison's verdict: written cells per corner, pending rows with reasons |
+| `build/reports/compare_KIT.txt` | the kit comparison's report: per-cell and pooled medians, histogram, left-out list |
 | `build/reports/audit_KIT.txt` | the kit's slow and fast tables against its typical tables, and its inverters' input-high leakage against PMOS width |
 | `build/reports/mapping_KIT_CORNER.txt` | Yosys `stat -liberty` of the mapped design, headed by the library comment's extrapolation sentence if it has one |
 | `build/signoff/NAME/` | signoff's report and logs |
@@ -50,6 +52,15 @@ The worker's deck holds the kit's model section written out in place of `.lib FI
 ## 4. Checks
 
 `foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. The written `cell_leakage_power` is held to the same bound against the mean of the oracle's own states with every pin at 0.5. The oracle keeps its own code for what the worker also computes: its input pins come from the subcircuit's ports and the pin directions of the kit's Liberty, its power sum is its own, and its deck keeps the model library's `.lib` line. Both decks fail on a subcircuit port that is neither a supply, a driven input nor an output. `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
+
+`foldleak compare --kit KIT` reads `results.json` of every cell of `kit.toml` at each of the kit's reference corners and the kit's own Liberty of the same corner (`tables` in `kit.toml`), which is read at run time and never copied. Both `when` strings are parsed into values of the inputs and the stored value (Q), so pin order and `&` or `*` play no part. Any other output term in the kit's string must agree with the output's function and is then dropped. Every kit state must match exactly one of our states, and groups of one state on different `related_pg_pin` are summed. The error of a state is |ours - kit| / kit, and its median must be at most 50% for each cell at each reference corner, for each reference corner over its written cells and for the kit over its written reference states. The leave-out rules are listed below in the order they are applied.
+
+1. A cell that misses at a reference corner is left out of that corner.
+2. A reference corner whose remaining cells miss, or that has none left, is left out whole.
+3. An unshipped corner writes a cell only when the cell is written at every reference corner that shares its process or its temperature. A corner that shares neither with any reference corner fails the comparison.
+4. A corner whose written cells lack the inverter, the buffer or the two-input gate of `[mapping]` is left out whole, because ABC cannot map a design onto it.
+
+Each left-out cell or corner is given as a pending row (`KIT:liberty:FULLCELL/CORNER/present` or `KIT:liberty:CORNER/present`) with its measured median error and the run that measured it. A kit with no written reference state has no per-kit figure, and its report says so. The command fails on any reading or matching error and on a per-kit median that misses, and it prints a histogram of log10(ours / kit) in tenth-decade bins over every compared state. The last reports of both kits are kept under `reports/`.
 
 `foldleak audit --kit KIT` reads only the kit's own files (its Liberty files, its cell netlist and the files of its tt model section), so that a miss in the kit comparison can be traced to the table. Every `.lib` file in the folder of the kit's Liberty header is named by its operating conditions and `nom_*` attributes, and a file whose name does not end in its conditions fails. A CCS noise copy beside its plain twin is skipped. Each slow or fast table is set against every typical table at the same temperature for the cells of `kit.toml`, state by state on logic values, with output literals dropped. A kit with no such pair, such as sg13g2, whose typical tables are at 25 C only, is reported as such, and no tables are compared across temperatures. For every inverter (`inv_N`) of each typical table the report gives the leakage with the input high, the drawn PMOS width and the least-squares slope of log leakage against log width. The width is w times m over the p-channel devices. w is taken as the total over the fingers, as sg13g2's model wrapper uses it, and the netlist's lengths are scaled by any `.option scale` in the files of the kit's tt model section. The audit passes no judgement and fails only when it cannot run, for example on an unreadable file, a state that matches no state or two, or a netlist line it cannot read.
 
