@@ -17,7 +17,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples check-cells FORCE
+.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples reports reports-check study check-cells FORCE
 
 # cells and reference corners in kit.toml order
 cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -48,6 +48,8 @@ help:
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
 	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
+	@echo "make reports        refresh the kit comparison and audit reports under reports/"
+	@echo "make study          the extracted-netlist study of sky130 into reports/"
 	@echo "make check-cells KIT=K CORNER=C CELLS='A B'"
 	@echo "                    direct-op check of those cells alone, as a fault's command"
 	@echo "LAUNCH=...          prefix of each worker, e.g. 'srun -n1 -c1'"
@@ -138,19 +140,46 @@ check-cells: build/lib/$(KIT)/$(CORNER)/header.lib $(foreach c,$(CELLS),build/li
 	$(FOLDLEAK) oracle --kit $(KIT) --corner $(CORNER) --cells $(subst $(space),$(comma),$(strip $(CELLS))) --lib $(CHECKED)
 
 # samples held to the rebuilt libraries by [[rebuilt]]
-SAMPLES := liberty/foldleak_sg13g2_stdcell__typ_1p20V_125C.lib liberty/foldleak_sky130_fd_sc_hd__tt_n40C_1v80.lib
+# (sky130 writes no library while the kit comparison leaves every corner out)
+SAMPLES := liberty/foldleak_sg13g2_stdcell__typ_1p20V_125C.lib
 
 samples: $(SAMPLES)
 
 liberty/%.lib: build/lib/sg13g2_stdcell/%.lib
 	cp $< $@
 
-liberty/%.lib: build/lib/sky130_fd_sc_hd/%.lib
+# ---- committed reports ----
+
+# reports/ keeps the last comparison and audit of each kit. `make reports` copies them
+# from build/reports, and `make test` fails while a committed copy differs from a fresh one.
+REPORTS := $(foreach k,$(KITS),reports/compare_$(k).txt reports/audit_$(k).txt)
+
+build/reports/compare_%.txt: build/compare/%.json
+	@test -f $@ || { echo "$@ missing after foldleak compare"; exit 1; }
+
+build/reports/audit_%.txt: $(FOLDLEAK) kits/%/kit.toml
+	$(FOLDLEAK) audit --kit $* > /dev/null
+
+reports/%.txt: build/reports/%.txt
 	cp $< $@
+
+reports: $(REPORTS)
+
+reports-check: $(patsubst reports/%,build/reports/%,$(REPORTS))
+	@for report in $(REPORTS); do \
+	    cmp -s $$report build/$$report || { echo "$$report differs from build/$$report: run make reports and commit it"; exit 1; }; \
+	done
+	@echo "committed reports equal the rebuilt ones: $(REPORTS)"
+
+# The study runs signoff extract and 32 batch decks (about 2 minutes on 2 cores), so it
+# is run by hand and its text kept under reports/.
+study:
+	$(FOLDLEAK) study-extracted --jobs 2
+	cp build/reports/study_extracted_sky130.txt reports/study_extracted_sky130.txt
 
 # stages in order, each with its wall time
 test: all
-	@for stage in unit "oracle mapping" extrapolation signoff; do \
+	@for stage in unit "oracle mapping" extrapolation reports-check signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s"; \
