@@ -572,3 +572,79 @@ miss only because tt_n40C_1v80 is the one sky130 corner written. The ``when``
 swap is judged on sg13g2 at typ_1p20V_125C rather than at sky130
 tt_n40C_1v80 as row R7 proposed, which is the corner that section 9.5 of the
 plan names.
+
+8. Kit comparison
+=================
+
+The kit comparison of the plan's section 9.2 is built as ``foldleak compare``,
+and the libraries are assembled from its verdict. The rows below take the
+review findings that bear on it, with what was built and run. Figures are from
+the comparison run recorded in ``reports/compare_KIT.txt`` (foldleak 0.1.0
+compare, ngspice-45).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - 2
+     - Kit states matched as text cannot match storage cells, which name Q,
+       or sg13g2 strings in another pin order or with ``*``.
+     - high
+     - ``compare::assignment`` reads both strings as pin values. An output
+       term is checked against its function and dropped, an output that
+       carries the stored value is kept as Q, and every kit state must match
+       exactly one of ours. Every sg13g2 string names the output (``&Y``)
+       and all 96 kit states of the two kits matched.
+     - ``compare::assign`` and ``compare::matching`` tests (reversed order,
+       ``*``, Q, an agreeing and a contradicting output term, an unmatched
+       and a doubly matched state); ``kit_strings::every_when_of_our_cells_in_the_kits_tables_reads``.
+   * - 10
+     - Hot corners judged against the nearest shipped table at another
+       temperature.
+     - high
+     - Every reference corner is characterised at its own process, supply
+       and temperature, sky130 tt_100C_1v80 included, and an unshipped
+       corner writes a cell only where the cell is written at every
+       reference corner of its process or its temperature.
+     - ``compare::verdict::tests::cell_passing_at_25_c_and_missing_at_100_c``
+       (both orders); the run above.
+   * - 11
+     - A per-kit median over left-out corners can never pass on sky130.
+     - high
+     - The per-kit median is taken over written reference states. sky130
+       writes none, so it has no per-kit figure and its report says so
+       beside each left-out corner. sg13g2's is 3.5% over 72 states.
+     - ``compare::verdict::tests::kit_with_every_reference_corner_left_out``.
+   * - 12
+     - OpenSTA takes a latch's Q from D and a combinational output at 0.5.
+     - high
+     - Not built here: it belongs to the OpenSTA power check.
+     - ``foldleak:part:opensta_power``.
+   * - 13
+     - Worst and least states inside the solver's resolution.
+     - medium
+     - Not built here: it belongs to the worst and least states.
+     - ``foldleak:part:worst_least``.
+   * - K1
+     - Once every cell that passes on its own is kept, the pooled median of
+       a reference corner and the per-kit median cannot exceed 50%, so those
+       two gates can fail only on an empty set.
+     - low
+     - The gates are kept as the plan states them. A corner with no cell
+       left is left out whole, and the report says which rule left it out.
+     - ``compare::verdict`` tests; no failing case of the pooled gate exists
+       to test.
+   * - K2
+     - With no sky130 library written, signoff stops every model check at
+       its first item ("no [[corner]] has a lib").
+     - medium
+     - The four checks stand in ``signoff/pending`` as
+       ``sky130_fd_sc_hd:CHECK:run`` rows beside the seven left-out corners.
+       ``foldleak assemble`` fails when the configuration's libraries or the
+       pending list's corner rows differ from the verdict.
+     - ``assemble::tests``; ``make all``; ``signoff run`` ends OPEN on sky130.

@@ -70,4 +70,13 @@ The Liberty reader is a small hand parser, not the `liberty-db` crate (0.17.5), 
 
 ## 5. Corners and cells
 
-This release writes nand4_1, buf_8, inv_1 and nand2_1 of both kits, at sky130 tt_n40C_1v80 and at sg13g2 typ_1p20V_m40C, typ_1p20V_125C and typ_1p20V_150C. 150 C lies outside the models' qualified range of -40 to 125 C, and every output at that temperature says that its values are an extrapolation. `signoff/pending` lists each part of the specification not built yet and each corner left out, with its reason. sky130 tt_125C_1v80 and tt_150C_1v80 are left out, because the kit's plain netlist has no junction areas and its nand4_1 states read a median 0.18 of the kit's tt 1.8 V table at 100 C. The same netlist reads about twice the kit's 25 C table and three times its -40 C tables, which the kit comparison is to judge.
+Every cell of `kit.toml` (nand4_1, buf_8, inv_1 and nand2_1 of both kits) is characterised at every corner of the locked limits, and the kit comparison decides which libraries are written. The written corners of this release are listed below, from the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45).
+
+| Kit | Written | Left out |
+|-----|---------|----------|
+| sg13g2_stdcell | typ_1p20V_m40C, typ_1p20V_25C, typ_1p20V_125C, typ_1p20V_150C, slow_1p08V_125C, fast_1p32V_m40C (every cell) | none |
+| sky130_fd_sc_hd | none | every corner |
+
+On sg13g2 every cell lies within 0.8 to 5.1% (median) of the kit's tables at all three reference corners, and the kit's median is 3.5%. On sky130 nand4_1 and buf_8 miss at every reference corner, and inv_1 and nand2_1 miss at tt_100C_1v80 (53%), so no corner keeps an inverter, a buffer and a two-input gate, and no sky130 library is written. The audit in `reports/audit_sky130_fd_sc_hd.txt` shows that the kit's own tables are inconsistent: ss_100C_1v60 leaks more than tt_100C_1v80 in every state of the four cells, at a lower supply, and the inverters' input-high leakage barely grows with width at 100 C and falls with it at 25 C. `signoff/pending` lists each corner left out with its measured median error, and each part of the specification not built yet.
+
+150 C lies outside the models' qualified range of -40 to 125 C, and every output at that temperature says that its values are an extrapolation of the models.
