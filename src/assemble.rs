@@ -2,7 +2,7 @@
 // assemble.rs : corner libraries from the comparison's verdict
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -138,8 +138,9 @@ fn from_build(path: &Path) -> Option<String> {
 }
 
 /// The libraries that signoff/KIT.toml names must be exactly the written ones, and
-/// signoff/pending must hold exactly the verdict's rows among the kit's
-/// `liberty:...present` rows. A mismatch fails with the lines to change.
+/// signoff/pending must hold exactly the verdict's rows, reasons and measured figures
+/// included, among the kit's `liberty:...present` rows. A mismatch fails with the
+/// lines to change.
 pub fn agree(root: &Path, kit: &str, written: &[PathBuf], rows: &[(String, String)]) -> Result<()> {
     let config_path = root.join("signoff").join(format!("{kit}.toml"));
     let text = fs::read_to_string(&config_path).map_err(io(&config_path))?;
@@ -159,12 +160,15 @@ pub fn agree(root: &Path, kit: &str, written: &[PathBuf], rows: &[(String, Strin
     let pending_path = root.join("signoff/pending");
     let pending = fs::read_to_string(&pending_path).map_err(io(&pending_path))?;
     let prefix = format!("{kit}:liberty:");
-    let listed: BTreeSet<String> = pending
+    // key and reason of every corner or cell row of the kit
+    let listed: BTreeMap<String, String> = pending
         .lines()
         .filter(|line| !line.trim_start().starts_with('#'))
-        .filter_map(|line| line.split_whitespace().next())
-        .filter(|key| key.starts_with(&prefix) && key.ends_with("/present"))
-        .map(str::to_string)
+        .filter_map(|line| {
+            let key = line.split_whitespace().next()?;
+            let reason = line[line.find(key)? + key.len()..].trim();
+            (key.starts_with(&prefix) && key.ends_with("/present")).then(|| (key.to_string(), reason.to_string()))
+        })
         .collect();
     let expected: BTreeSet<String> = rows.iter().map(|(row, _)| row.clone()).collect();
 
@@ -175,10 +179,16 @@ pub fn agree(root: &Path, kit: &str, written: &[PathBuf], rows: &[(String, Strin
     for lib in named.difference(&built) {
         problems.push(format!("{} names {lib}, which the verdict does not write", config_path.display()));
     }
-    for (row, reason) in rows.iter().filter(|(row, _)| !listed.contains(row)) {
-        problems.push(format!("signoff/pending lacks the row: {row}   {reason}"));
+    for (row, reason) in rows {
+        match listed.get(row) {
+            None => problems.push(format!("signoff/pending lacks the row: {row}   {reason}")),
+            Some(found) if found != reason => {
+                problems.push(format!("signoff/pending gives {row} another reason; the measured one is: {row}   {reason}"))
+            }
+            Some(_) => {}
+        }
     }
-    for row in listed.difference(&expected) {
+    for row in listed.keys().filter(|row| !expected.contains(*row)) {
         problems.push(format!("signoff/pending holds {row}, which the verdict writes"));
     }
     if problems.is_empty() {
@@ -202,6 +212,18 @@ mod tests {
 
     const CONFIG: &str = "[[corner]]\nname = \"a\"\nlib = [\"build/lib/k/foldleak_k__a.lib\"]\n\n[[corner]]\nname = \"b\"\n";
     const PENDING: &str = "# rows\nk:liberty:b/present   left out\nk:liberty:k_inv/a/present   left out\nother:liberty:c/present  x\n";
+
+    #[test]
+    fn stale_reason_is_named() {
+        let folder = project(CONFIG, PENDING);
+        let written = [PathBuf::from("/x/build/lib/k/foldleak_k__a.lib")];
+        let rows = vec![
+            ("k:liberty:b/present".to_string(), "left out".to_string()),
+            ("k:liberty:k_inv/a/present".to_string(), "left out: median error 60 %".to_string()),
+        ];
+        let err = agree(folder.path(), "k", &written, &rows).unwrap_err().to_string();
+        assert!(err.contains("gives k:liberty:k_inv/a/present another reason"), "found: {err}");
+    }
 
     fn rows(keys: &[&str]) -> Vec<(String, String)> {
         keys.iter().map(|k| (k.to_string(), "left out".to_string())).collect()
