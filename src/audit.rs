@@ -614,6 +614,8 @@ pub struct Pair {
 #[derive(Debug, Clone)]
 pub struct Audit {
     pub kit: String,
+    /// The kit's missing cells, in one sentence.
+    pub missing: String,
     pub folder: PathBuf,
     pub netlists: Vec<PathBuf>,
     pub tables: Vec<Table>,
@@ -698,6 +700,7 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Audit> {
         .flat_map(|family| family.inverters.iter().map(|inverter| kit.netlist_for(&kit.full_name(&inverter.cell))))
         .collect();
     Ok(Audit {
+        missing: kit.missing_text(),
         kit: kit.name,
         folder,
         netlists: netlists.into_iter().collect(),
@@ -816,6 +819,7 @@ pub fn render(audit: &Audit) -> String {
         env!("CARGO_PKG_VERSION"),
         audit.scale.section
     );
+    let _ = writeln!(text, "{}\n", audit.missing);
     tables_section(&mut text, audit);
     pairs_section(&mut text, audit);
     family_section(&mut text, audit);

@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 
 use crate::cache::{build_identity, include_closure, loaded_library, write_atomic, Cache, KeyBuilder};
 use crate::error::{io, Error, Result};
+use crate::extremes::extremes;
 use crate::kit::{Corner, Kit, Subckt};
 use crate::liberty::read::{self as reader, Cell as KitCell};
 use crate::liberty::write;
@@ -414,6 +415,9 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     };
 
     // results and fragment
+    let mut results = results;
+    let written: Vec<(String, f64)> = results.states.iter().map(|s| (s.when.clone(), s.power_w)).collect();
+    results.extremes = Some(extremes(&written, job.corner.vdd).map_err(|e| job.fail(e.to_string()))?);
     let text = serde_json::to_string_pretty(&results).map_err(|e| job.fail(format!("results: {e}")))?;
     write_atomic(&job.run_dir.join("results.json"), &text)?;
     let units = write::Units::from_library(&job.units)?;
@@ -528,6 +532,7 @@ fn simulate(
         sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
         states,
         capacitance,
+        extremes: None,
     })
 }
 

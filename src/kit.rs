@@ -18,6 +18,15 @@ pub struct Supply {
     pub level: String,
 }
 
+/// A cell of the specification that the kit does not have, listed by name.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Missing {
+    pub function: String,
+    pub cell: String,
+    pub nearest: String,
+}
+
 /// The three cells that ABC needs to map a design onto a library.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -53,6 +62,8 @@ struct KitFile {
     cells: Vec<String>,
     sections: BTreeMap<String, String>,
     mapping: Mapping,
+    #[serde(default)]
+    missing: Vec<Missing>,
     supply: Vec<Supply>,
     #[serde(default)]
     env: BTreeMap<String, String>,
@@ -93,6 +104,7 @@ pub struct Kit {
     pub cells: Vec<String>,
     pub sections: BTreeMap<String, String>,
     pub mapping: Mapping,
+    pub missing: Vec<Missing>,
     pub supplies: Vec<Supply>,
     pub env: BTreeMap<String, String>,
     pub corners: Vec<Corner>,
@@ -223,10 +235,25 @@ impl Kit {
             cells: file.cells,
             sections: file.sections,
             mapping: file.mapping,
+            missing: file.missing,
             supplies: file.supply,
             env: file.env,
             corners: limits.corner,
         })
+    }
+
+    /// One sentence naming every cell of the specification that the kit lacks, or
+    /// saying that it lacks none. Every report that lists cells carries it.
+    pub fn missing_text(&self) -> String {
+        if self.missing.is_empty() {
+            return format!("{} has every cell of the specification.", self.name);
+        }
+        let cells: Vec<String> = self
+            .missing
+            .iter()
+            .map(|m| format!("{} ({}; nearest {})", m.cell, m.function, m.nearest))
+            .collect();
+        format!("{} has no {}, so it is not characterised.", self.name, cells.join(", no "))
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {
@@ -391,6 +418,18 @@ mod tests {
         assert!(kit.extrapolated(corner));
         assert!(!kit.extrapolated(kit.corner("typ_1p20V_125C").unwrap()));
         assert!(kit.corner("typ_1p20V_99C").is_err());
+    }
+
+    #[test]
+    fn missing_cells_are_named() {
+        let sg13g2 = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let found = sg13g2.missing_text();
+        assert_eq!(
+            found,
+            "sg13g2_stdcell has no sdfxtp_1 (scan flip-flop without reset; nearest sdfrbpq_1, which has a reset), so it is not characterised."
+        );
+        let sky130 = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        assert_eq!(sky130.missing_text(), "sky130_fd_sc_hd has every cell of the specification.");
     }
 
     #[test]

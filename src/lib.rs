@@ -8,6 +8,7 @@ pub mod cache;
 pub mod characterise;
 pub mod compare;
 pub mod error;
+pub mod extremes;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

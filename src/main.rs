@@ -126,6 +126,7 @@ fn run() -> Result<()> {
             for path in assemble::run(&root, &build, &kit)? {
                 println!("{}", path.display());
             }
+            println!("{}", Kit::load(&root, &kit)?.missing_text());
             Ok(())
         }
         Command::Oracle { kit, corner, cells, lib } => {

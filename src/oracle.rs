@@ -76,6 +76,8 @@ pub struct CellRun {
 #[derive(Debug, Clone)]
 pub struct Report {
     pub kit: String,
+    /// The kit's missing cells, in one sentence.
+    pub missing: String,
     pub corner: String,
     pub vdd_v: f64,
     pub temp_c: f64,
@@ -651,6 +653,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
         .unwrap_or("ngspice, version not named")
         .to_string();
     Ok(Report {
+        missing: kit.missing_text(),
         kit: kit.name.clone(),
         corner: corner.name.clone(),
         vdd_v: corner.vdd,
@@ -674,6 +677,7 @@ pub fn report_text(report: &Report) -> String {
     writeln!(text, "foldleak oracle report").unwrap();
     writeln!(text).unwrap();
     writeln!(text, "kit        {}", report.kit).unwrap();
+    writeln!(text, "missing    {}", report.missing).unwrap();
     writeln!(text, "corner     {} ({} V, {} C)", report.corner, report.vdd_v, report.temp_c).unwrap();
     if report.extrapolated {
         writeln!(

@@ -60,6 +60,10 @@ pub struct Results {
     pub sources: Vec<Source>,
     pub states: Vec<StateResult>,
     pub capacitance: Vec<PinCapacitance>,
+    /// Worst and least written state, ties within the re-solve's agreement broken by
+    /// enumeration order.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub extremes: Option<crate::extremes::Extremes>,
 }
 
 impl Results {

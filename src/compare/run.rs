@@ -20,6 +20,8 @@ use crate::results::Results;
 pub struct Comparison {
     pub kit: String,
     pub run: String,
+    /// The kit's missing cells, in one sentence.
+    pub missing: String,
     /// The kit's Liberty of each reference corner, in kit.toml order.
     pub tables: Vec<(String, PathBuf)>,
     /// Every cell at every reference corner, corners in kit.toml order, then cells.
@@ -150,7 +152,7 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Comparison> {
         mapping: &kit.mapping,
         errors: &errors,
     })?;
-    Ok(Comparison { kit: kit.name, run, tables, matches, verdict })
+    Ok(Comparison { missing: kit.missing_text(), kit: kit.name, run, tables, matches, verdict })
 }
 
 // ===========================================================================
@@ -175,6 +177,7 @@ pub fn report_text(comparison: &Comparison) -> String {
     writeln!(text).unwrap();
     writeln!(text, "kit        {}", comparison.kit).unwrap();
     writeln!(text, "run        {}", comparison.run).unwrap();
+    writeln!(text, "missing    {}", comparison.missing).unwrap();
     for (index, (corner, table)) in comparison.tables.iter().enumerate() {
         let label = if index == 0 { "tables" } else { "" };
         writeln!(text, "{label:<10} {corner:<16} {}", table.display()).unwrap();
@@ -405,6 +408,7 @@ mod tests {
             sources: Vec::new(),
             states,
             capacitance: Vec::new(),
+            extremes: None,
         }
     }
 
@@ -439,7 +443,7 @@ mod tests {
         assert!(verdict.pass);
         let kit_median = verdict.kit_median.unwrap();
         assert!((kit_median - 0.1).abs() < 1e-9, "kit median found {kit_median}, expected 0.1");
-        assert_eq!(verdict.kit_states, 56, "written reference states: 24 + 8 + 24");
+        assert_eq!(verdict.kit_states, 248, "written reference states: 88 + 72 + 88");
 
         let rows: Vec<&str> = verdict.pending.iter().map(|row| row.row.as_str()).collect();
         assert_eq!(
@@ -457,11 +461,11 @@ mod tests {
             assert!(json.get(field).is_some(), "{} has no field {field}", json_path.display());
         }
         let typ_125 = json["corners"].as_array().unwrap().iter().find(|c| c["name"] == "typ_1p20V_125C").unwrap();
-        assert_eq!(typ_125["written"], serde_json::json!(["buf_8", "inv_1", "nand2_1"]));
+        assert_eq!(typ_125["written"], serde_json::json!(["mux4_1", "buf_8", "inv_1", "nand2_1"]));
         assert_eq!(json["pending"][0]["row"], "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_125C/present");
 
         let report = fs::read_to_string(&text_path).unwrap();
-        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1    56", "0.2 to   0.3    16", "5. Left out"] {
+        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1   248", "0.2 to   0.3    16", "5. Left out", "sg13g2_stdcell has no sdfxtp_1"] {
             assert!(report.contains(word), "report lacks '{word}':\n{report}");
         }
     }

@@ -92,6 +92,7 @@ pub fn header(kit: &Kit, corner: &Corner, units: &Units, ngspice: &str, cells: u
         kit.netlist_kind,
         kit.options
     );
+    let _ = write!(comment, " {}", kit.missing_text());
     if kit.extrapolated(corner) {
         let _ = write!(
             comment,
@@ -247,6 +248,7 @@ mod tests {
             sources: vec![],
             states: vec![state("!A", false, 2e-12), state("A", true, 6e-12)],
             capacitance: vec![PinCapacitance { pin: "A".into(), rise_f: 1.0e-15, fall_f: 3.0e-15, cap_f: 2.0e-15 }],
+            extremes: None,
         }
     }
 
