@@ -172,8 +172,9 @@ reports-check: $(patsubst reports/%,build/reports/%,$(REPORTS))
 	@echo "committed reports equal the rebuilt ones: $(REPORTS)"
 
 # The study runs signoff extract and 32 batch decks (about 2 minutes on 2 cores), so it
-# is run by hand and its text kept under reports/.
-study:
+# is run by hand and its text kept under reports/. It sets its plain figures beside the
+# written flow's, so the sky130 comparison is made first.
+study: $(FOLDLEAK) build/compare/sky130_fd_sc_hd.json
 	$(FOLDLEAK) study-extracted --jobs 2
 	cp build/reports/study_extracted_sky130.txt reports/study_extracted_sky130.txt
 

@@ -14,11 +14,13 @@ use serde::{Deserialize, Serialize};
 
 use crate::cache::{program_on_path, write_atomic};
 use crate::characterise::SAMPLE_SEED;
+use crate::compare::{self, match_cell, CellMatch};
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
-use crate::liberty::read::{read, Cell};
-use crate::logic::{combinational, State};
+use crate::liberty::read::{read, Cell, Library};
+use crate::logic::{combinational, parse_when, State};
 use crate::oracle;
+use crate::results::StateResult;
 use crate::spice::trouble;
 
 // ---- study set-up ----
@@ -130,17 +132,28 @@ pub struct Pair {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Study {
     pub kit: String,
+    /// "foldleak VERSION study-extracted, ngspice-N"
+    pub run: String,
     pub ngspice: String,
     pub options: String,
     pub models: PathBuf,
     pub extract_command: String,
     pub body_pins_only_on_bodies: Vec<String>,
     pub pairs: Vec<Pair>,
+    /// The kit's Liberty of each reference corner, read for the kit comparison.
+    pub tables: Vec<(String, PathBuf)>,
+    /// Run of `foldleak compare` whose figures stand in the written column.
+    pub flow_run: String,
+    pub kit_figures: Vec<KitFigures>,
 }
 
 impl Study {
     pub fn pair(&self, cell: &str, corner: &str) -> Option<&Pair> {
         self.pairs.iter().find(|pair| pair.cell == cell && pair.corner == corner)
+    }
+
+    pub fn kit_figures(&self, cell: &str, corner: &str) -> Option<&KitFigures> {
+        self.kit_figures.iter().find(|found| found.cell == cell && found.corner == corner)
     }
 }
 
@@ -154,6 +167,138 @@ pub fn state_powers(study: &Study, cell: &str, corner: &str, netlist: Netlist) -
         Netlist::Extracted => &pair.extracted,
     };
     Some(run.values()?.iter().map(|state| (state.when.clone(), state.power_w)).collect())
+}
+
+// ---- kit comparison ----
+
+/// One netlist of one cell at one reference corner against the kit's table.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum KitMatch {
+    /// The run failed, so no state was matched.
+    Failed,
+    /// compare's matching turned the states down, for the reason given.
+    Refused(String),
+    /// |ours - kit| / kit and ours / kit of every matched state, in our state order.
+    Matched { errors: Vec<f64>, ratios: Vec<f64> },
+}
+
+impl KitMatch {
+    pub fn from_match(found: &CellMatch) -> KitMatch {
+        KitMatch::Matched {
+            errors: found.pairs.iter().map(|pair| pair.error).collect(),
+            ratios: found.pairs.iter().map(|pair| pair.ratio).collect(),
+        }
+    }
+
+    pub fn median_error(&self) -> Option<f64> {
+        match self {
+            KitMatch::Matched { errors, .. } => compare::median(errors),
+            _ => None,
+        }
+    }
+
+    pub fn median_ratio(&self) -> Option<f64> {
+        match self {
+            KitMatch::Matched { ratios, .. } => compare::median(ratios),
+            _ => None,
+        }
+    }
+}
+
+/// Median error and median ratio over every state of several matches, as
+/// compare pools a corner. None when any of them has no states matched.
+pub fn pooled(matches: &[&KitMatch]) -> Option<(f64, f64)> {
+    let mut errors = Vec::new();
+    let mut ratios = Vec::new();
+    for found in matches {
+        let KitMatch::Matched { errors: e, ratios: r } = found else { return None };
+        errors.extend_from_slice(e);
+        ratios.extend_from_slice(r);
+    }
+    Some((compare::median(&errors)?, compare::median(&ratios)?))
+}
+
+/// Our states of one run matched with the kit's cell by `compare::match_cell`.
+/// `powers` is None for a failed run. The batch deck has no re-solve, so
+/// `power_resolve_w` is left NaN, which the matching does not read.
+pub fn kit_match(kit_cell: &Cell, unit_w: f64, corner: &str, powers: Option<Vec<(String, f64)>>) -> Result<KitMatch> {
+    let Some(powers) = powers else { return Ok(KitMatch::Failed) };
+    let mut states = Vec::new();
+    for (when, power_w) in powers {
+        let literals = parse_when(&when).map_err(|e| Error::Check(format!("{} {corner} state \"{when}\": {e}", kit_cell.name)))?;
+        states.push(StateResult { when, literals, power_w, power_resolve_w: f64::NAN, readings: Vec::new() });
+    }
+    Ok(match match_cell(kit_cell, unit_w, corner, &states) {
+        Ok(found) => KitMatch::from_match(&found),
+        Err(error) => KitMatch::Refused(error.to_string()),
+    })
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct KitFigures {
+    pub cell: String,
+    pub corner: String,
+    pub plain: KitMatch,
+    pub extracted: KitMatch,
+    /// The written flow's match from `foldleak compare`.
+    pub written: KitMatch,
+}
+
+/// Both netlists of every studied cell and corner against the kit's tables,
+/// beside the written flow's matches.
+fn kit_figures(study: &Study, kit: &Kit, libraries: &[(String, Library)], flow: &[CellMatch]) -> Result<Vec<KitFigures>> {
+    let mut figures = Vec::new();
+    for (corner, library) in libraries {
+        for short in &kit.cells {
+            let full = kit.full_name(short);
+            let kit_cell = library.cell(&full).ok_or_else(|| {
+                Error::Check(format!("kit {} corner {corner}: kit Liberty has no cell {full}", kit.name))
+            })?;
+            let unit_w = library.units.leakage_power_w;
+            let written = flow
+                .iter()
+                .find(|found| found.cell == full && found.corner == *corner)
+                .ok_or_else(|| Error::Check(format!("foldleak compare gave no match of {full} at {corner}")))?;
+            figures.push(KitFigures {
+                cell: short.clone(),
+                corner: corner.clone(),
+                plain: kit_match(kit_cell, unit_w, corner, state_powers(study, short, corner, Netlist::Plain))?,
+                extracted: kit_match(kit_cell, unit_w, corner, state_powers(study, short, corner, Netlist::Extracted))?,
+                written: KitMatch::from_match(written),
+            });
+        }
+    }
+    Ok(figures)
+}
+
+// ---- shared study ----
+
+/// Median ours / kit per cell from section 2 of the shared study *sky130 shipped
+/// leakage against the open models*, as (cell, corner, plain, extracted). They
+/// are quoted beside our figures only.
+pub const SHARED: [(&str, &str, f64, f64); 8] = [
+    ("inv_1",   "tt_025C_1v80", 0.70, 0.65),
+    ("nand2_1", "tt_025C_1v80", 0.87, 0.70),
+    ("nand4_1", "tt_025C_1v80", 1.97, 0.43),
+    ("buf_8",   "tt_025C_1v80", 2.21, 2.19),
+    ("inv_1",   "tt_100C_1v80", 0.47, 0.54),
+    ("nand2_1", "tt_100C_1v80", 0.46, 0.83),
+    ("nand4_1", "tt_100C_1v80", 0.18, 0.77),
+    ("buf_8",   "tt_100C_1v80", 0.068, 0.073),
+];
+
+/// Pooled plain medians of the same section at our reference corners.
+pub const SHARED_POOLED: [(&str, f64); 4] =
+    [("tt_025C_1v80", 1.69), ("tt_100C_1v80", 0.18), ("ss_n40C_1v60", 2.88), ("ff_n40C_1v95", 2.95)];
+
+/// Two medians agree when they lie within 5 % of each other. The worker is held
+/// to the oracle within 5 % state by state, so a median ratio of the written flow
+/// should lie that close to the plain study's.
+pub const AGREEMENT: f64 = 0.05;
+
+pub fn agrees(ours: f64, other: f64) -> bool {
+    (ours / other - 1.0).abs() <= AGREEMENT
 }
 
 // ---- ratios ----
@@ -412,6 +557,22 @@ pub fn run(root: &Path, jobs: usize) -> Result<Study> {
     }
     let kit = Kit::load(root, KIT)?;
     kit.apply_env();
+    if kit.reference != CORNERS {
+        return Err(Error::Check(format!("kit {} reference corners {:?} differ from the study's {CORNERS:?}", kit.name, kit.reference)));
+    }
+
+    // kit tables and the written flow's comparison, read before the long runs
+    let mut libraries = Vec::new();
+    let mut tables = Vec::new();
+    for corner in CORNERS {
+        let table = kit.table_for(corner);
+        let library = read(&table)
+            .map_err(|e| Error::Check(format!("kit {} corner {corner}: kit Liberty {}: {e}", kit.name, table.display())))?;
+        libraries.push((corner.to_string(), library));
+        tables.push((corner.to_string(), table));
+    }
+    let flow = compare::run(root, KIT)?;
+
     let extract_command = extract(root, &kit)?;
     let mut extracted = kit.clone();
     extracted.netlist = extracted_folder(root).join("{cell}.spice").display().to_string();
@@ -509,15 +670,21 @@ pub fn run(root: &Path, jobs: usize) -> Result<Study> {
 
     let version = oracle::ngspice_version(&program)?;
     let ngspice = version.split_whitespace().find(|w| w.starts_with("ngspice-")).unwrap_or("ngspice").to_string();
-    Ok(Study {
+    let mut study = Study {
         kit: kit.name.clone(),
+        run: format!("foldleak {} study-extracted, {ngspice}", env!("CARGO_PKG_VERSION")),
         ngspice,
         options: kit.options.clone(),
         models: kit.models.clone(),
         extract_command,
         body_pins_only_on_bodies,
         pairs,
-    })
+        tables,
+        flow_run: flow.run.clone(),
+        kit_figures: Vec::new(),
+    };
+    study.kit_figures = kit_figures(&study, &kit, &libraries, &flow.matches)?;
+    Ok(study)
 }
 
 // ---- report ----
@@ -551,6 +718,13 @@ pub fn report_text(study: &Study) -> Result<String> {
     };
 
     writeln!(text, "{} leakage on extracted and plain netlists", study.kit).unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "run        {}", study.run).unwrap();
+    writeln!(text, "compare    {}", study.flow_run).unwrap();
+    for (index, (corner, table)) in study.tables.iter().enumerate() {
+        let label = if index == 0 { "tables" } else { "" };
+        writeln!(text, "{label:<10} {corner:<13} {}", table.display()).unwrap();
+    }
     writeln!(text).unwrap();
     writeln!(text, "1. Method").unwrap();
     writeln!(text).unwrap();
@@ -628,9 +802,12 @@ pub fn report_text(study: &Study) -> Result<String> {
         }
     }
 
+    kit_section(&mut text, study, &cells);
+    shared_section(&mut text, study);
+
     // failures
     writeln!(text).unwrap();
-    writeln!(text, "3. Failed runs").unwrap();
+    writeln!(text, "5. Failed runs").unwrap();
     writeln!(text).unwrap();
     let failed: Vec<(&Pair, &Run)> = study
         .pairs
@@ -649,7 +826,12 @@ pub fn report_text(study: &Study) -> Result<String> {
         .unwrap();
         writeln!(text).unwrap();
         for (pair, run) in failed {
-            writeln!(text, "{} {} {}", pair.cell, pair.corner, run.netlist.name()).unwrap();
+            let kinds = failure_kinds(run);
+            if kinds.is_empty() {
+                writeln!(text, "{} {} {}", pair.cell, pair.corner, run.netlist.name()).unwrap();
+            } else {
+                writeln!(text, "{} {} {}, rejected for {}", pair.cell, pair.corner, run.netlist.name(), kinds.join(", ")).unwrap();
+            }
             writeln!(text, "    {}", run.failure.as_deref().unwrap_or_default()).unwrap();
             match &run.log {
                 Some(log) => writeln!(text, "    log {}", log.display()).unwrap(),
@@ -666,7 +848,7 @@ pub fn report_text(study: &Study) -> Result<String> {
 
     // widest states
     writeln!(text).unwrap();
-    writeln!(text, "4. States that differ most").unwrap();
+    writeln!(text, "6. States that differ most").unwrap();
     writeln!(text).unwrap();
     writeln!(
         text,
@@ -721,6 +903,231 @@ pub fn report_text(study: &Study) -> Result<String> {
         }
     }
     Ok(text)
+}
+
+/// Kinds of trouble in a failed run's rejected lines, each once, in order.
+pub fn failure_kinds(run: &Run) -> Vec<&'static str> {
+    let mut kinds = Vec::new();
+    for kind in run.log_trouble.iter().filter_map(|line| trouble(line)) {
+        if !kinds.contains(&kind) {
+            kinds.push(kind);
+        }
+    }
+    kinds
+}
+
+fn figure(found: &KitMatch) -> String {
+    match (found, found.median_error(), found.median_ratio()) {
+        (_, Some(error), Some(ratio)) => format!("{:.1} % ({ratio:.3})", error * 100.0),
+        (KitMatch::Failed, ..) => "failed".to_string(),
+        (KitMatch::Refused(_), ..) => "refused".to_string(),
+        _ => "no states".to_string(),
+    }
+}
+
+fn pooled_figure(matches: &[&KitMatch]) -> String {
+    match pooled(matches) {
+        Some((error, ratio)) => format!("{:.1} % ({ratio:.3})", error * 100.0),
+        None if matches.iter().any(|found| matches!(found, KitMatch::Failed)) => "failed".to_string(),
+        None if matches.iter().any(|found| matches!(found, KitMatch::Refused(_))) => "refused".to_string(),
+        None => "no states".to_string(),
+    }
+}
+
+/// One row of the kit table: plain, written and extracted figures, and the
+/// plain and written median ratios when both exist.
+struct KitRow {
+    cell: String,
+    columns: [String; 3],
+    ratios: Option<(f64, f64)>,
+}
+
+fn kit_section(text: &mut String, study: &Study, cells: &[&str]) {
+    writeln!(text).unwrap();
+    writeln!(text, "3. Against the kit's tables").unwrap();
+    writeln!(text).unwrap();
+    writeln!(
+        text,
+        "Both netlists are set against the kit's own table of each reference corner, read at run time, through\n\
+         the matching of foldleak compare, so states are matched on logic values. Each figure is the median of\n\
+         |ours - kit| / kit over the cell's matched states, with the median of ours / kit in parentheses. The\n\
+         written column gives the same figures from foldleak compare for the written flow, whose worker results\n\
+         come from libngspice. A failed run has no figure, and a corner is pooled over the states of its cells\n\
+         only when every cell has figures."
+    )
+    .unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "The medians per cell and reference corner are given below.").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "{:<13} {:<8} {:>16} {:>16} {:>16}", "corner", "cell", "plain", "written", "extracted").unwrap();
+
+    // rows and pooled rows, with every plain ratio checked against the written flow
+    let mut differences = Vec::new();
+    let mut unchecked = Vec::new();
+    let mut refused = Vec::new();
+    for corner in CORNERS {
+        let found: Vec<&KitFigures> =
+            cells.iter().filter_map(|cell| study.kit_figures(cell, corner)).collect();
+        if found.is_empty() {
+            continue;
+        }
+        let mut rows = Vec::new();
+        for figures in &found {
+            rows.push(KitRow {
+                cell: figures.cell.clone(),
+                columns: [figure(&figures.plain), figure(&figures.written), figure(&figures.extracted)],
+                ratios: figures.plain.median_ratio().zip(figures.written.median_ratio()),
+            });
+            for (name, side) in [("plain", &figures.plain), ("extracted", &figures.extracted)] {
+                if let KitMatch::Refused(reason) = side {
+                    refused.push(format!("{} {corner} {name}: {reason}", figures.cell));
+                }
+            }
+        }
+        let sides = |pick: fn(&KitFigures) -> &KitMatch| found.iter().map(|f| pick(f)).collect::<Vec<_>>();
+        let (plain, written, extracted) = (sides(|f| &f.plain), sides(|f| &f.written), sides(|f| &f.extracted));
+        rows.push(KitRow {
+            cell: "pooled".to_string(),
+            columns: [pooled_figure(&plain), pooled_figure(&written), pooled_figure(&extracted)],
+            ratios: pooled(&plain).map(|p| p.1).zip(pooled(&written).map(|w| w.1)),
+        });
+
+        for KitRow { cell, columns: [plain, written, extracted], ratios } in rows {
+            writeln!(text, "{corner:<13} {cell:<8} {plain:>16} {written:>16} {extracted:>16}").unwrap();
+            match ratios {
+                Some((ours, flow)) if !agrees(ours, flow) => {
+                    differences.push(format!("{cell} {corner}: {ours:.3} plain against {flow:.3} written"))
+                }
+                Some(_) => {}
+                None => unchecked.push(format!("{cell} {corner}")),
+            }
+        }
+    }
+
+    writeln!(text).unwrap();
+    if differences.is_empty() {
+        writeln!(
+            text,
+            "Every plain median ratio that has a figure lies within {:.0} % of the written flow's, as the oracle's\n\
+             bound of 5 % per state between the two leads one to expect.",
+            AGREEMENT * 100.0
+        )
+        .unwrap();
+    } else {
+        writeln!(text, "The plain median ratio differs from the written flow's by more than {:.0} % at:", AGREEMENT * 100.0).unwrap();
+        for line in &differences {
+            writeln!(text, "    {line}").unwrap();
+        }
+    }
+    if !unchecked.is_empty() {
+        writeln!(text, "The plain and written ratios could not be set side by side at: {}.", unchecked.join(", ")).unwrap();
+    }
+    if !refused.is_empty() {
+        writeln!(text).unwrap();
+        writeln!(text, "The matching turned down the states below.").unwrap();
+        for line in &refused {
+            writeln!(text, "    {line}").unwrap();
+        }
+    }
+}
+
+/// A shared figure as the study prints it, to two decimals or two digits.
+fn quoted(value: f64) -> String {
+    if value >= 0.1 {
+        format!("{value:.2}")
+    } else {
+        format!("{value:.3}")
+    }
+}
+
+struct SharedRow {
+    cell: &'static str,
+    corner: &'static str,
+    netlist: Netlist,
+    shared: f64,
+    ours: Option<f64>,
+    /// What stands in place of our figure when there is none.
+    missing: String,
+}
+
+fn shared_section(text: &mut String, study: &Study) {
+    writeln!(text).unwrap();
+    writeln!(text, "4. Beside the shared study").unwrap();
+    writeln!(text).unwrap();
+    writeln!(
+        text,
+        "The shared study \"sky130 shipped leakage against the open models\" gives in its section 2 the median\n\
+         of ours / kit per cell on plain and extracted netlists, from batch ngspice ops made while planning. Its\n\
+         figures are set beside the median ratios of section 3 below. A figure counts as reproduced when ours\n\
+         lies within {:.0} % of it, which is wider than the rounding of its two or three digits.",
+        AGREEMENT * 100.0
+    )
+    .unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "The shared study's figures and ours are listed below.").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "{:<8} {:<13} {:<9} {:>7} {:>7} {:>12}  reproduced", "cell", "corner", "netlist", "shared", "ours", "ours/shared")
+        .unwrap();
+
+    let mut rows = Vec::new();
+    for (cell, corner, plain, extracted) in SHARED {
+        for (netlist, shared) in [(Netlist::Plain, plain), (Netlist::Extracted, extracted)] {
+            let side = study.kit_figures(cell, corner).map(|found| match netlist {
+                Netlist::Plain => &found.plain,
+                Netlist::Extracted => &found.extracted,
+            });
+            let missing = match side {
+                None => "not run".to_string(),
+                Some(KitMatch::Failed) => "failed".to_string(),
+                Some(KitMatch::Refused(_)) => "refused".to_string(),
+                Some(_) => "no states".to_string(),
+            };
+            rows.push(SharedRow { cell, corner, netlist, shared, ours: side.and_then(KitMatch::median_ratio), missing });
+        }
+    }
+    for (corner, shared) in SHARED_POOLED {
+        let plain: Vec<&KitMatch> = study.kit_figures.iter().filter(|f| f.corner == corner).map(|f| &f.plain).collect();
+        let ours = if plain.is_empty() { None } else { pooled(&plain).map(|p| p.1) };
+        let missing = if plain.is_empty() { "not run".to_string() } else { pooled_figure(&plain) };
+        rows.push(SharedRow { cell: "pooled", corner, netlist: Netlist::Plain, shared, ours, missing });
+    }
+
+    let mut reproduced = 0;
+    let mut missed = Vec::new();
+    let mut without = Vec::new();
+    for SharedRow { cell, corner, netlist, shared, ours, missing } in &rows {
+        let name = netlist.name();
+        match ours {
+            Some(ours) => {
+                let verdict = if agrees(*ours, *shared) { "yes" } else { "no" };
+                writeln!(text, "{cell:<8} {corner:<13} {name:<9} {:>7} {ours:>7.3} {:>12.3}  {verdict}", quoted(*shared), ours / shared)
+                    .unwrap();
+                match verdict {
+                    "yes" => reproduced += 1,
+                    _ => missed.push(format!("{cell} {corner} {name} ({ours:.3} against {})", quoted(*shared))),
+                }
+            }
+            None => {
+                writeln!(text, "{cell:<8} {corner:<13} {name:<9} {:>7} {:>7} {:>12}  {missing}", quoted(*shared), "-", "-").unwrap();
+                let pair = study.pair(cell, corner);
+                let run = pair.map(|pair| if *netlist == Netlist::Plain { &pair.plain } else { &pair.extracted });
+                let reason = match run.map(failure_kinds) {
+                    Some(kinds) if !kinds.is_empty() => format!("{missing} on {}", kinds.join(", ")),
+                    _ => missing.clone(),
+                };
+                without.push(format!("{cell} {corner} {name} ({reason})"));
+            }
+        }
+    }
+
+    writeln!(text).unwrap();
+    writeln!(text, "Ours reproduce {reproduced} of the shared study's {} figures.", rows.len()).unwrap();
+    if !missed.is_empty() {
+        writeln!(text, "Not reproduced: {}.", missed.join(", ")).unwrap();
+    }
+    if !without.is_empty() {
+        writeln!(text, "Without a figure of ours: {}.", without.join(", ")).unwrap();
+    }
 }
 
 /// Path of a changed current from the driven source to the 0 V source that
@@ -798,8 +1205,13 @@ mod tests {
     }
 
     fn pair(plain: Run, extracted: Run) -> Study {
+        let extracted_match = match extracted.failure {
+            Some(_) => KitMatch::Failed,
+            None => KitMatch::Matched { errors: vec![0.5, 0.25], ratios: vec![0.5, 1.25] },
+        };
         Study {
             kit: KIT.to_string(),
+            run: "foldleak 0.1.0 study-extracted, ngspice-45".to_string(),
             ngspice: "ngspice-45".to_string(),
             options: String::new(),
             models: PathBuf::new(),
@@ -814,7 +1226,31 @@ mod tests {
                 extracted,
                 median_ratio: None,
             }],
+            tables: vec![("ss_n40C_1v60".to_string(), PathBuf::from("kit_ss_n40C_1v60.lib"))],
+            flow_run: "foldleak 0.1.0 compare, ngspice-45".to_string(),
+            kit_figures: vec![KitFigures {
+                cell: "inv_1".to_string(),
+                corner: "ss_n40C_1v60".to_string(),
+                plain: KitMatch::Matched { errors: vec![1.0, 0.5], ratios: vec![2.0, 0.5] },
+                extracted: extracted_match,
+                written: KitMatch::Matched { errors: vec![1.1, 0.5], ratios: vec![2.1, 0.5] },
+            }],
         }
+    }
+
+    // Made-up inverter table in pW, with A low and with A high
+    fn kit_inverter(low_pw: f64, high_pw: f64) -> Cell {
+        let text = format!(
+            "library (made_up) {{\n  leakage_power_unit : \"1pW\";\n  capacitive_load_unit (1, ff);\n  cell (inv_1) {{\n\
+             leakage_power () {{ value : {low_pw}; when : \"!A\"; }}\n\
+             leakage_power () {{ value : {high_pw}; when : \"A\"; }}\n\
+             pin (A) {{ direction : input; }}\n  pin (Y) {{ direction : output; function : \"!A\"; }}\n  }}\n}}\n"
+        );
+        crate::liberty::read::parse(&text).unwrap().cells[0].clone()
+    }
+
+    fn powers(states: &[(&str, f64)]) -> Option<Vec<(String, f64)>> {
+        Some(states.iter().map(|(when, power_w)| (when.to_string(), *power_w)).collect())
     }
 
     #[test]
@@ -835,6 +1271,57 @@ mod tests {
         let expected = format!("{:<10} {:>14} {:>14} {:>14} {:>14}", "inv_1", "not run", "not run", "failed", "not run");
         assert_eq!(median_row, expected, "median row found against expected");
         assert!(text.contains("pseudo-transient") && text.contains("run/oracle.log"), "report lacks the reason or log:\n{text}");
+    }
+
+    #[test]
+    fn kit_medians_of_unequal_values_in_both_orders() {
+        // ours 8 pW against 4 pW (ratio 2, error 1) and 5 pW against 10 pW (ratio 0.5, error 0.5)
+        let above_and_below = kit_match(&kit_inverter(4.0, 10.0), 1e-12, "ss_n40C_1v60", powers(&[("!A", 8e-12), ("A", 5e-12)])).unwrap();
+        let found = (above_and_below.median_error().unwrap(), above_and_below.median_ratio().unwrap());
+        assert!((found.0 - 0.75).abs() < 1e-12 && (found.1 - 1.25).abs() < 1e-12, "medians found {found:?}, expected (0.75, 1.25)");
+
+        // ours and kit swapped: errors 0.5 and 1, ratios 0.5 and 2
+        let swapped = kit_match(&kit_inverter(8.0, 5.0), 1e-12, "ss_n40C_1v60", powers(&[("!A", 4e-12), ("A", 10e-12)])).unwrap();
+        let found = (swapped.median_error().unwrap(), swapped.median_ratio().unwrap());
+        assert!((found.0 - 0.75).abs() < 1e-12 && (found.1 - 1.25).abs() < 1e-12, "swapped medians found {found:?}, expected (0.75, 1.25)");
+
+        // states listed the other way round
+        let reversed = kit_match(&kit_inverter(4.0, 10.0), 1e-12, "ss_n40C_1v60", powers(&[("A", 5e-12), ("!A", 8e-12)])).unwrap();
+        assert_eq!(reversed.median_error(), above_and_below.median_error(), "state order changed the median error");
+        assert_eq!(reversed.median_ratio(), above_and_below.median_ratio(), "state order changed the median ratio");
+
+        // pooled over both: errors 1, 0.5, 0.5, 1 and ratios 2, 0.5, 0.5, 2
+        let (error, ratio) = pooled(&[&above_and_below, &swapped]).unwrap();
+        assert!((error - 0.75).abs() < 1e-12 && (ratio - 1.25).abs() < 1e-12, "pooled found ({error}, {ratio}), expected (0.75, 1.25)");
+    }
+
+    #[test]
+    fn failed_run_has_no_kit_median() {
+        let failed = kit_match(&kit_inverter(4.0, 10.0), 1e-12, "ss_n40C_1v60", None).unwrap();
+        assert_eq!(failed, KitMatch::Failed);
+        assert_eq!((failed.median_error(), failed.median_ratio()), (None, None), "a failed run gave a median");
+        let matched = kit_match(&kit_inverter(4.0, 10.0), 1e-12, "ss_n40C_1v60", powers(&[("!A", 8e-12), ("A", 5e-12)])).unwrap();
+        assert!(pooled(&[&matched, &failed]).is_none(), "a corner with a failed run was pooled");
+        assert_eq!(pooled_figure(&[&matched, &failed]), "failed");
+
+        // a state at zero power is turned down by compare's matching, with its reason
+        let zero = kit_match(&kit_inverter(4.0, 10.0), 1e-12, "ss_n40C_1v60", powers(&[("!A", 0.0), ("A", 5e-12)])).unwrap();
+        match &zero {
+            KitMatch::Refused(reason) => assert!(reason.contains("cannot be taken"), "found: {reason}"),
+            other => panic!("a zero-power state gave {other:?}"),
+        }
+        assert_eq!(zero.median_error(), None, "a refused match gave a median");
+
+        // the report shows the failed extracted run and its pooled corner as failed
+        let failure = "oracle kit sky130_fd_sc_hd corner ss_n40C_1v60 cell inv_1: gmin stepping on stderr";
+        let study = pair(run(Netlist::Plain, None, vec![low(1.0), plain_high()]), run(Netlist::Extracted, Some(failure), Vec::new()));
+        let text = report_text(&study).unwrap();
+        let row = text.lines().find(|l| l.starts_with("ss_n40C_1v60  inv_1")).unwrap();
+        let expected = format!("{:<13} {:<8} {:>16} {:>16} {:>16}", "ss_n40C_1v60", "inv_1", "75.0 % (1.250)", "80.0 % (1.300)", "failed");
+        assert_eq!(row, expected, "kit row found against expected");
+        let pooled_row = text.lines().find(|l| l.starts_with("ss_n40C_1v60  pooled")).unwrap();
+        assert!(pooled_row.ends_with(" failed"), "pooled row: {pooled_row}");
+        assert!(text.contains("Every plain median ratio that has a figure lies within 5 %"), "report:\n{text}");
     }
 
     #[test]
