@@ -23,21 +23,10 @@ if [ -z "$cells" ]; then
   exit 1
 fi
 
-passed=0
-failed=0
+source "$(dirname "$0")/record.sh"
 
 # ---- helpers -----------------------------------------------------------------
 
-record() {
-  local name=$1 verdict=$2 detail=$3
-  if [ "$verdict" = ok ]; then
-    passed=$((passed + 1))
-    echo "ok    $name"
-  else
-    failed=$((failed + 1))
-    echo "FAIL  $name: $detail"
-  fi
-}
 
 # file that must exist and carry the phrase (marked=yes) or not (marked=no)
 expect_phrase() {

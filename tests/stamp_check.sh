@@ -30,21 +30,10 @@ work=$(mktemp -d /tmp/stamp_check.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 copy=$work/tree
 
-passed=0
-failed=0
+source "$(dirname "$0")/record.sh"
 
 # ---- helpers -----------------------------------------------------------------
 
-record() {
-  local name=$1 verdict=$2 detail=$3
-  if [ "$verdict" = ok ]; then
-    passed=$((passed + 1))
-    echo "ok    $name"
-  else
-    failed=$((failed + 1))
-    echo "FAIL  $name: $detail"
-  fi
-}
 
 # make in the copy, apart from any make that runs this script
 copy_make() {

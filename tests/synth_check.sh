@@ -20,8 +20,8 @@ done
 work=$(mktemp -d /tmp/synth_check.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 
-passed=0
-failed=0
+source "$(dirname "$0")/record.sh"
+record_logs=$work
 
 # ---- helpers -----------------------------------------------------------------
 
@@ -39,17 +39,6 @@ mapcheck() {
   status=$?
 }
 
-record() {
-  local name=$1 verdict=$2 detail=$3
-  if [ "$verdict" = ok ]; then
-    passed=$((passed + 1))
-    echo "ok    $name"
-  else
-    failed=$((failed + 1))
-    echo "FAIL  $name: $detail"
-    sed 's/^/      /' "$work/$name.out" | tail -8
-  fi
-}
 
 # run that must map with a positive area
 expect_map() {
