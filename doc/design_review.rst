@@ -102,7 +102,10 @@ built yet, the table names that part and its row in ``signoff/pending``.
        shared with ``foldleak power``.
      - ``weight::tests::three_state_disabled_states_weigh_half`` and
        ``unequal_probabilities_in_both_orders``; the writer calls the same
-       routine (``liberty::write::cell_leakage_w``).
+       routine (``liberty::write::cell_leakage_w``). Made-up unequal values
+       (8.75 pW where equal weights give 6.667 pW), in both orders:
+       ``liberty::write::tests::disabled_three_state_states_weigh_half_in_cell_leakage_power``
+       and ``oracle::tests::disabled_three_state_states_weigh_half_at_half``.
 
 2. Findings while building the first slice
 ==========================================
@@ -279,9 +282,12 @@ was done.
        into gmin stepping from any start at abstol 1e-15 to 1e-18, and
        converges in 10 iterations with ``.nodeset v(Z)=0``.
      - medium
-     - Not built yet: each state is to start with its outputs at their
-       logic levels.
-     - ``foldleak:part:cell_ebufn_2``.
+     - Built: each enabled state starts its open output at its logic level
+       through a start node that carries a ``.nodeset`` (section 9, case
+       T1). The oracle starts each enabled output with a ``.nodeset`` of its
+       own (case T2).
+     - ``make`` at fast_1p32V_m40C, where any stepping line fails the worker
+       and the oracle; ``tests/three_state.rs``.
    * - R6
      - Ramping every pin after every state would cost about 16.5 and 27.6
        CPU minutes for mux4_1 alone.
@@ -344,8 +350,9 @@ that covers it. No bound of the specification was changed.
      - A cell with an ``ff``, ``latch`` or ``statetable`` group (the reader
        now reads statetable) or a three-state output fails with a message
        that names the missing method.
-     - ``characterise::tests::storage_and_three_state_cells_fail_until_their_method_is_built``
-       (dfxtp_1, ebufn_2 and dlhq_1 fail, nand4_1 passes).
+     - ``characterise::tests::storage_cells_fail_until_their_method_is_built``
+       (dfxtp_1 and dlhq_1 fail, nand4_1 passes). ebufn_2 has been built
+       since section 9.
    * - 3
      - The oracle used the worker's ``power()`` and ``input_pins()``, and
        both decks left an unlisted port undriven, so a sum of the delivering
@@ -648,3 +655,66 @@ compare, ngspice-45).
        ``foldleak assemble`` fails when the configuration's libraries or the
        pending list's corner rows differ from the verdict.
      - ``assemble::tests``; ``make all``; ``signoff run`` ends OPEN on sky130.
+
+9. Three-state cells
+====================
+
+ebufn_2 of both kits is characterised with its disabled states held at 0 and
+at 1 and its enabled states open, in one loaded deck. The cases below were met
+while the method was built. Each was shown by an ngspice run, which the table
+names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - An ``op`` in the session does not start from the solution before it.
+       sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C, solved with Z
+       held at 0 V through 1 ohm and then released to 1e30 ohm, fell into
+       gmin stepping on the released ``op``, as it does from a cold start.
+     - high
+     - Z is connected to two start nodes, each carrying a ``.nodeset`` (0 V
+       and the supply) and nothing else. ``alter`` connects the one at the
+       state's logic level through 1 ohm, so it holds Z only while ngspice
+       applies nodesets and floats with it after. Every state of both kits
+       at all 13 corners then converged directly.
+     - ``make``; ``tristate::tests``; ``tests/three_state.rs``.
+   * - T2
+     - The oracle's batch deck of sg13g2 ebufn_2 at fast_1p32V_m40C, with
+       the enabled outputs open and no nodeset, fell into gmin stepping.
+     - medium
+     - The oracle writes ``.nodeset`` of each enabled output to its logic
+       level. Held outputs get none.
+     - ``oracle::tests::three_state_deck_holds_z_where_disabled_and_starts_it_where_enabled``;
+       ``make oracle``.
+   * - T3
+     - A holding network left on an open output could move its figure.
+     - medium
+     - The open resistor is 1e30 ohm and its source sits at the output's
+       level. The worker's open-output figures were set against a batch deck
+       with no holding element: within 1.6e-16 W on sg13g2 at
+       typ_1p20V_25C and 2.9e-16 W on sky130 at tt_025C_1v80 (bounds 1.2e-15
+       and 1.8e-15 W). Hand-written single-instance decks of the enabled
+       states at all 13 corners agreed with the worker within 2.2e-16 A (the
+       power difference over the supply).
+     - ``tests/three_state.rs`` (re-solve bound, enabled and floating
+       states).
+   * - T4
+     - The kits' tables of ebufn_2 leave Z open (``A&TE_B``), so each
+       disabled kit state matches both held states of ours and the matching
+       fails.
+     - high
+     - The comparison takes the enabled states as written and the floating
+       states (``results.json`` ``floating``) in place of the held ones. A
+       three-state cell without floating states, or a combinational one with
+       them, fails.
+     - ``compare::matching::tests::three_state_cell_takes_enabled_and_floating_states``
+       and ``floating_states_missing_or_misplaced_fail``;
+       ``compare::run`` made-up records with held states at three times
+       the kit.

@@ -15,6 +15,7 @@ use crate::models::section_lines;
 use crate::results::{PinCapacitance, Reading, Resolve, Results, Source, StateResult};
 use crate::spice::session::Session;
 use crate::template::fill;
+use crate::tristate::{self, Drive, Output};
 
 // ---- solver settings ----
 
@@ -50,6 +51,8 @@ pub struct Job {
     pub subckt: Subckt,
     pub inputs: Vec<String>,
     pub states: Vec<State>,
+    pub output: Option<Output>,
+    pub floating: Vec<State>,
     pub area_um2: f64,
     pub units: reader::Units,
     pub run_dir: PathBuf,
@@ -75,7 +78,16 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
         .cloned()
         .ok_or_else(|| Error::Kit(format!("{} has no cell {full}", kit.liberty.display())))?;
     let subckt = kit.subckt(&full)?;
-    refuse_unbuilt(&kit_cell)?;
+    let output = match kind(&kit_cell)? {
+        Kind::Combinational => None,
+        Kind::ThreeState(output) => Some(output),
+        Kind::Storage => {
+            return Err(Error::Kit(format!(
+                "{} holds a {} group: the storage-state method (stored value written by a transient and read back) is not built yet",
+                kit_cell.name, kit_cell.storage[0].kind
+            )))
+        }
+    };
 
     // every subckt port is a supply or a Liberty pin
     for port in &subckt.ports {
@@ -87,29 +99,42 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
     if inputs.is_empty() {
         return Err(Error::Kit(format!("{full} has no input pin")));
     }
-    let states = combinational(&inputs, SAMPLE_SEED);
+    let (states, floating) = match &output {
+        None => (combinational(&inputs, SAMPLE_SEED), Vec::new()),
+        Some(output) => {
+            // when strings follow the kit Liberty's pin order, output included
+            let order: Vec<String> = kit_cell
+                .pins
+                .iter()
+                .filter(|pin| inputs.contains(&pin.name) || pin.name == output.pin)
+                .map(|pin| pin.name.clone())
+                .collect();
+            (tristate::states(&order, output)?, tristate::floating(&order, output)?)
+        }
+    };
     let area_um2 = kit.area(&full)?;
     let run_dir = root.join("build/run").join(&kit.name).join(&corner.name).join(cell);
     let units = library.units.clone();
-    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, area_um2, units, run_dir })
+    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, output, floating, area_um2, units, run_dir })
 }
 
-/// Storage and three-state cells need methods of their own, which are not built yet,
-/// so such a cell fails here rather than being written as a combinational one.
-pub fn refuse_unbuilt(cell: &KitCell) -> Result<()> {
-    if let Some(storage) = cell.storage.first() {
-        return Err(Error::Kit(format!(
-            "{} holds a {} group: the storage-state method (stored value written by a transient and read back) is not built yet",
-            cell.name, storage.kind
-        )));
+/// Kind of cell, which selects the method that characterises it.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Kind {
+    Combinational,
+    /// An `ff`, `latch` or `statetable` group.
+    Storage,
+    ThreeState(Output),
+}
+
+pub fn kind(cell: &KitCell) -> Result<Kind> {
+    if !cell.storage.is_empty() {
+        return Ok(Kind::Storage);
     }
-    if let Some(pin) = cell.pins.iter().find(|pin| pin.three_state.is_some()) {
-        return Err(Error::Kit(format!(
-            "{} has a three-state output {}: the three-state method (disabled states with the output held at 0 and at 1) is not built yet",
-            cell.name, pin.name
-        )));
-    }
-    Ok(())
+    Ok(match Output::of(cell)? {
+        Some(output) => Kind::ThreeState(output),
+        None => Kind::Combinational,
+    })
 }
 
 // ---- deck ----
@@ -138,11 +163,16 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
         let level = kit.level(supply, corner)?;
         supplies.push(format!("{:<8} {:<8} 0  dc {level}", source(&supply.pin), node(&supply.pin)));
     }
-    let inputs: Vec<String> = job
+    let mut inputs: Vec<String> = job
         .inputs
         .iter()
         .map(|pin| format!("{:<8} {:<8} 0  dc 0", source(pin), node(pin)))
         .collect();
+    if let Some(output) = &job.output {
+        inputs.push(String::new());
+        inputs.push("* ---- three-state output, held or open ----".to_string());
+        inputs.extend(tristate::network(&output.pin, &source(&output.pin), corner.vdd));
+    }
     for port in &job.subckt.ports {
         let output = job.kit_cell.pins.iter().any(|pin| &pin.name == port && pin.direction == "output");
         if !(kit.is_supply(port) || job.inputs.contains(port) || output) {
@@ -283,27 +313,46 @@ impl Solver<'_> {
         self.session.vector(name).map_err(|e| self.job.fail(format!("vector {name}: {e}")))
     }
 
+    fn set_level(&mut self, pin: &str, volts: f64) -> Result<()> {
+        // Once a ramp has given the sources a waveform, ngspice notes on stderr
+        // every op whose DC level differs from the waveform at time 0, so the
+        // waveform is held at the same level.
+        if self.ramped {
+            self.command(&format!("alter @{}[pwl] = [ 0 {volts} 1 {volts} ]", source(pin)))?;
+        }
+        self.command(&format!("alter {} dc={volts}", source(pin)))?;
+        if let Some(entry) = self.sources.iter_mut().find(|(s, _)| s.pin == pin) {
+            entry.1 = volts;
+        }
+        Ok(())
+    }
+
     fn set_inputs(&mut self, state: &State) -> Result<()> {
         let vdd = self.job.corner.vdd;
         for (pin, value) in &state.literals {
-            let volts = level(*value, vdd);
+            self.set_level(pin, level(*value, vdd))?;
+        }
+        Ok(())
+    }
 
-            // Once a ramp has given the sources a waveform, ngspice notes on stderr
-            // every op whose DC level differs from the waveform at time 0, so the
-            // waveform is held at the same level.
-            if self.ramped {
-                self.command(&format!("alter @{}[pwl] = [ 0 {volts} 1 {volts} ]", source(pin)))?;
+    /// Inputs, then a three-state output held, started at its level or left floating.
+    fn set_state(&mut self, state: &State) -> Result<()> {
+        self.set_inputs(state)?;
+        if let Some(output) = &self.job.output {
+            let drive = output.drive(state).map_err(|e| self.job.fail(e.to_string()))?;
+            let (hold_v, commands) = tristate::setting(&output.pin, drive, self.job.corner.vdd);
+            if !matches!(drive, Drive::Held(_)) {
+                self.set_level(&output.pin, hold_v)?;
             }
-            self.command(&format!("alter {} dc={volts}", source(pin)))?;
-            if let Some(entry) = self.sources.iter_mut().find(|(s, _)| &s.pin == pin) {
-                entry.1 = volts;
+            for command in commands {
+                self.command(&command)?;
             }
         }
         Ok(())
     }
 
     fn solve(&mut self, state: &State) -> Result<(f64, Vec<Reading>)> {
-        self.set_inputs(state)?;
+        self.set_state(state)?;
         self.command("op").map_err(|e| self.job.fail(format!("state {}: {e}", state.when())))?;
         let mut readings = Vec::new();
         for (src, volts) in &self.sources {
@@ -322,13 +371,19 @@ impl Solver<'_> {
         Ok((power_w, readings))
     }
 
-    fn capacitance(&mut self, pin: &str) -> Result<PinCapacitance> {
+    fn solve_again(&mut self, state: &State, power_w: f64, readings: Vec<Reading>) -> Result<StateResult> {
+        let (check_w, _) = self.solve(state)?;
+        resolve_agrees(power_w, check_w, self.job.corner.vdd)
+            .map_err(|e| self.job.fail(format!("state {}: {e}", state.when())))?;
+        Ok(StateResult { when: state.when(), literals: state.literals.clone(), power_w, power_resolve_w: check_w, readings })
+    }
+
+    fn capacitance(&mut self, pin: &str, first: &State) -> Result<PinCapacitance> {
         let vdd = self.job.corner.vdd;
-        let first = self.job.states[0].clone();
-        self.set_inputs(&first)?;
+        self.set_state(first)?;
         let start_v = first.value(pin).map(|v| level(v, vdd)).unwrap_or(0.0);
         if start_v != 0.0 {
-            return Err(self.job.fail(format!("pin {pin} is high in the first state")));
+            return Err(self.job.fail(format!("pin {pin} is high in state {}", first.when())));
         }
         let t0 = RAMP_START;
         let t1 = t0 + RAMP_EDGE + RAMP_HOLD;
@@ -397,6 +452,9 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     for pin in &job.inputs {
         sources.push((Source { name: source(pin), pin: pin.clone(), role: "input".into() }, 0.0));
     }
+    if let Some(output) = &job.output {
+        sources.push((Source { name: source(&output.pin), pin: output.pin.clone(), role: "hold".into() }, 0.0));
+    }
 
     // cache key
     let resolve = resolve_commands(&job.kit.options)?;
@@ -404,7 +462,9 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let key = worker_key(&job, &deck, &deck_path, &spiceinit, &ngspice, &library, &resolve)?;
     let cache = Cache::new(root.join("build/cache/worker"));
 
-    let results = match cache.get::<Results>(&key, |r| r.complete(job.states.len(), job.inputs.len())) {
+    let measured = job.inputs.len() + usize::from(job.output.is_some());
+    let complete = |r: &Results| r.complete(job.states.len(), measured) && r.floating.len() == job.floating.len();
+    let results = match cache.get::<Results>(&key, complete) {
         Some(hit) => hit,
         None => {
             let results = simulate(&job, session, sources, &key, &ngspice, &resolve)?;
@@ -455,6 +515,9 @@ pub fn worker_key(
     for state in &job.states {
         key.text("state", &state.when());
     }
+    for state in &job.floating {
+        key.text("floating", &state.when());
+    }
     key.text("qualified", &format!("{:?}", job.kit.qualified));
     key.text("ngspice", ngspice).text("build", &build_identity()?);
     Ok(key.finish())
@@ -479,12 +542,26 @@ fn simulate(
     for state in &job.states {
         solved.push(solver.solve(state)?);
     }
+    let mut solved_floating = Vec::new();
+    for state in &job.floating {
+        solved_floating.push(solver.solve(state)?);
+    }
 
     // pin capacitance
     solver.command(CAP_OPTION)?;
     let mut capacitance = Vec::new();
     for pin in &job.inputs {
-        capacitance.push(solver.capacitance(pin)?);
+        capacitance.push(solver.capacitance(pin, &job.states[0])?);
+    }
+
+    // a three-state output with its driver off, held low
+    if let Some(output) = &job.output {
+        let held_low = job
+            .states
+            .iter()
+            .find(|state| state.value(&output.pin) == Some(false))
+            .ok_or_else(|| job.fail(format!("no state holds {} low", output.pin)))?;
+        capacitance.push(solver.capacitance(&output.pin, held_low)?);
     }
 
     // re-solve with the raised floor
@@ -493,16 +570,11 @@ fn simulate(
     }
     let mut states = Vec::new();
     for (state, (power_w, readings)) in job.states.iter().zip(solved) {
-        let (check_w, _) = solver.solve(state)?;
-        resolve_agrees(power_w, check_w, job.corner.vdd)
-            .map_err(|e| job.fail(format!("state {}: {e}", state.when())))?;
-        states.push(StateResult {
-            when: state.when(),
-            literals: state.literals.clone(),
-            power_w,
-            power_resolve_w: check_w,
-            readings,
-        });
+        states.push(solver.solve_again(state, power_w, readings)?);
+    }
+    let mut floating = Vec::new();
+    for (state, (power_w, readings)) in job.floating.iter().zip(solved_floating) {
+        floating.push(solver.solve_again(state, power_w, readings)?);
     }
 
     Ok(Results {
@@ -528,6 +600,7 @@ fn simulate(
         sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
         states,
         capacitance,
+        floating,
     })
 }
 
@@ -544,10 +617,9 @@ mod tests {
     }
 
     #[test]
-    fn storage_and_three_state_cells_fail_until_their_method_is_built() {
+    fn storage_cells_fail_until_their_method_is_built() {
         for (kit, corner, cell, words) in [
             ("sky130_fd_sc_hd", "tt_n40C_1v80", "dfxtp_1", &["sky130_fd_sc_hd__dfxtp_1", "ff group", "storage-state method"][..]),
-            ("sky130_fd_sc_hd", "tt_n40C_1v80", "ebufn_2", &["sky130_fd_sc_hd__ebufn_2", "three-state output Z", "three-state method"][..]),
             ("sg13g2_stdcell", "typ_1p20V_125C", "dlhq_1", &["sg13g2_dlhq_1", "latch group", "storage-state method"][..]),
         ] {
             let err = match prepare(&root(), kit, corner, cell) {
@@ -560,6 +632,66 @@ mod tests {
         }
         let job = prepare(&root(), "sky130_fd_sc_hd", "tt_n40C_1v80", "nand4_1").unwrap();
         assert_eq!(job.states.len(), 16, "nand4_1 states found {}, expected 16", job.states.len());
+        assert!(job.output.is_none() && job.floating.is_empty());
+    }
+
+    #[test]
+    fn kind_takes_storage_groups_before_three_state_pins() {
+        let text = "library (made_up) {\n  leakage_power_unit : \"1pW\";\n  capacitive_load_unit (1, ff);\n\
+             cell (plain) { pin (A) { direction : input; } pin (Y) { direction : output; function : \"!A\"; } }\n\
+             cell (tri) { pin (A) { direction : input; } pin (E) { direction : input; }\n\
+               pin (Y) { direction : output; function : \"A\"; three_state : \"!E\"; } }\n\
+             cell (table) { statetable (\"D\", \"IQ\") { table : \"L : - : L, H : - : H\"; }\n\
+               pin (D) { direction : input; } pin (Y) { direction : output; function : \"IQ\"; three_state : \"D\"; } }\n\
+             }\n";
+        let library = reader::parse(text).unwrap();
+        let found = |name: &str| kind(library.cell(name).unwrap()).unwrap();
+        assert_eq!(found("plain"), Kind::Combinational);
+        assert!(matches!(found("tri"), Kind::ThreeState(Output { ref pin, .. }) if pin == "Y"), "found {:?}", found("tri"));
+        assert_eq!(found("table"), Kind::Storage, "a statetable cell with a three-state output");
+    }
+
+    #[test]
+    fn ebufn_2_states_follow_each_kit_pin_order() {
+        for (kit, corner, states, floating) in [
+            (
+                "sky130_fd_sc_hd",
+                "tt_n40C_1v80",
+                ["!A&!TE_B", "!A&TE_B&!Z", "!A&TE_B&Z", "A&!TE_B", "A&TE_B&!Z", "A&TE_B&Z"],
+                ["!A&TE_B", "A&TE_B"],
+            ),
+            (
+                "sg13g2_stdcell",
+                "typ_1p20V_25C",
+                ["!A&!TE_B", "!Z&!A&TE_B", "Z&!A&TE_B", "A&!TE_B", "!Z&A&TE_B", "Z&A&TE_B"],
+                ["!A&TE_B", "A&TE_B"],
+            ),
+        ] {
+            let job = prepare(&root(), kit, corner, "ebufn_2").unwrap();
+            let found: Vec<String> = job.states.iter().map(State::when).collect();
+            assert_eq!(found, states, "{kit} ebufn_2 states");
+            let found: Vec<String> = job.floating.iter().map(State::when).collect();
+            assert_eq!(found, floating, "{kit} ebufn_2 floating states");
+            assert_eq!(job.inputs, ["A", "TE_B"], "{kit} ebufn_2 inputs");
+            assert_eq!(job.output.as_ref().map(|output| output.pin.as_str()), Some("Z"));
+        }
+    }
+
+    #[test]
+    fn ebufn_2_deck_carries_the_holding_network() {
+        let template = fs::read_to_string(root().join("kits/sky130_fd_sc_hd/leakage.sp")).unwrap();
+        let job = prepare(&root(), "sky130_fd_sc_hd", "ff_n40C_1v95", "ebufn_2").unwrap();
+        let deck = render_deck(&job, &template).unwrap();
+        for line in [
+            "v_z      z_hold   0  dc 0",
+            "r_z      z_hold   z  1e30",
+            "r_z_low  z_low    z  1e30",
+            "r_z_high z_high   z  1e30",
+            ".nodeset v(z_low)=0 v(z_high)=1.95",
+            "xdut a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_2",
+        ] {
+            assert!(deck.lines().any(|found| found == line), "no line '{line}' in\n{deck}");
+        }
     }
 
     #[test]

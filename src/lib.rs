@@ -18,4 +18,5 @@ pub mod spice;
 pub mod stamp;
 pub mod study;
 pub mod template;
+pub mod tristate;
 pub mod weight;

@@ -18,6 +18,7 @@ use crate::kit::{Corner, Kit};
 use crate::liberty::read::{read, Cell};
 use crate::logic::{combinational, parse_when, State};
 use crate::spice::trouble;
+use crate::tristate;
 
 // ---- bounds ----
 
@@ -136,10 +137,7 @@ fn written_states(place: &Place, cell: &Cell, unit_w: f64, states: &[State]) -> 
     if !(unit_w.is_finite() && unit_w > 0.0) {
         return Err(place.fail("(any)", format!("leakage_power_unit gives {unit_w} W")));
     }
-    let inputs: BTreeSet<&str> = states
-        .first()
-        .map(|s| s.literals.iter().map(|(pin, _)| pin.as_str()).collect())
-        .unwrap_or_default();
+    let pins: BTreeSet<&str> = states.iter().flat_map(|s| s.literals.iter().map(|(pin, _)| pin.as_str())).collect();
     let index: BTreeMap<Vec<(String, bool)>, usize> = states
         .iter()
         .enumerate()
@@ -156,21 +154,19 @@ fn written_states(place: &Place, cell: &Cell, unit_w: f64, states: &[State]) -> 
             return Err(place.fail(&format!("(none, group {})", group + 1), "leakage_power group has no when"));
         };
         let mut literals = parse_when(when).map_err(|e| place.fail(when, e))?;
-        if let Some((pin, _)) = literals.iter().find(|(pin, _)| !inputs.contains(pin.as_str())) {
-            return Err(place.fail(when, format!("names {pin}, which is not an input of the kit's cell")));
+        if let Some((pin, _)) = literals.iter().find(|(pin, _)| !pins.contains(pin.as_str())) {
+            return Err(place.fail(when, format!("names {pin}, which no state of the kit's cell names")));
         }
-        if literals.len() != inputs.len() {
+        literals.sort();
+        let Some(&slot) = index.get(&literals) else {
             let left = states
                 .iter()
                 .filter(|s| literals.iter().all(|(pin, value)| s.value(pin) == Some(*value)))
                 .count();
-            return Err(place.fail(
-                when,
-                format!("names {} of {} inputs, so it matches {left} states", literals.len(), inputs.len()),
-            ));
-        }
-        literals.sort();
-        let Some(&slot) = index.get(&literals) else {
+            if left > 1 {
+                let named: Vec<&str> = literals.iter().map(|(pin, _)| pin.as_str()).collect();
+                return Err(place.fail(when, format!("names only {}, so it matches {left} states", named.join(", "))));
+            }
             return Err(place.fail(when, "matches no enumerated state"));
         };
         if let Some((_, first)) = &written[slot] {
@@ -302,9 +298,26 @@ pub fn input_ports(kit: &Kit, cell: &Cell) -> Result<Vec<String>> {
     Ok(inputs)
 }
 
+/// States of the cell in the oracle's own pin order. A three-state output is
+/// placed among the inputs where the subcircuit's ports place it.
+pub fn own_states(kit: &Kit, cell: &Cell) -> Result<Vec<State>> {
+    let inputs = input_ports(kit, cell)?;
+    let Some(output) = tristate::Output::of(cell)? else {
+        return Ok(combinational(&inputs, SAMPLE_SEED));
+    };
+    let subckt = kit.subckt(&cell.name)?;
+    let order: Vec<String> = subckt
+        .ports
+        .iter()
+        .filter(|port| inputs.contains(port) || port.eq_ignore_ascii_case(&output.pin))
+        .map(|port| if port.eq_ignore_ascii_case(&output.pin) { output.pin.clone() } else { port.clone() })
+        .collect();
+    tristate::states(&order, &output)
+}
 
 /// One instance of the cell per state, each with its own supply, well and
-/// input sources. Outputs are left open, and any other port fails.
+/// input sources. Outputs are left open, except a three-state output that the
+/// state names, which a source holds at its level. Any other port fails.
 pub fn render(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State]) -> Result<Deck> {
     let cell = kit_cell.name.as_str();
     let template_path = kit.dir.join("oracle.sp");
@@ -330,6 +343,11 @@ pub fn render(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State]) -> 
             }
         }
     }
+
+    // sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C falls into gmin
+    // stepping from the default start, so an open three-state output that is
+    // driven starts at its logic level by a nodeset
+    let three_state = tristate::Output::of(kit_cell)?;
 
     // lines per state
     let mut sources: Vec<Vec<Source>> = Vec::new();
@@ -363,7 +381,14 @@ pub fn render(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State]) -> 
         sources.push(state_sources);
         let when = state.when();
         let label = if when.is_empty() { format!("* state {index}") } else { format!("* state {index}  {when}") };
-        blocks.push((label, format!("x{index}  {}  {cell}", connections.join(" "))));
+        let mut instance = format!("x{index}  {}  {cell}", connections.join(" "));
+        if let Some(output) = &three_state {
+            if let tristate::Drive::Open(high) = output.drive(state)? {
+                let volts = if high { corner.vdd } else { 0.0 };
+                write!(instance, "\n.nodeset v(s{index}_{})={volts}", output.pin.to_ascii_lowercase()).unwrap();
+            }
+        }
+        blocks.push((label, instance));
     }
 
     // aligned columns
@@ -593,7 +618,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
         let kit_cell = kit_library
             .cell(&full)
             .ok_or_else(|| Error::Kit(format!("kit {} Liberty {} has no cell {full}", kit.name, kit.liberty.display())))?;
-        let states = combinational(&input_ports(&kit, kit_cell)?, SAMPLE_SEED);
+        let states = own_states(&kit, kit_cell)?;
         let written_cell = library
             .cell(&full)
             .ok_or_else(|| place.fail("(any)", format!("library {} has no such cell", library_path.display())))?;
@@ -889,6 +914,93 @@ mod tests {
     #[test]
     fn garbled_when_fails() {
         fails_with("garbled_when", &["state A&|B"]);
+    }
+
+    // ---- three-state cells ----
+
+    fn ebufn_2() -> (Kit, Cell) {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__ebufn_2");
+        (kit, cell)
+    }
+
+    fn ebufn_case(cell: &str) -> Result<Vec<f64>> {
+        let (kit, kit_cell) = ebufn_2();
+        let library = read(&case("ebufn_cases.lib")).unwrap();
+        let place = Place { cell, ..PLACE };
+        let states = own_states(&kit, &kit_cell).unwrap();
+        written_states(&place, library.cell(cell).unwrap(), library.units.leakage_power_w, &states)
+    }
+
+    #[test]
+    fn three_state_states_come_from_the_subckt_order() {
+        let (kit, cell) = ebufn_2();
+        let found: Vec<String> = own_states(&kit, &cell).unwrap().iter().map(State::when).collect();
+        assert_eq!(found, ["!A&!TE_B", "!A&TE_B&!Z", "!A&TE_B&Z", "A&!TE_B", "A&TE_B&!Z", "A&TE_B&Z"]);
+    }
+
+    #[test]
+    fn written_three_state_groups_name_z_where_disabled() {
+        let found = ebufn_case("good").unwrap();
+        let expected = [10e-12, 1e-12, 2e-12, 20e-12, 3e-12, 4e-12];
+        for (found, expected) in found.iter().zip(expected) {
+            assert!((found - expected).abs() < 1e-24, "found {found:e} W, expected {expected:e} W");
+        }
+        let err = ebufn_case("open_when").unwrap_err().to_string();
+        assert!(err.contains("state !A&TE_B: names only A, TE_B, so it matches 2 states"), "found: {err}");
+        let err = ebufn_case("enabled_with_z").unwrap_err().to_string();
+        assert!(err.contains("state !A&!TE_B&Z: matches no enumerated state"), "found: {err}");
+    }
+
+    #[test]
+    fn disabled_three_state_states_weigh_half_at_half() {
+        // made-up ebufn: enabled 10 and 20 pW, disabled 1, 2, 3 and 4 pW, weighed
+        // 1/4 and 1/8 at 0.5: 0.25 (10 + 20) + 0.125 (1 + 2 + 3 + 4) = 8.75 pW,
+        // where equal weights would give 40 / 6 = 6.667 pW
+        let (kit, cell) = ebufn_2();
+        let states = own_states(&kit, &cell).unwrap();
+        let powers = [10e-12, 1e-12, 2e-12, 20e-12, 3e-12, 4e-12];
+        let found = mean_at_half(&states, &powers);
+        assert!((found - 8.75e-12).abs() < 1e-24, "found {found:e} W, expected 8.75e-12 W");
+        let reversed_states: Vec<State> = states.iter().rev().cloned().collect();
+        let reversed_powers: Vec<f64> = powers.iter().rev().copied().collect();
+        let found = mean_at_half(&reversed_states, &reversed_powers);
+        assert!((found - 8.75e-12).abs() < 1e-24, "found {found:e} W in the other order, expected 8.75e-12 W");
+
+        // a mean written with equal weights misses the bound
+        let simulated: Vec<StatePower> =
+            states.iter().zip(powers).map(|(state, power_w)| StatePower { when: state.when(), power_w }).collect();
+        let equal = mean_entry(&cell.name, &states, 40e-12 / 6.0, &simulated, 1.8);
+        assert!(!equal.pass, "an equal-weight mean passed: {equal:?}");
+        let weighted = mean_entry(&cell.name, &states, 8.75e-12, &simulated, 1.8);
+        assert!(weighted.pass, "the weighted mean failed: {weighted:?}");
+    }
+
+    #[test]
+    fn three_state_deck_holds_z_where_disabled_and_starts_it_where_enabled() {
+        let (kit, cell) = ebufn_2();
+        let corner = kit.corner("tt_025C_1v80").unwrap();
+        let states = own_states(&kit, &cell).unwrap();
+        let deck = render(&kit, corner, &cell, &states).unwrap();
+        let lines: Vec<&str> = deck.text.lines().collect();
+        for (index, state) in states.iter().enumerate() {
+            let held = lines.iter().find(|line| line.starts_with(&format!("v{index}_z ")));
+            let nodeset = lines.iter().find(|line| line.starts_with(&format!(".nodeset v(s{index}_z)=")));
+            match (state.value("Z"), state.value("A")) {
+                (Some(z), _) => {
+                    let volts = if z { "1.8" } else { "0" };
+                    assert_eq!(held.map(|line| line.split_whitespace().last().unwrap()), Some(volts), "state {}", state.when());
+                    assert!(nodeset.is_none(), "held state {} has a nodeset", state.when());
+                }
+                (None, Some(a)) => {
+                    let expected = format!(".nodeset v(s{index}_z)={}", if a { "1.8" } else { "0" });
+                    assert!(held.is_none(), "enabled state {} holds Z", state.when());
+                    assert_eq!(nodeset.copied(), Some(expected.as_str()), "state {}", state.when());
+                }
+                (None, None) => panic!("state {} names no A", state.when()),
+            }
+        }
+        assert_eq!(deck.sources.iter().map(Vec::len).sum::<usize>(), 2 * 6 + 4 * 7, "sources of 2 enabled and 4 held states");
     }
 
     #[test]

@@ -60,6 +60,10 @@ pub struct Results {
     pub sources: Vec<Source>,
     pub states: Vec<StateResult>,
     pub capacitance: Vec<PinCapacitance>,
+    /// Disabled states of a three-state cell with the output open, for the kit
+    /// comparison only. They are never written.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub floating: Vec<StateResult>,
 }
 
 impl Results {
@@ -67,7 +71,7 @@ impl Results {
     pub fn complete(&self, states: usize, pins: usize) -> bool {
         self.states.len() == states
             && self.capacitance.len() == pins
-            && self.states.iter().all(|s| {
+            && self.states.iter().chain(&self.floating).all(|s| {
                 s.power_w.is_finite() && s.power_resolve_w.is_finite() && s.readings.len() == self.sources.len()
             })
             && self.capacitance.iter().all(|c| c.cap_f.is_finite() && c.cap_f > 0.0)

@@ -11,7 +11,7 @@ use super::stats::error;
 use crate::error::{Error, Result};
 use crate::liberty::read::Cell;
 use crate::logic::parse_when;
-use crate::results::StateResult;
+use crate::results::{Results, StateResult};
 
 /// One kit state and the state of ours that it matches.
 #[derive(Debug, Clone, PartialEq, Serialize)]
@@ -43,6 +43,29 @@ impl CellMatch {
     pub fn errors(&self) -> Vec<f64> {
         self.pairs.iter().map(|pair| pair.error).collect()
     }
+}
+
+/// Our states that the kit's table is matched with. The kits' tables leave a
+/// three-state output open, so the held disabled states (which name the output)
+/// give way to the floating ones, and the enabled states are taken as written.
+pub fn compared_states(kit_cell: &Cell, corner: &str, results: &Results) -> Result<Vec<StateResult>> {
+    let fail = |message: String| Error::Check(format!("cell {} corner {corner}: {message}", kit_cell.name));
+    let outputs: Vec<&str> =
+        kit_cell.pins.iter().filter(|pin| pin.three_state.is_some()).map(|pin| pin.name.as_str()).collect();
+    if outputs.is_empty() {
+        if !results.floating.is_empty() {
+            return Err(fail(format!("has no three-state output, but our record holds {} floating states", results.floating.len())));
+        }
+        return Ok(results.states.clone());
+    }
+    if results.floating.is_empty() {
+        return Err(fail(format!("three-state output {} has no floating states in our record", outputs.join(", "))));
+    }
+    let names = |state: &StateResult| state.literals.iter().any(|(pin, _)| outputs.contains(&pin.as_str()));
+    if let Some(state) = results.floating.iter().find(|state| names(state)) {
+        return Err(fail(format!("our floating state \"{}\" names the output", state.when)));
+    }
+    Ok(results.states.iter().filter(|state| !names(state)).chain(&results.floating).cloned().collect())
 }
 
 struct KitState {
@@ -340,6 +363,88 @@ mod tests {
         assert_eq!(pair(&found, "!D&!GATE&Q").kit_when, "!D&!GATE&Q");
         assert_eq!(pair(&found, "!D&!GATE&!Q").kit_when, "!Q*!GATE*!D");
         assert!(found.pairs.iter().all(|pair| pair.error > 0.1), "Q was dropped: {found:?}");
+    }
+
+    /// A made-up ebufn in a 1 nW library whose table leaves Z open, as the kits' do.
+    fn ebufn_table() -> Cell {
+        let text = "library (made_up) {\n  leakage_power_unit : \"1nW\";\n  capacitive_load_unit (1, ff);\n  cell (ebufn) {\n\
+             leakage_power () { value : 0.03; when : \"!A&!TE_B\"; }\n\
+             leakage_power () { value : 0.04; when : \"A&!TE_B\"; }\n\
+             leakage_power () { value : 0.01; when : \"!A&TE_B\"; }\n\
+             leakage_power () { value : 0.02; when : \"TE_B*A\"; }\n\
+             pin (A) { direction : input; }\n  pin (TE_B) { direction : input; }\n\
+             pin (Z) { direction : output; function : \"A\"; three_state : \"TE_B\"; }\n  }\n}\n";
+        parse_liberty(text).unwrap().cells[0].clone()
+    }
+
+    /// Enabled states at 1.1 times the table, held ones at 100 times, floating ones at 1.2 times.
+    fn ebufn_record() -> Results {
+        let states = [
+            ("!A&!TE_B", 33e-12),
+            ("!A&TE_B&!Z", 1e-9),
+            ("!A&TE_B&Z", 1e-9),
+            ("A&!TE_B", 44e-12),
+            ("A&TE_B&!Z", 2e-9),
+            ("A&TE_B&Z", 2e-9),
+        ];
+        Results {
+            generator: "foldleak 0.1.0 characterise".to_string(),
+            kit: "made_up".to_string(),
+            corner: CORNER.to_string(),
+            cell: "ebufn".to_string(),
+            process: "tt".to_string(),
+            vdd_v: 1.8,
+            temp_c: 25.0,
+            extrapolated: false,
+            key: String::new(),
+            ngspice: String::new(),
+            options: Vec::new(),
+            resolve: crate::results::Resolve { commands: Vec::new(), perturbed: String::new(), agreement: String::new() },
+            sources: Vec::new(),
+            states: states.iter().map(|(when, power_w)| state(when, *power_w)).collect(),
+            capacitance: Vec::new(),
+            floating: vec![state("!A&TE_B", 12e-12), state("A&TE_B", 24e-12)],
+        }
+    }
+
+    #[test]
+    fn three_state_cell_takes_enabled_and_floating_states() {
+        let cell = ebufn_table();
+        let record = ebufn_record();
+        let ours = compared_states(&cell, CORNER, &record).unwrap();
+        let whens: Vec<&str> = ours.iter().map(|state| state.when.as_str()).collect();
+        assert_eq!(whens, ["!A&!TE_B", "A&!TE_B", "!A&TE_B", "A&TE_B"]);
+
+        let found = match_cell(&cell, 1e-9, CORNER, &ours).unwrap();
+        assert_eq!((found.pairs.len(), found.ours_unmatched), (4, 0));
+        for (when, expected) in [("!A&!TE_B", 0.1), ("A&!TE_B", 0.1), ("!A&TE_B", 0.2), ("A&TE_B", 0.2)] {
+            let error = pair(&found, when).error;
+            assert!((error - expected).abs() < 1e-9, "{when} error found {error}, expected {expected}");
+        }
+        assert_eq!(pair(&found, "A&TE_B").kit_when, "TE_B*A");
+
+        // the held states alone name Z, so each disabled kit state matches two of them
+        let err = match_cell(&cell, 1e-9, CORNER, &record.states).unwrap_err().to_string();
+        assert!(err.contains("kit state \"!A&TE_B\" matches 2 states of ours (!A&TE_B&!Z, !A&TE_B&Z)"), "found: {err}");
+    }
+
+    #[test]
+    fn floating_states_missing_or_misplaced_fail() {
+        let cell = ebufn_table();
+        let mut record = ebufn_record();
+        record.floating.clear();
+        let err = compared_states(&cell, CORNER, &record).unwrap_err().to_string();
+        assert!(err.contains("three-state output Z has no floating states"), "found: {err}");
+
+        let mut record = ebufn_record();
+        record.floating[1] = state("A&TE_B&Z", 24e-12);
+        let err = compared_states(&cell, CORNER, &record).unwrap_err().to_string();
+        assert!(err.contains("floating state \"A&TE_B&Z\" names the output"), "found: {err}");
+
+        let mut record = ebufn_record();
+        record.states = ours();
+        let err = compared_states(&nand2(&[("A&B", 0.04)]), CORNER, &record).unwrap_err().to_string();
+        assert!(err.contains("has no three-state output, but our record holds 2 floating states"), "found: {err}");
     }
 
     #[test]

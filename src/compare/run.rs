@@ -7,7 +7,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use super::matching::{match_cell, CellMatch};
+use super::matching::{compared_states, match_cell, CellMatch};
 use super::stats::{histogram, median, BOUND};
 use super::verdict::{verdict, CornerInfo, Errors, Inputs, Verdict};
 use crate::cache::write_atomic;
@@ -117,7 +117,8 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Comparison> {
             let path = results_path(root, &kit.name, corner, cell);
             let results = read_results(&path, &kit, corner, cell)?;
             runs.insert(run_of(&path, &results)?);
-            let matched = match_cell(kit_cell, library.units.leakage_power_w, corner, &results.states)
+            let matched = compared_states(kit_cell, corner, &results)
+                .and_then(|ours| match_cell(kit_cell, library.units.leakage_power_w, corner, &ours))
                 .map_err(|e| Error::Check(format!("kit {}: {e}", kit.name)))?;
             errors.entry(corner.clone()).or_default().insert(cell.clone(), matched.errors());
             matches.push(matched);
@@ -343,8 +344,9 @@ mod tests {
     use super::*;
     use crate::liberty::read::Library;
     use crate::compare::assign::{assignment, Assignment};
-    use crate::logic::combinational;
+    use crate::logic::{combinational, State};
     use crate::results::{Resolve, StateResult};
+    use crate::tristate;
 
     const KIT: &str = "sg13g2_stdcell";
 
@@ -371,24 +373,38 @@ mod tests {
         root
     }
 
-    /// Our record of one cell, each state `factor` times the kit's own value.
+    /// Our record of one cell, each state `factor` times the kit's own value. A
+    /// three-state cell's held states read three times the kit's open value, which
+    /// the comparison must not take, and its floating states `factor` times.
     fn made_up(kit: &Kit, library: &Library, corner: &str, cell: &str, factor: f64) -> Results {
         let full = kit.full_name(cell);
         let kit_cell = library.cell(&full).unwrap();
         let limits = kit.corner(corner).unwrap();
-        let states = combinational(&kit_cell.input_pins(), 0)
-            .into_iter()
-            .map(|state| {
-                let own: Assignment = state.literals.iter().cloned().collect();
-                let group = kit_cell
-                    .leakage
-                    .iter()
-                    .find(|group| assignment(kit_cell, corner, group.when.as_deref().unwrap()).unwrap() == own)
-                    .unwrap();
-                let power_w = group.value * library.units.leakage_power_w * factor;
-                StateResult { when: state.when(), literals: state.literals, power_w, power_resolve_w: power_w, readings: Vec::new() }
-            })
+        let output = tristate::Output::of(kit_cell).unwrap();
+        let output_pin = output.as_ref().map(|output| output.pin.clone()).unwrap_or_default();
+        let order: Vec<String> = kit_cell
+            .pins
+            .iter()
+            .filter(|pin| pin.direction == "input" || pin.name == output_pin)
+            .map(|pin| pin.name.clone())
             .collect();
+        let record = |state: State| {
+            let own: Assignment = state.literals.iter().filter(|(pin, _)| *pin != output_pin).cloned().collect();
+            let group = kit_cell
+                .leakage
+                .iter()
+                .find(|group| assignment(kit_cell, corner, group.when.as_deref().unwrap()).unwrap() == own)
+                .unwrap();
+            let held = if state.value(&output_pin).is_some() { 3.0 } else { 1.0 };
+            let power_w = group.value * library.units.leakage_power_w * factor * held;
+            StateResult { when: state.when(), literals: state.literals, power_w, power_resolve_w: power_w, readings: Vec::new() }
+        };
+        let (states, floating) = match &output {
+            None => (combinational(&kit_cell.input_pins(), 0), Vec::new()),
+            Some(output) => (tristate::states(&order, output).unwrap(), tristate::floating(&order, output).unwrap()),
+        };
+        let states = states.into_iter().map(record).collect();
+        let floating = floating.into_iter().map(record).collect();
         Results {
             generator: "foldleak 0.1.0 characterise".to_string(),
             kit: kit.name.clone(),
@@ -405,6 +421,7 @@ mod tests {
             sources: Vec::new(),
             states,
             capacitance: Vec::new(),
+            floating,
         }
     }
 
@@ -439,7 +456,8 @@ mod tests {
         assert!(verdict.pass);
         let kit_median = verdict.kit_median.unwrap();
         assert!((kit_median - 0.1).abs() < 1e-9, "kit median found {kit_median}, expected 0.1");
-        assert_eq!(verdict.kit_states, 56, "written reference states: 24 + 8 + 24");
+        // nand4_1 16, mux4_1 64, ebufn_2 2 enabled and 2 floating, buf_8 2, inv_1 2, nand2_1 4
+        assert_eq!(verdict.kit_states, 260, "written reference states: 92 + 76 + 92");
 
         let rows: Vec<&str> = verdict.pending.iter().map(|row| row.row.as_str()).collect();
         assert_eq!(
@@ -457,11 +475,11 @@ mod tests {
             assert!(json.get(field).is_some(), "{} has no field {field}", json_path.display());
         }
         let typ_125 = json["corners"].as_array().unwrap().iter().find(|c| c["name"] == "typ_1p20V_125C").unwrap();
-        assert_eq!(typ_125["written"], serde_json::json!(["buf_8", "inv_1", "nand2_1"]));
+        assert_eq!(typ_125["written"], serde_json::json!(["mux4_1", "ebufn_2", "buf_8", "inv_1", "nand2_1"]));
         assert_eq!(json["pending"][0]["row"], "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_125C/present");
 
         let report = fs::read_to_string(&text_path).unwrap();
-        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1    56", "0.2 to   0.3    16", "5. Left out"] {
+        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1   260", "0.2 to   0.3    16", "5. Left out"] {
             assert!(report.contains(word), "report lacks '{word}':\n{report}");
         }
     }

@@ -202,8 +202,10 @@ pub fn cell(results: &Results, view: &CellView, units: &Units) -> Result<String>
         if let Some(three_state) = &pin.three_state {
             let _ = writeln!(out, "      three_state : \"{three_state}\";");
         }
-        if pin.direction == "input" {
-            let cap = results.capacitance.iter().find(|c| c.pin == pin.name).ok_or_else(|| {
+        // a three-state output carries its capacitance with the driver off
+        let measured = results.capacitance.iter().find(|c| c.pin == pin.name);
+        if pin.direction == "input" || pin.three_state.is_some() {
+            let cap = measured.ok_or_else(|| {
                 Error::Check(format!("{}: no capacitance measured for pin {}", view.name, pin.name))
             })?;
             let _ = writeln!(out, "      capacitance : {};", number(cap.cap_f / units.capacitance.1));
@@ -247,6 +249,7 @@ mod tests {
             sources: vec![],
             states: vec![state("!A", false, 2e-12), state("A", true, 6e-12)],
             capacitance: vec![PinCapacitance { pin: "A".into(), rise_f: 1.0e-15, fall_f: 3.0e-15, cap_f: 2.0e-15 }],
+            floating: vec![],
         }
     }
 
@@ -310,6 +313,70 @@ mod tests {
             let err = Units::from_library(&units).unwrap_err().to_string();
             assert!(err.contains(attribute), "a header without {attribute} gave: {err}");
         }
+    }
+
+    #[test]
+    fn disabled_three_state_states_weigh_half_in_cell_leakage_power() {
+        // made-up ebufn: enabled 10 and 20 pW, disabled 1, 2, 3 and 4 pW. At 0.5 an
+        // enabled state weighs 1/4 and a disabled one, which also names Z, 1/8:
+        //   0.25 (10 + 20) + 0.125 (1 + 2 + 3 + 4) = 8.75 pW
+        // where equal weights would give 40 / 6 = 6.667 pW
+        let state = |when: &str, power_w: f64| StateResult {
+            when: when.into(),
+            literals: crate::logic::parse_when(when).unwrap(),
+            power_w,
+            power_resolve_w: power_w,
+            readings: vec![],
+        };
+        let forward = vec![
+            state("!A&!TE_B", 10e-12),
+            state("!A&TE_B&!Z", 1e-12),
+            state("!A&TE_B&Z", 2e-12),
+            state("A&!TE_B", 20e-12),
+            state("A&TE_B&!Z", 3e-12),
+            state("A&TE_B&Z", 4e-12),
+        ];
+        let mut reverse = forward.clone();
+        reverse.reverse();
+        let units = Units {
+            time: ("1ns".into(), 1e-9),
+            voltage: ("1V".into(), 1.0),
+            current: ("1mA".into(), 1e-3),
+            leakage_power: ("1pW".into(), 1e-12),
+            capacitance: ("1pf".into(), 1e-12),
+        };
+        let supplies = supplies();
+        let pin = |name: &str, direction: &str, function: Option<&str>, three_state: Option<&str>| read::Pin {
+            name: name.into(),
+            direction: direction.into(),
+            function: function.map(str::to_string),
+            three_state: three_state.map(str::to_string),
+            capacitance: None,
+            related_power_pin: None,
+            related_ground_pin: None,
+        };
+        let pins = vec![pin("A", "input", None, None), pin("TE_B", "input", None, None), pin("Z", "output", Some("A"), Some("TE_B"))];
+        let view = CellView { name: "ebufn", area_um2: 10.0, pins: &pins, supplies: &supplies };
+        let capacitance = ["A", "TE_B", "Z"].map(|pin| PinCapacitance { pin: pin.into(), rise_f: 1e-15, fall_f: 1e-15, cap_f: 1e-15 });
+
+        for (order, states) in [("forward", forward), ("reverse", reverse)] {
+            let record = Results { states, capacitance: capacitance.to_vec(), ..results() };
+            let mean = cell_leakage_w(&record).unwrap();
+            assert!((mean - 8.75e-12).abs() < 1e-24, "{order}: found {mean:e} W, expected 8.75e-12 W");
+
+            let text = format!("library (t) {{\n  leakage_power_unit : \"1pW\";\n  capacitive_load_unit (1, pf);\n{}}}\n", cell(&record, &view, &units).unwrap());
+            let library = read::parse(&text).unwrap();
+            let written = library.cell("ebufn").unwrap();
+            let found = written.cell_leakage_power.unwrap();
+            assert!((found - 8.75).abs() < 1e-9, "{order}: written {found} pW, expected 8.75");
+            let z = written.pins.iter().find(|p| p.name == "Z").unwrap();
+            assert_eq!((z.three_state.as_deref(), z.capacitance), (Some("TE_B"), Some(0.001)), "{order}: pin Z {z:?}");
+        }
+
+        // a three-state output without its capacitance fails
+        let record = Results { capacitance: capacitance[..2].to_vec(), ..results() };
+        let err = cell(&record, &view, &units).unwrap_err().to_string();
+        assert!(err.contains("no capacitance measured for pin Z"), "found: {err}");
     }
 
     #[test]

@@ -45,15 +45,28 @@ The solver options of each kit are given below.
 
 abstol is 1e-16 A on sg13g2 because a cold `op` of nand2_1 and nand4_1 at 125 C does not converge at 1e-18 A and falls into gmin stepping. After the pin-capacitance ramps, which run at abstol 1e-15 A, every state is solved again with the kit's abstol, gmin raised to 1e-17 S and a shunt of 1e17 ohm (`option rshunt`) from every node to ground, and must agree within 1% or 1 fA times the supply. The shunt is there because sg13g2's PSP models, loaded through OSDI, ignore gmin. `results.json` records the commands of the re-solve and every state's `power_resolve_w`. Any error, stepping or convergence message in ngspice's output fails the run, and so does the pseudo-transient operating point that ngspice 45 falls back on. A failed run writes nothing.
 
-Latches, flip-flops and three-state cells (a cell with an `ff`, `latch` or `statetable` group, or a `three_state` output) are refused with a message that names the missing method, until the storage-state and three-state methods are built. Every unit written in a library (time, voltage, current, leakage power, capacitance) is read from the kit's Liberty header, and a header without one fails the run.
+A three-state cell (one with a `three_state` output, ebufn_2 of both kits) has one state for each input combination that enables its driver and two for each that disables it, with the output held at 0 and at 1 by an ideal source. Enabled and disabled are read from the output's `three_state` expression in the kit's Liberty. A held state names the output in its `when` string, in the kit's pin order (`A&TE_B&!Z` on sky130, `!Z&A&TE_B` on sg13g2), and its holding source counts in the sum like every other source. ebufn_2 therefore has 6 states, and `cell_leakage_power` weighs each held state half as much as an enabled one. The disabled combinations are also solved with the output open. These floating values are kept in `results.json` under `floating` for the kit comparison and are never written. The capacitance of the output is measured with the driver off, by the same ramp on its holding source in the first state that holds it low, and written on the output pin.
+
+The output is connected to a holding network in the one loaded deck, and `alter` sets its resistors for each state as listed below.
+
+| Element | Between | Held state | Enabled state | Floating state |
+|---------|---------|------------|---------------|----------------|
+| `v_z` | `z_hold` and ground | the held level | the output's logic level | 0 V |
+| `r_z` | `z_hold` and `z` | 1 ohm | 1e30 ohm | 1e30 ohm |
+| `r_z_low` | `z_low` and `z` | 1e30 ohm | 1 ohm if the level is 0, else 1e30 ohm | 1e30 ohm |
+| `r_z_high` | `z_high` and `z` | 1e30 ohm | 1 ohm if the level is 1, else 1e30 ohm | 1e30 ohm |
+
+The start nodes `z_low` and `z_high` carry a `.nodeset` at 0 V and at the supply and nothing else. A connected start node therefore pulls the output to its logic level only while ngspice applies nodesets, in the first iterations of each `op`, and floats with it after that. This is needed because sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C falls into gmin stepping from ngspice's default start, and an `op` in the session does not start from the solution before it (an `op` with the output held, then released, still stepped). A floating output has no logic level, so it starts with both start nodes open, and it converged directly at every corner of both kits. `tests/three_state.rs` holds every open-output figure of the worker (enabled and floating states) to a batch deck with no holding element within the re-solve's bound, on sg13g2 at typ_1p20V_25C and sky130 at tt_025C_1v80. The largest shifts were 1.6e-16 W and 2.9e-16 W, against bounds of 1.2e-15 W and 1.8e-15 W.
+
+Latches and flip-flops (a cell with an `ff`, `latch` or `statetable` group) are refused with a message that names the missing method, until the storage-state method is built. Every unit written in a library (time, voltage, current, leakage power, capacitance) is read from the kit's Liberty header, and a header without one fails the run.
 
 The worker's deck holds the kit's model section written out in place of `.lib FILE SECTION`, as the section's `.param` lines and its `.include` lines with absolute paths. A `.lib` line makes ngspice read the files of every section of the library, and a sky130 nand4_1 worker takes about 0.7 s with the written-out section against 8 s with `.lib`. The oracle keeps the `.lib` form, so a fault in the written-out lines shows as a difference between the two. `tests/inline_section.rs` solves every cell of each kit with both forms and requires every source current to be equal at 15 printed digits.
 
 ## 4. Checks
 
-`foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. The written `cell_leakage_power` is held to the same bound against the mean of the oracle's own states with every pin at 0.5. The oracle keeps its own code for what the worker also computes: its input pins come from the subcircuit's ports and the pin directions of the kit's Liberty, its power sum is its own, and its deck keeps the model library's `.lib` line. Both decks fail on a subcircuit port that is neither a supply, a driven input nor an output. `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
+`foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. The written `cell_leakage_power` is held to the same bound against the mean of the oracle's own states with every pin at 0.5. The oracle keeps its own code for what the worker also computes: its input pins come from the subcircuit's ports and the pin directions of the kit's Liberty, its power sum is its own, and its deck keeps the model library's `.lib` line. Both decks fail on a subcircuit port that is neither a supply, a driven input nor an output. The oracle holds a three-state output with an ideal source at the state's level in each disabled state and leaves it open in each enabled state, with a `.nodeset` of the output to its logic level. Without the nodeset, sg13g2 ebufn_2 at fast_1p32V_m40C falls into gmin stepping in the oracle's deck too. `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
 
-`foldleak compare --kit KIT` reads `results.json` of every cell of `kit.toml` at each of the kit's reference corners and the kit's own Liberty of the same corner (`tables` in `kit.toml`), which is read at run time and never copied. Both `when` strings are parsed into values of the inputs and the stored value (Q), so pin order and `&` or `*` play no part. Any other output term in the kit's string must agree with the output's function and is then dropped. Every kit state must match exactly one of our states, and groups of one state on different `related_pg_pin` are summed. The error of a state is |ours - kit| / kit, and its median must be at most 50% for each cell at each reference corner, for each reference corner over its written cells and for the kit over its written reference states. The leave-out rules are listed below in the order they are applied.
+`foldleak compare --kit KIT` reads `results.json` of every cell of `kit.toml` at each of the kit's reference corners and the kit's own Liberty of the same corner (`tables` in `kit.toml`), which is read at run time and never copied. Both `when` strings are parsed into values of the inputs and the stored value (Q), so pin order and `&` or `*` play no part. Any other output term in the kit's string must agree with the output's function and is then dropped. Every kit state must match exactly one of our states, and groups of one state on different `related_pg_pin` are summed. The kits' tables leave a three-state output open, so such a cell is matched on its enabled states as written and on its floating states, and its held states are not compared. The error of a state is |ours - kit| / kit, and its median must be at most 50% for each cell at each reference corner, for each reference corner over its written cells and for the kit over its written reference states. The leave-out rules are listed below in the order they are applied.
 
 1. A cell that misses at a reference corner is left out of that corner.
 2. A reference corner whose remaining cells miss, or that has none left, is left out whole.
@@ -70,13 +83,13 @@ The Liberty reader is a small hand parser, not the `liberty-db` crate (0.17.5), 
 
 ## 5. Corners and cells
 
-Every cell of `kit.toml` (nand4_1, buf_8, inv_1 and nand2_1 of both kits) is characterised at every corner of the locked limits, and the kit comparison decides which libraries are written. The written corners of this release are listed below, from the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45).
+Every cell of `kit.toml` (nand4_1, mux4_1, ebufn_2, buf_8, inv_1 and nand2_1 of both kits) is characterised at every corner of the locked limits, and the kit comparison decides which libraries are written. The written corners of this release are listed below, from the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45).
 
 | Kit | Written | Left out |
 |-----|---------|----------|
 | sg13g2_stdcell | typ_1p20V_m40C, typ_1p20V_25C, typ_1p20V_125C, typ_1p20V_150C, slow_1p08V_125C, fast_1p32V_m40C (every cell) | none |
 | sky130_fd_sc_hd | none | every corner |
 
-On sg13g2 every cell lies within 0.8 to 5.1% (median) of the kit's tables at all three reference corners, and the kit's median is 3.5%. On sky130 nand4_1 and buf_8 miss at every reference corner, and inv_1 and nand2_1 miss at tt_100C_1v80 (53%), so no corner keeps an inverter, a buffer and a two-input gate, and no sky130 library is written. The audit in `reports/audit_sky130_fd_sc_hd.txt` shows that the kit's own tables are inconsistent: ss_100C_1v60 leaks more than tt_100C_1v80 in every state of the four cells, at a lower supply, and the inverters' input-high leakage barely grows with width at 100 C and falls with it at 25 C. `signoff/pending` lists each corner left out with its measured median error, and each part of the specification not built yet.
+On sg13g2 every cell lies within 0.8 to 6.5% (median) of the kit's tables at all three reference corners, and the kit's median is 3.7%. On sky130 nand4_1 and mux4_1 miss at every reference corner, buf_8 and nand2_1 at three of the four, and ebufn_2 (97%) and inv_1 (53%) at tt_100C_1v80 alone, so no corner keeps an inverter, a buffer and a two-input gate, and no sky130 library is written. The audit in `reports/audit_sky130_fd_sc_hd.txt` shows that the kit's own tables are inconsistent: ss_100C_1v60 leaks more than tt_100C_1v80 in every state of the six cells, at a lower supply, and the inverters' input-high leakage barely grows with width at 100 C and falls with it at 25 C. `signoff/pending` lists each corner left out with its measured median error, and each part of the specification not built yet.
 
 150 C lies outside the models' qualified range of -40 to 125 C, and every output at that temperature says that its values are an extrapolation of the models.
