@@ -17,7 +17,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples reports reports-check study check-cells FORCE
+.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples reports reports-check study settle check-cells FORCE
 
 # cells and reference corners in kit.toml order
 cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -50,6 +50,7 @@ help:
 	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
 	@echo "make reports        refresh the kit comparison and audit reports under reports/"
 	@echo "make study          the extracted-netlist study of sky130 into reports/"
+	@echo "make settle         settle time of every stored state at every corner into reports/"
 	@echo "make check-cells KIT=K CORNER=C CELLS='A B'"
 	@echo "                    direct-op check of those cells alone, as a fault's command"
 	@echo "LAUNCH=...          prefix of each worker, e.g. 'srun -n1 -c1'"
@@ -68,13 +69,13 @@ define corner_rules
 $(call stamp_of,$(1),$(2)): $(FOLDLEAK) FORCE
 	@$(FOLDLEAK) stamp --kit $(1) --corner $(2)
 
-build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) $(call stamp_of,$(1),$(2)) kits/$(1)/kit.toml kits/$(1)/leakage.sp
+build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) $(call stamp_of,$(1),$(2)) kits/$(1)/kit.toml kits/$(1)/cells.toml kits/$(1)/leakage.sp
 	$$(LAUNCH) $(FOLDLEAK) characterise --kit $(1) --corner $(2) --cell $$*
 
 build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib)
 	$(FOLDLEAK) header --kit $(1) --corner $(2)
 
-build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) kits/$(1)/oracle.sp
+build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) kits/$(1)/oracle.sp kits/$(1)/cells.toml
 	$(FOLDLEAK) oracle --kit $(1) --corner $(2)
 
 build/reports/mapping_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) designs/mapdemo.v synth/map.tcl
@@ -176,6 +177,26 @@ reports-check: $(patsubst reports/%,build/reports/%,$(REPORTS))
 study:
 	$(FOLDLEAK) study-extracted --jobs 2
 	cp build/reports/study_extracted_sky130.txt reports/study_extracted_sky130.txt
+
+# ---- settle time of stored states ----
+
+# Each latch and flip-flop of cells.toml is held for 10 s at every corner and set against
+# the oracle's .nodeset op. The worker's settle_s is chosen from the slowest, so the
+# measurement is run by hand and its text kept under reports/.
+stored_of    = $(shell sed -n 's/^\[storage\.\(.*\)\]/\1/p' kits/$(1)/cells.toml)
+settles_of   = $(foreach c,$(CORNERS_$(1)),$(foreach x,$(call stored_of,$(1)),build/reports/settle_$(1)_$(c)_$(x).txt))
+
+define settle_rules
+build/reports/settle_$(1)_$(2)_%.txt: $(FOLDLEAK) kits/$(1)/cells.toml kits/$(1)/kit.toml
+	$(FOLDLEAK) settle --kit $(1) --corner $(2) --cell $$* --hold 10 > /dev/null
+endef
+
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call settle_rules,$(k),$(c)))))
+
+reports/settle_%.txt: $(call settles_of,sky130_fd_sc_hd) $(call settles_of,sg13g2_stdcell)
+	cat $(call settles_of,$*) > $@
+
+settle: $(foreach k,$(KITS),reports/settle_$(k).txt)
 
 # stages in order, each with its wall time
 test: all

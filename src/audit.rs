@@ -176,14 +176,17 @@ struct State {
     power_w: f64,
 }
 
-/// The states of a cell as sets of literals, with every output literal dropped.
+/// The states of a cell as sets of literals, with every output literal dropped but
+/// the stored value (Q) of a latch or flip-flop.
 fn states(side: &Side) -> Result<Vec<State>> {
     let fail = |message: String| Error::Check(format!("{} cell {}: {message}", side.table, side.cell.name));
+    let stored = side.cell.storage.first().map(|group| group.variables[0].as_str());
     let outputs: BTreeSet<&str> = side
         .cell
         .pins
         .iter()
         .filter(|pin| pin.direction.eq_ignore_ascii_case("output"))
+        .filter(|pin| stored.is_none() || pin.function.as_deref().map(str::trim) != stored)
         .map(|pin| pin.name.as_str())
         .collect();
 

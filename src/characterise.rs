@@ -14,6 +14,7 @@ use crate::logic::{combinational, State};
 use crate::models::section_lines;
 use crate::results::{PinCapacitance, Reading, Resolve, Results, Source, StateResult};
 use crate::spice::session::Session;
+use crate::storage::{self, Plan};
 use crate::template::fill;
 
 // ---- solver settings ----
@@ -33,9 +34,9 @@ pub const SAMPLE_SEED: u64 = 0x5eed_f01d;
 // ---- pin capacitance ramp ----
 
 const RAMP_START: f64 = 0.1e-9;
-const RAMP_EDGE: f64 = 100e-12;
-const RAMP_HOLD: f64 = 1.1e-9;
-const TRAN_STEP: f64 = 5e-12;
+pub(crate) const RAMP_EDGE: f64 = 100e-12;
+pub(crate) const RAMP_HOLD: f64 = 1.1e-9;
+pub(crate) const TRAN_STEP: f64 = 5e-12;
 
 /// The ramps move femtocoulombs, so abstol=1e-18 buys nothing there and stalls sky130's
 /// first timestep on some pins.
@@ -53,6 +54,8 @@ pub struct Job {
     pub area_um2: f64,
     pub units: reader::Units,
     pub run_dir: PathBuf,
+    /// Sequences and storage nodes of a latch or flip-flop.
+    pub storage: Option<Plan>,
 }
 
 impl Job {
@@ -60,7 +63,7 @@ impl Job {
         format!("{} {} {}", self.kit.name, self.corner.name, self.cell)
     }
 
-    fn fail(&self, message: impl Into<String>) -> Error {
+    pub(crate) fn fail(&self, message: impl Into<String>) -> Error {
         Error::Run { context: self.context(), message: message.into() }
     }
 }
@@ -75,7 +78,7 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
         .cloned()
         .ok_or_else(|| Error::Kit(format!("{} has no cell {full}", kit.liberty.display())))?;
     let subckt = kit.subckt(&full)?;
-    refuse_unbuilt(&kit_cell)?;
+    let kind = kind(&kit_cell)?;
 
     // every subckt port is a supply or a Liberty pin
     for port in &subckt.ports {
@@ -87,20 +90,35 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
     if inputs.is_empty() {
         return Err(Error::Kit(format!("{full} has no input pin")));
     }
-    let states = combinational(&inputs, SAMPLE_SEED);
+    let (states, storage) = match kind {
+        Kind::Combinational => (combinational(&inputs, SAMPLE_SEED), None),
+        Kind::Storage => {
+            let plan = Plan::new(&kit, &kit_cell)?;
+            (plan.states.clone(), Some(plan))
+        }
+    };
     let area_um2 = kit.area(&full)?;
     let run_dir = root.join("build/run").join(&kit.name).join(&corner.name).join(cell);
     let units = library.units.clone();
-    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, area_um2, units, run_dir })
+    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, area_um2, units, run_dir, storage })
 }
 
-/// Storage and three-state cells need methods of their own, which are not built yet,
-/// so such a cell fails here rather than being written as a combinational one.
-pub fn refuse_unbuilt(cell: &KitCell) -> Result<()> {
-    if let Some(storage) = cell.storage.first() {
+/// How the states of a cell are set.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    /// by the input sources alone
+    Combinational,
+    /// with a stored value of an `ff` or `latch` group, written by a transient
+    Storage,
+}
+
+/// Three-state cells and cells with a `statetable` group need methods that are not
+/// built, so such a cell fails here rather than being written as another kind.
+pub fn kind(cell: &KitCell) -> Result<Kind> {
+    if let Some(table) = cell.storage.iter().find(|group| group.kind == "statetable") {
         return Err(Error::Kit(format!(
-            "{} holds a {} group: the storage-state method (stored value written by a transient and read back) is not built yet",
-            cell.name, storage.kind
+            "{} holds a {} group: only ff and latch groups have a storage-state method",
+            cell.name, table.kind
         )));
     }
     if let Some(pin) = cell.pins.iter().find(|pin| pin.three_state.is_some()) {
@@ -109,7 +127,11 @@ pub fn refuse_unbuilt(cell: &KitCell) -> Result<()> {
             cell.name, pin.name
         )));
     }
-    Ok(())
+    if cell.storage.is_empty() {
+        Ok(Kind::Combinational)
+    } else {
+        Ok(Kind::Storage)
+    }
 }
 
 // ---- deck ----
@@ -120,7 +142,7 @@ fn node(pin: &str) -> String {
 }
 
 /// Source that drives a pin.
-fn source(pin: &str) -> String {
+pub(crate) fn source(pin: &str) -> String {
     format!("v_{}", pin.to_ascii_lowercase())
 }
 
@@ -388,15 +410,7 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let session = Session::start(&job.run_dir, &spiceinit).map_err(|e| job.fail(format!("ngspice start: {e}")))?;
     let ngspice = session.version().to_string();
 
-    let mut sources: Vec<(Source, f64)> = Vec::new();
-    for supply in &job.kit.supplies {
-        let role = if supply.pg_type.contains("well") { "well" } else { "supply" };
-        let volts = job.kit.level(supply, &job.corner)?;
-        sources.push((Source { name: source(&supply.pin), pin: supply.pin.clone(), role: role.into() }, volts));
-    }
-    for pin in &job.inputs {
-        sources.push((Source { name: source(pin), pin: pin.clone(), role: "input".into() }, 0.0));
-    }
+    let sources = sources(&job)?;
 
     // cache key
     let resolve = resolve_commands(&job.kit.options)?;
@@ -404,7 +418,8 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let key = worker_key(&job, &deck, &deck_path, &spiceinit, &ngspice, &library, &resolve)?;
     let cache = Cache::new(root.join("build/cache/worker"));
 
-    let results = match cache.get::<Results>(&key, |r| r.complete(job.states.len(), job.inputs.len())) {
+    let read_back = |r: &Results| job.storage.is_none() || r.states.iter().all(|s| !s.readback.is_empty());
+    let results = match cache.get::<Results>(&key, |r| r.complete(job.states.len(), job.inputs.len()) && read_back(r)) {
         Some(hit) => hit,
         None => {
             let results = simulate(&job, session, sources, &key, &ngspice, &resolve)?;
@@ -422,12 +437,27 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
         area_um2: job.area_um2,
         pins: &job.kit_cell.pins,
         supplies: &job.kit.supplies,
+        storage: &job.kit_cell.storage,
     };
     let cell_text = write::cell(&results, &view, &units)?;
     let parent = fragment.parent().expect("fragment has a folder");
     fs::create_dir_all(parent).map_err(io(parent))?;
     write_atomic(&fragment, &cell_text)?;
     Ok(results)
+}
+
+/// Every source of the deck: supplies and wells at their levels, inputs at 0 V.
+pub(crate) fn sources(job: &Job) -> Result<Vec<(Source, f64)>> {
+    let mut sources = Vec::new();
+    for supply in &job.kit.supplies {
+        let role = if supply.pg_type.contains("well") { "well" } else { "supply" };
+        let volts = job.kit.level(supply, &job.corner)?;
+        sources.push((Source { name: source(&supply.pin), pin: supply.pin.clone(), role: role.into() }, volts));
+    }
+    for pin in &job.inputs {
+        sources.push((Source { name: source(pin), pin: pin.clone(), role: "input".into() }, 0.0));
+    }
+    Ok(sources)
 }
 
 /// Cache key of one worker: the deck and every file it includes, the simulator that
@@ -455,6 +485,9 @@ pub fn worker_key(
     for state in &job.states {
         key.text("state", &state.when());
     }
+    for line in job.storage.iter().flat_map(Plan::key_lines) {
+        key.text("storage", &line);
+    }
     key.text("qualified", &format!("{:?}", job.kit.qualified));
     key.text("ngspice", ngspice).text("build", &build_identity()?);
     Ok(key.finish())
@@ -468,6 +501,9 @@ fn simulate(
     ngspice: &str,
     resolve: &[String],
 ) -> Result<Results> {
+    if let Some(plan) = &job.storage {
+        return storage::simulate(job, plan, session, sources, key, ngspice, resolve);
+    }
     let mut solver = Solver { job, session, sources, ramped: false };
     solver
         .session
@@ -502,6 +538,7 @@ fn simulate(
             power_w,
             power_resolve_w: check_w,
             readings,
+            ..StateResult::default()
         });
     }
 
@@ -528,6 +565,7 @@ fn simulate(
         sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
         states,
         capacitance,
+        settle_s: None,
     })
 }
 
@@ -544,11 +582,12 @@ mod tests {
     }
 
     #[test]
-    fn storage_and_three_state_cells_fail_until_their_method_is_built() {
+    fn cells_are_prepared_by_their_kind() {
+        // three-state outputs and statetables stay refused, and so does a flip-flop without nodes
         for (kit, corner, cell, words) in [
-            ("sky130_fd_sc_hd", "tt_n40C_1v80", "dfxtp_1", &["sky130_fd_sc_hd__dfxtp_1", "ff group", "storage-state method"][..]),
             ("sky130_fd_sc_hd", "tt_n40C_1v80", "ebufn_2", &["sky130_fd_sc_hd__ebufn_2", "three-state output Z", "three-state method"][..]),
-            ("sg13g2_stdcell", "typ_1p20V_125C", "dlhq_1", &["sg13g2_dlhq_1", "latch group", "storage-state method"][..]),
+            ("sky130_fd_sc_hd", "tt_n40C_1v80", "dlclkp_1", &["sky130_fd_sc_hd__dlclkp_1", "statetable group"][..]),
+            ("sky130_fd_sc_hd", "tt_n40C_1v80", "dfxtp_1", &["sky130_fd_sc_hd__dfxtp_1", "has no [storage.dfxtp_1]"][..]),
         ] {
             let err = match prepare(&root(), kit, corner, cell) {
                 Ok(_) => panic!("{kit} {cell} was prepared for characterisation"),
@@ -558,8 +597,47 @@ mod tests {
                 assert!(err.contains(word), "error for {cell} lacks '{word}': {err}");
             }
         }
-        let job = prepare(&root(), "sky130_fd_sc_hd", "tt_n40C_1v80", "nand4_1").unwrap();
-        assert_eq!(job.states.len(), 16, "nand4_1 states found {}, expected 16", job.states.len());
+        for (kit, cell, count, stored) in [
+            ("sky130_fd_sc_hd", "nand4_1", 16, false),
+            ("sky130_fd_sc_hd", "dlxtp_1", 6, true),
+            ("sky130_fd_sc_hd", "sdfxtp_1", 32, true),
+            ("sg13g2_stdcell", "dlhq_1", 6, true),
+        ] {
+            let corner = if kit == "sg13g2_stdcell" { "typ_1p20V_25C" } else { "tt_n40C_1v80" };
+            let job = prepare(&root(), kit, corner, cell).unwrap();
+            assert_eq!(job.states.len(), count, "{cell} states found {}, expected {count}", job.states.len());
+            assert_eq!(job.storage.is_some(), stored, "{cell} storage plan");
+            assert_eq!(job.inputs.iter().filter(|pin| *pin == "Q").count(), 0, "{cell} drives its output");
+        }
+    }
+
+    #[test]
+    fn changed_storage_plan_misses() {
+        let folder = tempfile::Builder::new().prefix("foldleak-worker-key-").tempdir().unwrap();
+        let mut job = prepare(&root(), "sg13g2_stdcell", "typ_1p20V_25C", "dlhq_1").unwrap();
+        let template = fs::read_to_string(root().join("kits/sg13g2_stdcell/leakage.sp")).unwrap();
+        let deck = render_deck(&job, &template).unwrap();
+        let deck_path = folder.path().join("leakage.sp");
+        fs::write(&deck_path, &deck).unwrap();
+        fs::write(folder.path().join("cell.sp"), prepare_netlist(&job.subckt)).unwrap();
+        job.kit.apply_env();
+        let spiceinit = job.kit.spiceinit_text().unwrap();
+        let resolve = resolve_commands(&job.kit.options).unwrap();
+        let library = folder.path().join("lib/libngspice.so");
+        fs::create_dir_all(library.parent().unwrap()).unwrap();
+        fs::write(&library, "library 1").unwrap();
+        let scripts = folder.path().join("share/ngspice/scripts");
+        fs::create_dir_all(&scripts).unwrap();
+        fs::write(scripts.join("spinit"), "alias exit quit\n").unwrap();
+
+        let key = |job: &Job| worker_key(job, &deck, &deck_path, &spiceinit, "ngspice-45", &library, &resolve).unwrap();
+        let base = key(&job);
+        job.storage.as_mut().unwrap().nodes.settle_s *= 10.0;
+        assert_ne!(base, key(&job), "a longer hold kept the key");
+        job.storage.as_mut().unwrap().nodes.settle_s /= 10.0;
+        assert_eq!(base, key(&job));
+        job.storage.as_mut().unwrap().sequences[0].reverse();
+        assert_ne!(base, key(&job), "a changed sequence kept the key");
     }
 
     #[test]

@@ -98,6 +98,29 @@ pub struct Kit {
     pub corners: Vec<Corner>,
 }
 
+/// Nodes of a latch or flip-flop that hold its stored value, and the hold that
+/// the worker simulates after writing it, from `kits/KIT/cells.toml`.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct StorageNodes {
+    /// Node inside the cell that carries the stored value (Q).
+    pub node: String,
+    /// Node that carries its complement.
+    pub complement: String,
+    /// Nodes at Q and at !Q of a flip-flop's master latch, which holds the stored
+    /// value too while the clock is high.
+    #[serde(default)]
+    pub master: Option<[String; 2]>,
+    pub settle_s: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CellsFile {
+    #[serde(default)]
+    storage: BTreeMap<String, StorageNodes>,
+}
+
 /// A subcircuit cut from the kit netlist.
 #[derive(Debug, Clone)]
 pub struct Subckt {
@@ -299,6 +322,35 @@ impl Kit {
             .ok_or_else(|| Error::Kit(format!("{} has no subckt {cell}", path.display())))
     }
 
+    /// Storage nodes of a cell, by its short or full name. The nodes must be
+    /// nets of the cell's subcircuit.
+    pub fn storage_nodes(&self, cell: &str) -> Result<StorageNodes> {
+        let path = self.dir.join("cells.toml");
+        let text = fs::read_to_string(&path).map_err(io(&path))?;
+        let file: CellsFile = toml::from_str(&text).map_err(|e| Error::Kit(format!("{}: {e}", path.display())))?;
+        let full = self.full_name(cell);
+        let short = full.strip_prefix(&self.prefix).unwrap_or(&full);
+        let nodes = file
+            .storage
+            .get(short)
+            .cloned()
+            .ok_or_else(|| Error::Kit(format!("{} has no [storage.{short}], so {full} has no storage nodes", path.display())))?;
+        if !(nodes.settle_s.is_finite() && nodes.settle_s > 0.0) {
+            return Err(Error::Kit(format!("{}: settle_s of {short} is {}", path.display(), nodes.settle_s)));
+        }
+        let subckt = self.subckt(&full)?;
+        for node in [&nodes.node, &nodes.complement].into_iter().chain(nodes.master.iter().flatten()) {
+            let found = subckt.text.lines().skip(1).any(|line| line.split_whitespace().skip(1).any(|word| word.eq_ignore_ascii_case(node)));
+            if !found {
+                return Err(Error::Kit(format!("{}: node {node} of {short} is no net of subckt {full}", path.display())));
+            }
+        }
+        if nodes.node.eq_ignore_ascii_case(&nodes.complement) {
+            return Err(Error::Kit(format!("{}: {short} names {} as both node and complement", path.display(), nodes.node)));
+        }
+        Ok(nodes)
+    }
+
     /// Cell area in um2 from the LEF SIZE statement.
     pub fn area(&self, cell: &str) -> Result<f64> {
         let text = fs::read_to_string(&self.lef).map_err(io(&self.lef))?;
@@ -449,6 +501,37 @@ mod tests {
         let area = area_from(lef, "b").unwrap();
         assert!((area - 6.256).abs() < 1e-9, "found {area}, expected 6.256");
         assert!(area_from(lef, "c").is_none());
+    }
+
+    #[test]
+    fn storage_nodes_from_cells_toml() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let nodes = kit.storage_nodes("sky130_fd_sc_hd__dlxtp_1").unwrap();
+        assert_eq!((nodes.node.as_str(), nodes.complement.as_str(), nodes.master.is_none()), ("a_560_47#", "a_713_21#", true));
+        assert_eq!(kit.storage_nodes("sdfxtp_1").unwrap().master.unwrap()[0], "a_1092_183#");
+
+        // a cell without an entry, a node outside the subckt, a bad hold, a garbled file
+        let cases = [
+            ("[storage.dlxtp_1]", "[storage.dlxtp_9]", "has no [storage.dlxtp_1]"),
+            ("node       = \"a_560_47#\"", "node       = \"a_999_47#\"", "node a_999_47# of dlxtp_1 is no net"),
+            ("settle_s   = 1e-2", "settle_s   = 0.0", "settle_s of dlxtp_1 is 0"),
+            ("complement = \"a_713_21#\"", "complement = \"a_560_47#\"", "as both node and complement"),
+            ("node       = \"a_560_47#\"", "node       = [\"a_560_47#\"]", "cells.toml"),
+        ];
+        for (from, to, expected) in cases {
+            let scratch = tempfile::Builder::new().prefix("foldleak-cells-").tempdir().unwrap();
+            let folder = scratch.path().join("kits/sky130_fd_sc_hd");
+            fs::create_dir_all(&folder).unwrap();
+            fs::create_dir_all(scratch.path().join("spec")).unwrap();
+            fs::copy(root().join("kits/sky130_fd_sc_hd/kit.toml"), folder.join("kit.toml")).unwrap();
+            fs::copy(root().join("spec/sky130_fd_sc_hd.limits.toml"), scratch.path().join("spec/sky130_fd_sc_hd.limits.toml")).unwrap();
+            let text = fs::read_to_string(root().join("kits/sky130_fd_sc_hd/cells.toml")).unwrap();
+            assert!(text.contains(from), "cells.toml holds no '{from}'");
+            fs::write(folder.join("cells.toml"), text.replacen(from, to, 1)).unwrap();
+            let kit = Kit::load(scratch.path(), "sky130_fd_sc_hd").unwrap();
+            let err = kit.storage_nodes("dlxtp_1").unwrap_err().to_string();
+            assert!(err.contains(expected), "found '{err}', expected '{expected}'");
+        }
     }
 
     #[test]

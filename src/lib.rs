@@ -16,6 +16,7 @@ pub mod oracle;
 pub mod results;
 pub mod spice;
 pub mod stamp;
+pub mod storage;
 pub mod study;
 pub mod template;
 pub mod weight;

@@ -11,7 +11,7 @@ use clap::{Parser, Subcommand};
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::write;
-use foldleak::{assemble, characterise, compare, oracle, stamp, study};
+use foldleak::{assemble, characterise, compare, oracle, stamp, storage, study};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -77,6 +77,18 @@ enum Command {
     Audit {
         #[arg(long)]
         kit: String,
+    },
+    /// Settle time of a latch or flip-flop's stored states against the oracle's op
+    Settle {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        /// Hold after the last move of each sequence, in seconds
+        #[arg(long, default_value_t = 1.0)]
+        hold: f64,
     },
     /// Study of the sky130 cells on signoff's extracted netlists beside the plain ones
     StudyExtracted {
@@ -158,6 +170,12 @@ fn run() -> Result<()> {
         }
         Command::Audit { kit } => {
             let path = foldleak::audit::write(&root, &kit)?;
+            print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
+            Ok(())
+        }
+        Command::Settle { kit, corner, cell, hold } => {
+            let measured = storage::measure(&root, &kit, &corner, &cell, hold)?;
+            let path = storage::write_measured(&root, &measured, &cell)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
             Ok(())
         }

@@ -16,7 +16,7 @@ use crate::characterise::SAMPLE_SEED;
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
 use crate::liberty::read::{read, Cell};
-use crate::logic::{combinational, parse_when, State};
+use crate::logic::{combinational, parse, parse_when, State};
 use crate::spice::trouble;
 
 // ---- bounds ----
@@ -136,10 +136,7 @@ fn written_states(place: &Place, cell: &Cell, unit_w: f64, states: &[State]) -> 
     if !(unit_w.is_finite() && unit_w > 0.0) {
         return Err(place.fail("(any)", format!("leakage_power_unit gives {unit_w} W")));
     }
-    let inputs: BTreeSet<&str> = states
-        .first()
-        .map(|s| s.literals.iter().map(|(pin, _)| pin.as_str()).collect())
-        .unwrap_or_default();
+    let inputs: BTreeSet<&str> = states.iter().flat_map(|s| s.literals.iter().map(|(pin, _)| pin.as_str())).collect();
     let index: BTreeMap<Vec<(String, bool)>, usize> = states
         .iter()
         .enumerate()
@@ -159,7 +156,7 @@ fn written_states(place: &Place, cell: &Cell, unit_w: f64, states: &[State]) -> 
         if let Some((pin, _)) = literals.iter().find(|(pin, _)| !inputs.contains(pin.as_str())) {
             return Err(place.fail(when, format!("names {pin}, which is not an input of the kit's cell")));
         }
-        if literals.len() != inputs.len() {
+        if !states.iter().any(|s| s.literals.len() == literals.len()) {
             let left = states
                 .iter()
                 .filter(|s| literals.iter().all(|(pin, value)| s.value(pin) == Some(*value)))
@@ -302,10 +299,94 @@ pub fn input_ports(kit: &Kit, cell: &Cell) -> Result<Vec<String>> {
     Ok(inputs)
 }
 
+/// The stored value of a latch or flip-flop: the output pin that names it in a
+/// state, and the nodes inside the cell that hold it and its complement.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Storage {
+    pub carrier: String,
+    /// Nodes at the stored value (true) and at its complement (false).
+    pub nodes: Vec<(String, bool)>,
+    /// Nodes of a flip-flop's master latch, and the clock that makes it hold the
+    /// stored value. While the clock is low the master follows the data, and a
+    /// nodeset against the data sent sky130 sdfxtp_1 into gmin stepping.
+    pub master: Vec<(String, bool)>,
+    pub clock: Option<crate::logic::Expr>,
+}
+
+/// States as the oracle enumerates them. A cell with an `ff` or `latch` group adds
+/// the stored value, named by the output whose function is the group's variable:
+/// a flip-flop holds either value in every input state, and a latch holds either
+/// only while its enable is false. The worker derives its states apart from
+/// this, so that a state missed or added on one side shows as a difference.
+pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>)> {
+    let inputs = input_ports(kit, cell)?;
+    let plain = combinational(&inputs, SAMPLE_SEED);
+    let Some(group) = cell.storage.first() else {
+        return Ok((plain, None));
+    };
+    let fail = |message: String| Error::Kit(format!("{}: {message}", cell.name));
+    if cell.storage.len() > 1 {
+        return Err(fail(format!("{} storage groups", cell.storage.len())));
+    }
+    let known: &[&str] = match group.kind.as_str() {
+        "latch" => &["enable", "data_in"],
+        "ff" => &["clocked_on", "next_state"],
+        other => return Err(fail(format!("the oracle sets no state of a {other} group"))),
+    };
+    if let Some((name, _)) = group.attributes.iter().find(|(name, _)| !known.contains(&name.as_str())) {
+        return Err(fail(format!("the oracle sets no state of a {} with {name}", group.kind)));
+    }
+    let carrier = cell
+        .pins
+        .iter()
+        .filter(|pin| pin.direction == "output")
+        .find(|pin| pin.function.as_deref().and_then(|f| parse(f).ok()) == Some(crate::logic::Expr::Var(group.variables[0].clone())))
+        .map(|pin| pin.name.clone())
+        .ok_or_else(|| fail(format!("no output carries {}", group.variables[0])))?;
+    let expression = |name: &str| -> Result<crate::logic::Expr> {
+        let text = group.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value);
+        parse(text.ok_or_else(|| fail(format!("{} group has no {name}", group.kind)))?).map_err(|e| fail(e.to_string()))
+    };
+    let (enable, clock) = match group.kind.as_str() {
+        "latch" => (Some(expression("enable")?), None),
+        _ => (None, Some(expression("clocked_on")?)),
+    };
+
+    let mut states = Vec::new();
+    for state in plain {
+        let values: BTreeMap<String, bool> = state.literals.iter().cloned().collect();
+        let transparent = match &enable {
+            Some(expr) => expr.eval(&values).map_err(|e| fail(e.to_string()))?,
+            None => false,
+        };
+        if transparent {
+            states.push(state);
+            continue;
+        }
+        for stored in [false, true] {
+            let mut literals = state.literals.clone();
+            literals.push((carrier.clone(), stored));
+            states.push(State { literals });
+        }
+    }
+    let nodes = kit.storage_nodes(&cell.name)?;
+    let master = match nodes.master {
+        Some([node, complement]) => vec![(node, true), (complement, false)],
+        None => Vec::new(),
+    };
+    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock };
+    Ok((states, Some(storage)))
+}
 
 /// One instance of the cell per state, each with its own supply, well and
 /// input sources. Outputs are left open, and any other port fails.
 pub fn render(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State]) -> Result<Deck> {
+    render_stored(kit, corner, kit_cell, states, None)
+}
+
+/// As `render`, with each state that names a stored value set by `.nodeset` on the
+/// storage node and its complement of its own instance.
+pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State], storage: Option<&Storage>) -> Result<Deck> {
     let cell = kit_cell.name.as_str();
     let template_path = kit.dir.join("oracle.sp");
     let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
@@ -340,7 +421,8 @@ pub fn render(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State]) -> 
         for port in &subckt.ports {
             let node = format!("s{index}_{}", port.to_ascii_lowercase());
             let supply = kit.supplies.iter().find(|s| s.pin.eq_ignore_ascii_case(port));
-            let input = state.literals.iter().find(|(pin, _)| pin.eq_ignore_ascii_case(port));
+            let carrier = |pin: &String| storage.is_some_and(|s| s.carrier.eq_ignore_ascii_case(pin));
+            let input = state.literals.iter().find(|(pin, _)| pin.eq_ignore_ascii_case(port) && !carrier(pin));
             let output = kit_cell
                 .pins
                 .iter()
@@ -363,7 +445,23 @@ pub fn render(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[State]) -> 
         sources.push(state_sources);
         let when = state.when();
         let label = if when.is_empty() { format!("* state {index}") } else { format!("* state {index}  {when}") };
-        blocks.push((label, format!("x{index}  {}  {cell}", connections.join(" "))));
+        let mut instance = format!("x{index}  {}  {cell}", connections.join(" "));
+        if let Some(storage) = storage {
+            if let Some(stored) = state.value(&storage.carrier) {
+                let values: BTreeMap<String, bool> = state.literals.iter().cloned().collect();
+                let holds = match &storage.clock {
+                    Some(clock) => clock.eval(&values).map_err(|e| fail(e.to_string()))?,
+                    None => false,
+                };
+                let master = if holds { storage.master.as_slice() } else { &[] };
+                write!(instance, "\n.nodeset").unwrap();
+                for (net, at_q) in storage.nodes.iter().chain(master) {
+                    let volts = if stored == *at_q { corner.vdd } else { 0.0 };
+                    write!(instance, " v(x{index}.{})={volts}", net.to_ascii_lowercase()).unwrap();
+                }
+            }
+        }
+        blocks.push((label, instance));
     }
 
     // aligned columns
@@ -593,13 +691,13 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
         let kit_cell = kit_library
             .cell(&full)
             .ok_or_else(|| Error::Kit(format!("kit {} Liberty {} has no cell {full}", kit.name, kit.liberty.display())))?;
-        let states = combinational(&input_ports(&kit, kit_cell)?, SAMPLE_SEED);
+        let (states, storage) = own_states(&kit, kit_cell)?;
         let written_cell = library
             .cell(&full)
             .ok_or_else(|| place.fail("(any)", format!("library {} has no such cell", library_path.display())))?;
         let written = written_states(&place, written_cell, unit_w, &states)?;
         let written_mean = written_mean(&place, written_cell, unit_w)?;
-        plans.push((full, kit_cell, states, written, written_mean));
+        plans.push((full, kit_cell, states, storage, written, written_mean));
     }
 
     // simulate or reuse
@@ -609,10 +707,10 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
     let cache = Cache::new(build.join("cache/oracle"));
     let mut runs = Vec::new();
     let mut all = Vec::new();
-    for (cell, kit_cell, states, written, written_mean) in &plans {
+    for (cell, kit_cell, states, storage, written, written_mean) in &plans {
         let short = cell.strip_prefix(&kit.prefix).unwrap_or(cell);
         let folder = build.join("oracle").join(&kit.name).join(&corner.name).join(short);
-        let deck = render(&kit, &corner, kit_cell, states)?;
+        let deck = render_stored(&kit, &corner, kit_cell, states, storage.as_ref())?;
         fs::create_dir_all(&folder).map_err(io(&folder))?;
         let deck_path = folder.join("oracle.sp");
         fs::write(&deck_path, &deck.text).map_err(io(&deck_path))?;
@@ -1030,6 +1128,102 @@ mod tests {
         assert_eq!(sources, 16, "source lines found {sources}, expected 16");
         assert_eq!(deck.sources.len(), 4, "source groups found {}, expected 4", deck.sources.len());
         assert!(!deck.text.contains('{'), "unfilled field in\n{}", deck.text);
+    }
+
+    // ---- storage ----
+
+    #[test]
+    fn own_storage_states_of_the_latch_and_the_flip_flop() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let (states, storage) = own_states(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dlxtp_1")).unwrap();
+        let found: Vec<String> = states.iter().map(State::when).collect();
+        assert_eq!(found, ["!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE", "D&!GATE&!Q", "D&!GATE&Q", "D&GATE"], "found {found:?}");
+        let storage = storage.unwrap();
+        assert_eq!(storage.carrier, "Q");
+        assert!(storage.master.is_empty() && storage.clock.is_none());
+
+        let (states, storage) = states_of(&kit, "sky130_fd_sc_hd__sdfxtp_1");
+        assert_eq!(states.len(), 32, "sdfxtp_1 states found {}, expected 32", states.len());
+        assert_eq!(storage.unwrap().master.len(), 2);
+
+        let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
+        let (states, _) = own_states(&kit, &kit_cell(&kit, "sg13g2_dlhq_1")).unwrap();
+        assert_eq!(states.len(), 6, "dlhq_1 states found {}, expected 6", states.len());
+    }
+
+    fn states_of(kit: &Kit, cell: &str) -> (Vec<State>, Option<Storage>) {
+        own_states(kit, &kit_cell(kit, cell)).unwrap()
+    }
+
+    #[test]
+    fn storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let corner = kit.corner("tt_025C_1v80").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__sdfxtp_1");
+        let (states, storage) = states_of(&kit, "sky130_fd_sc_hd__sdfxtp_1");
+        let deck = render_stored(&kit, corner, &cell, &states, storage.as_ref()).unwrap();
+        assert!(deck.sources.iter().flatten().all(|s| !s.name.ends_with("_q")), "an output is driven");
+
+        let nodeset = |when: &str| -> String {
+            let index = states.iter().position(|s| s.when() == when).unwrap();
+            let prefix = format!(".nodeset v(x{index}.");
+            deck.text.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no nodeset for {when}")).to_string()
+        };
+        // clock low: the slave alone, at Q high
+        let low = nodeset("!CLK&!D&!SCD&!SCE&Q");
+        assert!(low.contains(".a_1349_413#)=1.8") && low.contains(".a_1520_315#)=0"), "found {low}");
+        assert!(!low.contains("a_1092_183#"), "the following master is set: {low}");
+        // clock high: the master as well, at Q low
+        let high = nodeset("CLK&!D&!SCD&!SCE&!Q");
+        assert!(high.contains(".a_1092_183#)=0") && high.contains(".a_933_413#)=1.8"), "found {high}");
+
+        // a transparent latch state holds no stored value to set
+        let latch = kit_cell(&kit, "sky130_fd_sc_hd__dlxtp_1");
+        let (states, storage) = states_of(&kit, "sky130_fd_sc_hd__dlxtp_1");
+        let deck = render_stored(&kit, corner, &latch, &states, storage.as_ref()).unwrap();
+        assert_eq!(deck.text.lines().filter(|l| l.starts_with(".nodeset")).count(), 4, "in\n{}", deck.text);
+    }
+
+    #[test]
+    fn storage_cell_without_nodes_fails() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let err = own_states(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dfxtp_1")).unwrap_err().to_string();
+        assert!(err.contains("[storage.dfxtp_1]"), "found: {err}");
+    }
+
+    #[test]
+    fn storage_when_strings_are_matched_with_and_without_q() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let (states, _) = states_of(&kit, "sky130_fd_sc_hd__dlxtp_1");
+        let library = |whens: &[&str]| {
+            let groups: String = whens
+                .iter()
+                .enumerate()
+                .map(|(i, when)| format!("    leakage_power () {{ when : \"{when}\"; value : {}; }}\n", i + 1))
+                .collect();
+            let text = format!("library (t) {{\n  leakage_power_unit : \"1pW\";\n  capacitive_load_unit (1, pf);\n  cell (l) {{\n{groups}  }}\n}}\n");
+            crate::liberty::read::parse(&text).unwrap().cells[0].clone()
+        };
+        let place = Place { cell: "l", ..PLACE };
+        let ours = ["!Q&!D&!GATE", "!D&!GATE&Q", "!D&GATE", "D&!GATE&!Q", "D&!GATE&Q", "GATE&D"];
+        let found = written_states(&place, &library(&ours), 1e-12, &states).unwrap();
+        assert_eq!(found.len(), 6);
+        assert!((found[2] - 3e-12).abs() < 1e-24, "!D&GATE found {:e} W", found[2]);
+
+        // two strings of one state
+        let mut twice = ours;
+        twice[0] = "!D&!GATE&!Q";
+        twice[1] = "!Q&!D&!GATE";
+        let err = written_states(&place, &library(&twice), 1e-12, &states).unwrap_err().to_string();
+        assert!(err.contains("written twice"), "found: {err}");
+
+        // a transparent state with Q against D, and a latch state without Q
+        for (bad, expected) in [("D&GATE&!Q", "matches no enumerated state"), ("D&!GATE", "matches no enumerated state")] {
+            let mut whens = ours;
+            whens[5] = bad;
+            let err = written_states(&place, &library(&whens), 1e-12, &states).unwrap_err().to_string();
+            assert!(err.contains(expected), "{bad}: found {err}");
+        }
     }
 
     // ---- batch output ----

@@ -18,13 +18,30 @@ pub struct Reading {
     pub current_a: f64,
 }
 
+/// A storage node read at the end of a stored state, and the rail its state names.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Readback {
+    pub node: String,
+    pub volts: f64,
+    pub rail: String,
+    pub rail_v: f64,
+}
+
+#[derive(Debug, Clone, Default, Serialize, Deserialize, PartialEq)]
 pub struct StateResult {
     pub when: String,
     pub literals: Vec<(String, bool)>,
     pub power_w: f64,
     pub power_resolve_w: f64,
     pub readings: Vec<Reading>,
+    /// Input levels of each step that wrote a stored state.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub sequence: Vec<String>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub readback: Vec<Readback>,
+    /// Time into the hold from which the power stayed within the re-solve bound of its end value.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub settled_s: Option<f64>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -60,6 +77,9 @@ pub struct Results {
     pub sources: Vec<Source>,
     pub states: Vec<StateResult>,
     pub capacitance: Vec<PinCapacitance>,
+    /// Hold after the last move of every stored state's sequence.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub settle_s: Option<f64>,
 }
 
 impl Results {

@@ -179,6 +179,31 @@ fn storage_groups() {
     assert!(library.cell("inv").unwrap().storage.is_empty(), "inv has a storage group");
 }
 
+#[test]
+fn clock_pins() {
+    let gate = "    pin (GATE) {\n      direction : input;\n      capacitance : 0.0019;";
+    for written in ["clock : true;", "clock : \"true\";"] {
+        let library = variant(gate, &format!("{gate}\n      {written}")).unwrap();
+        let dlat = library.cell("dlat").unwrap();
+        let clocks: Vec<(&str, bool)> = dlat.pins.iter().map(|pin| (pin.name.as_str(), pin.clock)).collect();
+        assert_eq!(clocks, [("D", false), ("GATE", true), ("Q", false)], "{written}");
+        assert_eq!(library.warnings, 0, "warnings with {written}");
+    }
+    let error = fails(variant(gate, &format!("{gate}\n      clock : maybe;")), "clock : maybe");
+    assert!(error.to_string().contains("is not true or false"), "found: {error}");
+
+    // both kits mark the latch enable as a clock, sky130 in quotes
+    for (kit, file, cell) in [
+        ("sky130A", "sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__dlxtp_1"),
+        ("ihp-sg13g2", "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_dlhq_1"),
+    ] {
+        let library = read::read(&kit_file(kit, file)).unwrap();
+        let found = library.cell(cell).unwrap();
+        let clocks: Vec<&str> = found.pins.iter().filter(|pin| pin.clock).map(|pin| pin.name.as_str()).collect();
+        assert_eq!(clocks, ["GATE"], "{cell}");
+    }
+}
+
 // ===========================================================================
 // Units
 // ===========================================================================

@@ -239,7 +239,10 @@ mod kit_strings {
                 let mut count = 0;
                 for cell in &kit.cells {
                     let found = library.cell(&kit.full_name(cell)).unwrap();
-                    let inputs: BTreeSet<String> = found.input_pins().into_iter().collect();
+                    let mut inputs: BTreeSet<String> = found.input_pins().into_iter().collect();
+                    if !found.storage.is_empty() {
+                        inputs.insert(crate::storage::Logic::from_cell(found).unwrap().carrier);
+                    }
                     for when in found.leakage.iter().filter_map(|group| group.when.as_deref()) {
                         let values = assignment(found, corner, when).unwrap();
                         let named: BTreeSet<String> = values.keys().cloned().collect();

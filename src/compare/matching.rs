@@ -230,6 +230,7 @@ mod tests {
             power_w,
             power_resolve_w: power_w,
             readings: Vec::new(),
+            ..StateResult::default()
         }
     }
 

@@ -376,17 +376,25 @@ mod tests {
         let full = kit.full_name(cell);
         let kit_cell = library.cell(&full).unwrap();
         let limits = kit.corner(corner).unwrap();
-        let states = combinational(&kit_cell.input_pins(), 0)
+        let states = match kit_cell.storage.is_empty() {
+            true => combinational(&kit_cell.input_pins(), 0),
+            false => crate::storage::Logic::from_cell(kit_cell).unwrap().states().unwrap(),
+        };
+        let states = states
             .into_iter()
             .map(|state| {
                 let own: Assignment = state.literals.iter().cloned().collect();
                 let group = kit_cell
                     .leakage
                     .iter()
-                    .find(|group| assignment(kit_cell, corner, group.when.as_deref().unwrap()).unwrap() == own)
+                    .find(|group| {
+                        // a transparent latch state of ours names no Q, where the kit's does
+                        let kit = assignment(kit_cell, corner, group.when.as_deref().unwrap()).unwrap();
+                        own.iter().all(|(pin, value)| kit.get(pin) == Some(value))
+                    })
                     .unwrap();
                 let power_w = group.value * library.units.leakage_power_w * factor;
-                StateResult { when: state.when(), literals: state.literals, power_w, power_resolve_w: power_w, readings: Vec::new() }
+                StateResult { when: state.when(), literals: state.literals, power_w, power_resolve_w: power_w, ..StateResult::default() }
             })
             .collect();
         Results {
@@ -405,6 +413,7 @@ mod tests {
             sources: Vec::new(),
             states,
             capacitance: Vec::new(),
+            settle_s: None,
         }
     }
 
@@ -439,7 +448,7 @@ mod tests {
         assert!(verdict.pass);
         let kit_median = verdict.kit_median.unwrap();
         assert!((kit_median - 0.1).abs() < 1e-9, "kit median found {kit_median}, expected 0.1");
-        assert_eq!(verdict.kit_states, 56, "written reference states: 24 + 8 + 24");
+        assert_eq!(verdict.kit_states, 266, "written reference states: 94 + 78 + 94");
 
         let rows: Vec<&str> = verdict.pending.iter().map(|row| row.row.as_str()).collect();
         assert_eq!(
@@ -457,11 +466,11 @@ mod tests {
             assert!(json.get(field).is_some(), "{} has no field {field}", json_path.display());
         }
         let typ_125 = json["corners"].as_array().unwrap().iter().find(|c| c["name"] == "typ_1p20V_125C").unwrap();
-        assert_eq!(typ_125["written"], serde_json::json!(["buf_8", "inv_1", "nand2_1"]));
+        assert_eq!(typ_125["written"], serde_json::json!(["mux4_1", "dlhq_1", "buf_8", "inv_1", "nand2_1"]));
         assert_eq!(json["pending"][0]["row"], "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_125C/present");
 
         let report = fs::read_to_string(&text_path).unwrap();
-        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1    56", "0.2 to   0.3    16", "5. Left out"] {
+        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1   266", "0.2 to   0.3    16", "5. Left out"] {
             assert!(report.contains(word), "report lacks '{word}':\n{report}");
         }
     }

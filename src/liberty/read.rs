@@ -74,6 +74,8 @@ pub struct Pin {
     pub direction: String,
     pub function: Option<String>,
     pub three_state: Option<String>,
+    /// `clock : true`, the pin that opens a latch or clocks a flip-flop.
+    pub clock: bool,
     pub capacitance: Option<f64>,
     pub related_power_pin: Option<String>,
     pub related_ground_pin: Option<String>,
@@ -472,7 +474,7 @@ const CELL_SKIP: &[&str] = &[
 ];
 
 const PIN_SKIP: &[&str] = &[
-    "always_on",                 "clock",
+    "always_on",
     "ccsn_first_stage",          "ccsn_last_stage",
     "clock_gate_clock_pin",      "clock_gate_enable_pin",
     "clock_gate_out_pin",        "clock_gate_test_pin",
@@ -821,6 +823,7 @@ impl Lower {
         let mut direction = None;
         let mut function = None;
         let mut three_state = None;
+        let mut clock = false;
         let mut capacitance = None;
         let mut related_power_pin = None;
         let mut related_ground_pin = None;
@@ -834,6 +837,13 @@ impl Lower {
                 }
                 Item::Simple { name: "function", value, .. } => function = Some(value.to_string()),
                 Item::Simple { name: "three_state", value, .. } => three_state = Some(value.to_string()),
+                Item::Simple { name: "clock", value, line } => {
+                    clock = match *value {
+                        "true" => true,
+                        "false" => false,
+                        _ => return Err(value_error(*line, &place, "clock", value, "is not true or false")),
+                    }
+                }
                 Item::Simple { name: "capacitance", value, line } => {
                     capacitance = Some(number(value, *line, &place, "capacitance")?)
                 }
@@ -853,6 +863,7 @@ impl Lower {
                 direction: direction.clone(),
                 function: function.clone(),
                 three_state: three_state.clone(),
+                clock,
                 capacitance,
                 related_power_pin: related_power_pin.clone(),
                 related_ground_pin: related_ground_pin.clone(),

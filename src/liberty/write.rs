@@ -141,6 +141,8 @@ pub struct CellView<'a> {
     pub area_um2: f64,
     pub pins: &'a [read::Pin],
     pub supplies: &'a [Supply],
+    /// The kit's `ff` or `latch` group, copied as logic.
+    pub storage: &'a [read::Storage],
 }
 
 fn primary<'a>(supplies: &'a [Supply], pg_type: &str) -> Result<&'a str> {
@@ -183,8 +185,12 @@ pub fn cell(results: &Results, view: &CellView, units: &Units) -> Result<String>
         let _ = writeln!(out, "    }}");
     }
 
-    // states
+    // states, never named by the internal variable, whose negation OpenSTA drops
     for state in &results.states {
+        let variable = state.literals.iter().find(|(pin, _)| view.storage.iter().any(|group| group.variables.contains(pin)));
+        if let Some((pin, _)) = variable {
+            return Err(Error::Check(format!("{}: state {} names the internal variable {pin}", view.name, state.when)));
+        }
         let _ = writeln!(out, "    leakage_power () {{");
         let _ = writeln!(out, "      when : \"{}\";", state.when);
         let _ = writeln!(out, "      value : {};", watts(state.power_w));
@@ -192,10 +198,25 @@ pub fn cell(results: &Results, view: &CellView, units: &Units) -> Result<String>
         let _ = writeln!(out, "    }}");
     }
 
+    // storage groups
+    for group in view.storage {
+        if !matches!(group.kind.as_str(), "ff" | "latch") {
+            return Err(Error::Check(format!("{}: a {} group is not written", view.name, group.kind)));
+        }
+        let _ = writeln!(out, "    {} (\"{}\", \"{}\") {{", group.kind, group.variables[0], group.variables[1]);
+        for (name, value) in &group.attributes {
+            let _ = writeln!(out, "      {name} : \"{value}\";");
+        }
+        let _ = writeln!(out, "    }}");
+    }
+
     // signal pins
     for pin in view.pins {
         let _ = writeln!(out, "    pin ({}) {{", pin.name);
         let _ = writeln!(out, "      direction : {};", pin.direction);
+        if pin.clock {
+            let _ = writeln!(out, "      clock : true;");
+        }
         if let Some(function) = &pin.function {
             let _ = writeln!(out, "      function : \"{function}\";");
         }
@@ -230,6 +251,7 @@ mod tests {
             power_w,
             power_resolve_w: power_w,
             readings: vec![],
+            ..StateResult::default()
         };
         Results {
             generator: "test".into(),
@@ -247,6 +269,7 @@ mod tests {
             sources: vec![],
             states: vec![state("!A", false, 2e-12), state("A", true, 6e-12)],
             capacitance: vec![PinCapacitance { pin: "A".into(), rise_f: 1.0e-15, fall_f: 3.0e-15, cap_f: 2.0e-15 }],
+            settle_s: None,
         }
     }
 
@@ -263,6 +286,7 @@ mod tests {
             direction: direction.into(),
             function: function.map(str::to_string),
             three_state: None,
+            clock: false,
             capacitance: None,
             related_power_pin: None,
             related_ground_pin: None,
@@ -281,7 +305,7 @@ mod tests {
         };
         let supplies = supplies();
         let pins = pins();
-        let view = CellView { name: "inv", area_um2: 3.75, pins: &pins, supplies: &supplies };
+        let view = CellView { name: "inv", area_um2: 3.75, pins: &pins, supplies: &supplies, storage: &[] };
         let qualified = cell(&results(), &view, &units).unwrap();
         assert!(!qualified.contains("extrapolation of the models"), "a 25 C fragment carries the mark:\n{qualified}");
         let hot = Results { temp_c: 150.0, extrapolated: true, ..results() };
@@ -313,6 +337,41 @@ mod tests {
     }
 
     #[test]
+    fn latch_group_and_clock_are_written_as_logic() {
+        let units = Units {
+            time: ("1ns".into(), 1e-9),
+            voltage: ("1V".into(), 1.0),
+            current: ("1mA".into(), 1e-3),
+            leakage_power: ("1nW".into(), 1e-9),
+            capacitance: ("1pf".into(), 1e-12),
+        };
+        let supplies = supplies();
+        let mut pins = pins();
+        pins[0].clock = true;
+        let latch = read::Storage {
+            kind: "latch".into(),
+            variables: vec!["IQ".into(), "IQ_N".into()],
+            attributes: vec![("data_in".into(), "D".into()), ("enable".into(), "A".into())],
+        };
+        let view = CellView { name: "lat", area_um2: 3.75, pins: &pins, supplies: &supplies, storage: std::slice::from_ref(&latch) };
+        let text = cell(&results(), &view, &units).unwrap();
+        let library = read::parse(&format!("library (t) {{\n  leakage_power_unit : \"1nW\";\n  capacitive_load_unit (1, pf);\n{text}}}\n")).unwrap();
+        let found = library.cell("lat").unwrap();
+        assert_eq!(found.storage[0].attributes, latch.attributes, "in\n{text}");
+        assert_eq!(found.storage[0].variables, latch.variables);
+        assert!(found.pins[0].clock && !found.pins[1].clock, "in\n{text}");
+
+        // a state that names the internal variable, and a statetable, are refused
+        let mut named = results();
+        named.states[0].literals.push(("IQ".into(), true));
+        let err = cell(&named, &view, &units).unwrap_err().to_string();
+        assert!(err.contains("internal variable IQ"), "found: {err}");
+        let table = read::Storage { kind: "statetable".into(), ..latch.clone() };
+        let view = CellView { storage: std::slice::from_ref(&table), ..view };
+        assert!(cell(&results(), &view, &units).is_err(), "a statetable was written");
+    }
+
+    #[test]
     fn unit_names() {
         assert_eq!(unit_name(1e-9, "W").unwrap(), "1nW");
         assert_eq!(unit_name(1e-12, "W").unwrap(), "1pW");
@@ -331,7 +390,7 @@ mod tests {
         };
         let supplies = supplies();
         let pins = pins();
-        let view = CellView { name: "inv", area_um2: 3.75, pins: &pins, supplies: &supplies };
+        let view = CellView { name: "inv", area_um2: 3.75, pins: &pins, supplies: &supplies, storage: &[] };
         let mut text = String::from("library (t) {\n  leakage_power_unit : \"1nW\";\n  capacitive_load_unit (1, pf);\n");
         text.push_str(&cell(&results(), &view, &units).unwrap());
         text.push_str(footer());
