@@ -344,8 +344,10 @@ that covers it. No bound of the specification was changed.
      - A cell with an ``ff``, ``latch`` or ``statetable`` group (the reader
        now reads statetable) or a three-state output fails with a message
        that names the missing method.
-     - ``characterise::tests::storage_and_three_state_cells_fail_until_their_method_is_built``
-       (dfxtp_1, ebufn_2 and dlhq_1 fail, nand4_1 passes).
+     - ``characterise::tests::cells_are_prepared_by_their_kind`` (ebufn_2,
+       dlclkp_1's statetable and a flip-flop without storage nodes fail;
+       nand4_1, dlxtp_1, sdfxtp_1 and dlhq_1 are prepared). Latches and
+       flip-flops are built as section 9 describes.
    * - 3
      - The oracle used the worker's ``power()`` and ``input_pins()``, and
        both decks left an unlisted port undriven, so a sum of the delivering
@@ -648,3 +650,87 @@ compare, ngspice-45).
        ``foldleak assemble`` fails when the configuration's libraries or the
        pending list's corner rows differ from the verdict.
      - ``assemble::tests``; ``make all``; ``signoff run`` ends OPEN on sky130.
+
+9. Latches and flip-flops
+=========================
+
+The storage-state method of the plan's section 4.2 is built for sky130
+dlxtp_1 and sdfxtp_1 and sg13g2 dlhq_1. The rows below give the plan's cases
+that bear on it and the hazards found while it was built, each with the run
+that showed it. Figures are from the runs recorded in ``reports/settle_KIT.txt``
+and ``reports/compare_KIT.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - S1
+     - Case 4 of section 3: a transparent latch state that names Q is weighed
+       by OpenSTA as if Q were free of D.
+     - medium
+     - The transparent states are written as ``D&GATE`` and ``!D&GATE``, and
+       the kit comparison matches them with the kits' ``D&GATE&Q`` on the pins
+       that both name. dlxtp_1 and dlhq_1 have 6 states and sdfxtp_1 32.
+     - ``storage::tests`` (counts and names of all three cells);
+       ``oracle::tests::storage_when_strings_are_matched_with_and_without_q``;
+       ``make all`` (every kit state of the three cells matched).
+   * - S2
+     - A transient started at 10 ps stopped on a timestep too small at
+       0.8 ps in sky130 dlxtp_1's state !D&!GATE&!Q at tt_n40C_1v80, where the
+       input's branch current could not meet abstol 1e-18 A at 50 fs steps.
+     - high
+     - The first step is 100 ps. No tolerance was changed.
+     - Every worker run at every corner.
+   * - S3
+     - With the step free to grow to the end of a 10 s hold, ngspice dropped
+       the breakpoints of the 100 ps moves (it drops one within 1e-10 times
+       the largest step of the current time), the enable fell in one step,
+       and sky130 dlxtp_1 at ff_n40C_1v95 read its storage node at the other
+       rail. A deck of one RC lost the end of a move at a 1 s hold.
+     - high
+     - The largest step is 100 ms, and a transient without a timepoint at the
+       start and end of every move fails the run.
+     - ``storage::tests::a_move_stepped_over_fails``; the read-back check
+       caught the case.
+   * - S4
+     - The transient's own operating point of sdfxtp_1 with !CLK&!D&SCD&SCE
+       at ff_n40C_1v95 fell into gmin stepping, as R5 found for a held
+       output of ebufn_2.
+     - high
+     - Every source starts at 0 V and rises to its level in 100 ps, so the
+       cell powers up from a trivial operating point and the sequence then
+       writes the state.
+     - Every worker run at every corner.
+   * - S5
+     - A ``.nodeset`` on sdfxtp_1's slave latch alone left the master at the
+       other value with the clock high (21% error in CLK&!D&SCD&!SCE&Q,
+       14.9 uW in CLK&D&SCD&SCE&Q at tt_n40C_1v80). A nodeset on the master
+       with the clock low, where it follows its data, sent
+       !CLK&D&!SCD&SCE&Q at ff_n40C_1v95 into gmin stepping.
+     - high
+     - The oracle sets the master as well in the states where the clock is
+       high, and only there.
+     - ``oracle::tests::storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds``;
+       the oracle on both sky130 cells at all seven corners.
+   * - S6
+     - The plan takes -40 C as the slowest corner to settle. sg13g2 dlhq_1
+       settled in 16 us at typ_1p20V_m40C and in 0.16 ms at typ_1p20V_25C,
+       and sky130 dlxtp_1 slowest at tt_100C_1v80 (0.27 ms).
+     - medium
+     - The settle is measured at every corner, and each hold is ten times the
+       slowest, rounded up to a decade. Every worker run fails a state that
+       has not settled within a tenth of its hold.
+     - ``storage::tests::settle_bounds``; ``make settle``.
+   * - S7
+     - The kit audit drops every output literal, so the kits' latch states
+       with Q high and low fold into one and the audit stopped on a state
+       matched twice.
+     - medium
+     - The audit keeps the output that carries the stored value.
+     - ``tests/audit.rs`` on sky130.
+

@@ -24,8 +24,7 @@ use crate::spice::session::Session;
 // Transient settings
 // ===========================================================================
 
-/// Integration method of every storage transient. Trapezoidal integration rings
-/// on the stiff loop nodes once the timestep has grown to milliseconds.
+/// Integration method of every storage transient.
 pub const METHOD: &str = "option method=gear";
 
 /// Time each step of a sequence is held before the next move.
@@ -38,10 +37,10 @@ pub const EDGE_S: f64 = 100e-12;
 /// stopped on a timestep too small.
 pub const TSTEP_S: f64 = 100e-12;
 
-/// Largest timestep. ngspice (XSPICE build) drops a breakpoint that lies within
-/// 1e-10 times the largest step of the current time, so a step free to grow to a
-/// hold of 1 s stepped over the 100 ps moves and flipped stored values. At 0.1 s
-/// the breakpoints are 10 ps apart, a tenth of a move.
+/// Largest timestep. ngspice drops a breakpoint that lies within 1e-10 times the
+/// largest step of the current time, so a step free to grow to a 10 s hold
+/// stepped over the 100 ps moves and flipped stored values. At 0.1 s only
+/// breakpoints within 10 ps are dropped, a tenth of a move.
 pub const TMAX_S: f64 = 0.1;
 
 /// The end of the hold must lie this many times past the point where the power settled.

@@ -11,7 +11,7 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make` writes every library under `build/lib/KIT/`. `make test` runs the unit tests, a rebuild of one changed corner in a copy of the tree, the direct-op check of every written library, the Yosys mapping of `designs/mapdemo.v` onto every library, the extrapolation check of the sg13g2 outputs and both `signoff run`s. `make help` lists the other targets. `LAUNCH` prefixes each worker, for example `make LAUNCH='srun -n1 -c1'`.
 
-A corner's fragments depend on the corner's stamp, on `kits/KIT/kit.toml`, on `kits/KIT/leakage.sp` and on the foldleak binary. The stamp holds the corner's record from the locked limits and a SHA-256 key over that record, every file the corner's model section reads, the kit's start-up file and the OSDI files it loads. Make runs `foldleak stamp` for every corner on every run, and the stamp is rewritten only when its text changes, so a changed temperature of one corner rebuilds that corner alone. For the same reason `make -q` exits 1 and `make -n` lists every worker even on an up-to-date tree.
+A corner's fragments depend on the corner's stamp, on `kits/KIT/kit.toml`, on `kits/KIT/cells.toml`, on `kits/KIT/leakage.sp` and on the foldleak binary. The stamp holds the corner's record from the locked limits and a SHA-256 key over that record, every file the corner's model section reads, the kit's start-up file and the OSDI files it loads. Make runs `foldleak stamp` for every corner on every run, and the stamp is rewritten only when its text changes, so a changed temperature of one corner rebuilds that corner alone. For the same reason `make -q` exits 1 and `make -n` lists every worker even on an up-to-date tree.
 
 ## 2. Outputs
 
@@ -24,6 +24,7 @@ The outputs of one run are listed below.
 | `build/run/KIT/CORNER/CELL/` | rendered deck, cell netlist, start-up file, `results.json` |
 | `build/cache/worker/`, `build/cache/oracle/` | results keyed by SHA-256 of the deck and every file it includes, the simulator that runs it (the loaded libngspice or the `ngspice` program, ngspice's own start-up file and every code model or OSDI file that either start-up file loads), the kit's start-up file, options and commands, states, the qualified temperature range, the ngspice version and the build |
 | `build/reports/oracle_KIT_CORNER.txt` | every written state against a batch op |
+| `build/reports/settle_KIT_CORNER_CELL.txt`, `build/settle/` | settle time of every stored state against the oracle's `.nodeset` op, and its run folders |
 | `build/compare/KIT.json` | the kit comparison's verdict: written cells per corner, pending rows with reasons |
 | `build/reports/compare_KIT.txt` | the kit comparison's report: per-cell and pooled medians, histogram, left-out list |
 | `build/reports/audit_KIT.txt` | the kit's slow and fast tables against its typical tables, and its inverters' input-high leakage against PMOS width |
@@ -45,13 +46,39 @@ The solver options of each kit are given below.
 
 abstol is 1e-16 A on sg13g2 because a cold `op` of nand2_1 and nand4_1 at 125 C does not converge at 1e-18 A and falls into gmin stepping. After the pin-capacitance ramps, which run at abstol 1e-15 A, every state is solved again with the kit's abstol, gmin raised to 1e-17 S and a shunt of 1e17 ohm (`option rshunt`) from every node to ground, and must agree within 1% or 1 fA times the supply. The shunt is there because sg13g2's PSP models, loaded through OSDI, ignore gmin. `results.json` records the commands of the re-solve and every state's `power_resolve_w`. Any error, stepping or convergence message in ngspice's output fails the run, and so does the pseudo-transient operating point that ngspice 45 falls back on. A failed run writes nothing.
 
-Latches, flip-flops and three-state cells (a cell with an `ff`, `latch` or `statetable` group, or a `three_state` output) are refused with a message that names the missing method, until the storage-state and three-state methods are built. Every unit written in a library (time, voltage, current, leakage power, capacitance) is read from the kit's Liberty header, and a header without one fails the run.
+Three-state cells (a cell with a `three_state` output) and cells with a `statetable` group are refused with a message that names the missing method. Latches and flip-flops are described in section 3.1. Every unit written in a library (time, voltage, current, leakage power, capacitance) is read from the kit's Liberty header, and a header without one fails the run.
+
+### 3.1 Latches and flip-flops
+
+The states of a latch or flip-flop are read from the kit's `latch` (enable, data_in) or `ff` (clocked_on, next_state) group. They are every combination of the inputs and the stored value, named by the output whose function is the group's variable (Q), in counting order over the kit's pin order. A transparent latch holds its data, so its states do not name Q, because OpenSTA weighs D and Q as independent. A flip-flop holds either value at either clock level. The state counts are given below.
+
+| Kit | Cell | Group | States | Storage node, complement | Hold |
+|-----|------|-------|--------|--------------------------|------|
+| sky130_fd_sc_hd | dlxtp_1 | latch | 6 | `a_560_47#`, `a_713_21#` | 10 ms |
+| sky130_fd_sc_hd | sdfxtp_1 | ff | 32 | `a_1349_413#`, `a_1520_315#` (master `a_1092_183#`, `a_933_413#`) | 100 ms |
+| sg13g2_stdcell | dlhq_1 | latch | 6 | `qint`, `qint_b` | 10 ms |
+
+sg13g2_stdcell has no scan flip-flop without a reset, and its nearest cell (sdfrbpq_1) has one. A group with any attribute besides those four, such as clear or preset, is refused.
+
+A fresh `op` settles a held loop the same way whatever was stored before, so each state is written inside the session by a transient with Gear integration. Every source starts at 0 V and rises to its level in 100 ps, because the operating point of a held loop can need gmin stepping (sky130 sdfxtp_1 at ff_n40C_1v95) while the powered-up cell solves directly. The inputs then follow a sequence derived from the group: a latch is opened with the value at its data and closed, a flip-flop is clocked with the value at its next state, and the data inputs move to the state's levels last. Each step is held 5 ns and each move takes 100 ps, and a move changes either the enable or clock pins or the others. The sequence is replayed on the group's logic before it is simulated, and every state's sequence is kept in `results.json`.
+
+The currents are read at the end of the hold that follows the last move. The hold of each cell is kept in `kits/KIT/cells.toml` with the cell's storage nodes. It is ten times the slowest settle measured by `make settle`, rounded up to a decade. `foldleak settle` holds every state for 10 s and finds the time after which the power stays within the re-solve bound (1% or 1 fA times the supply) of the oracle's `.nodeset` op. The slowest settle of each cell over every corner is listed below, from `reports/settle_KIT.txt`.
+
+| Kit | Cell | Slowest settle | Corner | Slowest at -40 C |
+|-----|------|----------------|--------|------------------|
+| sky130_fd_sc_hd | dlxtp_1 | 0.27 ms | tt_100C_1v80 | 0.16 ms (ss_n40C_1v60) |
+| sky130_fd_sc_hd | sdfxtp_1 | 8.3 ms | ss_n40C_1v60 | 8.3 ms (ss_n40C_1v60) |
+| sg13g2_stdcell | dlhq_1 | 0.16 ms | typ_1p20V_25C | 16 us (typ_1p20V_m40C) |
+
+Note that -40 C is not the slowest corner of every cell. In those runs every state lay within 0.3% of the oracle's op at the cell's hold. The worker checks every run in the same way against the state's own end point, and fails a state that has not settled within a tenth of the hold. It also fails a state whose storage node or complement reads back more than 10% of the supply from the rail that the state names, and a transient that has no timepoint at the start or end of a move. The transient starts with a 100 ps step, because at 10 ps the first steps of sky130 dlxtp_1's !D&!GATE&!Q shrank to 50 fs and stopped on a timestep too small. Its step is capped at 100 ms, because ngspice drops a breakpoint within 1e-10 times the largest step of the current time, and a step free to grow to a 10 s hold stepped over the moves.
+
+The pin ramps of section 3 run after the first state (every input low, Q low) has been written, and the storage node is read back before and after each ramp. The re-solve writes every state again by its own sequence. The `ff` or `latch` group is copied from the kit's Liberty as logic, with `clock : true` on the enable or clock pin and the output's function (`IQ`). No `when` string names the internal variable.
 
 The worker's deck holds the kit's model section written out in place of `.lib FILE SECTION`, as the section's `.param` lines and its `.include` lines with absolute paths. A `.lib` line makes ngspice read the files of every section of the library, and a sky130 nand4_1 worker takes about 0.7 s with the written-out section against 8 s with `.lib`. The oracle keeps the `.lib` form, so a fault in the written-out lines shows as a difference between the two. `tests/inline_section.rs` solves every cell of each kit with both forms and requires every source current to be equal at 15 printed digits.
 
 ## 4. Checks
 
-`foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. The written `cell_leakage_power` is held to the same bound against the mean of the oracle's own states with every pin at 0.5. The oracle keeps its own code for what the worker also computes: its input pins come from the subcircuit's ports and the pin directions of the kit's Liberty, its power sum is its own, and its deck keeps the model library's `.lib` line. Both decks fail on a subcircuit port that is neither a supply, a driven input nor an output. `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
+`foldleak oracle` renders its own deck from `kits/KIT/oracle.sp`, with one instance of the cell per state and its own sources, runs it with `ngspice -b`, and holds every written `leakage_power` value, read back through the reader, within 5% or 0.1 fA times the supply, whichever is larger. The written `cell_leakage_power` is held to the same bound against the mean of the oracle's own states with every pin at 0.5. The oracle keeps its own code for what the worker also computes: its input pins come from the subcircuit's ports and the pin directions of the kit's Liberty, its power sum is its own, and its deck keeps the model library's `.lib` line. Both decks fail on a subcircuit port that is neither a supply, a driven input nor an output. The oracle enumerates the states of a latch or flip-flop from the kit's group in code of its own, and sets each stored state with `.nodeset` on the storage node and its complement in that state's instance. The master latch of sky130 sdfxtp_1 holds Q while the clock is high, so it is set as well in those states and only in those, because a nodeset against a master that follows its data sent the op into gmin stepping. `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten. signoff's own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options.
 
 `foldleak compare --kit KIT` reads `results.json` of every cell of `kit.toml` at each of the kit's reference corners and the kit's own Liberty of the same corner (`tables` in `kit.toml`), which is read at run time and never copied. Both `when` strings are parsed into values of the inputs and the stored value (Q), so pin order and `&` or `*` play no part. Any other output term in the kit's string must agree with the output's function and is then dropped. Every kit state must match exactly one of our states, and groups of one state on different `related_pg_pin` are summed. The error of a state is |ours - kit| / kit, and its median must be at most 50% for each cell at each reference corner, for each reference corner over its written cells and for the kit over its written reference states. The leave-out rules are listed below in the order they are applied.
 
@@ -70,13 +97,13 @@ The Liberty reader is a small hand parser, not the `liberty-db` crate (0.17.5), 
 
 ## 5. Corners and cells
 
-Every cell of `kit.toml` (nand4_1, buf_8, inv_1 and nand2_1 of both kits) is characterised at every corner of the locked limits, and the kit comparison decides which libraries are written. The written corners of this release are listed below, from the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45).
+Every cell of `kit.toml` (nand4_1, mux4_1, buf_8, inv_1 and nand2_1 of both kits, dlxtp_1 and sdfxtp_1 of sky130 and dlhq_1 of sg13g2) is characterised at every corner of the locked limits, and the kit comparison decides which libraries are written. The written corners of this release are listed below, from the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45).
 
 | Kit | Written | Left out |
 |-----|---------|----------|
 | sg13g2_stdcell | typ_1p20V_m40C, typ_1p20V_25C, typ_1p20V_125C, typ_1p20V_150C, slow_1p08V_125C, fast_1p32V_m40C (every cell) | none |
 | sky130_fd_sc_hd | none | every corner |
 
-On sg13g2 every cell lies within 0.8 to 5.1% (median) of the kit's tables at all three reference corners, and the kit's median is 3.5%. On sky130 nand4_1 and buf_8 miss at every reference corner, and inv_1 and nand2_1 miss at tt_100C_1v80 (53%), so no corner keeps an inverter, a buffer and a two-input gate, and no sky130 library is written. The audit in `reports/audit_sky130_fd_sc_hd.txt` shows that the kit's own tables are inconsistent: ss_100C_1v60 leaks more than tt_100C_1v80 in every state of the four cells, at a lower supply, and the inverters' input-high leakage barely grows with width at 100 C and falls with it at 25 C. `signoff/pending` lists each corner left out with its measured median error, and each part of the specification not built yet.
+On sg13g2 every cell lies within 0.8 to 6.5% (median) of the kit's tables at all three reference corners, dlhq_1 within 1.1 to 5.9%, and the kit's median is 3.7%. On sky130 nand4_1 and buf_8 miss at every reference corner, and inv_1 and nand2_1 miss at tt_100C_1v80 (53%), so no corner keeps an inverter, a buffer and a two-input gate, and no sky130 library is written. The sky130 latch meets the tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 (29.4, 29.6 and 34.8%) and misses at tt_100C_1v80 (97.6%), and the scan flip-flop misses at all four (71.0, 96.7, 60.2 and 86.4%). The audit in `reports/audit_sky130_fd_sc_hd.txt` shows that the kit's own tables are inconsistent: ss_100C_1v60 leaks more than tt_100C_1v80 in every state of the cells of `kit.toml`, at a lower supply, and the inverters' input-high leakage barely grows with width at 100 C and falls with it at 25 C. `signoff/pending` lists each corner left out with its measured median error, and each part of the specification not built yet.
 
 150 C lies outside the models' qualified range of -40 to 125 C, and every output at that temperature says that its values are an extrapolation of the models.
