@@ -1020,6 +1020,30 @@ mod tests {
     }
 
     #[test]
+    fn closest_levels_are_chosen_wherever_they_fall_in_counting_order() {
+        let cell = made_up(
+            "    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n    pin (D) { direction : input; }\n    pin (Q) { direction : output; function : \"IQ\"; }",
+            "    latch (IQ, IQN) { enable : \"A|B\"; data_in : \"D\"; }",
+        );
+        let logic = Logic::from_cell(&cell).unwrap();
+        let free: BTreeSet<String> = ["A", "B"].iter().map(|pin| pin.to_string()).collect();
+        let opens = |l: &Levels| Ok(l["A"] || l["B"]);
+        let chosen = |a: bool, b: bool| {
+            let target = levels(&[("A", a), ("B", b), ("D", false)]);
+            let found = logic.choose(&target, &free, &target, opens).unwrap().unwrap();
+            (found["A"], found["B"])
+        };
+        // the closest is the last candidate in counting order, then the first
+        assert_eq!(chosen(true, true), (true, true));
+        assert_eq!(chosen(false, true), (false, true));
+        assert_eq!(chosen(true, false), (true, false));
+        // two at one move: the first in counting order
+        assert_eq!(chosen(false, false), (false, true));
+        let never = logic.choose(&levels(&[("A", false), ("B", false), ("D", false)]), &free, &levels(&[("D", false)]), |_| Ok(false));
+        assert_eq!(never.unwrap(), None);
+    }
+
+    #[test]
     fn replay_without_a_write_leaves_nothing() {
         let latch = Logic::from_cell(&kit_cell("sky130_fd_sc_hd", "dlxtp_1")).unwrap();
         let closed = [levels(&[("D", true), ("GATE", false)]), levels(&[("D", false), ("GATE", false)])];
