@@ -227,7 +227,7 @@ pub fn kit_match(kit_cell: &Cell, unit_w: f64, corner: &str, powers: Option<Vec<
     let mut states = Vec::new();
     for (when, power_w) in powers {
         let literals = parse_when(&when).map_err(|e| Error::Check(format!("{} {corner} state \"{when}\": {e}", kit_cell.name)))?;
-        states.push(StateResult { when, literals, power_w, power_resolve_w: f64::NAN, readings: Vec::new() });
+        states.push(StateResult { when, literals, power_w, power_resolve_w: f64::NAN, ..StateResult::default() });
     }
     Ok(match match_cell(kit_cell, unit_w, corner, &states) {
         Ok(found) => KitMatch::from_match(&found),

@@ -91,7 +91,7 @@ fn check(kit_name: &str, corner: &str) {
 
     // written states against the oracle
     let library = read(&kit.liberty).unwrap();
-    let states = own_states(&kit, library.cell(&cell).unwrap()).unwrap();
+    let (states, _) = own_states(&kit, library.cell(&cell).unwrap()).unwrap();
     let simulated = batch(root, &kit, corner, &cell, &states, "oracle");
     let mut misses = Vec::new();
     for (state, simulated_w) in states.iter().zip(&simulated) {

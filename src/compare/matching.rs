@@ -253,6 +253,7 @@ mod tests {
             power_w,
             power_resolve_w: power_w,
             readings: Vec::new(),
+            ..StateResult::default()
         }
     }
 
@@ -405,6 +406,7 @@ mod tests {
             capacitance: Vec::new(),
             floating: vec![state("!A&TE_B", 12e-12), state("A&TE_B", 24e-12)],
             extremes: None,
+            settle_s: None,
         }
     }
 

@@ -396,14 +396,19 @@ mod tests {
             let group = kit_cell
                 .leakage
                 .iter()
-                .find(|group| assignment(kit_cell, corner, group.when.as_deref().unwrap()).unwrap() == own)
+                .find(|group| {
+                    // a transparent latch state of ours names no Q, where the kit's does
+                    let kit = assignment(kit_cell, corner, group.when.as_deref().unwrap()).unwrap();
+                    own.len() <= kit.len() && own.iter().all(|(pin, value)| kit.get(pin) == Some(value))
+                })
                 .unwrap();
             let held = if state.value(&output_pin).is_some() { 3.0 } else { 1.0 };
             let power_w = group.value * library.units.leakage_power_w * factor * held;
-            StateResult { when: state.when(), literals: state.literals, power_w, power_resolve_w: power_w, readings: Vec::new() }
+            StateResult { when: state.when(), literals: state.literals, power_w, power_resolve_w: power_w, ..StateResult::default() }
         };
         let (states, floating) = match &output {
-            None => (combinational(&kit_cell.input_pins(), 0), Vec::new()),
+            None if kit_cell.storage.is_empty() => (combinational(&kit_cell.input_pins(), 0), Vec::new()),
+            None => (crate::storage::Logic::from_cell(kit_cell).unwrap().states().unwrap(), Vec::new()),
             Some(output) => (tristate::states(&order, output).unwrap(), tristate::floating(&order, output).unwrap()),
         };
         let states = states.into_iter().map(record).collect();
@@ -426,6 +431,7 @@ mod tests {
             capacitance: Vec::new(),
             extremes: None,
             floating,
+            settle_s: None,
         }
     }
 
@@ -460,8 +466,8 @@ mod tests {
         assert!(verdict.pass);
         let kit_median = verdict.kit_median.unwrap();
         assert!((kit_median - 0.1).abs() < 1e-9, "kit median found {kit_median}, expected 0.1");
-        // nand4_1 16, mux4_1 64, ebufn_2 2 enabled and 2 floating, buf_8 2, inv_1 2, nand2_1 4
-        assert_eq!(verdict.kit_states, 260, "written reference states: 92 + 76 + 92");
+        // per corner: nand4_1 16, mux4_1 64, ebufn_2 2 enabled and 2 floating, dlhq_1 6, buf_8 2, inv_1 2, nand2_1 4
+        assert_eq!(verdict.kit_states, 278, "written reference states: 98 + 82 + 98");
 
         let rows: Vec<&str> = verdict.pending.iter().map(|row| row.row.as_str()).collect();
         assert_eq!(
@@ -479,11 +485,11 @@ mod tests {
             assert!(json.get(field).is_some(), "{} has no field {field}", json_path.display());
         }
         let typ_125 = json["corners"].as_array().unwrap().iter().find(|c| c["name"] == "typ_1p20V_125C").unwrap();
-        assert_eq!(typ_125["written"], serde_json::json!(["mux4_1", "ebufn_2", "buf_8", "inv_1", "nand2_1"]));
+        assert_eq!(typ_125["written"], serde_json::json!(["mux4_1", "ebufn_2", "dlhq_1", "buf_8", "inv_1", "nand2_1"]));
         assert_eq!(json["pending"][0]["row"], "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_125C/present");
 
         let report = fs::read_to_string(&text_path).unwrap();
-        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1   260", "0.2 to   0.3    16", "5. Left out", "sg13g2_stdcell has no sdfxtp_1"] {
+        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1   278", "0.2 to   0.3    16", "5. Left out", "sg13g2_stdcell has no sdfxtp_1"] {
             assert!(report.contains(word), "report lacks '{word}':\n{report}");
         }
     }
