@@ -56,6 +56,15 @@ pub fn key(kit: &Kit, corner: &Corner, record: &str, simulators: &[PathBuf]) -> 
     for binary in simulators {
         key.simulator(binary, &startup)?;
     }
+
+    // the kit's own views that the worker and the comparison read
+    let netlists: std::collections::BTreeSet<PathBuf> = kit.cells.iter().map(|cell| kit.netlist_for(&kit.full_name(cell))).collect();
+    for file in netlists.iter().chain([&kit.liberty, &kit.lef]) {
+        key.file(file)?;
+    }
+    if kit.is_reference(&corner.name) {
+        key.file(&kit.table_for(&corner.name))?;
+    }
     Ok(key.finish())
 }
 
@@ -165,6 +174,37 @@ mod tests {
         assert!(hot_after.contains("temp          140\n"), "found\n{hot_after}");
         assert_ne!(hot_after.lines().last(), hot_before.0.lines().last(), "the key kept its value");
         assert_eq!((fs::read_to_string(&warm).unwrap(), modified(&warm)), warm_before);
+    }
+
+    #[test]
+    fn changed_netlist_liberty_lef_or_table_changes_the_key() {
+        let folder = scratch_root("views");
+        let mut kit = Kit::load(folder.path(), KIT).unwrap();
+        kit.apply_env();
+        let corner = kit.corner("typ_1p20V_25C").unwrap().clone();
+        let record = record(&kit, &corner).unwrap();
+
+        // copies of the kit's views that the test then changes one by one
+        let copy = |from: &Path, name: &str| {
+            let to = folder.path().join(name);
+            fs::copy(from, &to).unwrap();
+            to
+        };
+        kit.netlist = copy(&kit.netlist_for("x"), "cells.spice").display().to_string();
+        kit.liberty = copy(&kit.liberty.clone(), "typ.lib");
+        kit.lef = copy(&kit.lef.clone(), "cells.lef");
+        let table = copy(&kit.table_for(&corner.name), "table_typ_1p20V_25C.lib");
+        kit.tables = folder.path().join("table_{corner}.lib").display().to_string();
+
+        let mut keys = vec![key(&kit, &corner, &record, &programs()).unwrap()];
+        for path in [PathBuf::from(&kit.netlist), kit.liberty.clone(), kit.lef.clone(), table] {
+            let mut text = fs::read_to_string(&path).unwrap();
+            text.push_str("\n* changed\n");
+            fs::write(&path, text).unwrap();
+            let next = key(&kit, &corner, &record, &programs()).unwrap();
+            assert!(!keys.contains(&next), "a change to {} kept the key", path.display());
+            keys.push(next);
+        }
     }
 
     #[test]

@@ -472,12 +472,15 @@ mod tests {
         let rows: Vec<&str> = verdict.pending.iter().map(|row| row.row.as_str()).collect();
         assert_eq!(
             rows,
+            // nand4_1 passes at typ_1p20V_25C and misses at slow_1p08V_125C, so it is
+            // written at neither 125 C nor 150 C, whose nearest reference temperature is 125 C
             [
                 "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_125C/present",
+                "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_150C/present",
                 "sg13g2_stdcell:liberty:sg13g2_nand4_1/slow_1p08V_125C/present",
             ]
         );
-        assert!(verdict.pending[1].reason.contains("median error 60.0 % over its 16 states"), "found {:?}", verdict.pending[1]);
+        assert!(verdict.pending[2].reason.contains("median error 60.0 % over its 16 states"), "found {:?}", verdict.pending[2]);
 
         let (json_path, text_path) = write(&root.join("build"), &comparison).unwrap();
         let json: serde_json::Value = serde_json::from_str(&fs::read_to_string(&json_path).unwrap()).unwrap();

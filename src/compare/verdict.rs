@@ -149,7 +149,9 @@ impl Status {
 ///   2. a reference corner whose pooled median over its remaining cells misses,
 ///      or that has no cell left, is left out whole;
 ///   3. an unshipped corner writes a cell only where the cell is written at every
-///      reference corner that shares its process or its temperature;
+///      reference corner that shares its process or its temperature, and, for a
+///      corner hotter or colder than every reference corner, at the reference
+///      corner nearest to it in temperature;
 ///   4. a corner whose written cells lack the inverter, the buffer or the
 ///      two-input gate is left out whole.
 ///
@@ -225,10 +227,25 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
 
     // rule 3
     for corner in corners.iter().filter(|corner| !corner.reference) {
-        let needed: Vec<&CornerInfo> = corners
+        let mut needed: Vec<&CornerInfo> = corners
             .iter()
             .filter(|other| other.reference && (other.process == corner.process || other.temp == corner.temp))
             .collect();
+
+        // A corner beyond every reference temperature, such as 150 C, also needs the
+        // nearest one on its side, or a cell could be written there from its 25 C
+        // figure alone.
+        let references: Vec<&CornerInfo> = corners.iter().filter(|other| other.reference).collect();
+        let beyond = references.iter().all(|other| other.temp < corner.temp) || references.iter().all(|other| other.temp > corner.temp);
+        if beyond {
+            let distance = |other: &&CornerInfo| (other.temp - corner.temp).abs();
+            let least = references.iter().map(distance).fold(f64::INFINITY, f64::min);
+            for nearest in references.iter().filter(|other| distance(other) == least) {
+                if !needed.iter().any(|other| other.name == nearest.name) {
+                    needed.push(nearest);
+                }
+            }
+        }
         if needed.is_empty() {
             return Err(fail(format!(
                 "corner {} shares its process ({}) and its temperature ({} C) with no reference corner, so it cannot be judged",
@@ -302,7 +319,7 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
                                 .collect();
                             let noun = if parts.len() == 1 { "corner" } else { "corners" };
                             format!(
-                                "left out: not written at reference {noun} {}, whose process or temperature this corner shares",
+                                "left out: not written at reference {noun} {}, which this corner needs for its process, its temperature or the nearest temperature",
                                 series(&parts)
                             )
                         }
@@ -452,7 +469,7 @@ mod tests {
             );
             assert_eq!(
                 reason(&found, expected[2]),
-                "left out: not written at reference corner tt_100C_1v80 (median error 80.0 %), whose process or temperature this corner shares (foldleak 0.1.0 compare, ngspice-45)"
+                "left out: not written at reference corner tt_100C_1v80 (median error 80.0 %), which this corner needs for its process, its temperature or the nearest temperature (foldleak 0.1.0 compare, ngspice-45)"
             );
 
             let medians: Vec<f64> = corner(&found, "tt_100C_1v80").medians.iter().map(|m| m.median).collect();
