@@ -803,3 +803,108 @@ and ``reports/compare_KIT.txt``.
      - The audit keeps the output that carries the stored value.
      - ``tests/audit.rs`` on sky130.
 
+
+11. Review of this round's amendments
+=====================================
+
+The amendments of this round (the re-solve, the written-out model section, the
+cache key, the corner stamps, the libraries assembled from the kit comparison,
+the oracle's own code, the classifier, the worst and least states and the
+missing-cell list) were reviewed by one reviewer who had no part in them and
+was given only the requirements and the amended plan. The reviewer ran its own
+ngspice probes. Its findings are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A1
+     - sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C always falls into
+       gmin stepping, from a cold start and after any other state.
+     - high
+     - Already met when the review came in: the three-state method starts an
+       open output at its logic level (section 9, T1), and the oracle sets a
+       ``.nodeset`` of each enabled output (T2).
+     - Every worker and oracle run of ebufn_2 at every corner.
+   * - A2
+     - The write transient of sky130 sdfxtp_1 stops on a timestep too small
+       at abstol 1e-18 A at six of seven corners.
+     - high
+     - Already met: the transient powers the cell up from 0 V with a first
+       step of 100 ps and no tolerance changed (section 10, S2 and S4), and
+       every state lies within 0.3% of the oracle's op at its hold.
+     - Every worker run of sdfxtp_1 at every corner; ``make settle``.
+   * - A3
+     - A cell that passes at typ_1p20V_25C and misses at slow_1p08V_125C was
+       still written at typ_1p20V_150C, which shares only its process with
+       a reference corner.
+     - medium
+     - An unshipped corner hotter or colder than every reference corner also
+       needs the reference corner nearest to it in temperature
+       (slow_1p08V_125C for 150 C).
+     - ``compare::run::tests::made_up_records_give_the_verdict_json_and_report``
+       (nand4_1 written at neither 125 C nor 150 C).
+   * - A4
+     - A corner written without its latch or three-state cell would stop the
+       design check on an unmapped cell rather than on a value.
+     - medium
+     - Not built here: it belongs to the design check, which is to treat a
+       cell left out at a corner like a cell the kit lacks.
+     - ``foldleak:part:design_check``.
+   * - A5
+     - A change to the kit's netlist (nand4_1 XN3 at 260 nm: 31.5 to 83.7 pA
+       at typ 25 C), Liberty, LEF or ``cells.toml`` rebuilt nothing.
+     - medium
+     - The stamp key covers the kit's netlists, Liberty and LEF, and at a
+       reference corner the kit's table of that corner. Fragments depend on
+       ``cells.toml``.
+     - ``stamp::tests::changed_netlist_liberty_lef_or_table_changes_the_key``.
+   * - A6
+     - The re-solve's shunt current grows with a cell's node count while its
+       1 fA floor does not: sky130 a2111oi_4 failed 11 of 32 states at
+       ss_n40C_1v60 (4.6 times the bound), o2111ai_4 19 and nand4_4 one. The
+       cells of this release pass (nand4_1 reaches 63% of the floor).
+     - medium
+     - Not changed in this round: the bound is the specification's, and no
+       cell of the specification misses it. A larger library needs the
+       shunt's own current taken out before the comparison. Named in
+       ``signoff/pending``.
+     - ``foldleak:part:resolve_scale``.
+   * - A7
+     - A batch deck of 32 instances of a2111oi_4 at ss_n40C_1v60 failed every
+       stepping method, where each state alone converged.
+     - medium
+     - Not changed in this round: every deck of this release's cells
+       converges at every corner. A larger library needs the oracle to solve
+       in smaller groups. Named with A6.
+     - ``foldleak:part:resolve_scale``.
+   * - A8
+     - A plain op of sdfxtp_1 in CLK&!D&!SCD&SCE at ss_n40C_1v60 converges to a
+       metastable 0.3 uW solution with Q at the rail, which a read-back on Q
+       would pass.
+     - low
+     - Already met: the worker writes each state by a transient and reads
+       back the inner storage node and its complement, not Q, and the oracle
+       sets the master latch as well while the clock is high (section 10,
+       S5).
+     - Every worker and oracle run of sdfxtp_1.
+   * - A9
+     - The plan's budget counts 6 sky130 corners, its section 9.5 gives the
+       old 10 pA floor as the reason the sky130 length fault is missed, and
+       its option table gives abstol 1e-18 on both kits.
+     - low
+     - The plan is not the project's to edit. The project's own files give
+       7 sky130 corners, abstol 1e-16 on sg13g2, and the reason that the
+       kit comparison leaves every sky130 corner out.
+     - README sections 3 and 5; ``signoff/pending``.
+
+The reviewer also suspected that the pooled and per-kit medians can never
+fail once rule 1 has removed the failing cells (row K1 of section 8 says the
+same), and measured sg13g2 nand4_1 pin A at 2.32 fF with the other inputs low
+against 3.75 fF with them high, where the kit gives 2.87 fF. No bound of the
+specification applies to the second.
