@@ -831,7 +831,7 @@ pub fn report_text(report: &Report) -> String {
     for entry in &report.entries {
         writeln!(
             text,
-            "{:<28} {:<when_width$} {:>14.6e} {:>14.6e} {:>10.3}  {}",
+            "{:<28} {:<when_width$} {:>14.6e} {:>14.6e} {:>10.3e}  {}",
             entry.cell,
             entry.when,
             entry.written_w,
