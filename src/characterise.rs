@@ -615,6 +615,22 @@ fn simulate(
     }
 
     Ok(Results {
+        sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
+        states,
+        capacitance,
+        floating,
+        ..record(job, key, ngspice, resolve, &[], "")
+    })
+}
+
+/// The part of a worker's record that every kind of cell shares. `method` names the
+/// commands beside the kit's options and the ramps', and `resolve_also` what the
+/// re-solve does beyond raising the floor.
+pub(crate) fn record(job: &Job, key: &str, ngspice: &str, resolve: &[String], method: &[&str], resolve_also: &str) -> Results {
+    let mut options = vec![format!(".options {}", job.kit.options)];
+    options.extend(method.iter().map(|m| m.to_string()));
+    options.push(CAP_OPTION.to_string());
+    Results {
         generator: format!("foldleak {} characterise", env!("CARGO_PKG_VERSION")),
         kit: job.kit.name.clone(),
         corner: job.corner.name.clone(),
@@ -625,22 +641,22 @@ fn simulate(
         extrapolated: job.kit.extrapolated(&job.corner),
         key: key.to_string(),
         ngspice: ngspice.to_string(),
-        options: vec![format!(".options {}", job.kit.options), CAP_OPTION.to_string()],
+        options,
         resolve: Resolve {
             commands: resolve.to_vec(),
             perturbed: format!(
-                "gmin raised from {GMIN:e} to {GMIN_CHECK:e} S, and a shunt of {RSHUNT_CHECK_OHM:e} ohm ({:e} S) added from every node to ground",
+                "gmin raised from {GMIN:e} to {GMIN_CHECK:e} S, and a shunt of {RSHUNT_CHECK_OHM:e} ohm ({:e} S) added from every node to ground{resolve_also}",
                 1.0 / RSHUNT_CHECK_OHM
             ),
             agreement: format!("{} % or {:e} A, whichever is larger", RESOLVE_REL * 100.0, RESOLVE_FLOOR_A),
         },
-        sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
-        states,
-        capacitance,
+        sources: Vec::new(),
+        states: Vec::new(),
+        capacitance: Vec::new(),
         extremes: None,
-        floating,
+        floating: Vec::new(),
         settle_s: None,
-    })
+    }
 }
 
 #[cfg(test)]
@@ -745,26 +761,46 @@ mod tests {
         }
     }
 
+    /// A sg13g2 worker's rendered deck and a made-up ngspice install in a folder of
+    /// its own, for cache-key cases.
+    struct KeySetup {
+        folder: tempfile::TempDir,
+        deck: String,
+        spiceinit: String,
+        resolve: Vec<String>,
+        library: PathBuf,
+    }
+
+    impl KeySetup {
+        fn new(corner: &str, cell: &str) -> (KeySetup, Job) {
+            let folder = tempfile::Builder::new().prefix("foldleak-worker-key-").tempdir().unwrap();
+            let job = prepare(&root(), "sg13g2_stdcell", corner, cell).unwrap();
+            let template = fs::read_to_string(root().join("kits/sg13g2_stdcell/leakage.sp")).unwrap();
+            let deck = render_deck(&job, &template).unwrap();
+            fs::write(folder.path().join("leakage.sp"), &deck).unwrap();
+            fs::write(folder.path().join("cell.sp"), prepare_netlist(&job.subckt)).unwrap();
+            job.kit.apply_env();
+            let spiceinit = job.kit.spiceinit_text().unwrap();
+            let resolve = resolve_commands(&job.kit.options).unwrap();
+            let library = folder.path().join("lib/libngspice.so");
+            fs::create_dir_all(library.parent().unwrap()).unwrap();
+            fs::write(&library, "library 1").unwrap();
+            let scripts = folder.path().join("share/ngspice/scripts");
+            fs::create_dir_all(&scripts).unwrap();
+            fs::write(scripts.join("spinit"), "alias exit quit\n").unwrap();
+            (KeySetup { folder, deck, spiceinit, resolve, library }, job)
+        }
+
+        fn key(&self, job: &Job, library: &Path) -> String {
+            let deck_path = self.folder.path().join("leakage.sp");
+            worker_key(job, &self.deck, &deck_path, &self.spiceinit, "ngspice-45", library, &self.resolve).unwrap()
+        }
+    }
+
     #[test]
     fn changed_storage_plan_misses() {
-        let folder = tempfile::Builder::new().prefix("foldleak-worker-key-").tempdir().unwrap();
-        let mut job = prepare(&root(), "sg13g2_stdcell", "typ_1p20V_25C", "dlhq_1").unwrap();
-        let template = fs::read_to_string(root().join("kits/sg13g2_stdcell/leakage.sp")).unwrap();
-        let deck = render_deck(&job, &template).unwrap();
-        let deck_path = folder.path().join("leakage.sp");
-        fs::write(&deck_path, &deck).unwrap();
-        fs::write(folder.path().join("cell.sp"), prepare_netlist(&job.subckt)).unwrap();
-        job.kit.apply_env();
-        let spiceinit = job.kit.spiceinit_text().unwrap();
-        let resolve = resolve_commands(&job.kit.options).unwrap();
-        let library = folder.path().join("lib/libngspice.so");
-        fs::create_dir_all(library.parent().unwrap()).unwrap();
-        fs::write(&library, "library 1").unwrap();
-        let scripts = folder.path().join("share/ngspice/scripts");
-        fs::create_dir_all(&scripts).unwrap();
-        fs::write(scripts.join("spinit"), "alias exit quit\n").unwrap();
-
-        let key = |job: &Job| worker_key(job, &deck, &deck_path, &spiceinit, "ngspice-45", &library, &resolve).unwrap();
+        let (setup, mut job) = KeySetup::new("typ_1p20V_25C", "dlhq_1");
+        let key = |job: &Job| setup.key(job, &setup.library);
         let base = key(&job);
         job.storage.as_mut().unwrap().nodes.settle_s *= 10.0;
         assert_ne!(base, key(&job), "a longer hold kept the key");
@@ -776,26 +812,10 @@ mod tests {
 
     #[test]
     fn changed_library_or_qualified_range_misses() {
-        let folder = tempfile::Builder::new().prefix("foldleak-worker-key-").tempdir().unwrap();
-        let mut job = prepare(&root(), "sg13g2_stdcell", "typ_1p20V_125C", "nand2_1").unwrap();
-        let template = fs::read_to_string(root().join("kits/sg13g2_stdcell/leakage.sp")).unwrap();
-        let deck = render_deck(&job, &template).unwrap();
-        let deck_path = folder.path().join("leakage.sp");
-        fs::write(&deck_path, &deck).unwrap();
-        fs::write(folder.path().join("cell.sp"), prepare_netlist(&job.subckt)).unwrap();
-        job.kit.apply_env();
-        let spiceinit = job.kit.spiceinit_text().unwrap();
-        let resolve = resolve_commands(&job.kit.options).unwrap();
-
         // a made-up install whose library is then rebuilt
-        let library = folder.path().join("lib/libngspice.so");
-        fs::create_dir_all(library.parent().unwrap()).unwrap();
-        fs::write(&library, "library 1").unwrap();
-        let scripts = folder.path().join("share/ngspice/scripts");
-        fs::create_dir_all(&scripts).unwrap();
-        fs::write(scripts.join("spinit"), "alias exit quit\n").unwrap();
-
-        let key = |job: &Job, library: &Path| worker_key(job, &deck, &deck_path, &spiceinit, "ngspice-45", library, &resolve).unwrap();
+        let (setup, mut job) = KeySetup::new("typ_1p20V_125C", "nand2_1");
+        let library = setup.library.clone();
+        let key = |job: &Job, library: &Path| setup.key(job, library);
         let base = key(&job, &library);
         assert_eq!(base, key(&job, &library), "one worker gave two keys");
 

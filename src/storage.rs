@@ -9,15 +9,15 @@ use std::path::{Path, PathBuf};
 
 use crate::cache::{program_on_path, write_atomic};
 use crate::characterise::{
-    self, charge_over_swing, held, power, prepare, resolve_agrees, Job, CAP_OPTION, GMIN, GMIN_CHECK, RAMP_EDGE,
-    RAMP_HOLD, RESOLVE_FLOOR_A, RESOLVE_REL, RSHUNT_CHECK_OHM, TRAN_STEP,
+    self, charge_over_swing, held, power, prepare, record, resolve_agrees, Job, CAP_OPTION, RAMP_EDGE, RAMP_HOLD,
+    RESOLVE_FLOOR_A, RESOLVE_REL, TRAN_STEP,
 };
 use crate::error::{io, Error, Result};
 use crate::kit::{Kit, StorageNodes};
 use crate::liberty::read::Cell as KitCell;
 use crate::logic::{parse, Expr, State};
 use crate::oracle;
-use crate::results::{PinCapacitance, Readback, Reading, Resolve, Results, Source, StateResult};
+use crate::results::{PinCapacitance, Readback, Reading, Results, Source, StateResult};
 use crate::spice::session::Session;
 
 // ===========================================================================
@@ -713,31 +713,11 @@ pub fn simulate(
     }
 
     Ok(Results {
-        generator: format!("foldleak {} characterise", env!("CARGO_PKG_VERSION")),
-        kit: job.kit.name.clone(),
-        corner: job.corner.name.clone(),
-        cell: job.cell.clone(),
-        process: job.corner.process.clone(),
-        vdd_v: job.corner.vdd,
-        temp_c: job.corner.temp,
-        extrapolated: job.kit.extrapolated(&job.corner),
-        key: key.to_string(),
-        ngspice: ngspice.to_string(),
-        options: vec![format!(".options {}", job.kit.options), METHOD.to_string(), CAP_OPTION.to_string()],
-        resolve: Resolve {
-            commands: resolve.to_vec(),
-            perturbed: format!(
-                "gmin raised from {GMIN:e} to {GMIN_CHECK:e} S, and a shunt of {RSHUNT_CHECK_OHM:e} ohm ({:e} S) added from every node to ground, every state written again by its sequence",
-                1.0 / RSHUNT_CHECK_OHM
-            ),
-            agreement: format!("{} % or {:e} A, whichever is larger", RESOLVE_REL * 100.0, RESOLVE_FLOOR_A),
-        },
         sources: bench.sources.iter().map(|(s, _)| s.clone()).collect(),
         states,
         capacitance,
-        extremes: None,
-        floating: Vec::new(),
         settle_s: Some(hold_s),
+        ..record(job, key, ngspice, resolve, &[METHOD], ", every state written again by its sequence")
     })
 }
 
