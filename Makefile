@@ -17,7 +17,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples reports reports-check study settle check-cells FORCE
+.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation fit signoff pending samples reports reports-check study settle check-cells FORCE
 
 # cells and reference corners in kit.toml order
 cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -41,14 +41,15 @@ all: $(WRITTEN)
 help:
 	@echo "make                every kit and corner characterised, compared with the kit's tables,"
 	@echo "                    and the libraries that pass written (build/lib/KIT/)"
-	@echo "make test           unit tests, oracle, mapping, extrapolation marks and both signoff runs"
+	@echo "make test           unit tests, oracle, mapping, extrapolation marks, fit, committed reports and both signoff runs"
 	@echo "make oracle         direct-op check of every written library"
 	@echo "make mapping        Yosys mapping of designs/mapdemo.v onto every library"
 	@echo "make extrapolation  extrapolation mark of every sg13g2 output at 125 and 150 C"
+	@echo "make fit            static power model fit of both kits (build/reports/fit_KIT.md and .csv)"
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
 	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
-	@echo "make reports        refresh the kit comparison and audit reports under reports/"
+	@echo "make reports        refresh the kit comparison, audit and fit reports under reports/"
 	@echo "make study          the extracted-netlist study of sky130 into reports/"
 	@echo "make settle         settle time of every stored state at every corner into reports/"
 	@echo "make check-cells KIT=K CORNER=C CELLS='A B'"
@@ -149,11 +150,25 @@ samples: $(SAMPLES)
 liberty/%.lib: build/lib/sg13g2_stdcell/%.lib
 	cp $< $@
 
+# ---- static power model fit ----
+
+# One ngspice -b deck per reference device and corner and one of off stacks per corner,
+# set against every cell's results, so the fit follows the kit comparison's lists.
+FITS := $(foreach k,$(KITS),build/reports/fit_$(k).md build/reports/fit_$(k).csv)
+
+build/reports/fit_%.md: $(FOLDLEAK) kits/%/kit.toml kits/%/device.sp build/lib/%/written.txt signoff/pending
+	$(FOLDLEAK) fit --kit $*
+
+build/reports/fit_%.csv: build/reports/fit_%.md
+	@test -f $@ || { echo "$@ missing after foldleak fit"; exit 1; }
+
+fit: $(FITS)
+
 # ---- committed reports ----
 
-# reports/ keeps the last comparison and audit of each kit. `make reports` copies them
+# reports/ keeps the last comparison, audit and fit of each kit. `make reports` copies them
 # from build/reports, and `make test` fails while a committed copy differs from a fresh one.
-REPORTS := $(foreach k,$(KITS),reports/compare_$(k).txt reports/audit_$(k).txt)
+REPORTS := $(foreach k,$(KITS),reports/compare_$(k).txt reports/audit_$(k).txt reports/fit_$(k).md reports/fit_$(k).csv)
 
 build/reports/compare_%.txt: build/compare/%.json
 	@test -f $@ || { echo "$@ missing after foldleak compare"; exit 1; }
@@ -162,6 +177,12 @@ build/reports/audit_%.txt: $(FOLDLEAK) kits/%/kit.toml
 	$(FOLDLEAK) audit --kit $* > /dev/null
 
 reports/%.txt: build/reports/%.txt
+	cp $< $@
+
+reports/%.md: build/reports/%.md
+	cp $< $@
+
+reports/%.csv: build/reports/%.csv
 	cp $< $@
 
 reports: $(REPORTS)
@@ -201,7 +222,7 @@ settle: $(foreach k,$(KITS),reports/settle_$(k).txt)
 
 # stages in order, each with its wall time
 test: all
-	@for stage in unit "oracle mapping" extrapolation reports-check signoff; do \
+	@for stage in unit "oracle mapping" extrapolation fit reports-check signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s"; \

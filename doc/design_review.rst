@@ -80,8 +80,14 @@ built yet, the table names that part and its row in ``signoff/pending``.
        device.
      - medium
      - Device types are read from the netlists, and the fitter fails on a
-       type with no reference device.
-     - Fit report part (``foldleak:part:fit_report``).
+       type with no reference device. ``special_nfet_01v8`` is a reference
+       device at 0.39/0.15 um.
+     - ``fit::netlist::tests::device_type_without_reference_device_fails``,
+       ``fit::tests::cell_with_a_device_type_without_reference_device_fails``
+       (sky130 dlxtp_1 with the device taken out) and
+       ``sky130_storage_cells_use_special_nfet``. The fit of both kits
+       (``reports/fit_sky130_fd_sc_hd.md``) gives dlxtp_1 and sdfxtp_1 their
+       k_design at every corner.
    * - 7
      - The design instantiated kit cell names, and sg13g2 has no scan
        flip-flop without reset.
@@ -93,7 +99,9 @@ built yet, the table names that part and its row in ``signoff/pending``.
        k_design 5.5 times too high.
      - medium
      - N is the sum of ng times m.
-     - Fit report part (``foldleak:part:fit_report``).
+     - ``fit::netlist::tests::sg13g2_buf_8_counts_22_fingers_on_4_lines`` and
+       ``fit::tests::sg13g2_buf_8_gives_n_of_22``, both on the kit's
+       netlist.
    * - 9
      - ``cell_leakage_power`` as an equal-weight mean overstates the
        disabled ebufn_2 states.

@@ -43,6 +43,42 @@ impl Mapping {
     }
 }
 
+/// A single transistor that the static power fit simulates, at the cells' gate length.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ReferenceDevice {
+    #[serde(rename = "type")]
+    pub kind: String,
+    pub channel: String,
+    pub flavour: String,
+    pub w_um: f64,
+    pub l_um: f64,
+}
+
+impl ReferenceDevice {
+    pub fn aspect(&self) -> f64 {
+        self.w_um / self.l_um
+    }
+}
+
+/// A threshold flavour that the kit does not have, listed by name.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MissingDevice {
+    pub channel: String,
+    pub flavour: String,
+    pub reason: String,
+}
+
+/// Circuit type of a cell in Table 2 of the static power model's reference.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Circuit {
+    pub kind: String,
+    #[serde(default)]
+    pub inputs: Option<u32>,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct KitFile {
@@ -67,6 +103,12 @@ struct KitFile {
     supply: Vec<Supply>,
     #[serde(default)]
     env: BTreeMap<String, String>,
+    #[serde(default)]
+    device: Vec<ReferenceDevice>,
+    #[serde(default)]
+    missing_device: Vec<MissingDevice>,
+    #[serde(default)]
+    circuit: BTreeMap<String, Circuit>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -108,6 +150,9 @@ pub struct Kit {
     pub supplies: Vec<Supply>,
     pub env: BTreeMap<String, String>,
     pub corners: Vec<Corner>,
+    pub devices: Vec<ReferenceDevice>,
+    pub missing_devices: Vec<MissingDevice>,
+    pub circuits: BTreeMap<String, Circuit>,
 }
 
 /// Nodes of a latch or flip-flop that hold its stored value, and the hold that
@@ -262,6 +307,9 @@ impl Kit {
             supplies: file.supply,
             env: file.env,
             corners: limits.corner,
+            devices: file.device,
+            missing_devices: file.missing_device,
+            circuits: file.circuit,
         })
     }
 

@@ -9,6 +9,7 @@ pub mod characterise;
 pub mod compare;
 pub mod error;
 pub mod extremes;
+pub mod fit;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

@@ -11,7 +11,7 @@ use clap::{Parser, Subcommand};
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::write;
-use foldleak::{assemble, characterise, compare, oracle, stamp, storage, study};
+use foldleak::{assemble, characterise, compare, fit, oracle, stamp, storage, study};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -89,6 +89,11 @@ enum Command {
         /// Hold after the last move of each sequence, in seconds
         #[arg(long, default_value_t = 1.0)]
         hold: f64,
+    },
+    /// Static power model fit of every cell and corner (build/reports/fit_KIT.md and .csv)
+    Fit {
+        #[arg(long)]
+        kit: String,
     },
     /// Study of the sky130 cells on signoff's extracted netlists beside the plain ones
     StudyExtracted {
@@ -178,6 +183,12 @@ fn run() -> Result<()> {
             let measured = storage::measure(&root, &kit, &corner, &cell, hold)?;
             let path = storage::write_measured(&root, &measured, &cell)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
+            Ok(())
+        }
+        Command::Fit { kit } => {
+            let found = fit::run(&root, &build, &kit)?;
+            let (markdown, csv) = fit::report::write(&build, &found)?;
+            println!("{} and {} written", markdown.display(), csv.display());
             Ok(())
         }
         Command::StudyExtracted { jobs } => {

@@ -21,6 +21,7 @@ fn help_on_every_subcommand() {
         ("stamp", &["--kit", "--corner"][..]),
         ("study-extracted", &["--jobs"][..]),
         ("compare", &["--kit"][..]),
+        ("fit", &["--kit"][..]),
     ] {
         let output = foldleak(&[command, "--help"]);
         let found = text(&output);
@@ -66,6 +67,10 @@ fn nokit_fails_with_a_clear_error() {
     assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
 
     let output = foldleak(&["compare", "--kit", "nokit"]);
+    let found = text(&output);
+    assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
+
+    let output = foldleak(&["fit", "--kit", "nokit"]);
     let found = text(&output);
     assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
 }
