@@ -6,6 +6,11 @@ KITS                    := sky130_fd_sc_hd sg13g2_stdcell
 CORNERS_sky130_fd_sc_hd := tt_n40C_1v80 tt_025C_1v80 tt_100C_1v80 tt_125C_1v80 tt_150C_1v80 ss_n40C_1v60 ff_n40C_1v95
 CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p20V_150C slow_1p08V_125C fast_1p32V_m40C
 
+# CELLS and TEMPS add corners at the typical process and nominal supply, and
+# choose the datasheets. Empty means every cell of kit.toml and the locked corners.
+CELLS                   :=
+TEMPS                   :=
+
 CARGO                   := cargo
 FOLDLEAK                := target/release/foldleak
 LAUNCH                  :=
@@ -17,7 +22,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples reports reports-check study settle check-cells FORCE
+.PHONY: all outputs datasheets help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples reports reports-check study settle check-cells FORCE
 
 # cells and reference corners in kit.toml order
 cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -25,7 +30,14 @@ refs_of      = $(shell sed -n 's/^reference *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.t
 lib_of       = build/lib/$(1)/foldleak_$(1)__$(2).lib
 stamp_of     = build/stamp/$(1)/$(2).stamp
 written_of   = build/lib/$(1)/written.txt
-fragments_of = $(foreach c,$(2),$(foreach x,$(call cells_of,$(1)),build/lib/$(1)/$(c)/$(x).lib))
+cells_at     = $(if $(filter $(2),$(EXTRA_$(1))),$(SELECTED_$(1)),$(call cells_of,$(1)))
+fragments_of = $(foreach c,$(2),$(foreach x,$(call cells_at,$(1),$(c)),build/lib/$(1)/$(c)/$(x).lib))
+sheets_of    = $(if $(filter undefined,$(origin SELECTED_$(1))),$(call cells_of,$(1)),$(SELECTED_$(1)))
+
+# Corners and cells from TEMPS and CELLS, as `foldleak corners` last wrote them
+# (EXTRA_KIT, SELECTED_KIT). `all` writes them first and then makes the outputs in
+# a make of its own, which reads the fresh lists.
+-include build/corners/corners.mk
 
 # Corners whose library the kit comparison writes, as the last `make all` left them.
 # The checks run in a make of their own after `all`, so they read the fresh lists.
@@ -34,20 +46,34 @@ $(foreach k,$(KITS),$(eval WRITTEN_$(k) := $(shell cat $(call written_of,$(k)) 2
 WRITTEN  := $(foreach k,$(KITS),$(call written_of,$(k)))
 ORACLES  := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/oracle_$(k)_$(c).txt))
 MAPPINGS := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/mapping_$(k)_$(c).txt))
+SHEETS   := $(foreach k,$(KITS),$(foreach x,$(call sheets_of,$(k)),build/datasheets/$(k)/$(x).svg))
 SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
-all: $(WRITTEN)
+all: $(FOLDLEAK)
+	@$(FOLDLEAK) corners $(foreach k,$(KITS),--kit $(k)) --cells='$(CELLS)' --temps='$(TEMPS)'
+	@$(MAKE) --no-print-directory outputs
+
+outputs: $(WRITTEN) $(SHEETS)
+	@:
+
+datasheets: all
 
 help:
 	@echo "make                every kit and corner characterised, compared with the kit's tables,"
 	@echo "                    and the libraries that pass written (build/lib/KIT/)"
-	@echo "make test           unit tests, oracle, mapping, extrapolation marks and both signoff runs"
+	@echo "make CELLS='nand4_1 buf_8' TEMPS='-40 25 85 125 150'"
+	@echo "                    adds typical corners at those temperatures for those cells, judged,"
+	@echo "                    oracle-checked and drawn like the locked ones but never signed off"
+	@echo "make test           unit tests, oracle, mapping, extrapolation marks, datasheet checks and"
+	@echo "                    both signoff runs"
+	@echo "make datasheets     SVG and CSV leakage against temperature per cell (build/datasheets/KIT/)"
 	@echo "make oracle         direct-op check of every written library"
 	@echo "make mapping        Yosys mapping of designs/mapdemo.v onto every library"
 	@echo "make extrapolation  extrapolation mark of every sg13g2 output at 125 and 150 C"
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
-	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
+	@echo "make samples        refresh the Liberty samples under liberty/ and the datasheet samples"
+	@echo "                    under datasheets/ from build/"
 	@echo "make reports        refresh the kit comparison and audit reports under reports/"
 	@echo "make study          the extracted-netlist study of sky130 into reports/"
 	@echo "make settle         settle time of every stored state at every corner into reports/"
@@ -72,7 +98,7 @@ $(call stamp_of,$(1),$(2)): $(FOLDLEAK) FORCE
 build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) $(call stamp_of,$(1),$(2)) kits/$(1)/kit.toml kits/$(1)/cells.toml kits/$(1)/leakage.sp
 	$$(LAUNCH) $(FOLDLEAK) characterise --kit $(1) --corner $(2) --cell $$*
 
-build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_of,$(1)),build/lib/$(1)/$(2)/$(c).lib)
+build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_at,$(1),$(2)),build/lib/$(1)/$(2)/$(c).lib)
 	$(FOLDLEAK) header --kit $(1) --corner $(2)
 
 build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) kits/$(1)/oracle.sp kits/$(1)/cells.toml
@@ -83,16 +109,19 @@ build/reports/mapping_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) designs/mapdemo.v 
 	LIB=$$< DESIGN=designs/mapdemo.v TOP=mapdemo REPORT=$$@ $(YOSYS) -q -l build/mapping/$(1)_$(2)/yosys.log -c synth/map.tcl
 endef
 
-$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)) $(EXTRA_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
 
 # ---- kit comparison and libraries ----
 
 define kit_rules
-build/compare/$(1).json: $(FOLDLEAK) $(call fragments_of,$(1),$(call refs_of,$(1)))
+build/compare/$(1).json: $(FOLDLEAK) $(call fragments_of,$(1),$(call refs_of,$(1))) $(wildcard build/corners/$(1).toml)
 	$(FOLDLEAK) compare --kit $(1)
 
-$(call written_of,$(1)): build/compare/$(1).json $(call fragments_of,$(1),$(CORNERS_$(1))) signoff/$(1).toml signoff/pending
+$(call written_of,$(1)): build/compare/$(1).json $(call fragments_of,$(1),$(CORNERS_$(1)) $(EXTRA_$(1))) signoff/$(1).toml signoff/pending
 	$(FOLDLEAK) assemble --kit $(1)
+
+build/datasheets/$(1)/%.svg: $(FOLDLEAK) $(call written_of,$(1))
+	$(FOLDLEAK) datasheet --kit $(1) --cell $$*
 endef
 
 $(foreach k,$(KITS),$(eval $(call kit_rules,$(k))))
@@ -103,6 +132,7 @@ unit: $(FOLDLEAK)
 	$(CARGO) test --release
 	bash tests/synth_check.sh
 	bash tests/stamp_check.sh
+	bash tests/temps_check.sh
 
 oracle: all
 	@$(MAKE) --no-print-directory oracle-reports
@@ -144,9 +174,16 @@ check-cells: build/lib/$(KIT)/$(CORNER)/header.lib $(foreach c,$(CELLS),build/li
 # (sky130 writes no library while the kit comparison leaves every corner out)
 SAMPLES := liberty/foldleak_sg13g2_stdcell__typ_1p20V_125C.lib
 
-samples: $(SAMPLES)
+# one datasheet per kit, held to the rebuilt one on its plotted values by reports-check
+SHEET_SAMPLES := datasheets/sky130_fd_sc_hd/nand4_1.svg datasheets/sg13g2_stdcell/nand4_1.svg
+
+samples: $(SAMPLES) $(SHEET_SAMPLES)
 
 liberty/%.lib: build/lib/sg13g2_stdcell/%.lib
+	cp $< $@
+
+datasheets/%.svg: build/datasheets/%.svg
+	@mkdir -p $(@D)
 	cp $< $@
 
 # ---- committed reports ----
@@ -166,11 +203,16 @@ reports/%.txt: build/reports/%.txt
 
 reports: $(REPORTS)
 
-reports-check: $(patsubst reports/%,build/reports/%,$(REPORTS))
+reports-check: $(patsubst reports/%,build/reports/%,$(REPORTS)) $(SHEETS) $(addprefix build/,$(SHEET_SAMPLES))
 	@for report in $(REPORTS); do \
 	    cmp -s $$report build/$$report || { echo "$$report differs from build/$$report: run make reports and commit it"; exit 1; }; \
 	done
 	@echo "committed reports equal the rebuilt ones: $(REPORTS)"
+	@for sheet in $(SHEETS); do \
+	    kit=$$(basename $$(dirname $$sheet)); cell=$$(basename $$sheet .svg); \
+	    sample=$$(echo " $(SHEET_SAMPLES) " | grep -o " datasheets/$$kit/$$cell.svg " | tr -d ' '); \
+	    $(FOLDLEAK) datasheet --kit $$kit --cell $$cell --check $${sample:+--committed $$sample} || exit 1; \
+	done
 
 # The study runs signoff extract and 32 batch decks (about 2 minutes on 2 cores), so it
 # is run by hand and its text kept under reports/. It sets its plain figures beside the

@@ -122,14 +122,37 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
         corners.push_str(&format!("{}\n", corner.name));
     }
 
-    let rows: Vec<(String, String)> = verdict.pending.iter().map(|r| (r.row.clone(), r.reason.clone())).collect();
-    agree(root, &kit.name, &written, &rows)?;
+    // Corners added from TEMPS are written or left out by the same verdict, but only
+    // the locked corners are held to the signoff configuration and pending list.
+    let added: BTreeSet<&str> = kit.corners.iter().filter(|c| c.extra).map(|c| c.name.as_str()).collect();
+    let locked: Vec<PathBuf> = kit
+        .corners
+        .iter()
+        .filter(|c| !c.extra)
+        .map(|c| library_path(build, &kit.name, &c.name))
+        .filter(|path| written.contains(path))
+        .collect();
+    let mut rows = Vec::new();
+    for row in &verdict.pending {
+        let corner = row_corner(&kit.name, &row.row)
+            .ok_or_else(|| Error::Check(format!("{} holds the pending row '{}', which names no corner", verdict_path.display(), row.row)))?;
+        if !added.contains(corner) {
+            rows.push((row.row.clone(), row.reason.clone()));
+        }
+    }
+    agree(root, &kit.name, &locked, &rows)?;
 
     write_atomic(&written_list_path(build, &kit.name), &corners)?;
     Ok(written)
 }
 
 // ---- configuration and pending list ----
+
+/// The corner of a `KIT:liberty:CORNER/present` or `KIT:liberty:FULLCELL/CORNER/present` row.
+pub fn row_corner<'a>(kit: &str, row: &'a str) -> Option<&'a str> {
+    let inner = row.strip_prefix(kit)?.strip_prefix(":liberty:")?.strip_suffix("/present")?;
+    inner.rsplit('/').next().filter(|corner| !corner.is_empty())
+}
 
 /// Paths after `build/`, as the signoff configuration names them.
 fn from_build(path: &Path) -> Option<String> {
@@ -251,6 +274,15 @@ mod tests {
         ] {
             assert!(err.contains(word), "no '{word}' in: {err}");
         }
+    }
+
+    #[test]
+    fn row_corner_of_a_corner_or_cell_row() {
+        assert_eq!(row_corner("k", "k:liberty:typ_1p20V_85C/present"), Some("typ_1p20V_85C"));
+        assert_eq!(row_corner("k", "k:liberty:k_inv/tt_085C_1v80/present"), Some("tt_085C_1v80"));
+        assert_eq!(row_corner("k", "other:liberty:c/present"), None);
+        assert_eq!(row_corner("k", "k:liberty:c/absent"), None);
+        assert_eq!(row_corner("k", "k:liberty:/present"), None);
     }
 
     #[test]

@@ -27,6 +27,27 @@ pub struct Missing {
     pub nearest: String,
 }
 
+/// How the kit names a corner at its typical process and nominal supply. The
+/// temperature is written in `width` digits, zero-padded after `minus` when it
+/// is below zero (sky130 `tt_n40C_1v80`, `tt_085C_1v80`; sg13g2 `typ_1p20V_m40C`).
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Typical {
+    pub process: String,
+    pub name: String,
+    pub minus: String,
+    pub width: usize,
+}
+
+impl Typical {
+    pub fn corner_name(&self, temp: i64) -> String {
+        let digits = temp.unsigned_abs().to_string();
+        let sign = if temp < 0 { self.minus.as_str() } else { "" };
+        let pad = self.width.saturating_sub(sign.len() + digits.len());
+        self.name.replace("{temp}", &format!("{sign}{}{digits}", "0".repeat(pad)))
+    }
+}
+
 /// The three cells that ABC needs to map a design onto a library.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -62,6 +83,7 @@ struct KitFile {
     cells: Vec<String>,
     sections: BTreeMap<String, String>,
     mapping: Mapping,
+    typical: Typical,
     #[serde(default)]
     missing: Vec<Missing>,
     supply: Vec<Supply>,
@@ -69,16 +91,29 @@ struct KitFile {
     env: BTreeMap<String, String>,
 }
 
-#[derive(Debug, Clone, Deserialize)]
+#[derive(Debug, Clone, Deserialize, PartialEq)]
 pub struct Corner {
     pub name: String,
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
+    /// Added from TEMPS, not a corner of the locked limits, so never signed off.
+    #[serde(skip)]
+    pub extra: bool,
 }
 
 #[derive(Debug, Deserialize)]
 struct LimitsFile {
+    #[serde(default)]
+    corner: Vec<Corner>,
+}
+
+/// `build/corners/KIT.toml`, written by `foldleak corners` from CELLS and TEMPS.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ExtraFile {
+    kit: String,
+    cells: Vec<String>,
     #[serde(default)]
     corner: Vec<Corner>,
 }
@@ -104,10 +139,14 @@ pub struct Kit {
     pub cells: Vec<String>,
     pub sections: BTreeMap<String, String>,
     pub mapping: Mapping,
+    pub typical: Typical,
     pub missing: Vec<Missing>,
     pub supplies: Vec<Supply>,
     pub env: BTreeMap<String, String>,
+    /// Corners of the locked limits, then those added from TEMPS.
     pub corners: Vec<Corner>,
+    /// Cells of CELLS that the kit lists: characterised at the added corners and drawn.
+    pub selected: Vec<String>,
 }
 
 /// Nodes of a latch or flip-flop that hold its stored value, and the hold that
@@ -139,6 +178,11 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub text: String,
+}
+
+/// Corners and cells that `foldleak corners` wrote for a kit.
+pub fn extra_path(root: &Path, kit: &str) -> PathBuf {
+    root.join("build/corners").join(format!("{kit}.toml"))
 }
 
 /// Expands `$NAME` and `${NAME}` from the environment; an unset name is an error.
@@ -177,8 +221,16 @@ pub fn expand(text: &str) -> Result<String> {
 }
 
 impl Kit {
-    /// Reads `kits/NAME/kit.toml` under `root` and the corners of its locked limits.
+    /// Reads `kits/NAME/kit.toml` under `root`, the corners of its locked limits and
+    /// the corners and cells that make wrote from TEMPS and CELLS.
     pub fn load(root: &Path, name: &str) -> Result<Kit> {
+        let mut kit = Kit::load_locked(root, name)?;
+        kit.add_extra(&extra_path(root, name))?;
+        Ok(kit)
+    }
+
+    /// Reads `kits/NAME/kit.toml` under `root` and the corners of its locked limits.
+    pub fn load_locked(root: &Path, name: &str) -> Result<Kit> {
         let dir = root.join("kits").join(name);
         let path = dir.join("kit.toml");
         if name.is_empty() || name.contains('/') || !path.is_file() {
@@ -255,14 +307,73 @@ impl Kit {
             spiceinit: path_of(&file.spiceinit)?,
             options: file.options,
             qualified: file.qualified,
+            selected: file.cells.clone(),
             cells: file.cells,
             sections: file.sections,
             mapping: file.mapping,
+            typical: file.typical,
             missing: file.missing,
             supplies: file.supply,
             env: file.env,
             corners: limits.corner,
         })
+    }
+
+    /// Reads the corners and cells that make wrote from TEMPS and CELLS, if any. The
+    /// file must agree with the kit as it is now, or it is stale and make rewrites it.
+    fn add_extra(&mut self, path: &Path) -> Result<()> {
+        if !path.exists() {
+            return Ok(());
+        }
+        let text = fs::read_to_string(path).map_err(io(path))?;
+        let stale = |message: String| Error::Kit(format!("{}: {message}; run make to write it again", path.display()));
+        let file: ExtraFile = toml::from_str(&text).map_err(|e| stale(e.to_string()))?;
+        if file.kit != self.name {
+            return Err(stale(format!("names kit '{}'", file.kit)));
+        }
+        for cell in &file.cells {
+            if !self.cells.contains(cell) {
+                return Err(stale(format!("cell {cell} is not in kits/{}/kit.toml", self.name)));
+            }
+        }
+        let vdd = self.nominal_vdd()?;
+        for mut corner in file.corner {
+            let whole = corner.temp.fract() == 0.0 && corner.temp.abs() < 1e6;
+            let expected = whole.then(|| self.typical.corner_name(corner.temp as i64));
+            if corner.process != self.typical.process || corner.vdd != vdd || expected.as_deref() != Some(corner.name.as_str()) {
+                return Err(stale(format!("corner {} is not the typical corner at {} C", corner.name, corner.temp)));
+            }
+            if let Some(other) = self.corners.iter().find(|c| c.name == corner.name || (c.process == corner.process && c.temp == corner.temp)) {
+                return Err(stale(format!("corner {} repeats the corner {} of the limits", corner.name, other.name)));
+            }
+            corner.extra = true;
+            self.corners.push(corner);
+        }
+        self.selected = file.cells;
+        Ok(())
+    }
+
+    /// Supply of the locked corners at the typical process, which must agree.
+    pub fn nominal_vdd(&self) -> Result<f64> {
+        let levels: Vec<f64> =
+            self.corners.iter().filter(|c| !c.extra && c.process == self.typical.process).map(|c| c.vdd).collect();
+        match levels.first() {
+            Some(first) if levels.iter().all(|vdd| vdd == first) => Ok(*first),
+            Some(_) => Err(Error::Kit(format!(
+                "kit {} has locked corners at process {} with supplies {levels:?}, so it has no one nominal supply",
+                self.name, self.typical.process
+            ))),
+            None => Err(Error::Kit(format!("kit {} has no locked corner at process {}", self.name, self.typical.process))),
+        }
+    }
+
+    /// Cells characterised at a corner: every cell of kit.toml at a locked corner.
+    pub fn cells_at(&self, corner: &Corner) -> &[String] {
+        if corner.extra {
+            &self.selected
+        } else {
+            &self.cells
+        }
     }
 
     /// One sentence naming every cell of the specification that the kit lacks, or
@@ -570,6 +681,50 @@ mod tests {
             let kit = Kit::load(scratch.path(), "sky130_fd_sc_hd").unwrap();
             let err = kit.storage_nodes("dlxtp_1").unwrap_err().to_string();
             assert!(err.contains(expected), "found '{err}', expected '{expected}'");
+        }
+    }
+
+    #[test]
+    fn typical_style_names_every_locked_typical_corner() {
+        for name in ["sky130_fd_sc_hd", "sg13g2_stdcell"] {
+            let kit = Kit::load_locked(&root(), name).unwrap();
+            let typical: Vec<&Corner> = kit.corners.iter().filter(|c| c.process == kit.typical.process).collect();
+            assert!(typical.len() >= 4, "{name} has {} typical corners", typical.len());
+            for corner in typical {
+                assert_eq!(kit.typical.corner_name(corner.temp as i64), corner.name, "kit {name}");
+            }
+        }
+        let sky130 = Kit::load_locked(&root(), "sky130_fd_sc_hd").unwrap();
+        let sg13g2 = Kit::load_locked(&root(), "sg13g2_stdcell").unwrap();
+        let names = [-5, 0, 85, 1000].map(|t| sky130.typical.corner_name(t));
+        assert_eq!(names, ["tt_n05C_1v80", "tt_000C_1v80", "tt_085C_1v80", "tt_1000C_1v80"]);
+        let names = [-5, 0, 85].map(|t| sg13g2.typical.corner_name(t));
+        assert_eq!(names, ["typ_1p20V_m5C", "typ_1p20V_0C", "typ_1p20V_85C"]);
+        assert_eq!((sky130.nominal_vdd().unwrap(), sg13g2.nominal_vdd().unwrap()), (1.8, 1.2));
+    }
+
+    #[test]
+    fn stale_or_edited_corner_file_fails() {
+        let good = "kit = \"sg13g2_stdcell\"\ncells = [\"nand4_1\"]\n\n[[corner]]\nname = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0\n";
+        let cases = [
+            ("kit = \"sg13g2_stdcell\"", "kit = \"sky130_fd_sc_hd\"", "names kit 'sky130_fd_sc_hd'"),
+            ("[\"nand4_1\"]", "[\"dlxtp_1\"]", "cell dlxtp_1 is not in kits/sg13g2_stdcell/kit.toml"),
+            ("temp = 85.0", "temp = 86.0", "corner typ_1p20V_85C is not the typical corner at 86 C"),
+            ("vdd = 1.2", "vdd = 1.08", "is not the typical corner"),
+            ("name = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0", "name = \"typ_1p20V_25C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25.0", "repeats the corner typ_1p20V_25C"),
+            ("temp = 85.0", "temp = \"hot\"", "run make to write it again"),
+        ];
+        let folder = edited_kit("cells     =", "cells     =");
+        let path = extra_path(folder.path(), "sg13g2_stdcell");
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(&path, good).unwrap();
+        let kit = Kit::load(folder.path(), "sg13g2_stdcell").unwrap();
+        assert!(kit.corner("typ_1p20V_85C").unwrap().extra);
+        for (from, to, expected) in cases {
+            assert!(good.contains(from), "no '{from}'");
+            fs::write(&path, good.replacen(from, to, 1)).unwrap();
+            let err = Kit::load(folder.path(), "sg13g2_stdcell").unwrap_err().to_string();
+            assert!(err.contains(expected) && err.contains("run make"), "found '{err}', expected '{expected}'");
         }
     }
 

@@ -7,6 +7,8 @@ pub mod audit;
 pub mod cache;
 pub mod characterise;
 pub mod compare;
+pub mod corners;
+pub mod datasheet;
 pub mod error;
 pub mod extremes;
 pub mod kit;

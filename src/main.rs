@@ -11,7 +11,7 @@ use clap::{Parser, Subcommand};
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::write;
-use foldleak::{assemble, characterise, compare, oracle, stamp, storage, study};
+use foldleak::{assemble, characterise, compare, corners, datasheet, oracle, stamp, storage, study};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -90,6 +90,31 @@ enum Command {
         #[arg(long, default_value_t = 1.0)]
         hold: f64,
     },
+    /// Check CELLS and TEMPS and write the corners they add (build/corners/)
+    Corners {
+        #[arg(long = "kit", required = true)]
+        kits: Vec<String>,
+        /// Cells to characterise at the added corners and draw, space separated
+        /// (default: every cell of each kit.toml)
+        #[arg(long, default_value = "", allow_hyphen_values = true)]
+        cells: String,
+        /// Temperatures in C at the typical process and nominal supply, space separated
+        #[arg(long, default_value = "", allow_hyphen_values = true)]
+        temps: String,
+    },
+    /// Draw one cell's leakage against temperature (build/datasheets/KIT/CELL.svg and .csv)
+    Datasheet {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        cell: String,
+        /// Hold the rebuilt sheet to its records on the plotted values, in place of drawing
+        #[arg(long)]
+        check: bool,
+        /// With --check, also hold this committed sheet to the rebuilt one
+        #[arg(long, requires = "check")]
+        committed: Option<PathBuf>,
+    },
     /// Study of the sky130 cells on signoff's extracted netlists beside the plain ones
     StudyExtracted {
         /// ngspice runs at once
@@ -104,7 +129,7 @@ enum Command {
 fn header(root: &Path, build: &Path, kit_name: &str, corner_name: &str) -> Result<()> {
     let kit = Kit::load(root, kit_name)?;
     let corner = kit.corner(corner_name)?;
-    let text = assemble::header_text(build, &kit, corner, &kit.cells)?;
+    let text = assemble::header_text(build, &kit, corner, kit.cells_at(corner))?;
     let dir = build.join("lib").join(&kit.name).join(&corner.name);
     fs::create_dir_all(&dir).map_err(io(&dir))?;
     foldleak::cache::write_atomic(&dir.join("header.lib"), &text)?;
@@ -178,6 +203,35 @@ fn run() -> Result<()> {
             let measured = storage::measure(&root, &kit, &corner, &cell, hold)?;
             let path = storage::write_measured(&root, &measured, &cell)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
+            Ok(())
+        }
+        Command::Corners { kits, cells, temps } => {
+            let (plans, written) = corners::run(&root, &kits, &cells, &temps)?;
+            for path in &written {
+                println!("{} written", path.strip_prefix(&root).unwrap_or(path).display());
+            }
+            for plan in plans.iter().filter(|plan| !written.is_empty() && !plan.extra.is_empty()) {
+                let names: Vec<&str> = plan.extra.iter().map(|corner| corner.name.as_str()).collect();
+                println!("  {} adds {} for {}", plan.kit, names.join(", "), plan.cells.join(" "));
+            }
+            Ok(())
+        }
+        Command::Datasheet { kit, cell, check, committed } => {
+            if check {
+                println!("{}", datasheet::check(&root, &kit, &cell, committed.as_deref())?);
+                return Ok(());
+            }
+            let (sheet, svg, _) = datasheet::run(&root, &kit, &cell)?;
+            let extremes = &sheet.extremes;
+            println!(
+                "{} {} ({}): worst {}, least {} at {}",
+                svg.strip_prefix(&root).unwrap_or(&svg).display(),
+                sheet.kind(),
+                sheet.corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(" "),
+                extremes.worst,
+                extremes.least,
+                sheet.hottest().name
+            );
             Ok(())
         }
         Command::StudyExtracted { jobs } => {

@@ -686,7 +686,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
     let kit = Kit::load(root, kit)?;
     let corner = kit.corner(corner)?.clone();
     kit.apply_env();
-    let cells: Vec<String> = if cells.is_empty() { kit.cells.clone() } else { cells.to_vec() };
+    let cells: Vec<String> = if cells.is_empty() { kit.cells_at(&corner).to_vec() } else { cells.to_vec() };
     let distinct: BTreeSet<String> = cells.iter().map(|cell| kit.full_name(cell)).collect();
     if distinct.len() != cells.len() {
         return Err(Error::Usage(format!("cell list {} names a cell twice", cells.join(","))));

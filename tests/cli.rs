@@ -21,6 +21,8 @@ fn help_on_every_subcommand() {
         ("stamp", &["--kit", "--corner"][..]),
         ("study-extracted", &["--jobs"][..]),
         ("compare", &["--kit"][..]),
+        ("corners", &["--kit", "--cells", "--temps"][..]),
+        ("datasheet", &["--kit", "--cell", "--check", "--committed"][..]),
     ] {
         let output = foldleak(&[command, "--help"]);
         let found = text(&output);
@@ -68,4 +70,15 @@ fn nokit_fails_with_a_clear_error() {
     let output = foldleak(&["compare", "--kit", "nokit"]);
     let found = text(&output);
     assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
+}
+
+#[test]
+fn temperature_list_may_start_with_a_minus() {
+    let output = foldleak(&["corners", "--kit", "nokit", "--temps", "-40 25"]);
+    let found = text(&output);
+    assert!(!output.status.success() && found.contains("unknown kit 'nokit'"), "found: {found}");
+
+    let output = foldleak(&["corners", "--kit", "nokit", "--temps", "-274"]);
+    let found = text(&output);
+    assert!(!output.status.success() && found.contains("-274 C is below -273 C"), "found: {found}");
 }

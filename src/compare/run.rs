@@ -27,6 +27,8 @@ pub struct Comparison {
     /// Every cell at every reference corner, corners in kit.toml order, then cells.
     pub matches: Vec<CellMatch>,
     pub verdict: Verdict,
+    /// Corners added from TEMPS, which are judged by the same rules and never signed off.
+    pub added: Vec<String>,
 }
 
 pub fn results_path(root: &Path, kit: &str, corner: &str, cell: &str) -> PathBuf {
@@ -142,6 +144,7 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Comparison> {
             process: corner.process.clone(),
             temp: corner.temp,
             reference: kit.is_reference(&corner.name),
+            cells: (corner.extra && kit.selected != kit.cells).then(|| kit.selected.clone()),
         })
         .collect();
     let verdict = verdict(&Inputs {
@@ -153,7 +156,8 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Comparison> {
         mapping: &kit.mapping,
         errors: &errors,
     })?;
-    Ok(Comparison { missing: kit.missing_text(), kit: kit.name, run, tables, matches, verdict })
+    let added = kit.corners.iter().filter(|corner| corner.extra).map(|corner| corner.name.clone()).collect();
+    Ok(Comparison { missing: kit.missing_text(), kit: kit.name, run, tables, matches, verdict, added })
 }
 
 // ===========================================================================
@@ -295,6 +299,15 @@ pub fn report_text(comparison: &Comparison) -> String {
     if let Some(statement) = &verdict.statement {
         writeln!(text).unwrap();
         writeln!(text, "Note: {statement}.").unwrap();
+    }
+    if !comparison.added.is_empty() {
+        writeln!(text).unwrap();
+        writeln!(
+            text,
+            "Added from TEMPS and judged by the same rules, oracle-checked where written, never signed off: {}.",
+            comparison.added.join(", ")
+        )
+        .unwrap();
     }
 
     // 4. histogram

@@ -17,6 +17,8 @@ pub struct CornerInfo {
     pub process: String,
     pub temp: f64,
     pub reference: bool,
+    /// Cells characterised at an added corner, when CELLS names fewer than the kit's.
+    pub cells: Option<Vec<String>>,
 }
 
 /// Per-state errors of every cell at every reference corner, by corner then cell.
@@ -94,6 +96,8 @@ enum Status {
     Missed { median: f64, states: usize },
     /// Not written at a reference corner that an unshipped corner needs.
     Needs { missing: Vec<(String, Figure)> },
+    /// Not characterised at an added corner, because CELLS leaves it out.
+    Absent,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -136,6 +140,7 @@ impl Status {
                     missing.iter().map(|(corner, figure)| format!("{corner}: {}", figure.describe())).collect();
                 format!("not written at {}", parts.join("; "))
             }
+            Status::Absent => "not characterised at this corner, because CELLS leaves it out".to_string(),
         }
     }
 }
@@ -253,6 +258,10 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
             )));
         }
         for cell in cells {
+            if corner.cells.as_ref().is_some_and(|chosen| !chosen.contains(cell)) {
+                status.insert((corner.name.clone(), cell.clone()), Status::Absent);
+                continue;
+            }
             let mut missing = Vec::new();
             for reference in &needed {
                 if let Some(figure) = corner_figure.get(&reference.name) {
@@ -312,6 +321,7 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
                             percent(*median),
                             percent(BOUND)
                         ),
+                        Status::Absent => continue,
                         Status::Needs { missing } => {
                             let parts: Vec<String> = missing
                                 .iter()
@@ -392,6 +402,7 @@ mod tests {
                 process: process.to_string(),
                 temp,
                 reference,
+                cells: None,
             })
             .collect()
     }
@@ -559,9 +570,28 @@ mod tests {
     }
 
     #[test]
+    fn cell_that_cells_leaves_out_is_absent_and_not_pending() {
+        let mut corners = corners();
+        let only = |cells: &[&str]| Some(cells.iter().map(|c| c.to_string()).collect::<Vec<String>>());
+        corners.push(CornerInfo { name: "tt_085C_1v80".to_string(), process: "tt".to_string(), temp: 85.0, reference: false, cells: only(&["nand4_1", "buf_8", "inv_1", "nand2_1"]) });
+        corners.push(CornerInfo { name: "tt_090C_1v80".to_string(), process: "tt".to_string(), temp: 90.0, reference: false, cells: only(&["nand4_1", "buf_8", "nand2_1"]) });
+        let (cells, mapping, errors) = (cells(), mapping(), errors(&[0.1], &[]));
+        let inputs = Inputs { kit: KIT, prefix: PREFIX, run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors };
+        let found = verdict(&inputs).unwrap();
+
+        assert_eq!(corner(&found, "tt_085C_1v80").written, CELLS);
+        assert!(corner(&found, "tt_090C_1v80").written.is_empty());
+        assert_eq!(rows(&found), ["sky130_fd_sc_hd:liberty:tt_090C_1v80/present"]);
+        assert_eq!(
+            reason(&found, "sky130_fd_sc_hd:liberty:tt_090C_1v80/present"),
+            "left out: its written cells cannot map a design, no inverter (sky130_fd_sc_hd__inv_1, not characterised at this corner, because CELLS leaves it out) (foldleak 0.1.0 compare, ngspice-45)"
+        );
+    }
+
+    #[test]
     fn unshipped_corner_without_a_reference_corner_fails() {
         let mut corners = corners();
-        corners.push(CornerInfo { name: "hh_077C_1v70".to_string(), process: "hh".to_string(), temp: 77.0, reference: false });
+        corners.push(CornerInfo { name: "hh_077C_1v70".to_string(), process: "hh".to_string(), temp: 77.0, reference: false, cells: None });
         let (cells, mapping, errors) = (cells(), mapping(), errors(&[0.1], &[]));
         let inputs = Inputs { kit: KIT, prefix: PREFIX, run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors };
         let err = verdict(&inputs).unwrap_err().to_string();

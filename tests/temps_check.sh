@@ -1,0 +1,187 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# temps_check.sh    corners added from CELLS and TEMPS
+# ------------------------------------------------------------------------------
+
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+binary=target/release/foldleak
+begin=$(date +%s.%N)
+
+fail_early() {
+  echo "temps_check: $1" >&2
+  exit 1
+}
+
+for tool in make cp find grep sed cmp awk; do
+  command -v "$tool" > /dev/null || fail_early "$tool not found"
+done
+[ -n "${PDK_ROOT:-}" ]                    || fail_early "PDK_ROOT is not set"
+[ -x "$root/$binary" ]                    || fail_early "no $binary in $root, run make first"
+[ -f "$root/build/lib/sg13g2_stdcell/written.txt" ] || fail_early "no build/lib in $root, run make first"
+
+work=$(mktemp -d /tmp/temps_check.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+copy=$work/tree
+
+source "$(dirname "$0")/record.sh"
+record_logs=$work
+
+# ---- helpers -----------------------------------------------------------------
+
+# make in the copy, apart from any make that runs this script
+copy_make() {
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$copy" "$@"
+}
+
+# written cells of a corner in the kit comparison's report, or "none"
+written_at() {
+  awk -v corner="$2" '$1 == corner && ($2 == "yes" || $2 == "no") { $1 = ""; $2 = ""; sub(/^ +/, ""); print; exit }' \
+    "$copy/build/reports/compare_$1.txt"
+}
+
+run_folders() {
+  find "$copy/build/run" -mindepth 3 -maxdepth 3 -type d | wc -l
+}
+
+# ---- copy of the project -----------------------------------------------------
+
+mkdir -p "$copy/target/release"
+find "$root" -mindepth 1 -maxdepth 1 ! -name .git ! -name target ! -name .cargo-home \
+  -exec cp -a {} "$copy/" \; || fail_early "cannot copy $root"
+cp -a "$root/$binary" "$copy/$binary" || fail_early "cannot copy $binary"
+copy_make -q "$binary" || fail_early "$binary is older than its sources, run make first"
+
+# ---- malformed lists ---------------------------------------------------------
+
+folders=$(run_folders)
+fragment=$(cat "$copy/build/corners/corners.mk" 2> /dev/null)
+while IFS='|' read -r name cells temps expected; do
+  copy_make -j3 all CELLS="$cells" TEMPS="$temps" > "$work/$name.out" 2>&1
+  status=$?
+  if [ "$status" -eq 0 ]; then
+    record "$name" bad "make passed CELLS='$cells' TEMPS='$temps'"
+  elif ! grep -qF -- "$expected" "$work/$name.out"; then
+    record "$name" bad "no '$expected' in the output"
+  elif grep -qF "characterise --kit" "$work/$name.out" || [ "$(run_folders)" -ne "$folders" ]; then
+    record "$name" bad "a worker started"
+  elif [ "$(cat "$copy/build/corners/corners.mk" 2> /dev/null)" != "$fragment" ]; then
+    record "$name" bad "build/corners/corners.mk changed"
+  else
+    record "$name" ok ""
+  fi
+done << 'EOF'
+temps_word||25 hot|'hot' is not a temperature in C
+temps_repeated||85 25 85|85 C is given twice
+temps_below_limit||-274|-274 C is below -273 C
+cells_unknown|nand4_1 nand5_1|85|nand5_1 is a cell of no kit.toml
+EOF
+
+# ---- one added temperature ---------------------------------------------------
+
+copy_make -j3 all TEMPS=85 > "$work/added.out" 2>&1
+status=$?
+if [ "$status" -eq 0 ]; then
+  record added ok ""
+else
+  record added bad "make all TEMPS=85 exited $status"
+fi
+
+# every cell characterised at 85 C on both kits, none marked as an extrapolation
+missing=""
+for entry in sky130_fd_sc_hd/tt_085C_1v80 sg13g2_stdcell/typ_1p20V_85C; do
+  kit=${entry%/*}
+  for cell in $(sed -n 's/^cells *= *\[\(.*\)\]/\1/p' "$copy/kits/$kit/kit.toml" | tr -d '",'); do
+    path=$copy/build/run/$entry/$cell/results.json
+    grep -qE '"extrapolated": *false' "$path" 2> /dev/null || missing+=" $entry/$cell"
+  done
+done
+if [ -z "$missing" ]; then
+  record added_characterised ok ""
+else
+  record added_characterised bad "no record at 85 C, or one marked as an extrapolation:$missing"
+fi
+
+# sg13g2 writes it as it writes typ_1p20V_25C, the one reference corner it needs
+added=$(written_at sg13g2_stdcell typ_1p20V_85C)
+needed=$(written_at sg13g2_stdcell typ_1p20V_25C)
+if [ -n "$added" ] && [ "$added" = "$needed" ] &&
+   [ -f "$copy/build/lib/sg13g2_stdcell/foldleak_sg13g2_stdcell__typ_1p20V_85C.lib" ] &&
+   grep -qx typ_1p20V_85C "$copy/build/lib/sg13g2_stdcell/written.txt"; then
+  record sg13g2_85_written ok ""
+else
+  record sg13g2_85_written bad "written '$added', at typ_1p20V_25C '$needed'"
+fi
+
+# sky130 leaves it out, because tt_025C_1v80 and tt_100C_1v80 write nothing
+added=$(written_at sky130_fd_sc_hd tt_085C_1v80)
+needed="$(written_at sky130_fd_sc_hd tt_025C_1v80) $(written_at sky130_fd_sc_hd tt_100C_1v80)"
+if [ "$added" = none ] && [ "$needed" = "none none" ] &&
+   grep -q '^sky130_fd_sc_hd:liberty:tt_085C_1v80/present .*cannot map a design' "$copy/build/reports/compare_sky130_fd_sc_hd.txt" &&
+   [ ! -e "$copy/build/lib/sky130_fd_sc_hd/foldleak_sky130_fd_sc_hd__tt_085C_1v80.lib" ]; then
+  record sky130_85_left_out ok ""
+else
+  record sky130_85_left_out bad "written '$added', at tt_025C_1v80 and tt_100C_1v80 '$needed'"
+fi
+
+# sign-off lists untouched; assemble held the locked corners to them in the make above
+changed=""
+for file in signoff/pending signoff/sky130_fd_sc_hd.toml signoff/sg13g2_stdcell.toml spec/sky130_fd_sc_hd.limits.toml spec/sg13g2_stdcell.limits.toml; do
+  cmp -s "$root/$file" "$copy/$file" || changed+=" $file"
+done
+if [ -z "$changed" ]; then
+  record signoff_lists_kept ok ""
+else
+  record signoff_lists_kept bad "changed:$changed"
+fi
+
+# both datasheets draw 85 C, the sg13g2 one as written and on its records
+sheets=$copy/build/datasheets
+if grep -q '"typ_1p20V_85C (85 C) W"' "$sheets/sg13g2_stdcell/nand4_1.csv" 2> /dev/null &&
+   grep -q '"tt_085C_1v80 (85 C) W, not written"' "$sheets/sky130_fd_sc_hd/nand4_1.csv" 2> /dev/null &&
+   (cd "$copy" && "$binary" datasheet --kit sg13g2_stdcell --cell nand4_1 --check) > "$work/added_sheet.out" 2>&1 &&
+   grep -qF "at typ_1p20V_m40C, typ_1p20V_25C, typ_1p20V_85C, typ_1p20V_125C, typ_1p20V_150C" "$work/added_sheet.out"; then
+  record added_sheet ok ""
+else
+  record added_sheet bad "85 C missing from a datasheet, or the drawing misses its records"
+fi
+
+# oracle on the added library alone; make oracle would check every written corner
+report=build/reports/oracle_sg13g2_stdcell_typ_1p20V_85C.txt
+copy_make -j3 "$report" TEMPS=85 > "$work/added_oracle.out" 2>&1
+status=$?
+if [ "$status" -eq 0 ] && [ -f "$copy/$report" ] && grep -qF "oracle --kit sg13g2_stdcell --corner typ_1p20V_85C" "$work/added_oracle.out"; then
+  record added_oracle ok ""
+else
+  record added_oracle bad "make oracle TEMPS=85 exited $status"
+fi
+
+# ---- fewer cells -------------------------------------------------------------
+
+# Without inv_1 and nand2_1 the added corner cannot map a design, so it is left out.
+copy_make -j3 all CELLS=nand4_1 TEMPS=85 > "$work/fewer.out" 2>&1
+status=$?
+sheets_drawn=$(find "$copy/build/datasheets" -name '*.svg' -newer "$work/added.out" | wc -l)
+if [ "$status" -eq 0 ] && [ "$(written_at sg13g2_stdcell typ_1p20V_85C)" = none ] &&
+   grep -q '^sg13g2_stdcell:liberty:typ_1p20V_85C/present .*no inverter (sg13g2_inv_1, not characterised at this corner' \
+     "$copy/build/reports/compare_sg13g2_stdcell.txt" &&
+   [ "$sheets_drawn" -eq 2 ]; then
+  record fewer_cells ok ""
+else
+  record fewer_cells bad "exit status $status, typ_1p20V_85C writes '$(written_at sg13g2_stdcell typ_1p20V_85C)', $sheets_drawn datasheets drawn"
+fi
+
+# ---- defaults again ----------------------------------------------------------
+
+copy_make -j3 all > "$work/defaults.out" 2>&1
+status=$?
+if [ "$status" -eq 0 ] && ! grep -q 85C "$copy/build/lib/sg13g2_stdcell/written.txt" &&
+   ! grep -q 85C "$copy/build/reports/compare_sg13g2_stdcell.txt"; then
+  record defaults_again ok ""
+else
+  record defaults_again bad "exit status $status, or an 85 C corner is still listed"
+fi
+
+echo "$passed passed, $failed failed, $(awk -v a="$begin" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }') s"
+[ "$failed" -eq 0 ]
