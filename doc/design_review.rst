@@ -908,3 +908,47 @@ fail once rule 1 has removed the failing cells (row K1 of section 8 says the
 same), and measured sg13g2 nand4_1 pin A at 2.32 fF with the other inputs low
 against 3.75 fF with them high, where the kit gives 2.87 fF. No bound of the
 specification applies to the second.
+
+12. Datasheets and the cell and temperature lists
+=================================================
+
+The datasheets of the plan's section 8.1 are built as ``foldleak datasheet``,
+and ``CELLS`` and ``TEMPS`` add typical corners as the README's section 5.1
+describes. The row below takes finding 13 of the second review of the plan,
+with what was built and the tests that cover it. Figures are from the sheets
+that ``make`` drew on this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - 13
+     - The least state of nand4_1 on sky130 tt_n40C_1v80 is chosen among
+       eight states within 0.5% of each other, under the solver's
+       resolution. No 25 C corner is written for a 150 to 25 C ratio.
+       Three lines for a 64-state cell lose the per-state view.
+     - medium
+     - Worst and least are chosen in one place (``extremes`` in
+       ``results.json``, ``src/extremes.rs``): states within the re-solve
+       bound of either are tied and the first in enumeration order is named.
+       The sheet names them at its hottest corner and lists their ties. The
+       ratio is the hottest over the coolest corner drawn, both named. sky130
+       writes no typical corner, so its sheets draw the characterised
+       corners and say in the drawing that they are not written. Every state
+       is drawn as a thin line (64 on mux4_1, 32 on sdfxtp_1), with the
+       worst, the least and the mean heavier.
+     - ``extremes::tests`` (``just_inside_and_just_outside_the_resolve_bound``,
+       ``a_tie_goes_to_the_first_state_in_enumeration_order``,
+       ``unequal_values_in_both_orders``);
+       ``datasheet::tests::csv_names_the_ratio_corners_and_marks_extrapolation``,
+       ``kit_that_writes_no_corner_draws_its_characterised_corners_marked``
+       and ``plotted_value_reads_back_from_the_svg``;
+       ``datasheet::readback::tests::factor_of_ten_is_caught`` and
+       ``swapped_axis_is_caught``; ``make test`` (``reports-check``) reads
+       every sheet back against its records, mux4_1 and sdfxtp_1 included,
+       and holds the two samples under ``datasheets/`` to the rebuilt ones.
