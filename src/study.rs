@@ -549,14 +549,32 @@ fn simulate(task: &Task, program: &Path) -> Run {
     run
 }
 
+/// Keeps the combinational cells of the kit. A latch or flip-flop needs its stored
+/// value set and a three-state cell its output held, which the study's decks do
+/// not do, so their figures would mean nothing.
+fn studied_cells(kit: &mut Kit) -> Result<()> {
+    let library = read(&kit.liberty).map_err(|e| Error::Kit(format!("kit {} Liberty {}: {e}", kit.name, kit.liberty.display())))?;
+    let mut kept = Vec::new();
+    for short in &kit.cells {
+        let full = kit.full_name(short);
+        let cell = library.cell(&full).ok_or_else(|| Error::Kit(format!("kit {} Liberty has no cell {full}", kit.name)))?;
+        if crate::characterise::kind(cell)? == crate::characterise::Kind::Combinational {
+            kept.push(short.clone());
+        }
+    }
+    kit.cells = kept;
+    Ok(())
+}
+
 /// Extracts the kit's cells with signoff, then runs one batch deck per cell,
 /// corner and netlist through the oracle's renderer and runner, `jobs` at a time.
 pub fn run(root: &Path, jobs: usize) -> Result<Study> {
     if jobs == 0 {
         return Err(Error::Usage("--jobs must be at least 1".to_string()));
     }
-    let kit = Kit::load(root, KIT)?;
+    let mut kit = Kit::load(root, KIT)?;
     kit.apply_env();
+    studied_cells(&mut kit)?;
     if kit.reference != CORNERS {
         return Err(Error::Check(format!("kit {} reference corners {:?} differ from the study's {CORNERS:?}", kit.name, kit.reference)));
     }

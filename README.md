@@ -109,7 +109,7 @@ Each left-out cell or corner is given as a pending row (`KIT:liberty:FULLCELL/CO
 
 `foldleak audit --kit KIT` reads only the kit's own files (its Liberty files, its cell netlist and the files of its tt model section), so that a miss in the kit comparison can be traced to the table. Every `.lib` file in the folder of the kit's Liberty header is named by its operating conditions and `nom_*` attributes, and a file whose name does not end in its conditions fails. A CCS noise copy beside its plain twin is skipped. Each slow or fast table is set against every typical table at the same temperature for the cells of `kit.toml`, state by state on logic values, with output literals dropped. A kit with no such pair, such as sg13g2, whose typical tables are at 25 C only, is reported as such, and no tables are compared across temperatures. For every inverter (`inv_N`) of each typical table the report gives the leakage with the input high, the drawn PMOS width and the least-squares slope of log leakage against log width. The width is w times m over the p-channel devices. w is taken as the total over the fingers, as sg13g2's model wrapper uses it, and the netlist's lengths are scaled by any `.option scale` in the files of the kit's tt model section. The audit passes no judgement and fails only when it cannot run, for example on an unreadable file, a state that matches no state or two, or a netlist line it cannot read.
 
-`foldleak study-extracted --jobs N` repeats the oracle's runs of the sky130 cells on Magic-extracted netlists beside the kit's plain ones, at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ff_n40C_1v95. It first runs `signoff extract signoff/sky130_fd_sc_hd.toml CELLS -j 1 --out build/study/extract --to build/study/extracted` from the project root, then renders and runs one oracle deck per cell, corner and netlist with the kit's options. Its text gives the median ratio of extracted to plain power per cell and corner, and for the states that differ most, the change in every source's current and the source that carries it. Both netlists are also set against the kit's table of each reference corner through the kit comparison's own matching. For each cell and corner the text gives the median error and the median ratio to the kit of the plain netlist, of the written flow as `foldleak compare` finds it and of the extracted netlist, with the pooled medians of each corner. A state that the matching turns down, such as one at or below zero power, is listed with the reason and gives no figure. Every plain median ratio is held against the written flow's, and a difference of more than 5% is listed. The figures of the shared study *sky130 shipped leakage against the open models* (section 2) are set beside ours, and each counts as reproduced within 5%. The kit's tables and the written flow's records are read before the first run, and a missing one fails the study. A run with any line that the session rejects, stepping and the pseudo-transient operating point included, is listed as failed with its log and the kinds of trouble it printed. It has no value, and a corner that holds it is not pooled. `make study` makes the sky130 comparison first, then runs the study and copies its text to `reports/study_extracted_sky130.txt`. The libraries are written from the plain netlists.
+`foldleak study-extracted --jobs N` repeats the oracle's runs of the combinational sky130 cells on Magic-extracted netlists beside the kit's plain ones, at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ff_n40C_1v95. It first runs `signoff extract signoff/sky130_fd_sc_hd.toml CELLS -j 1 --out build/study/extract --to build/study/extracted` from the project root, then renders and runs one oracle deck per cell, corner and netlist with the kit's options. Its text gives the median ratio of extracted to plain power per cell and corner, and for the states that differ most, the change in every source's current and the source that carries it. Both netlists are also set against the kit's table of each reference corner through the kit comparison's own matching. For each cell and corner the text gives the median error and the median ratio to the kit of the plain netlist, of the written flow as `foldleak compare` finds it and of the extracted netlist, with the pooled medians of each corner. A state that the matching turns down, such as one at or below zero power, is listed with the reason and gives no figure. Every plain median ratio is held against the written flow's, and a difference of more than 5% is listed. The figures of the shared study *sky130 shipped leakage against the open models* (section 2) are set beside ours, and each counts as reproduced within 5%. The kit's tables and the written flow's records are read before the first run, and a missing one fails the study. A run with any line that the session rejects, stepping and the pseudo-transient operating point included, is listed as failed with its log and the kinds of trouble it printed. It has no value, and a corner that holds it is not pooled. `make study` makes the sky130 comparison first, then runs the study and copies its text to `reports/study_extracted_sky130.txt`. The libraries are written from the plain netlists. Latches, flip-flops and three-state cells are not studied, because the study's decks set no stored value and hold no output. The committed text was made when the kit's cells were nand4_1, buf_8, inv_1 and nand2_1, and it has not been run again since mux4_1 joined them.
 
 The Liberty reader is a small hand parser, not the `liberty-db` crate (0.17.5), which was tried first on both kits' typical files and on a hand-written library. `liberty-db` read the units and leakage values of both kits correctly, but it read `value : zz` as 0 without an error, dropped a `leakage_power_unit` of `"1fW"` without an error, rewrote `when` and `function` strings into its own form, and raised the release build of the crate from 43 s to 3 min 51 s. The hand parser reads every Liberty file of both kits, fails on a malformed value with its line, and counts an unknown attribute as a warning.
 
