@@ -17,7 +17,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation signoff pending samples reports reports-check study settle check-cells FORCE
+.PHONY: all help test unit oracle mapping oracle-reports mapping-reports extrapolation power design signoff pending samples reports reports-check study settle check-cells FORCE
 
 # cells and reference corners in kit.toml order
 cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -34,6 +34,8 @@ $(foreach k,$(KITS),$(eval WRITTEN_$(k) := $(shell cat $(call written_of,$(k)) 2
 WRITTEN  := $(foreach k,$(KITS),$(call written_of,$(k)))
 ORACLES  := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/oracle_$(k)_$(c).txt))
 MAPPINGS := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/mapping_$(k)_$(c).txt))
+POWERS   := $(foreach k,$(KITS),build/reports/power_$(k).txt)
+DESIGNS  := $(foreach k,$(KITS),build/reports/design_$(k).txt)
 SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
 all: $(WRITTEN)
@@ -41,10 +43,13 @@ all: $(WRITTEN)
 help:
 	@echo "make                every kit and corner characterised, compared with the kit's tables,"
 	@echo "                    and the libraries that pass written (build/lib/KIT/)"
-	@echo "make test           unit tests, oracle, mapping, extrapolation marks and both signoff runs"
+	@echo "make test           unit tests, oracle, mapping, extrapolation marks, power and design"
+	@echo "                    checks and both signoff runs"
 	@echo "make oracle         direct-op check of every written library"
 	@echo "make mapping        Yosys mapping of designs/mapdemo.v onto every library"
 	@echo "make extrapolation  extrapolation mark of every sg13g2 output at 125 and 150 C"
+	@echo "make power          OpenSTA report_power of designs/leakdemo.v against foldleak power"
+	@echo "make design         designs/leakdemo.v on every library against a flattened op"
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
 	@echo "make samples        refresh the Liberty samples under liberty/ from build/lib"
@@ -116,6 +121,25 @@ mapping-reports: $(MAPPINGS)
 
 extrapolation: oracle mapping
 	bash tests/extrapolation_check.sh
+
+# ---- design-level checks ----
+
+# Both checks read build/lib/KIT/written.txt when they run, so they need no make
+# of their own. A kit that writes no library gets a report that says so.
+build/design/%/mapped.txt: build/lib/%/written.txt $(FOLDLEAK) designs/leakdemo.v synth/leakdemo.tcl kits/%/design.toml kits/%/leakdemo_map.v
+	$(FOLDLEAK) map-design --kit $*
+
+build/reports/power_%.txt: build/design/%/mapped.txt sta/leakage.tcl designs/leakdemo.probabilities
+	$(FOLDLEAK) power-check --kit $*
+
+build/reports/design_%.txt: build/design/%/mapped.txt kits/%/design.sp designs/leakdemo.vectors
+	$(FOLDLEAK) design --kit $*
+
+power: $(POWERS)
+	bash tests/power_check.sh
+
+design: $(DESIGNS)
+	bash tests/design_check.sh
 
 signoff/%.run: all
 	$(SIGNOFF) run signoff/$*.toml
@@ -201,7 +225,7 @@ settle: $(foreach k,$(KITS),reports/settle_$(k).txt)
 
 # stages in order, each with its wall time
 test: all
-	@for stage in unit "oracle mapping" extrapolation reports-check signoff; do \
+	@for stage in unit "oracle mapping" extrapolation "power design" reports-check signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s"; \

@@ -908,3 +908,80 @@ fail once rule 1 has removed the failing cells (row K1 of section 8 says the
 same), and measured sg13g2 nand4_1 pin A at 2.32 fF with the other inputs low
 against 3.75 fF with them high, where the kit gives 2.87 fF. No bound of the
 specification applies to the second.
+
+12. OpenSTA power and the design check
+======================================
+
+The OpenSTA power check and the design check of the plan's sections 9.3 and
+9.4 are built. The rows below give the findings of the shared review that bear
+on them, and row A4 of section 11, each with what was built and the tests that
+cover it. Figures are from sg13g2 libraries of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - 5
+     - ``foldleak power`` reading the same library as OpenSTA hides a wrong
+       pg pin or unit: a group on ``related_pg_pin : VSS`` is dropped by
+       both.
+     - medium
+     - ``foldleak power`` reads each cell's ``results.json`` (watts, and the
+       writer's own mean for the probability no state covers) and never a
+       library. OpenSTA reads the written library. OpenSTA 3.1.0 was seen to
+       drop a group on VSS and charge its probability at
+       ``cell_leakage_power``.
+     - ``power::tests::two_instances_by_hand``,
+       ``unequal_probabilities_in_both_orders`` and
+       ``missing_garbled_or_foreign_results_fail``. ``tests/power_check.sh``:
+       inv_1's state !A on VSS (4.0% at typ_1p20V_m40C), a leakage unit of
+       1nW, and state A scaled by 1.02, 1.011 and 0.989 fail, 1.009 passes.
+       ``make power`` at three sets on every written corner.
+   * - 7
+     - The design named kit cells, and sg13g2 has no scan flip-flop without
+       reset.
+     - medium
+     - ``leak_buf`` and ``leak_tribuf`` are bound to buf_8 and ebufn_2 by
+       ``kits/KIT/leakdemo_map.v``, and ``dfflibmap`` maps the latch. The
+       design has no scan flip-flop, because no library writes one, and the
+       reports name it.
+     - ``make design`` and ``make power`` on every sg13g2 corner. sky130
+       writes no library, so its reports say that nothing was judged.
+       ``foldleak:part:design_scan_flip_flop``.
+   * - 12
+     - OpenSTA takes a latch's Q from D and a combinational output at 0.5 in
+       a library without arcs.
+     - high
+     - ``sta/leakage.tcl`` sets every pin of every instance (inputs, Q and
+       Z included) from the file that ``foldleak power`` reads, where
+       ``foldleak probabilities`` gives each net its exact probability with
+       the inputs and stored values independent. Unset, OpenSTA charged
+       inv_1 behind nand4_1 at its 0.5 mean (2.43 nW against 3.48 nW at
+       typ_1p20V_125C) and took dlhq_1's Q at P(D).
+     - ``tests/power_check.sh``: ``latch_given`` (D 0.3, GATE 0.8, Q 0.36)
+       and ``latch_swapped`` (D 0.8, GATE 0.3, Q 0.66), ``nand4_chain`` at
+       0.3, 0.8, 0.6 and 0.1. ``power::tests::propagated_probabilities_by_hand``.
+   * - A4
+     - A corner written without its latch or three-state cell would stop the
+       design check on an unmapped cell.
+     - medium
+     - The latch and the three-state bus are compiled in by a define from
+       ``kits/KIT/design.toml`` only where the library holds the cell. A
+       vector column of a left-out function is tied and named in the report.
+     - ``tests/design_check.sh`` (a library without dlhq_1 and ebufn_2 maps,
+       and fails with the bus compiled in);
+       ``design::tests::functions_follow_the_cells_a_library_holds`` and
+       ``column_of_a_left_out_function_is_noted``.
+   * - D1
+     - The flattened design with every input high at typ_1p20V_m40C fell
+       into gmin stepping with only the bus set by ``.nodeset``.
+     - medium
+     - Every net that a cell drives starts at its logic level by
+       ``.nodeset``. No option of the kit was changed.
+     - ``make design`` at every sg13g2 corner, where a stepping line fails
+       the run.

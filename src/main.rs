@@ -11,7 +11,7 @@ use clap::{Parser, Subcommand};
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::Kit;
 use foldleak::liberty::write;
-use foldleak::{assemble, characterise, compare, oracle, stamp, storage, study};
+use foldleak::{assemble, characterise, compare, design, netlist, oracle, power, stamp, storage, study};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -89,6 +89,52 @@ enum Command {
         /// Hold after the last move of each sequence, in seconds
         #[arg(long, default_value_t = 1.0)]
         hold: f64,
+    },
+    /// Map designs/leakdemo.v onto every written library of the kit with Yosys
+    MapDesign {
+        #[arg(long)]
+        kit: String,
+    },
+    /// Hold each written library's state sum of the mapped design to a flattened op
+    Design {
+        #[arg(long)]
+        kit: String,
+    },
+    /// Probability of every net of a mapped netlist from one set of input probabilities
+    Probabilities {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Table of probability sets (designs/leakdemo.probabilities)
+        #[arg(long)]
+        inputs: PathBuf,
+        #[arg(long)]
+        set: String,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Leakage of a mapped netlist from results.json; with --lib, held to OpenSTA within 1%
+    Power {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        netlist: PathBuf,
+        #[arg(long)]
+        probabilities: PathBuf,
+        /// Library that OpenSTA reads
+        #[arg(long)]
+        lib: Option<PathBuf>,
+        /// Folder of OpenSTA's report and log (default build/power/KIT/CORNER/adhoc)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// OpenSTA check of every written library of the kit at each probability set
+    PowerCheck {
+        #[arg(long)]
+        kit: String,
     },
     /// Study of the sky130 cells on signoff's extracted netlists beside the plain ones
     StudyExtracted {
@@ -179,6 +225,64 @@ fn run() -> Result<()> {
             let path = storage::write_measured(&root, &measured, &cell)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
             Ok(())
+        }
+        Command::MapDesign { kit } => {
+            let path = design::map_kit(&root, &build, &kit)?;
+            print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
+            Ok(())
+        }
+        Command::Design { kit } => {
+            let report = design::run(&root, &build, &kit)?;
+            let path = design::write_report(&build, &report)?;
+            print!("{}", design::report_text(&report));
+            if report.pass() {
+                Ok(())
+            } else {
+                Err(Error::Check(format!("design check misses on {kit}, see {}", path.display())))
+            }
+        }
+        Command::Probabilities { kit, netlist, inputs, set, out } => {
+            let kit = Kit::load(&root, &kit)?;
+            let parsed = netlist::read(&netlist)?;
+            let table = design::read_table(&inputs)?;
+            for note in power::write_set(&kit, &parsed, &table, &set, &out)? {
+                println!("note: {note}");
+            }
+            println!("{} written", out.display());
+            Ok(())
+        }
+        Command::Power { kit, corner, netlist, probabilities, lib, out } => {
+            let kit = Kit::load(&root, &kit)?;
+            kit.corner(&corner)?;
+            let parsed = netlist::read(&netlist)?;
+            let given = power::read_probabilities(&probabilities)?;
+            let expected = power::expected(&build, &kit, &corner, &parsed, &given)?;
+            let Some(lib) = lib else {
+                for instance in &expected.instances {
+                    println!("{:<10} {:<28} {:>14.6e}  covered {:.6}", instance.instance, instance.cell, instance.power_w, instance.covered);
+                }
+                println!("{:<10} {:<28} {:>14.6e}", "total", "", expected.total_w);
+                return Ok(());
+            };
+            let folder = out.unwrap_or_else(|| build.join("power").join(&kit.name).join(&corner).join("adhoc"));
+            let opensta = power::run_opensta(&root, &lib, &netlist, &parsed.module, &probabilities, &folder)?;
+            let compared = power::compare(&expected, &opensta)?;
+            print!("{}", power::compared_text(&compared));
+            if compared.pass() {
+                Ok(())
+            } else {
+                Err(Error::Check(format!("OpenSTA differs from foldleak power by more than {} % on {}", power::BOUND * 100.0, lib.display())))
+            }
+        }
+        Command::PowerCheck { kit } => {
+            let report = power::run(&root, &build, &kit)?;
+            let path = power::write_report(&build, &report)?;
+            print!("{}", power::report_text(&report));
+            if report.pass() {
+                Ok(())
+            } else {
+                Err(Error::Check(format!("OpenSTA check misses on {kit}, see {}", path.display())))
+            }
         }
         Command::StudyExtracted { jobs } => {
             let found = study::run(&root, jobs)?;

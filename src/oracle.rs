@@ -595,7 +595,7 @@ pub fn parse_output(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<f64>> 
 
 /// Every output line goes through the session's classifier, marked with its
 /// stream as SendChar marks it, so that any stderr line fails.
-fn check_lines(stdout: &str, stderr: &str) -> std::result::Result<(), String> {
+pub fn check_lines(stdout: &str, stderr: &str) -> std::result::Result<(), String> {
     let marked = stdout.lines().map(|line| ("stdout", line)).chain(stderr.lines().map(|line| ("stderr", line)));
     for (stream, line) in marked {
         if let Some(reason) = trouble(&format!("{stream} {line}")) {

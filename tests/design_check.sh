@@ -1,0 +1,112 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# design_check.sh    cases of the design mapping with functions left out
+# ------------------------------------------------------------------------------
+
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+kit=sg13g2_stdcell
+script=$root/synth/leakdemo.tcl
+
+for tool in yosys awk grep; do
+  if ! command -v "$tool" > /dev/null; then
+    echo "design_check: $tool not found" >&2
+    exit 1
+  fi
+done
+
+corner=$(head -n 1 "$root/build/lib/$kit/written.txt" 2> /dev/null)
+if [ -z "$corner" ]; then
+  echo "design_check: $kit writes no library (build/lib/$kit/written.txt), so no case can run" >&2
+  exit 1
+fi
+lib=$root/build/lib/$kit/foldleak_${kit}__$corner.lib
+if [ ! -f "$lib" ]; then
+  echo "design_check: $lib is missing" >&2
+  exit 1
+fi
+
+work=$(mktemp -d /tmp/design_check.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+
+source "$(dirname "$0")/record.sh"
+record_logs=$work
+
+# ---- helpers -----------------------------------------------------------------
+
+# copy of the library without the named cells
+without() {
+  local out=$1
+  shift
+  awk -v names="$*" '
+    BEGIN { split(names, list, " "); for (i in list) drop["cell (sg13g2_" list[i] ")"] = 1 }
+    !skipping {
+      for (name in drop) {
+        if (index($0, name)) { skipping = 1; depth = 0; found++ }
+      }
+    }
+    skipping {
+      depth += gsub(/\{/, "{") - gsub(/\}/, "}")
+      if (depth == 0 && index($0, "}")) skipping = 0
+      next
+    }
+    { print }
+    END { if (found != split(names, list, " ")) exit 1 }
+  ' "$lib" > "$out"
+}
+
+# one run of leakdemo.tcl, exit status in $status
+map() {
+  local name=$1 library=$2 defines=$3
+  env LIB="$library" DESIGN="$root/designs/leakdemo.v" MAP="$root/kits/$kit/leakdemo_map.v" \
+    TOP=leakdemo DEFINES="$defines" OUT="$work/$name.v" REPORT="$work/$name.stat" \
+    yosys -q -l "$work/$name.log" -c "$script" < /dev/null > "$work/$name.out" 2>&1
+  status=$?
+}
+
+# ---- cases -------------------------------------------------------------------
+
+# every function compiled in maps onto the written library
+map full "$lib" "LEAK_LATCH LEAK_TRIBUF"
+if [ "$status" -ne 0 ]; then
+  record full bad "exit status $status, expected 0"
+elif [ "$(grep -c 'sg13g2_ebufn_2 ' "$work/full.v")" -ne 2 ] || ! grep -q 'sg13g2_dlhq_1 ' "$work/full.v"; then
+  record full bad "mapped netlist lacks two ebufn_2 or the dlhq_1"
+else
+  record full ok ""
+fi
+
+# a library without the latch and the three-state buffer maps with both left out
+if ! without "$work/lean.lib" dlhq_1 ebufn_2; then
+  record left_out bad "dlhq_1 or ebufn_2 not found in $lib"
+else
+  map left_out "$work/lean.lib" ""
+  if [ "$status" -ne 0 ]; then
+    record left_out bad "exit status $status, expected 0"
+  elif grep -qE 'sg13g2_(dlhq_1|ebufn_2) ' "$work/left_out.v"; then
+    record left_out bad "mapped netlist still holds dlhq_1 or ebufn_2"
+  else
+    record left_out ok ""
+  fi
+
+  # the same library with the three-state bus compiled in cannot map
+  map unbound "$work/lean.lib" "LEAK_TRIBUF"
+  if [ "$status" -eq 0 ]; then
+    record unbound bad "exit status 0, expected a failure on sg13g2_ebufn_2"
+  elif ! grep -q "sg13g2_ebufn_2" "$work/unbound.out"; then
+    record unbound bad "exit status $status without naming sg13g2_ebufn_2"
+  else
+    record unbound ok ""
+  fi
+fi
+
+map garbled_define "$lib" "LEAK_LATCH latch"
+if [ "$status" -ne 0 ] && grep -qF "define latch is not LEAK_ and capitals" "$work/garbled_define.out"; then
+  record garbled_define ok ""
+else
+  record garbled_define bad "exit status $status without 'define latch is not LEAK_ and capitals'"
+fi
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
