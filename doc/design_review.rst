@@ -965,7 +965,8 @@ cover it. Figures are from sg13g2 libraries of this release.
        typ_1p20V_125C) and took dlhq_1's Q at P(D).
      - ``tests/power_check.sh``: ``latch_given`` (D 0.3, GATE 0.8, Q 0.36)
        and ``latch_swapped`` (D 0.8, GATE 0.3, Q 0.66), ``nand4_chain`` at
-       0.3, 0.8, 0.6 and 0.1. ``power::tests::propagated_probabilities_by_hand``.
+       0.3, 0.8, 0.6 and 0.1. ``power::tests::propagated_probabilities_by_hand``
+       and ``latch_output_probability_by_hand`` (both orders).
    * - A4
      - A corner written without its latch or three-state cell would stop the
        design check on an unmapped cell.

@@ -827,6 +827,12 @@ mod tests {
     pin (Y) { direction : output; function : "!A"; }
     pin (A) { direction : input; }
   }
+  cell (lat) {
+    latch ("IQ", "IQN") { data_in : "D"; enable : "G"; }
+    pin (Q) { direction : output; function : "IQ"; }
+    pin (D) { direction : input; }
+    pin (G) { direction : input; clock : true; }
+  }
 }
 "#,
         )
@@ -853,6 +859,21 @@ mod tests {
         assert_eq!(found[design.net_index("y").unwrap()], Some(0.0));
         assert!(propagate(&design, &[0.5; 3]).is_err(), "three probabilities for four inputs passed");
         assert!(propagate(&design, &[0.5, 0.5, 0.5, 1.5]).is_err(), "a probability of 1.5 passed");
+    }
+
+    #[test]
+    fn latch_output_probability_by_hand() {
+        // Q follows D while G is high and holds q otherwise:
+        //   0.8 * 0.3 + 0.2 * 0.6 = 0.36, and with D and G swapped 0.3 * 0.8 + 0.7 * 0.6 = 0.66
+        let text = "module top(d, g, q);\n input d; input g; output q;\n lat u0 (.D(d), .G(g), .Q(q));\nendmodule\n";
+        let netlist = netlist::parse(text).unwrap();
+        let design = Design::new(&netlist, &design::models(&library(), &netlist).unwrap(), "made-up").unwrap();
+        assert_eq!(design.free_names(), ["d", "g", "q"]);
+        let q = design.net_index("q").unwrap();
+        for (given, expected) in [([0.3, 0.8, 0.6], 0.36), ([0.8, 0.3, 0.6], 0.66)] {
+            let found = propagate(&design, &given).unwrap()[q].unwrap();
+            assert!((found - expected).abs() < 1e-12, "D {} G {}: Q at {found}, expected {expected}", given[0], given[1]);
+        }
     }
 
     #[test]

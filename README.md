@@ -129,7 +129,7 @@ Note that OpenSTA 3.1.0 carries static probabilities along timing arcs, and thes
 
 The OpenSTA check shares its state values with the writer, because both come from `results.json`, so a wrong simulation passes it. It catches what the library adds to them: a wrong `when`, pg pin, unit or mean. The design check re-simulates. For each vector of `designs/leakdemo.vectors` (all low, all high and one mixed) `foldleak design` sets the inputs and the latch's stored value, propagates the logic levels through the mapped netlist with the functions of the written library, and sums the one written `leakage_power` group of each instance whose `when` agrees with its pins. A stored value must equal the latch's data where the latch is open. The netlist is then flattened in `kits/KIT/design.sp` to the kit's subcircuits, with the kit's supplies and options, an ideal source on each input at its level and the outputs open. The disabled three-state driver's output is held by the enabled one, so its written state names Z. A latch that holds is set by `.nodeset` on its storage node and complement, as in the oracle. Every net that a cell drives starts at its logic level by `.nodeset`, because with every input high at typ_1p20V_m40C the design fell into gmin stepping from ngspice's default start. One op per vector sums V times I over every source, and any line that the oracle's classifier rejects fails the run.
 
-In the run of this release every sg13g2 corner passed both checks. The largest OpenSTA difference was 4.8e-5% (an instance) and 2.4e-5% (a total), which is the rounding of the written values to seven digits. The largest design error was 0.014% (typ_1p20V_150C, all high). sky130 writes no library, so both of its reports say that nothing was judged. `tests/power_check.sh` and `tests/design_check.sh` run in `make power` and `make design`. They hold a copy of a written library with inv_1's state A scaled by 1.011, 1.02 and 0.989, with its state !A on VSS or with a leakage unit of 1nW to a failing check, pass a scale of 1.009, run a latch with D and GATE at unequal probabilities in both orders, and map the design onto a library without dlhq_1 and ebufn_2.
+In the run of this release every sg13g2 corner passed both checks. The largest OpenSTA difference was 4.8e-5% (an instance) and 2.4e-5% (a total), which is the rounding of the written values to seven digits. The largest design error was 0.014% (typ_1p20V_150C, all high). sky130 writes no library, so both of its reports say that nothing was judged. `make power` also runs `tests/power_check.sh`, in which a copy of a written library fails the check when inv_1's state A is scaled by 1.011, 1.02 or 0.989, when its state !A is moved to VSS, or when its leakage unit reads 1nW, and passes at a scale of 1.009. The same script runs a latch with D and GATE at unequal probabilities in both orders. `make design` also runs `tests/design_check.sh`, which maps the design onto a library without dlhq_1 and ebufn_2.
 
 ## 5. Corners and cells
 
