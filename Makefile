@@ -22,7 +22,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all outputs datasheets help test unit oracle mapping oracle-reports mapping-reports extrapolation fit signoff pending samples reports reports-check study settle check-cells FORCE
+.PHONY: all outputs datasheets help test unit oracle mapping oracle-reports mapping-reports extrapolation fit power design signoff pending samples reports reports-check study settle check-cells FORCE
 
 # cells and reference corners in kit.toml order
 cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
@@ -47,6 +47,8 @@ WRITTEN  := $(foreach k,$(KITS),$(call written_of,$(k)))
 ORACLES  := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/oracle_$(k)_$(c).txt))
 MAPPINGS := $(foreach k,$(KITS),$(foreach c,$(WRITTEN_$(k)),build/reports/mapping_$(k)_$(c).txt))
 SHEETS   := $(foreach k,$(KITS),$(foreach x,$(call sheets_of,$(k)),build/datasheets/$(k)/$(x).svg))
+POWERS   := $(foreach k,$(KITS),build/reports/power_$(k).txt)
+DESIGNS  := $(foreach k,$(KITS),build/reports/design_$(k).txt)
 SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
 all: $(FOLDLEAK)
@@ -64,13 +66,15 @@ help:
 	@echo "make CELLS='nand4_1 buf_8' TEMPS='-40 25 85 125 150'"
 	@echo "                    adds typical corners at those temperatures for those cells, judged,"
 	@echo "                    oracle-checked and drawn like the locked ones but never signed off"
-	@echo "make test           unit tests, oracle, mapping, extrapolation marks, fit, committed reports,"
-	@echo "                    datasheet checks and both signoff runs"
+	@echo "make test           unit tests, oracle, mapping, extrapolation marks, power and design checks,"
+	@echo "                    fit, committed reports, datasheet checks and both signoff runs"
 	@echo "make datasheets     SVG and CSV leakage against temperature per cell (build/datasheets/KIT/)"
 	@echo "make oracle         direct-op check of every written library"
 	@echo "make mapping        Yosys mapping of designs/mapdemo.v onto every library"
 	@echo "make extrapolation  extrapolation mark of every sg13g2 output at 125 and 150 C"
 	@echo "make fit            static power model fit of both kits (build/reports/fit_KIT.md and .csv)"
+	@echo "make power          OpenSTA report_power of designs/leakdemo.v against foldleak power"
+	@echo "make design         designs/leakdemo.v on every library against a flattened op"
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
 	@echo "make samples        refresh the Liberty samples under liberty/ and the datasheet samples"
@@ -147,6 +151,25 @@ mapping-reports: $(MAPPINGS)
 
 extrapolation: oracle mapping
 	bash tests/extrapolation_check.sh
+
+# ---- design-level checks ----
+
+# Both checks read build/lib/KIT/written.txt when they run, so they need no make
+# of their own. A kit that writes no library gets a report that says so.
+build/design/%/mapped.txt: build/lib/%/written.txt $(FOLDLEAK) designs/leakdemo.v synth/leakdemo.tcl kits/%/design.toml kits/%/leakdemo_map.v
+	$(FOLDLEAK) map-design --kit $*
+
+build/reports/power_%.txt: build/design/%/mapped.txt sta/leakage.tcl designs/leakdemo.probabilities
+	$(FOLDLEAK) power-check --kit $*
+
+build/reports/design_%.txt: build/design/%/mapped.txt kits/%/design.sp designs/leakdemo.vectors
+	$(FOLDLEAK) design --kit $*
+
+power: $(POWERS)
+	bash tests/power_check.sh
+
+design: $(DESIGNS)
+	bash tests/design_check.sh
 
 signoff/%.run: all
 	$(SIGNOFF) run signoff/$*.toml
@@ -264,7 +287,7 @@ settle: $(foreach k,$(KITS),reports/settle_$(k).txt)
 
 # stages in order, each with its wall time
 test: all
-	@for stage in unit "oracle mapping" extrapolation fit reports-check signoff; do \
+	@for stage in unit "oracle mapping" extrapolation "power design" fit reports-check signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s"; \
