@@ -9,6 +9,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::cache::write_atomic;
+use crate::compare::verdict_path;
 use crate::error::{io, Error, Result};
 use crate::kit::{Corner, Kit};
 use crate::liberty::{read, write};
@@ -17,22 +18,36 @@ use crate::results::Results;
 // ---- verdict as read ----
 
 #[derive(Debug, Deserialize)]
-struct CornerVerdict {
-    name: String,
-    written: Vec<String>,
+pub struct CornerVerdict {
+    pub name: String,
+    pub written: Vec<String>,
+    pub left_out: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
-struct PendingRow {
-    row: String,
-    reason: String,
+pub struct PendingRow {
+    pub row: String,
+    pub reason: String,
 }
 
+/// The part of build/compare/KIT.json that the libraries and datasheets follow.
 #[derive(Debug, Deserialize)]
-struct Verdict {
-    kit: String,
-    corners: Vec<CornerVerdict>,
-    pending: Vec<PendingRow>,
+pub struct Verdict {
+    pub kit: String,
+    pub corners: Vec<CornerVerdict>,
+    pub pending: Vec<PendingRow>,
+}
+
+pub fn read_verdict(build: &Path, kit: &str) -> Result<Verdict> {
+    let path = verdict_path(build, kit);
+    let text = fs::read_to_string(&path)
+        .map_err(|e| Error::Check(format!("{}: {e}; the kit comparison must run first (make)", path.display())))?;
+    let verdict: Verdict =
+        serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: not a verdict: {e}", path.display())))?;
+    if verdict.kit != kit {
+        return Err(Error::Check(format!("{} holds kit {}, expected {kit}", path.display(), verdict.kit)));
+    }
+    Ok(verdict)
 }
 
 pub fn library_path(build: &Path, kit: &str, corner: &str) -> PathBuf {
@@ -80,13 +95,8 @@ pub fn header_text(build: &Path, kit: &Kit, corner: &Corner, cells: &[String]) -
 /// configuration and the pending list must agree with the verdict.
 pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
     let kit = Kit::load(root, kit_name)?;
-    let verdict_path = build.join("compare").join(format!("{}.json", kit.name));
-    let text = fs::read_to_string(&verdict_path).map_err(io(&verdict_path))?;
-    let verdict: Verdict =
-        serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: {e}", verdict_path.display())))?;
-    if verdict.kit != kit.name {
-        return Err(Error::Check(format!("{} holds kit {}", verdict_path.display(), verdict.kit)));
-    }
+    let verdict = read_verdict(build, &kit.name)?;
+    let verdict_path = verdict_path(build, &kit.name);
 
     let mut written = Vec::new();
     let mut corners = String::new();

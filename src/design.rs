@@ -1121,6 +1121,11 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<KitReport> {
     Ok(KitReport { kit: kit.name.clone(), missing: kit.missing_text(), corners })
 }
 
+/// The result line of a report on a kit that writes no library.
+pub fn not_judged(kit: &str) -> String {
+    format!("result     not judged: {kit} writes no library, because the kit comparison leaves every corner out")
+}
+
 pub fn report_text(report: &KitReport) -> String {
     let mut text = String::new();
     writeln!(text, "foldleak design report").unwrap();
@@ -1131,12 +1136,7 @@ pub fn report_text(report: &KitReport) -> String {
     writeln!(text, "absent     {NOT_IN_DESIGN}").unwrap();
     writeln!(text, "bound      {} % of the flattened op", BOUND * 100.0).unwrap();
     if report.corners.is_empty() {
-        writeln!(
-            text,
-            "result     not judged: {} writes no library, because the kit comparison leaves every corner out",
-            report.kit
-        )
-        .unwrap();
+        writeln!(text, "{}", not_judged(&report.kit)).unwrap();
         return text;
     }
     let largest = report.corners.iter().flat_map(|c| &c.vectors).map(|v| v.error).fold(0.0, f64::max);

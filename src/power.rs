@@ -517,12 +517,7 @@ pub fn report_text(report: &KitPower) -> String {
     writeln!(text, "method     foldleak power from results.json against OpenSTA report_power on the written library ({SCRIPT})").unwrap();
     writeln!(text, "bound      {} % per instance and in total", BOUND * 100.0).unwrap();
     if report.corners.is_empty() {
-        writeln!(
-            text,
-            "result     not judged: {} writes no library, because the kit comparison leaves every corner out",
-            report.kit
-        )
-        .unwrap();
+        writeln!(text, "{}", design::not_judged(&report.kit)).unwrap();
         return text;
     }
     let verdict = if report.pass() { "pass" } else { "FAIL" };

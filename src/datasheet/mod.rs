@@ -9,9 +9,9 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use serde::Deserialize;
 
 use crate::cache::write_atomic;
+use crate::assemble::read_verdict;
 use crate::compare::{results_path, verdict_path};
 use crate::error::{io, Error, Result};
 use crate::extremes::Extremes;
@@ -80,40 +80,6 @@ impl Sheet {
             "not written"
         }
     }
-}
-
-// ---- verdict as read ----
-
-#[derive(Debug, Deserialize)]
-struct CornerVerdict {
-    name: String,
-    written: Vec<String>,
-    left_out: Option<String>,
-}
-
-#[derive(Debug, Deserialize)]
-struct PendingRow {
-    row: String,
-    reason: String,
-}
-
-#[derive(Debug, Deserialize)]
-struct Verdict {
-    kit: String,
-    corners: Vec<CornerVerdict>,
-    pending: Vec<PendingRow>,
-}
-
-fn read_verdict(build: &Path, kit: &str) -> Result<Verdict> {
-    let path = verdict_path(build, kit);
-    let text = fs::read_to_string(&path)
-        .map_err(|e| Error::Check(format!("{}: {e}; the kit comparison must run first (make)", path.display())))?;
-    let verdict: Verdict =
-        serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: not a verdict: {e}", path.display())))?;
-    if verdict.kit != kit {
-        return Err(Error::Check(format!("{} holds kit {}, expected {kit}", path.display(), verdict.kit)));
-    }
-    Ok(verdict)
 }
 
 // ---- records ----
