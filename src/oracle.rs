@@ -1103,14 +1103,18 @@ mod tests {
         assert_eq!(deck.sources.iter().map(Vec::len).sum::<usize>(), 2 * 6 + 4 * 7, "sources of 2 enabled and 4 held states");
     }
 
-    #[test]
-    fn nw_values_under_uw_unit_fail() {
-        // made-up simulated figures of the two states
+    /// Made-up simulated figures of an inverter's two states, 40 and 80 pW.
+    fn inverter_of_40_and_80_pw() -> ([StatePower; 2], Vec<State>) {
         let simulated = [
             StatePower { when: "!A".to_string(), power_w: 40e-12 },
             StatePower { when: "A".to_string(), power_w: 80e-12 },
         ];
-        let states = combinational(&pins(&["A"]), SAMPLE_SEED);
+        (simulated, combinational(&pins(&["A"]), SAMPLE_SEED))
+    }
+
+    #[test]
+    fn nw_values_under_uw_unit_fail() {
+        let (simulated, states) = inverter_of_40_and_80_pw();
         let judged = |name: &str| {
             let library = read(&case(name)).unwrap();
             let cell = library.cell("sg13g2_inv_1").unwrap();
@@ -1456,12 +1460,8 @@ mod tests {
 
     #[test]
     fn written_mean_off_by_6_percent_fails() {
-        // made-up simulated states of 40 and 80 pW: their mean is 60 pW
-        let simulated = [
-            StatePower { when: "!A".to_string(), power_w: 40e-12 },
-            StatePower { when: "A".to_string(), power_w: 80e-12 },
-        ];
-        let states = combinational(&pins(&["A"]), SAMPLE_SEED);
+        // their mean is 60 pW
+        let (simulated, states) = inverter_of_40_and_80_pw();
         let judged = |name: &str| {
             let library = read(&case(name)).unwrap();
             let cell = library.cell("sg13g2_inv_1").unwrap();

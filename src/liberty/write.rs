@@ -278,6 +278,18 @@ mod tests {
         }
     }
 
+    /// Units of a made-up library whose leakage unit is 1nW ("n") or 1pW ("p").
+    fn units(prefix: &str) -> Units {
+        let scale = if prefix == "n" { 1e-9 } else { 1e-12 };
+        Units {
+            time: ("1ns".into(), 1e-9),
+            voltage: ("1V".into(), 1.0),
+            current: ("1mA".into(), 1e-3),
+            leakage_power: (format!("1{prefix}W"), scale),
+            capacitance: ("1pf".into(), 1e-12),
+        }
+    }
+
     fn supplies() -> Vec<Supply> {
         vec![
             Supply { pin: "VDD".into(), pg_type: "primary_power".into(), level: "vdd".into() },
@@ -301,13 +313,7 @@ mod tests {
 
     #[test]
     fn extrapolated_fragment_carries_the_mark() {
-        let units = Units {
-            time: ("1ns".into(), 1e-9),
-            voltage: ("1V".into(), 1.0),
-            current: ("1mA".into(), 1e-3),
-            leakage_power: ("1nW".into(), 1e-9),
-            capacitance: ("1pf".into(), 1e-12),
-        };
+        let units = units("n");
         let supplies = supplies();
         let pins = pins();
         let view = CellView { name: "inv", area_um2: 3.75, pins: &pins, supplies: &supplies, storage: &[] };
@@ -364,13 +370,7 @@ mod tests {
         ];
         let mut reverse = forward.clone();
         reverse.reverse();
-        let units = Units {
-            time: ("1ns".into(), 1e-9),
-            voltage: ("1V".into(), 1.0),
-            current: ("1mA".into(), 1e-3),
-            leakage_power: ("1pW".into(), 1e-12),
-            capacitance: ("1pf".into(), 1e-12),
-        };
+        let units = units("p");
         let supplies = supplies();
         let pin = |name: &str, direction: &str, function: Option<&str>, three_state: Option<&str>| read::Pin {
             name: name.into(),
@@ -408,13 +408,7 @@ mod tests {
 
     #[test]
     fn latch_group_and_clock_are_written_as_logic() {
-        let units = Units {
-            time: ("1ns".into(), 1e-9),
-            voltage: ("1V".into(), 1.0),
-            current: ("1mA".into(), 1e-3),
-            leakage_power: ("1nW".into(), 1e-9),
-            capacitance: ("1pf".into(), 1e-12),
-        };
+        let units = units("n");
         let supplies = supplies();
         let mut pins = pins();
         pins[0].clock = true;
@@ -451,13 +445,7 @@ mod tests {
 
     #[test]
     fn written_value_reads_back_by_hand() {
-        let units = Units {
-            time: ("1ns".into(), 1e-9),
-            voltage: ("1V".into(), 1.0),
-            current: ("1mA".into(), 1e-3),
-            leakage_power: ("1nW".into(), 1e-9),
-            capacitance: ("1pf".into(), 1e-12),
-        };
+        let units = units("n");
         let supplies = supplies();
         let pins = pins();
         let view = CellView { name: "inv", area_um2: 3.75, pins: &pins, supplies: &supplies, storage: &[] };
