@@ -2,9 +2,9 @@
 // compare_nand2.rs : sg13g2 nand2_1 against the kit's typical table
 // ---------------------------------------------------------------------------
 
-use std::fs;
-use std::path::PathBuf;
-use std::process::Command;
+
+mod common;
+use common::{characterise, scratch};
 
 use foldleak::compare::{match_cell, median, BOUND};
 use foldleak::kit::Kit;
@@ -14,30 +14,12 @@ use foldleak::results::Results;
 const KIT: &str = "sg13g2_stdcell";
 const CORNER: &str = "typ_1p20V_25C";
 
-fn repo() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
 #[test]
 fn sg13g2_nand2_1_against_the_kit_at_typ_1p20v_25c() {
-    // project root of this test, sharing the kits and the locked limits
-    let scratch = tempfile::Builder::new().prefix("foldleak-compare-nand2-").tempdir().unwrap();
+    // our states, in a project root of this test
+    let scratch = scratch("compare-nand2");
     let root = scratch.path();
-    for dir in ["kits", "spec"] {
-        std::os::unix::fs::symlink(repo().join(dir), root.join(dir)).unwrap();
-    }
-
-    // our states
-    let output = Command::new(env!("CARGO_BIN_EXE_foldleak"))
-        .args(["characterise", "--root"])
-        .arg(root)
-        .args(["--kit", KIT, "--corner", CORNER, "--cell", "nand2_1"])
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .unwrap();
-    assert!(output.status.success(), "worker failed: {}", String::from_utf8_lossy(&output.stderr));
-    let path = root.join("build/run").join(KIT).join(CORNER).join("nand2_1/results.json");
-    let results: Results = serde_json::from_str(&fs::read_to_string(&path).unwrap()).unwrap();
+    let results: Results = serde_json::from_value(characterise(root, KIT, CORNER, "nand2_1")).unwrap();
 
     // the kit's table
     let kit = Kit::load(root, KIT).unwrap();

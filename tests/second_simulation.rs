@@ -23,32 +23,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod common;
+use common::{characterise, repo, scratch};
+
 const EPS0: f64 = 8.854e-12;
-
-fn repo() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A scratch project root that shares the kits and the locked limits, removed when dropped.
-fn scratch(name: &str) -> tempfile::TempDir {
-    let root = tempfile::Builder::new().prefix(&format!("foldleak-second-{name}-")).tempdir().unwrap();
-    for dir in ["kits", "spec"] {
-        std::os::unix::fs::symlink(repo().join(dir), root.path().join(dir)).unwrap();
-    }
-    root
-}
-
-fn characterise(root: &Path, kit: &str, corner: &str, cell: &str) -> serde_json::Value {
-    let output = Command::new(env!("CARGO_BIN_EXE_foldleak"))
-        .args(["characterise", "--root"])
-        .arg(root)
-        .args(["--kit", kit, "--corner", corner, "--cell", cell])
-        .output()
-        .unwrap();
-    assert!(output.status.success(), "worker failed: {}", String::from_utf8_lossy(&output.stderr));
-    let path = root.join("build/run").join(kit).join(corner).join(cell).join("results.json");
-    serde_json::from_str(&fs::read_to_string(&path).unwrap()).unwrap()
-}
 
 /// Runs a hand-written deck in batch and returns each printed `name = value`.
 fn second_deck(root: &Path, kit: &str, spiceinit: &Path, env: &[(&str, &str)]) -> Vec<(String, f64)> {
@@ -117,7 +95,7 @@ fn cox(tox_m: f64) -> f64 {
 
 #[test]
 fn sky130_inv_1_against_a_second_deck_and_gate_area() {
-    let scratch = scratch("sky130");
+    let scratch = scratch("second-sky130");
     let root = scratch.path();
     let results = characterise(root, "sky130_fd_sc_hd", "tt_n40C_1v80", "inv_1");
     resolve_moves(&results, "sky130_fd_sc_hd tt_n40C_1v80 inv_1");
@@ -137,7 +115,7 @@ fn sky130_inv_1_against_a_second_deck_and_gate_area() {
 
 #[test]
 fn sg13g2_inv_1_against_a_second_deck_and_gate_area() {
-    let scratch = scratch("sg13g2");
+    let scratch = scratch("second-sg13g2");
     let root = scratch.path();
     let results = characterise(root, "sg13g2_stdcell", "typ_1p20V_125C", "inv_1");
     resolve_moves(&results, "sg13g2_stdcell typ_1p20V_125C inv_1");

@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------
 
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+
+mod common;
+use common::{repo, scratch, worker};
 
 use foldleak::kit::Kit;
 use foldleak::liberty::{read, write};
@@ -13,34 +14,11 @@ use foldleak::oracle;
 const KIT: &str = "sg13g2_stdcell";
 const CORNER: &str = "typ_1p20V_25C";
 
-fn repo() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A scratch project root whose kits and limits are linked, removed when dropped.
-fn scratch(name: &str) -> tempfile::TempDir {
-    let root = tempfile::Builder::new().prefix(&format!("foldleak-storage-{name}-")).tempdir().unwrap();
-    for dir in ["kits", "spec"] {
-        std::os::unix::fs::symlink(repo().join(dir), root.path().join(dir)).unwrap();
-    }
-    root
-}
-
-fn characterise(root: &Path, cell: &str) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_foldleak"))
-        .args(["characterise", "--root"])
-        .arg(root)
-        .args(["--kit", KIT, "--corner", CORNER, "--cell", cell])
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .unwrap()
-}
-
 #[test]
 fn dlhq_1_worker_agrees_with_the_oracle() {
-    let scratch = scratch("dlhq");
+    let scratch = scratch("storage-dlhq");
     let root = scratch.path();
-    let output = characterise(root, "dlhq_1");
+    let output = worker(root, KIT, CORNER, "dlhq_1");
     assert!(output.status.success(), "worker failed: {}", String::from_utf8_lossy(&output.stderr));
 
     // every state written, held and read back
@@ -91,7 +69,7 @@ fn storage_node_read_back_at_the_other_rail_fails_the_run() {
     assert_ne!(swapped, cells, "cells.toml holds no qint entry");
     fs::write(folder.join("cells.toml"), swapped).unwrap();
 
-    let output = characterise(root, "dlhq_1");
+    let output = worker(root, KIT, CORNER, "dlhq_1");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "a worker reading the complement passed");
     assert!(stderr.contains("storage node xdut.qint_b reads"), "found: {stderr}");

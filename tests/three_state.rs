@@ -12,9 +12,10 @@
 //   holding element at all (the oracle's renderer, Z left open) within the
 //   re-solve's agreement (1 % or 1 fA times the supply)
 
-use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
+
+mod common;
+use common::{characterise, scratch};
 
 use foldleak::cache::program_on_path;
 use foldleak::characterise::resolve_agrees;
@@ -22,31 +23,6 @@ use foldleak::kit::Kit;
 use foldleak::liberty::read::read;
 use foldleak::logic::State;
 use foldleak::oracle::{delivered_power, judge, own_states, render, simulate};
-
-fn repo() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A scratch project root that shares the kits and the locked limits, removed when dropped.
-fn scratch(name: &str) -> tempfile::TempDir {
-    let root = tempfile::Builder::new().prefix(&format!("foldleak-three-state-{name}-")).tempdir().unwrap();
-    for dir in ["kits", "spec"] {
-        std::os::unix::fs::symlink(repo().join(dir), root.path().join(dir)).unwrap();
-    }
-    root
-}
-
-fn characterise(root: &Path, kit: &str, corner: &str, cell: &str) -> serde_json::Value {
-    let output = Command::new(env!("CARGO_BIN_EXE_foldleak"))
-        .args(["characterise", "--root"])
-        .arg(root)
-        .args(["--kit", kit, "--corner", corner, "--cell", cell])
-        .output()
-        .unwrap();
-    assert!(output.status.success(), "worker failed: {}", String::from_utf8_lossy(&output.stderr));
-    let path = root.join("build/run").join(kit).join(corner).join(cell).join("results.json");
-    serde_json::from_str(&fs::read_to_string(&path).unwrap()).unwrap()
-}
 
 /// (when, literals, power) of every record under `field`.
 fn records(results: &serde_json::Value, field: &str) -> Vec<(String, State, f64)> {
@@ -78,7 +54,7 @@ fn batch(root: &Path, kit: &Kit, corner: &str, cell: &str, states: &[State], fol
 }
 
 fn check(kit_name: &str, corner: &str) {
-    let scratch = scratch(kit_name);
+    let scratch = scratch(&format!("three-state-{kit_name}"));
     let root = scratch.path();
     let kit = Kit::load(root, kit_name).unwrap();
     kit.apply_env();
