@@ -1121,6 +1121,15 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<KitReport> {
     Ok(KitReport { kit: kit.name.clone(), missing: kit.missing_text(), corners })
 }
 
+/// The lines that open one corner of the design and power reports.
+pub fn corner_head(text: &mut String, corner: &str, library: &Path, netlist: &Path, left_out: &str) {
+    writeln!(text).unwrap();
+    writeln!(text, "---- {corner} ----").unwrap();
+    writeln!(text, "library    {}", library.display()).unwrap();
+    writeln!(text, "netlist    {}", netlist.display()).unwrap();
+    writeln!(text, "left out   {left_out}").unwrap();
+}
+
 /// The result line of a report on a kit that writes no library.
 pub fn not_judged(kit: &str) -> String {
     format!("result     not judged: {kit} writes no library, because the kit comparison leaves every corner out")
@@ -1162,11 +1171,7 @@ pub fn report_text(report: &KitReport) -> String {
     }
 
     for corner in &report.corners {
-        writeln!(text).unwrap();
-        writeln!(text, "---- {} ----", corner.corner).unwrap();
-        writeln!(text, "library    {}", corner.library.display()).unwrap();
-        writeln!(text, "netlist    {}", corner.netlist.display()).unwrap();
-        writeln!(text, "left out   {}", corner.left_out).unwrap();
+        corner_head(&mut text, &corner.corner, &corner.library, &corner.netlist, &corner.left_out);
         let cells: Vec<String> = corner.cells.iter().map(|(cell, count)| format!("{cell} x{count}")).collect();
         writeln!(text, "cells      {}", cells.join(", ")).unwrap();
         for vector in &corner.vectors {

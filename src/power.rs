@@ -545,11 +545,7 @@ pub fn report_text(report: &KitPower) -> String {
         }
     }
     for corner in &report.corners {
-        writeln!(text).unwrap();
-        writeln!(text, "---- {} ----", corner.corner).unwrap();
-        writeln!(text, "library    {}", corner.library.display()).unwrap();
-        writeln!(text, "netlist    {}", corner.netlist.display()).unwrap();
-        writeln!(text, "left out   {}", corner.left_out).unwrap();
+        design::corner_head(&mut text, &corner.corner, &corner.library, &corner.netlist, &corner.left_out);
         for set in &corner.sets {
             writeln!(text).unwrap();
             writeln!(text, "set {} ({})", set.set, set.probabilities.display()).unwrap();
