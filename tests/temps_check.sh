@@ -103,15 +103,18 @@ else
   record added_characterised bad "no record at 85 C, or one marked as an extrapolation:$missing"
 fi
 
-# sg13g2 writes it as it writes typ_1p20V_25C, the one reference corner it needs
+# sg13g2 writes the cells written at typ_1p20V_25C, which shares its process and is the
+# nearest reference temperature below, and at slow_1p08V_125C, the nearest above
 added=$(written_at sg13g2_stdcell typ_1p20V_85C)
-needed=$(written_at sg13g2_stdcell typ_1p20V_25C)
-if [ -n "$added" ] && [ "$added" = "$needed" ] &&
+below=$(written_at sg13g2_stdcell typ_1p20V_25C)
+above=$(written_at sg13g2_stdcell slow_1p08V_125C)
+both=$(for cell in $below; do case " $above " in *" $cell "*) printf '%s ' "$cell" ;; esac; done)
+if [ -n "$added" ] && [ "$added " = "$both" ] &&
    [ -f "$copy/build/lib/sg13g2_stdcell/foldleak_sg13g2_stdcell__typ_1p20V_85C.lib" ] &&
    grep -qx typ_1p20V_85C "$copy/build/lib/sg13g2_stdcell/written.txt"; then
   record sg13g2_85_written ok ""
 else
-  record sg13g2_85_written bad "written '$added', at typ_1p20V_25C '$needed'"
+  record sg13g2_85_written bad "written '$added', at both typ_1p20V_25C and slow_1p08V_125C '$both'"
 fi
 
 # sky130 leaves it out, because tt_025C_1v80 and tt_100C_1v80 write nothing

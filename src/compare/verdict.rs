@@ -154,9 +154,9 @@ impl Status {
 ///   2. a reference corner whose pooled median over its remaining cells misses,
 ///      or that has no cell left, is left out whole;
 ///   3. an unshipped corner writes a cell only where the cell is written at every
-///      reference corner that shares its process or its temperature, and, for a
-///      corner hotter or colder than every reference corner, at the reference
-///      corner nearest to it in temperature;
+///      reference corner that shares its process or its temperature, and at the
+///      reference corners of the nearest reference temperature on each side of its
+///      own (one side only beyond the range);
 ///   4. a corner whose written cells lack the inverter, the buffer or the
 ///      two-input gate is left out whole.
 ///
@@ -237,25 +237,24 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
             .filter(|other| other.reference && (other.process == corner.process || other.temp == corner.temp))
             .collect();
 
-        // A corner beyond every reference temperature, such as 150 C, also needs the
-        // nearest one on its side, or a cell could be written there from its 25 C
-        // figure alone.
-        let references: Vec<&CornerInfo> = corners.iter().filter(|other| other.reference).collect();
-        let beyond = references.iter().all(|other| other.temp < corner.temp) || references.iter().all(|other| other.temp > corner.temp);
-        if beyond {
-            let distance = |other: &&CornerInfo| (other.temp - corner.temp).abs();
-            let least = references.iter().map(distance).fold(f64::INFINITY, f64::min);
-            for nearest in references.iter().filter(|other| distance(other) == least) {
-                if !needed.iter().any(|other| other.name == nearest.name) {
-                    needed.push(nearest);
-                }
-            }
-        }
         if needed.is_empty() {
             return Err(fail(format!(
                 "corner {} shares its process ({}) and its temperature ({} C) with no reference corner, so it cannot be judged",
                 corner.name, corner.process, corner.temp
             )));
+        }
+
+        // The reference temperatures nearest on each side are needed too, so that a
+        // corner between 25 C and 125 C is never written from its 25 C figure alone.
+        let references: Vec<&CornerInfo> = corners.iter().filter(|other| other.reference).collect();
+        let below = references.iter().map(|other| other.temp).filter(|&temp| temp < corner.temp).reduce(f64::max);
+        let above = references.iter().map(|other| other.temp).filter(|&temp| temp > corner.temp).reduce(f64::min);
+        for side in [below, above].into_iter().flatten() {
+            for nearest in references.iter().filter(|other| other.temp == side) {
+                if !needed.iter().any(|other| other.name == nearest.name) {
+                    needed.push(nearest);
+                }
+            }
         }
         for cell in cells {
             if corner.cells.as_ref().is_some_and(|chosen| !chosen.contains(cell)) {
@@ -586,6 +585,53 @@ mod tests {
             reason(&found, "sky130_fd_sc_hd:liberty:tt_090C_1v80/present"),
             "left out: its written cells cannot map a design, no inverter (sky130_fd_sc_hd__inv_1, not characterised at this corner, because CELLS leaves it out) (foldleak 0.1.0 compare, ngspice-45)"
         );
+    }
+
+    /// sg13g2's reference corners and an added typical corner at `temp`.
+    fn judge_sg13g2(temp: f64, errors_of: &dyn Fn(&str, &str) -> Vec<f64>) -> Verdict {
+        let rows = [
+            ("typ_1p20V_25C", "tt", 25.0, true),
+            ("slow_1p08V_125C", "ss", 125.0, true),
+            ("fast_1p32V_m40C", "ff", -40.0, true),
+            ("typ_1p20V_added", "tt", temp, false),
+        ];
+        let corners: Vec<CornerInfo> = rows
+            .iter()
+            .map(|&(name, process, temp, reference)| CornerInfo { name: name.to_string(), process: process.to_string(), temp, reference, cells: None })
+            .collect();
+        let mut errors = Errors::new();
+        for corner in corners.iter().filter(|corner| corner.reference) {
+            for cell in CELLS {
+                errors.entry(corner.name.clone()).or_default().insert(cell.to_string(), errors_of(&corner.name, cell));
+            }
+        }
+        let (cells, mapping) = (cells(), mapping());
+        let inputs = Inputs { kit: "sg13g2_stdcell", prefix: "sg13g2_", run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors };
+        verdict(&inputs).unwrap()
+    }
+
+    #[test]
+    fn interior_corner_needs_the_reference_temperature_on_each_side() {
+        // nand4_1 misses at one neighbour of 120 C and passes at the other, in both orders
+        for (missed, passed) in [("slow_1p08V_125C", "typ_1p20V_25C"), ("typ_1p20V_25C", "slow_1p08V_125C")] {
+            let found = judge_sg13g2(120.0, &|corner, cell| if corner == missed && cell == "nand4_1" { vec![1.2] } else { vec![0.05] });
+            assert_eq!(corner(&found, "typ_1p20V_added").written, ["buf_8", "inv_1", "nand2_1"], "nand4_1 missing at {missed}");
+            assert_eq!(corner(&found, passed).written, CELLS);
+            let row = "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_added/present";
+            assert!(reason(&found, row).contains(&format!("not written at reference corner {missed} (median error 120.0 %)")), "found: {}", reason(&found, row));
+        }
+
+        // 0 C lies between fast_1p32V_m40C and typ_1p20V_25C; the slow 125 C corner is no neighbour
+        let found = judge_sg13g2(0.0, &|corner, cell| if corner == "fast_1p32V_m40C" && cell == "inv_1" { vec![0.9] } else { vec![0.05] });
+        assert_eq!(corner(&found, "typ_1p20V_added").left_out.as_deref().map(|r| r.contains("no inverter")), Some(true));
+        let found = judge_sg13g2(0.0, &|corner, cell| if corner == "slow_1p08V_125C" && cell == "nand4_1" { vec![0.9] } else { vec![0.05] });
+        assert_eq!(corner(&found, "typ_1p20V_added").written, CELLS, "a corner at 0 C needed the 125 C reference");
+
+        // beyond the range only the nearer side counts: 150 C needs slow_1p08V_125C, not fast_1p32V_m40C
+        let found = judge_sg13g2(150.0, &|corner, cell| if corner == "fast_1p32V_m40C" && cell == "nand4_1" { vec![0.9] } else { vec![0.05] });
+        assert_eq!(corner(&found, "typ_1p20V_added").written, CELLS);
+        let found = judge_sg13g2(150.0, &|corner, cell| if corner == "slow_1p08V_125C" && cell == "nand4_1" { vec![0.9] } else { vec![0.05] });
+        assert_eq!(corner(&found, "typ_1p20V_added").written, ["buf_8", "inv_1", "nand2_1"]);
     }
 
     #[test]
