@@ -14,8 +14,9 @@ use crate::design::{self, mapped_path, read_table, written_corners, Design, MAX_
 use crate::error::{io, Error, Result};
 use crate::kit::Kit;
 use crate::liberty::read;
-use crate::liberty::write::cell_leakage_w;
+use crate::logic::State;
 use crate::netlist::{self, Netlist};
+use crate::oracle;
 use crate::results::Results;
 
 // ---- files and bounds ----
@@ -169,10 +170,15 @@ pub fn load_results(build: &Path, kit: &Kit, corner: &str, cell: &str) -> Result
 
 /// Leakage of one instance and the probability its states cover. Every pin
 /// that a state names is independent at its own probability, as OpenSTA takes
-/// it, and the probability that no state covers is charged at the cell's mean
-/// (its `cell_leakage_power`).
+/// it, and the probability that no state covers is charged at the cell's mean at
+/// 0.5, taken by the oracle's routine so that the writer's mean is never trusted.
 pub fn instance_power(results: &Results, probability: &BTreeMap<String, f64>) -> Result<(f64, f64)> {
-    let mean_w = cell_leakage_w(results)?;
+    let states: Vec<State> = results.states.iter().map(|state| State { literals: state.literals.clone() }).collect();
+    let powers_w: Vec<f64> = results.states.iter().map(|state| state.power_w).collect();
+    let mean_w = oracle::mean_at_half(&states, &powers_w);
+    if !mean_w.is_finite() {
+        return Err(Error::Check(format!("{}: no mean over its {} states", results.cell, states.len())));
+    }
     let mut covered = 0.0;
     let mut power_w = 0.0;
     for state in &results.states {
@@ -655,6 +661,35 @@ mod tests {
         assert!((nand.power_w - 22.4e-9).abs() < 1e-21, "nand2_1: found {:e} W, expected 22.4 nW", nand.power_w);
         assert!((nand.covered - 0.72).abs() < 1e-12, "nand2_1 covers {}, expected 0.72", nand.covered);
         assert!((found.total_w - 25.0e-9).abs() < 1e-21, "total {:e} W, expected 25 nW", found.total_w);
+    }
+
+    #[test]
+    fn uncovered_probability_is_charged_at_the_weighted_mean() {
+        // A made-up three-state cell without its A&TE_B&Z state. At 0.5 the enabled
+        // states weigh 1/4 and the held ones 1/8, so its mean is 27.5 / 0.875 =
+        // 31.4286 nW, where an equal-weight mean would be 38 nW. At P(A)=0.6,
+        // P(TE_B)=0.3, P(Z)=0.8 the states cover 0.856:
+        //   0.28 * 10 + 0.42 * 20 + 0.024 * 40 + 0.096 * 80 + 0.036 * 40 = 21.28 nW
+        // and the uncovered 0.144 adds 0.144 * 31.4286 = 4.5257 nW.
+        let states = vec![
+            state("!A&!TE_B", 10e-9),
+            state("A&!TE_B", 20e-9),
+            state("!A&TE_B&!Z", 40e-9),
+            state("!A&TE_B&Z", 80e-9),
+            state("A&TE_B&!Z", 40e-9),
+        ];
+        let results = record("sg13g2_stdcell", "typ_1p20V_25C", "sg13g2_ebufn_2", states);
+        let probability = BTreeMap::from([("A".to_string(), 0.6), ("TE_B".to_string(), 0.3), ("Z".to_string(), 0.8)]);
+        let (power_w, covered) = instance_power(&results, &probability).unwrap();
+        let expected_w = 21.28e-9 + 0.144 * 27.5e-9 / 0.875;
+        assert!((covered - 0.856).abs() < 1e-12, "covered {covered}, expected 0.856");
+        assert!((power_w - expected_w).abs() < 1e-20, "found {power_w:e} W, expected {expected_w:e} W");
+        assert!((power_w - (21.28e-9 + 0.144 * 38e-9)).abs() > 0.9e-9, "the uncovered part was charged at the equal-weight mean");
+
+        // a record whose states give no mean fails
+        let mut broken = results.clone();
+        broken.states[0].power_w = f64::NAN;
+        assert!(instance_power(&broken, &probability).is_err(), "a state of no value gave a power");
     }
 
     #[test]
