@@ -964,7 +964,7 @@ pub fn simulate(kit: &Kit, flat: &Flat, folder: &Path, context: &str) -> Result<
         return Err(failed(format!("ngspice -b ended with {}", output.status)));
     }
     let temp = temp_of(&flat.text).ok_or_else(|| failed("deck has no .temp line".to_string()))?;
-    let deck = oracle::Deck { text: flat.text.clone(), sources: vec![flat.sources.clone()] };
+    let deck = oracle::Deck { text: flat.text.clone(), sources: vec![flat.sources.clone()], held: vec![Vec::new()] };
     let currents = oracle::parse_currents(&stdout, &deck, temp).map_err(|e| failed(e.to_string()))?;
     Ok(oracle::delivered_power(&flat.sources, &currents[0]))
 }
@@ -990,7 +990,10 @@ pub struct VectorResult {
     pub vector: String,
     pub library_w: f64,
     pub op_w: f64,
+    /// The smallest instance's written state.
+    pub smallest_w: f64,
     pub error: f64,
+    pub share: f64,
     pub pass: bool,
     pub states: Vec<InstanceState>,
     pub notes: Vec<String>,
@@ -1012,13 +1015,29 @@ impl CornerResult {
     }
 }
 
-/// Error of the library sum against the op; a zero or negative op fails.
-pub fn judge(library_w: f64, op_w: f64) -> (f64, bool) {
-    if !(op_w > 0.0 && op_w.is_finite() && library_w.is_finite()) {
-        return (f64::INFINITY, false);
+/// How the library sum stands against the op.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Judged {
+    /// Difference over the op.
+    pub error: f64,
+    /// Difference over the smallest instance's written state.
+    pub share: f64,
+    pub pass: bool,
+}
+
+/// Judges the library sum against the op. The difference must lie within the
+/// bound of the op and of the smallest instance's state, because on the sum alone
+/// an inverter written 1.5 times too high passed. A zero or negative op or
+/// smallest state fails.
+pub fn judge(library_w: f64, op_w: f64, smallest_w: f64) -> Judged {
+    let usable = |value: f64| value > 0.0 && value.is_finite();
+    if !(usable(op_w) && usable(smallest_w) && library_w.is_finite()) {
+        return Judged { error: f64::INFINITY, share: f64::INFINITY, pass: false };
     }
-    let error = (library_w - op_w).abs() / op_w;
-    (error, error <= BOUND)
+    let difference = (library_w - op_w).abs();
+    let error = difference / op_w;
+    let share = difference / smallest_w;
+    Judged { error, share, pass: error <= BOUND && share <= BOUND }
 }
 
 /// Every vector of `vectors` on one mapped netlist and library.
@@ -1074,8 +1093,9 @@ pub fn check_corner(
         let flat = render(kit, corner, &design, &evaluation, vector)?;
         let context = format!("design {} {} {} vector {vector}", design.module, kit.name, corner.name);
         let op_w = simulate(kit, &flat, &folder.join(vector), &context)?;
-        let (error, pass) = judge(library_w, op_w);
-        results.push(VectorResult { vector: vector.clone(), library_w, op_w, error, pass, states, notes });
+        let smallest_w = states.iter().map(|state| state.power_w).fold(f64::INFINITY, f64::min);
+        let Judged { error, share, pass } = judge(library_w, op_w, smallest_w);
+        results.push(VectorResult { vector: vector.clone(), library_w, op_w, smallest_w, error, share, pass, states, notes });
     }
     Ok(CornerResult {
         corner: corner.name.clone(),
@@ -1104,21 +1124,33 @@ impl KitReport {
 /// `map-design` left under build/design.
 pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<KitReport> {
     let kit = Kit::load(root, kit_name)?;
-    let vectors = read_table(&root.join(VECTORS))?;
-    let functions = functions(&kit)?;
     let mut corners = Vec::new();
     for name in written_corners(build, &kit)? {
-        let corner = kit.corner(&name)?.clone();
-        let library_file = library_path(build, &kit.name, &corner.name);
-        let netlist_path = mapped_path(build, &kit.name, &corner.name);
-        let library = read::read(&library_file).map_err(|e| Error::Check(format!("library {}: {e}", library_file.display())))?;
-        let selection = select(&kit, &functions, &library);
-        let folder = build.join("design").join(&kit.name).join(&corner.name).join("op");
-        let mut result = check_corner(&kit, &corner, &netlist_path, &library_file, &vectors, &folder)?;
-        result.left_out = selection.text(&corner.name);
-        corners.push(result);
+        let library_file = library_path(build, &kit.name, &name);
+        corners.push(check_written(root, build, &kit, &name, &library_file, "op")?);
     }
     Ok(KitReport { kit: kit.name.clone(), missing: kit.missing_text(), corners })
+}
+
+/// The design check of one written corner's mapped netlist against another
+/// library, such as a copy with a cell scaled; its ops go under `lib_op/`.
+pub fn run_library(root: &Path, build: &Path, kit_name: &str, corner: &str, library_file: &Path) -> Result<KitReport> {
+    let kit = Kit::load(root, kit_name)?;
+    let result = check_written(root, build, &kit, corner, library_file, "lib_op")?;
+    Ok(KitReport { kit: kit.name.clone(), missing: kit.missing_text(), corners: vec![result] })
+}
+
+fn check_written(root: &Path, build: &Path, kit: &Kit, corner: &str, library_file: &Path, ops: &str) -> Result<CornerResult> {
+    let vectors = read_table(&root.join(VECTORS))?;
+    let functions = functions(kit)?;
+    let corner = kit.corner(corner)?.clone();
+    let netlist_path = mapped_path(build, &kit.name, &corner.name);
+    let library = read::read(library_file).map_err(|e| Error::Check(format!("library {}: {e}", library_file.display())))?;
+    let selection = select(kit, &functions, &library);
+    let folder = build.join("design").join(&kit.name).join(&corner.name).join(ops);
+    let mut result = check_corner(kit, &corner, &netlist_path, library_file, &vectors, &folder)?;
+    result.left_out = selection.text(&corner.name);
+    Ok(result)
 }
 
 /// The lines that open one corner of the design and power reports.
@@ -1143,27 +1175,42 @@ pub fn report_text(report: &KitReport) -> String {
     writeln!(text, "design     {DESIGN} ({TOP}), vectors {VECTORS}").unwrap();
     writeln!(text, "missing    {}", report.missing).unwrap();
     writeln!(text, "absent     {NOT_IN_DESIGN}").unwrap();
-    writeln!(text, "bound      {} % of the flattened op", BOUND * 100.0).unwrap();
+    writeln!(text, "bound      {0} % of the flattened op and {0} % of the smallest instance's written state", BOUND * 100.0).unwrap();
     if report.corners.is_empty() {
         writeln!(text, "{}", not_judged(&report.kit)).unwrap();
         return text;
     }
-    let largest = report.corners.iter().flat_map(|c| &c.vectors).map(|v| v.error).fold(0.0, f64::max);
+    let vectors = || report.corners.iter().flat_map(|c| &c.vectors);
+    let largest = vectors().map(|v| v.error).fold(0.0, f64::max);
+    let largest_share = vectors().map(|v| v.share).fold(0.0, f64::max);
     let verdict = if report.pass() { "pass" } else { "FAIL" };
-    writeln!(text, "result     {verdict}, largest error {:.3e} %", largest * 100.0).unwrap();
+    writeln!(
+        text,
+        "result     {verdict}, largest error {:.3e} % of the op and {:.3e} % of the smallest instance",
+        largest * 100.0,
+        largest_share * 100.0
+    )
+    .unwrap();
 
     writeln!(text).unwrap();
-    writeln!(text, "{:<18} {:<10} {:>14} {:>14} {:>10}  result", "corner", "vector", "library_w", "op_w", "error_%").unwrap();
+    writeln!(
+        text,
+        "{:<18} {:<10} {:>14} {:>14} {:>10} {:>14} {:>10}  result",
+        "corner", "vector", "library_w", "op_w", "error_%", "smallest_w", "share_%"
+    )
+    .unwrap();
     for corner in &report.corners {
         for vector in &corner.vectors {
             writeln!(
                 text,
-                "{:<18} {:<10} {:>14.6e} {:>14.6e} {:>10.3e}  {}",
+                "{:<18} {:<10} {:>14.6e} {:>14.6e} {:>10.3e} {:>14.6e} {:>10.3e}  {}",
                 corner.corner,
                 vector.vector,
                 vector.library_w,
                 vector.op_w,
                 vector.error * 100.0,
+                vector.smallest_w,
+                vector.share * 100.0,
                 if vector.pass { "pass" } else { "FAIL" }
             )
             .unwrap();
@@ -1460,12 +1507,24 @@ mod tests {
             .sum();
         assert!((sum - 13e-12).abs() < 1e-24, "found {sum:e} W, expected 1.3e-11 W (3 + 10 pW)");
 
+        // on the op alone, with a smallest state far larger than the difference
         for (library_w, op_w, expected) in [(1.0499, 1.0, true), (1.0501, 1.0, false), (0.9501, 1.0, true), (0.9499, 1.0, false)] {
-            assert_eq!(judge(library_w, op_w).1, expected, "library {library_w} against op {op_w}");
+            assert_eq!(judge(library_w, op_w, 10.0).pass, expected, "library {library_w} against op {op_w}");
         }
-        // swapped sense: the error is relative to the op
-        assert!((judge(2.0, 1.0).0 - 1.0).abs() < 1e-12 && (judge(1.0, 2.0).0 - 0.5).abs() < 1e-12);
-        assert!(!judge(1.0, 0.0).1 && !judge(1.0, -1.0).1 && !judge(f64::NAN, 1.0).1, "a zero, negative or NaN op passed");
+        // on the smallest state: 0.0049 and 0.0051 of a 0.1 state, well inside 5 % of the op
+        for (library_w, op_w, expected) in [(1.0049, 1.0, true), (1.0051, 1.0, false), (0.9951, 1.0, true), (0.9949, 1.0, false)] {
+            let judged = judge(library_w, op_w, 0.1);
+            assert_eq!(judged.pass, expected, "library {library_w} against op {op_w}, smallest 0.1: {judged:?}");
+            assert!(judged.error < 0.006, "error {} over the op", judged.error);
+        }
+        // an inverter of 7.6 % of the sum written 1.5 times too high: 3.8 % of the op, 50 % of the inverter
+        let judged = judge(1.038, 1.0, 0.076);
+        assert!(!judged.pass && (judged.share - 0.5).abs() < 1e-9, "{judged:?}");
+        // swapped sense: the error is relative to the op, the share to the smallest state
+        assert!((judge(2.0, 1.0, 4.0).error - 1.0).abs() < 1e-12 && (judge(1.0, 2.0, 4.0).error - 0.5).abs() < 1e-12);
+        assert!((judge(2.0, 1.0, 4.0).share - 0.25).abs() < 1e-12);
+        assert!(!judge(1.0, 1.0, 0.0).pass && !judge(1.0, 1.0, f64::NAN).pass, "a zero or NaN smallest state passed");
+        assert!(!judge(1.0, 0.0, 1.0).pass && !judge(1.0, -1.0, 1.0).pass && !judge(f64::NAN, 1.0, 1.0).pass, "a zero, negative or NaN op passed");
     }
 
     #[test]

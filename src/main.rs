@@ -129,6 +129,12 @@ enum Command {
     Design {
         #[arg(long)]
         kit: String,
+        /// Check this library on the corner's mapped netlist instead, and print
+        /// the report without writing it
+        #[arg(long, requires = "corner")]
+        lib: Option<PathBuf>,
+        #[arg(long, requires = "lib")]
+        corner: Option<String>,
     },
     /// Probability of every net of a mapped netlist from one set of input probabilities
     Probabilities {
@@ -296,7 +302,7 @@ fn run() -> Result<()> {
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
             Ok(())
         }
-        Command::Design { kit } => {
+        Command::Design { kit, lib: None, .. } => {
             let report = design::run(&root, &build, &kit)?;
             let path = design::write_report(&build, &report)?;
             print!("{}", design::report_text(&report));
@@ -304,6 +310,16 @@ fn run() -> Result<()> {
                 Ok(())
             } else {
                 Err(Error::Check(format!("design check misses on {kit}, see {}", path.display())))
+            }
+        }
+        Command::Design { kit, lib: Some(lib), corner } => {
+            let corner = corner.expect("clap requires --corner with --lib");
+            let report = design::run_library(&root, &build, &kit, &corner, &lib)?;
+            print!("{}", design::report_text(&report));
+            if report.pass() {
+                Ok(())
+            } else {
+                Err(Error::Check(format!("design check misses on {kit} {corner} with {}", lib.display())))
             }
         }
         Command::Probabilities { kit, netlist, inputs, set, out } => {

@@ -108,5 +108,39 @@ else
   record garbled_define bad "exit status $status without 'define latch is not LEAK_ and capitals'"
 fi
 
+# inv_1 written 1.5 times too high at typ_1p20V_125C is 2.4 to 4.5 % of the sum, inside
+# 5 % of the op, but half the inverter's own state, so the second bound must fail it
+hot=typ_1p20V_125C
+hot_lib=$root/build/lib/$kit/foldleak_${kit}__$hot.lib
+if ! grep -qx "$hot" "$root/build/lib/$kit/written.txt" || [ ! -f "$hot_lib" ]; then
+  record inv_scaled bad "$kit does not write $hot, so the scaled case cannot run"
+else
+  awk '
+    /^  cell \(/ { inside = index($0, "cell (sg13g2_inv_1)") > 0 }
+    inside && /^ *(value|cell_leakage_power) : / {
+      split($0, parts, " : "); sub(/;$/, "", parts[2])
+      printf "%s : %.6e;\n", parts[1], parts[2] * 1.5; scaled++; next
+    }
+    { print }
+    END { if (scaled != 3) exit 1 }
+  ' "$hot_lib" > "$work/inv_scaled.lib"
+  scaled=$?
+  (cd "$root" && target/release/foldleak design --kit "$kit" --corner "$hot" --lib "$work/inv_scaled.lib") \
+    > "$work/inv_scaled.out" 2>&1
+  status=$?
+  (cd "$root" && target/release/foldleak design --kit "$kit" --corner "$hot" --lib "$hot_lib") \
+    > "$work/inv_written.out" 2>&1
+  written=$?
+  if [ "$scaled" -ne 0 ]; then
+    record inv_scaled bad "inv_1 has not three values to scale in $hot_lib"
+  elif [ "$status" -eq 0 ] || ! grep -q "FAIL" "$work/inv_scaled.out"; then
+    record inv_scaled bad "the library with inv_1 scaled by 1.5 passed (exit status $status)"
+  elif [ "$written" -ne 0 ]; then
+    record inv_scaled bad "the written library failed the same run (exit status $written)"
+  else
+    record inv_scaled ok ""
+  fi
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
