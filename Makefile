@@ -141,6 +141,7 @@ unit: $(FOLDLEAK)
 
 oracle: all
 	@$(MAKE) --no-print-directory oracle-reports
+	bash tests/oracle_check.sh
 
 mapping: all
 	@$(MAKE) --no-print-directory mapping-reports

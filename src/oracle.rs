@@ -25,6 +25,10 @@ use crate::tristate;
 /// Relative bound on a written state against its instance.
 pub const REL: f64 = 0.05;
 
+/// Largest distance of a read-back node from the rail that its state names, as a
+/// share of the supply.
+pub const HELD_REL: f64 = 0.10;
+
 /// Current floor of the bound, multiplied by the corner's supply. It sits at the
 /// solver's resolution, because sky130 states at -40 and 25 C leak only femtoamperes
 /// and a picoampere floor would pass a written zero there.
@@ -37,6 +41,19 @@ pub const FLOOR_A: f64 = 0.1e-15;
 pub struct StatePower {
     pub when: String,
     pub power_w: f64,
+    /// Read-back levels, in the deck's order for the state.
+    pub levels: Vec<f64>,
+}
+
+/// A read-back node against the rail that its state names.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HeldEntry {
+    pub cell: String,
+    pub when: String,
+    pub node: String,
+    pub high: bool,
+    pub volts: f64,
+    pub pass: bool,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -88,6 +105,7 @@ pub struct Report {
     pub options: String,
     pub runs: Vec<CellRun>,
     pub entries: Vec<Entry>,
+    pub held: Vec<HeldEntry>,
     pub max_error: f64,
     pub pass: bool,
 }
@@ -115,6 +133,31 @@ pub fn summarise(entries: &[Entry]) -> (f64, bool) {
     let max_error = entries.iter().map(|e| e.error).fold(0.0, f64::max);
     let pass = !entries.is_empty() && entries.iter().all(|e| e.pass);
     (max_error, pass)
+}
+
+/// A read-back level passes within HELD_REL of the supply from its rail.
+pub fn judge_held(volts: f64, high: bool, vdd_v: f64) -> bool {
+    let rail = if high { vdd_v } else { 0.0 };
+    volts.is_finite() && (volts - rail).abs() <= HELD_REL * vdd_v
+}
+
+/// Every read-back level of one cell's states against its rail.
+pub fn held_entries(cell: &str, deck: &Deck, simulated: &[StatePower], vdd_v: f64) -> Vec<HeldEntry> {
+    let mut entries = Vec::new();
+    for (held, state) in deck.held.iter().zip(simulated) {
+        for (index, Held { node, high, .. }) in held.iter().enumerate() {
+            let volts = state.levels.get(index).copied().unwrap_or(f64::NAN);
+            entries.push(HeldEntry {
+                cell: cell.to_string(),
+                when: state.when.clone(),
+                node: node.clone(),
+                high: *high,
+                volts,
+                pass: judge_held(volts, *high, vdd_v),
+            });
+        }
+    }
+    entries
 }
 
 struct Place<'a> {
@@ -269,6 +312,19 @@ pub struct Source {
 pub struct Deck {
     pub text: String,
     pub sources: Vec<Vec<Source>>,
+    /// Levels read back after the op, per state: the storage node, its complement
+    /// and the output that carries the stored value.
+    pub held: Vec<Vec<Held>>,
+}
+
+/// A node whose level a state names.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Held {
+    /// Vector as ngspice prints it, such as `v(x3.qint)`.
+    pub vector: String,
+    /// Node name inside the cell, or the output pin.
+    pub node: String,
+    pub high: bool,
 }
 
 /// Input pins as the oracle drives them, in the subcircuit's port order: every port
@@ -433,9 +489,11 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
 
     // lines per state
     let mut sources: Vec<Vec<Source>> = Vec::new();
+    let mut held: Vec<Vec<Held>> = Vec::new();
     let mut blocks: Vec<(String, String)> = Vec::new();
     for (index, state) in states.iter().enumerate() {
         let mut state_sources = Vec::new();
+        let mut state_held = Vec::new();
         let mut connections = Vec::new();
         for port in &subckt.ports {
             let node = format!("s{index}_{}", port.to_ascii_lowercase());
@@ -484,8 +542,18 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
                     let volts = if stored == *at_q { corner.vdd } else { 0.0 };
                     write!(instance, " v(x{index}.{})={volts}", net.to_ascii_lowercase()).unwrap();
                 }
+
+                // A nodeset can leave the loop at the other value, so the nodes and
+                // the output are read back.
+                for (net, at_q) in &storage.nodes {
+                    let net = net.to_ascii_lowercase();
+                    state_held.push(Held { vector: format!("v(x{index}.{net})"), node: net, high: stored == *at_q });
+                }
+                let output = storage.carrier.to_ascii_lowercase();
+                state_held.push(Held { vector: format!("v(s{index}_{output})"), node: storage.carrier.clone(), high: stored });
             }
         }
+        held.push(state_held);
         blocks.push((label, instance));
     }
 
@@ -494,7 +562,7 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
     let node_width = sources.iter().flatten().map(|s| s.node.len()).max().unwrap_or(1);
     let mut text = String::new();
     let mut prints = String::new();
-    for ((label, instance), state_sources) in blocks.iter().zip(&sources) {
+    for (((label, instance), state_sources), state_held) in blocks.iter().zip(&sources).zip(&held) {
         if !text.is_empty() {
             text.push('\n');
         }
@@ -502,6 +570,9 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
         for Source { name, node, volts, .. } in state_sources {
             writeln!(text, "{name:<name_width$}  {node:<node_width$}  0  {volts}").unwrap();
             writeln!(prints, "print {name}#branch").unwrap();
+        }
+        for Held { vector, .. } in state_held {
+            writeln!(prints, "print {vector}").unwrap();
         }
         writeln!(text, "{instance}").unwrap();
     }
@@ -523,7 +594,7 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
         ],
     )
     .map_err(|e| fail(format!("{}: {e}", template_path.display())))?;
-    Ok(Deck { text: deck, sources })
+    Ok(Deck { text: deck, sources, held })
 }
 
 // ---- batch output ----
@@ -579,6 +650,43 @@ pub fn parse_currents(output: &str, deck: &Deck, temp_c: f64) -> Result<Vec<Vec<
     Ok(states)
 }
 
+/// Level of every read-back node of every state, in the deck's order.
+pub fn parse_levels(output: &str, deck: &Deck) -> Result<Vec<Vec<f64>>> {
+    let mut levels: BTreeMap<String, f64> = BTreeMap::new();
+    for line in output.lines() {
+        let text = line.trim();
+        let Some((name, value)) = text.split_once(" = ") else { continue };
+        let name = name.trim().to_ascii_lowercase();
+        if !name.starts_with("v(") {
+            continue;
+        }
+        let value = value
+            .trim()
+            .parse::<f64>()
+            .ok()
+            .filter(|v| v.is_finite())
+            .ok_or_else(|| Error::Deck(format!("unparsed line '{text}'")))?;
+        if levels.insert(name.clone(), value).is_some() {
+            return Err(Error::Deck(format!("{name} printed twice")));
+        }
+    }
+    let mut states = Vec::with_capacity(deck.held.len());
+    for held in &deck.held {
+        let mut state = Vec::with_capacity(held.len());
+        for Held { vector, .. } in held {
+            let volts = levels
+                .remove(vector)
+                .ok_or_else(|| Error::Deck(format!("output has no level for {vector}")))?;
+            state.push(volts);
+        }
+        states.push(state);
+    }
+    if let Some(name) = levels.keys().next() {
+        return Err(Error::Deck(format!("output names {name}, which the deck does not read back")));
+    }
+    Ok(states)
+}
+
 /// Power that a state's sources deliver: supplies, wells and inputs alike.
 /// ngspice's branch current flows into the + node, so a source delivers -V*I.
 pub fn delivered_power(sources: &[Source], currents: &[f64]) -> f64 {
@@ -623,9 +731,21 @@ pub fn ngspice_version(program: &Path) -> Result<String> {
     Ok(text)
 }
 
+/// Source currents and read-back levels of every state of one batch run.
+#[derive(Debug, Clone)]
+pub struct Solved {
+    pub currents: Vec<Vec<f64>>,
+    pub levels: Vec<Vec<f64>>,
+}
+
 /// Writes the deck and the kit's start-up file into `folder` and runs
 /// `ngspice -b` there. Returns the current of every source of every state.
 pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, program: &Path, folder: &Path) -> Result<Vec<Vec<f64>>> {
+    Ok(solve(kit, corner, cell, deck, program, folder)?.currents)
+}
+
+/// As `simulate`, with the levels that the deck reads back.
+pub fn solve(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, program: &Path, folder: &Path) -> Result<Solved> {
     let context = format!("oracle kit {} corner {} cell {cell}", kit.name, corner.name);
     fs::create_dir_all(folder).map_err(io(folder))?;
     let deck_path = folder.join("oracle.sp");
@@ -654,14 +774,18 @@ pub fn simulate(kit: &Kit, corner: &Corner, cell: &str, deck: &Deck, program: &P
     if !output.status.success() {
         return Err(Error::Run { context, message: format!("ngspice -b ended with {} (log {})", output.status, log.display()) });
     }
-    parse_currents(&stdout, deck, corner.temp)
-        .map_err(|e| Error::Run { context, message: format!("{e} (log {})", log.display()) })
+    let parsed = parse_currents(&stdout, deck, corner.temp).and_then(|currents| Ok((currents, parse_levels(&stdout, deck)?)));
+    let (currents, levels) = parsed.map_err(|e| Error::Run { context, message: format!("{e} (log {})", log.display()) })?;
+    Ok(Solved { currents, levels })
 }
 
-/// A cache hit must hold every state, in order, with a finite value.
-fn complete(stored: &Stored, whens: &[String]) -> bool {
+/// A cache hit must hold every state, in order, with a finite value and every
+/// read-back level of the deck.
+fn complete(stored: &Stored, whens: &[String], deck: &Deck) -> bool {
     stored.states.len() == whens.len()
-        && stored.states.iter().zip(whens).all(|(state, when)| &state.when == when && state.power_w.is_finite())
+        && stored.states.iter().zip(whens).zip(&deck.held).all(|((state, when), held)| {
+            &state.when == when && state.power_w.is_finite() && state.levels.len() == held.len()
+        })
 }
 
 fn cache_key(deck: &Deck, deck_path: &Path, program: &Path, spiceinit: &str, version: &str) -> Result<String> {
@@ -732,6 +856,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
     let cache = Cache::new(build.join("cache/oracle"));
     let mut runs = Vec::new();
     let mut all = Vec::new();
+    let mut held = Vec::new();
     for (cell, kit_cell, states, storage, written, written_mean) in &plans {
         let short = cell.strip_prefix(&kit.prefix).unwrap_or(cell);
         let folder = build.join("oracle").join(&kit.name).join(&corner.name).join(short);
@@ -743,14 +868,19 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
 
         let whens: Vec<String> = states.iter().map(State::when).collect();
         let start = Instant::now();
-        let (simulated, cached) = match cache.get::<Stored>(&key, |stored| complete(stored, &whens)) {
+        let (simulated, cached) = match cache.get::<Stored>(&key, |stored| complete(stored, &whens, &deck)) {
             Some(stored) => (stored.states, true),
             None => {
-                let currents = simulate(&kit, &corner, cell, &deck, &program, &folder)?;
+                let solved = solve(&kit, &corner, cell, &deck, &program, &folder)?;
                 let simulated: Vec<StatePower> = whens
                     .iter()
-                    .zip(deck.sources.iter().zip(&currents))
-                    .map(|(when, (sources, currents))| StatePower { when: when.clone(), power_w: delivered_power(sources, currents) })
+                    .zip(deck.sources.iter().zip(&solved.currents))
+                    .zip(solved.levels)
+                    .map(|((when, (sources, currents)), levels)| StatePower {
+                        when: when.clone(),
+                        power_w: delivered_power(sources, currents),
+                        levels,
+                    })
                     .collect();
                 let stored = Stored {
                     kit: kit.name.clone(),
@@ -765,9 +895,11 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
         runs.push(CellRun { cell: cell.clone(), folder, key, cached, seconds: start.elapsed().as_secs_f64() });
         all.extend(entries(cell, states, written, &simulated, corner.vdd));
         all.push(mean_entry(cell, states, *written_mean, &simulated, corner.vdd));
+        held.extend(held_entries(cell, &deck, &simulated, corner.vdd));
     }
 
     let (max_error, pass) = summarise(&all);
+    let pass = pass && held.iter().all(|entry| entry.pass);
     let ngspice = version
         .split_whitespace()
         .find(|word| word.starts_with("ngspice-"))
@@ -785,6 +917,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
         options: kit.options.clone(),
         runs,
         entries: all,
+        held,
         max_error,
         pass,
     })
@@ -840,6 +973,27 @@ pub fn report_text(report: &Report) -> String {
             if entry.pass { "pass" } else { "FAIL" }
         )
         .unwrap();
+    }
+
+    if !report.held.is_empty() {
+        let when_width = report.held.iter().map(|e| e.when.len()).max().unwrap_or(4).max(4);
+        let node_width = report.held.iter().map(|e| e.node.len()).max().unwrap_or(4).max(4);
+        writeln!(text).unwrap();
+        writeln!(text, "stored values read back, bound {} % of vdd from the named rail", HELD_REL * 100.0).unwrap();
+        writeln!(text, "{:<28} {:<when_width$} {:<node_width$} {:>5} {:>12}  result", "cell", "when", "node", "rail", "volts").unwrap();
+        for entry in &report.held {
+            writeln!(
+                text,
+                "{:<28} {:<when_width$} {:<node_width$} {:>5} {:>12.6}  {}",
+                entry.cell,
+                entry.when,
+                entry.node,
+                if entry.high { "vdd" } else { "0" },
+                entry.volts,
+                if entry.pass { "pass" } else { "FAIL" }
+            )
+            .unwrap();
+        }
     }
     text
 }
@@ -1069,7 +1223,7 @@ mod tests {
 
         // a mean written with equal weights misses the bound
         let simulated: Vec<StatePower> =
-            states.iter().zip(powers).map(|(state, power_w)| StatePower { when: state.when(), power_w }).collect();
+            states.iter().zip(powers).map(|(state, power_w)| StatePower { when: state.when(), power_w, levels: Vec::new() }).collect();
         let equal = mean_entry(&cell.name, &states, 40e-12 / 6.0, &simulated, 1.8);
         assert!(!equal.pass, "an equal-weight mean passed: {equal:?}");
         let weighted = mean_entry(&cell.name, &states, 8.75e-12, &simulated, 1.8);
@@ -1106,8 +1260,8 @@ mod tests {
     /// Made-up simulated figures of an inverter's two states, 40 and 80 pW.
     fn inverter_of_40_and_80_pw() -> ([StatePower; 2], Vec<State>) {
         let simulated = [
-            StatePower { when: "!A".to_string(), power_w: 40e-12 },
-            StatePower { when: "A".to_string(), power_w: 80e-12 },
+            StatePower { when: "!A".to_string(), power_w: 40e-12, levels: Vec::new() },
+            StatePower { when: "A".to_string(), power_w: 80e-12, levels: Vec::new() },
         ];
         (simulated, combinational(&pins(&["A"]), SAMPLE_SEED))
     }
@@ -1165,13 +1319,77 @@ mod tests {
             kit: "sg13g2_stdcell".to_string(),
             corner: "typ_1p20V_25C".to_string(),
             cell: "sg13g2_inv_1".to_string(),
-            states: states.iter().map(|(when, power_w)| StatePower { when: when.to_string(), power_w: *power_w }).collect(),
+            states: states.iter().map(|(when, power_w)| StatePower { when: when.to_string(), power_w: *power_w, levels: Vec::new() }).collect(),
         };
-        assert!(complete(&stored(&[("!A", 1e-11), ("A", 2e-11)]), &whens));
-        assert!(!complete(&stored(&[("!A", 1e-11)]), &whens), "one state of two was a hit");
-        assert!(!complete(&stored(&[("!A", 1e-11), ("A", 2e-11), ("A", 2e-11)]), &whens), "three states of two was a hit");
-        assert!(!complete(&stored(&[("A", 2e-11), ("!A", 1e-11)]), &whens), "states out of order was a hit");
-        assert!(!complete(&stored(&[("!A", 1e-11), ("A", f64::NAN)]), &whens), "a NaN state was a hit");
+        let deck = Deck { text: String::new(), sources: vec![Vec::new(); 2], held: vec![Vec::new(); 2] };
+        assert!(complete(&stored(&[("!A", 1e-11), ("A", 2e-11)]), &whens, &deck));
+        assert!(!complete(&stored(&[("!A", 1e-11)]), &whens, &deck), "one state of two was a hit");
+        assert!(!complete(&stored(&[("!A", 1e-11), ("A", 2e-11), ("A", 2e-11)]), &whens, &deck), "three states of two was a hit");
+        assert!(!complete(&stored(&[("A", 2e-11), ("!A", 1e-11)]), &whens, &deck), "states out of order was a hit");
+        assert!(!complete(&stored(&[("!A", 1e-11), ("A", f64::NAN)]), &whens, &deck), "a NaN state was a hit");
+
+        // an entry without the levels that the deck reads back is a miss
+        let held = Held { vector: "v(x1.q)".to_string(), node: "q".to_string(), high: true };
+        let reading = Deck { held: vec![Vec::new(), vec![held]], ..deck };
+        assert!(!complete(&stored(&[("!A", 1e-11), ("A", 2e-11)]), &whens, &reading), "an entry without levels was a hit");
+    }
+
+    #[test]
+    fn held_level_just_inside_and_past_its_rail() {
+        // 10 % of 1.2 V is 0.12 V from either rail
+        for (volts, high, expected) in [
+            (1.0801, true, true),
+            (1.0799, true, false),
+            (0.1199, false, true),
+            (0.1201, false, false),
+            (0.0, true, false),
+            (1.2, false, false),
+            (f64::NAN, true, false),
+        ] {
+            assert_eq!(judge_held(volts, high, 1.2), expected, "{volts} V against the {} rail", if high { "high" } else { "low" });
+        }
+    }
+
+    #[test]
+    fn held_levels_parsed_and_judged() {
+        let held = |vector: &str, node: &str, high: bool| Held { vector: vector.to_string(), node: node.to_string(), high };
+        let deck = Deck {
+            text: String::new(),
+            sources: vec![Vec::new(); 2],
+            held: vec![
+                vec![held("v(x0.qint)", "qint", false), held("v(x0.qint_b)", "qint_b", true)],
+                vec![held("v(x1.qint)", "qint", true), held("v(x1.qint_b)", "qint_b", false)],
+            ],
+        };
+        // the latch of state 1 fell back to the other value
+        let output = "v(x0.qint) = 1.0e-05\nv(x0.qint_b) = 1.19\nv(X1.QINT) = 2.0e-05\nv(x1.qint_b) = 1.2\n";
+        let levels = parse_levels(output, &deck).unwrap();
+        assert_eq!(levels, [vec![1.0e-5, 1.19], vec![2.0e-5, 1.2]]);
+        let simulated: Vec<StatePower> = ["!Q", "Q"]
+            .iter()
+            .zip(levels)
+            .map(|(when, levels)| StatePower { when: when.to_string(), power_w: 1e-9, levels })
+            .collect();
+        let entries = held_entries("sg13g2_dlhq_1", &deck, &simulated, 1.2);
+        let verdicts: Vec<bool> = entries.iter().map(|entry| entry.pass).collect();
+        assert_eq!(verdicts, [true, true, false, false], "entries {entries:?}");
+
+        // missing, garbled, doubled and foreign levels fail
+        let cases = [
+            ("v(x0.qint) = 0\nv(x0.qint_b) = 1.2\nv(x1.qint) = 1.2\n", "no level for v(x1.qint_b)"),
+            ("v(x0.qint) = 0\nv(x0.qint_b) = 1.2x\nv(x1.qint) = 1.2\nv(x1.qint_b) = 0\n", "unparsed line"),
+            ("v(x0.qint) = 0\nv(x0.qint) = 0\nv(x0.qint_b) = 1.2\nv(x1.qint) = 1.2\nv(x1.qint_b) = 0\n", "printed twice"),
+            ("v(x0.qint) = 0\nv(x0.qint_b) = 1.2\nv(x1.qint) = 1.2\nv(x1.qint_b) = 0\nv(x2.qint) = 0\n", "does not read back"),
+        ];
+        for (output, expected) in cases {
+            let err = parse_levels(output, &deck).unwrap_err().to_string();
+            assert!(err.contains(expected), "found '{err}', expected '{expected}'");
+        }
+
+        // a level missing from a cached entry fails its node
+        let short = vec![StatePower { when: "!Q".to_string(), power_w: 1e-9, levels: vec![0.0] }];
+        let entries = held_entries("sg13g2_dlhq_1", &deck, &short, 1.2);
+        assert!(!entries[1].pass, "a missing level passed: {entries:?}");
     }
 
     // ---- deck ----
@@ -1353,6 +1571,7 @@ mod tests {
                 Source { name: "v0_vdd".to_string(), node: "s0_vdd".to_string(), volts: 1.2, input: false },
                 Source { name: "v0_a".to_string(), node: "s0_a".to_string(), volts: 1.2, input: true },
             ]],
+            held: vec![Vec::new()],
         }
     }
 

@@ -4,6 +4,7 @@
 
 passed=0
 failed=0
+missed=0
 
 # A failed case shows the tail of $record_logs/NAME.out where a check keeps one.
 record_logs=
@@ -13,6 +14,10 @@ record() {
   if [ "$verdict" = ok ]; then
     passed=$((passed + 1))
     echo "ok    $name"
+  elif [ "$verdict" = miss ]; then
+    # a listed miss: it stands on signoff/pending and does not fail the check
+    missed=$((missed + 1))
+    echo "MISS  $name: $detail"
   else
     failed=$((failed + 1))
     echo "FAIL  $name: $detail"

@@ -152,7 +152,8 @@ pub fn stack_deck(setting: &Setting, transistor: &Transistor, depth: usize) -> R
         sources.push(vec![Source { name, node: top, volts: setting.corner.vdd, input: false }]);
     }
     let text = setting.render("off stacks", &devices, &prints)?;
-    Ok(Deck { text, sources })
+    let held = vec![Vec::new(); sources.len()];
+    Ok(Deck { text, sources, held })
 }
 
 /// Current that the supply delivers into each chain, from one device up.
