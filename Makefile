@@ -286,10 +286,10 @@ reports/settle_%.txt: $(call settles_of,sky130_fd_sc_hd) $(call settles_of,sg13g
 
 settle: $(foreach k,$(KITS),reports/settle_$(k).txt)
 
-# stages in order, each with its wall time
+# stages in order, each with its wall time and the CPU time of its make
 test: all
 	@for stage in unit "oracle mapping" extrapolation "power design" fit reports-check signoff; do \
 	    begin=$$(date +%s); \
-	    $(MAKE) --no-print-directory $$stage || exit 1; \
-	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s"; \
+	    /usr/bin/time -f '%U %S' -o build/stage.time $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s wall, $$(awk '{ printf "%.0f", $$1 + $$2 }' build/stage.time) s CPU"; \
 	done
