@@ -138,6 +138,7 @@ unit: $(FOLDLEAK)
 	bash tests/synth_check.sh
 	bash tests/stamp_check.sh
 	bash tests/temps_check.sh
+	bash tests/ci_check.sh
 
 oracle: all
 	@$(MAKE) --no-print-directory oracle-reports
