@@ -1,0 +1,47 @@
+# 2. Latches and flip-flops
+
+A fresh `op` settles a held loop the same way whatever was stored before, so each state of a latch or flip-flop is written inside the worker's session by a transient with Gear integration. The currents are read at the end of a hold that follows the last move of the writing sequence. The rest of the method (re-solve, rejected runs, units) is that of chapter 1.
+
+## 2.1 States
+
+The states are read from the kit's `latch` (enable, data_in) or `ff` (clocked_on, next_state) group. They are every combination of the inputs and the stored value, named by the output whose function is the group's variable (Q), in counting order over the kit's pin order. A transparent latch holds its data, so its states do not name Q, because OpenSTA weighs D and Q as independent. A flip-flop holds either value at either clock level.
+
+The cells, their state counts, storage nodes and holds are given below.
+
+| Kit             | Cell     | Group | States | Storage node, complement                                          | Hold   |
+|-----------------|----------|-------|--------|-------------------------------------------------------------------|--------|
+| sky130_fd_sc_hd | dlxtp_1  | latch | 6      | `a_560_47#`, `a_713_21#`                                          | 10 ms  |
+| sky130_fd_sc_hd | sdfxtp_1 | ff    | 32     | `a_1349_413#`, `a_1520_315#` (master `a_1092_183#`, `a_933_413#`) | 100 ms |
+| sg13g2_stdcell  | dlhq_1   | latch | 6      | `qint`, `qint_b`                                                  | 10 ms  |
+
+sg13g2_stdcell has no scan flip-flop without a reset, and its nearest cell (sdfrbpq_1) has one. A group with any attribute besides those four, such as clear or preset, is refused.
+
+## 2.2 Writing sequence
+
+Every source starts at 0 V and rises to its level in 100 ps, because the operating point of a held loop can need gmin stepping (sky130 sdfxtp_1 at ff_n40C_1v95) while the powered-up cell solves directly. The inputs then follow a sequence derived from the group. A latch is opened with the value at its data and closed, a flip-flop is clocked with the value at its next state, and the data inputs move to the state's levels last. Each step is held 5 ns and each move takes 100 ps. A move changes either the enable or clock pins or the others. The sequence is replayed on the group's logic before it is simulated, and every state's sequence is kept in `results.json`.
+
+The transient starts with a 100 ps step, because at 10 ps the first steps of sky130 dlxtp_1's !D&!GATE&!Q shrank to 50 fs and stopped on a timestep too small. Its step is capped at 100 ms, because ngspice drops a breakpoint within 1e-10 times the largest step of the current time, and a step free to grow to a 10 s hold stepped over the moves.
+
+## 2.3 Hold and settle
+
+The hold of each cell is kept in `kits/KIT/cells.toml` with the cell's storage nodes. It is ten times the slowest settle measured by `make settle`, rounded up to a decade. `foldleak settle` holds every state for 10 s and finds the time after which the power stays within the re-solve bound (1% or 1 fA times the supply) of the oracle's `.nodeset` op.
+
+The slowest settle of each cell over every corner is listed below, from `reports/settle_KIT.txt`.
+
+| Kit             | Cell     | Slowest settle | Corner        | Slowest at -40 C              |
+|-----------------|----------|----------------|---------------|-------------------------------|
+| sky130_fd_sc_hd | dlxtp_1  | 0.27 ms        | tt_100C_1v80  | 0.16 ms (ss_n40C_1v60)        |
+| sky130_fd_sc_hd | sdfxtp_1 | 8.3 ms         | ss_n40C_1v60  | 8.3 ms (ss_n40C_1v60)         |
+| sg13g2_stdcell  | dlhq_1   | 0.16 ms        | typ_1p20V_25C | 16 us (typ_1p20V_m40C)        |
+
+Note that -40 C is not the slowest corner of every cell. In those runs every state lay within 0.3% of the oracle's op at the cell's hold.
+
+## 2.4 Checks of every run
+
+The worker checks every run against the state's own end point, and fails a state that has not settled within a tenth of the hold. It also fails a state whose storage node or complement reads back more than 10% of the supply from the rail that the state names, and a transient that has no timepoint at the start or end of a move.
+
+## 2.5 Pin ramps and the written group
+
+The pin ramps of section 1.2 run after the first state (every input low, Q low) has been written, and the storage node is read back before and after each ramp. The re-solve writes every state again by its own sequence.
+
+The `ff` or `latch` group is copied from the kit's Liberty as logic, with `clock : true` on the enable or clock pin and the output's function (`IQ`). No `when` string names the internal variable.
