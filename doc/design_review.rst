@@ -6,14 +6,12 @@
 Design review
 =============
 
+The plan, and each later change to the architecture, is reviewed by reviewers who had no part in the work and are given only the requirements and the plan. They work concrete cases through it and report only faults that they can show, and each finding is kept below as one row with its label, which is unique within its section.
+
 1. Findings
 ===========
 
-The plan was reviewed before any design work by reviewers who had no part in it
-and were given only the requirements and the plan. The table below keeps each
-finding with its failing case, its severity, the fix (or the reason for none)
-and the test or run that covers it. Where the part that covers a finding is not
-built yet, the table names that part and its row in ``signoff/pending``.
+The first review of the plan, made before any design work, gave the findings below. Findings 2, 5 and 7 are kept with their fixes as built in sections 8 and 13.
 
 .. list-table::
    :header-rows: 1
@@ -25,101 +23,40 @@ built yet, the table names that part and its row in ``signoff/pending``.
      - Fix
      - Test or run
    * - 1
-     - Bottom NMOS of sky130 nand4_1 (gate D) at twice its length moves state
-       A&B&C&!D by at most 5.5 pA (48.8 to 43.4 pA at 150 C), under the
-       oracle's 10 pA floor, so the fault is never caught there. Editing a
-       file in a run folder does not plant it, because make does not rerun
-       the worker.
+     - Bottom NMOS of sky130 nand4_1 (gate D) at twice its length moves state A&B&C&!D by at most 5.5 pA (48.8 to 43.4 pA at 150 C), under the oracle's 10 pA floor, so the fault is never caught there. Editing a file in a run folder does not plant it, because make does not rerun the worker.
      - high
-     - The fault is a patch to the step that prepares the worker's netlist,
-       planted in the sg13g2 configuration and judged at typ_1p20V_25C
-       (31.5 to 83.7 pA). The sky130 case stays listed as a miss.
-     - The ``long_bottom_nmos`` fault of section 7, a patch to
-       ``prepare_netlist`` in ``src/characterise.rs``. The sky130 case is
-       ``foldleak:part:fault_long_bottom_nmos_sky130``.
-   * - 2
-     - Kit states matched as text: the kits name Q in storage-cell strings
-       and sg13g2 writes mux4_1's pins in another order, sometimes with ``*``,
-       so none match.
-     - high
-     - States are matched on logic values, parsed from both strings.
-     - Kit comparison part (``foldleak:part:kit_comparison``). The parser it
-       will use, ``logic::parse_when``, is tested for reversed pin order,
-       ``*``, a repeated pin and a disjunction in ``src/logic/expr.rs``.
+     - The fault is a patch to the step that prepares the worker's netlist, planted in the sg13g2 configuration and judged at typ_1p20V_25C (31.5 to 83.7 pA). The sky130 case stays listed as a miss.
+     - The ``long_bottom_nmos`` fault of section 7, a patch to ``prepare_netlist`` in ``src/worker/``. The sky130 case is ``foldleak:part:fault_long_bottom_nmos_sky130``.
    * - 3
-     - Four fault copies each rerunning the whole oracle put one CI run near
-       100 CPU minutes. The nand4_1 ``when`` swap is invisible on sky130 at
-       25 C.
+     - Four fault copies each rerunning the whole oracle put one CI run near 100 CPU minutes. The nand4_1 ``when`` swap is invisible on sky130 at 25 C.
      - high
-     - Oracle results are cached like worker results. Each fault's command
-       checks only the kit, corner and cells that its patch touches, at the
-       corner where the fault shows.
-     - The oracle cache is built (``src/oracle.rs``). Each fault's command
-       is given in section 7. CI prints the wall time of every stage.
+     - Oracle results are cached like worker results. Each fault's command checks only the kit, corner and cells that its patch touches, at the corner where the fault shows.
+     - The oracle cache (``src/check/``). Each fault's command is given in section 7. CI prints the wall time of every stage.
    * - 4
-     - The cache key hashed only the top model file, and a killed worker
-       left a partial entry that later runs hit.
+     - The cache key hashed only the top model file, and a killed worker left a partial entry that later runs hit.
      - medium
-     - The key covers the rendered deck, every file it includes through
-       ``.include`` and ``.lib`` sections, the OSDI files of the start-up
-       file, the start-up file, the option commands, the state list, the
-       ngspice version and the characteriser's build. Entries are written
-       under a temporary name and renamed, and a hit is checked for its state
-       count and completeness.
-     - ``cache::tests::changed_include_misses`` (a file two includes deep),
-       ``changed_option_misses``, ``truncated_or_incomplete_entry_misses``
-       and ``missing_include_fails``.
-   * - 5
-     - ``foldleak power`` reading the same library as OpenSTA hides a wrong
-       pg pin or unit.
-     - medium
-     - The expected sum comes from ``results.json``.
-     - OpenSTA power part (``foldleak:part:opensta_power``).
+     - The key covers the rendered deck, every file it includes through ``.include`` and ``.lib`` sections, the OSDI files of the start-up file, the start-up file, the option commands, the state list, the ngspice version and the characteriser's build. Entries are written under a temporary name and renamed, and a hit is checked for its state count and completeness.
+     - ``cache::tests::changed_include_misses`` (a file two includes deep), ``changed_option_misses``, ``truncated_or_incomplete_entry_misses`` and ``missing_include_fails``.
    * - 6
-     - sky130 storage cells use ``special_nfet_01v8``, which had no reference
-       device.
+     - sky130 storage cells use ``special_nfet_01v8``, which had no reference device.
      - medium
-     - Device types are read from the netlists, and the fitter fails on a
-       type with no reference device. ``special_nfet_01v8`` is a reference
-       device at 0.39/0.15 um.
-     - ``fit::netlist::tests::device_type_without_reference_device_fails``,
-       ``fit::tests::cell_with_a_device_type_without_reference_device_fails``
-       (sky130 dlxtp_1 with the device taken out) and
-       ``sky130_storage_cells_use_special_nfet``. The fit of both kits
-       (``reports/fit_sky130_fd_sc_hd.md``) gives dlxtp_1 and sdfxtp_1 their
-       k_design at every corner.
-   * - 7
-     - The design instantiated kit cell names, and sg13g2 has no scan
-       flip-flop without reset.
-     - medium
-     - Kit-neutral modules bound by a map per kit.
-     - Design check part (``foldleak:part:design_check``).
+     - Device types are read from the netlists, and the fitter fails on a type with no reference device. ``special_nfet_01v8`` is a reference device at 0.39/0.15 um.
+     - ``fit::netlist::tests::device_type_without_reference_device_fails``, ``fit::tests::cell_with_a_device_type_without_reference_device_fails`` (sky130 dlxtp_1 with the device taken out) and ``sky130_storage_cells_use_special_nfet``. The fit of both kits (``reports/fit_sky130_fd_sc_hd.md``) gives dlxtp_1 and sdfxtp_1 their k_design at every corner.
    * - 8
-     - N counted netlist lines, so sg13g2 buf_8 (4 lines, 22 fingers) gave
-       k_design 5.5 times too high.
+     - N counted netlist lines, so sg13g2 buf_8 (4 lines, 22 fingers) gave k_design 5.5 times too high.
      - medium
      - N is the sum of ng times m.
-     - ``fit::netlist::tests::sg13g2_buf_8_counts_22_fingers_on_4_lines`` and
-       ``fit::tests::sg13g2_buf_8_gives_n_of_22``, both on the kit's
-       netlist.
+     - ``fit::netlist::tests::sg13g2_buf_8_counts_22_fingers_on_4_lines`` and ``fit::tests::sg13g2_buf_8_gives_n_of_22``, both on the kit's netlist.
    * - 9
-     - ``cell_leakage_power`` as an equal-weight mean overstates the
-       disabled ebufn_2 states.
+     - ``cell_leakage_power`` as an equal-weight mean overstates the disabled ebufn_2 states.
      - low
-     - The probability-weighted mean over reachable states, from one routine
-       shared with ``foldleak power``.
-     - ``weight::tests::three_state_disabled_states_weigh_half`` and
-       ``unequal_probabilities_in_both_orders``; the writer calls the same
-       routine (``liberty::write::cell_leakage_w``). Made-up unequal values
-       (8.75 pW where equal weights give 6.667 pW), in both orders:
-       ``liberty::write::tests::disabled_three_state_states_weigh_half_in_cell_leakage_power``
-       and ``oracle::tests::disabled_three_state_states_weigh_half_at_half``.
+     - The probability-weighted mean over reachable states, from one routine shared with ``foldleak power``.
+     - ``weight::tests::three_state_disabled_states_weigh_half`` and ``unequal_probabilities_in_both_orders``. The writer calls the same routine (``liberty::write::cell_leakage_w``). Made-up unequal values (8.75 pW where equal weights give 6.667 pW), in both orders: ``liberty::write::tests::disabled_three_state_states_weigh_half_in_cell_leakage_power`` and ``oracle::tests::disabled_three_state_states_weigh_half_at_half``.
 
 2. Findings while building the first slice
 ==========================================
 
-The cases below were met while the first slice was built and run. Each was
-shown by a short ngspice run, which the table names.
+The cases below were met while the first slice was built, and each was shown by the short ngspice run that the table names.
 
 .. list-table::
    :header-rows: 1
@@ -131,47 +68,27 @@ shown by a short ngspice run, which the table names.
      - Fix
      - Test or run
    * - 10
-     - A cold ``op`` of sg13g2 nand2_1 and nand4_1 at typ 125 C with
-       abstol 1e-18 A fails Newton and falls into gmin and source stepping,
-       whatever itl1 (1000 and 10000 tried). At -40, 25 and 150 C it
-       converged.
+     - A cold ``op`` of sg13g2 nand2_1 and nand4_1 at typ 125 C with abstol 1e-18 A fails Newton and falls into gmin and source stepping, whatever itl1 (1000 and 10000 tried). At -40, 25 and 150 C it converged.
      - high
-     - abstol is set per kit in ``kit.toml``: 1e-16 A on sg13g2, where every
-       cell and corner tried converged directly and gave the same six digits
-       as the states that converged at 1e-18. signoff's ``[spice] options``
-       follow each kit.
-     - ``make`` at typ_1p20V_125C; any stepping line fails the worker
-       (``spice::session::trouble``).
+     - abstol is set per kit in ``kit.toml``. It is 1e-16 A on sg13g2, where every cell and corner tried converged directly and gave the same six digits as the states that converged at 1e-18. signoff's ``[spice] options`` follow each kit.
+     - ``make`` at typ_1p20V_125C. Any stepping line fails the worker (``spice::session::trouble``).
    * - 11
-     - The PSP103 models of sg13g2, loaded as OSDI, ignore ngspice's gmin:
-       the supply current of an inverter was identical to every digit at
-       1e-18, 1e-17 and 1e-12 S. The re-solve at ten times gmin can never
-       fail there.
+     - The PSP103 models of sg13g2, loaded as OSDI, ignore ngspice's gmin. The supply current of an inverter was identical to every digit at 1e-18, 1e-17 and 1e-12 S, so the re-solve at ten times gmin can never fail there.
      - low
-     - None needed for the leakage: gmin adds no shunt to those devices. The
-       re-solve could not fail there, which repair case 1 of section 5 fixes.
+     - None needed for the leakage, because gmin adds no shunt to those devices. The re-solve could not fail there, which repair case 1 of section 5 fixes.
      - Session probe of the first slice (inverter, three gmin values).
    * - 12
-     - Input sources written with both ``dc`` and ``pwl`` make ngspice print
-       ``dc value used for op instead of transient time=0 value`` on stderr
-       once a state raises the input, which fails the run.
+     - Input sources written with both ``dc`` and ``pwl`` make ngspice print ``dc value used for op instead of transient time=0 value`` on stderr once a state raises the input, which fails the run.
      - medium
-     - Inputs are DC sources. The capacitance ramp is set by
-       ``alter @SRC[pwl]`` after every state has been solved. Since the
-       re-solve now follows the ramps, each later state holds the waveform at
-       its DC level, which ngspice takes without the note.
-     - ``make``; the note fails the worker through the stderr rule.
+     - Inputs are DC sources. The capacitance ramp is set by ``alter @SRC[pwl]`` after every state has been solved. Since the re-solve now follows the ramps, each later state holds the waveform at its DC level, which ngspice takes without the note.
+     - ``make``. The note fails the worker through the stderr rule.
    * - 13
-     - The first timestep of a sky130 capacitance ramp stalls (``Timestep too
-       small ... trouble with node v_d#branch``) at abstol 1e-18 A.
+     - The first timestep of a sky130 capacitance ramp stalls (``Timestep too small ... trouble with node v_d#branch``) at abstol 1e-18 A.
      - medium
-     - The ramps run after ``option abstol=1e-15``, which changes a pin's
-       charge by under 1e-24 C against about 3e-15 C, and is part of the
-       cache key.
-     - ``second_simulation`` tests: inv_1 capacitance against Cox W L by hand.
+     - The ramps run after ``option abstol=1e-15``, which changes a pin's charge by under 1e-24 C against about 3e-15 C, and is part of the cache key.
+     - ``second_simulation`` tests (inv_1 capacitance against Cox W L by hand).
    * - 14
-     - The gmin agreement as first written took 1% of the first figure only,
-       so 100 against 101.01 pA failed in one order and passed in the other.
+     - The gmin agreement as first written took 1% of the first figure only, so 100 against 101.01 pA failed in one order and passed in the other.
      - low
      - 1% of the smaller figure, or 1 fA.
      - ``characterise::tests::resolve_agreement_bounds`` (both orders).
@@ -179,8 +96,7 @@ shown by a short ngspice run, which the table names.
 3. Cases from the second review of the plan
 ===========================================
 
-The cases below were raised from the plan alone and run here at the
-shortest simulation that shows them.
+The cases below were raised from the plan alone and run here at the shortest simulation that shows them.
 
 .. list-table::
    :header-rows: 1
@@ -192,52 +108,30 @@ shortest simulation that shows them.
      - Fix
      - Test, run or pending row
    * - 1
-     - One batch op of all 16 nand4_1 states per netlist and temperature
-       against the kit's tables: the plain sky130 netlist gave ours/kit
-       medians of 1.98 at 25 C and 0.18 (0.019 to 0.60) at 100 C. A
-       Magic-extracted netlist gave 0.43 at 25 C and 0.77 at 100 C, and at
-       -40 C its states fell to 1e-17 W and below, some negative, which is
-       floating-point residue. The case holds for the plain netlist.
+     - One batch op of all 16 nand4_1 states per netlist and temperature against the kit's tables. The plain sky130 netlist gave ours/kit medians of 1.98 at 25 C and 0.18 (0.019 to 0.60) at 100 C. A Magic-extracted netlist gave 0.43 at 25 C and 0.77 at 100 C, and at -40 C its states fell to 1e-17 W and below, some negative, which is floating-point residue. The case holds for the plain netlist.
      - high
-     - sky130 tt_125C_1v80 and tt_150C_1v80 are left out of the written
-       libraries, judged like for like against the kit's tt 1.8 V table at
-       100 C. They come back once one netlist meets the kit comparison at
-       every sky130 table.
-     - ``signoff/pending``: ``sky130_fd_sc_hd:liberty:tt_125C_1v80/present``,
-       ``tt_150C_1v80/present``, ``foldleak:part:sky130_netlist`` and
-       ``foldleak:part:kit_comparison``.
+     - sky130 tt_125C_1v80 and tt_150C_1v80 are left out of the written libraries, judged like for like against the kit's tt 1.8 V table at 100 C. They come back once one netlist meets the kit comparison at every sky130 table.
+     - ``signoff/pending`` rows ``sky130_fd_sc_hd:liberty:tt_125C_1v80/present``, ``tt_150C_1v80/present``, ``foldleak:part:sky130_netlist`` and ``foldleak:part:kit_comparison``.
    * - 2
-     - The oracle's 10 pA floor is 18 pW at 1.8 V, above every sky130
-       nand4_1 state at -40 C (1.9e-14 to 1.1e-11 W in the first library),
-       so a written zero passed there. The case holds.
+     - The oracle's 10 pA floor is 18 pW at 1.8 V, above every sky130 nand4_1 state at -40 C (1.9e-14 to 1.1e-11 W in the first library), so a written zero passed there. The case holds.
      - high
-     - The floor is 0.1 fA times the supply. The first libraries agree with
-       the oracle within 0.52% at every state. The gmin check's floor is
-       1 fA, above the 0.43 fA largest shift that was measured.
-     - ``oracle::tests::floor_just_inside_and_past`` (a written zero against
-       0.055 pW fails); ``make oracle``.
+     - The floor is 0.1 fA times the supply. The first libraries agree with the oracle within 0.52% at every state. The gmin check's floor is 1 fA, above the 0.43 fA largest shift that was measured.
+     - ``oracle::tests::floor_just_inside_and_past`` (a written zero against 0.055 pW fails) and ``make oracle``.
    * - 3
-     - Not run: the kit comparison is not built. The rule is in the pending
-       row of the comparison.
+     - Not run, because the kit comparison was not built. The rule is in the pending row of the comparison.
      - medium
-     - Each cell's own error at each reference corner is judged as well as
-       the pooled figure.
-     - ``foldleak:part:kit_comparison``.
+     - Each cell's own error at each reference corner is judged as well as the pooled figure.
+     - ``foldleak:part:kit_comparison`` when raised. The comparison was then built as section 8 describes.
    * - 4
-     - Not run: storage cells are not built. The rule is in the pending row
-       of the latch.
+     - Not run, because storage cells were not built. The rule is in the pending row of the latch.
      - medium
-     - The two transparent states are written as ``D&GATE`` and
-       ``!D&GATE``.
-     - ``foldleak:part:cell_dlxtp_1``.
+     - The two transparent states are written as ``D&GATE`` and ``!D&GATE``.
+     - ``foldleak:part:cell_dlxtp_1`` when raised. Built as row S1 of section 10.
 
 4. Review of the first slice's changes
 ======================================
 
-The changes above were reviewed by a reviewer who had no part in them and was
-given only the requirements and the amended plan. Each finding was shown with
-ngspice probes of the reviewer's own. The table keeps each finding and what
-was done.
+The changes above were reviewed by a reviewer who had no part in them and was given only the requirements and the amended plan. Each finding below was shown with ngspice probes of the reviewer's own.
 
 .. list-table::
    :header-rows: 1
@@ -249,82 +143,47 @@ was done.
      - Fix or reason for none
      - Test, run or pending row
    * - R1
-     - tt_n40C_1v80 is written from the plain netlist, which misses the
-       kit's -40 C tables: simulated at the kit's own corners, the four
-       cells' 24 states were 188% off at ss_n40C_1v60 and 195% at
-       ff_n40C_1v95. The tt states read 3.60 and 2.23 of those tables.
+     - tt_n40C_1v80 is written from the plain netlist, which misses the kit's -40 C tables. Simulated at the kit's own corners, the four cells' 24 states were 188% off at ss_n40C_1v60 and 195% at ff_n40C_1v95. The tt states read 3.60 and 2.23 of those tables.
      - high
-     - Not left out now: the kit ships no tt table at -40 C, so no
-       like-for-like comparison exists, and the plain netlist's -40 C states
-       are judged at ss_n40C_1v60 and ff_n40C_1v95 by the kit comparison.
-       tt_n40C_1v80 leaves with those corners if they fail.
+     - Not left out then, because the kit ships no tt table at -40 C, so no like-for-like comparison exists. The plain netlist's -40 C states are judged at ss_n40C_1v60 and ff_n40C_1v95 by the kit comparison, and tt_n40C_1v80 leaves with those corners if they fail.
      - ``foldleak:part:sky130_netlist``, ``foldleak:part:kit_comparison``.
    * - R2
-     - The rule for bringing back the hot corners named only the 100 C
-       table, which the extracted nand4_1 passes (0.774) while it misses at
-       25 C (0.434).
+     - The rule for bringing back the hot corners named only the 100 C table, which the extracted nand4_1 passes (0.774) while it misses at 25 C (0.434).
      - medium
-     - The hot corners come back only for a netlist that meets every sky130
-       table: 25 C, 100 C and both -40 C tables.
+     - The hot corners come back only for a netlist that meets every sky130 table (25 C, 100 C and both -40 C tables).
      - ``sky130_fd_sc_hd:liberty:tt_125C_1v80/present``.
    * - R3
-     - The extracted netlist cannot be judged at -40 C: nand4_1 at
-       ss_n40C_1v60 needs gmin stepping with Sparse and KLU, and Sparse and
-       KLU give 1.83e-16 and 2.97e-16 W for its all-low state at tt.
+     - The extracted netlist cannot be judged at -40 C. nand4_1 at ss_n40C_1v60 needs gmin stepping with Sparse and KLU, and Sparse and KLU give 1.83e-16 and 2.97e-16 W for its all-low state at tt.
      - medium
      - Listed with the netlist study.
      - ``foldleak:part:sky130_netlist``.
    * - R4
-     - A ramp set by ``alter @SRC[pwl]`` stays on the source, so a later
-       pin's ramp also moves the earlier pin (B of nand4_1 read 1.333 fF
-       against 1.473 fF).
+     - A ramp set by ``alter @SRC[pwl]`` stays on the source, so a later pin's ramp also moves the earlier pin (B of nand4_1 read 1.333 fF against 1.473 fF).
      - high
-     - Already handled: the worker puts a flat ramp at 0 V back on each
-       source after its measurement. A probe ramped A, reset it, then ramped
-       B: A stayed at 0 V and B's charge equalled a fresh deck's. The worker
-       now also fails a ramp during which another input moves more than
-       1 mV.
-     - ``characterise::tests::held_input_bounds``; every worker run.
+     - Already handled, because the worker puts a flat ramp at 0 V back on each source after its measurement. A probe ramped A, reset it, then ramped B, and A stayed at 0 V while B's charge equalled a fresh deck's. The worker now also fails a ramp during which another input moves more than 1 mV.
+     - ``characterise::tests::held_input_bounds`` and every worker run.
    * - R5
-     - sg13g2 ebufn_2, enabled with A and TE_B low, at fast_1p32V_m40C falls
-       into gmin stepping from any start at abstol 1e-15 to 1e-18, and
-       converges in 10 iterations with ``.nodeset v(Z)=0``.
+     - sg13g2 ebufn_2, enabled with A and TE_B low, at fast_1p32V_m40C falls into gmin stepping from any start at abstol 1e-15 to 1e-18, and converges in 10 iterations with ``.nodeset v(Z)=0``.
      - medium
-     - Built: each enabled state starts its open output at its logic level
-       through a start node that carries a ``.nodeset`` (section 9, case
-       T1). The oracle starts each enabled output with a ``.nodeset`` of its
-       own (case T2).
-     - ``make`` at fast_1p32V_m40C, where any stepping line fails the worker
-       and the oracle; ``tests/three_state.rs``.
+     - Each enabled state starts its open output at its logic level through a start node that carries a ``.nodeset`` (section 9, T1). The oracle starts each enabled output with a ``.nodeset`` of its own (T2).
+     - ``make`` at fast_1p32V_m40C, where any stepping line fails the worker and the oracle, and ``tests/three_state.rs``.
    * - R6
-     - Ramping every pin after every state would cost about 16.5 and 27.6
-       CPU minutes for mux4_1 alone.
+     - Ramping every pin after every state would cost about 16.5 and 27.6 CPU minutes for mux4_1 alone.
      - none
-     - The case does not hold: each pin is ramped once, in the first state,
-       after every state has been solved.
-     - ``src/characterise.rs``, ``simulate``.
+     - The case does not hold, because each pin is ramped once, in the first state, after every state has been solved.
+     - ``simulate`` in ``src/worker/``.
    * - R7
-     - The ``when`` swap fault was to be judged at tt_125C_1v80, which is no
-       longer written. At tt_n40C_1v80 the two states are 1.087e-11 and
-       1.868e-14 W. The doubled length moves A&B&C&!D there by 0.2%.
+     - The ``when`` swap fault was to be judged at tt_125C_1v80, which is no longer written. At tt_n40C_1v80 the two states are 1.087e-11 and 1.868e-14 W, and the doubled length moves A&B&C&!D there by 0.2%.
      - low
-     - The fault is to be judged at tt_n40C_1v80. The length fault stays a
-       listed miss on sky130.
-     - The ``when_swap`` and ``long_bottom_nmos`` faults and the sky130
-       length miss of section 7.
+     - The fault is to be judged at tt_n40C_1v80. The length fault stays a listed miss on sky130.
+     - The ``when_swap`` and ``long_bottom_nmos`` faults and the sky130 length miss of section 7.
 
-The reviewer did not reproduce the reason for the sg13g2 abstol of finding
-10: single-state cold ops of nand2_1 and nand4_1 at 125 C converged at
-1e-18. The stepping was seen on the first op of the worker's state walk
-(all inputs low) and in the counting-order walk of the first slice's probe.
-abstol stays at 1e-16, at which both converged everywhere.
+The reviewer did not reproduce the reason for the sg13g2 abstol of finding 10 (section 2). Single-state cold ops of nand2_1 and nand4_1 at 125 C converged at 1e-18, and the stepping was seen on the first op of the worker's state walk (all inputs low) and in the counting-order walk of the first slice's probe, so abstol stays at 1e-16, at which both converged everywhere.
 
 5. Repair of the first slice
 ============================
 
-A read of the first slice's code found the holes below, each with a case that
-was run or read. Each row gives the case, the fix at its cause and the test
-that covers it. No bound of the specification was changed.
+A read of the first slice's code found the holes below, each with a case that was run or read. Each was fixed at its cause, and no bound of the specification was changed.
 
 .. list-table::
    :header-rows: 1
@@ -336,150 +195,75 @@ that covers it. No bound of the specification was changed.
      - Fix
      - Test or run
    * - 1
-     - The solver-floor re-solve could not fail on sg13g2: its PSP models,
-       loaded through OSDI, ignore gmin, so ``power_gmin10_w`` equalled
-       ``power_w`` in every sg13g2 state.
+     - The solver-floor re-solve could not fail on sg13g2. Its PSP models, loaded through OSDI, ignore gmin, so ``power_gmin10_w`` equalled ``power_w`` in every sg13g2 state.
      - high
-     - The re-solve raises gmin to 1e-17 S and adds ``option rshunt=1e17``,
-       a shunt of the same conductance from every node to ground, after the
-       capacitance ramps (ngspice cannot take a shunt away once set). The
-       agreement stays 1% or 1 fA times the supply. ``results.json`` records
-       the commands and ``power_resolve_w``. Measured shifts of inv_1:
-       sg13g2 typ_1p20V_125C +2.85e-17 W (!A) and +2.48e-17 W (A); sky130
-       tt_n40C_1v80 +2.95e-16 W (!A) and +2.21e-16 W (A).
-     - ``second_simulation`` tests (every state's shift printed, at least
-       one must move on each kit);
-       ``characterise::tests::resolve_agreement_bounds`` (just past 1% and
-       just past 1 fA, both orders).
+     - The re-solve raises gmin to 1e-17 S and adds ``option rshunt=1e17``, a shunt of the same conductance from every node to ground, after the capacitance ramps (ngspice cannot take a shunt away once set). The agreement stays 1% or 1 fA times the supply. ``results.json`` records the commands and ``power_resolve_w``. Measured shifts of inv_1 are +2.85e-17 W (!A) and +2.48e-17 W (A) on sg13g2 typ_1p20V_125C, and +2.95e-16 W (!A) and +2.21e-16 W (A) on sky130 tt_n40C_1v80.
+     - ``second_simulation`` tests (every state's shift printed, at least one must move on each kit) and ``characterise::tests::resolve_agreement_bounds`` (just past 1% and just past 1 fA, both orders).
    * - 2
-     - ``characterise --cell dfxtp_1`` exited 0 with 4 states, ``IQ`` as a
-       function, no ``ff`` group and no clock.
+     - ``characterise --cell dfxtp_1`` exited 0 with 4 states, ``IQ`` as a function, no ``ff`` group and no clock.
      - high
-     - A cell with an ``ff``, ``latch`` or ``statetable`` group (the reader
-       now reads statetable) or a three-state output fails with a message
-       that names the missing method.
-     - ``characterise::tests::cells_are_prepared_by_their_kind`` (dlclkp_1's
-       statetable and a flip-flop without storage nodes fail; nand4_1,
-       dlxtp_1, sdfxtp_1 and dlhq_1 are prepared). Three-state cells and
-       latches and flip-flops are built as sections 9 and 10 describe.
+     - A cell with an ``ff``, ``latch`` or ``statetable`` group (the reader now reads statetable) or a three-state output fails with a message that names the missing method.
+     - ``characterise::tests::cells_are_prepared_by_their_kind`` (dlclkp_1's statetable and a flip-flop without storage nodes fail, and nand4_1, dlxtp_1, sdfxtp_1 and dlhq_1 are prepared). Three-state cells, latches and flip-flops are built as sections 9 and 10 describe.
    * - 3
-     - The oracle used the worker's ``power()`` and ``input_pins()``, and
-       both decks left an unlisted port undriven, so a sum of the delivering
-       terms only or a dropped pin passed both.
+     - The oracle used the worker's ``power()`` and ``input_pins()``, and both decks left an unlisted port undriven, so a sum of the delivering terms only or a dropped pin passed both.
      - high
-     - The oracle takes its inputs from the subcircuit's ports and the kit
-       Liberty's pin directions, and sums V times I itself. Both decks fail
-       on a port that is neither a supply, a driven input nor an output.
-     - ``characterise::tests::deck_with_an_undriven_port_fails``,
-       ``oracle::tests::deck_with_an_undriven_port_fails``,
-       ``own_pin_list_comes_from_the_subckt_ports`` and
-       ``power_without_the_input_terms_fails_where_an_input_carries_current``
-       (sg13g2 nand4_1 at typ_1p20V_25C: 11 of 16 states caught, all high
-       32% off).
+     - The oracle takes its inputs from the subcircuit's ports and the kit Liberty's pin directions, and sums V times I itself. Both decks fail on a port that is neither a supply, a driven input nor an output.
+     - ``characterise::tests::deck_with_an_undriven_port_fails``, ``oracle::tests::deck_with_an_undriven_port_fails``, ``own_pin_list_comes_from_the_subckt_ports`` and ``power_without_the_input_terms_fails_where_an_input_carries_current`` (sg13g2 nand4_1 at typ_1p20V_25C, 11 of 16 states caught, all high 32% off).
    * - 4
      - Nothing simulated ``cell_leakage_power``.
      - medium
-     - The oracle recomputes the mean with every pin at 0.5 from its own
-       states, with a weighting of its own, and holds the written value to
-       the state bound.
-     - ``oracle::tests::written_mean_off_by_6_percent_fails`` (6% fails,
-       4.8% passes, a missing mean fails) and ``mean_at_half_by_hand``.
+     - The oracle recomputes the mean with every pin at 0.5 from its own states, with a weighting of its own, and holds the written value to the state bound.
+     - ``oracle::tests::written_mean_off_by_6_percent_fails`` (6% fails, 4.8% passes, a missing mean fails) and ``mean_at_half_by_hand``.
    * - 5
-     - The cache key hashed foldleak's executable only, so a rebuilt
-       libngspice, code model or a changed qualified range gave the same keys.
+     - The cache key hashed foldleak's executable only, so a rebuilt libngspice, code model or a changed qualified range gave the same keys.
      - medium
-     - The key hashes the libngspice mapped into the worker (read from
-       ``/proc/self/maps``), the ``ngspice`` program the oracle runs (found on
-       PATH and run by that path), ngspice's own start-up file, every code
-       model and OSDI file that either start-up file loads, and the qualified
-       range.
-     - ``cache::tests::changed_simulator_misses``,
-       ``kit_startup_naming_an_absent_file_fails``,
-       ``characterise::tests::changed_library_or_qualified_range_misses``.
+     - The key hashes the libngspice mapped into the worker (read from ``/proc/self/maps``), the ``ngspice`` program the oracle runs (found on PATH and run by that path), ngspice's own start-up file, every code model and OSDI file that either start-up file loads, and the qualified range.
+     - ``cache::tests::changed_simulator_misses``, ``kit_startup_naming_an_absent_file_fails`` and ``characterise::tests::changed_library_or_qualified_range_misses``.
    * - 6
      - Changing typ_1p20V_150C's temperature left make with nothing to do.
      - medium
-     - ``foldleak stamp`` keeps one stamp per kit and corner with the
-       corner's record and a key over its model section, start-up files,
-       OSDI files and simulator, rewritten only on a change. The corner's
-       fragments depend on it, on kit.toml and on the template.
-     - ``tests/stamp_check.sh`` in ``make test`` (150 C changed to 140 C in a
-       copy: that corner's four fragments rebuilt, no other, the library says
-       140); ``stamp::tests``.
+     - ``foldleak stamp`` keeps one stamp per kit and corner with the corner's record and a key over its model section, start-up files, OSDI files and simulator, rewritten only on a change. The corner's fragments depend on it, on kit.toml and on the template.
+     - ``tests/stamp_check.sh`` in ``make test`` (150 C changed to 140 C in a copy, that corner's four fragments rebuilt and no other, the library says 140) and ``stamp::tests``.
    * - 7
      - The 150 C mapping report and fragments carried no extrapolation mark.
      - low
-     - Every output at an extrapolated corner says that its values are an
-       extrapolation of the models: library header, each fragment,
-       ``results.json``, the oracle and the mapping report (the latter copies
-       the library's sentence).
-     - ``tests/extrapolation_check.sh`` in ``make test`` (typ_1p20V_150C
-       marked, typ_1p20V_125C not);
-       ``liberty::write::tests::extrapolated_fragment_carries_the_mark``.
+     - Every output at an extrapolated corner says that its values are an extrapolation of the models. These are the library header, each fragment, ``results.json``, the oracle and the mapping report, which copies the library's sentence.
+     - ``tests/extrapolation_check.sh`` in ``make test`` (typ_1p20V_150C marked, typ_1p20V_125C not) and ``liberty::write::tests::extrapolated_fragment_carries_the_mark``.
    * - 8
-     - A kit header without ``current_unit`` had "1mA" written, and the
-       voltage and time units had defaults too.
+     - A kit header without ``current_unit`` had "1mA" written, and the voltage and time units had defaults too.
      - medium
-     - The reader keeps an absent unit absent, and the writer fails on any
-       unit that the kit's header does not give.
+     - The reader keeps an absent unit absent, and the writer fails on any unit that the kit's header does not give.
      - ``liberty::write::tests::every_written_unit_comes_from_the_kit``.
    * - 9
-     - ``characterise --help`` answered "--help needs a value", a repeated
-       ``--kit`` took the last, and ``oracle --lib`` overwrote the corner's
-       report.
+     - ``characterise --help`` answered "--help needs a value", a repeated ``--kit`` took the last, and ``oracle --lib`` overwrote the corner's report.
      - low
-     - clap, with ``--help`` on every subcommand and an error on a repeated
-       or unknown flag. ``oracle --lib FILE`` writes
-       ``oracle_KIT_CORNER__FILE.txt``.
-     - ``tests/cli.rs``; ``oracle::tests::nw_under_uw_library_fails_the_run``
-       (report path).
+     - clap, with ``--help`` on every subcommand and an error on a repeated or unknown flag. ``oracle --lib FILE`` writes ``oracle_KIT_CORNER__FILE.txt``.
+     - ``tests/cli.rs`` and ``oracle::tests::nw_under_uw_library_fails_the_run`` (report path).
    * - 10
-     - Unit tests wrote into the repository's ``build/`` and left folders
-       under ``/tmp``.
+     - Unit tests wrote into the repository's ``build/`` and left folders under ``/tmp``.
      - low
-     - ``oracle::run`` takes a build folder. Every test writes into a
-       temporary folder of its own that is removed when the test ends,
-       including the session cases, which ran in ``target/tmp``.
-     - ``cargo test`` leaves no ``build/oracle``, ``build/cache/oracle`` or
-       ``/tmp/foldleak-*``.
+     - ``oracle::run`` takes a build folder. Every test writes into a temporary folder of its own that is removed when the test ends, including the session cases, which ran in ``target/tmp``.
+     - ``cargo test`` leaves no ``build/oracle``, ``build/cache/oracle`` or ``/tmp/foldleak-*``.
    * - 11
-     - ngspice 45's pseudo-transient operating point prints "Transient op
-       ... finished successfully" on an unsettled state, and the classifier
-       had no word for it.
+     - ngspice 45's pseudo-transient operating point prints "Transient op ... finished successfully" on an unsettled state, and the classifier had no word for it.
      - high
-     - Any line that names the transient op fails the worker and the oracle
-       (a "timestep too small" line keeps its own name).
-     - ``tests/session.rs`` ``troubled_lines_are_named``;
-       ``oracle::tests::trouble_line_fails`` (the line alone).
+     - Any line that names the transient op fails the worker and the oracle (a "timestep too small" line keeps its own name).
+     - ``tests/session.rs`` ``troubled_lines_are_named`` and ``oracle::tests::trouble_line_fails`` (the line alone).
    * - 12
-     - A sky130 worker spent about 8 s of its 11 s loading
-       ``.lib sky130.lib.spice tt``, because ngspice opens every include of
-       the library once per section (19 sections).
+     - A sky130 worker spent about 8 s of its 11 s loading ``.lib sky130.lib.spice tt``, because ngspice opens every include of the library once per section (19 sections).
      - medium
-     - The worker's deck holds the section's own lines (its ``.param``
-       lines, and its ``.include`` and nested ``.lib`` lines with absolute
-       paths, from ``models::section_lines``). The oracle keeps the ``.lib``
-       form. The cache key still covers every included file and the
-       section's own text. The sky130 nand4_1 worker fell from a median 8.0 s
-       to 0.69 s, and ``make -j3 all`` from an empty ``build/`` from about
-       16 s to 2.1 s, with byte-identical libraries.
-     - ``tests/inline_section.rs`` (every cell of each kit, all inputs high,
-       both forms by ``ngspice -b``: every current equal at 15 digits on
-       sky130 tt_n40C_1v80 and sg13g2 typ_1p20V_125C);
-       ``models::tests``; ``cache::tests::changed_include_of_a_written_out_section_misses``.
+     - The worker's deck holds the section's own lines (its ``.param`` lines, and its ``.include`` and nested ``.lib`` lines with absolute paths, from ``models::section_lines``). The oracle keeps the ``.lib`` form. The cache key still covers every included file and the section's own text. The sky130 nand4_1 worker fell from a median 8.0 s to 0.69 s, and ``make -j3 all`` from an empty ``build/`` from about 16 s to 2.1 s, with byte-identical libraries.
+     - ``tests/inline_section.rs`` (every cell of each kit, all inputs high, both forms by ``ngspice -b``, every current equal at 15 digits on sky130 tt_n40C_1v80 and sg13g2 typ_1p20V_125C), ``models::tests`` and ``cache::tests::changed_include_of_a_written_out_section_misses``.
    * - 13
-     - The locked sky130 limits gained tt_100C_1v80, the kit's only hot
-       table at tt and 1.8 V, as a reference corner.
+     - The locked sky130 limits gained tt_100C_1v80, the kit's only hot table at tt and 1.8 V, as a reference corner.
      - low
-     - The lock was copied again. The corner is not written until the kit
-       comparison judges it.
-     - ``signoff lock``; ``sky130_fd_sc_hd:liberty:tt_100C_1v80/present`` in
-       ``signoff/pending``.
+     - The lock was copied again. The corner is not written until the kit comparison judges it.
+     - ``signoff lock`` and ``sky130_fd_sc_hd:liberty:tt_100C_1v80/present`` in ``signoff/pending``.
 
 6. Findings 14 and 15 of the second review of the plan
 ======================================================
 
-The second review of the plan raised two findings that this repair builds.
+The second review of the plan raised two findings that the repair of section 5 builds. Its findings 10 and 11 are kept in section 8, finding 12 in section 13 and finding 13 in section 12.
 
 .. list-table::
    :header-rows: 1
@@ -491,35 +275,22 @@ The second review of the plan raised two findings that this repair builds.
      - Fix
      - Test or run
    * - 14
-     - Making every fragment depend on the whole limits file rebuilds every
-       corner of a kit when one corner changes.
+     - Making every fragment depend on the whole limits file rebuilds every corner of a kit when one corner changes.
      - medium
-     - One stamp per kit and corner (repair case 6), rewritten only when its
-       content changes.
+     - One stamp per kit and corner (repair case 6), rewritten only when its content changes.
      - ``tests/stamp_check.sh`` in ``make test``.
    * - 15
-     - Inlining the model section in both the worker's and the oracle's
-       decks would hide a fault in the inlining from the oracle.
+     - Inlining the model section in both the worker's and the oracle's decks would hide a fault in the inlining from the oracle.
      - medium
      - The oracle keeps the ``.lib`` form (repair case 12).
-     - ``tests/inline_section.rs`` (both forms, every cell of each kit at one
-       corner); every ``make oracle`` run compares the two forms' figures.
+     - ``tests/inline_section.rs`` (both forms, every cell of each kit at one corner). Every ``make oracle`` run compares the two forms' figures.
 
 7. Planted faults
 =================
 
-Each fault of the plan's section 9.5 is a patch under ``tests/faults/`` and a
-``[[fault]]`` entry of the sg13g2 sign-off configuration. signoff applies the
-patch to a copy of the project and its build, runs the entry's command on a
-clean copy and on the patched one, and requires the clean run to pass and the
-patched run to fail and print ``oracle misses``. Each command is ``make
-check-cells`` at the corner where the fault shows, which remakes that corner's
-fragments and holds the named cells to the oracle.
+Each fault of the plan's section 9.5 is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of the sg13g2 sign-off configuration. signoff applies the patch to a copy of the project and its build and runs the entry's command on a clean copy and on the patched one. The clean run must pass, and the patched run must fail and print ``oracle misses``. Each command is ``make check-cells`` at the corner where the fault shows, which remakes that corner's fragments and holds the named cells to the oracle.
 
-The table below gives each fault with the state it is judged on. The figures
-are the written value against the oracle's, in watts, from ``make
-check-cells`` in copies of the tree. ``signoff run --only faults`` printed the
-same figures and passed all four.
+The faults are listed below with the state each is judged on. The figures are the written value against the oracle's, in watts, from ``make check-cells`` in copies of the tree, and ``signoff run --only faults`` printed the same figures and passed all four.
 
 .. list-table::
    :header-rows: 1
@@ -532,71 +303,42 @@ same figures and passed all four.
      - Command
      - Clean and faulted
    * - ``when_swap``
-     - nand4_1 written with its all-high and all-low values under each
-       other's ``when`` string.
+     - nand4_1 written with its all-high and all-low values under each other's ``when`` string.
      - high
      - The writer swaps the two ``when`` strings of nand4_1 alone.
      - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS=nand4_1``
-     - ``A&B&C&D``: 1.405934e-8 against 1.405935e-8 clean, 2.578492e-10
-       against 1.405935e-8 faulted (98.2%). ``!A&!B&!C&!D`` faulted
-       1.405934e-8 against 2.578492e-10 (5353%).
+     - ``A&B&C&D`` 1.405934e-8 against 1.405935e-8 clean, 2.578492e-10 against 1.405935e-8 faulted (98.2%). ``!A&!B&!C&!D`` faulted 1.405934e-8 against 2.578492e-10 (5353%).
    * - ``nw_under_uw``
      - Leakage written in nW under ``leakage_power_unit : "1uW"``.
      - high
-     - The header declares 1 uW and the cell writer divides by 1 nW. The
-       header is shared, so all four cells are checked. The factor is the
-       same at every corner.
-     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS='nand4_1 buf_8
-       inv_1 nand2_1'``
-     - Clean: largest error 5.9e-5%. Faulted: all 28 entries (24 states
-       and four means) 999 times high, for example nand4_1 ``A&B&C&D``
-       1.405934e-5 against 1.405935e-8.
+     - The header declares 1 uW and the cell writer divides by 1 nW. The header is shared, so all four cells are checked. The factor is the same at every corner.
+     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS='nand4_1 buf_8 inv_1 nand2_1'``
+     - Largest error 5.9e-5% clean. Faulted, all 28 entries (24 states and four means) are 999 times high, for example nand4_1 ``A&B&C&D`` 1.405934e-5 against 1.405935e-8.
    * - ``temp_125_at_25``
      - A 125 C corner simulated at 25 C by the worker.
      - high
-     - ``render_deck`` writes ``.temp 25`` when the corner is at 125 C. The
-       oracle's template is untouched.
-     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS='nand4_1 buf_8
-       inv_1 nand2_1'``
-     - nand4_1 ``A&B&C&D``: 1.405934e-8 against 1.405935e-8 clean,
-       3.181143e-10 against 1.405935e-8 faulted (97.7%). All 28 entries
-       fail, from 66.2% to 97.7%.
+     - ``render_deck`` writes ``.temp 25`` when the corner is at 125 C. The oracle's template is untouched.
+     - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_125C CELLS='nand4_1 buf_8 inv_1 nand2_1'``
+     - nand4_1 ``A&B&C&D`` 1.405934e-8 against 1.405935e-8 clean, 3.181143e-10 against 1.405935e-8 faulted (97.7%). All 28 entries fail, from 66.2% to 97.7%.
    * - ``long_bottom_nmos``
-     - nand4_1's bottom NMOS (XN3, gate D, source on VSS) at twice its
-       length, in a state where it is off.
+     - nand4_1's bottom NMOS (XN3, gate D, source on VSS) at twice its length, in a state where it is off.
      - medium
-     - ``prepare_netlist`` writes XN3 with ``l=260.00n`` in place of
-       ``l=130.00n``. The oracle includes the kit's netlist.
+     - ``prepare_netlist`` writes XN3 with ``l=260.00n`` in place of ``l=130.00n``. The oracle includes the kit's netlist.
      - ``KIT=sg13g2_stdcell CORNER=typ_1p20V_25C CELLS=nand4_1``
-     - ``A&B&C&!D``: 3.775994e-11 against 3.775993e-11 clean (31.5 pA),
-       1.003803e-10 against 3.775993e-11 faulted (83.7 pA, 166%).
+     - ``A&B&C&!D`` 3.775994e-11 against 3.775993e-11 clean (31.5 pA), 1.003803e-10 against 3.775993e-11 faulted (83.7 pA, 166%).
    * - sky130 length (listed miss)
      - The same doubled length on sky130 nand4_1 (X4, gate D, on VGND).
      - low
-     - Not planted. Measured with the same change to ``prepare_netlist`` in
-       a copy of the tree.
+     - Not planted. Measured with the same change to ``prepare_netlist`` in a copy of the tree.
      - ``KIT=sky130_fd_sc_hd CORNER=tt_n40C_1v80 CELLS=nand4_1``
-     - ``A&B&C&!D``: 1.264660e-13 clean, 1.266862e-13 faulted (0.17%), and
-       the oracle passed it at 0.12%. At tt_125C_1v80 and tt_150C_1v80 the
-       oracle failed it (7.4% and 11.2%), but both corners are left out.
-       Listed as ``foldleak:part:fault_long_bottom_nmos_sky130``.
+     - ``A&B&C&!D`` 1.264660e-13 clean, 1.266862e-13 faulted (0.17%), and the oracle passed it at 0.12%. At tt_125C_1v80 and tt_150C_1v80 the oracle failed it (7.4% and 11.2%), but both corners are left out. Listed as ``foldleak:part:fault_long_bottom_nmos_sky130``.
 
-Finding 1 gave the 10 pA floor as the reason for the sky130 miss. The floor
-has been 0.1 fA times the supply since case 2 of section 3, and with it the
-oracle catches the doubled length at both hot sky130 corners. The case stays a
-miss only because tt_n40C_1v80 is the one sky130 corner written. The ``when``
-swap is judged on sg13g2 at typ_1p20V_125C rather than at sky130
-tt_n40C_1v80 as row R7 proposed, which is the corner that section 9.5 of the
-plan names.
+Finding 1 gave the 10 pA floor as the reason for the sky130 miss, but the floor has been 0.1 fA times the supply since case 2 of section 3, and with it the oracle catches the doubled length at both hot sky130 corners. When this table was made the case stayed a miss because tt_n40C_1v80 was the one sky130 corner written, and the kit comparison now leaves every sky130 corner out. The ``when`` swap is judged on sg13g2 at typ_1p20V_125C, the corner that section 9.5 of the plan names, rather than at sky130 tt_n40C_1v80 as row R7 proposed.
 
 8. Kit comparison
 =================
 
-The kit comparison of the plan's section 9.2 is built as ``foldleak compare``,
-and the libraries are assembled from its verdict. The rows below take the
-review findings that bear on it, with what was built and run. Figures are from
-the comparison run recorded in ``reports/compare_KIT.txt`` (foldleak 0.1.0
-compare, ngspice-45).
+The kit comparison of the plan's section 9.2 is built as ``foldleak compare``, and the libraries are assembled from its verdict. The rows below give the review findings that bear on it and the cases met while it was built, with figures from the comparison run recorded in ``reports/compare_KIT.txt`` (foldleak 0.1.0 compare, ngspice-45).
 
 .. list-table::
    :header-rows: 1
@@ -608,70 +350,35 @@ compare, ngspice-45).
      - Fix as built
      - Test or run
    * - 2
-     - Kit states matched as text cannot match storage cells, which name Q,
-       or sg13g2 strings in another pin order or with ``*``.
+     - Kit states matched as text cannot match storage cells, which name Q, or sg13g2 strings, which write mux4_1's pins in another order and sometimes use ``*``.
      - high
-     - ``compare::assignment`` reads both strings as pin values. An output
-       term is checked against its function and dropped, an output that
-       carries the stored value is kept as Q, and every kit state must match
-       exactly one of ours. Every sg13g2 string names the output (``&Y``)
-       and all 96 kit states of the two kits matched.
-     - ``compare::assign`` and ``compare::matching`` tests (reversed order,
-       ``*``, Q, an agreeing and a contradicting output term, an unmatched
-       and a doubly matched state); ``kit_strings::every_when_of_our_cells_in_the_kits_tables_reads``.
+     - ``compare::assignment`` reads both strings as pin values. An output term is checked against its function and dropped, an output that carries the stored value is kept as Q, and every kit state must match exactly one of ours. Every sg13g2 string names the output (``&Y``), and all 96 kit states of the two kits matched.
+     - ``compare::assign`` and ``compare::matching`` tests (reversed order, ``*``, Q, an agreeing and a contradicting output term, an unmatched and a doubly matched state) and ``kit_strings::every_when_of_our_cells_in_the_kits_tables_reads``. Pending as ``foldleak:part:kit_comparison`` until built. The parser, ``logic::parse_when``, is tested for reversed pin order, ``*``, a repeated pin and a disjunction in ``src/logic/``.
    * - 10
-     - Hot corners judged against the nearest shipped table at another
-       temperature.
+     - Hot corners judged against the nearest shipped table at another temperature.
      - high
-     - Every reference corner is characterised at its own process, supply
-       and temperature, sky130 tt_100C_1v80 included, and an unshipped
-       corner writes a cell only where the cell is written at every
-       reference corner of its process or its temperature.
-     - ``compare::verdict::tests::cell_passing_at_25_c_and_missing_at_100_c``
-       (both orders); the run above.
+     - Every reference corner is characterised at its own process, supply and temperature, sky130 tt_100C_1v80 included, and an unshipped corner writes a cell only where the cell is written at every reference corner of its process or its temperature.
+     - ``compare::verdict::tests::cell_passing_at_25_c_and_missing_at_100_c`` (both orders) and the run above.
    * - 11
      - A per-kit median over left-out corners can never pass on sky130.
      - high
-     - The per-kit median is taken over written reference states. sky130
-       writes none, so it has no per-kit figure and its report says so
-       beside each left-out corner. sg13g2's is 3.5% over 72 states.
+     - The per-kit median is taken over written reference states. sky130 writes none, so it has no per-kit figure and its report says so beside each left-out corner. sg13g2's is 3.5% over 72 states.
      - ``compare::verdict::tests::kit_with_every_reference_corner_left_out``.
-   * - 12
-     - OpenSTA takes a latch's Q from D and a combinational output at 0.5.
-     - high
-     - Not built here: it belongs to the OpenSTA power check.
-     - ``foldleak:part:opensta_power``.
-   * - 13
-     - Worst and least states inside the solver's resolution.
-     - medium
-     - Not built here: it belongs to the worst and least states.
-     - ``foldleak:part:worst_least``.
    * - K1
-     - Once every cell that passes on its own is kept, the pooled median of
-       a reference corner and the per-kit median cannot exceed 50%, so those
-       two gates can fail only on an empty set.
+     - Once every cell that passes on its own is kept, the pooled median of a reference corner and the per-kit median cannot exceed 50%, so those two gates can fail only on an empty set.
      - low
-     - The gates are kept as the plan states them. A corner with no cell
-       left is left out whole, and the report says which rule left it out.
-     - ``compare::verdict`` tests; no failing case of the pooled gate exists
-       to test.
+     - The gates are kept as the plan states them. A corner with no cell left is left out whole, and the report says which rule left it out.
+     - ``compare::verdict`` tests. No failing case of the pooled gate exists to test.
    * - K2
-     - With no sky130 library written, signoff stops every model check at
-       its first item ("no [[corner]] has a lib").
+     - With no sky130 library written, signoff stops every model check at its first item ("no [[corner]] has a lib").
      - medium
-     - The four checks stand in ``signoff/pending`` as
-       ``sky130_fd_sc_hd:CHECK:run`` rows beside the seven left-out corners.
-       ``foldleak assemble`` fails when the configuration's libraries or the
-       pending list's corner rows differ from the verdict.
-     - ``assemble::tests``; ``make all``; ``signoff run`` ends OPEN on sky130.
+     - The four checks stand in ``signoff/pending`` as ``sky130_fd_sc_hd:CHECK:run`` rows beside the seven left-out corners. ``foldleak assemble`` fails when the configuration's libraries or the pending list's corner rows differ from the verdict.
+     - ``assemble::tests``, ``make all``, and ``signoff run`` ends OPEN on sky130.
 
 9. Three-state cells
 ====================
 
-ebufn_2 of both kits is characterised with its disabled states held at 0 and
-at 1 and its enabled states open, in one loaded deck. The cases below were met
-while the method was built. Each was shown by an ngspice run, which the table
-names.
+ebufn_2 of both kits is characterised with its disabled states held at 0 and at 1 and its enabled states open, in one loaded deck. The cases below were met while the method was built, and each was shown by the ngspice run that the table names.
 
 .. list-table::
    :header-rows: 1
@@ -683,60 +390,30 @@ names.
      - Fix
      - Test or run
    * - T1
-     - An ``op`` in the session does not start from the solution before it.
-       sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C, solved with Z
-       held at 0 V through 1 ohm and then released to 1e30 ohm, fell into
-       gmin stepping on the released ``op``, as it does from a cold start.
+     - An ``op`` in the session does not start from the solution before it. sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C, solved with Z held at 0 V through 1 ohm and then released to 1e30 ohm, fell into gmin stepping on the released ``op``, as it does from a cold start.
      - high
-     - Z is connected to two start nodes, each carrying a ``.nodeset`` (0 V
-       and the supply) and nothing else. ``alter`` connects the one at the
-       state's logic level through 1 ohm, so it holds Z only while ngspice
-       applies nodesets and floats with it after. Every state of both kits
-       at all 13 corners then converged directly.
-     - ``make``; ``tristate::tests``; ``tests/three_state.rs``.
+     - Z is connected to two start nodes, each carrying a ``.nodeset`` (0 V and the supply) and nothing else. ``alter`` connects the one at the state's logic level through 1 ohm, so it holds Z only while ngspice applies nodesets and floats with it after. Every state of both kits at all 13 corners then converged directly.
+     - ``make``, ``tristate::tests`` and ``tests/three_state.rs``.
    * - T2
-     - The oracle's batch deck of sg13g2 ebufn_2 at fast_1p32V_m40C, with
-       the enabled outputs open and no nodeset, fell into gmin stepping.
+     - The oracle's batch deck of sg13g2 ebufn_2 at fast_1p32V_m40C, with the enabled outputs open and no nodeset, fell into gmin stepping.
      - medium
-     - The oracle writes ``.nodeset`` of each enabled output to its logic
-       level. Held outputs get none.
-     - ``oracle::tests::three_state_deck_holds_z_where_disabled_and_starts_it_where_enabled``;
-       ``make oracle``.
+     - The oracle writes ``.nodeset`` of each enabled output to its logic level. Held outputs get none.
+     - ``oracle::tests::three_state_deck_holds_z_where_disabled_and_starts_it_where_enabled`` and ``make oracle``.
    * - T3
      - A holding network left on an open output could move its figure.
      - medium
-     - The open resistor is 1e30 ohm and its source sits at the output's
-       level. The worker's open-output figures were set against a batch deck
-       with no holding element: within 1.6e-16 W on sg13g2 at
-       typ_1p20V_25C and 2.9e-16 W on sky130 at tt_025C_1v80 (bounds 1.2e-15
-       and 1.8e-15 W). Hand-written single-instance decks of the enabled
-       states at all 13 corners agreed with the worker within 2.2e-16 A (the
-       power difference over the supply).
-     - ``tests/three_state.rs`` (re-solve bound, enabled and floating
-       states).
+     - The open resistor is 1e30 ohm and its source sits at the output's level. The worker's open-output figures were set against a batch deck with no holding element, and lay within 1.6e-16 W on sg13g2 at typ_1p20V_25C and 2.9e-16 W on sky130 at tt_025C_1v80 (bounds 1.2e-15 and 1.8e-15 W). Hand-written single-instance decks of the enabled states at all 13 corners agreed with the worker within 2.2e-16 A (the power difference over the supply).
+     - ``tests/three_state.rs`` (re-solve bound, enabled and floating states).
    * - T4
-     - The kits' tables of ebufn_2 leave Z open (``A&TE_B``), so each
-       disabled kit state matches both held states of ours and the matching
-       fails.
+     - The kits' tables of ebufn_2 leave Z open (``A&TE_B``), so each disabled kit state matches both held states of ours and the matching fails.
      - high
-     - The comparison takes the enabled states as written and the floating
-       states (``results.json`` ``floating``) in place of the held ones. A
-       three-state cell without floating states, or a combinational one with
-       them, fails.
-     - ``compare::matching::tests::three_state_cell_takes_enabled_and_floating_states``
-       and ``floating_states_missing_or_misplaced_fail``;
-       ``compare::run`` made-up records with held states at three times
-       the kit.
-
+     - The comparison takes the enabled states as written and the floating states (``results.json`` ``floating``) in place of the held ones. A three-state cell without floating states, or a combinational one with them, fails.
+     - ``compare::matching::tests::three_state_cell_takes_enabled_and_floating_states`` and ``floating_states_missing_or_misplaced_fail``, and ``compare::run`` made-up records with held states at three times the kit.
 
 10. Latches and flip-flops
 ==========================
 
-The storage-state method of the plan's section 4.2 is built for sky130
-dlxtp_1 and sdfxtp_1 and sg13g2 dlhq_1. The rows below give the plan's cases
-that bear on it and the hazards found while it was built, each with the run
-that showed it. Figures are from the runs recorded in ``reports/settle_KIT.txt``
-and ``reports/compare_KIT.txt``.
+The storage-state method of the plan's section 4.2 is built for sky130 dlxtp_1 and sdfxtp_1 and sg13g2 dlhq_1. The rows below give the plan's cases that bear on it and the hazards found while it was built, with figures from the runs recorded in ``reports/settle_KIT.txt`` and ``reports/compare_KIT.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -748,80 +425,45 @@ and ``reports/compare_KIT.txt``.
      - Fix as built
      - Test or run
    * - S1
-     - Case 4 of section 3: a transparent latch state that names Q is weighed
-       by OpenSTA as if Q were free of D.
+     - Case 4 of section 3. A transparent latch state that names Q is weighed by OpenSTA as if Q were free of D.
      - medium
-     - The transparent states are written as ``D&GATE`` and ``!D&GATE``, and
-       the kit comparison matches them with the kits' ``D&GATE&Q`` on the pins
-       that both name. dlxtp_1 and dlhq_1 have 6 states and sdfxtp_1 32.
-     - ``storage::tests`` (counts and names of all three cells);
-       ``oracle::tests::storage_when_strings_are_matched_with_and_without_q``;
-       ``make all`` (every kit state of the three cells matched).
+     - The transparent states are written as ``D&GATE`` and ``!D&GATE``, and the kit comparison matches them with the kits' ``D&GATE&Q`` on the pins that both name. dlxtp_1 and dlhq_1 have 6 states and sdfxtp_1 32.
+     - ``storage::tests`` (counts and names of all three cells), ``oracle::tests::storage_when_strings_are_matched_with_and_without_q`` and ``make all`` (every kit state of the three cells matched).
    * - S2
-     - A transient started at 10 ps stopped on a timestep too small at
-       0.8 ps in sky130 dlxtp_1's state !D&!GATE&!Q at tt_n40C_1v80, where the
-       input's branch current could not meet abstol 1e-18 A at 50 fs steps.
+     - A transient started at 10 ps stopped on a timestep too small at 0.8 ps in sky130 dlxtp_1's state !D&!GATE&!Q at tt_n40C_1v80, where the input's branch current could not meet abstol 1e-18 A at 50 fs steps.
      - high
      - The first step is 100 ps. No tolerance was changed.
      - Every worker run at every corner.
    * - S3
-     - With the step free to grow to the end of a 10 s hold, ngspice dropped
-       the breakpoints of the 100 ps moves (it drops one within 1e-10 times
-       the largest step of the current time), the enable fell in one step,
-       and sky130 dlxtp_1 at ff_n40C_1v95 read its storage node at the other
-       rail. A deck of one RC lost the end of a move at a 1 s hold.
+     - With the step free to grow to the end of a 10 s hold, ngspice dropped the breakpoints of the 100 ps moves (it drops one within 1e-10 times the largest step of the current time). The enable fell in one step, and sky130 dlxtp_1 at ff_n40C_1v95 read its storage node at the other rail. A deck of one RC lost the end of a move at a 1 s hold.
      - high
-     - The largest step is 100 ms, and a transient without a timepoint at the
-       start and end of every move fails the run.
-     - ``storage::tests::a_move_stepped_over_fails``; the read-back check
-       caught the case.
+     - The largest step is 100 ms, and a transient without a timepoint at the start and end of every move fails the run.
+     - ``storage::tests::a_move_stepped_over_fails``. The read-back check caught the case.
    * - S4
-     - The transient's own operating point of sdfxtp_1 with !CLK&!D&SCD&SCE
-       at ff_n40C_1v95 fell into gmin stepping, as R5 found for a held
-       output of ebufn_2.
+     - The transient's own operating point of sdfxtp_1 with !CLK&!D&SCD&SCE at ff_n40C_1v95 fell into gmin stepping, as R5 found for a held output of ebufn_2.
      - high
-     - Every source starts at 0 V and rises to its level in 100 ps, so the
-       cell powers up from a trivial operating point and the sequence then
-       writes the state.
+     - Every source starts at 0 V and rises to its level in 100 ps, so the cell powers up from a trivial operating point and the sequence then writes the state.
      - Every worker run at every corner.
    * - S5
-     - A ``.nodeset`` on sdfxtp_1's slave latch alone left the master at the
-       other value with the clock high (21% error in CLK&!D&SCD&!SCE&Q,
-       14.9 uW in CLK&D&SCD&SCE&Q at tt_n40C_1v80). A nodeset on the master
-       with the clock low, where it follows its data, sent
-       !CLK&D&!SCD&SCE&Q at ff_n40C_1v95 into gmin stepping.
+     - A ``.nodeset`` on sdfxtp_1's slave latch alone left the master at the other value with the clock high (21% error in CLK&!D&SCD&!SCE&Q, 14.9 uW in CLK&D&SCD&SCE&Q at tt_n40C_1v80). A nodeset on the master with the clock low, where it follows its data, sent !CLK&D&!SCD&SCE&Q at ff_n40C_1v95 into gmin stepping.
      - high
-     - The oracle sets the master as well in the states where the clock is
-       high, and only there.
-     - ``oracle::tests::storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds``;
-       the oracle on both sky130 cells at all seven corners.
+     - The oracle sets the master as well in the states where the clock is high, and only there.
+     - ``oracle::tests::storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds`` and the oracle on both sky130 cells at all seven corners.
    * - S6
-     - The plan takes -40 C as the slowest corner to settle. sg13g2 dlhq_1
-       settled in 16 us at typ_1p20V_m40C and in 0.16 ms at typ_1p20V_25C,
-       and sky130 dlxtp_1 slowest at tt_100C_1v80 (0.27 ms).
+     - The plan takes -40 C as the slowest corner to settle. sg13g2 dlhq_1 settled in 16 us at typ_1p20V_m40C and in 0.16 ms at typ_1p20V_25C, and sky130 dlxtp_1 slowest at tt_100C_1v80 (0.27 ms).
      - medium
-     - The settle is measured at every corner, and each hold is ten times the
-       slowest, rounded up to a decade. Every worker run fails a state that
-       has not settled within a tenth of its hold.
-     - ``storage::tests::settle_bounds``; ``make settle``.
+     - The settle is measured at every corner, and each hold is ten times the slowest, rounded up to a decade. Every worker run fails a state that has not settled within a tenth of its hold.
+     - ``storage::tests::settle_bounds`` and ``make settle``.
    * - S7
-     - The kit audit drops every output literal, so the kits' latch states
-       with Q high and low fold into one and the audit stopped on a state
-       matched twice.
+     - The kit audit drops every output literal, so the kits' latch states with Q high and low fold into one and the audit stopped on a state matched twice.
      - medium
      - The audit keeps the output that carries the stored value.
      - ``tests/audit.rs`` on sky130.
 
-
 11. Review of this round's amendments
 =====================================
 
-The amendments of this round (the re-solve, the written-out model section, the
-cache key, the corner stamps, the libraries assembled from the kit comparison,
-the oracle's own code, the classifier, the worst and least states and the
-missing-cell list) were reviewed by one reviewer who had no part in them and
-was given only the requirements and the amended plan. The reviewer ran its own
-ngspice probes. Its findings are listed below with what was done.
+The amendments of this round (the re-solve, the written-out model section, the cache key, the corner stamps, the libraries assembled from the kit comparison, the oracle's own code, the classifier, the worst and least states and the missing-cell list) were reviewed by one reviewer who had no part in them and was given only the requirements and the amended plan. Its findings, shown with ngspice probes of its own, are listed below. Finding A4 is kept with its fix as built in section 13.
 
 .. list-table::
    :header-rows: 1
@@ -833,93 +475,53 @@ ngspice probes. Its findings are listed below with what was done.
      - Fix or reason for none
      - Test or run
    * - A1
-     - sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C always falls into
-       gmin stepping, from a cold start and after any other state.
+     - sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C always falls into gmin stepping, from a cold start and after any other state.
      - high
-     - Already met when the review came in: the three-state method starts an
-       open output at its logic level (section 9, T1), and the oracle sets a
-       ``.nodeset`` of each enabled output (T2).
+     - Already met when the review came in. The three-state method starts an open output at its logic level (section 9, T1), and the oracle sets a ``.nodeset`` of each enabled output (T2).
      - Every worker and oracle run of ebufn_2 at every corner.
    * - A2
-     - The write transient of sky130 sdfxtp_1 stops on a timestep too small
-       at abstol 1e-18 A at six of seven corners.
+     - The write transient of sky130 sdfxtp_1 stops on a timestep too small at abstol 1e-18 A at six of seven corners.
      - high
-     - Already met: the transient powers the cell up from 0 V with a first
-       step of 100 ps and no tolerance changed (section 10, S2 and S4), and
-       every state lies within 0.3% of the oracle's op at its hold.
-     - Every worker run of sdfxtp_1 at every corner; ``make settle``.
+     - Already met. The transient powers the cell up from 0 V with a first step of 100 ps and no tolerance changed (section 10, S2 and S4), and every state lies within 0.3% of the oracle's op at its hold.
+     - Every worker run of sdfxtp_1 at every corner, and ``make settle``.
    * - A3
-     - A cell that passes at typ_1p20V_25C and misses at slow_1p08V_125C was
-       still written at typ_1p20V_150C, which shares only its process with
-       a reference corner.
+     - A cell that passes at typ_1p20V_25C and misses at slow_1p08V_125C was still written at typ_1p20V_150C, which shares only its process with a reference corner.
      - medium
-     - An unshipped corner hotter or colder than every reference corner also
-       needs the reference corner nearest to it in temperature
-       (slow_1p08V_125C for 150 C).
-     - ``compare::run::tests::made_up_records_give_the_verdict_json_and_report``
-       (nand4_1 written at neither 125 C nor 150 C).
-   * - A4
-     - A corner written without its latch or three-state cell would stop the
-       design check on an unmapped cell rather than on a value.
-     - medium
-     - Not built here: it belongs to the design check, which is to treat a
-       cell left out at a corner like a cell the kit lacks.
-     - ``foldleak:part:design_check``.
+     - An unshipped corner hotter or colder than every reference corner also needs the reference corner nearest to it in temperature (slow_1p08V_125C for 150 C).
+     - ``compare::run::tests::made_up_records_give_the_verdict_json_and_report`` (nand4_1 written at neither 125 C nor 150 C).
    * - A5
-     - A change to the kit's netlist (nand4_1 XN3 at 260 nm: 31.5 to 83.7 pA
-       at typ 25 C), Liberty, LEF or ``cells.toml`` rebuilt nothing.
+     - A change to the kit's netlist (nand4_1 XN3 at 260 nm, 31.5 to 83.7 pA at typ 25 C), Liberty, LEF or ``cells.toml`` rebuilt nothing.
      - medium
-     - The stamp key covers the kit's netlists, Liberty and LEF, and at a
-       reference corner the kit's table of that corner. Fragments depend on
-       ``cells.toml``.
+     - The stamp key covers the kit's netlists, Liberty and LEF, and at a reference corner the kit's table of that corner. Fragments depend on ``cells.toml``.
      - ``stamp::tests::changed_netlist_liberty_lef_or_table_changes_the_key``.
    * - A6
-     - The re-solve's shunt current grows with a cell's node count while its
-       1 fA floor does not: sky130 a2111oi_4 failed 11 of 32 states at
-       ss_n40C_1v60 (4.6 times the bound), o2111ai_4 19 and nand4_4 one. The
-       cells of this release pass (nand4_1 reaches 63% of the floor).
+     - The re-solve's shunt current grows with a cell's node count while its 1 fA floor does not. sky130 a2111oi_4 failed 11 of 32 states at ss_n40C_1v60 (4.6 times the bound), o2111ai_4 19 and nand4_4 one. The cells of this release pass (nand4_1 reaches 63% of the floor).
      - medium
-     - Not changed in this round: the bound is the specification's, and no
-       cell of the specification misses it. A larger library needs the
-       shunt's own current taken out before the comparison. Named in
-       ``signoff/pending``.
+     - Not changed in this round, because the bound is the specification's and no cell of the specification misses it. A larger library needs the shunt's own current taken out before the comparison. Named in ``signoff/pending``.
      - ``foldleak:part:resolve_scale``.
    * - A7
-     - A batch deck of 32 instances of a2111oi_4 at ss_n40C_1v60 failed every
-       stepping method, where each state alone converged.
+     - A batch deck of 32 instances of a2111oi_4 at ss_n40C_1v60 failed every stepping method, where each state alone converged.
      - medium
-     - Not changed in this round: every deck of this release's cells
-       converges at every corner. A larger library needs the oracle to solve
-       in smaller groups. Named with A6.
+     - Not changed in this round, because every deck of this release's cells converges at every corner. A larger library needs the oracle to solve in smaller groups. Named with A6.
      - ``foldleak:part:resolve_scale``.
    * - A8
-     - A plain op of sdfxtp_1 in CLK&!D&!SCD&SCE at ss_n40C_1v60 converges to a
-       metastable 0.3 uW solution with Q at the rail, which a read-back on Q
-       would pass.
+     - A plain op of sdfxtp_1 in CLK&!D&!SCD&SCE at ss_n40C_1v60 converges to a metastable 0.3 uW solution with Q at the rail, which a read-back on Q would pass.
      - low
-     - Already met: the worker writes each state by a transient and reads
-       back the inner storage node and its complement, not Q, and the oracle
-       sets the master latch as well while the clock is high (section 10,
-       S5).
+     - Already met. The worker writes each state by a transient and reads back the inner storage node and its complement, not Q, and the oracle sets the master latch as well while the clock is high (section 10, S5).
      - Every worker and oracle run of sdfxtp_1.
    * - A9
-     - The plan's budget counts 6 sky130 corners, its section 9.5 gives the
-       old 10 pA floor as the reason the sky130 length fault is missed, and
-       its option table gives abstol 1e-18 on both kits.
+     - The plan's budget counts 6 sky130 corners, its section 9.5 gives the old 10 pA floor as the reason the sky130 length fault is missed, and its option table gives abstol 1e-18 on both kits.
      - low
-     - The plan is not the project's to edit. The project's own files give
-       7 sky130 corners, abstol 1e-16 on sg13g2, and the reason that the
-       kit comparison leaves every sky130 corner out.
-     - README sections 3 and 5; ``signoff/pending``.
+     - The plan is not the project's to edit. The project's own documents give 7 sky130 corners, abstol 1e-16 on sg13g2, and the reason that the kit comparison leaves every sky130 corner out.
+     - *Method* section 1.3, *Corners and cells* section 4.1, *Kit comparison* section 5.4, and ``signoff/pending``.
 
-The reviewer also suspected that the pooled and per-kit medians can never
-fail once rule 1 has removed the failing cells (row K1 of section 8 says the
-same), and measured sg13g2 nand4_1 pin A at 2.32 fF with the other inputs low
-against 3.75 fF with them high, where the kit gives 2.87 fF. No bound of the
-specification applies to the second.
+The reviewer also suspected that the pooled and per-kit medians can never fail once rule 1 has removed the failing cells, as row K1 of section 8 says. It measured sg13g2 nand4_1 pin A at 2.32 fF with the other inputs low against 3.75 fF with them high, where the kit gives 2.87 fF, and no bound of the specification applies to the second.
 
 12. Datasheets and the cell and temperature lists
-==========================================
+=================================================
+
+The datasheets of the plan's section 8.1 are built as ``foldleak datasheet``, and ``CELLS`` and ``TEMPS`` add typical corners as section 4.2 of *Corners and cells* describes. The row below takes finding 13 of the second review of the plan, with figures from the sheets that ``make`` drew on this release.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -930,45 +532,15 @@ specification applies to the second.
      - Fix as built
      - Test or run
    * - 13
-     - The least state of nand4_1 on sky130 tt_n40C_1v80 is chosen among
-       eight states within 0.5% of each other, under the solver's
-       resolution. No 25 C corner is written for a 150 to 25 C ratio.
-       Three lines for a 64-state cell lose the per-state view.
+     - The least state of nand4_1 on sky130 tt_n40C_1v80 is chosen among eight states within 0.5% of each other, under the solver's resolution. No 25 C corner is written for a 150 to 25 C ratio. Three lines for a 64-state cell lose the per-state view.
      - medium
-     - Worst and least are chosen in one place (``extremes`` in
-       ``results.json``, ``src/extremes.rs``): states within the re-solve
-       bound of either are tied and the first in enumeration order is named.
-       The sheet names them at its hottest corner and lists their ties. The
-       ratio is the hottest over the coolest corner drawn, both named. sky130
-       writes no typical corner, so its sheets draw the characterised
-       corners and say in the drawing that they are not written. Every state
-       is drawn as a thin line (64 on mux4_1, 32 on sdfxtp_1), with the
-       worst, the least and the mean heavier.
-     - ``extremes::tests`` (``just_inside_and_just_outside_the_resolve_bound``,
-       ``a_tie_goes_to_the_first_state_in_enumeration_order``,
-       ``unequal_values_in_both_orders``);
-       ``datasheet::tests::csv_names_the_ratio_corners_and_marks_extrapolation``,
-       ``kit_that_writes_no_corner_draws_its_characterised_corners_marked``
-       and ``plotted_value_reads_back_from_the_svg``;
-       ``datasheet::readback::tests::factor_of_ten_is_caught`` and
-       ``swapped_axis_is_caught``; ``make test`` (``reports-check``) reads
-       every sheet back against its records, mux4_1 and sdfxtp_1 included,
-       and holds the two samples under ``datasheets/`` to the rebuilt ones.
+     - Worst and least are chosen in one place (``extremes`` in ``results.json``, ``src/worker/``). States within the re-solve bound of either are tied and the first in enumeration order is named. The sheet names them at its hottest corner and lists their ties. The ratio is the hottest over the coolest corner drawn, both named. sky130 writes no typical corner, so its sheets draw the characterised corners and say in the drawing that they are not written. Every state is drawn as a thin line (64 on mux4_1, 32 on sdfxtp_1), with the worst, the least and the mean heavier.
+     - ``extremes::tests`` (``just_inside_and_just_outside_the_resolve_bound``, ``a_tie_goes_to_the_first_state_in_enumeration_order``, ``unequal_values_in_both_orders``), ``datasheet::tests::csv_names_the_ratio_corners_and_marks_extrapolation``, ``kit_that_writes_no_corner_draws_its_characterised_corners_marked`` and ``plotted_value_reads_back_from_the_svg``, ``datasheet::readback::tests::factor_of_ten_is_caught`` and ``swapped_axis_is_caught``. ``make test`` (``reports-check``) reads every sheet back against its records, mux4_1 and sdfxtp_1 included, and holds the two samples under ``datasheets/`` to the rebuilt ones. Pending as ``foldleak:part:worst_least`` until built.
 
-
-The datasheets of the plan's section 8.1 are built as ``foldleak datasheet``,
-and ``CELLS`` and ``TEMPS`` add typical corners as the README's section 5.1
-describes. The row below takes finding 13 of the second review of the plan,
-with what was built and the tests that cover it. Figures are from the sheets
-that ``make`` drew on this release.
-=======
 13. OpenSTA power and the design check
 ======================================
 
-The OpenSTA power check and the design check of the plan's sections 9.3 and
-9.4 are built. The rows below give the findings of the shared review that bear
-on them, and row A4 of section 11, each with what was built and the tests that
-cover it. Figures are from sg13g2 libraries of this release.
+The OpenSTA power check and the design check of the plan's sections 9.3 and 9.4 are built. The rows below give the findings that bear on them, with figures from sg13g2 libraries of this release.
 
 .. list-table::
    :header-rows: 1
@@ -980,62 +552,42 @@ cover it. Figures are from sg13g2 libraries of this release.
      - Fix as built
      - Test or run
    * - 5
-     - ``foldleak power`` reading the same library as OpenSTA hides a wrong
-       pg pin or unit: a group on ``related_pg_pin : VSS`` is dropped by
-       both.
+     - ``foldleak power`` reading the same library as OpenSTA hides a wrong pg pin or unit. A group on ``related_pg_pin : VSS`` is dropped by both.
      - medium
-     - ``foldleak power`` reads each cell's ``results.json`` (watts, and the
-       writer's own mean for the probability no state covers) and never a
-       library. OpenSTA reads the written library. OpenSTA 3.1.0 was seen to
-       drop a group on VSS and charge its probability at
-       ``cell_leakage_power``.
-     - ``power::tests::two_instances_by_hand``,
-       ``unequal_probabilities_in_both_orders`` and
-       ``missing_garbled_or_foreign_results_fail``. ``tests/power_check.sh``:
-       inv_1's state !A on VSS (4.0% at typ_1p20V_m40C), a leakage unit of
-       1nW, and state A scaled by 1.02, 1.011 and 0.989 fail, 1.009 passes.
-       ``make power`` at three sets on every written corner.
+     - ``foldleak power`` reads each cell's ``results.json`` (watts, and the writer's own mean for the probability no state covers) and never a library. OpenSTA reads the written library. OpenSTA 3.1.0 was seen to drop a group on VSS and charge its probability at ``cell_leakage_power``.
+     - ``power::tests::two_instances_by_hand``, ``unequal_probabilities_in_both_orders`` and ``missing_garbled_or_foreign_results_fail``. ``tests/power_check.sh``, in which inv_1's state !A on VSS (4.0% at typ_1p20V_m40C), a leakage unit of 1nW, and state A scaled by 1.02, 1.011 and 0.989 fail, and 1.009 passes. ``make power`` at three sets on every written corner. Pending as ``foldleak:part:opensta_power`` until built.
    * - 7
-     - The design named kit cells, and sg13g2 has no scan flip-flop without
-       reset.
+     - The design named kit cells, and sg13g2 has no scan flip-flop without reset.
      - medium
-     - ``leak_buf`` and ``leak_tribuf`` are bound to buf_8 and ebufn_2 by
-       ``kits/KIT/leakdemo_map.v``, and ``dfflibmap`` maps the latch. The
-       design has no scan flip-flop, because no library writes one, and the
-       reports name it.
-     - ``make design`` and ``make power`` on every sg13g2 corner. sky130
-       writes no library, so its reports say that nothing was judged.
-       ``foldleak:part:design_scan_flip_flop``.
+     - Kit-neutral modules bound by a map per kit. ``leak_buf`` and ``leak_tribuf`` are bound to buf_8 and ebufn_2 by ``kits/KIT/leakdemo_map.v``, and ``dfflibmap`` maps the latch. The design has no scan flip-flop, because no library writes one, and the reports name it.
+     - ``make design`` and ``make power`` on every sg13g2 corner. sky130 writes no library, so its reports say that nothing was judged. ``foldleak:part:design_scan_flip_flop``. Pending as ``foldleak:part:design_check`` until built.
    * - 12
-     - OpenSTA takes a latch's Q from D and a combinational output at 0.5 in
-       a library without arcs.
+     - OpenSTA takes a latch's Q from D and a combinational output at 0.5 in a library without arcs.
      - high
-     - ``sta/leakage.tcl`` sets every pin of every instance (inputs, Q and
-       Z included) from the file that ``foldleak power`` reads, where
-       ``foldleak probabilities`` gives each net its exact probability with
-       the inputs and stored values independent. Unset, OpenSTA charged
-       inv_1 behind nand4_1 at its 0.5 mean (2.43 nW against 3.48 nW at
-       typ_1p20V_125C) and took dlhq_1's Q at P(D).
-     - ``tests/power_check.sh``: ``latch_given`` (D 0.3, GATE 0.8, Q 0.36)
-       and ``latch_swapped`` (D 0.8, GATE 0.3, Q 0.66), ``nand4_chain`` at
-       0.3, 0.8, 0.6 and 0.1. ``power::tests::propagated_probabilities_by_hand``
-       and ``latch_output_probability_by_hand`` (both orders).
+     - ``sta/leakage.tcl`` sets every pin of every instance (inputs, Q and Z included) from the file that ``foldleak power`` reads, where ``foldleak probabilities`` gives each net its exact probability with the inputs and stored values independent. Unset, OpenSTA charged inv_1 behind nand4_1 at its 0.5 mean (2.43 nW against 3.48 nW at typ_1p20V_125C) and took dlhq_1's Q at P(D).
+     - ``tests/power_check.sh`` cases ``latch_given`` (D 0.3, GATE 0.8, Q 0.36), ``latch_swapped`` (D 0.8, GATE 0.3, Q 0.66) and ``nand4_chain`` at 0.3, 0.8, 0.6 and 0.1. ``power::tests::propagated_probabilities_by_hand`` and ``latch_output_probability_by_hand`` (both orders). Pending as ``foldleak:part:opensta_power`` until built.
    * - A4
-     - A corner written without its latch or three-state cell would stop the
-       design check on an unmapped cell.
+     - A corner written without its latch or three-state cell would stop the design check on an unmapped cell rather than on a value.
      - medium
-     - The latch and the three-state bus are compiled in by a define from
-       ``kits/KIT/design.toml`` only where the library holds the cell. A
-       vector column of a left-out function is tied and named in the report.
-     - ``tests/design_check.sh`` (a library without dlhq_1 and ebufn_2 maps,
-       and fails with the bus compiled in);
-       ``design::tests::functions_follow_the_cells_a_library_holds`` and
-       ``column_of_a_left_out_function_is_noted``.
+     - The latch and the three-state bus are compiled in by a define from ``kits/KIT/design.toml`` only where the library holds the cell. A vector column of a left-out function is tied and named in the report.
+     - ``tests/design_check.sh`` (a library without dlhq_1 and ebufn_2 maps, and fails with the bus compiled in), ``design::tests::functions_follow_the_cells_a_library_holds`` and ``column_of_a_left_out_function_is_noted``. Pending as ``foldleak:part:design_check`` until built.
    * - D1
-     - The flattened design with every input high at typ_1p20V_m40C fell
-       into gmin stepping with only the bus set by ``.nodeset``.
+     - The flattened design with every input high at typ_1p20V_m40C fell into gmin stepping with only the bus set by ``.nodeset``.
      - medium
-     - Every net that a cell drives starts at its logic level by
-       ``.nodeset``. No option of the kit was changed.
-     - ``make design`` at every sg13g2 corner, where a stepping line fails
-       the run.
+     - Every net that a cell drives starts at its logic level by ``.nodeset``. No option of the kit was changed.
+     - ``make design`` at every sg13g2 corner, where a stepping line fails the run.
+
+14. Repair of the code read's findings
+======================================
+
+The code read of the first release reproduced the five faults below, each with a test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
