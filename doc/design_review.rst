@@ -580,7 +580,7 @@ The OpenSTA power check and the design check of the plan's sections 9.3 and 9.4 
 14. Repair of the code read's findings
 ======================================
 
-The code read of the first release reproduced the five faults below, each with a test that fails without its fix.
+The code read of the first release reproduced the five faults below. Each row names the test that covers the fix, and says so where that test cannot fail without it.
 
 .. list-table::
    :header-rows: 1
@@ -591,3 +591,28 @@ The code read of the first release reproduced the five faults below, each with a
      - Severity
      - Fix
      - Test or run
+   * - 16
+     - Rule 3 of the leave-out verdict added the nearest reference corner only beyond the range of reference temperatures, so an added sg13g2 corner at 120 C wrote a cell from its 25 C figure alone (a made-up miss of 120% at slow_1p08V_125C) while 125 C and 150 C left it out.
+     - high
+     - An unshipped corner also needs the reference corners of the nearest reference temperature on each side of its own, one side only beyond the range. A corner that shares neither its process nor its temperature with a reference corner still fails.
+     - ``compare::verdict::tests::interior_corner_needs_the_reference_temperature_on_each_side`` (a miss at either neighbour of 120 C in both orders, 0 C between -40 and 25 C, 150 C beyond the range), which fails without the fix. The 85 C case of ``tests/temps_check.sh`` needs typ_1p20V_25C and slow_1p08V_125C.
+   * - 17
+     - The OpenSTA check cannot see ``cell_leakage_power``, because every default cell's states cover all of its probability, so a library with every mean ten times too large passed at 1.7e-4%. Where the mean would weigh, ``foldleak power`` took it from the writer's ``cell_leakage_w``.
+     - medium
+     - The uncovered probability is charged at the mean of the oracle's routine (``mean_at_half``), never the writer's. The README says that the oracle judges the mean and the OpenSTA check does not.
+     - ``power::tests::uncovered_probability_is_charged_at_the_weighted_mean``, a three-state cell without A&TE_B&Z at unequal probabilities, where the weighted mean (31.43 nW) and an equal-weight mean (38 nW) differ. The writer's routine gives the same weighted mean today, so the test does not fail without the fix; it fails if either routine changes its weighting.
+   * - 18
+     - The design check's 5% on the sum passed inv_1 written 1.5 times too high (3.8%, 2.4% and 4.5% of the sum at typ_1p20V_125C), while the measured agreement is 0.014%.
+     - medium
+     - The difference must also lie within 5% of the smallest instance's written state, and the report prints that share for every vector. The written libraries pass with at most 1.13% of the smallest instance (typ_1p20V_150C, all high).
+     - ``design::tests`` cases just inside and past both bounds, and ``tests/design_check.sh`` case ``inv_scaled``, in which the scaled copy fails with shares of 942%, 120% and 272% and the written library passes.
+   * - 19
+     - The oracle set a latch's stored value by ``.nodeset`` and never read it back, so a nodeset that left the loop at the other value, or a storage pair named the wrong way round, went unseen. Exchanging the ``when`` strings of dlhq_1's two states with D and GATE low passed at typ_1p20V_125C (3.76% and 3.91%).
+     - medium
+     - The oracle prints each stored instance's storage node, complement and output, and fails a state whose level lies more than 10% of the supply from the rail that it names. The output is read as well, because a reversed pair reads back at the rails of its own nodesets.
+     - ``oracle::tests::held_level_just_inside_and_past_its_rail`` and ``held_levels_parsed_and_judged``, and ``tests/oracle_readback.rs``, where the reversed pair fails at Q in all four stored states. The ``when`` exchange itself stays inside the unchanged 5% bound and is a listed miss in ``tests/oracle_check.sh`` and on the pending list (``foldleak:part:fault_latch_swap_dlhq_1``).
+   * - 20
+     - ``.ci/run`` took its job count from ``nproc`` after exporting ``OMP_NUM_THREADS=1``, which ``nproc`` honours, so every make in CI ran with ``-j1``.
+     - medium
+     - The job count is taken with ``OMP_NUM_THREADS`` removed, so it still follows ``taskset``. ``.ci/run`` prints it, and every stage of ``.ci/run`` and of ``make test`` prints its CPU and wall time.
+     - ``tests/ci_check.sh``, which fails on the old line (1 job with ``OMP_NUM_THREADS=1``, where 8 cores and 2 under ``taskset -c 0,1`` were expected).

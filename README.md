@@ -28,7 +28,7 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make` writes every library under `build/lib/KIT/` and a datasheet of every cell under `build/datasheets/KIT/`. `make test` runs the unit tests, a rebuild of one changed corner in a copy of the tree, a run with an added temperature and with malformed cell and temperature lists in another copy, the oracle, the mapping, the extrapolation marks, the OpenSTA power and design checks, the fit, the committed reports and datasheets, and both `signoff run`s. `make help` lists the other targets. `LAUNCH` prefixes each worker, for example `make LAUNCH='srun -n1 -c1'`.
 
-`.ci/run` installs what the project uses, builds foldleak and runs `make` and `make test` on a clean clone. It takes its job count from every core the run may use (`nproc --all`), prints it, and prints the CPU and wall time of each stage.
+`.ci/run` installs what the project uses, builds foldleak and runs `make` and `make test` on a clean clone. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
 
 ## 3. Repository
 
@@ -82,13 +82,13 @@ The outputs of one run are listed below.
 
 Every check below runs in `make test` and fails the run when its bound is missed.
 
-**Oracle.** `make oracle` solves every state of every written library again in a batch deck of the oracle's own, run by `ngspice -b`. Every written `leakage_power` value must lie within 5% or 0.1 fA times the supply, whichever is larger, and the written `cell_leakage_power` must lie within the same bound of the oracle's own mean. The storage node and complement of every stored state must lie within 10% of the supply from the rails that the state names (section 6.1).
+**Oracle.** `make oracle` solves every state of every written library again in a batch deck of the oracle's own, run by `ngspice -b`. Every written `leakage_power` value must lie within 5% or 0.1 fA times the supply, whichever is larger, and the written `cell_leakage_power` must lie within the same bound of the oracle's own mean. The storage node, its complement and the output of every stored state are read back and must lie within 10% of the supply from the rails that the state names (section 6.1). `tests/oracle_check.sh` runs the oracle on copies of a written library, and its one listed miss stands on `signoff/pending`.
 
 **Kit comparison.** `foldleak compare` sets every state at the kit's reference corners against the kit's own table of that corner. The median error must be at most 50% for each cell at each reference corner, for each reference corner over its written cells and for the kit over its written reference states, and cells and corners that miss are left out by the rules of section 5.2. In the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45), sg13g2 writes all six of its corners with every cell and sky130 writes no library.
 
 **OpenSTA power.** `make power` sets OpenSTA's `report_power` leakage of `designs/leakdemo.v`, mapped onto each written library, against `foldleak power`, which reads each cell's `results.json` and never the library. They must agree within 1% per instance and in total, at three probability sets. The check cannot see `cell_leakage_power`, because the states of every default cell cover all of its probability, and the oracle judges the mean (section 6.3).
 
-**Design check.** `make design` sums the written state of every instance of the same design at three vectors and sets the sum against one `ngspice -b` op of the flattened netlist. The bound is 5% of the op, and 5% of the smallest instance's written state (section 6.4).
+**Design check.** `make design` sums the written state of every instance of the same design at three vectors and sets the sum against one `ngspice -b` op of the flattened netlist. The bound is 5% of the op, and 5% of the smallest instance's written state (section 6.4). `foldleak design --corner C --lib FILE` checks another library on the same mapped netlist, and `tests/design_check.sh` fails a copy with inv_1 written 1.5 times too high.
 
 **Extrapolation marks.** Every output at a corner outside the models' qualified range of -40 to 125 C says that its values are an extrapolation of the models. `tests/extrapolation_check.sh` requires the mark on every sg13g2 output at typ_1p20V_150C and its absence at typ_1p20V_125C.
 

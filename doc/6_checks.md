@@ -10,7 +10,9 @@ The oracle keeps its own code for what the worker also computes. Its input pins 
 
 A three-state output is held by an ideal source at the state's level in each disabled state and left open in each enabled state, with a `.nodeset` of the output to its logic level. Without the nodeset, sg13g2 ebufn_2 at fast_1p32V_m40C falls into gmin stepping in the oracle's deck too.
 
-The states of a latch or flip-flop are enumerated from the kit's group in code of the oracle's own. Each stored state is set with `.nodeset` on the storage node and its complement in that state's instance. The master latch of sky130 sdfxtp_1 holds Q while the clock is high, so it is set as well in those states and only in those, because a nodeset against a master that follows its data sent the op into gmin stepping. Every stored instance's storage node and complement are printed and must lie within 10% of the supply from the rails that its state names, or the state fails.
+The states of a latch or flip-flop are enumerated from the kit's group in code of the oracle's own. Each stored state is set with `.nodeset` on the storage node and its complement in that state's instance. The master latch of sky130 sdfxtp_1 holds Q while the clock is high, so it is set as well in those states and only in those, because a nodeset against a master that follows its data sent the op into gmin stepping. Every stored instance's storage node, complement and output are printed and must lie within 10% of the supply from the rails that its state names, or the state fails. The output is read too, because a storage pair named the wrong way round sets the other value and still reads back at the rails of its nodesets (`tests/oracle_readback.rs`).
+
+Two stored states that differ by less than the bound cannot be told apart by it. Exchanging the `when` strings of sg13g2 dlhq_1's states with D and GATE low, which differ by 3.9% at typ_1p20V_125C, passes with errors of 3.760% and 3.907% in `tests/oracle_check.sh`, and stands on `signoff/pending` as a listed miss.
 
 `oracle --lib FILE` checks another library and writes `build/reports/oracle_KIT_CORNER__FILE.txt`, so that the corner's own report is never overwritten.
 
@@ -45,15 +47,16 @@ The design check re-simulates. For each vector of `designs/leakdemo.vectors` (al
 
 The netlist is then flattened in `kits/KIT/design.sp` to the kit's subcircuits, with the kit's supplies and options, an ideal source on each input at its level and the outputs open. The disabled three-state driver's output is held by the enabled one, so its written state names Z. A latch that holds is set by `.nodeset` on its storage node and complement, as in the oracle. Every net that a cell drives starts at its logic level by `.nodeset`, because with every input high at typ_1p20V_m40C the design fell into gmin stepping from ngspice's default start. One op per vector sums V times I over every source, and any line that the oracle's classifier rejects fails the run.
 
-The written state sum must match the flattened op within 5%, and the difference must also lie within 5% of the smallest instance's written state. The report prints each vector's difference as a share of the smallest instance.
+The written state sum must match the flattened op within 5%, and the difference must also lie within 5% of the smallest instance's written state. The report prints each vector's difference as a share of the smallest instance. The second bound is there because inv_1 written 1.5 times too high at typ_1p20V_125C is only 3.8%, 2.4% and 4.5% of the sum on the three vectors. `foldleak design --kit KIT --corner C --lib FILE` runs the check of one corner on another library and prints its report without writing it.
 
 ## 6.5 Results of this release
 
-In the run of this release every sg13g2 corner passed both checks. The largest OpenSTA difference was 4.8e-5% (an instance) and 2.4e-5% (a total), which is the rounding of the written values to seven digits. The largest design error was 0.014% (typ_1p20V_150C, all high). sky130 writes no library, so both of its reports say that nothing was judged.
+In the run of this release every sg13g2 corner passed both checks. The largest OpenSTA difference was 4.8e-5% (an instance) and 2.4e-5% (a total), which is the rounding of the written values to seven digits. The largest design error was 0.014% of the op and 1.13% of the smallest instance (typ_1p20V_150C, all high, in `build/reports/design_sg13g2_stdcell.txt` of `make design`). sky130 writes no library, so both of its reports say that nothing was judged.
 
 The checks are themselves tested as listed below.
 
 | Script                  | Run by        | Cases                                                                                                                                                                                   |
 |-------------------------|---------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `tests/power_check.sh`  | `make power`  | a copy of a written library fails when inv_1's state A is scaled by 1.011, 1.02 or 0.989, when its state !A is moved to VSS, or when its leakage unit reads 1nW, and passes at a scale of 1.009. A latch with D and GATE at unequal probabilities is run in both orders. |
-| `tests/design_check.sh` | `make design` | the design is mapped onto a library without dlhq_1 and ebufn_2                                                                                                                           |
+| `tests/design_check.sh` | `make design` | the design is mapped onto a library without dlhq_1 and ebufn_2, and a copy of the typ_1p20V_125C library with inv_1 scaled by 1.5 fails while the written one passes |
+| `tests/oracle_check.sh` | `make oracle` | the written typ_1p20V_125C library passes with its 12 read-back levels of dlhq_1, and the exchange of dlhq_1's two stored states with D and GATE low is recorded as a listed miss |
