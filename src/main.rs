@@ -8,10 +8,14 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use foldleak::check::{compare, design, oracle, power};
+use foldleak::datasheet;
 use foldleak::error::{io, Error, Result};
-use foldleak::kit::Kit;
-use foldleak::liberty::write;
-use foldleak::{assemble, characterise, compare, corners, datasheet, design, fit, netlist, oracle, power, stamp, storage, study};
+use foldleak::kit::kit::Kit;
+use foldleak::kit::{corners, netlist, stamp};
+use foldleak::liberty::{assemble, write};
+use foldleak::study::{fit, settle, study};
+use foldleak::worker::characterise;
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -189,8 +193,8 @@ fn header(root: &Path, build: &Path, kit_name: &str, corner_name: &str) -> Resul
     let text = assemble::header_text(build, &kit, corner, kit.cells_at(corner))?;
     let dir = build.join("lib").join(&kit.name).join(&corner.name);
     fs::create_dir_all(&dir).map_err(io(&dir))?;
-    foldleak::cache::write_atomic(&dir.join("header.lib"), &text)?;
-    foldleak::cache::write_atomic(&dir.join("footer.lib"), write::footer())
+    foldleak::worker::cache::write_atomic(&dir.join("header.lib"), &text)?;
+    foldleak::worker::cache::write_atomic(&dir.join("footer.lib"), write::footer())
 }
 
 fn run() -> Result<()> {
@@ -252,13 +256,13 @@ fn run() -> Result<()> {
             Ok(())
         }
         Command::Audit { kit } => {
-            let path = foldleak::audit::write(&root, &kit)?;
+            let path = foldleak::study::audit::write(&root, &kit)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
             Ok(())
         }
         Command::Settle { kit, corner, cell, hold } => {
-            let measured = storage::measure(&root, &kit, &corner, &cell, hold)?;
-            let path = storage::write_measured(&root, &measured, &cell)?;
+            let measured = settle::measure(&root, &kit, &corner, &cell, hold)?;
+            let path = settle::write_measured(&root, &measured, &cell)?;
             print!("{}", fs::read_to_string(&path).map_err(io(&path))?);
             Ok(())
         }

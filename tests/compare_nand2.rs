@@ -6,10 +6,10 @@
 mod common;
 use common::{characterise, scratch};
 
-use foldleak::compare::{match_cell, median, BOUND};
-use foldleak::kit::Kit;
+use foldleak::check::compare::{match_cell, median, BOUND};
+use foldleak::kit::kit::Kit;
 use foldleak::liberty::read::read;
-use foldleak::results::Results;
+use foldleak::worker::results::Results;
 
 const KIT: &str = "sg13g2_stdcell";
 const CORNER: &str = "typ_1p20V_25C";

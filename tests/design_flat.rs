@@ -14,10 +14,10 @@
 
 use std::path::PathBuf;
 
-use foldleak::design::{self, written_state, Design};
-use foldleak::kit::Kit;
+use foldleak::check::design::{self, written_state, Design};
+use foldleak::kit::kit::Kit;
+use foldleak::kit::netlist;
 use foldleak::liberty::read::read;
-use foldleak::netlist;
 
 fn repo() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))

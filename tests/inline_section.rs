@@ -9,9 +9,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
-use foldleak::kit::Kit;
+use foldleak::kit::kit::Kit;
+use foldleak::kit::models::section_lines;
 use foldleak::liberty::read::read;
-use foldleak::models::section_lines;
 use foldleak::spice::trouble;
 
 fn repo() -> PathBuf {

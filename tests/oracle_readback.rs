@@ -14,10 +14,10 @@
 mod common;
 use common::scratch;
 
-use foldleak::cache::program_on_path;
-use foldleak::kit::Kit;
+use foldleak::check::oracle::{delivered_power, held_entries, own_states, render_stored, solve, HeldEntry, StatePower};
+use foldleak::kit::kit::Kit;
 use foldleak::liberty::read::read;
-use foldleak::oracle::{delivered_power, held_entries, own_states, render_stored, solve, HeldEntry, StatePower};
+use foldleak::worker::cache::program_on_path;
 
 fn read_back(reverse: bool) -> Vec<HeldEntry> {
     let scratch = scratch("readback");

@@ -7,9 +7,9 @@ use std::fs;
 mod common;
 use common::{repo, scratch, worker};
 
-use foldleak::kit::Kit;
+use foldleak::check::oracle;
+use foldleak::kit::kit::Kit;
 use foldleak::liberty::{read, write};
-use foldleak::oracle;
 
 const KIT: &str = "sg13g2_stdcell";
 const CORNER: &str = "typ_1p20V_25C";

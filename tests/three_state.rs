@@ -17,12 +17,12 @@ use std::path::Path;
 mod common;
 use common::{characterise, scratch};
 
-use foldleak::cache::program_on_path;
-use foldleak::characterise::resolve_agrees;
-use foldleak::kit::Kit;
+use foldleak::check::oracle::{delivered_power, judge, own_states, render, simulate};
+use foldleak::kit::kit::Kit;
 use foldleak::liberty::read::read;
 use foldleak::logic::State;
-use foldleak::oracle::{delivered_power, judge, own_states, render, simulate};
+use foldleak::worker::cache::program_on_path;
+use foldleak::worker::results::resolve_agrees;
 
 /// (when, literals, power) of every record under `field`.
 fn records(results: &serde_json::Value, field: &str) -> Vec<(String, State, f64)> {

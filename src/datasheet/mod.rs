@@ -9,15 +9,13 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-
-use crate::cache::write_atomic;
-use crate::assemble::read_verdict;
-use crate::compare::{results_path, verdict_path};
+use crate::check::compare::{results_path, verdict_path};
 use crate::error::{io, Error, Result};
-use crate::extremes::Extremes;
-use crate::kit::Kit;
+use crate::kit::kit::Kit;
+use crate::liberty::assemble::read_verdict;
 use crate::liberty::write::cell_leakage_w;
-use crate::results::Results;
+use crate::worker::cache::write_atomic;
+use crate::worker::results::{Extremes, Results};
 
 pub const EXTRAPOLATION: &str = "extrapolation of the models";
 
@@ -152,7 +150,7 @@ pub fn gather(root: &Path, kit_name: &str, cell: &str) -> Result<Sheet> {
     let full = kit.full_name(cell);
 
     // typical corners that characterise the cell
-    let typical: Vec<&crate::kit::Corner> = kit
+    let typical: Vec<&crate::kit::kit::Corner> = kit
         .corners
         .iter()
         .filter(|corner| corner.process == kit.typical.process && kit.cells_at(corner).iter().any(|c| c == cell))
@@ -199,7 +197,7 @@ pub fn gather(root: &Path, kit_name: &str, cell: &str) -> Result<Sheet> {
         );
     }
     let temps: Vec<f64> = drawn.iter().map(|corner| corner.temp).collect();
-    let drawn: Vec<&crate::kit::Corner> = by_temperature(&temps).into_iter().map(|i| drawn[i]).collect();
+    let drawn: Vec<&crate::kit::kit::Corner> = by_temperature(&temps).into_iter().map(|i| drawn[i]).collect();
     if drawn.len() == 1 {
         notes.push(format!(
             "Only one corner ({}) is {}, so no ratio between temperatures is given.",
@@ -375,8 +373,8 @@ pub fn check(root: &Path, kit: &str, cell: &str, committed: Option<&Path>) -> Re
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::extremes::extremes;
-    use crate::results::{Resolve, StateResult};
+    use crate::worker::extremes::extremes;
+    use crate::worker::results::{Resolve, StateResult};
 
     const KIT: &str = "sg13g2_stdcell";
     const CELL: &str = "nand2_1";

@@ -224,7 +224,7 @@ pub fn against_drawing(held: &Drawing, built: &Drawing) -> Result<(), String> {
 mod tests {
     use super::super::{draw, Sheet, SheetCorner};
     use super::*;
-    use crate::extremes::Extremes;
+    use crate::worker::results::Extremes;
 
     /// Four states at three corners, every value its own: A&B leaks most and !A&!B
     /// least at every corner.

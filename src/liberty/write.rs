@@ -5,10 +5,10 @@
 use std::fmt::Write as _;
 
 use crate::error::{Error, Result};
-use crate::kit::{Corner, Kit, Supply};
+use crate::kit::kit::{Corner, Kit, Supply};
 use crate::liberty::read;
-use crate::results::Results;
-use crate::weight::{half, weighted_mean};
+use crate::worker::results::Results;
+use crate::worker::weight::{half, weighted_mean};
 
 /// Library units, as names and as SI scales.
 #[derive(Debug, Clone, PartialEq)]
@@ -245,7 +245,7 @@ pub fn cell(results: &Results, view: &CellView, units: &Units) -> Result<String>
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::results::{PinCapacitance, StateResult};
+    use crate::worker::results::{PinCapacitance, StateResult};
 
     fn results() -> Results {
         let state = |when: &str, a: bool, power_w: f64| StateResult {
@@ -268,7 +268,7 @@ mod tests {
             key: "0".into(),
             ngspice: "ngspice-45".into(),
             options: vec![],
-            resolve: crate::results::Resolve { commands: vec![], perturbed: String::new(), agreement: String::new() },
+            resolve: crate::worker::results::Resolve { commands: vec![], perturbed: String::new(), agreement: String::new() },
             sources: vec![],
             states: vec![state("!A", false, 2e-12), state("A", true, 6e-12)],
             capacitance: vec![PinCapacitance { pin: "A".into(), rise_f: 1.0e-15, fall_f: 3.0e-15, cap_f: 2.0e-15 }],

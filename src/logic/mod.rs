@@ -8,4 +8,4 @@ mod states;
 
 pub use error::LogicError;
 pub use expr::{parse, parse_when, Expr};
-pub use states::{combinational, State, MAX_STATES};
+pub use states::{combinational, State, MAX_STATES, SAMPLE_SEED};

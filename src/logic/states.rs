@@ -8,6 +8,9 @@ use std::collections::BTreeSet;
 /// combinations than this is sampled.
 pub const MAX_STATES: usize = 1024;
 
+/// Seed of the draw for a cell whose inputs have more than MAX_STATES combinations.
+pub const SAMPLE_SEED: u64 = 0x5eed_f01d;
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct State {
     pub literals: Vec<(String, bool)>,

@@ -1,0 +1,9 @@
+// ---------------------------------------------------------------------------
+// kit/mod.rs : kit description, netlists, models and corners
+// ---------------------------------------------------------------------------
+
+pub mod corners;
+pub mod kit;
+pub mod models;
+pub mod netlist;
+pub mod stamp;

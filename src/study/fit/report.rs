@@ -1,0 +1,488 @@
+// ---------------------------------------------------------------------------
+// study/fit/report.rs : fit report as Markdown and CSV
+// ---------------------------------------------------------------------------
+
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::error::Result;
+use crate::study::audit::significant;
+use crate::worker::cache::write_atomic;
+
+use super::model::{self, TABLE_2};
+use super::sweep::{STEP_V, THRESHOLD_A, WINDOW_HIGH_V, WINDOW_LOW_V};
+use super::{Figure, Fit, FLAVOURS, STACK_CELL, STACK_DEPTH};
+
+pub fn markdown_path(build: &Path, kit: &str) -> PathBuf {
+    build.join("reports").join(format!("fit_{kit}.md"))
+}
+
+pub fn csv_path(build: &Path, kit: &str) -> PathBuf {
+    build.join("reports").join(format!("fit_{kit}.csv"))
+}
+
+// ---- figures as text ----
+
+fn amps(value: f64) -> String {
+    format!("{value:.3e}")
+}
+
+fn shown<T>(figure: &Figure<T>, show: impl Fn(&T) -> String) -> String {
+    match figure {
+        Ok(value) => show(value),
+        Err(reason) if reason.starts_with("under") => "under 1 fA".to_string(),
+        Err(_) => "open".to_string(),
+    }
+}
+
+fn row(cells: &[String]) -> String {
+    format!("| {} |\n", cells.join(" | "))
+}
+
+fn header(text: &mut String, names: &[&str]) {
+    text.push_str(&row(&names.iter().map(|n| n.to_string()).collect::<Vec<_>>()));
+    text.push_str(&row(&names.iter().map(|_| "---".to_string()).collect::<Vec<_>>()));
+}
+
+fn flavour_name(channel: &str, flavour: &str) -> String {
+    format!("{channel}-channel {flavour}")
+}
+
+/// Ratio of a flavour's I_leak to the standard flavour's of its channel at one corner.
+fn flavour_ratio(fit: &Fit, channel: &str, flavour: &str, corner: &str) -> Figure<Option<f64>> {
+    let Some(device) = fit.devices.iter().find(|d| d.channel == channel && d.flavour == flavour) else {
+        return Ok(None);
+    };
+    let standard = fit.devices.iter().find(|d| d.channel == channel && d.flavour == "standard").ok_or("no standard flavour")?;
+    let leak = |kind: &str| -> Figure<f64> {
+        match fit.device_run(kind, corner).map(|run| &run.figures) {
+            Some(Ok(figures)) => Ok(figures.leak_a),
+            _ => Err(format!("I_leak of {kind} is open")),
+        }
+    };
+    model::flavour_ratio(leak(&device.kind)?, leak(&standard.kind)?).map(Some)
+}
+
+fn stack_factors(chains: &Figure<Vec<f64>>) -> Vec<Figure<f64>> {
+    (0..STACK_DEPTH)
+        .map(|index| match chains {
+            Ok(currents) => model::stack_factor(currents[index], currents[0]),
+            Err(reason) => Err(reason.clone()),
+        })
+        .collect()
+}
+
+/// A figure whose reason, if it has one, is marked as open.
+fn open(figure: Figure<f64>) -> Figure<f64> {
+    figure.map_err(|reason| format!("open: {reason}"))
+}
+
+/// An all-low current from the cell's results against one off device.
+fn all_low(current_a: f64, one: &Figure<f64>) -> Figure<f64> {
+    let current_a = model::resolved(current_a)?;
+    one.clone().and_then(|one| model::stack_factor(current_a, one))
+}
+
+fn single(chains: &Figure<Vec<f64>>) -> Figure<f64> {
+    chains.as_ref().map(|currents| currents[0]).map_err(Clone::clone)
+}
+
+// ---- Markdown ----
+
+pub fn markdown(fit: &Fit) -> String {
+    let mut text = String::new();
+    let extrapolated: Vec<&str> = fit.corners.iter().filter(|c| c.extrapolated).map(|c| c.name.as_str()).collect();
+    let mut reasons: Vec<(&str, Vec<String>)> = Vec::new();
+    for missing in &fit.missing_devices {
+        let name = flavour_name(&missing.channel, &missing.flavour);
+        match reasons.iter_mut().find(|(reason, _)| *reason == missing.reason) {
+            Some((_, names)) => names.push(name),
+            None => reasons.push((&missing.reason, vec![name])),
+        }
+    }
+    let missing_devices: Vec<String> =
+        reasons.iter().map(|(reason, names)| format!("{} ({reason})", names.join(", "))).collect();
+    let mut sections: Vec<&str> = Vec::new();
+    for corner in &fit.corners {
+        if !sections.contains(&corner.section.as_str()) {
+            sections.push(&corner.section);
+        }
+    }
+
+    writeln!(text, "# Static power model fit of {}\n", fit.kit).unwrap();
+    writeln!(
+        text,
+        "This report applies the static power model of *A Static Power Model for Architects* (section 4) to every cell of \
+         {} at every corner. Single reference transistors give S_t, V_T and I_leak, and each cell's mean leakage current \
+         gives k_design. Table 2 of the reference document is quoted beside each k_design as a comparison only. Every \
+         figure below comes from the run named in the first table.\n",
+        fit.kit
+    )
+    .unwrap();
+    writeln!(text, "The run and the kit's set-up are listed below.\n").unwrap();
+    header(&mut text, &["Item", "Value"]);
+    text.push_str(&row(&["Run".into(), fit.run.clone()]));
+    text.push_str(&row(&["Generated by".into(), format!("`foldleak fit --kit {}` (`make fit`), copied to reports/ by `make reports`", fit.kit)]));
+    text.push_str(&row(&["Models".into(), format!("{}, sections {}", fit.models, sections.join(", "))]));
+    text.push_str(&row(&["Solver options".into(), format!("`{}`", fit.options)]));
+    text.push_str(&row(&["Missing cells".into(), fit.missing_cells.clone()]));
+    text.push_str(&row(&[
+        "Missing flavours".into(),
+        if missing_devices.is_empty() { "none".into() } else { missing_devices.join(", ") },
+    ]));
+    text.push_str(&row(&[
+        "Extrapolated corners".into(),
+        if extrapolated.is_empty() {
+            "none".into()
+        } else {
+            format!("{} (outside the models' qualified range, so their figures are an extrapolation of the models)", extrapolated.join(", "))
+        },
+    ]));
+
+    // ---- method ----
+    writeln!(text, "\n## 1. Method\n").unwrap();
+    writeln!(
+        text,
+        "Each reference device is solved in its own deck per corner, with the kit's model section and solver options, by a \
+         `dc` sweep of the gate from 0 to the supply in {} mV steps with the drain at the supply and the body at the source. \
+         A p-channel device is swept below its source and read in magnitudes. Any error, warning or stepping line fails a run, \
+         and a failed run leaves its figures open. A current read from a cell's results is given only from 1 fA up, because \
+         the worker's re-solve holds every state to 1 fA. The quantities are defined below.\n",
+        STEP_V * 1e3
+    )
+    .unwrap();
+    header(&mut text, &["Quantity", "Definition"]);
+    for (name, definition) in [
+        ("V_T", format!("Vgs at which Id / (W/L) reaches {THRESHOLD_A:e} A, interpolated on log Id between sweep points")),
+        ("S_t", format!("inverse slope of the least-squares line of log10(Id) against Vgs from V_T - {WINDOW_LOW_V:.2} V to V_T - {WINDOW_HIGH_V:.2} V, in mV per decade")),
+        ("I_leak", "Id at Vgs = 0 and Vds = supply, divided by W/L".to_string()),
+        ("Body share", "part of that Id that leaves through the body (junction leakage and GIDL) rather than the source".to_string()),
+        ("N", "sum of fingers (ng) times multiplier (m) over the cell's transistors".to_string()),
+        ("Mean cell current", "the cell's `cell_leakage_power` (every pin at probability 0.5) divided by the supply".to_string()),
+        ("Cell I_leak", "mean of I_leak over the reference devices whose types the cell uses".to_string()),
+        ("k_design", "mean cell current divided by N times the cell I_leak".to_string()),
+        ("Stack factor", format!("supply current of k off devices in series (k = 1 to {STACK_DEPTH}) divided by that of one")),
+        ("All-low factor", format!("{STACK_CELL} with every input low divided by one off device, as the state's power over the supply (cell) and as the current into its primary ground pin (ground pin)")),
+        ("Flavour ratio", "I_leak of the lvt or hvt device divided by I_leak of the standard device of the same channel".to_string()),
+    ] {
+        text.push_str(&row(&[name.to_string(), definition]));
+    }
+
+    // ---- devices ----
+    writeln!(text, "\n## 2. Reference devices\n").unwrap();
+    writeln!(text, "The reference devices are listed below with the cells that use each type.\n").unwrap();
+    header(&mut text, &["Device", "Channel", "Flavour", "W (um)", "L (um)", "W/L", "Used by"]);
+    for device in &fit.devices {
+        let users: Vec<&str> =
+            fit.cells.iter().filter(|c| c.devices.contains(&device.kind)).map(|c| c.cell.as_str()).collect();
+        text.push_str(&row(&[
+            device.kind.clone(),
+            device.channel.clone(),
+            device.flavour.clone(),
+            format!("{}", device.w_um),
+            format!("{}", device.l_um),
+            significant(device.aspect(), 4),
+            if users.is_empty() { "none".into() } else { users.join(", ") },
+        ]));
+    }
+
+    writeln!(text, "\n## 3. Device figures\n").unwrap();
+    writeln!(text, "S_t, V_T and I_leak of every device at every corner are given below.\n").unwrap();
+    header(&mut text, &["Device", "Corner", "T (C)", "S_t (mV/dec)", "V_T (V)", "I_leak (A)", "Body share", "Note"]);
+    for run in &fit.device_runs {
+        let corner = fit.corner(&run.corner);
+        let note = match (&run.figures, corner.extrapolated) {
+            (Err(_), _) => "open, see section 8".to_string(),
+            (Ok(_), true) => "extrapolated".to_string(),
+            (Ok(_), false) => String::new(),
+        };
+        text.push_str(&row(&[
+            run.device.kind.clone(),
+            run.corner.clone(),
+            format!("{}", corner.temp_c),
+            shown(&run.figures, |f| format!("{:.1}", f.swing_mv)),
+            shown(&run.figures, |f| format!("{:.4}", f.threshold_v)),
+            shown(&run.figures, |f| amps(f.leak_a)),
+            shown(&run.figures, |f| significant(f.body_share, 3)),
+            note,
+        ]));
+    }
+
+    // ---- cells ----
+    writeln!(text, "\n## 4. Cells\n").unwrap();
+    writeln!(
+        text,
+        "Each cell's circuit type, the Table 2 value for that type and its transistor count are given below. Table 2 names \
+         no type for inv_1 and nand2_1, which are given static logic. The multiplexer's value is 1.9 plus 1.2 for every input \
+         beyond two.\n"
+    )
+    .unwrap();
+    header(&mut text, &["Cell", "Circuit type", "Table 2 k_design", "Netlist lines", "N", "Device types"]);
+    for cell in &fit.cells {
+        text.push_str(&row(&[
+            cell.cell.clone(),
+            model::circuit_name(&cell.circuit),
+            significant(cell.table_value, 2),
+            cell.lines.to_string(),
+            format!("{}", cell.transistors),
+            cell.devices.join(", "),
+        ]));
+    }
+    let unwritten = fit.cell_rows.iter().any(|r| r.not_written.is_some());
+    writeln!(
+        text,
+        "\nk_design of every cell at every corner is given below beside its Table 2 value.{}\n",
+        if unwritten {
+            " A cell whose Liberty is not written at a corner keeps its figures, so that the kits can be compared, and its \
+             row gives the reason. The kit comparison's report gives the measured error of every left-out corner and cell."
+        } else {
+            ""
+        }
+    )
+    .unwrap();
+    header(
+        &mut text,
+        &["Cell", "Corner", "T (C)", "Written", "Mean current (A)", "Cell I_leak (A)", "k_design", "Table 2", "k_design / Table 2", "Note"],
+    );
+    for cell_row in &fit.cell_rows {
+        let corner = fit.corner(&cell_row.corner);
+        let info = fit.cells.iter().find(|c| c.cell == cell_row.cell).expect("every row names a cell of the fit");
+        let written = match &cell_row.not_written {
+            None => "yes".to_string(),
+            Some(reason) => format!("no, {reason}"),
+        };
+        let mut notes = Vec::new();
+        if corner.extrapolated {
+            notes.push("extrapolated".to_string());
+        }
+        if cell_row.k_design.is_err() {
+            notes.push("open, see section 8".to_string());
+        }
+        text.push_str(&row(&[
+            cell_row.cell.clone(),
+            cell_row.corner.clone(),
+            format!("{}", corner.temp_c),
+            written,
+            amps(cell_row.mean_a),
+            shown(&cell_row.leak_a, |v| amps(*v)),
+            shown(&cell_row.k_design, |v| significant(*v, 3)),
+            significant(info.table_value, 2),
+            shown(&cell_row.k_design, |v| significant(v / info.table_value, 3)),
+            notes.join(", "),
+        ]));
+    }
+
+    // ---- stacks ----
+    writeln!(text, "\n## 5. Stack factors\n").unwrap();
+    writeln!(
+        text,
+        "The off stacks are chains of {} devices of {STACK_CELL}'s n-channel size ({} um by {} um), with every gate at 0 V, \
+         the top drain at the supply and every body at ground, solved by one `op` per corner. {STACK_CELL}'s all-low state \
+         is read from its results at the same corner. The factors against one off device are given below.\n",
+        fit.stack.kind,
+        significant(fit.stack.w_um, 3),
+        significant(fit.stack.l_um, 3)
+    )
+    .unwrap();
+    let mut names: Vec<String> = vec!["Corner".into(), "T (C)".into(), "One off device (A)".into()];
+    names.extend((2..=STACK_DEPTH).map(|k| format!("{k} in series")));
+    names.push(format!("{STACK_CELL} all low, cell"));
+    let ground_pin = fit.stack_rows.first().map(|r| r.ground_pin.clone()).unwrap_or_default();
+    names.push(format!("{STACK_CELL} all low, {ground_pin}"));
+    names.push("Note".into());
+    header(&mut text, &names.iter().map(String::as_str).collect::<Vec<_>>());
+    for stack_row in &fit.stack_rows {
+        let corner = fit.corner(&stack_row.corner);
+        let factors = stack_factors(&stack_row.chains_a);
+        let one = single(&stack_row.chains_a);
+        let mut cells = vec![stack_row.corner.clone(), format!("{}", corner.temp_c), shown(&one, |v| amps(*v))];
+        cells.extend(factors[1..].iter().map(|f| shown(f, |v| significant(*v, 3))));
+        cells.push(shown(&all_low(stack_row.cell_a, &one), |v| significant(*v, 3)));
+        cells.push(shown(&all_low(stack_row.ground_a, &one), |v| significant(*v, 3)));
+        let mut notes = Vec::new();
+        if corner.extrapolated {
+            notes.push("extrapolated".to_string());
+        }
+        if stack_row.chains_a.is_err() {
+            notes.push("open, see section 8".to_string());
+        }
+        cells.push(notes.join(", "));
+        text.push_str(&row(&cells));
+    }
+
+    // ---- flavours ----
+    writeln!(text, "\n## 6. Flavour ratios\n").unwrap();
+    writeln!(text, "The I_leak ratios of the lvt and hvt flavours to the standard flavour are given below.\n").unwrap();
+    let columns: Vec<(&str, &str)> = ["n", "p"].iter().flat_map(|c| FLAVOURS.iter().map(move |f| (*c, *f))).collect();
+    let mut names: Vec<String> = vec!["Corner".into(), "T (C)".into()];
+    names.extend(columns.iter().map(|(c, f)| flavour_name(c, f)));
+    names.push("Note".into());
+    header(&mut text, &names.iter().map(String::as_str).collect::<Vec<_>>());
+    for corner in &fit.corners {
+        let mut cells = vec![corner.name.clone(), format!("{}", corner.temp_c)];
+        for (channel, flavour) in &columns {
+            cells.push(match flavour_ratio(fit, channel, flavour, &corner.name) {
+                Ok(Some(value)) => significant(value, 3),
+                Ok(None) => "none in the kit".to_string(),
+                Err(_) => "open".to_string(),
+            });
+        }
+        cells.push(if corner.extrapolated { "extrapolated".into() } else { String::new() });
+        text.push_str(&row(&cells));
+    }
+
+    // ---- Table 2 ----
+    writeln!(text, "\n## 7. Table 2 as read\n").unwrap();
+    writeln!(
+        text,
+        "Table 2 of the reference document is quoted below as the converted text reads it, joined words and garbled symbols \
+         included. Every other k_design of the table keeps its decimal point, so the static logic value is taken as 11.\n"
+    )
+    .unwrap();
+    header(&mut text, &["Circuit", "N", "k_design", "Notes"]);
+    for table_row in TABLE_2 {
+        text.push_str(&row(&[
+            table_row.circuit.into(),
+            table_row.transistors.into(),
+            table_row.k_design.into(),
+            table_row.notes.into(),
+        ]));
+    }
+
+    // ---- open figures ----
+    writeln!(text, "\n## 8. Open figures\n").unwrap();
+    if fit.open.is_empty() {
+        writeln!(text, "Every run of this report was clean, and no figure is open.").unwrap();
+    } else {
+        writeln!(
+            text,
+            "The runs below failed, so their figures and every figure that needs them are open. Each item stands on the \
+             pending list with the reason given here.\n"
+        )
+        .unwrap();
+        header(&mut text, &["Item", "Corner", "Run", "Reason"]);
+        for (item, reason) in &fit.open {
+            for corner in &fit.corners {
+                let failure = if item == "stack" {
+                    fit.stack_rows.iter().find(|r| r.corner == corner.name).and_then(|r| r.chains_a.as_ref().err())
+                } else {
+                    fit.device_run(item, &corner.name).and_then(|r| r.figures.as_ref().err())
+                };
+                if let Some(failure) = failure {
+                    text.push_str(&row(&[item.clone(), corner.name.clone(), failure.replace('|', "/"), reason.clone()]));
+                }
+            }
+        }
+    }
+    text
+}
+
+// ---- CSV ----
+
+fn field(text: &str) -> String {
+    if text.contains([',', '"', '\n']) {
+        format!("\"{}\"", text.replace('"', "\"\""))
+    } else {
+        text.to_string()
+    }
+}
+
+pub fn csv(fit: &Fit) -> String {
+    let mut text = format!("# {}, generated by foldleak fit --kit {} (make fit)\n", fit.run, fit.kit);
+    text.push_str("kit,table,item,corner,temp_c,extrapolated,quantity,value,unit,note\n");
+    let mut push = |table: &str, item: &str, corner: &str, quantity: &str, value: &Figure<f64>, unit: &str, note: &str| {
+        let info = fit.corner(corner);
+        let (value, note) = match value {
+            Ok(v) => (format!("{v:.6e}"), note.to_string()),
+            Err(reason) => (String::new(), reason.clone()),
+        };
+        let cells = [
+            fit.kit.clone(),
+            table.to_string(),
+            item.to_string(),
+            corner.to_string(),
+            format!("{}", info.temp_c),
+            info.extrapolated.to_string(),
+            quantity.to_string(),
+            value,
+            unit.to_string(),
+            note,
+        ];
+        let line: Vec<String> = cells.iter().map(|c| field(c)).collect();
+        writeln!(text, "{}", line.join(",")).unwrap();
+    };
+
+    for run in &fit.device_runs {
+        let figure = |pick: fn(&super::sweep::Figures) -> f64| run.figures.as_ref().map(pick).map_err(Clone::clone);
+        push("device", &run.device.kind, &run.corner, "S_t", &open(figure(|f| f.swing_mv)), "mV/dec", "");
+        push("device", &run.device.kind, &run.corner, "V_T", &open(figure(|f| f.threshold_v)), "V", "");
+        push("device", &run.device.kind, &run.corner, "I_leak", &open(figure(|f| f.leak_a)), "A", "per unit W/L");
+        push("device", &run.device.kind, &run.corner, "body_share", &open(figure(|f| f.body_share)), "", "of Id at Vgs = 0");
+    }
+    for cell_row in &fit.cell_rows {
+        let info = fit.cells.iter().find(|c| c.cell == cell_row.cell).expect("every row names a cell of the fit");
+        let note = match &cell_row.not_written {
+            Some(reason) => format!("not written: {reason}"),
+            None => String::new(),
+        };
+        let ratio = cell_row.k_design.as_ref().map(|k| k / info.table_value).map_err(Clone::clone);
+        push("cell", &cell_row.cell, &cell_row.corner, "N", &Ok(info.transistors), "", &note);
+        push("cell", &cell_row.cell, &cell_row.corner, "mean_current", &Ok(cell_row.mean_a), "A", &note);
+        push("cell", &cell_row.cell, &cell_row.corner, "I_leak", &open(cell_row.leak_a.clone()), "A", &note);
+        push("cell", &cell_row.cell, &cell_row.corner, "k_design", &open(cell_row.k_design.clone()), "", &note);
+        push("cell", &cell_row.cell, &cell_row.corner, "table_2", &Ok(info.table_value), "", &model::circuit_name(&info.circuit));
+        push("cell", &cell_row.cell, &cell_row.corner, "k_design_over_table_2", &open(ratio), "", &note);
+    }
+    for stack_row in &fit.stack_rows {
+        let one = single(&stack_row.chains_a);
+        for (index, factor) in stack_factors(&stack_row.chains_a).iter().enumerate() {
+            let current = stack_row.chains_a.as_ref().map(|c| c[index]).map_err(Clone::clone);
+            let item = format!("{} in series", index + 1);
+            push("stack", &item, &stack_row.corner, "current", &open(current), "A", "");
+            push("stack", &item, &stack_row.corner, "factor", &open(factor.clone()), "", "");
+        }
+        let item = format!("{STACK_CELL} all low");
+        let floor = |figure: Figure<f64>| figure.map_err(|r| if r.starts_with("under") { r } else { format!("open: {r}") });
+        push("stack", &item, &stack_row.corner, "cell_current", &Ok(stack_row.cell_a), "A", "state power over the supply");
+        push("stack", &item, &stack_row.corner, "factor_cell", &floor(all_low(stack_row.cell_a, &one)), "", "");
+        let pin = format!("into {}", stack_row.ground_pin);
+        push("stack", &item, &stack_row.corner, "ground_current", &Ok(stack_row.ground_a), "A", &pin);
+        push("stack", &item, &stack_row.corner, "factor_ground", &floor(all_low(stack_row.ground_a, &one)), "", "");
+    }
+    for corner in &fit.corners {
+        for channel in ["n", "p"] {
+            for flavour in FLAVOURS {
+                let item = flavour_name(channel, flavour);
+                match flavour_ratio(fit, channel, flavour, &corner.name) {
+                    Ok(Some(value)) => push("flavour", &item, &corner.name, "ratio", &Ok(value), "", ""),
+                    Ok(None) => push("flavour", &item, &corner.name, "ratio", &Err("none in the kit".into()), "", ""),
+                    Err(reason) => push("flavour", &item, &corner.name, "ratio", &open(Err(reason)), "", ""),
+                }
+            }
+        }
+    }
+    text
+}
+
+pub fn write(build: &Path, fit: &Fit) -> Result<(PathBuf, PathBuf)> {
+    let markdown_path = markdown_path(build, &fit.kit);
+    let csv_path = csv_path(build, &fit.kit);
+    if let Some(parent) = markdown_path.parent() {
+        std::fs::create_dir_all(parent).map_err(crate::error::io(parent))?;
+    }
+    write_atomic(&markdown_path, &markdown(fit))?;
+    write_atomic(&csv_path, &csv(fit))?;
+    Ok((markdown_path, csv_path))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn csv_fields_with_commas_or_quotes_are_quoted() {
+        assert_eq!(field("plain"), "plain");
+        assert_eq!(field("a, b"), "\"a, b\"");
+        assert_eq!(field("say \"x\""), "\"say \"\"x\"\"\"");
+    }
+}
