@@ -36,22 +36,22 @@ The first review of the plan, made before any design work, gave the findings bel
      - The cache key hashed only the top model file, and a killed worker left a partial entry that later runs hit.
      - medium
      - The key covers the rendered deck, every file it includes through ``.include`` and ``.lib`` sections, the OSDI files of the start-up file, the start-up file, the option commands, the state list, the ngspice version and the characteriser's build. Entries are written under a temporary name and renamed, and a hit is checked for its state count and completeness.
-     - ``cache::tests::changed_include_misses`` (a file two includes deep), ``changed_option_misses``, ``truncated_or_incomplete_entry_misses`` and ``missing_include_fails``.
+     - ``worker::cache::tests::changed_include_misses`` (a file two includes deep), ``changed_option_misses``, ``truncated_or_incomplete_entry_misses`` and ``missing_include_fails``.
    * - 6
      - sky130 storage cells use ``special_nfet_01v8``, which had no reference device.
      - medium
      - Device types are read from the netlists, and the fitter fails on a type with no reference device. ``special_nfet_01v8`` is a reference device at 0.39/0.15 um.
-     - ``fit::netlist::tests::device_type_without_reference_device_fails``, ``fit::tests::cell_with_a_device_type_without_reference_device_fails`` (sky130 dlxtp_1 with the device taken out) and ``sky130_storage_cells_use_special_nfet``. The fit of both kits (``reports/fit_sky130_fd_sc_hd.md``) gives dlxtp_1 and sdfxtp_1 their k_design at every corner.
+     - ``study::fit::netlist::tests::device_type_without_reference_device_fails``, ``study::fit::tests::cell_with_a_device_type_without_reference_device_fails`` (sky130 dlxtp_1 with the device taken out) and ``sky130_storage_cells_use_special_nfet``. The fit of both kits (``reports/fit_sky130_fd_sc_hd.md``) gives dlxtp_1 and sdfxtp_1 their k_design at every corner.
    * - 8
      - N counted netlist lines, so sg13g2 buf_8 (4 lines, 22 fingers) gave k_design 5.5 times too high.
      - medium
      - N is the sum of ng times m.
-     - ``fit::netlist::tests::sg13g2_buf_8_counts_22_fingers_on_4_lines`` and ``fit::tests::sg13g2_buf_8_gives_n_of_22``, both on the kit's netlist.
+     - ``study::fit::netlist::tests::sg13g2_buf_8_counts_22_fingers_on_4_lines`` and ``study::fit::tests::sg13g2_buf_8_gives_n_of_22``, both on the kit's netlist.
    * - 9
      - ``cell_leakage_power`` as an equal-weight mean overstates the disabled ebufn_2 states.
      - low
      - The probability-weighted mean over reachable states, from one routine shared with ``foldleak power``.
-     - ``weight::tests::three_state_disabled_states_weigh_half`` and ``unequal_probabilities_in_both_orders``. The writer calls the same routine (``liberty::write::cell_leakage_w``). Made-up unequal values (8.75 pW where equal weights give 6.667 pW), in both orders: ``liberty::write::tests::disabled_three_state_states_weigh_half_in_cell_leakage_power`` and ``oracle::tests::disabled_three_state_states_weigh_half_at_half``.
+     - ``worker::weight::tests::three_state_disabled_states_weigh_half`` and ``unequal_probabilities_in_both_orders``. The writer calls the same routine (``liberty::write::cell_leakage_w``). Made-up unequal values (8.75 pW where equal weights give 6.667 pW), in both orders: ``liberty::write::tests::disabled_three_state_states_weigh_half_in_cell_leakage_power`` and ``check::oracle::tests::disabled_three_state_states_weigh_half_at_half``.
 
 2. Findings while building the first slice
 ==========================================
@@ -91,7 +91,7 @@ The cases below were met while the first slice was built, and each was shown by 
      - The gmin agreement as first written took 1% of the first figure only, so 100 against 101.01 pA failed in one order and passed in the other.
      - low
      - 1% of the smaller figure, or 1 fA.
-     - ``characterise::tests::resolve_agreement_bounds`` (both orders).
+     - ``worker::results::tests::resolve_agreement_bounds`` (both orders).
 
 3. Cases from the second review of the plan
 ===========================================
@@ -116,7 +116,7 @@ The cases below were raised from the plan alone and run here at the shortest sim
      - The oracle's 10 pA floor is 18 pW at 1.8 V, above every sky130 nand4_1 state at -40 C (1.9e-14 to 1.1e-11 W in the first library), so a written zero passed there. The case holds.
      - high
      - The floor is 0.1 fA times the supply. The first libraries agree with the oracle within 0.52% at every state. The gmin check's floor is 1 fA, above the 0.43 fA largest shift that was measured.
-     - ``oracle::tests::floor_just_inside_and_past`` (a written zero against 0.055 pW fails) and ``make oracle``.
+     - ``check::oracle::tests::floor_just_inside_and_past`` (a written zero against 0.055 pW fails) and ``make oracle``.
    * - 3
      - Not run, because the kit comparison was not built. The rule is in the pending row of the comparison.
      - medium
@@ -161,7 +161,7 @@ The changes above were reviewed by a reviewer who had no part in them and was gi
      - A ramp set by ``alter @SRC[pwl]`` stays on the source, so a later pin's ramp also moves the earlier pin (B of nand4_1 read 1.333 fF against 1.473 fF).
      - high
      - Already handled, because the worker puts a flat ramp at 0 V back on each source after its measurement. A probe ramped A, reset it, then ramped B, and A stayed at 0 V while B's charge equalled a fresh deck's. The worker now also fails a ramp during which another input moves more than 1 mV.
-     - ``characterise::tests::held_input_bounds`` and every worker run.
+     - ``worker::characterise::tests::held_input_bounds`` and every worker run.
    * - R5
      - sg13g2 ebufn_2, enabled with A and TE_B low, at fast_1p32V_m40C falls into gmin stepping from any start at abstol 1e-15 to 1e-18, and converges in 10 iterations with ``.nodeset v(Z)=0``.
      - medium
@@ -198,32 +198,32 @@ A read of the first slice's code found the holes below, each with a case that wa
      - The solver-floor re-solve could not fail on sg13g2. Its PSP models, loaded through OSDI, ignore gmin, so ``power_gmin10_w`` equalled ``power_w`` in every sg13g2 state.
      - high
      - The re-solve raises gmin to 1e-17 S and adds ``option rshunt=1e17``, a shunt of the same conductance from every node to ground, after the capacitance ramps (ngspice cannot take a shunt away once set). The agreement stays 1% or 1 fA times the supply. ``results.json`` records the commands and ``power_resolve_w``. Measured shifts of inv_1 are +2.85e-17 W (!A) and +2.48e-17 W (A) on sg13g2 typ_1p20V_125C, and +2.95e-16 W (!A) and +2.21e-16 W (A) on sky130 tt_n40C_1v80.
-     - ``second_simulation`` tests (every state's shift printed, at least one must move on each kit) and ``characterise::tests::resolve_agreement_bounds`` (just past 1% and just past 1 fA, both orders).
+     - ``second_simulation`` tests (every state's shift printed, at least one must move on each kit) and ``worker::results::tests::resolve_agreement_bounds`` (just past 1% and just past 1 fA, both orders).
    * - 2
      - ``characterise --cell dfxtp_1`` exited 0 with 4 states, ``IQ`` as a function, no ``ff`` group and no clock.
      - high
      - A cell with an ``ff``, ``latch`` or ``statetable`` group (the reader now reads statetable) or a three-state output fails with a message that names the missing method.
-     - ``characterise::tests::cells_are_prepared_by_their_kind`` (dlclkp_1's statetable and a flip-flop without storage nodes fail, and nand4_1, dlxtp_1, sdfxtp_1 and dlhq_1 are prepared). Three-state cells, latches and flip-flops are built as sections 9 and 10 describe.
+     - ``worker::characterise::tests::cells_are_prepared_by_their_kind`` (dlclkp_1's statetable and a flip-flop without storage nodes fail, and nand4_1, dlxtp_1, sdfxtp_1 and dlhq_1 are prepared). Three-state cells, latches and flip-flops are built as sections 9 and 10 describe.
    * - 3
      - The oracle used the worker's ``power()`` and ``input_pins()``, and both decks left an unlisted port undriven, so a sum of the delivering terms only or a dropped pin passed both.
      - high
      - The oracle takes its inputs from the subcircuit's ports and the kit Liberty's pin directions, and sums V times I itself. Both decks fail on a port that is neither a supply, a driven input nor an output.
-     - ``characterise::tests::deck_with_an_undriven_port_fails``, ``oracle::tests::deck_with_an_undriven_port_fails``, ``own_pin_list_comes_from_the_subckt_ports`` and ``power_without_the_input_terms_fails_where_an_input_carries_current`` (sg13g2 nand4_1 at typ_1p20V_25C, 11 of 16 states caught, all high 32% off).
+     - ``worker::characterise::tests::deck_with_an_undriven_port_fails``, ``check::oracle::tests::deck_with_an_undriven_port_fails``, ``own_pin_list_comes_from_the_subckt_ports`` and ``power_without_the_input_terms_fails_where_an_input_carries_current`` (sg13g2 nand4_1 at typ_1p20V_25C, 11 of 16 states caught, all high 32% off).
    * - 4
      - Nothing simulated ``cell_leakage_power``.
      - medium
      - The oracle recomputes the mean with every pin at 0.5 from its own states, with a weighting of its own, and holds the written value to the state bound.
-     - ``oracle::tests::written_mean_off_by_6_percent_fails`` (6% fails, 4.8% passes, a missing mean fails) and ``mean_at_half_by_hand``.
+     - ``check::oracle::tests::written_mean_off_by_6_percent_fails`` (6% fails, 4.8% passes, a missing mean fails) and ``mean_at_half_by_hand``.
    * - 5
      - The cache key hashed foldleak's executable only, so a rebuilt libngspice, code model or a changed qualified range gave the same keys.
      - medium
      - The key hashes the libngspice mapped into the worker (read from ``/proc/self/maps``), the ``ngspice`` program the oracle runs (found on PATH and run by that path), ngspice's own start-up file, every code model and OSDI file that either start-up file loads, and the qualified range.
-     - ``cache::tests::changed_simulator_misses``, ``kit_startup_naming_an_absent_file_fails`` and ``characterise::tests::changed_library_or_qualified_range_misses``.
+     - ``worker::cache::tests::changed_simulator_misses``, ``kit_startup_naming_an_absent_file_fails`` and ``worker::characterise::tests::changed_library_or_qualified_range_misses``.
    * - 6
      - Changing typ_1p20V_150C's temperature left make with nothing to do.
      - medium
      - ``foldleak stamp`` keeps one stamp per kit and corner with the corner's record and a key over its model section, start-up files, OSDI files and simulator, rewritten only on a change. The corner's fragments depend on it, on kit.toml and on the template.
-     - ``tests/stamp_check.sh`` in ``make test`` (150 C changed to 140 C in a copy, that corner's four fragments rebuilt and no other, the library says 140) and ``stamp::tests``.
+     - ``tests/stamp_check.sh`` in ``make test`` (150 C changed to 140 C in a copy, that corner's four fragments rebuilt and no other, the library says 140) and ``kit::stamp::tests``.
    * - 7
      - The 150 C mapping report and fragments carried no extrapolation mark.
      - low
@@ -238,22 +238,22 @@ A read of the first slice's code found the holes below, each with a case that wa
      - ``characterise --help`` answered "--help needs a value", a repeated ``--kit`` took the last, and ``oracle --lib`` overwrote the corner's report.
      - low
      - clap, with ``--help`` on every subcommand and an error on a repeated or unknown flag. ``oracle --lib FILE`` writes ``oracle_KIT_CORNER__FILE.txt``.
-     - ``tests/cli.rs`` and ``oracle::tests::nw_under_uw_library_fails_the_run`` (report path).
+     - ``tests/cli.rs`` and ``check::oracle::tests::nw_under_uw_library_fails_the_run`` (report path).
    * - 10
      - Unit tests wrote into the repository's ``build/`` and left folders under ``/tmp``.
      - low
-     - ``oracle::run`` takes a build folder. Every test writes into a temporary folder of its own that is removed when the test ends, including the session cases, which ran in ``target/tmp``.
+     - ``check::oracle::run`` takes a build folder. Every test writes into a temporary folder of its own that is removed when the test ends, including the session cases, which ran in ``target/tmp``.
      - ``cargo test`` leaves no ``build/oracle``, ``build/cache/oracle`` or ``/tmp/foldleak-*``.
    * - 11
      - ngspice 45's pseudo-transient operating point prints "Transient op ... finished successfully" on an unsettled state, and the classifier had no word for it.
      - high
      - Any line that names the transient op fails the worker and the oracle (a "timestep too small" line keeps its own name).
-     - ``tests/session.rs`` ``troubled_lines_are_named`` and ``oracle::tests::trouble_line_fails`` (the line alone).
+     - ``tests/session.rs`` ``troubled_lines_are_named`` and ``check::oracle::tests::trouble_line_fails`` (the line alone).
    * - 12
      - A sky130 worker spent about 8 s of its 11 s loading ``.lib sky130.lib.spice tt``, because ngspice opens every include of the library once per section (19 sections).
      - medium
-     - The worker's deck holds the section's own lines (its ``.param`` lines, and its ``.include`` and nested ``.lib`` lines with absolute paths, from ``models::section_lines``). The oracle keeps the ``.lib`` form. The cache key still covers every included file and the section's own text. The sky130 nand4_1 worker fell from a median 8.0 s to 0.69 s, and ``make -j3 all`` from an empty ``build/`` from about 16 s to 2.1 s, with byte-identical libraries.
-     - ``tests/inline_section.rs`` (every cell of each kit, all inputs high, both forms by ``ngspice -b``, every current equal at 15 digits on sky130 tt_n40C_1v80 and sg13g2 typ_1p20V_125C), ``models::tests`` and ``cache::tests::changed_include_of_a_written_out_section_misses``.
+     - The worker's deck holds the section's own lines (its ``.param`` lines, and its ``.include`` and nested ``.lib`` lines with absolute paths, from ``kit::models::section_lines``). The oracle keeps the ``.lib`` form. The cache key still covers every included file and the section's own text. The sky130 nand4_1 worker fell from a median 8.0 s to 0.69 s, and ``make -j3 all`` from an empty ``build/`` from about 16 s to 2.1 s, with byte-identical libraries.
+     - ``tests/inline_section.rs`` (every cell of each kit, all inputs high, both forms by ``ngspice -b``, every current equal at 15 digits on sky130 tt_n40C_1v80 and sg13g2 typ_1p20V_125C), ``kit::models::tests`` and ``worker::cache::tests::changed_include_of_a_written_out_section_misses``.
    * - 13
      - The locked sky130 limits gained tt_100C_1v80, the kit's only hot table at tt and 1.8 V, as a reference corner.
      - low
@@ -352,28 +352,28 @@ The kit comparison of the plan's section 9.2 is built as ``foldleak compare``, a
    * - 2
      - Kit states matched as text cannot match storage cells, which name Q, or sg13g2 strings, which write mux4_1's pins in another order and sometimes use ``*``.
      - high
-     - ``compare::assignment`` reads both strings as pin values. An output term is checked against its function and dropped, an output that carries the stored value is kept as Q, and every kit state must match exactly one of ours. Every sg13g2 string names the output (``&Y``), and all 96 kit states of the two kits matched.
-     - ``compare::assign`` and ``compare::matching`` tests (reversed order, ``*``, Q, an agreeing and a contradicting output term, an unmatched and a doubly matched state) and ``kit_strings::every_when_of_our_cells_in_the_kits_tables_reads``. Pending as ``foldleak:part:kit_comparison`` until built. The parser, ``logic::parse_when``, is tested for reversed pin order, ``*``, a repeated pin and a disjunction in ``src/logic/``.
+     - ``check::compare::assignment`` reads both strings as pin values. An output term is checked against its function and dropped, an output that carries the stored value is kept as Q, and every kit state must match exactly one of ours. Every sg13g2 string names the output (``&Y``), and all 96 kit states of the two kits matched.
+     - ``check::compare::assign`` and ``check::compare::matching`` tests (reversed order, ``*``, Q, an agreeing and a contradicting output term, an unmatched and a doubly matched state) and ``kit_strings::every_when_of_our_cells_in_the_kits_tables_reads``. Pending as ``foldleak:part:kit_comparison`` until built. The parser, ``logic::parse_when``, is tested for reversed pin order, ``*``, a repeated pin and a disjunction in ``src/logic/``.
    * - 10
      - Hot corners judged against the nearest shipped table at another temperature.
      - high
      - Every reference corner is characterised at its own process, supply and temperature, sky130 tt_100C_1v80 included, and an unshipped corner writes a cell only where the cell is written at every reference corner of its process or its temperature.
-     - ``compare::verdict::tests::cell_passing_at_25_c_and_missing_at_100_c`` (both orders) and the run above.
+     - ``check::compare::verdict::tests::cell_passing_at_25_c_and_missing_at_100_c`` (both orders) and the run above.
    * - 11
      - A per-kit median over left-out corners can never pass on sky130.
      - high
      - The per-kit median is taken over written reference states. sky130 writes none, so it has no per-kit figure and its report says so beside each left-out corner. sg13g2's is 3.5% over 72 states.
-     - ``compare::verdict::tests::kit_with_every_reference_corner_left_out``.
+     - ``check::compare::verdict::tests::kit_with_every_reference_corner_left_out``.
    * - K1
      - Once every cell that passes on its own is kept, the pooled median of a reference corner and the per-kit median cannot exceed 50%, so those two gates can fail only on an empty set.
      - low
      - The gates are kept as the plan states them. A corner with no cell left is left out whole, and the report says which rule left it out.
-     - ``compare::verdict`` tests. No failing case of the pooled gate exists to test.
+     - ``check::compare::verdict`` tests. No failing case of the pooled gate exists to test.
    * - K2
      - With no sky130 library written, signoff stops every model check at its first item ("no [[corner]] has a lib").
      - medium
      - The four checks stand in ``signoff/pending`` as ``sky130_fd_sc_hd:CHECK:run`` rows beside the seven left-out corners. ``foldleak assemble`` fails when the configuration's libraries or the pending list's corner rows differ from the verdict.
-     - ``assemble::tests``, ``make all``, and ``signoff run`` ends OPEN on sky130.
+     - ``liberty::assemble::tests``, ``make all``, and ``signoff run`` ends OPEN on sky130.
 
 9. Three-state cells
 ====================
@@ -393,12 +393,12 @@ ebufn_2 of both kits is characterised with its disabled states held at 0 and at 
      - An ``op`` in the session does not start from the solution before it. sg13g2 ebufn_2 enabled with A low at fast_1p32V_m40C, solved with Z held at 0 V through 1 ohm and then released to 1e30 ohm, fell into gmin stepping on the released ``op``, as it does from a cold start.
      - high
      - Z is connected to two start nodes, each carrying a ``.nodeset`` (0 V and the supply) and nothing else. ``alter`` connects the one at the state's logic level through 1 ohm, so it holds Z only while ngspice applies nodesets and floats with it after. Every state of both kits at all 13 corners then converged directly.
-     - ``make``, ``tristate::tests`` and ``tests/three_state.rs``.
+     - ``make``, ``worker::tristate::tests`` and ``tests/three_state.rs``.
    * - T2
      - The oracle's batch deck of sg13g2 ebufn_2 at fast_1p32V_m40C, with the enabled outputs open and no nodeset, fell into gmin stepping.
      - medium
      - The oracle writes ``.nodeset`` of each enabled output to its logic level. Held outputs get none.
-     - ``oracle::tests::three_state_deck_holds_z_where_disabled_and_starts_it_where_enabled`` and ``make oracle``.
+     - ``check::oracle::tests::three_state_deck_holds_z_where_disabled_and_starts_it_where_enabled`` and ``make oracle``.
    * - T3
      - A holding network left on an open output could move its figure.
      - medium
@@ -408,7 +408,7 @@ ebufn_2 of both kits is characterised with its disabled states held at 0 and at 
      - The kits' tables of ebufn_2 leave Z open (``A&TE_B``), so each disabled kit state matches both held states of ours and the matching fails.
      - high
      - The comparison takes the enabled states as written and the floating states (``results.json`` ``floating``) in place of the held ones. A three-state cell without floating states, or a combinational one with them, fails.
-     - ``compare::matching::tests::three_state_cell_takes_enabled_and_floating_states`` and ``floating_states_missing_or_misplaced_fail``, and ``compare::run`` made-up records with held states at three times the kit.
+     - ``check::compare::matching::tests::three_state_cell_takes_enabled_and_floating_states`` and ``floating_states_missing_or_misplaced_fail``, and ``check::compare::run`` made-up records with held states at three times the kit.
 
 10. Latches and flip-flops
 ==========================
@@ -428,7 +428,7 @@ The storage-state method of the plan's section 4.2 is built for sky130 dlxtp_1 a
      - Case 4 of section 3. A transparent latch state that names Q is weighed by OpenSTA as if Q were free of D.
      - medium
      - The transparent states are written as ``D&GATE`` and ``!D&GATE``, and the kit comparison matches them with the kits' ``D&GATE&Q`` on the pins that both name. dlxtp_1 and dlhq_1 have 6 states and sdfxtp_1 32.
-     - ``storage::tests`` (counts and names of all three cells), ``oracle::tests::storage_when_strings_are_matched_with_and_without_q`` and ``make all`` (every kit state of the three cells matched).
+     - ``worker::storage::tests`` (counts and names of all three cells), ``check::oracle::tests::storage_when_strings_are_matched_with_and_without_q`` and ``make all`` (every kit state of the three cells matched).
    * - S2
      - A transient started at 10 ps stopped on a timestep too small at 0.8 ps in sky130 dlxtp_1's state !D&!GATE&!Q at tt_n40C_1v80, where the input's branch current could not meet abstol 1e-18 A at 50 fs steps.
      - high
@@ -438,7 +438,7 @@ The storage-state method of the plan's section 4.2 is built for sky130 dlxtp_1 a
      - With the step free to grow to the end of a 10 s hold, ngspice dropped the breakpoints of the 100 ps moves (it drops one within 1e-10 times the largest step of the current time). The enable fell in one step, and sky130 dlxtp_1 at ff_n40C_1v95 read its storage node at the other rail. A deck of one RC lost the end of a move at a 1 s hold.
      - high
      - The largest step is 100 ms, and a transient without a timepoint at the start and end of every move fails the run.
-     - ``storage::tests::a_move_stepped_over_fails``. The read-back check caught the case.
+     - ``worker::storage::tests::a_move_stepped_over_fails``. The read-back check caught the case.
    * - S4
      - The transient's own operating point of sdfxtp_1 with !CLK&!D&SCD&SCE at ff_n40C_1v95 fell into gmin stepping, as R5 found for a held output of ebufn_2.
      - high
@@ -448,12 +448,12 @@ The storage-state method of the plan's section 4.2 is built for sky130 dlxtp_1 a
      - A ``.nodeset`` on sdfxtp_1's slave latch alone left the master at the other value with the clock high (21% error in CLK&!D&SCD&!SCE&Q, 14.9 uW in CLK&D&SCD&SCE&Q at tt_n40C_1v80). A nodeset on the master with the clock low, where it follows its data, sent !CLK&D&!SCD&SCE&Q at ff_n40C_1v95 into gmin stepping.
      - high
      - The oracle sets the master as well in the states where the clock is high, and only there.
-     - ``oracle::tests::storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds`` and the oracle on both sky130 cells at all seven corners.
+     - ``check::oracle::tests::storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds`` and the oracle on both sky130 cells at all seven corners.
    * - S6
      - The plan takes -40 C as the slowest corner to settle. sg13g2 dlhq_1 settled in 16 us at typ_1p20V_m40C and in 0.16 ms at typ_1p20V_25C, and sky130 dlxtp_1 slowest at tt_100C_1v80 (0.27 ms).
      - medium
      - The settle is measured at every corner, and each hold is ten times the slowest, rounded up to a decade. Every worker run fails a state that has not settled within a tenth of its hold.
-     - ``storage::tests::settle_bounds`` and ``make settle``.
+     - ``worker::storage::tests::settle_bounds`` and ``make settle``.
    * - S7
      - The kit audit drops every output literal, so the kits' latch states with Q high and low fold into one and the audit stopped on a state matched twice.
      - medium
@@ -488,12 +488,12 @@ The amendments of this round (the re-solve, the written-out model section, the c
      - A cell that passes at typ_1p20V_25C and misses at slow_1p08V_125C was still written at typ_1p20V_150C, which shares only its process with a reference corner.
      - medium
      - An unshipped corner hotter or colder than every reference corner also needs the reference corner nearest to it in temperature (slow_1p08V_125C for 150 C).
-     - ``compare::run::tests::made_up_records_give_the_verdict_json_and_report`` (nand4_1 written at neither 125 C nor 150 C).
+     - ``check::compare::run::tests::made_up_records_give_the_verdict_json_and_report`` (nand4_1 written at neither 125 C nor 150 C).
    * - A5
      - A change to the kit's netlist (nand4_1 XN3 at 260 nm, 31.5 to 83.7 pA at typ 25 C), Liberty, LEF or ``cells.toml`` rebuilt nothing.
      - medium
      - The stamp key covers the kit's netlists, Liberty and LEF, and at a reference corner the kit's table of that corner. Fragments depend on ``cells.toml``.
-     - ``stamp::tests::changed_netlist_liberty_lef_or_table_changes_the_key``.
+     - ``kit::stamp::tests::changed_netlist_liberty_lef_or_table_changes_the_key``.
    * - A6
      - The re-solve's shunt current grows with a cell's node count while its 1 fA floor does not. sky130 a2111oi_4 failed 11 of 32 states at ss_n40C_1v60 (4.6 times the bound), o2111ai_4 19 and nand4_4 one. The cells of this release pass (nand4_1 reaches 63% of the floor).
      - medium
@@ -535,7 +535,7 @@ The datasheets of the plan's section 8.1 are built as ``foldleak datasheet``, an
      - The least state of nand4_1 on sky130 tt_n40C_1v80 is chosen among eight states within 0.5% of each other, under the solver's resolution. No 25 C corner is written for a 150 to 25 C ratio. Three lines for a 64-state cell lose the per-state view.
      - medium
      - Worst and least are chosen in one place (``extremes`` in ``results.json``, ``src/worker/``). States within the re-solve bound of either are tied and the first in enumeration order is named. The sheet names them at its hottest corner and lists their ties. The ratio is the hottest over the coolest corner drawn, both named. sky130 writes no typical corner, so its sheets draw the characterised corners and say in the drawing that they are not written. Every state is drawn as a thin line (64 on mux4_1, 32 on sdfxtp_1), with the worst, the least and the mean heavier.
-     - ``extremes::tests`` (``just_inside_and_just_outside_the_resolve_bound``, ``a_tie_goes_to_the_first_state_in_enumeration_order``, ``unequal_values_in_both_orders``), ``datasheet::tests::csv_names_the_ratio_corners_and_marks_extrapolation``, ``kit_that_writes_no_corner_draws_its_characterised_corners_marked`` and ``plotted_value_reads_back_from_the_svg``, ``datasheet::readback::tests::factor_of_ten_is_caught`` and ``swapped_axis_is_caught``. ``make test`` (``reports-check``) reads every sheet back against its records, mux4_1 and sdfxtp_1 included, and holds the two samples under ``datasheets/`` to the rebuilt ones. Pending as ``foldleak:part:worst_least`` until built.
+     - ``worker::extremes::tests`` (``just_inside_and_just_outside_the_resolve_bound``, ``a_tie_goes_to_the_first_state_in_enumeration_order``, ``unequal_values_in_both_orders``), ``datasheet::tests::csv_names_the_ratio_corners_and_marks_extrapolation``, ``kit_that_writes_no_corner_draws_its_characterised_corners_marked`` and ``plotted_value_reads_back_from_the_svg``, ``datasheet::readback::tests::factor_of_ten_is_caught`` and ``swapped_axis_is_caught``. ``make test`` (``reports-check``) reads every sheet back against its records, mux4_1 and sdfxtp_1 included, and holds the two samples under ``datasheets/`` to the rebuilt ones. Pending as ``foldleak:part:worst_least`` until built.
 
 13. OpenSTA power and the design check
 ======================================
@@ -555,7 +555,7 @@ The OpenSTA power check and the design check of the plan's sections 9.3 and 9.4 
      - ``foldleak power`` reading the same library as OpenSTA hides a wrong pg pin or unit. A group on ``related_pg_pin : VSS`` is dropped by both.
      - medium
      - ``foldleak power`` reads each cell's ``results.json`` (watts, and the writer's own mean for the probability no state covers) and never a library. OpenSTA reads the written library. OpenSTA 3.1.0 was seen to drop a group on VSS and charge its probability at ``cell_leakage_power``.
-     - ``power::tests::two_instances_by_hand``, ``unequal_probabilities_in_both_orders`` and ``missing_garbled_or_foreign_results_fail``. ``tests/power_check.sh``, in which inv_1's state !A on VSS (4.0% at typ_1p20V_m40C), a leakage unit of 1nW, and state A scaled by 1.02, 1.011 and 0.989 fail, and 1.009 passes. ``make power`` at three sets on every written corner. Pending as ``foldleak:part:opensta_power`` until built.
+     - ``check::power::tests::two_instances_by_hand``, ``unequal_probabilities_in_both_orders`` and ``missing_garbled_or_foreign_results_fail``. ``tests/power_check.sh``, in which inv_1's state !A on VSS (4.0% at typ_1p20V_m40C), a leakage unit of 1nW, and state A scaled by 1.02, 1.011 and 0.989 fail, and 1.009 passes. ``make power`` at three sets on every written corner. Pending as ``foldleak:part:opensta_power`` until built.
    * - 7
      - The design named kit cells, and sg13g2 has no scan flip-flop without reset.
      - medium
@@ -565,12 +565,12 @@ The OpenSTA power check and the design check of the plan's sections 9.3 and 9.4 
      - OpenSTA takes a latch's Q from D and a combinational output at 0.5 in a library without arcs.
      - high
      - ``sta/leakage.tcl`` sets every pin of every instance (inputs, Q and Z included) from the file that ``foldleak power`` reads, where ``foldleak probabilities`` gives each net its exact probability with the inputs and stored values independent. Unset, OpenSTA charged inv_1 behind nand4_1 at its 0.5 mean (2.43 nW against 3.48 nW at typ_1p20V_125C) and took dlhq_1's Q at P(D).
-     - ``tests/power_check.sh`` cases ``latch_given`` (D 0.3, GATE 0.8, Q 0.36), ``latch_swapped`` (D 0.8, GATE 0.3, Q 0.66) and ``nand4_chain`` at 0.3, 0.8, 0.6 and 0.1. ``power::tests::propagated_probabilities_by_hand`` and ``latch_output_probability_by_hand`` (both orders). Pending as ``foldleak:part:opensta_power`` until built.
+     - ``tests/power_check.sh`` cases ``latch_given`` (D 0.3, GATE 0.8, Q 0.36), ``latch_swapped`` (D 0.8, GATE 0.3, Q 0.66) and ``nand4_chain`` at 0.3, 0.8, 0.6 and 0.1. ``check::power::tests::propagated_probabilities_by_hand`` and ``latch_output_probability_by_hand`` (both orders). Pending as ``foldleak:part:opensta_power`` until built.
    * - A4
      - A corner written without its latch or three-state cell would stop the design check on an unmapped cell rather than on a value.
      - medium
      - The latch and the three-state bus are compiled in by a define from ``kits/KIT/design.toml`` only where the library holds the cell. A vector column of a left-out function is tied and named in the report.
-     - ``tests/design_check.sh`` (a library without dlhq_1 and ebufn_2 maps, and fails with the bus compiled in), ``design::tests::functions_follow_the_cells_a_library_holds`` and ``column_of_a_left_out_function_is_noted``. Pending as ``foldleak:part:design_check`` until built.
+     - ``tests/design_check.sh`` (a library without dlhq_1 and ebufn_2 maps, and fails with the bus compiled in), ``check::design::tests::functions_follow_the_cells_a_library_holds`` and ``column_of_a_left_out_function_is_noted``. Pending as ``foldleak:part:design_check`` until built.
    * - D1
      - The flattened design with every input high at typ_1p20V_m40C fell into gmin stepping with only the bus set by ``.nodeset``.
      - medium
@@ -595,22 +595,22 @@ The code read of the first release reproduced the five faults below. Each row na
      - Rule 3 of the leave-out verdict added the nearest reference corner only beyond the range of reference temperatures, so an added sg13g2 corner at 120 C wrote a cell from its 25 C figure alone (a made-up miss of 120% at slow_1p08V_125C) while 125 C and 150 C left it out.
      - high
      - An unshipped corner also needs the reference corners of the nearest reference temperature on each side of its own, one side only beyond the range. A corner that shares neither its process nor its temperature with a reference corner still fails.
-     - ``compare::verdict::tests::interior_corner_needs_the_reference_temperature_on_each_side`` (a miss at either neighbour of 120 C in both orders, 0 C between -40 and 25 C, 150 C beyond the range), which fails without the fix. The 85 C case of ``tests/temps_check.sh`` needs typ_1p20V_25C and slow_1p08V_125C.
+     - ``check::compare::verdict::tests::interior_corner_needs_the_reference_temperature_on_each_side`` (a miss at either neighbour of 120 C in both orders, 0 C between -40 and 25 C, 150 C beyond the range), which fails without the fix. The 85 C case of ``tests/temps_check.sh`` needs typ_1p20V_25C and slow_1p08V_125C.
    * - 17
      - The OpenSTA check cannot see ``cell_leakage_power``, because every default cell's states cover all of its probability, so a library with every mean ten times too large passed at 1.7e-4%. Where the mean would weigh, ``foldleak power`` took it from the writer's ``cell_leakage_w``.
      - medium
      - The uncovered probability is charged at the mean of the oracle's routine (``mean_at_half``), never the writer's. The README says that the oracle judges the mean and the OpenSTA check does not.
-     - ``power::tests::uncovered_probability_is_charged_at_the_weighted_mean``, a three-state cell without A&TE_B&Z at unequal probabilities, where the weighted mean (31.43 nW) and an equal-weight mean (38 nW) differ. The writer's routine gives the same weighted mean today, so the test does not fail without the fix; it fails if either routine changes its weighting.
+     - ``check::power::tests::uncovered_probability_is_charged_at_the_weighted_mean``, a three-state cell without A&TE_B&Z at unequal probabilities, where the weighted mean (31.43 nW) and an equal-weight mean (38 nW) differ. The writer's routine gives the same weighted mean today, so the test does not fail without the fix; it fails if either routine changes its weighting.
    * - 18
      - The design check's 5% on the sum passed inv_1 written 1.5 times too high (3.8%, 2.4% and 4.5% of the sum at typ_1p20V_125C), while the measured agreement is 0.014%.
      - medium
      - The difference must also lie within 5% of the smallest instance's written state, and the report prints that share for every vector. The written libraries pass with at most 1.13% of the smallest instance (typ_1p20V_150C, all high).
-     - ``design::tests`` cases just inside and past both bounds, and ``tests/design_check.sh`` case ``inv_scaled``, in which the scaled copy fails with shares of 942%, 120% and 272% and the written library passes.
+     - ``check::design::tests`` cases just inside and past both bounds, and ``tests/design_check.sh`` case ``inv_scaled``, in which the scaled copy fails with shares of 942%, 120% and 272% and the written library passes.
    * - 19
      - The oracle set a latch's stored value by ``.nodeset`` and never read it back, so a nodeset that left the loop at the other value, or a storage pair named the wrong way round, went unseen. Exchanging the ``when`` strings of dlhq_1's two states with D and GATE low passed at typ_1p20V_125C (3.76% and 3.91%).
      - medium
      - The oracle prints each stored instance's storage node, complement and output, and fails a state whose level lies more than 10% of the supply from the rail that it names. The output is read as well, because a reversed pair reads back at the rails of its own nodesets.
-     - ``oracle::tests::held_level_just_inside_and_past_its_rail`` and ``held_levels_parsed_and_judged``, and ``tests/oracle_readback.rs``, where the reversed pair fails at Q in all four stored states. The ``when`` exchange itself stays inside the unchanged 5% bound and is a listed miss in ``tests/oracle_check.sh`` and on the pending list (``foldleak:part:fault_latch_swap_dlhq_1``).
+     - ``check::oracle::tests::held_level_just_inside_and_past_its_rail`` and ``held_levels_parsed_and_judged``, and ``tests/oracle_readback.rs``, where the reversed pair fails at Q in all four stored states. The ``when`` exchange itself stays inside the unchanged 5% bound and is a listed miss in ``tests/oracle_check.sh`` and on the pending list (``foldleak:part:fault_latch_swap_dlhq_1``).
    * - 20
      - ``.ci/run`` took its job count from ``nproc`` after exporting ``OMP_NUM_THREADS=1``, which ``nproc`` honours, so every make in CI ran with ``-j1``.
      - medium
