@@ -492,8 +492,11 @@ impl Kit {
     }
 
     /// Start-up file text, read from the kit.
+    /// The kit's start-up file, with ngspice held to one OpenMP thread. ngspice
+    /// otherwise starts two, and the idle one spins a core while the other solves.
     pub fn spiceinit_text(&self) -> Result<String> {
-        fs::read_to_string(&self.spiceinit).map_err(io(&self.spiceinit))
+        let text = fs::read_to_string(&self.spiceinit).map_err(io(&self.spiceinit))?;
+        Ok(format!("{}\n* one OpenMP thread a run\nset num_threads=1\n", text.trim_end()))
     }
 
     /// The netlist that holds a cell, read as it is by the worker and the oracle.
@@ -699,6 +702,17 @@ mod tests {
         let area = area_from(lef, "b").unwrap();
         assert!((area - 6.256).abs() < 1e-9, "found {area}, expected 6.256");
         assert!(area_from(lef, "c").is_none());
+    }
+
+    #[test]
+    fn start_up_file_holds_ngspice_to_one_thread() {
+        for name in ["sky130_fd_sc_hd", "sg13g2_stdcell"] {
+            let kit = Kit::load(&root(), name).unwrap();
+            let text = kit.spiceinit_text().unwrap();
+            let own = fs::read_to_string(&kit.spiceinit).unwrap();
+            assert!(text.starts_with(own.trim_end()), "{name}: the kit's start-up lines are not kept");
+            assert_eq!(text.lines().last(), Some("set num_threads=1"), "{name}: found\n{text}");
+        }
     }
 
     #[test]

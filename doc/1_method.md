@@ -10,6 +10,8 @@ The leakage of a state is the sum of V times I over the supplies, the wells and 
 
 Cells with a `statetable` group are refused with a message that names the missing method.
 
+Every ngspice run, in a session or in batch, gets the kit's start-up file with `set num_threads=1` added. libngspice otherwise starts two OpenMP threads, and the idle one spins: a sky130 sdfxtp_1 worker at ff_n40C_1v95 used 4.28 s of CPU in 2.37 s before and 2.97 s of CPU after, with every state's power equal to the last digit (`foldleak characterise` in a scratch root).
+
 ## 1.2 Pin capacitance
 
 Pin capacitance is charge over swing. The pin is ramped to the supply in 100 ps and back with the other inputs low, and the integrated source current less its DC part is divided by the swing. The ramps run at abstol 1e-15 A.
