@@ -22,10 +22,13 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all outputs datasheets help test unit oracle mapping oracle-reports mapping-reports extrapolation fit power design signoff pending samples reports reports-check study settle check-cells FORCE
+.PHONY: all outputs datasheets help cells test unit oracle mapping oracle-reports mapping-reports extrapolation fit power design signoff pending samples reports reports-check study settle check-cells FORCE
 
-# cells and reference corners in kit.toml order
-cells_of     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
+# cells of kit.toml, then its mapping candidates, each once; reference corners in order
+cell_list    := /^\[/ { section = $$0 } /^cells *=/ || (section == "[mapping]" && /= *\[/) { \
+                  sub(/^[^[]*\[/, ""); sub(/\].*/, ""); gsub(/[",]/, " "); \
+                  for (i = 1; i <= split($$0, names, " "); i++) if (!(names[i] in seen)) { seen[names[i]] = 1; printf "%s ", names[i] } }
+cells_of     = $(shell awk '$(cell_list)' kits/$(1)/kit.toml)
 refs_of      = $(shell sed -n 's/^reference *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.toml | tr -d '",')
 lib_of       = build/lib/$(1)/foldleak_$(1)__$(2).lib
 stamp_of     = build/stamp/$(1)/$(2).stamp
@@ -77,6 +80,7 @@ help:
 	@echo "make design         designs/leakdemo.v on every library against a flattened op"
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
+	@echo "make cells KIT=K    the kit's cells of kit.toml, then its mapping candidates"
 	@echo "make samples        refresh the Liberty samples under liberty/ and the datasheet samples"
 	@echo "                    under datasheets/ from build/"
 	@echo "make reports        refresh the kit comparison, audit and fit reports under reports/"
@@ -109,9 +113,10 @@ build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_at,$(1),$(2)),build/lib
 build/reports/oracle_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) kits/$(1)/oracle.sp kits/$(1)/cells.toml
 	$(FOLDLEAK) oracle --kit $(1) --corner $(2)
 
-build/reports/mapping_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) designs/mapdemo.v synth/map.tcl
+build/reports/mapping_$(1)_$(2).txt: $(call lib_of,$(1),$(2)) designs/mapdemo.v designs/mapflop.v synth/map.tcl
 	@mkdir -p build/reports build/mapping/$(1)_$(2)
-	LIB=$$< DESIGN=designs/mapdemo.v TOP=mapdemo REPORT=$$@ $(YOSYS) -q -l build/mapping/$(1)_$(2)/yosys.log -c synth/map.tcl
+	LIB=$$< DESIGN=designs/mapdemo.v TOP=mapdemo FLOP_DESIGN=designs/mapflop.v FLOP_TOP=mapflop \
+	    MAPPING=build/lib/$(1)/mapping_$(2).txt REPORT=$$@ $(YOSYS) -q -l build/mapping/$(1)_$(2)/yosys.log -c synth/map.tcl
 endef
 
 $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)) $(EXTRA_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
@@ -180,6 +185,11 @@ signoff: $(foreach k,$(KITS),signoff/$(k).run)
 
 pending:
 	@cat signoff/pending
+
+# the default cell list of one kit, for the shell checks
+cells:
+	@test -n "$(KIT)" || { echo "cells needs KIT"; exit 1; }
+	@echo $(call cells_of,$(KIT))
 
 # ---- one kit, corner and cell list ----
 

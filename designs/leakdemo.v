@@ -24,7 +24,11 @@ module leakdemo (
   // nand4 driving an inverter and a buffer
   assign y_nand4 = ~(a & b & c & d);
   assign y_inv   = ~y_nand4;
+`ifdef LEAK_BUF
   leak_buf buffer (.a(y_nand4), .x(y_buf));
+`else
+  assign y_buf = y_nand4;
+`endif
 
   // 4:1 multiplexer
   assign y_mux = s1 ? (s0 ? d : c) : (s0 ? b : a);

@@ -40,6 +40,20 @@ proc leakdemo::define_flags {} {
 
 # ------------------------------------------------------------------------------
 
+# Mapping candidates that the corner does not take; DONT_USE may be set and empty.
+proc leakdemo::dont_use {} {
+  if {![info exists ::env(DONT_USE)]} {
+    error "leakdemo: environment variable DONT_USE is not set"
+  }
+  set flags {}
+  foreach cell $::env(DONT_USE) {
+    lappend flags -dont_use $cell
+  }
+  return $flags
+}
+
+# ------------------------------------------------------------------------------
+
 proc leakdemo::run {lib design map top out report} {
   require_file LIB    $lib
   require_file DESIGN $design
@@ -63,8 +77,8 @@ proc leakdemo::run {lib design map top out report} {
 
   # map
   yosys synth -top $top -flatten
-  yosys dfflibmap -liberty $lib
-  yosys abc -liberty $lib
+  yosys dfflibmap -liberty $lib {*}[dont_use]
+  yosys abc -liberty $lib {*}[dont_use]
   yosys opt_clean -purge
   yosys delete $top/t:\$scopeinfo
 

@@ -60,7 +60,7 @@ without() {
 map() {
   local name=$1 library=$2 defines=$3
   env LIB="$library" DESIGN="$root/designs/leakdemo.v" MAP="$root/kits/$kit/leakdemo_map.v" \
-    TOP=leakdemo DEFINES="$defines" OUT="$work/$name.v" REPORT="$work/$name.stat" \
+    TOP=leakdemo DEFINES="$defines" DONT_USE="" OUT="$work/$name.v" REPORT="$work/$name.stat" \
     yosys -q -l "$work/$name.log" -c "$script" < /dev/null > "$work/$name.out" 2>&1
   status=$?
 }
@@ -68,7 +68,7 @@ map() {
 # ---- cases -------------------------------------------------------------------
 
 # every function compiled in maps onto the written library
-map full "$lib" "LEAK_LATCH LEAK_TRIBUF"
+map full "$lib" "LEAK_BUF LEAK_LATCH LEAK_TRIBUF"
 if [ "$status" -ne 0 ]; then
   record full bad "exit status $status, expected 0"
 elif [ "$(grep -c 'sg13g2_ebufn_2 ' "$work/full.v")" -ne 2 ] || ! grep -q 'sg13g2_dlhq_1 ' "$work/full.v"; then

@@ -17,9 +17,9 @@ for tool in grep sed awk; do
   fi
 done
 
-cells=$(sed -n 's/^cells *= *\[\(.*\)\]/\1/p' "$root/kits/$kit/kit.toml" 2> /dev/null | tr -d '",')
+cells=$(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s --no-print-directory -C "$root" cells KIT="$kit" 2> /dev/null)
 if [ -z "$cells" ]; then
-  echo "extrapolation_check: no cells in $root/kits/$kit/kit.toml" >&2
+  echo "extrapolation_check: no cells of $kit from make cells" >&2
   exit 1
 fi
 

@@ -61,8 +61,8 @@ copy_make -q "$binary" || fail_early "$binary is older than its sources, run mak
 
 corners=$(copy_make -s --eval 'corners: ; @echo $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(k)/$(c)))' corners) ||
   fail_early "cannot list the corners from the Makefile"
-cells=$(sed -n 's/^cells *= *\[\(.*\)\]/\1/p' "$copy/kits/$kit/kit.toml" | tr -d '",')
-[ -n "$cells" ] || fail_early "no cells in kits/$kit/kit.toml"
+cells=$(copy_make -s cells KIT="$kit")
+[ -n "$cells" ] || fail_early "no cells of $kit from make cells"
 case " $corners " in
   *" $kit/$corner "*) ;;
   *) fail_early "the Makefile builds no $kit $corner" ;;

@@ -29,11 +29,16 @@ record_logs=$work
 mapcheck() {
   local name=$1 lib=$2 design=$3 top=$4
   shift 4
-  local settings=(REPORT="$work/$name.rpt")
+  local settings=(REPORT="$work/$name.rpt" FLOP_DESIGN="$root/designs/mapflop.v" FLOP_TOP=mapflop)
   [ -n "$lib" ]    && settings+=(LIB="$lib")
   [ -n "$design" ] && settings+=(DESIGN="$design")
   [ -n "$top" ]    && settings+=(TOP="$top")
-  env -u LIB -u DESIGN -u TOP -u REPORT "$@" "${settings[@]}" \
+  case "$lib $*" in
+    *MAPPING=*) ;;
+    *sg13g2*)   settings+=(MAPPING="$cases/mapcheck_sg13g2.mapping") ;;
+    *)          settings+=(MAPPING="$cases/mapcheck_sky130.mapping") ;;
+  esac
+  env -u LIB -u DESIGN -u TOP -u REPORT -u MAPPING "$@" "${settings[@]}" \
     timeout "$limit_s" yosys -q -l "$work/$name.log" -c "$script" \
     < /dev/null > "$work/$name.out" 2>&1
   status=$?
@@ -114,7 +119,7 @@ expect_map  flattened_hierarchy "$cases/mapcheck_sky130.lib" \
 expect_fail no_nand2            "$cases/mapcheck_sky130_no_nand2.lib" \
             "$root/designs/mapdemo.v"     mapdemo     "ABC failed with status"
 expect_fail flip_flop           "$cases/mapcheck_sky130.lib" \
-            "$cases/flopdemo.v"           flopdemo    "selection is not empty: flopdemo/t:\$*"
+            "$cases/flopdemo.v"           flopdemo    "cannot be legalized: D flip-flops are not supported"
 expect_fail foreign_cell        "$cases/mapcheck_sky130.lib" \
             "$cases/foreigndemo.v"        foreigndemo "selection is not empty: foreigndemo/t:* =A:mapcheck_cell %C %d"
 expect_fail no_cells            "$cases/mapcheck_sky130.lib" \
@@ -132,6 +137,35 @@ expect_fail wrong_top           "$cases/mapcheck_sky130.lib" \
 expect_fail garbled_top         "$cases/mapcheck_sky130.lib" \
             "$root/designs/mapdemo.v"     "map demo"  "TOP map demo is not a plain module name"
 
+# The mapping file names one cell a function and the candidates left unused.
+sed 's/^dont_use$/dont_use sky130_fd_sc_hd__nand2_1/' "$cases/mapcheck_sky130.mapping" > "$work/no_gate.mapping"
+sed 's/^gate .*/gate       none/' "$cases/mapcheck_sky130.mapping" > "$work/gate_none.mapping"
+sed 's/^flip_flop .*/flip_flop  sky130_fd_sc_hd__dfxtp_1/' "$cases/mapcheck_sky130.mapping" > "$work/absent_flop.mapping"
+sed 's/^buffer /buffr  /' "$cases/mapcheck_sky130.mapping" > "$work/garbled.mapping"
+grep -v '^flip_flop' "$cases/mapcheck_sky130.mapping" > "$work/short.mapping"
+expect_fail mapping_missing     "$cases/mapcheck_sky130.lib" \
+            "$root/designs/mapdemo.v"     mapdemo     "MAPPING file $work/absent.mapping cannot be read" \
+            MAPPING="$work/absent.mapping"
+expect_fail mapping_garbled     "$cases/mapcheck_sky130.lib" \
+            "$root/designs/mapdemo.v"     mapdemo     "unread line 'buffr" MAPPING="$work/garbled.mapping"
+expect_fail mapping_short       "$cases/mapcheck_sky130.lib" \
+            "$root/designs/mapdemo.v"     mapdemo     "has no flip_flop line" MAPPING="$work/short.mapping"
+expect_fail mapping_gate_none   "$cases/mapcheck_sky130.lib" \
+            "$root/designs/mapdemo.v"     mapdemo     "gate 'none' is not one cell" MAPPING="$work/gate_none.mapping"
+expect_fail mapping_dont_use    "$cases/mapcheck_sky130.lib" \
+            "$root/designs/mapdemo.v"     mapdemo     "ABC failed with status" MAPPING="$work/no_gate.mapping"
+expect_fail mapping_absent_flop "$cases/mapcheck_sky130.lib" \
+            "$root/designs/mapdemo.v"     mapdemo     "cannot be legalized: D flip-flops are not supported" \
+            MAPPING="$work/absent_flop.mapping"
+
+# a corner without a flip-flop maps and says that registers cannot be mapped
+mapcheck registers_none "$cases/mapcheck_sky130.lib" "$root/designs/mapdemo.v" mapdemo
+if [ "$status" -eq 0 ] && grep -qx "Mapping registers  registers cannot be mapped, because the corner writes no flip-flop" "$work/registers_none.rpt"; then
+  record registers_none ok ""
+else
+  record registers_none bad "exit status $status, or no line that registers cannot be mapped"
+fi
+
 # The report copies the library comment's sentence that marks an extrapolation.
 note="150 C lies outside the models' qualified range of -40 to 125 C, so these values are an extrapolation of the models."
 sed "s/^library (mapcheck_sg13g2) {\$/&\n  comment : \"Made-up cells at 1.2 V. $note\";/" \
@@ -142,7 +176,7 @@ expect_note no_note             "$cases/mapcheck_sg13g2.lib"    ""
 # A failed run must remove the report of an earlier run.
 echo stale > "$work/stale_report.rpt"
 expect_fail stale_report        "$cases/mapcheck_sky130.lib" \
-            "$cases/flopdemo.v"           flopdemo    "selection is not empty: flopdemo/t:\$*"
+            "$cases/flopdemo.v"           flopdemo    "cannot be legalized: D flip-flops are not supported"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

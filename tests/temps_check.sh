@@ -92,7 +92,7 @@ fi
 missing=""
 for entry in sky130_fd_sc_hd/tt_085C_1v80 sg13g2_stdcell/typ_1p20V_85C; do
   kit=${entry%/*}
-  for cell in $(sed -n 's/^cells *= *\[\(.*\)\]/\1/p' "$copy/kits/$kit/kit.toml" | tr -d '",'); do
+  for cell in $(copy_make -s cells KIT="$kit"); do
     path=$copy/build/run/$entry/$cell/results.json
     grep -qE '"extrapolated": *false' "$path" 2> /dev/null || missing+=" $entry/$cell"
   done
@@ -117,15 +117,16 @@ else
   record sg13g2_85_written bad "written '$added', at both typ_1p20V_25C and slow_1p08V_125C '$both'"
 fi
 
-# sky130 leaves it out, because tt_025C_1v80 and tt_100C_1v80 write nothing
+# sky130 leaves it out, because tt_100C_1v80, the nearest reference temperature above
+# and a corner of its process, writes nothing
 added=$(written_at sky130_fd_sc_hd tt_085C_1v80)
-needed="$(written_at sky130_fd_sc_hd tt_025C_1v80) $(written_at sky130_fd_sc_hd tt_100C_1v80)"
-if [ "$added" = none ] && [ "$needed" = "none none" ] &&
+needed=$(written_at sky130_fd_sc_hd tt_100C_1v80)
+if [ "$added" = none ] && [ "$needed" = none ] &&
    grep -q '^sky130_fd_sc_hd:liberty:tt_085C_1v80/present .*cannot map a design' "$copy/build/reports/compare_sky130_fd_sc_hd.txt" &&
    [ ! -e "$copy/build/lib/sky130_fd_sc_hd/foldleak_sky130_fd_sc_hd__tt_085C_1v80.lib" ]; then
   record sky130_85_left_out ok ""
 else
-  record sky130_85_left_out bad "written '$added', at tt_025C_1v80 and tt_100C_1v80 '$needed'"
+  record sky130_85_left_out bad "written '$added', at tt_100C_1v80 '$needed'"
 fi
 
 # sign-off lists untouched; assemble held the locked corners to them in the make above

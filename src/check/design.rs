@@ -14,7 +14,7 @@ use crate::check::oracle;
 use crate::error::{io, Error, Result};
 use crate::kit::kit::{Corner, Kit};
 use crate::kit::netlist::{self, constant_value, Direction, Netlist};
-use crate::liberty::assemble::{library_path, written_list_path};
+use crate::liberty::assemble::{library_path, mapping_path, written_list_path};
 use crate::liberty::read::{self, Library};
 use crate::logic::{parse, parse_when, Expr};
 use crate::worker::cache::{program_on_path, write_atomic};
@@ -137,8 +137,53 @@ pub fn select(kit: &Kit, functions: &Functions, library: &Library) -> Selection 
 // Yosys mapping
 // ===========================================================================
 
-/// Maps the design onto `library` with synth/leakdemo.tcl into `folder`.
-pub fn map(root: &Path, kit: &Kit, library_file: &Path, folder: &Path) -> Result<(PathBuf, Selection)> {
+/// The mapping cells that `foldleak assemble` chose for a written corner.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Mapped {
+    /// Function and cell (or `none`), in the file's order.
+    pub cells: Vec<(String, String)>,
+    pub dont_use: Vec<String>,
+}
+
+impl Mapped {
+    pub fn text(&self) -> String {
+        let parts: Vec<String> = self.cells.iter().map(|(function, cell)| format!("{function} {cell}")).collect();
+        parts.join(", ")
+    }
+}
+
+pub fn parse_mapping(text: &str) -> std::result::Result<Mapped, String> {
+    const KEYS: [&str; 5] = ["inverter", "buffer", "gate", "flip_flop", "dont_use"];
+    let mut found: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for line in text.lines().filter(|line| !line.trim().is_empty()) {
+        let mut words = line.split_whitespace();
+        let key = words.next().unwrap_or_default();
+        if !KEYS.contains(&key) || found.contains_key(key) {
+            return Err(format!("unread line '{line}'"));
+        }
+        found.insert(key.to_string(), words.map(str::to_string).collect());
+    }
+    let mut cells = Vec::new();
+    for key in &KEYS[..4] {
+        match found.get(*key).map(Vec::as_slice) {
+            Some([cell]) if *key == "flip_flop" || cell != "none" => cells.push((key.to_string(), cell.clone())),
+            Some(other) => return Err(format!("{key} '{}' is not one cell", other.join(" "))),
+            None => return Err(format!("no {key} line")),
+        }
+    }
+    let dont_use = found.remove("dont_use").ok_or_else(|| "no dont_use line".to_string())?;
+    Ok(Mapped { cells, dont_use })
+}
+
+pub fn read_mapping(build: &Path, kit: &str, corner: &str) -> Result<Mapped> {
+    let path = mapping_path(build, kit, corner);
+    let text = fs::read_to_string(&path).map_err(io(&path))?;
+    parse_mapping(&text).map_err(|e| Error::Check(format!("{}: {e}", path.display())))
+}
+
+/// Maps the design onto `library` with synth/leakdemo.tcl into `folder`, using
+/// none of the `dont_use` cells.
+pub fn map(root: &Path, kit: &Kit, library_file: &Path, dont_use: &[String], folder: &Path) -> Result<(PathBuf, Selection)> {
     let library = read::read(library_file).map_err(|e| Error::Check(format!("library {}: {e}", library_file.display())))?;
     let functions = functions(kit)?;
     let selection = select(kit, &functions, &library);
@@ -162,6 +207,7 @@ pub fn map(root: &Path, kit: &Kit, library_file: &Path, folder: &Path) -> Result
         .env("MAP", &functions.map)
         .env("TOP", TOP)
         .env("DEFINES", selection.defines().join(" "))
+        .env("DONT_USE", dont_use.join(" "))
         .env("OUT", &out)
         .env("REPORT", &report)
         .stdin(Stdio::null())
@@ -1005,6 +1051,8 @@ pub struct CornerResult {
     pub library: PathBuf,
     pub netlist: PathBuf,
     pub left_out: String,
+    /// The corner's mapping cells, as the report names them.
+    pub mapping: String,
     pub cells: BTreeMap<String, usize>,
     pub vectors: Vec<VectorResult>,
 }
@@ -1102,6 +1150,7 @@ pub fn check_corner(
         library: library_file.to_path_buf(),
         netlist: netlist_path.to_path_buf(),
         left_out: String::new(),
+        mapping: String::new(),
         cells,
         vectors: results,
     })
@@ -1150,16 +1199,18 @@ fn check_written(root: &Path, build: &Path, kit: &Kit, corner: &str, library_fil
     let folder = build.join("design").join(&kit.name).join(&corner.name).join(ops);
     let mut result = check_corner(kit, &corner, &netlist_path, library_file, &vectors, &folder)?;
     result.left_out = selection.text(&corner.name);
+    result.mapping = read_mapping(build, &kit.name, &corner.name)?.text();
     Ok(result)
 }
 
 /// The lines that open one corner of the design and power reports.
-pub fn corner_head(text: &mut String, corner: &str, library: &Path, netlist: &Path, left_out: &str) {
+pub fn corner_head(text: &mut String, corner: &str, library: &Path, netlist: &Path, left_out: &str, mapping: &str) {
     writeln!(text).unwrap();
     writeln!(text, "---- {corner} ----").unwrap();
     writeln!(text, "library    {}", library.display()).unwrap();
     writeln!(text, "netlist    {}", netlist.display()).unwrap();
     writeln!(text, "left out   {left_out}").unwrap();
+    writeln!(text, "mapping    {mapping}").unwrap();
 }
 
 /// The result line of a report on a kit that writes no library.
@@ -1218,7 +1269,7 @@ pub fn report_text(report: &KitReport) -> String {
     }
 
     for corner in &report.corners {
-        corner_head(&mut text, &corner.corner, &corner.library, &corner.netlist, &corner.left_out);
+        corner_head(&mut text, &corner.corner, &corner.library, &corner.netlist, &corner.left_out, &corner.mapping);
         let cells: Vec<String> = corner.cells.iter().map(|(cell, count)| format!("{cell} x{count}")).collect();
         writeln!(text, "cells      {}", cells.join(", ")).unwrap();
         for vector in &corner.vectors {
@@ -1255,8 +1306,9 @@ pub fn map_kit(root: &Path, build: &Path, kit_name: &str) -> Result<PathBuf> {
     for corner in written_corners(build, &kit)? {
         let library_file = library_path(build, &kit.name, &corner);
         let folder = build.join("design").join(&kit.name).join(&corner);
-        let (out, selection) = map(root, &kit, &library_file, &folder)?;
-        writeln!(listed, "{corner}  {}  left out: {}", out.display(), selection.text(&corner)).unwrap();
+        let mapped = read_mapping(build, &kit.name, &corner)?;
+        let (out, selection) = map(root, &kit, &library_file, &mapped.dont_use, &folder)?;
+        writeln!(listed, "{corner}  {}  left out: {}  mapping: {}", out.display(), selection.text(&corner), mapped.text()).unwrap();
     }
     let path = build.join("design").join(&kit.name).join("mapped.txt");
     fs::create_dir_all(path.parent().expect("design folder")).map_err(io(&path))?;
@@ -1478,18 +1530,43 @@ mod tests {
         let kit = Kit::load(&root, "sg13g2_stdcell").unwrap();
         let functions = functions(&kit).unwrap();
         let names: Vec<&str> = functions.functions.iter().map(|f| f.define.as_str()).collect();
-        assert_eq!(names, ["LEAK_LATCH", "LEAK_TRIBUF"]);
+        assert_eq!(names, ["LEAK_BUF", "LEAK_LATCH", "LEAK_TRIBUF"]);
         let holding = |cells: &[&str]| {
             let body: String = cells.iter().map(|c| format!("  cell (sg13g2_{c}) {{ }}\n")).collect();
             read::parse(&format!("library (t) {{\n  leakage_power_unit : \"1pW\";\n  capacitive_load_unit (1, pf);\n{body}}}\n")).unwrap()
         };
-        let every = select(&kit, &functions, &holding(&["dlhq_1", "ebufn_2", "inv_1"]));
-        assert_eq!((every.defines(), every.text("c")), (vec!["LEAK_LATCH".to_string(), "LEAK_TRIBUF".to_string()], "none".to_string()));
-        let no_latch = select(&kit, &functions, &holding(&["ebufn_2", "inv_1"]));
-        assert_eq!(no_latch.defines(), ["LEAK_TRIBUF"]);
+        let every = select(&kit, &functions, &holding(&["buf_8", "dlhq_1", "ebufn_2", "inv_1"]));
+        let all: Vec<String> = ["LEAK_BUF", "LEAK_LATCH", "LEAK_TRIBUF"].iter().map(|d| d.to_string()).collect();
+        assert_eq!((every.defines(), every.text("c")), (all, "none".to_string()));
+        let no_latch = select(&kit, &functions, &holding(&["buf_8", "ebufn_2", "inv_1"]));
+        assert_eq!(no_latch.defines(), ["LEAK_BUF", "LEAK_TRIBUF"]);
         assert_eq!(no_latch.text("typ_1p20V_25C"), "latch (dlhq_1 is not written at typ_1p20V_25C)");
-        let no_bus = select(&kit, &functions, &holding(&["dlhq_1", "inv_1"]));
-        assert_eq!(no_bus.defines(), ["LEAK_LATCH"]);
+        let no_bus = select(&kit, &functions, &holding(&["buf_8", "dlhq_1", "inv_1"]));
+        assert_eq!(no_bus.defines(), ["LEAK_BUF", "LEAK_LATCH"]);
+        let no_buffer = select(&kit, &functions, &holding(&["buf_1", "dlhq_1", "ebufn_2", "inv_1"]));
+        assert_eq!(no_buffer.defines(), ["LEAK_LATCH", "LEAK_TRIBUF"]);
+        assert_eq!(no_buffer.text("c"), "buffer (buf_8 is not written at c)");
+    }
+
+    #[test]
+    fn mapping_file_read_and_garbled_ones_fail() {
+        let good = "inverter   sg13g2_inv_1\nbuffer     sg13g2_buf_2\ngate       sg13g2_nand2_1\nflip_flop  none\ndont_use   sg13g2_inv_2 sg13g2_buf_8\n";
+        let mapped = parse_mapping(good).unwrap();
+        assert_eq!(mapped.dont_use, ["sg13g2_inv_2", "sg13g2_buf_8"]);
+        assert_eq!(mapped.text(), "inverter sg13g2_inv_1, buffer sg13g2_buf_2, gate sg13g2_nand2_1, flip_flop none");
+        assert_eq!(parse_mapping(&good.replace(" sg13g2_inv_2 sg13g2_buf_8", "")).unwrap().dont_use, Vec::<String>::new());
+        let cases = [
+            (good.replace("buffer ", "buffr  "), "unread line 'buffr"),
+            (good.replace("gate       sg13g2_nand2_1", "gate       none"), "gate 'none' is not one cell"),
+            (good.replace("inverter   sg13g2_inv_1", "inverter   sg13g2_inv_1 sg13g2_inv_2"), "inverter 'sg13g2_inv_1 sg13g2_inv_2'"),
+            (good.replace("flip_flop  none\n", ""), "no flip_flop line"),
+            (good.replace("dont_use   sg13g2_inv_2 sg13g2_buf_8\n", ""), "no dont_use line"),
+            (format!("{good}inverter sg13g2_inv_4\n"), "unread line 'inverter sg13g2_inv_4'"),
+        ];
+        for (text, expected) in cases {
+            let err = parse_mapping(&text).unwrap_err();
+            assert!(err.contains(expected), "found '{err}', expected '{expected}'");
+        }
     }
 
     #[test]

@@ -13,6 +13,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::error::{io, Error, Result};
 use crate::kit::kit::{Corner, Kit};
+use crate::liberty::assemble::read_verdict;
 use crate::liberty::read::{read, Cell};
 use crate::logic::{combinational, parse, parse_when, State, SAMPLE_SEED};
 use crate::spice::trouble;
@@ -801,6 +802,20 @@ fn cache_key(deck: &Deck, deck_path: &Path, program: &Path, spiceinit: &str, ver
 
 // ---- check ----
 
+/// Cells that the kit comparison's verdict writes at a corner, in kit.toml order.
+fn written_at(build: &Path, kit: &Kit, corner: &str) -> Result<Vec<String>> {
+    let verdict = read_verdict(build, &kit.name)?;
+    let judged = verdict
+        .corners
+        .iter()
+        .find(|judged| judged.name == corner)
+        .ok_or_else(|| Error::Check(format!("the verdict of kit {} has no corner {corner}", kit.name)))?;
+    if judged.written.is_empty() {
+        return Err(Error::Check(format!("the verdict of kit {} writes no cell at {corner}", kit.name)));
+    }
+    Ok(judged.written.clone())
+}
+
 /// Checks every selected cell's written states in `lib` (by default
 /// `BUILD/lib/KIT/foldleak_KIT__CORNER.lib`) against a batch op of the kit's
 /// own netlist. Run folders and the cache go under `build`. An empty cell list
@@ -809,7 +824,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
     let kit = Kit::load(root, kit)?;
     let corner = kit.corner(corner)?.clone();
     kit.apply_env();
-    let cells: Vec<String> = if cells.is_empty() { kit.cells_at(&corner).to_vec() } else { cells.to_vec() };
+    let cells: Vec<String> = if cells.is_empty() { written_at(build, &kit, &corner.name)? } else { cells.to_vec() };
     let distinct: BTreeSet<String> = cells.iter().map(|cell| kit.full_name(cell)).collect();
     if distinct.len() != cells.len() {
         return Err(Error::Usage(format!("cell list {} names a cell twice", cells.join(","))));

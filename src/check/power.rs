@@ -451,6 +451,7 @@ pub struct CornerPower {
     pub library: PathBuf,
     pub netlist: PathBuf,
     pub left_out: String,
+    pub mapping: String,
     pub sets: Vec<SetResult>,
 }
 
@@ -507,7 +508,8 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<KitPower> {
         for (set, _) in &table.rows {
             sets.push(check_set(root, build, &kit, &corner, &library, &netlist, &table, set, &folder)?);
         }
-        corners.push(CornerPower { corner, library, netlist, left_out, sets });
+        let mapping = design::read_mapping(build, &kit.name, &corner)?.text();
+        corners.push(CornerPower { corner, library, netlist, left_out, mapping, sets });
     }
     Ok(KitPower { kit: kit.name.clone(), missing: kit.missing_text(), corners })
 }
@@ -551,7 +553,7 @@ pub fn report_text(report: &KitPower) -> String {
         }
     }
     for corner in &report.corners {
-        design::corner_head(&mut text, &corner.corner, &corner.library, &corner.netlist, &corner.left_out);
+        design::corner_head(&mut text, &corner.corner, &corner.library, &corner.netlist, &corner.left_out, &corner.mapping);
         for set in &corner.sets {
             writeln!(text).unwrap();
             writeln!(text, "set {} ({})", set.set, set.probabilities.display()).unwrap();

@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 
 use crate::error::{io, Error, Result};
 
@@ -48,19 +48,97 @@ impl Typical {
     }
 }
 
-/// The three cells that ABC needs to map a design onto a library.
+/// Candidates for the cells that map a design onto a library: ABC needs an
+/// inverter, a buffer and a two-input gate, and `dfflibmap` a D flip-flop.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Mapping {
-    pub inverter: String,
-    pub buffer: String,
-    pub gate: String,
+    pub inverter: Vec<String>,
+    pub buffer: Vec<String>,
+    pub gate: Vec<String>,
+    #[serde(default)]
+    pub flip_flop: Vec<String>,
+}
+
+/// The candidate of each function that maps a corner's designs.
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct Chosen {
+    pub inverter: Option<String>,
+    pub buffer: Option<String>,
+    pub gate: Option<String>,
+    pub flip_flop: Option<String>,
+}
+
+impl Chosen {
+    /// Role and cell, in the order a report names them.
+    pub fn roles(&self) -> [(&'static str, Option<&str>); 4] {
+        [
+            (INVERTER, self.inverter.as_deref()),
+            (BUFFER, self.buffer.as_deref()),
+            (GATE, self.gate.as_deref()),
+            (FLIP_FLOP, self.flip_flop.as_deref()),
+        ]
+    }
+
+    /// The chosen cells in one line, such as `inverter inv_1, buffer buf_2, ...`.
+    pub fn text(&self) -> String {
+        let parts: Vec<String> = self
+            .roles()
+            .iter()
+            .map(|(role, cell)| match cell {
+                Some(cell) => format!("{role} {cell}"),
+                None if *role == FLIP_FLOP => format!("no {role}, so registers cannot be mapped"),
+                None => format!("no {role}"),
+            })
+            .collect();
+        parts.join(", ")
+    }
+}
+
+pub const INVERTER: &str = "inverter";
+pub const BUFFER: &str = "buffer";
+pub const GATE: &str = "two-input gate";
+pub const FLIP_FLOP: &str = "flip-flop";
+
+/// Drive strength of a cell, the number after its last underscore (`buf_8` is 8).
+pub fn drive(cell: &str) -> Option<u32> {
+    cell.rsplit_once('_').and_then(|(_, number)| number.parse().ok())
 }
 
 impl Mapping {
-    /// Role and cell, in the order a report names them.
-    pub fn roles(&self) -> [(&'static str, &str); 3] {
-        [("inverter", &self.inverter), ("buffer", &self.buffer), ("two-input gate", &self.gate)]
+    /// Role and candidates, in the order a report names them.
+    pub fn roles(&self) -> [(&'static str, &[String]); 4] {
+        [(INVERTER, &self.inverter), (BUFFER, &self.buffer), (GATE, &self.gate), (FLIP_FLOP, &self.flip_flop)]
+    }
+
+    /// Every candidate once, in role order.
+    pub fn candidates(&self) -> Vec<String> {
+        let mut all: Vec<String> = Vec::new();
+        for cell in self.roles().iter().flat_map(|(_, cells)| cells.iter()) {
+            if !all.contains(cell) {
+                all.push(cell.clone());
+            }
+        }
+        all
+    }
+
+    /// The smallest drive among the written candidates of each function; equal
+    /// drives go by the candidates' order in kit.toml.
+    pub fn choose(&self, written: &dyn Fn(&str) -> bool) -> Chosen {
+        let pick = |cells: &[String]| -> Option<String> {
+            cells
+                .iter()
+                .enumerate()
+                .filter(|(_, cell)| written(cell))
+                .min_by_key(|(index, cell)| (drive(cell).unwrap_or(u32::MAX), *index))
+                .map(|(_, cell)| cell.clone())
+        };
+        Chosen {
+            inverter: pick(&self.inverter),
+            buffer: pick(&self.buffer),
+            gate: pick(&self.gate),
+            flip_flop: pick(&self.flip_flop),
+        }
     }
 }
 
@@ -178,6 +256,7 @@ pub struct Kit {
     pub spiceinit: PathBuf,
     pub options: String,
     pub qualified: [f64; 2],
+    /// The specification's cells of kit.toml, then the mapping candidates.
     pub cells: Vec<String>,
     pub sections: BTreeMap<String, String>,
     pub mapping: Mapping,
@@ -325,13 +404,24 @@ impl Kit {
         if file.reference.iter().collect::<std::collections::BTreeSet<_>>().len() != file.reference.len() {
             return Err(Error::Kit(format!("{}: reference names a corner twice", path.display())));
         }
-        for (role, cell) in file.mapping.roles() {
-            if !file.cells.contains(&cell.to_string()) {
-                return Err(Error::Kit(format!("{}: mapping {role} {cell} is not in cells", path.display())));
+        for (role, cells) in file.mapping.roles() {
+            if cells.is_empty() && role != FLIP_FLOP {
+                return Err(Error::Kit(format!("{}: mapping lists no {role}", path.display())));
+            }
+            if let Some(cell) = cells.iter().find(|cell| drive(cell).is_none()) {
+                return Err(Error::Kit(format!("{}: mapping {role} {cell} has no drive strength after its last underscore", path.display())));
             }
         }
         if !file.tables.contains("{corner}") {
             return Err(Error::Kit(format!("{}: tables '{}' has no {{corner}}", path.display(), file.tables)));
+        }
+
+        // the specification's cells, then the mapping candidates
+        let mut cells = file.cells.clone();
+        for cell in file.mapping.candidates() {
+            if !cells.contains(&cell) {
+                cells.push(cell);
+            }
         }
 
         let path_of = |text: &str| -> Result<PathBuf> { Ok(PathBuf::from(expand(text)?)) };
@@ -352,8 +442,8 @@ impl Kit {
             spiceinit: path_of(&file.spiceinit)?,
             options: file.options,
             qualified: file.qualified,
-            selected: file.cells.clone(),
-            cells: file.cells,
+            selected: cells.clone(),
+            cells,
             sections: file.sections,
             mapping: file.mapping,
             typical: file.typical,
@@ -653,12 +743,51 @@ mod tests {
         assert!(kit.is_reference("tt_100C_1v80") && !kit.is_reference("tt_125C_1v80"));
         let table = kit.table_for("ss_n40C_1v60");
         assert!(table.ends_with("sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"), "found {}", table.display());
-        assert_eq!((kit.mapping.inverter.as_str(), kit.mapping.buffer.as_str(), kit.mapping.gate.as_str()), ("inv_1", "buf_8", "nand2_1"));
+        assert_eq!(kit.mapping.inverter, ["inv_1", "inv_2", "inv_4"]);
+        // the specification's cells first, then each candidate once
+        assert_eq!(&kit.cells[..8], ["nand4_1", "mux4_1", "ebufn_2", "dlxtp_1", "sdfxtp_1", "buf_8", "inv_1", "nand2_1"]);
+        assert_eq!(&kit.cells[8..], ["inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "nor2_1", "and2_1", "or2_1"]);
 
         let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
         assert_eq!(kit.reference, ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]);
         let table = kit.table_for("fast_1p32V_m40C");
         assert!(table.ends_with("sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"), "found {}", table.display());
+    }
+
+    #[test]
+    fn mapping_takes_the_smallest_written_drive_in_any_order() {
+        let list = |cells: &[&str]| cells.iter().map(|cell| cell.to_string()).collect::<Vec<String>>();
+        let forward = Mapping {
+            inverter: list(&["inv_1", "inv_2", "inv_4"]),
+            buffer: list(&["buf_8", "buf_2", "buf_1"]),
+            gate: list(&["nand2_1", "nor2_1", "and2_2"]),
+            flip_flop: list(&["dfxtp_1", "dfrtp_1"]),
+        };
+        let reverse = Mapping {
+            inverter: forward.inverter.iter().rev().cloned().collect(),
+            buffer: forward.buffer.iter().rev().cloned().collect(),
+            gate: list(&["and2_2", "nand2_1", "nor2_1"]),
+            flip_flop: forward.flip_flop.clone(),
+        };
+        let written = |cells: &'static [&'static str]| move |cell: &str| cells.contains(&cell);
+        for mapping in [&forward, &reverse] {
+            let chosen = mapping.choose(&written(&["inv_2", "inv_4", "buf_8", "buf_2", "nor2_1", "and2_2", "nand2_1", "dfrtp_1"]));
+            assert_eq!(chosen.inverter.as_deref(), Some("inv_2"), "{mapping:?}");
+            assert_eq!(chosen.buffer.as_deref(), Some("buf_2"), "{mapping:?}");
+            assert_eq!(chosen.flip_flop.as_deref(), Some("dfrtp_1"), "{mapping:?}");
+        }
+        // equal drives go by the order given
+        assert_eq!(forward.choose(&written(&["nor2_1", "nand2_1"])).gate.as_deref(), Some("nand2_1"));
+        assert_eq!(reverse.choose(&written(&["nor2_1", "nand2_1", "and2_2"])).gate.as_deref(), Some("nand2_1"));
+        let swapped = Mapping { gate: list(&["nor2_1", "nand2_1"]), ..forward.clone() };
+        assert_eq!(swapped.choose(&written(&["nor2_1", "nand2_1"])).gate.as_deref(), Some("nor2_1"));
+
+        // a function with no written candidate has none
+        let none = forward.choose(&written(&["inv_1", "buf_1", "nand2_1"]));
+        assert_eq!((none.flip_flop, none.gate.as_deref()), (None, Some("nand2_1")));
+        assert_eq!(drive("sky130_fd_sc_hd__buf_16"), Some(16));
+        assert_eq!(drive("buf"), None);
+        assert_eq!(drive("buf_x"), None);
     }
 
     /// A project root with a copy of one kit's kit.toml, edited, and its locked limits.
@@ -678,7 +807,9 @@ mod tests {
     fn reference_outside_the_limits_or_unlisted_mapping_cell_fails() {
         let cases = [
             ("\"typ_1p20V_25C\", \"slow", "\"typ_1p20V_99C\", \"slow", "reference corner 'typ_1p20V_99C'"),
-            ("buffer   = \"buf_8\"", "buffer   = \"buf_16\"", "mapping buffer buf_16 is not in cells"),
+            ("buffer    = [\"buf_1\",", "buffer    = [\"buf_x\",", "mapping buffer buf_x has no drive strength"),
+            ("gate      = [\"nand2_1\", \"nor2_1\", \"and2_1\", \"or2_1\"]", "gate      = []", "mapping lists no two-input gate"),
+            ("flip_flop = []", "flip_flop = \"dfrbp_1\"", "kit.toml"),
             ("_{corner}.lib", "_typ.lib", "has no {corner}"),
         ];
         for (from, to, expected) in cases {

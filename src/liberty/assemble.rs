@@ -10,7 +10,7 @@ use serde::Deserialize;
 
 use crate::check::compare::verdict_path;
 use crate::error::{io, Error, Result};
-use crate::kit::kit::{Corner, Kit};
+use crate::kit::kit::{Chosen, Corner, Kit};
 use crate::liberty::{read, write};
 use crate::worker::cache::write_atomic;
 use crate::worker::results::Results;
@@ -22,6 +22,7 @@ pub struct CornerVerdict {
     pub name: String,
     pub written: Vec<String>,
     pub left_out: Option<String>,
+    pub mapping: Option<Chosen>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -56,6 +57,27 @@ pub fn library_path(build: &Path, kit: &str, corner: &str) -> PathBuf {
 
 pub fn written_list_path(build: &Path, kit: &str) -> PathBuf {
     build.join("lib").join(kit).join("written.txt")
+}
+
+/// The mapping cells of a written corner, as synth/map.tcl and synth/leakdemo.tcl read them.
+pub fn mapping_path(build: &Path, kit: &str, corner: &str) -> PathBuf {
+    build.join("lib").join(kit).join(format!("mapping_{corner}.txt"))
+}
+
+/// One line a function with the chosen cell's full name (or `none`), then the
+/// candidates that the corner does not take, which Yosys must not use.
+pub fn mapping_text(kit: &Kit, chosen: &Chosen) -> String {
+    let taken: Vec<&str> = chosen.roles().iter().filter_map(|(_, cell)| *cell).collect();
+    let mut text = String::new();
+    for (key, (_, cell)) in ["inverter", "buffer", "gate", "flip_flop"].iter().zip(chosen.roles()) {
+        let name = cell.map(|cell| kit.full_name(cell)).unwrap_or_else(|| "none".to_string());
+        text.push_str(&format!("{key:<10} {name}\n"));
+    }
+    let unused: Vec<String> =
+        kit.mapping.candidates().iter().filter(|cell| !taken.contains(&cell.as_str())).map(|cell| kit.full_name(cell)).collect();
+    text.push_str(&format!("{:<10} {}\n", "dont_use", unused.join(" ")).trim_end());
+    text.push('\n');
+    text
 }
 
 // ---- header ----
@@ -128,6 +150,11 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
         text.push_str(write::footer());
         fs::create_dir_all(path.parent().expect("library has a folder")).map_err(io(&path))?;
         write_atomic(&path, &text)?;
+        let chosen = judged
+            .mapping
+            .as_ref()
+            .ok_or_else(|| Error::Check(format!("{} writes corner {} with no mapping cells", verdict_path.display(), corner.name)))?;
+        write_atomic(&mapping_path(build, &kit.name, &corner.name), &mapping_text(&kit, chosen))?;
         written.push(path);
         corners.push_str(&format!("{}\n", corner.name));
     }

@@ -8,7 +8,7 @@ use serde::Serialize;
 
 use super::stats::{median, passes, BOUND};
 use crate::error::{Error, Result};
-use crate::kit::kit::Mapping;
+use crate::kit::kit::{Chosen, Mapping, FLIP_FLOP};
 
 /// A corner of the kit as the verdict needs it.
 #[derive(Debug, Clone, PartialEq)]
@@ -55,6 +55,8 @@ pub struct CornerVerdict {
     pub pooled_median: Option<f64>,
     /// Reason when the whole corner is left out.
     pub left_out: Option<String>,
+    /// The mapping candidate of each function that a written corner takes.
+    pub mapping: Option<Chosen>,
 }
 
 /// One row of signoff/pending.
@@ -275,19 +277,32 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
     }
 
     // rule 4
+    let mut chosen: BTreeMap<String, Chosen> = BTreeMap::new();
     for corner in corners {
         if whole.contains_key(&corner.name) {
             continue;
         }
+        let status_of = |cell: &str| status.get(&(corner.name.clone(), cell.to_string()));
+        let found = mapping.choose(&|cell| status_of(cell) == Some(&Status::Written));
         let lacking: Vec<String> = mapping
             .roles()
             .iter()
-            .filter_map(|(role, cell)| {
-                let found = &status[&(corner.name.clone(), cell.to_string())];
-                (found != &Status::Written).then(|| format!("no {role} ({}, {})", full(cell), found.short()))
+            .zip(found.roles())
+            .filter(|((role, _), (_, cell))| cell.is_none() && *role != FLIP_FLOP)
+            .map(|((role, cells), _)| {
+                let each: Vec<String> = cells
+                    .iter()
+                    .map(|cell| match status_of(cell) {
+                        Some(found) => format!("{}, {}", full(cell), found.short()),
+                        None => format!("{}, not characterised", full(cell)),
+                    })
+                    .collect();
+                format!("no {role} ({})", each.join("; "))
             })
             .collect();
-        if !lacking.is_empty() {
+        if lacking.is_empty() {
+            chosen.insert(corner.name.clone(), found);
+        } else {
             let reason = format!("left out: its written cells cannot map a design, {}", lacking.join(", "));
             whole.insert(corner.name.clone(), reason);
         }
@@ -346,6 +361,7 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
             written,
             medians: medians.remove(&corner.name).unwrap_or_default(),
             pooled_median: pooled.get(&corner.name).copied().flatten(),
+            mapping: left_out.is_none().then(|| chosen.remove(&corner.name)).flatten(),
             left_out,
         });
     }
@@ -407,7 +423,8 @@ mod tests {
     }
 
     fn mapping() -> Mapping {
-        Mapping { inverter: "inv_1".to_string(), buffer: "buf_8".to_string(), gate: "nand2_1".to_string() }
+        let one = |cell: &str| vec![cell.to_string()];
+        Mapping { inverter: one("inv_1"), buffer: one("buf_8"), gate: one("nand2_1"), flip_flop: Vec::new() }
     }
 
     fn cells() -> Vec<String> {
