@@ -1520,10 +1520,14 @@ mod tests {
     }
 
     #[test]
-    fn storage_cell_without_nodes_fails() {
+    fn storage_cell_without_an_entry_sets_the_found_nodes() {
         let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
-        let err = own_states(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dfxtp_1")).unwrap_err().to_string();
-        assert!(err.contains("[storage.dfxtp_1]"), "found: {err}");
+        let (states, storage) = states_of(&kit, "sky130_fd_sc_hd__dfxtp_1");
+        assert_eq!(states.len(), 8, "dfxtp_1 states found {}, expected 8", states.len());
+        let storage = storage.unwrap();
+        let pairs = |nodes: &[(String, bool)]| nodes.iter().map(|(net, at_q)| format!("{net}={at_q}")).collect::<Vec<_>>();
+        assert_eq!(pairs(&storage.nodes), ["a_891_413#=true", "a_1059_315#=false"], "found {:?}", storage.nodes);
+        assert_eq!(pairs(&storage.master), ["a_634_159#=true", "a_466_413#=false"], "found {:?}", storage.master);
     }
 
     #[test]

@@ -9,6 +9,9 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::error::{io, Error, Result};
+use crate::kit::loops;
+use crate::liberty::read;
+use crate::logic::{parse, Expr};
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -209,6 +212,10 @@ pub struct StorageNodes {
     pub master: Option<[String; 2]>,
     pub settle_s: f64,
 }
+
+/// Hold of a storage cell that cells.toml does not describe: the longest hold
+/// that it gives any cell.
+pub const DEFAULT_SETTLE_S: f64 = 0.1;
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -511,23 +518,34 @@ impl Kit {
             .ok_or_else(|| Error::Kit(format!("{} has no subckt {cell}", path.display())))
     }
 
-    /// Storage nodes of a cell, by its short or full name. The nodes must be
-    /// nets of the cell's subcircuit.
+    /// Storage nodes of a cell, by its short or full name, found in its subckt by
+    /// `loops::find`. A cell that cells.toml describes must name the pair found
+    /// (and the master found, where it names one) and keeps its own hold; any
+    /// other cell is held DEFAULT_SETTLE_S.
     pub fn storage_nodes(&self, cell: &str) -> Result<StorageNodes> {
         let path = self.dir.join("cells.toml");
         let text = fs::read_to_string(&path).map_err(io(&path))?;
         let file: CellsFile = toml::from_str(&text).map_err(|e| Error::Kit(format!("{}: {e}", path.display())))?;
         let full = self.full_name(cell);
         let short = full.strip_prefix(&self.prefix).unwrap_or(&full);
-        let nodes = file
-            .storage
-            .get(short)
-            .cloned()
-            .ok_or_else(|| Error::Kit(format!("{} has no [storage.{short}], so {full} has no storage nodes", path.display())))?;
+        let subckt = self.subckt(&full)?;
+        let (carrier, flop) = self.carrier(&full)?;
+        let rail = |pg_type: &str| {
+            self.supplies
+                .iter()
+                .find(|s| s.pg_type == pg_type)
+                .map(|s| s.pin.clone())
+                .ok_or_else(|| Error::Kit(format!("kit {} has no {pg_type} supply", self.name)))
+        };
+        let found = loops::find(&full, &subckt.text, &rail("primary_power")?, &rail("primary_ground")?, &carrier, flop)?;
+        let Some(nodes) = file.storage.get(short).cloned() else {
+            return Ok(StorageNodes { node: found.node, complement: found.complement, master: found.master, settle_s: DEFAULT_SETTLE_S });
+        };
+
+        // written entry
         if !(nodes.settle_s.is_finite() && nodes.settle_s > 0.0) {
             return Err(Error::Kit(format!("{}: settle_s of {short} is {}", path.display(), nodes.settle_s)));
         }
-        let subckt = self.subckt(&full)?;
         for node in [&nodes.node, &nodes.complement].into_iter().chain(nodes.master.iter().flatten()) {
             let found = subckt.text.lines().skip(1).any(|line| line.split_whitespace().skip(1).any(|word| word.eq_ignore_ascii_case(node)));
             if !found {
@@ -537,7 +555,50 @@ impl Kit {
         if nodes.node.eq_ignore_ascii_case(&nodes.complement) {
             return Err(Error::Kit(format!("{}: {short} names {} as both node and complement", path.display(), nodes.node)));
         }
+        let same = |a: &str, b: &str| a.eq_ignore_ascii_case(b);
+        if !same(&nodes.node, &found.node) || !same(&nodes.complement, &found.complement) {
+            return Err(Error::Kit(format!(
+                "{}: {short} names node, complement ({}, {}), but its subckt holds ({}, {})",
+                path.display(),
+                nodes.node,
+                nodes.complement,
+                found.node,
+                found.complement
+            )));
+        }
+        if let Some(written) = &nodes.master {
+            let agrees = found.master.as_ref().is_some_and(|master| same(&written[0], &master[0]) && same(&written[1], &master[1]));
+            if !agrees {
+                let held = found.master.as_ref().map_or("no master loop".to_string(), |[a, b]| format!("master ({a}, {b})"));
+                return Err(Error::Kit(format!(
+                    "{}: {short} names master ({}, {}), but its subckt holds {held}",
+                    path.display(),
+                    written[0],
+                    written[1]
+                )));
+            }
+        }
         Ok(nodes)
+    }
+
+    /// Output pin whose function is the variable of the cell's `ff` or `latch`
+    /// group in the kit's Liberty, and whether the group is an `ff`.
+    fn carrier(&self, full: &str) -> Result<(String, bool)> {
+        let library = read::read(&self.liberty).map_err(|e| Error::Kit(format!("{}: {e}", self.liberty.display())))?;
+        let cell = library.cell(full).ok_or_else(|| Error::Kit(format!("{} has no cell {full}", self.liberty.display())))?;
+        let group = cell
+            .storage
+            .iter()
+            .find(|group| group.kind == "ff" || group.kind == "latch")
+            .ok_or_else(|| Error::Kit(format!("{full} has no ff or latch group, so it has no storage nodes")))?;
+        let variable = group.variables.first().ok_or_else(|| Error::Kit(format!("{full}: {} group names no variable", group.kind)))?;
+        let pin = cell
+            .pins
+            .iter()
+            .filter(|pin| pin.direction == "output")
+            .find(|pin| pin.function.as_deref().and_then(|f| parse(f).ok()) == Some(Expr::Var(variable.clone())))
+            .ok_or_else(|| Error::Kit(format!("{full}: no output carries {variable}")))?;
+        Ok((pin.name.clone(), group.kind == "ff"))
     }
 
     /// Cell area in um2 from the LEF SIZE statement.
@@ -704,6 +765,28 @@ mod tests {
         assert!(area_from(lef, "c").is_none());
     }
 
+    /// A project root with sky130's kit.toml, limits and cells.toml, the cells.toml
+    /// edited, and the kit's netlist swapped for `netlist` where one is given.
+    fn edited_cells(from: &str, to: &str, netlist: Option<&str>) -> tempfile::TempDir {
+        let scratch = tempfile::Builder::new().prefix("foldleak-cells-").tempdir().unwrap();
+        let folder = scratch.path().join("kits/sky130_fd_sc_hd");
+        fs::create_dir_all(&folder).unwrap();
+        fs::create_dir_all(scratch.path().join("spec")).unwrap();
+        let mut kit = fs::read_to_string(root().join("kits/sky130_fd_sc_hd/kit.toml")).unwrap();
+        if let Some(text) = netlist {
+            let path = scratch.path().join("cells.spice");
+            fs::write(&path, text).unwrap();
+            let line = kit.lines().find(|line| line.starts_with("netlist ")).unwrap().to_string();
+            kit = kit.replace(&line, &format!("netlist      = \"{}\"", path.display()));
+        }
+        fs::write(folder.join("kit.toml"), kit).unwrap();
+        fs::copy(root().join("spec/sky130_fd_sc_hd.limits.toml"), scratch.path().join("spec/sky130_fd_sc_hd.limits.toml")).unwrap();
+        let text = fs::read_to_string(root().join("kits/sky130_fd_sc_hd/cells.toml")).unwrap();
+        assert!(text.contains(from), "cells.toml holds no '{from}'");
+        fs::write(folder.join("cells.toml"), text.replacen(from, to, 1)).unwrap();
+        scratch
+    }
+
     #[test]
     fn start_up_file_holds_ngspice_to_one_thread() {
         for name in ["sky130_fd_sc_hd", "sg13g2_stdcell"] {
@@ -722,27 +805,125 @@ mod tests {
         assert_eq!((nodes.node.as_str(), nodes.complement.as_str(), nodes.master.is_none()), ("a_560_47#", "a_713_21#", true));
         assert_eq!(kit.storage_nodes("sdfxtp_1").unwrap().master.unwrap()[0], "a_1092_183#");
 
-        // a cell without an entry, a node outside the subckt, a bad hold, a garbled file
+        // a node outside the subckt, a bad hold, a garbled file, a pair or master unlike the subckt's
+        let pair = "node       = \"a_560_47#\"\ncomplement = \"a_713_21#\"";
+        let master = "master     = [\"a_1092_183#\", \"a_933_413#\"]";
         let cases = [
-            ("[storage.dlxtp_1]", "[storage.dlxtp_9]", "has no [storage.dlxtp_1]"),
-            ("node       = \"a_560_47#\"", "node       = \"a_999_47#\"", "node a_999_47# of dlxtp_1 is no net"),
-            ("settle_s   = 1e-2", "settle_s   = 0.0", "settle_s of dlxtp_1 is 0"),
-            ("complement = \"a_713_21#\"", "complement = \"a_560_47#\"", "as both node and complement"),
-            ("node       = \"a_560_47#\"", "node       = [\"a_560_47#\"]", "cells.toml"),
+            ("node       = \"a_560_47#\"", "node       = \"a_999_47#\"", "dlxtp_1", "node a_999_47# of dlxtp_1 is no net"),
+            ("settle_s   = 1e-2", "settle_s   = 0.0", "dlxtp_1", "settle_s of dlxtp_1 is 0"),
+            ("complement = \"a_713_21#\"", "complement = \"a_560_47#\"", "dlxtp_1", "as both node and complement"),
+            ("node       = \"a_560_47#\"", "node       = [\"a_560_47#\"]", "dlxtp_1", "cells.toml"),
+            (
+                pair,
+                "node       = \"a_713_21#\"\ncomplement = \"a_560_47#\"",
+                "dlxtp_1",
+                "cells.toml: dlxtp_1 names node, complement (a_713_21#, a_560_47#), but its subckt holds (a_560_47#, a_713_21#)",
+            ),
+            (pair, "node       = \"a_560_47#\"\ncomplement = \"a_299_47#\"", "dlxtp_1", "(a_560_47#, a_299_47#), but its subckt holds (a_560_47#, a_713_21#)"),
+            (
+                pair,
+                "node       = \"a_560_47#\"\ncomplement = \"a_713_21#\"\nmaster     = [\"a_560_47#\", \"a_713_21#\"]",
+                "dlxtp_1",
+                "cells.toml: dlxtp_1 names master (a_560_47#, a_713_21#), but its subckt holds no master loop",
+            ),
+            (
+                master,
+                "master     = [\"a_933_413#\", \"a_1092_183#\"]",
+                "sdfxtp_1",
+                "cells.toml: sdfxtp_1 names master (a_933_413#, a_1092_183#), but its subckt holds master (a_1092_183#, a_933_413#)",
+            ),
         ];
-        for (from, to, expected) in cases {
-            let scratch = tempfile::Builder::new().prefix("foldleak-cells-").tempdir().unwrap();
-            let folder = scratch.path().join("kits/sky130_fd_sc_hd");
-            fs::create_dir_all(&folder).unwrap();
-            fs::create_dir_all(scratch.path().join("spec")).unwrap();
-            fs::copy(root().join("kits/sky130_fd_sc_hd/kit.toml"), folder.join("kit.toml")).unwrap();
-            fs::copy(root().join("spec/sky130_fd_sc_hd.limits.toml"), scratch.path().join("spec/sky130_fd_sc_hd.limits.toml")).unwrap();
-            let text = fs::read_to_string(root().join("kits/sky130_fd_sc_hd/cells.toml")).unwrap();
-            assert!(text.contains(from), "cells.toml holds no '{from}'");
-            fs::write(folder.join("cells.toml"), text.replacen(from, to, 1)).unwrap();
+        for (from, to, cell, expected) in cases {
+            let scratch = edited_cells(from, to, None);
             let kit = Kit::load(scratch.path(), "sky130_fd_sc_hd").unwrap();
-            let err = kit.storage_nodes("dlxtp_1").unwrap_err().to_string();
+            let err = kit.storage_nodes(cell).unwrap_err().to_string();
             assert!(err.contains(expected), "found '{err}', expected '{expected}'");
+        }
+    }
+
+    #[test]
+    fn storage_cell_without_an_entry_takes_the_found_pair_and_the_default_hold() {
+        let scratch = edited_cells("[storage.dlxtp_1]", "[storage.dlxtp_9]", None);
+        let kit = Kit::load(scratch.path(), "sky130_fd_sc_hd").unwrap();
+        let nodes = kit.storage_nodes("dlxtp_1").unwrap();
+        let expected = StorageNodes { node: "a_560_47#".into(), complement: "a_713_21#".into(), master: None, settle_s: 0.1 };
+        assert_eq!(nodes, expected, "found {nodes:?}, expected {expected:?}");
+
+        let err = kit.storage_nodes("nand4_1").unwrap_err().to_string();
+        assert!(err.contains("sky130_fd_sc_hd__nand4_1 has no ff or latch group"), "found: {err}");
+    }
+
+    #[test]
+    fn storage_cell_whose_netlist_has_no_loop_fails_with_the_cell_named() {
+        // dlxtp_1 without X5 and X10, the feedback stage's devices gated by a_713_21#
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let subckt = kit.subckt("sky130_fd_sc_hd__dlxtp_1").unwrap();
+        let cut: Vec<&str> = subckt.text.lines().filter(|line| !line.starts_with("X5 ") && !line.starts_with("X10 ")).collect();
+        assert_eq!(cut.len() + 2, subckt.text.lines().count(), "X5 and X10 not both in\n{}", subckt.text);
+        let scratch = edited_cells("[storage.dlxtp_1]", "[storage.dlxtp_1]", Some(&cut.join("\n")));
+        let kit = Kit::load(scratch.path(), "sky130_fd_sc_hd").unwrap();
+        let err = kit.storage_nodes("dlxtp_1").unwrap_err().to_string();
+        assert!(err.contains("sky130_fd_sc_hd__dlxtp_1: the netlist has no loop of two inverting stages"), "found: {err}");
+    }
+
+    fn found(kit: &Kit, cell: &str) -> loops::Found {
+        let full = kit.full_name(cell);
+        let subckt = kit.subckt(&full).unwrap();
+        let (carrier, flop) = kit.carrier(&full).unwrap();
+        let rail = |pg_type: &str| kit.supplies.iter().find(|s| s.pg_type == pg_type).unwrap().pin.clone();
+        loops::find(&full, &subckt.text, &rail("primary_power"), &rail("primary_ground"), &carrier, flop).unwrap()
+    }
+
+    #[test]
+    fn finder_gives_every_pair_that_cells_toml_writes() {
+        let mut compared = Vec::new();
+        for name in ["sky130_fd_sc_hd", "sg13g2_stdcell"] {
+            let kit = Kit::load(&root(), name).unwrap();
+            let text = fs::read_to_string(kit.dir.join("cells.toml")).unwrap();
+            let file: CellsFile = toml::from_str(&text).unwrap();
+            for (cell, written) in &file.storage {
+                let found = found(&kit, cell);
+                let found_pair = (found.node.as_str(), found.complement.as_str());
+                let written_pair = (written.node.as_str(), written.complement.as_str());
+                assert_eq!(found_pair, written_pair, "{name} {cell}: found {found_pair:?}, written {written_pair:?}");
+                if written.master.is_some() {
+                    assert_eq!(found.master, written.master, "{name} {cell}: found master {:?}, written {:?}", found.master, written.master);
+                }
+                compared.push(format!("{cell}{}", if written.master.is_some() { " with master" } else { "" }));
+            }
+        }
+        assert_eq!(compared, ["dlxtp_1", "sdfxtp_1 with master", "dlhq_1"], "compared {compared:?}");
+    }
+
+    // Each pair below was read off the netlist and set against one ngspice-45
+    // transient at the tt corner, 25 C: D high is clocked in at 10 ns, CLK falls at
+    // 20 ns and D at 25 ns, and the slave is read at 29 ns with Q high; CLK rises at
+    // 30 ns, D rises again at 35 ns, and the master is read at 39 ns with Q low.
+    //   sky130 dfrtp_1   a_1108_47# 1.799976 V, a_1283_21# 1.7e-6 V; a_761_289# 1.2e-6 V, a_543_47# 1.799976 V
+    //   sky130 dfxtp_1   a_891_413# 1.799976 V, a_1059_315# 5.1e-7 V; a_634_159# 1.4e-6 V, a_466_413# 1.799976 V
+    //   sg13g2 dfrbp_1   net5 1.199976 V, net2 3.0e-6 V; net4 2.6e-6 V, net6 1.199976 V
+    //   sg13g2 dfrbpq_1  net5 1.199976 V, net2 3.0e-6 V; net4 2.7e-6 V, net6 1.199976 V
+    // In the netlists Q lies two inverting stages from the node, and one (three in
+    // sg13g2) from the complement; the master's net at Q reaches the node through a
+    // transmission gate alone (X14/X25, X3/X13, XN9/XP9).
+    #[test]
+    fn flip_flops_without_an_entry_take_the_found_pairs() {
+        let cases = [
+            ("sky130_fd_sc_hd", "dfrtp_1", ["a_1108_47#", "a_1283_21#", "a_761_289#", "a_543_47#"]),
+            ("sky130_fd_sc_hd", "dfxtp_1", ["a_891_413#", "a_1059_315#", "a_634_159#", "a_466_413#"]),
+            ("sg13g2_stdcell", "dfrbp_1", ["net5", "net2", "net4", "net6"]),
+            ("sg13g2_stdcell", "dfrbpq_1", ["net5", "net2", "net4", "net6"]),
+        ];
+        for (name, cell, [node, complement, at_q, at_not_q]) in cases {
+            let kit = Kit::load(&root(), name).unwrap();
+            let nodes = kit.storage_nodes(cell).unwrap();
+            let expected = StorageNodes {
+                node: node.into(),
+                complement: complement.into(),
+                master: Some([at_q.into(), at_not_q.into()]),
+                settle_s: DEFAULT_SETTLE_S,
+            };
+            assert_eq!(nodes, expected, "{name} {cell}: found {nodes:?}, expected {expected:?}");
         }
     }
 

@@ -4,6 +4,7 @@
 
 pub mod corners;
 pub mod kit;
+pub mod loops;
 pub mod models;
 pub mod netlist;
 pub mod stamp;

@@ -901,24 +901,27 @@ mod tests {
 
     #[test]
     fn cells_are_prepared_by_their_kind() {
-        // statetables stay refused, and so does a flip-flop without nodes
-        for (kit, corner, cell, words) in [
-            ("sky130_fd_sc_hd", "tt_n40C_1v80", "dlclkp_1", &["sky130_fd_sc_hd__dlclkp_1", "statetable group"][..]),
-            ("sky130_fd_sc_hd", "tt_n40C_1v80", "dfxtp_1", &["sky130_fd_sc_hd__dfxtp_1", "has no [storage.dfxtp_1]"][..]),
-        ] {
-            let err = match prepare(&root(), kit, corner, cell) {
-                Ok(_) => panic!("{kit} {cell} was prepared for characterisation"),
-                Err(err) => err.to_string(),
-            };
-            for word in words {
-                assert!(err.contains(word), "error for {cell} lacks '{word}': {err}");
-            }
+        // statetables stay refused
+        let err = match prepare(&root(), "sky130_fd_sc_hd", "tt_n40C_1v80", "dlclkp_1") {
+            Ok(_) => panic!("sky130_fd_sc_hd dlclkp_1 was prepared for characterisation"),
+            Err(err) => err.to_string(),
+        };
+        for word in ["sky130_fd_sc_hd__dlclkp_1", "statetable group"] {
+            assert!(err.contains(word), "error for dlclkp_1 lacks '{word}': {err}");
         }
+
+        // a flip-flop that cells.toml does not describe, by its found nodes
+        let job = prepare(&root(), "sky130_fd_sc_hd", "tt_n40C_1v80", "dfxtp_1").unwrap();
+        let nodes = &job.storage.as_ref().unwrap().nodes;
+        let found = (nodes.node.as_str(), nodes.complement.as_str(), nodes.settle_s);
+        assert_eq!(found, ("a_891_413#", "a_1059_315#", 0.1), "dfxtp_1 found {found:?}");
+
         for (kit, cell, count, stored) in [
             ("sky130_fd_sc_hd", "nand4_1", 16, false),
             ("sky130_fd_sc_hd", "dlxtp_1", 6, true),
             ("sky130_fd_sc_hd", "sdfxtp_1", 32, true),
             ("sg13g2_stdcell", "dlhq_1", 6, true),
+            ("sky130_fd_sc_hd", "dfxtp_1", 8, true),
         ] {
             let corner = if kit == "sg13g2_stdcell" { "typ_1p20V_25C" } else { "tt_n40C_1v80" };
             let job = prepare(&root(), kit, corner, cell).unwrap();

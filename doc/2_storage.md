@@ -16,6 +16,8 @@ The cells, their state counts, storage nodes and holds are given below.
 
 sg13g2_stdcell has no scan flip-flop without a reset, and its nearest cell (sdfrbpq_1) has one. A group with any attribute besides those four, such as clear or preset, is refused.
 
+The storage node and its complement are found in the kit's netlist. One net drives another inverting when it gates both a chain of PMOS from that net to the supply and a chain of NMOS from it to ground, so clocked stacks, NAND stages with a reset and stages fed through a transmission gate all count. The pair is the loop of two such stages that lies fewest stages from Q, and the node is its net an even number of stages from Q. A flip-flop's master is the other loop fewest stages from the node, and its net at Q is the one an even number of stages from the node. A cell listed in `cells.toml` must name the pair found there (and the master found, where it names one), or its run fails. A cell not listed is held for 100 ms, the longest hold that `cells.toml` gives, and is judged by the settle check of section 2.4.
+
 ## 2.2 Writing sequence
 
 Every source starts at 0 V and rises to its level in 100 ps, because the operating point of a held loop can need gmin stepping (sky130 sdfxtp_1 at ff_n40C_1v95) while the powered-up cell solves directly. The inputs then follow a sequence derived from the group. A latch is opened with the value at its data and closed, a flip-flop is clocked with the value at its next state, and the data inputs move to the state's levels last. Each step is held 5 ns and each move takes 100 ps. A move changes either the enable or clock pins or the others. The sequence is replayed on the group's logic before it is simulated, and every state's sequence is kept in `results.json`.
