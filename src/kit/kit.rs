@@ -530,14 +530,7 @@ impl Kit {
         let short = full.strip_prefix(&self.prefix).unwrap_or(&full);
         let subckt = self.subckt(&full)?;
         let (carrier, flop) = self.carrier(&full)?;
-        let rail = |pg_type: &str| {
-            self.supplies
-                .iter()
-                .find(|s| s.pg_type == pg_type)
-                .map(|s| s.pin.clone())
-                .ok_or_else(|| Error::Kit(format!("kit {} has no {pg_type} supply", self.name)))
-        };
-        let found = loops::find(&full, &subckt.text, &rail("primary_power")?, &rail("primary_ground")?, &carrier, flop)?;
+        let found = loops::find(&full, &subckt.text, &self.rail("primary_power")?, &self.rail("primary_ground")?, &carrier, flop)?;
         let Some(nodes) = file.storage.get(short).cloned() else {
             return Ok(StorageNodes { node: found.node, complement: found.complement, master: found.master, settle_s: DEFAULT_SETTLE_S });
         };
@@ -579,6 +572,15 @@ impl Kit {
             }
         }
         Ok(nodes)
+    }
+
+    /// Pin of the supply with this pg_type.
+    fn rail(&self, pg_type: &str) -> Result<String> {
+        self.supplies
+            .iter()
+            .find(|s| s.pg_type == pg_type)
+            .map(|s| s.pin.clone())
+            .ok_or_else(|| Error::Kit(format!("kit {} has no {pg_type} supply", self.name)))
     }
 
     /// Output pin whose function is the variable of the cell's `ff` or `latch`
@@ -851,6 +853,14 @@ mod tests {
 
         let err = kit.storage_nodes("nand4_1").unwrap_err().to_string();
         assert!(err.contains("sky130_fd_sc_hd__nand4_1 has no ff or latch group"), "found: {err}");
+
+        // a kit without a primary ground
+        let path = scratch.path().join("kits/sky130_fd_sc_hd/kit.toml");
+        let text = fs::read_to_string(&path).unwrap();
+        assert!(text.contains("\"primary_ground\""), "kit.toml holds no primary_ground");
+        fs::write(&path, text.replace("\"primary_ground\"", "\"ground\"")).unwrap();
+        let err = Kit::load(scratch.path(), "sky130_fd_sc_hd").unwrap().storage_nodes("dlxtp_1").unwrap_err().to_string();
+        assert!(err.contains("kit sky130_fd_sc_hd has no primary_ground supply"), "found: {err}");
     }
 
     #[test]
@@ -870,8 +880,7 @@ mod tests {
         let full = kit.full_name(cell);
         let subckt = kit.subckt(&full).unwrap();
         let (carrier, flop) = kit.carrier(&full).unwrap();
-        let rail = |pg_type: &str| kit.supplies.iter().find(|s| s.pg_type == pg_type).unwrap().pin.clone();
-        loops::find(&full, &subckt.text, &rail("primary_power"), &rail("primary_ground"), &carrier, flop).unwrap()
+        loops::find(&full, &subckt.text, &kit.rail("primary_power").unwrap(), &kit.rail("primary_ground").unwrap(), &carrier, flop).unwrap()
     }
 
     #[test]
