@@ -205,6 +205,9 @@ impl CellModel {
             None => None,
             Some(group) => {
                 let logic = Logic::from_cell(cell)?;
+                if logic.clear.is_some() || logic.preset.is_some() {
+                    return Err(fail(format!("the design check does not evaluate the clear or preset of its {} group", group.kind)));
+                }
                 let [variable, complement] = group.variables.as_slice() else {
                     return Err(fail(format!("{} group names {} variables", group.kind, group.variables.len())));
                 };
@@ -1383,6 +1386,14 @@ mod tests {
         assert_eq!(when, "Q&!D&!G");
         let (when, _) = written_state(lib.cell("lat").unwrap(), &open.pins[0], 1e-12).unwrap();
         assert_eq!(when, "!D&G");
+    }
+
+    #[test]
+    fn latch_with_a_clear_is_refused() {
+        let text = LIBRARY.replace("latch (\"IQ\", \"IQN\") { data_in : \"D\"; enable : \"G\"; }", "latch (\"IQ\", \"IQN\") { clear : \"D\"; data_in : \"D\"; enable : \"G\"; }");
+        assert_ne!(text, LIBRARY, "the made-up library holds no latch group");
+        let err = CellModel::from_liberty(read::parse(&text).unwrap().cell("lat").unwrap()).unwrap_err().to_string();
+        assert!(err.contains("lat: the design check does not evaluate the clear or preset"), "found: {err}");
     }
 
     #[test]

@@ -745,15 +745,17 @@ impl Bench<'_> {
         Ok(Held { power_w, readings, readback, settled_s, time, trace, start })
     }
 
-    /// Charge over swing of one input, ramped once the first state has been written.
+    /// Charge over swing of one input, ramped once its ramp state has been written.
     /// The state must hold through the ramp, so it is read back before and after.
     fn capacitance(&mut self, pin: &str) -> Result<PinCapacitance> {
         let vdd = self.job.corner.vdd;
-        let state = self.job.states[0].clone();
-        let steps = self.plan.sequences[0].clone();
+        let index = self.plan.logic.inputs.iter().position(|input| input == pin).map(|at| self.plan.ramps[at]);
+        let index = index.ok_or_else(|| self.job_fail(format!("pin {pin} has no ramp state")))?;
+        let state = self.job.states[index].clone();
+        let steps = self.plan.sequences[index].clone();
         let last = &steps[steps.len() - 1];
         if last[pin] {
-            return Err(self.job_fail(format!("pin {pin} is high in the first state")));
+            return Err(self.job_fail(format!("pin {pin} is high in its ramp state {}", state.when())));
         }
         let t0 = hold_start(steps.len()) + RAMP_HOLD;
         let t1 = t0 + RAMP_EDGE + RAMP_HOLD;
@@ -773,7 +775,7 @@ impl Bench<'_> {
                 held(&window, level(last[&other], vdd)).map_err(|e| self.job_fail(format!("ramp of {pin}: pin {other} {e}")))?;
             }
         }
-        let value = self.plan.stored[0];
+        let value = self.plan.stored[index];
         self.readback(&state, value, Some(t0), &time)
             .and_then(|_| self.readback(&state, value, None, &time))
             .map_err(|e| self.job_fail(format!("ramp of {pin}: {e}")))?;

@@ -65,6 +65,23 @@ pub struct Logic {
     pub inputs: Vec<String>,
     /// Inputs and the carrier in the kit Liberty's pin order, the order of every `when`.
     pub pins: Vec<String>,
+    pub clear: Option<Expr>,
+    pub preset: Option<Expr>,
+    /// clear_preset_var1: the value stored while clear and preset are both active.
+    pub clear_and_preset: Option<bool>,
+}
+
+/// The stored value that clear_preset_var1 or clear_preset_var2 names. Only L and H
+/// give one value that a state can name.
+pub fn clear_preset_value(name: &str, text: &str) -> std::result::Result<bool, String> {
+    match text.trim().trim_matches('"') {
+        "L" => Ok(false),
+        "H" => Ok(true),
+        "N" => Err(format!("{name} N keeps the value held before clear and preset met, which no state names by its inputs")),
+        "T" => Err(format!("{name} T toggles the value held before clear and preset met, which no state names by its inputs")),
+        "X" => Err(format!("{name} X leaves the value unknown, so no state can name it")),
+        other => Err(format!("{name} {other} is none of L, H, N, T and X")),
+    }
 }
 
 impl Logic {
@@ -92,12 +109,38 @@ impl Logic {
             ),
             other => return Err(fail(format!("a {other} group cannot be written by a transient sequence"))),
         };
-        if let Some((name, _)) = group.attributes.iter().find(|(name, _)| !known.contains(&name.as_str())) {
+        let overrides = ["clear", "preset", "clear_preset_var1", "clear_preset_var2"];
+        if let Some((name, _)) =
+            group.attributes.iter().find(|(name, _)| !known.contains(&name.as_str()) && !overrides.contains(&name.as_str()))
+        {
             return Err(fail(format!(
-                "{} attribute {name} is not handled, because the stored value is written through {} and {} alone",
+                "{} attribute {name} is not handled, because the stored value is written through {}, {}, clear and preset alone",
                 group.kind, known[0], known[1]
             )));
         }
+
+        // clear, preset and the value they store together
+        let text = |name: &str| group.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value.as_str());
+        let clear = text("clear").map(|_| attribute("clear")).transpose()?;
+        let preset = text("preset").map(|_| attribute("preset")).transpose()?;
+        let clear_and_preset = match (&clear, &preset, text("clear_preset_var1"), text("clear_preset_var2")) {
+            (Some(_), Some(_), Some(first), second) => {
+                let value = clear_preset_value("clear_preset_var1", first).map_err(&fail)?;
+                if let Some(second) = second {
+                    if clear_preset_value("clear_preset_var2", second).ok() != Some(!value) {
+                        return Err(fail(format!(
+                            "clear_preset_var2 {second} is not the complement of clear_preset_var1 {first}, which the storage pair holds"
+                        )));
+                    }
+                }
+                Some(value)
+            }
+            (Some(_), Some(_), None, _) => {
+                return Err(fail(format!("{} group has clear and preset but no clear_preset_var1 to store while both are active", group.kind)))
+            }
+            (_, _, None, None) => None,
+            _ => return Err(fail(format!("{} group has clear_preset_var1 or clear_preset_var2 without both clear and preset", group.kind))),
+        };
 
         // inputs and the output that carries the stored value
         let inputs = cell.input_pins();
@@ -120,9 +163,9 @@ impl Logic {
         };
         let pins =
             cell.pins.iter().filter(|pin| inputs.contains(&pin.name) || pin.name == carrier).map(|pin| pin.name.clone()).collect();
-        let logic = Logic { cell: cell.name.clone(), group: logic, carrier, inputs, pins };
+        let logic = Logic { cell: cell.name.clone(), group: logic, carrier, inputs, pins, clear, preset, clear_and_preset };
 
-        for expr in [logic.control(), logic.data()] {
+        for expr in [Some(logic.control()), Some(logic.data()), logic.clear.as_ref(), logic.preset.as_ref()].into_iter().flatten() {
             if let Some(name) = expr.vars().iter().find(|name| !logic.inputs.contains(name)) {
                 return Err(fail(format!("{} names {name}, which is not an input", expr)));
             }
@@ -154,6 +197,31 @@ impl Logic {
         expr.eval(levels).map_err(|e| self.fail(e))
     }
 
+    /// Pins of clear and preset.
+    fn overriding(&self) -> BTreeSet<String> {
+        self.clear.iter().chain(&self.preset).flat_map(Expr::vars).collect()
+    }
+
+    /// Value that an active clear or preset forces at these levels, or None while
+    /// neither is active.
+    pub fn forced(&self, levels: &Levels) -> Result<Option<bool>> {
+        let active = |expr: &Option<Expr>| -> Result<bool> {
+            match expr {
+                Some(expr) => self.eval(expr, levels),
+                None => Ok(false),
+            }
+        };
+        Ok(match (active(&self.clear)?, active(&self.preset)?) {
+            (true, true) => {
+                let value = self.clear_and_preset.ok_or_else(|| self.fail("clear and preset are both active, and no clear_preset_var1 says what they store"));
+                Some(value?)
+            }
+            (true, false) => Some(false),
+            (false, true) => Some(true),
+            (false, false) => None,
+        })
+    }
+
     fn input_levels(&self, state: &State) -> Result<Levels> {
         let levels: Levels =
             state.literals.iter().filter(|(pin, _)| self.inputs.contains(pin)).cloned().collect();
@@ -173,7 +241,8 @@ impl Logic {
 
     /// Every combination of inputs and stored value that the cell can hold, in
     /// counting order over the pins with the first as the most significant bit.
-    /// A transparent latch holds only its data, so its state does not name Q.
+    /// An active clear or preset holds only the value it forces, which its state
+    /// names. A transparent latch holds only its data, so its state does not name Q.
     pub fn states(&self) -> Result<Vec<State>> {
         let width = self.pins.len();
         let mut states = Vec::new();
@@ -182,6 +251,12 @@ impl Logic {
                 self.pins.iter().enumerate().map(|(bit, pin)| (pin.clone(), index >> (width - 1 - bit) & 1 == 1)).collect();
             let levels: Levels = literals.iter().filter(|(pin, _)| *pin != self.carrier).cloned().collect();
             let stored = literals.iter().any(|(pin, value)| *pin == self.carrier && *value);
+            if let Some(forced) = self.forced(&levels)? {
+                if forced == stored {
+                    states.push(State { literals });
+                }
+                continue;
+            }
             match &self.group {
                 Group::Latch { enable, data_in } if self.eval(enable, &levels)? => {
                     if self.eval(data_in, &levels)? == stored {
@@ -202,7 +277,9 @@ impl Logic {
         }
         let levels = self.input_levels(state)?;
         match &self.group {
-            Group::Latch { enable, data_in } if self.eval(enable, &levels)? => self.eval(data_in, &levels),
+            Group::Latch { enable, data_in } if self.forced(&levels)?.is_none() && self.eval(enable, &levels)? => {
+                self.eval(data_in, &levels)
+            }
             _ => Err(self.fail(format!("state {} does not name {}, which it holds", state.when(), self.carrier))),
         }
     }
@@ -234,8 +311,11 @@ impl Logic {
     /// Input levels, one set per step, that leave the cell in `state`. The first
     /// step is the transient's starting point. A latch is written transparent and
     /// then closed, a flip-flop is clocked, and the data inputs move to the
-    /// state's levels last. Each move changes either the enable or clock pins or
-    /// the others, never both, so no step races.
+    /// state's levels last. Clear and preset stay released while the value is
+    /// written, and a state that they hold asserts them after the write, so the
+    /// loop that they do not reach holds the same value. Each move changes the
+    /// enable or clock pins, clear and preset, or the others, never two of them,
+    /// so no step races.
     pub fn sequence(&self, state: &State) -> Result<Vec<Levels>> {
         let target = self.input_levels(state)?;
         let value = self.stored(state)?;
@@ -245,6 +325,10 @@ impl Logic {
             return Err(self.fail(format!("{pin} both opens the cell and feeds its data")));
         }
         let both: BTreeSet<String> = control.union(&data).cloned().collect();
+        let overriding = self.overriding();
+        if let Some(pin) = overriding.intersection(&both).next() {
+            return Err(self.fail(format!("{pin} both clears or presets the cell and opens or feeds it")));
+        }
         let with_control_of = |levels: &Levels, from: &Levels| -> Levels {
             let mut moved = levels.clone();
             for pin in &control {
@@ -253,49 +337,85 @@ impl Logic {
             moved
         };
         let none = |what: &str| self.fail(format!("no input levels {what} for state {}", state.when()));
+        let forced = self.forced(&target)?;
 
-        let steps = match &self.group {
+        // clear and preset released for the write
+        let released = match forced {
+            None => target.clone(),
+            Some(_) => self
+                .choose(&target, &overriding, &target, |l| Ok(self.forced(l)?.is_none()))?
+                .ok_or_else(|| none("that release clear and preset"))?,
+        };
+
+        let mut steps = match &self.group {
             Group::Latch { enable, data_in } => {
-                if self.eval(enable, &target)? {
+                if forced.is_none() && self.eval(enable, &target)? {
                     vec![target.clone()]
                 } else {
                     let write = self
-                        .choose(&target, &both, &target, |l| Ok(self.eval(enable, l)? && self.eval(data_in, l)? == value))?
+                        .choose(&target, &both, &released, |l| Ok(self.eval(enable, l)? && self.eval(data_in, l)? == value))?
                         .ok_or_else(|| none("open the latch with the stored value at its data"))?;
                     let close = with_control_of(&write, &target);
-                    vec![write, close, target.clone()]
+                    vec![write, close]
                 }
             }
             Group::Flop { clocked_on, next_state } => {
                 let before = self
-                    .choose(&target, &both, &target, |l| Ok(!self.eval(clocked_on, l)? && self.eval(next_state, l)? == value))?
+                    .choose(&target, &both, &released, |l| Ok(!self.eval(clocked_on, l)? && self.eval(next_state, l)? == value))?
                     .ok_or_else(|| none("hold the clock low with the stored value at the next state"))?;
                 let edge = self
                     .choose(&target, &control, &before, |l| self.eval(clocked_on, l))?
                     .ok_or_else(|| none("clock the flip-flop"))?;
                 let close = with_control_of(&edge, &target);
-                vec![before, edge, close, target.clone()]
+                vec![before, edge, close]
             }
         };
-        let mut steps: Vec<Levels> = steps;
+
+        // clear or preset asserted, then the data moved
+        let mut asserted = steps[steps.len() - 1].clone();
+        for pin in &overriding {
+            asserted.insert(pin.clone(), target[pin]);
+        }
+        steps.push(asserted);
+        steps.push(target.clone());
         steps.dedup();
 
         // moves and the value they leave
         for pair in steps.windows(2) {
             let moved: BTreeSet<&String> = self.inputs.iter().filter(|pin| pair[0][*pin] != pair[1][*pin]).collect();
-            let clocked = moved.iter().any(|pin| control.contains(*pin));
-            if clocked && moved.iter().any(|pin| !control.contains(*pin)) {
-                return Err(self.fail(format!("a move from {} to {} changes the clock and data at once", self.text(&pair[0]), self.text(&pair[1]))));
+            let within = |class: &BTreeSet<String>| {
+                let inside = moved.iter().filter(|pin| class.contains(**pin)).count();
+                inside == 0 || inside == moved.len()
+            };
+            let (from, to) = (self.text(&pair[0]), self.text(&pair[1]));
+            if !within(&control) {
+                return Err(self.fail(format!("a move from {from} to {to} changes the clock and data at once")));
+            }
+            if !within(&overriding) {
+                return Err(self.fail(format!("a move from {from} to {to} changes clear or preset with other inputs at once")));
+            }
+        }
+        let text = || steps.iter().map(|s| self.text(s)).collect::<Vec<_>>().join(" > ");
+        if forced.is_some() {
+            let mut written = steps.len();
+            for (index, levels) in steps.iter().enumerate() {
+                if self.forced(levels)?.is_some() {
+                    written = index;
+                    break;
+                }
+            }
+            let found = self.replay(&steps[..written])?;
+            if found != Some(value) {
+                return Err(self.fail(format!(
+                    "the sequence {} stores {found:?} before clear or preset, where state {} holds {value}",
+                    text(),
+                    state.when()
+                )));
             }
         }
         match self.replay(&steps)? {
             Some(found) if found == value => Ok(steps),
-            found => Err(self.fail(format!(
-                "the sequence {} leaves {:?}, where state {} holds {value}",
-                steps.iter().map(|s| self.text(s)).collect::<Vec<_>>().join(" > "),
-                found,
-                state.when()
-            ))),
+            found => Err(self.fail(format!("the sequence {} leaves {found:?}, where state {} holds {value}", text(), state.when()))),
         }
     }
 
@@ -305,6 +425,11 @@ impl Logic {
         let mut stored = None;
         let mut previous: Option<&Levels> = None;
         for levels in steps {
+            if let Some(forced) = self.forced(levels)? {
+                stored = Some(forced);
+                previous = Some(levels);
+                continue;
+            }
             match &self.group {
                 Group::Latch { enable, data_in } => {
                     if self.eval(enable, levels)? {
@@ -337,6 +462,8 @@ pub struct Plan {
     pub states: Vec<State>,
     pub sequences: Vec<Vec<Levels>>,
     pub stored: Vec<bool>,
+    /// State that each input's capacitance ramp starts from, by index, in input order.
+    pub ramps: Vec<usize>,
 }
 
 impl Plan {
@@ -350,7 +477,11 @@ impl Plan {
             sequences.push(logic.sequence(state)?);
             stored.push(logic.stored(state)?);
         }
-        Ok(Plan { logic, nodes, states, sequences, stored })
+        let mut ramps = Vec::new();
+        for pin in &logic.inputs {
+            ramps.push(ramp_state(&logic, pin, &sequences, &stored)?);
+        }
+        Ok(Plan { logic, nodes, states, sequences, stored, ramps })
     }
 
     /// Every setting that changes a stored state's figures, for the cache key.
@@ -364,12 +495,37 @@ impl Plan {
         for (state, steps) in self.states.iter().zip(&self.sequences) {
             lines.push(format!("{}: {}", state.when(), self.sequence_text(steps).join(" > ")));
         }
+        for (pin, index) in self.logic.inputs.iter().zip(&self.ramps) {
+            lines.push(format!("ramp {pin} from {}", self.states[*index].when()));
+        }
         lines
     }
 
     pub fn sequence_text(&self, steps: &[Levels]) -> Vec<String> {
         steps.iter().map(|levels| self.logic.text(levels)).collect()
     }
+}
+
+/// The first state whose last step holds `pin` low and whose stored value
+/// outlasts the pin's rise and fall. A clear released or a preset asserted by
+/// the ramp would move the stored value and its charge into the pin's.
+fn ramp_state(logic: &Logic, pin: &str, sequences: &[Vec<Levels>], stored: &[bool]) -> Result<usize> {
+    for (index, steps) in sequences.iter().enumerate() {
+        let last = &steps[steps.len() - 1];
+        if last[pin] {
+            continue;
+        }
+        let mut raised = last.clone();
+        raised.insert(pin.to_string(), true);
+        let mut ramped = steps.clone();
+        ramped.push(raised);
+        let high = logic.replay(&ramped)?;
+        ramped.push(last.clone());
+        if high == Some(stored[index]) && logic.replay(&ramped)? == Some(stored[index]) {
+            return Ok(index);
+        }
+    }
+    Err(logic.fail(format!("no state holds its value through a ramp of {pin}")))
 }
 
 /// Start of the final hold, at the end of the last move or of the power-up.
@@ -555,7 +711,174 @@ mod tests {
         assert_eq!(texts, ["D&!GN", "D&GN", "!D&GN"], "found {texts:?}");
     }
 
+    /// Leakage groups with a when in the kit's own table of the cell.
+    fn kit_count(kit: &str, cell: &str) -> usize {
+        kit_cell(kit, cell).leakage.iter().filter(|group| group.when.is_some()).count()
+    }
+
+    #[test]
+    fn dfrtp_1_reset_states_name_q_low_once() {
+        let logic = Logic::from_cell(&kit_cell("sky130_fd_sc_hd", "dfrtp_1")).unwrap();
+        let found = whens(&logic.states().unwrap());
+        let expected = [
+            "!CLK&!D&!Q&!RESET_B", "!CLK&!D&!Q&RESET_B", "!CLK&!D&Q&RESET_B",
+            "!CLK&D&!Q&!RESET_B", "!CLK&D&!Q&RESET_B", "!CLK&D&Q&RESET_B",
+            "CLK&!D&!Q&!RESET_B", "CLK&!D&!Q&RESET_B", "CLK&!D&Q&RESET_B",
+            "CLK&D&!Q&!RESET_B", "CLK&D&!Q&RESET_B", "CLK&D&Q&RESET_B",
+        ];
+        assert_eq!(found, expected, "found {found:?}");
+    }
+
+    #[test]
+    fn clear_and_preset_state_counts_match_the_kit_tables() {
+        // Neither kit has a latch with both clear and preset, so none is counted here.
+        for (kit, cell, expected) in [
+            ("sky130_fd_sc_hd", "dfrtp_1", 12),
+            ("sky130_fd_sc_hd", "dfbbp_1", 20),
+            ("sky130_fd_sc_hd", "dlrtp_1", 10),
+            ("sg13g2_stdcell", "dfrbp_1", 12),
+            ("sg13g2_stdcell", "dfrbpq_1", 12),
+            ("sg13g2_stdcell", "dlhr_1", 10),
+        ] {
+            let states = Logic::from_cell(&kit_cell(kit, cell)).unwrap().states().unwrap();
+            let table = kit_count(kit, cell);
+            assert_eq!(states.len(), expected, "{kit} {cell} states: found {}, expected {expected}", states.len());
+            assert_eq!(states.len(), table, "{kit} {cell} states: found {}, the kit's table holds {table}", states.len());
+        }
+    }
+
+    #[test]
+    fn dfbbp_1_stores_high_under_clear_and_preset() {
+        let logic = Logic::from_cell(&kit_cell("sky130_fd_sc_hd", "dfbbp_1")).unwrap();
+        assert_eq!(logic.clear_and_preset, Some(true));
+        let found = whens(&logic.states().unwrap());
+        for (prefix, value) in [("&!RESET_B&!SET_B", "Q"), ("&!RESET_B&SET_B", "!Q"), ("&RESET_B&!SET_B", "Q")] {
+            let held: Vec<&String> = found.iter().filter(|when| when.ends_with(prefix)).collect();
+            assert_eq!(held.len(), 4, "{prefix}: found {held:?}, expected one state per CLK and D");
+            for when in held {
+                assert!(when.contains(&format!("&{value}&")), "{when} names other than {value}");
+            }
+        }
+        assert_eq!(found.iter().filter(|when| when.ends_with("&RESET_B&SET_B")).count(), 8, "found {found:?}");
+    }
+
+    #[test]
+    fn dlrtp_1_transparent_only_while_reset_is_released() {
+        let logic = Logic::from_cell(&kit_cell("sky130_fd_sc_hd", "dlrtp_1")).unwrap();
+        let found = whens(&logic.states().unwrap());
+        let expected = [
+            "!D&!GATE&!Q&!RESET_B", "!D&!GATE&!Q&RESET_B", "!D&!GATE&Q&RESET_B",
+            "!D&GATE&!Q&!RESET_B", "!D&GATE&RESET_B",
+            "D&!GATE&!Q&!RESET_B", "D&!GATE&!Q&RESET_B", "D&!GATE&Q&RESET_B",
+            "D&GATE&!Q&!RESET_B", "D&GATE&RESET_B",
+        ];
+        assert_eq!(found, expected, "found {found:?}");
+    }
+
+    #[test]
+    fn dlhr_1_follows_the_sg13g2_pin_order() {
+        let logic = Logic::from_cell(&kit_cell("sg13g2_stdcell", "dlhr_1")).unwrap();
+        assert_eq!(logic.pins, ["Q", "D", "GATE", "RESET_B"]);
+        let found = whens(&logic.states().unwrap());
+        assert_eq!(found[0], "!Q&!D&!GATE&!RESET_B");
+        assert_eq!(found[found.len() - 1], "D&GATE&RESET_B");
+        assert!(found.contains(&"!Q&D&GATE&!RESET_B".to_string()) && found.contains(&"D&GATE&RESET_B".to_string()), "found {found:?}");
+    }
+
     // ---- sequences ----
+
+    #[test]
+    fn reset_states_store_the_value_then_assert_the_reset() {
+        let logic = Logic::from_cell(&kit_cell("sky130_fd_sc_hd", "dfrtp_1")).unwrap();
+        let cases = [
+            // clock high: the master holds the cleared value too
+            ("CLK&D&!Q&!RESET_B", &["!CLK&!D&RESET_B", "CLK&!D&RESET_B", "CLK&!D&!RESET_B", "CLK&D&!RESET_B"][..]),
+            ("!CLK&!D&!Q&!RESET_B", &["!CLK&!D&RESET_B", "CLK&!D&RESET_B", "!CLK&!D&RESET_B", "!CLK&!D&!RESET_B"][..]),
+            // released: written as without a clear
+            ("CLK&!D&Q&RESET_B", &["!CLK&D&RESET_B", "CLK&D&RESET_B", "CLK&!D&RESET_B"][..]),
+        ];
+        for (when, expected) in cases {
+            let steps = logic.sequence(&state(when)).unwrap();
+            let texts: Vec<String> = steps.iter().map(|s| logic.text(s)).collect();
+            assert_eq!(texts, expected, "sequence of {when}");
+        }
+
+        let latch = Logic::from_cell(&kit_cell("sky130_fd_sc_hd", "dlrtp_1")).unwrap();
+        let steps = latch.sequence(&state("D&GATE&!Q&!RESET_B")).unwrap();
+        let texts: Vec<String> = steps.iter().map(|s| latch.text(s)).collect();
+        assert_eq!(texts, ["!D&GATE&RESET_B", "!D&GATE&!RESET_B", "D&GATE&!RESET_B"], "found {texts:?}");
+    }
+
+    #[test]
+    fn every_clear_and_preset_sequence_replays_to_its_state() {
+        for (kit, cell) in [
+            ("sky130_fd_sc_hd", "dfrtp_1"),
+            ("sky130_fd_sc_hd", "dfbbp_1"),
+            ("sky130_fd_sc_hd", "dlrtp_1"),
+            ("sg13g2_stdcell", "dfrbp_1"),
+            ("sg13g2_stdcell", "dlhr_1"),
+        ] {
+            let logic = Logic::from_cell(&kit_cell(kit, cell)).unwrap();
+            for state in logic.states().unwrap() {
+                let steps = logic.sequence(&state).unwrap();
+                let value = logic.stored(&state).unwrap();
+                assert_eq!(logic.replay(&steps).unwrap(), Some(value), "{kit} {cell} {}", state.when());
+                assert_eq!(steps.last().unwrap(), &logic.input_levels(&state).unwrap(), "{kit} {cell} {} ends elsewhere", state.when());
+                assert_eq!(logic.forced(&steps[0]).unwrap(), None, "{kit} {cell} {} starts under clear or preset", state.when());
+            }
+        }
+    }
+
+    #[test]
+    fn both_active_stores_clear_preset_var1() {
+        let pins = "    pin (CLK) { direction : input; }\n    pin (D) { direction : input; }\n    pin (Q) { direction : output; function : \"IQ\"; }\n    pin (R) { direction : input; }\n    pin (S) { direction : input; }";
+        for (first, second, value) in [("L", "H", "!Q"), ("H", "L", "Q")] {
+            let group = format!(
+                "    ff (IQ, IQN) {{ clocked_on : \"CLK\"; next_state : \"D\"; clear : \"R\"; preset : \"S\"; clear_preset_var1 : \"{first}\"; clear_preset_var2 : \"{second}\"; }}"
+            );
+            let logic = Logic::from_cell(&made_up(pins, &group)).unwrap();
+            let found = whens(&logic.states().unwrap());
+            let both: Vec<&String> = found.iter().filter(|when| when.ends_with("&R&S")).collect();
+            assert_eq!(both.len(), 4, "{first}: found {both:?}");
+            assert!(both.iter().all(|when| when.contains(&format!("&{value}&"))), "{first}: found {both:?}, expected {value}");
+            assert_eq!(found.len(), 20, "{first}: found {} states, expected 20", found.len());
+        }
+    }
+
+    #[test]
+    fn ramps_start_where_the_stored_value_outlasts_them() {
+        let ramps = |kit: &str, cell: &str| -> Vec<(String, String)> {
+            let logic = Logic::from_cell(&kit_cell(kit, cell)).unwrap();
+            let states = logic.states().unwrap();
+            let sequences: Vec<Vec<Levels>> = states.iter().map(|s| logic.sequence(s).unwrap()).collect();
+            let stored: Vec<bool> = states.iter().map(|s| logic.stored(s).unwrap()).collect();
+            logic.inputs.iter().map(|pin| (pin.clone(), states[ramp_state(&logic, pin, &sequences, &stored).unwrap()].when())).collect()
+        };
+        let first_state = [
+            ("sky130_fd_sc_hd", "dlxtp_1"),
+            ("sky130_fd_sc_hd", "sdfxtp_1"),
+            ("sky130_fd_sc_hd", "dfrtp_1"),
+            ("sg13g2_stdcell", "dlhq_1"),
+            ("sg13g2_stdcell", "dfrbp_1"),
+        ];
+        for (kit, cell) in first_state {
+            let first = Logic::from_cell(&kit_cell(kit, cell)).unwrap().states().unwrap()[0].when();
+            for (pin, when) in ramps(kit, cell) {
+                assert_eq!(when, first, "{kit} {cell} ramp of {pin}");
+            }
+        }
+
+        // raising SET_B from the first state releases a preset over a clear
+        let found = ramps("sky130_fd_sc_hd", "dfbbp_1");
+        let expected = [
+            ("CLK", "!CLK&!D&!Q&!RESET_B&SET_B"),
+            ("D", "!CLK&!D&!Q&!RESET_B&SET_B"),
+            ("RESET_B", "!CLK&!D&!Q&!RESET_B&SET_B"),
+            ("SET_B", "!CLK&!D&Q&RESET_B&!SET_B"),
+        ];
+        let expected: Vec<(String, String)> = expected.iter().map(|(p, w)| (p.to_string(), w.to_string())).collect();
+        assert_eq!(found, expected);
+    }
 
     #[test]
     fn latch_sequences_write_close_and_move() {
@@ -637,19 +960,49 @@ mod tests {
     fn unhandled_groups_fail() {
         let pins = "    pin (D) { direction : input; }\n    pin (G) { direction : input; }\n    pin (Q) { direction : output; function : \"IQ\"; }";
         let cases = [
-            ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; clear : \"D\"; }", "clear is not handled"),
+            ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; clear : \"D\"; }", "D both clears or presets the cell and opens or feeds it"),
             ("    latch (IQ, IQN) { enable : \"G\"; }", "no data_in"),
             ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"G&D\"; }", "both opens the cell and feeds its data"),
             ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"(D\"; }", "data_in"),
             ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"E\"; }", "E, which is not an input"),
             ("    latch (P, PN) { enable : \"G\"; data_in : \"D\"; }", "no output's function is P"),
             ("    statetable (\"D G\", \"M\") { table : \"H H : - : H\"; }", "statetable"),
+            ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; clear : \"!(D\"; }", "latch clear"),
+            ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; clear : \"!R\"; }", "!R names R, which is not an input"),
+            ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; clear : \"G\"; }", "G both clears or presets the cell"),
+            ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; clear_preset_var1 : L; }", "without both clear and preset"),
+            ("    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; scan_in : \"D\"; }", "scan_in is not handled"),
         ];
         for (group, expected) in cases {
             let cell = made_up(pins, group);
             let err = Logic::from_cell(&cell).and_then(|logic| logic.sequence(&state("!D&!G&Q"))).unwrap_err().to_string();
             assert!(err.contains(expected), "found '{err}', expected '{expected}'");
         }
+    }
+
+    #[test]
+    fn clear_and_preset_values_other_than_l_and_h_fail() {
+        let pins = "    pin (D) { direction : input; }\n    pin (G) { direction : input; }\n    pin (Q) { direction : output; function : \"IQ\"; }\n    pin (R) { direction : input; }\n    pin (S) { direction : input; }";
+        let group = |first: &str, second: &str| {
+            format!("    ff (IQ, IQN) {{ clocked_on : \"G\"; next_state : \"D\"; clear : \"R\"; preset : \"S\"; {first}{second} }}")
+        };
+        let cases = [
+            ("clear_preset_var1 : N;", "", "clear_preset_var1 N keeps the value"),
+            ("clear_preset_var1 : T;", "", "clear_preset_var1 T toggles"),
+            ("clear_preset_var1 : X;", "", "clear_preset_var1 X leaves the value unknown"),
+            ("clear_preset_var1 : Z;", "", "clear_preset_var1 Z is none of L, H, N, T and X"),
+            ("clear_preset_var1 : H;", " clear_preset_var2 : H;", "clear_preset_var2 H is not the complement"),
+            ("", "", "clear and preset but no clear_preset_var1"),
+        ];
+        for (first, second, expected) in cases {
+            let err = Logic::from_cell(&made_up(pins, &group(first, second))).unwrap_err().to_string();
+            assert!(err.starts_with("kit: x: ") && err.contains(expected), "found '{err}', expected the cell and '{expected}'");
+        }
+
+        // the same values through the parser alone
+        assert_eq!(clear_preset_value("clear_preset_var1", "L"), Ok(false));
+        assert_eq!(clear_preset_value("clear_preset_var1", "\"H\""), Ok(true));
+        assert!(clear_preset_value("clear_preset_var1", "").is_err());
     }
 
     // ---- waveforms ----
