@@ -373,10 +373,39 @@ pub struct Storage {
 /// is placed among the inputs where the subcircuit's ports place it. A cell with an
 /// `ff` or `latch` group adds the stored value, named by the output whose function
 /// is the group's variable: a flip-flop holds either value in every input state,
-/// and a latch holds either only while its enable is false. The worker derives its
+/// and a latch holds either only while its enable is false. A state with its clear
+/// or preset active holds the one value that they force. The worker derives its
 /// states apart from this, so that a state missed or added on one side shows as a
 /// difference.
 pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>)> {
+    let (states, stored) = own_enumeration(kit, cell)?;
+    let Some((carrier, clock)) = stored else {
+        return Ok((states, None));
+    };
+    let nodes = kit.storage_nodes(&cell.name)?;
+    let master = match nodes.master {
+        Some([node, complement]) => vec![(node, true), (complement, false)],
+        None => Vec::new(),
+    };
+    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock };
+    Ok((states, Some(storage)))
+}
+
+/// The value that clear_preset_var1 stores while clear and preset are both active.
+fn own_clear_and_preset(text: &str) -> std::result::Result<bool, String> {
+    match text.trim().trim_matches('"') {
+        "L" => Ok(false),
+        "H" => Ok(true),
+        "N" => Err("clear_preset_var1 N (no change) leaves the value to what came before, which no state names".to_string()),
+        "T" => Err("clear_preset_var1 T (toggle) leaves the value to what came before, which no state names".to_string()),
+        "X" => Err("clear_preset_var1 X (unknown) gives no value for a state to name".to_string()),
+        other => Err(format!("clear_preset_var1 {other} is not a Liberty value (L, H, N, T or X)")),
+    }
+}
+
+/// States as `own_states` enumerates them, without the storage nodes, and for a
+/// latch or flip-flop the output that carries the stored value and the clock.
+pub fn own_enumeration(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<(String, Option<crate::logic::Expr>)>)> {
     let inputs = input_ports(kit, cell)?;
     if let Some(output) = tristate::Output::of(cell)? {
         let subckt = kit.subckt(&cell.name)?;
@@ -396,12 +425,14 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
     if cell.storage.len() > 1 {
         return Err(fail(format!("{} storage groups", cell.storage.len())));
     }
+    let asynchronous = ["clear", "preset", "clear_preset_var1", "clear_preset_var2"];
     let known: &[&str] = match group.kind.as_str() {
         "latch" => &["enable", "data_in"],
         "ff" => &["clocked_on", "next_state"],
         other => return Err(fail(format!("the oracle sets no state of a {other} group"))),
     };
-    if let Some((name, _)) = group.attributes.iter().find(|(name, _)| !known.contains(&name.as_str())) {
+    let unknown = |name: &str| !known.contains(&name) && !asynchronous.contains(&name);
+    if let Some((name, _)) = group.attributes.iter().find(|(name, _)| unknown(name)) {
         return Err(fail(format!("the oracle sets no state of a {} with {name}", group.kind)));
     }
     let carrier = cell
@@ -411,18 +442,54 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
         .find(|pin| pin.function.as_deref().and_then(|f| parse(f).ok()) == Some(crate::logic::Expr::Var(group.variables[0].clone())))
         .map(|pin| pin.name.clone())
         .ok_or_else(|| fail(format!("no output carries {}", group.variables[0])))?;
+    let text = |name: &str| group.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value.as_str());
     let expression = |name: &str| -> Result<crate::logic::Expr> {
-        let text = group.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value);
-        parse(text.ok_or_else(|| fail(format!("{} group has no {name}", group.kind)))?).map_err(|e| fail(e.to_string()))
+        parse(text(name).ok_or_else(|| fail(format!("{} group has no {name}", group.kind)))?)
+            .map_err(|e| fail(format!("{} {name}: {e}", group.kind)))
     };
     let (enable, clock) = match group.kind.as_str() {
         "latch" => (Some(expression("enable")?), None),
         _ => (None, Some(expression("clocked_on")?)),
     };
 
+    // clear, preset and what both store
+    let clear = text("clear").map(|_| expression("clear")).transpose()?;
+    let preset = text("preset").map(|_| expression("preset")).transpose()?;
+    let together = match (clear.is_some() && preset.is_some(), text("clear_preset_var1"), text("clear_preset_var2")) {
+        (true, Some(first), second) => {
+            let value = own_clear_and_preset(first).map_err(&fail)?;
+            let complement = if value { "L" } else { "H" };
+            if let Some(second) = second.filter(|second| second.trim().trim_matches('"') != complement) {
+                return Err(fail(format!("clear_preset_var2 {second} leaves Q_N other than the complement of Q at {first}")));
+            }
+            Some(value)
+        }
+        (true, None, _) => return Err(fail(format!("{} group with clear and preset has no clear_preset_var1", group.kind))),
+        (false, None, None) => None,
+        (false, _, _) => return Err(fail(format!("{} group names clear_preset_var1 or clear_preset_var2 without clear and preset", group.kind))),
+    };
+    let active = |expr: &Option<crate::logic::Expr>, values: &BTreeMap<String, bool>| -> Result<bool> {
+        match expr {
+            Some(expr) => expr.eval(values).map_err(|e| fail(e.to_string())),
+            None => Ok(false),
+        }
+    };
+
     let mut states = Vec::new();
     for state in plain {
         let values: BTreeMap<String, bool> = state.literals.iter().cloned().collect();
+        let forced = match (active(&clear, &values)?, active(&preset, &values)?) {
+            (true, true) => together,
+            (true, false) => Some(false),
+            (false, true) => Some(true),
+            (false, false) => None,
+        };
+        if let Some(value) = forced {
+            let mut literals = state.literals.clone();
+            literals.push((carrier.clone(), value));
+            states.push(State { literals });
+            continue;
+        }
         let transparent = match &enable {
             Some(expr) => expr.eval(&values).map_err(|e| fail(e.to_string()))?,
             None => false,
@@ -437,13 +504,7 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
             states.push(State { literals });
         }
     }
-    let nodes = kit.storage_nodes(&cell.name)?;
-    let master = match nodes.master {
-        Some([node, complement]) => vec![(node, true), (complement, false)],
-        None => Vec::new(),
-    };
-    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock };
-    Ok((states, Some(storage)))
+    Ok((states, Some((carrier, clock))))
 }
 
 /// One instance of the cell per state, each with its own supply, well and
@@ -1484,6 +1545,64 @@ mod tests {
         let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
         let (states, _) = own_states(&kit, &kit_cell(&kit, "sg13g2_dlhq_1")).unwrap();
         assert_eq!(states.len(), 6, "dlhq_1 states found {}, expected 6", states.len());
+    }
+
+    #[test]
+    fn own_reset_states_hold_q_low_once() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let (states, stored) = own_enumeration(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dfrtp_1")).unwrap();
+        let found: Vec<String> = states.iter().map(State::when).collect();
+        assert_eq!(found.len(), 12, "found {found:?}");
+        assert_eq!(&found[..3], ["!CLK&!D&!RESET_B&!Q", "!CLK&!D&RESET_B&!Q", "!CLK&!D&RESET_B&Q"], "found {found:?}");
+        assert_eq!(found.iter().filter(|when| when.contains("!RESET_B")).count(), 4, "found {found:?}");
+        assert!(found.iter().filter(|when| when.contains("!RESET_B")).all(|when| when.ends_with("&!Q")), "found {found:?}");
+        assert_eq!(stored.map(|(carrier, _)| carrier), Some("Q".to_string()));
+
+        // clear and preset both active store H, and a released latch with its gate high names no Q
+        let (states, _) = own_enumeration(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dfbbp_1")).unwrap();
+        let both: Vec<String> = states.iter().map(State::when).filter(|when| when.contains("!RESET_B&!SET_B")).collect();
+        assert_eq!(both.len(), 4, "found {both:?}");
+        assert!(both.iter().all(|when| when.ends_with("&Q")), "found {both:?}");
+        let (states, _) = own_enumeration(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dlrtp_1")).unwrap();
+        let found: Vec<String> = states.iter().map(State::when).collect();
+        assert!(found.contains(&"D&GATE&RESET_B".to_string()) && found.contains(&"D&GATE&!RESET_B&!Q".to_string()), "found {found:?}");
+    }
+
+    #[test]
+    fn own_enumeration_refuses_unset_values_and_garbled_clears() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__dfbbp_1");
+        let with = |name: &str, value: &str| {
+            let mut cell = cell.clone();
+            let attribute = cell.storage[0].attributes.iter_mut().find(|(key, _)| key == name).unwrap();
+            attribute.1 = value.to_string();
+            cell
+        };
+        let cases = [
+            ("clear_preset_var1", "N", "clear_preset_var1 N (no change)"),
+            ("clear_preset_var1", "T", "clear_preset_var1 T (toggle)"),
+            ("clear_preset_var1", "X", "clear_preset_var1 X (unknown)"),
+            ("clear_preset_var1", "W", "clear_preset_var1 W is not a Liberty value"),
+            ("clear_preset_var2", "H", "clear_preset_var2 H leaves Q_N"),
+            ("clear", "!(RESET_B", "ff clear"),
+            ("preset", "!SET_B&", "ff preset"),
+            ("clear", "!RESET", "RESET"),
+        ];
+        for (name, value, expected) in cases {
+            let err = own_enumeration(&kit, &with(name, value)).unwrap_err().to_string();
+            assert!(err.contains("sky130_fd_sc_hd__dfbbp_1: ") && err.contains(expected), "{name} {value}: found '{err}', expected '{expected}'");
+        }
+        own_enumeration(&kit, &with("clear_preset_var1", "H")).expect("the kit's own value");
+
+        // a clear without a preset leaves clear_preset_var1 nothing to say
+        let mut lone = cell.clone();
+        lone.storage[0].attributes.retain(|(key, _)| key != "preset");
+        let err = own_enumeration(&kit, &lone).unwrap_err().to_string();
+        assert!(err.contains("without clear and preset"), "found '{err}'");
+        lone.storage[0].attributes.retain(|(key, _)| !key.starts_with("clear_preset"));
+        // SET_B stays an input: 8 cleared states and 16 released ones
+        let count = own_enumeration(&kit, &lone).unwrap().0.len();
+        assert_eq!(count, 24, "a flip-flop with a clear alone: found {count} states, expected 24");
     }
 
     fn states_of(kit: &Kit, cell: &str) -> (Vec<State>, Option<Storage>) {
