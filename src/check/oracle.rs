@@ -1569,6 +1569,26 @@ mod tests {
     }
 
     #[test]
+    fn reset_states_set_the_master_only_while_the_clock_holds() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let corner = kit.corner("tt_025C_1v80").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__dfrtp_1");
+        let (states, storage) = states_of(&kit, "sky130_fd_sc_hd__dfrtp_1");
+        let deck = render_stored(&kit, corner, &cell, &states, storage.as_ref()).unwrap();
+        let nodeset = |when: &str| -> String {
+            let index = states.iter().position(|s| s.when() == when).unwrap_or_else(|| panic!("no state {when}"));
+            let prefix = format!(".nodeset v(x{index}.");
+            deck.text.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no nodeset for {when}")).to_string()
+        };
+        let high = nodeset("CLK&D&!RESET_B&!Q");
+        assert!(high.contains(".a_1108_47#)=0") && high.contains(".a_1283_21#)=1.8"), "found {high}");
+        assert!(high.contains(".a_761_289#)=0") && high.contains(".a_543_47#)=1.8"), "found {high}");
+        let low = nodeset("!CLK&D&!RESET_B&!Q");
+        assert!(low.contains(".a_1108_47#)=0") && !low.contains("a_761_289#"), "found {low}");
+        assert_eq!(deck.held.iter().filter(|held| held.len() == 3).count(), 12, "every state reads node, complement and Q back");
+    }
+
+    #[test]
     fn own_enumeration_refuses_unset_values_and_garbled_clears() {
         let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
         let cell = kit_cell(&kit, "sky130_fd_sc_hd__dfbbp_1");
