@@ -87,40 +87,41 @@ fn every_kit_state_matches_one_of_ours_at_every_reference_corner() {
     }
 }
 
-#[test]
-fn dfrtp_1_worker_agrees_with_the_oracle() {
+/// One worker run in a scratch root, its fragment under the kit's header held to
+/// `foldleak oracle --lib`. Returns the oracle's report.
+fn held_to_the_oracle(cell: &str, count: usize) -> String {
     const KIT: &str = "sky130_fd_sc_hd";
     const CORNER: &str = "tt_025C_1v80";
     let scratch = scratch("clear-preset");
     let root = scratch.path();
-    let results = characterise(root, KIT, CORNER, "dfrtp_1");
+    let results = characterise(root, KIT, CORNER, cell);
 
     // every state written, held and read back
     let states = results["states"].as_array().unwrap();
-    assert_eq!(states.len(), 12, "states found {}, expected 12", states.len());
+    assert_eq!(states.len(), count, "{cell} states found {}, expected {count}", states.len());
     for state in states {
         let when = state["when"].as_str().unwrap();
         let readback = state["readback"].as_array().unwrap();
-        assert_eq!(readback.len(), 2, "{when}: readback {readback:?}");
+        assert_eq!(readback.len(), 2, "{cell} {when}: readback {readback:?}");
         for node in readback {
             let (volts, rail) = (node["volts"].as_f64().unwrap(), node["rail_v"].as_f64().unwrap());
-            println!("{when:<22} {:<18} {volts:.4} V (rail {rail} V)", node["node"].as_str().unwrap());
+            println!("{when:<26} {:<18} {volts:.4} V (rail {rail} V)", node["node"].as_str().unwrap());
         }
-        println!("{when:<22} settled {:.3e} s, {:?}", state["settled_s"].as_f64().unwrap(), state["sequence"]);
+        println!("{when:<26} settled {:.3e} s, {:?}", state["settled_s"].as_f64().unwrap(), state["sequence"]);
     }
 
     // the fragment under the kit's header, held to the oracle
     let kit = Kit::load(root, KIT).unwrap();
     let corner = kit.corner(CORNER).unwrap();
     let units = write::Units::from_library(&read(&kit.liberty).unwrap().units).unwrap();
-    let fragment = fs::read_to_string(root.join("build/lib").join(KIT).join(CORNER).join("dfrtp_1.lib")).unwrap();
-    let library = root.join("dfrtp_1.lib");
+    let fragment = fs::read_to_string(root.join("build/lib").join(KIT).join(CORNER).join(format!("{cell}.lib"))).unwrap();
+    let library = root.join(format!("{cell}.lib"));
     let text = format!("{}{fragment}{}", write::header(&kit, corner, &units, "ngspice-45", 1).unwrap(), write::footer());
     fs::write(&library, text).unwrap();
     let output = std::process::Command::new(env!("CARGO_BIN_EXE_foldleak"))
         .arg("--root")
         .arg(root)
-        .args(["oracle", "--kit", KIT, "--corner", CORNER, "--cells", "dfrtp_1", "--lib"])
+        .args(["oracle", "--kit", KIT, "--corner", CORNER, "--cells", cell, "--lib"])
         .arg(&library)
         .env("OMP_NUM_THREADS", "1")
         .output()
@@ -128,12 +129,30 @@ fn dfrtp_1_worker_agrees_with_the_oracle() {
     let report = oracle::report_path(&root.join("build"), KIT, CORNER, Some(&library));
     let text = fs::read_to_string(&report).unwrap_or_default();
     print!("{text}");
-    assert!(output.status.success(), "oracle failed: {}", String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "oracle failed on {cell}: {}", String::from_utf8_lossy(&output.stderr));
 
-    // 12 states and the mean, and node, complement and Q of every state
-    let judged: Vec<&str> = text.lines().filter(|line| line.starts_with("sky130_fd_sc_hd__dfrtp_1 ") && !line.contains(" ngspice ")).collect();
+    // every state and the mean, and node, complement and Q of every state
+    let prefix = format!("{}{cell} ", kit.prefix);
+    let judged: Vec<&str> = text.lines().filter(|line| line.starts_with(&prefix) && !line.contains(" ngspice ")).collect();
     let passed = judged.iter().filter(|line| line.ends_with("  pass")).count();
-    assert_eq!(judged.len(), 13 + 36, "report lines found {}, expected 13 written values and 36 read-back levels", judged.len());
-    assert_eq!(passed, judged.len(), "{} of {} lines pass", passed, judged.len());
-    assert!(text.contains("result     pass"), "the oracle misses");
+    let expected = count + 1 + 3 * count;
+    assert_eq!(judged.len(), expected, "{cell} report lines found {}, expected {expected}", judged.len());
+    assert_eq!(passed, judged.len(), "{cell}: {} of {} lines pass", passed, judged.len());
+    assert!(text.contains("result     pass"), "the oracle misses on {cell}");
+    text
+}
+
+#[test]
+fn dfrtp_1_worker_agrees_with_the_oracle() {
+    held_to_the_oracle("dfrtp_1", 12);
+}
+
+#[test]
+fn dfbbp_1_worker_agrees_with_the_oracle() {
+    let report = held_to_the_oracle("dfbbp_1", 20);
+
+    // clear and preset both active hold Q high
+    let both: Vec<&str> = report.lines().filter(|line| line.contains("&!RESET_B&!SET_B&Q ") && line.contains(" Q ")).collect();
+    assert_eq!(both.len(), 4, "found {both:?}");
+    assert!(both.iter().all(|line| line.contains(" vdd ")), "found {both:?}");
 }
