@@ -1087,5 +1087,9 @@ mod tests {
         let mut other = plan.clone();
         other.nodes.complement = "a_1092_183#".to_string();
         assert_ne!(other.key_lines(), lines, "a changed node kept the key lines");
+        assert!(lines.iter().any(|l| l == "ramp SCE from !CLK&!D&!Q&!SCD&!SCE"), "found {lines:?}");
+        let mut other = plan.clone();
+        other.ramps[0] = 1;
+        assert_ne!(other.key_lines(), lines, "a changed ramp state kept the key lines");
     }
 }
