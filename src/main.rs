@@ -221,7 +221,8 @@ fn run() -> Result<()> {
         }
         Command::Header { kit, corner } => header(&root, &build, &kit, &corner),
         Command::Assemble { kit } => {
-            for path in assemble::run(&root, &build, &kit)? {
+            let gate = |kit: &Kit, corner: &foldleak::kit::kit::Corner, library: &Path| design::gate(&root, &build, kit, corner, library);
+            for path in assemble::run(&root, &build, &kit, &gate)? {
                 println!("{}", path.display());
             }
             println!("{}", Kit::load(&root, &kit)?.missing_text());

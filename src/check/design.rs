@@ -1206,6 +1206,35 @@ fn check_written(root: &Path, build: &Path, kit: &Kit, corner: &str, library_fil
     Ok(result)
 }
 
+/// The design check as the gate of a corner's written library: the design is
+/// mapped onto it and held to the flattened op at every vector. A miss gives the
+/// reason that leaves the corner out, with its worst vector.
+pub fn gate(root: &Path, build: &Path, kit: &Kit, corner: &Corner, library_file: &Path) -> Result<Option<String>> {
+    let mapped = read_mapping(build, &kit.name, &corner.name)?;
+    let folder = build.join("design").join(&kit.name).join(&corner.name);
+    let (netlist_path, _) = map(root, kit, library_file, &mapped.dont_use, &folder)?;
+    let vectors = read_table(&root.join(VECTORS))?;
+    let result = check_corner(kit, corner, &netlist_path, library_file, &vectors, &folder.join("gate"))?;
+    if result.pass() {
+        return Ok(None);
+    }
+    let program = program_on_path("ngspice")?;
+    let version = oracle::ngspice_version(&program)?;
+    let release = version.split_whitespace().find(|word| word.starts_with("ngspice-")).unwrap_or("ngspice").to_string();
+    let missed: Vec<String> = result
+        .vectors
+        .iter()
+        .filter(|vector| !vector.pass)
+        .map(|vector| format!("{} {:.3} % of the op and {:.1} % of the smallest instance", vector.vector, vector.error * 100.0, vector.share * 100.0))
+        .collect();
+    Ok(Some(format!(
+        "left out: its written library misses the design check's {} % bounds ({}) (foldleak {} design, {release})",
+        BOUND * 100.0,
+        missed.join(", "),
+        env!("CARGO_PKG_VERSION")
+    )))
+}
+
 /// The lines that open one corner of the design and power reports.
 pub fn corner_head(text: &mut String, corner: &str, library: &Path, netlist: &Path, left_out: &str, mapping: &str) {
     writeln!(text).unwrap();

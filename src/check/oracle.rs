@@ -364,10 +364,15 @@ pub struct Storage {
     /// Nodes at the stored value (true) and at its complement (false).
     pub nodes: Vec<(String, bool)>,
     /// Nodes of a flip-flop's master latch, and the clock that makes it hold the
-    /// stored value. While the clock is low the master follows the data, and a
-    /// nodeset against the data sent sky130 sdfxtp_1 into gmin stepping.
+    /// stored value. While the clock is low the master follows the data: a
+    /// nodeset against the data sent sky130 sdfxtp_1 into gmin stepping, and none
+    /// at all sent sg13g2 dfrbpq_1 there at typ_1p20V_25C.
     pub master: Vec<(String, bool)>,
     pub clock: Option<crate::logic::Expr>,
+    /// The flip-flop's next state, which the open master follows, and the clear and
+    /// preset under which it follows neither.
+    pub next_state: Option<crate::logic::Expr>,
+    pub forcing: Vec<crate::logic::Expr>,
 }
 
 /// States as the oracle enumerates them, in its own pin order. A three-state output
@@ -388,7 +393,14 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
         Some([node, complement]) => vec![(node, true), (complement, false)],
         None => Vec::new(),
     };
-    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock };
+    let group = cell.storage.first().filter(|group| group.kind == "ff");
+    let expression = |name: &str| -> Result<Option<crate::logic::Expr>> {
+        let text = group.and_then(|group| group.attributes.iter().find(|(key, _)| key == name)).map(|(_, value)| value);
+        text.map(|text| parse(text).map_err(|e| Error::Kit(format!("{}: {name}: {e}", cell.name)))).transpose()
+    };
+    let next_state = expression("next_state")?;
+    let forcing: Vec<crate::logic::Expr> = [expression("clear")?, expression("preset")?].into_iter().flatten().collect();
+    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock, next_state, forcing };
     Ok((states, Some(storage)))
 }
 
@@ -597,10 +609,20 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
                     Some(clock) => clock.eval(&values).map_err(|e| fail(e.to_string()))?,
                     None => false,
                 };
-                let master = if holds { storage.master.as_slice() } else { &[] };
+                let mut forced = false;
+                for expression in &storage.forcing {
+                    forced |= expression.eval(&values).map_err(|e| fail(e.to_string()))?;
+                }
+                let master_value = match (&storage.next_state, holds) {
+                    (_, true) => Some(stored),
+                    (Some(next), false) if !forced => Some(next.eval(&values).map_err(|e| fail(e.to_string()))?),
+                    _ => None,
+                };
                 write!(instance, "\n.nodeset").unwrap();
-                for (net, at_q) in storage.nodes.iter().chain(master) {
-                    let volts = if stored == *at_q { corner.vdd } else { 0.0 };
+                let levels = storage.nodes.iter().map(|(net, at_q)| (net, stored == *at_q));
+                let master_levels = storage.master.iter().filter_map(|(net, at_q)| master_value.map(|value| (net, value == *at_q)));
+                for (net, high) in levels.chain(master_levels) {
+                    let volts = if high { corner.vdd } else { 0.0 };
                     write!(instance, " v(x{index}.{})={volts}", net.to_ascii_lowercase()).unwrap();
                 }
 
@@ -1645,7 +1667,7 @@ mod tests {
     }
 
     #[test]
-    fn storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds() {
+    fn storage_deck_drives_no_output_and_sets_the_master_at_what_it_holds_or_follows() {
         let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
         let corner = kit.corner("tt_025C_1v80").unwrap();
         let cell = kit_cell(&kit, "sky130_fd_sc_hd__sdfxtp_1");
@@ -1658,10 +1680,15 @@ mod tests {
             let prefix = format!(".nodeset v(x{index}.");
             deck.text.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no nodeset for {when}")).to_string()
         };
-        // clock low: the slave alone, at Q high
+        // clock low: the slave at Q high, the open master at its next state, D low
         let low = nodeset("!CLK&!D&!SCD&!SCE&Q");
         assert!(low.contains(".a_1349_413#)=1.8") && low.contains(".a_1520_315#)=0"), "found {low}");
-        assert!(!low.contains("a_1092_183#"), "the following master is set: {low}");
+        assert!(low.contains(".a_1092_183#)=0") && low.contains(".a_933_413#)=1.8"), "the master is not at D low: {low}");
+        // the scan input is the next state while SCE is high, in both orders of D and SCD
+        let scan = nodeset("!CLK&!D&SCD&SCE&!Q");
+        assert!(scan.contains(".a_1092_183#)=1.8") && scan.contains(".a_1349_413#)=0"), "the master is not at SCD high: {scan}");
+        let scan = nodeset("!CLK&D&!SCD&SCE&Q");
+        assert!(scan.contains(".a_1092_183#)=0") && scan.contains(".a_1349_413#)=1.8"), "the master is not at SCD low: {scan}");
         // clock high: the master as well, at Q low
         let high = nodeset("CLK&!D&!SCD&!SCE&!Q");
         assert!(high.contains(".a_1092_183#)=0") && high.contains(".a_933_413#)=1.8"), "found {high}");

@@ -373,6 +373,7 @@ pub fn check(root: &Path, kit: &str, cell: &str, committed: Option<&Path>) -> Re
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::assemble::final_verdict_path;
     use crate::worker::extremes::extremes;
     use crate::worker::results::{Resolve, StateResult};
 
@@ -444,8 +445,9 @@ mod tests {
             })
             .collect();
         let verdict = serde_json::json!({ "kit": KIT, "corners": corners, "pending": [] });
-        fs::create_dir_all(root.join("build/compare")).unwrap();
-        fs::write(verdict_path(&root.join("build"), KIT), verdict.to_string()).unwrap();
+        let path = final_verdict_path(&root.join("build"), KIT);
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(path, verdict.to_string()).unwrap();
         for corner in 0..CORNERS.len() {
             write_record(root, corner, &results(corner, CELL));
         }
@@ -592,9 +594,9 @@ mod tests {
         let folder = all_written();
         let err = gather(folder.path(), KIT, "nand5_1").unwrap_err().to_string();
         assert!(err.contains("nand5_1 is not in kits/sg13g2_stdcell/kit.toml"), "found: {err}");
-        fs::remove_file(verdict_path(&folder.path().join("build"), KIT)).unwrap();
+        fs::remove_file(final_verdict_path(&folder.path().join("build"), KIT)).unwrap();
         let err = gather(folder.path(), KIT, CELL).unwrap_err().to_string();
-        assert!(err.contains("the kit comparison must run first"), "found: {err}");
+        assert!(err.contains("the kit comparison and assembly must run first"), "found: {err}");
         assert!(gather(folder.path(), "nokit", CELL).is_err());
     }
 

@@ -809,7 +809,7 @@ mod tests {
         assert_eq!(kit.mapping.inverter, ["inv_1", "inv_2", "inv_4"]);
         // the specification's cells first, then each candidate once
         assert_eq!(&kit.cells[..8], ["nand4_1", "mux4_1", "ebufn_2", "dlxtp_1", "sdfxtp_1", "buf_8", "inv_1", "nand2_1"]);
-        assert_eq!(&kit.cells[8..], ["inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "nor2_1", "and2_1", "or2_1"]);
+        assert_eq!(&kit.cells[8..], ["inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "nor2_1", "and2_1", "or2_1", "dfxtp_1"]);
 
         let kit = Kit::load(&root(), "sg13g2_stdcell").unwrap();
         assert_eq!(kit.reference, ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]);
@@ -872,7 +872,7 @@ mod tests {
             ("\"typ_1p20V_25C\", \"slow", "\"typ_1p20V_99C\", \"slow", "reference corner 'typ_1p20V_99C'"),
             ("buffer    = [\"buf_1\",", "buffer    = [\"buf_x\",", "mapping buffer buf_x has no drive strength"),
             ("gate      = [\"nand2_1\", \"nor2_1\", \"and2_1\", \"or2_1\"]", "gate      = []", "mapping lists no two-input gate"),
-            ("flip_flop = []", "flip_flop = \"dfrbp_1\"", "kit.toml"),
+            ("flip_flop = [\"dfrbpq_1\"]", "flip_flop = \"dfrbpq_1\"", "kit.toml"),
             ("_{corner}.lib", "_typ.lib", "has no {corner}"),
         ];
         for (from, to, expected) in cases {
@@ -1032,7 +1032,11 @@ mod tests {
                 compared.push(format!("{cell}{}", if written.master.is_some() { " with master" } else { "" }));
             }
         }
-        assert_eq!(compared, ["dlxtp_1", "sdfxtp_1 with master", "dlhq_1"], "compared {compared:?}");
+        assert_eq!(
+            compared,
+            ["dfbbp_1 with master", "dfrtp_1 with master", "dlxtp_1", "sdfxtp_1 with master", "dfrbp_1 with master", "dlhq_1"],
+            "compared {compared:?}"
+        );
     }
 
     // Each pair below was read off the netlist and set against one ngspice-45

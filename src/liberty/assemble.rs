@@ -6,7 +6,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 
 use crate::check::compare::verdict_path;
 use crate::error::{io, Error, Result};
@@ -17,7 +17,7 @@ use crate::worker::results::Results;
 
 // ---- verdict as read ----
 
-#[derive(Debug, Deserialize)]
+#[derive(Debug, Clone, Deserialize, Serialize)]
 pub struct CornerVerdict {
     pub name: String,
     pub written: Vec<String>,
@@ -25,24 +25,33 @@ pub struct CornerVerdict {
     pub mapping: Option<Chosen>,
 }
 
-#[derive(Debug, Deserialize)]
+#[derive(Debug, Clone, Deserialize, Serialize)]
 pub struct PendingRow {
     pub row: String,
     pub reason: String,
 }
 
-/// The part of build/compare/KIT.json that the libraries and datasheets follow.
-#[derive(Debug, Deserialize)]
+/// The part of the verdict that the libraries, checks and datasheets follow.
+#[derive(Debug, Clone, Deserialize, Serialize)]
 pub struct Verdict {
     pub kit: String,
     pub corners: Vec<CornerVerdict>,
     pub pending: Vec<PendingRow>,
 }
 
+/// The verdict as `foldleak assemble` left it: the kit comparison's, with every
+/// corner that the gate left out. The checks and datasheets read this one.
 pub fn read_verdict(build: &Path, kit: &str) -> Result<Verdict> {
-    let path = verdict_path(build, kit);
-    let text = fs::read_to_string(&path)
-        .map_err(|e| Error::Check(format!("{}: {e}; the kit comparison must run first (make)", path.display())))?;
+    read_from(&final_verdict_path(build, kit), kit)
+}
+
+pub fn final_verdict_path(build: &Path, kit: &str) -> PathBuf {
+    build.join("lib").join(kit).join("verdict.json")
+}
+
+fn read_from(path: &Path, kit: &str) -> Result<Verdict> {
+    let text = fs::read_to_string(path)
+        .map_err(|e| Error::Check(format!("{}: {e}; the kit comparison and assembly must run first (make)", path.display())))?;
     let verdict: Verdict =
         serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: not a verdict: {e}", path.display())))?;
     if verdict.kit != kit {
@@ -115,24 +124,32 @@ pub fn header_text(build: &Path, kit: &Kit, corner: &Corner, cells: &[String]) -
 /// Writes the library of every corner that the verdict writes cells at, removes the
 /// library of every other corner, and lists the written corners in written.txt. The signoff
 /// configuration and the pending list must agree with the verdict.
-pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
+/// A check that a corner's written library must pass before it is published. It
+/// gives the reason when the corner is to be left out.
+pub type Gate<'a> = &'a dyn Fn(&Kit, &Corner, &Path) -> Result<Option<String>>;
+
+pub fn run(root: &Path, build: &Path, kit_name: &str, gate: Gate) -> Result<Vec<PathBuf>> {
     let kit = Kit::load(root, kit_name)?;
-    let verdict = read_verdict(build, &kit.name)?;
     let verdict_path = verdict_path(build, &kit.name);
+    let mut verdict = read_from(&verdict_path, &kit.name)?;
 
     let mut written = Vec::new();
     let mut corners = String::new();
+    let mut gated = Vec::new();
     for corner in &kit.corners {
         let judged = verdict
             .corners
-            .iter()
+            .iter_mut()
             .find(|c| c.name == corner.name)
             .ok_or_else(|| Error::Check(format!("{} has no corner {}", verdict_path.display(), corner.name)))?;
         let path = library_path(build, &kit.name, &corner.name);
-        if judged.written.is_empty() {
-            if path.exists() {
-                fs::remove_file(&path).map_err(io(&path))?;
+        let mapping = mapping_path(build, &kit.name, &corner.name);
+        for stale in [&path, &mapping] {
+            if stale.exists() {
+                fs::remove_file(stale).map_err(io(stale))?;
             }
+        }
+        if judged.written.is_empty() {
             continue;
         }
         for cell in &judged.written {
@@ -154,10 +171,25 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
             .mapping
             .as_ref()
             .ok_or_else(|| Error::Check(format!("{} writes corner {} with no mapping cells", verdict_path.display(), corner.name)))?;
-        write_atomic(&mapping_path(build, &kit.name, &corner.name), &mapping_text(&kit, chosen))?;
+        write_atomic(&mapping, &mapping_text(&kit, chosen))?;
+
+        // the gate leaves out a corner whose written library misses it
+        if let Some(reason) = gate(&kit, corner, &path)? {
+            fs::remove_file(&path).map_err(io(&path))?;
+            fs::remove_file(&mapping).map_err(io(&mapping))?;
+            judged.written.clear();
+            judged.mapping = None;
+            judged.left_out = Some(reason.clone());
+            gated.push(PendingRow { row: format!("{}:liberty:{}/present", kit.name, corner.name), reason });
+            continue;
+        }
         written.push(path);
         corners.push_str(&format!("{}\n", corner.name));
     }
+    // a gated corner stands as one row, as a corner that the verdict leaves out does
+    let gated_corners: BTreeSet<String> = gated.iter().filter_map(|row| row_corner(&kit.name, &row.row).map(str::to_string)).collect();
+    verdict.pending.retain(|row| row_corner(&kit.name, &row.row).is_none_or(|corner| !gated_corners.contains(corner)));
+    verdict.pending.extend(gated);
 
     // Corners added from TEMPS are written or left out by the same verdict, but only
     // the locked corners are held to the signoff configuration and pending list.
@@ -179,6 +211,8 @@ pub fn run(root: &Path, build: &Path, kit_name: &str) -> Result<Vec<PathBuf>> {
     }
     agree(root, &kit.name, &locked, &rows)?;
 
+    let text = serde_json::to_string_pretty(&verdict).map_err(|e| Error::Check(format!("verdict of {}: {e}", kit.name)))?;
+    write_atomic(&final_verdict_path(build, &kit.name), &text)?;
     write_atomic(&written_list_path(build, &kit.name), &corners)?;
     Ok(written)
 }

@@ -487,8 +487,8 @@ mod tests {
         let kit_median = verdict.kit_median.unwrap();
         assert!((kit_median - 0.1).abs() < 1e-9, "kit median found {kit_median}, expected 0.1");
         // per corner: nand4_1 16, mux4_1 64, ebufn_2 2 enabled and 2 floating, dlhq_1 6, buf_8 2, inv_1 2, nand2_1 4,
-        // and the mapping candidates inv_2 2, inv_4 2, buf_1 2, buf_2 2, buf_4 2, nor2_1 4, and2_1 4, or2_1 4
-        assert_eq!(verdict.kit_states, 344, "written reference states: 120 + 104 + 120");
+        // and the mapping candidates inv_2 2, inv_4 2, buf_1 2, buf_2 2, buf_4 2, nor2_1 4, and2_1 4, or2_1 4, dfrbpq_1 12
+        assert_eq!(verdict.kit_states, 380, "written reference states: 132 + 116 + 132");
 
         let rows: Vec<&str> = verdict.pending.iter().map(|row| row.row.as_str()).collect();
         assert_eq!(
@@ -511,13 +511,13 @@ mod tests {
         let typ_125 = json["corners"].as_array().unwrap().iter().find(|c| c["name"] == "typ_1p20V_125C").unwrap();
         assert_eq!(
             typ_125["written"],
-            serde_json::json!(["mux4_1", "ebufn_2", "dlhq_1", "buf_8", "inv_1", "nand2_1", "inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "nor2_1", "and2_1", "or2_1"])
+            serde_json::json!(["mux4_1", "ebufn_2", "dlhq_1", "buf_8", "inv_1", "nand2_1", "inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "nor2_1", "and2_1", "or2_1", "dfrbpq_1"])
         );
-        assert_eq!(typ_125["mapping"], serde_json::json!({"inverter": "inv_1", "buffer": "buf_1", "gate": "nand2_1", "flip_flop": null}));
+        assert_eq!(typ_125["mapping"], serde_json::json!({"inverter": "inv_1", "buffer": "buf_1", "gate": "nand2_1", "flip_flop": "dfrbpq_1"}));
         assert_eq!(json["pending"][0]["row"], "sg13g2_stdcell:liberty:sg13g2_nand4_1/typ_1p20V_125C/present");
 
         let report = fs::read_to_string(&text_path).unwrap();
-        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1   344", "0.2 to   0.3    16", "5. Left out", "sg13g2_stdcell has no sdfxtp_1", "typ_1p20V_125C   inverter inv_1, buffer buf_1, two-input gate nand2_1, no flip-flop, so registers cannot be mapped"] {
+        for word in ["foldleak 0.1.0 compare, ngspice-45", "kit median error 10.0 %", "60.0 % (1.600)", "0.0 to   0.1   380", "0.2 to   0.3    16", "5. Left out", "sg13g2_stdcell has no sdfxtp_1", "typ_1p20V_125C   inverter inv_1, buffer buf_1, two-input gate nand2_1, flip-flop dfrbpq_1"] {
             assert!(report.contains(word), "report lacks '{word}':\n{report}");
         }
     }

@@ -13,10 +13,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use serde::Deserialize;
 
 use crate::error::{io, Error, Result};
 use crate::kit::kit::{Circuit, Kit, MissingDevice, ReferenceDevice};
+use crate::liberty::assemble::read_verdict;
 use crate::liberty::write::cell_leakage_w;
 use crate::study::audit::netlist_scale;
 use crate::worker::cache::program_on_path;
@@ -262,25 +262,8 @@ pub fn agree_open(kit: &str, open: &BTreeMap<String, Vec<String>>, listed: &BTre
 
 // ---- kit comparison's verdict ----
 
-#[derive(Debug, Deserialize)]
-struct CornerVerdict {
-    name: String,
-    written: Vec<String>,
-}
-
-#[derive(Debug, Deserialize)]
-struct Verdict {
-    kit: String,
-    corners: Vec<CornerVerdict>,
-}
-
 fn written_cells(build: &Path, kit: &str) -> Result<BTreeMap<String, Vec<String>>> {
-    let path = build.join("compare").join(format!("{kit}.json"));
-    let text = fs::read_to_string(&path).map_err(io(&path))?;
-    let verdict: Verdict = serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: {e}", path.display())))?;
-    if verdict.kit != kit {
-        return Err(Error::Check(format!("{} holds kit {}", path.display(), verdict.kit)));
-    }
+    let verdict = read_verdict(build, kit)?;
     Ok(verdict.corners.into_iter().map(|c| (c.name, c.written)).collect())
 }
 

@@ -17,7 +17,19 @@ The leave-out rules are listed below in the order they are applied.
 1. A cell that misses at a reference corner is left out of that corner.
 2. A reference corner whose remaining cells miss, or that has none left, is left out whole.
 3. An unshipped corner is written for a cell only when the cell passes at every reference corner that shares its process or its temperature, and at the reference corners of the nearest reference temperature on each side of its own (one side only beyond the range), so that a corner between 25 C and 125 C is never written from its 25 C figure alone. On sg13g2 an added 85 C corner therefore needs typ_1p20V_25C and slow_1p08V_125C. A corner that shares neither its process nor its temperature with any reference corner fails the comparison.
-4. A corner whose written cells lack the inverter, the buffer or the two-input gate of `[mapping]` is left out whole, because ABC cannot map a design onto it.
+4. Each corner takes the smallest drive that it writes of each function of `[mapping]`, equal drives in the order given. A corner without an inverter, a buffer or a two-input gate is left out whole, because ABC cannot map a design onto it. A corner without a flip-flop is written, and its mapping report says that registers cannot be mapped.
+5. `foldleak assemble` writes each remaining corner's library and holds it to the design check of section 6.4 before it is published. A library that misses it is removed and the corner is left out whole with the check's figures.
+
+The mapping candidates are characterised at every corner with the cells of `kit.toml`, and are listed below.
+
+| Function       | sky130_fd_sc_hd                    | sg13g2_stdcell                     |
+|----------------|------------------------------------|------------------------------------|
+| inverter       | inv_1, inv_2, inv_4                | inv_1, inv_2, inv_4                |
+| buffer         | buf_1, buf_2, buf_4, buf_8         | buf_1, buf_2, buf_4, buf_8         |
+| two-input gate | nand2_1, nor2_1, and2_1, or2_1     | nand2_1, nor2_1, and2_1, or2_1     |
+| flip-flop      | dfxtp_1                            | dfrbpq_1 (with reset)              |
+
+The chosen cells of each written corner are given in the comparison's report and in `build/lib/KIT/mapping_CORNER.txt`, which the mapping and design checks read. Every candidate that the corner does not take is passed to `abc` and `dfflibmap` as `-dont_use`.
 
 ## 5.3 Pending rows and reports
 

@@ -38,8 +38,8 @@ The reference devices are listed below with the cells that use each type.
 
 | Device | Channel | Flavour | W (um) | L (um) | W/L | Used by |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13_lv_nmos | n | standard | 1 | 0.13 | 7.692 | nand4_1, mux4_1, ebufn_2, dlhq_1, buf_8, inv_1, nand2_1 |
-| sg13_lv_pmos | p | standard | 1 | 0.13 | 7.692 | nand4_1, mux4_1, ebufn_2, dlhq_1, buf_8, inv_1, nand2_1 |
+| sg13_lv_nmos | n | standard | 1 | 0.13 | 7.692 | nand4_1, mux4_1, ebufn_2, dlhq_1, buf_8, inv_1, nand2_1, inv_2, inv_4, buf_1, buf_2, buf_4, nor2_1, and2_1, or2_1, dfrbpq_1 |
+| sg13_lv_pmos | p | standard | 1 | 0.13 | 7.692 | nand4_1, mux4_1, ebufn_2, dlhq_1, buf_8, inv_1, nand2_1, inv_2, inv_4, buf_1, buf_2, buf_4, nor2_1, and2_1, or2_1, dfrbpq_1 |
 
 ## 3. Device figures
 
@@ -73,6 +73,15 @@ Each cell's circuit type, the Table 2 value for that type and its transistor cou
 | buf_8 | static logic | 11 | 4 | 22 | sg13_lv_nmos, sg13_lv_pmos |
 | inv_1 | static logic | 11 | 2 | 2 | sg13_lv_nmos, sg13_lv_pmos |
 | nand2_1 | static logic | 11 | 4 | 4 | sg13_lv_nmos, sg13_lv_pmos |
+| inv_2 | static logic | 11 | 2 | 4 | sg13_lv_nmos, sg13_lv_pmos |
+| inv_4 | static logic | 11 | 2 | 8 | sg13_lv_nmos, sg13_lv_pmos |
+| buf_1 | static logic | 11 | 4 | 4 | sg13_lv_nmos, sg13_lv_pmos |
+| buf_2 | static logic | 11 | 4 | 6 | sg13_lv_nmos, sg13_lv_pmos |
+| buf_4 | static logic | 11 | 4 | 11 | sg13_lv_nmos, sg13_lv_pmos |
+| nor2_1 | static logic | 11 | 4 | 4 | sg13_lv_nmos, sg13_lv_pmos |
+| and2_1 | static logic | 11 | 6 | 6 | sg13_lv_nmos, sg13_lv_pmos |
+| or2_1 | static logic | 11 | 6 | 6 | sg13_lv_nmos, sg13_lv_pmos |
+| dfrbpq_1 | flip-flop | 1.4 | 32 | 32 | sg13_lv_nmos, sg13_lv_pmos |
 
 k_design of every cell at every corner is given below beside its Table 2 value.
 
@@ -85,6 +94,15 @@ k_design of every cell at every corner is given below beside its Table 2 value.
 | buf_8 | typ_1p20V_m40C | -40 | yes | 1.495e-10 | 1.591e-13 | 42.7 | 11 | 3.88 |  |
 | inv_1 | typ_1p20V_m40C | -40 | yes | 1.359e-11 | 1.591e-13 | 42.7 | 11 | 3.88 |  |
 | nand2_1 | typ_1p20V_m40C | -40 | yes | 2.282e-11 | 1.591e-13 | 35.9 | 11 | 3.26 |  |
+| inv_2 | typ_1p20V_m40C | -40 | yes | 2.718e-11 | 1.591e-13 | 42.7 | 11 | 3.88 |  |
+| inv_4 | typ_1p20V_m40C | -40 | yes | 5.438e-11 | 1.591e-13 | 42.7 | 11 | 3.88 |  |
+| buf_1 | typ_1p20V_m40C | -40 | yes | 2.315e-11 | 1.591e-13 | 36.4 | 11 | 3.31 |  |
+| buf_2 | typ_1p20V_m40C | -40 | yes | 3.883e-11 | 1.591e-13 | 40.7 | 11 | 3.70 |  |
+| buf_4 | typ_1p20V_m40C | -40 | yes | 7.094e-11 | 1.591e-13 | 40.5 | 11 | 3.69 |  |
+| nor2_1 | typ_1p20V_m40C | -40 | yes | 2.317e-11 | 1.591e-13 | 36.4 | 11 | 3.31 |  |
+| and2_1 | typ_1p20V_m40C | -40 | yes | 3.178e-11 | 1.591e-13 | 33.3 | 11 | 3.03 |  |
+| or2_1 | typ_1p20V_m40C | -40 | yes | 2.922e-11 | 1.591e-13 | 30.6 | 11 | 2.78 |  |
+| dfrbpq_1 | typ_1p20V_m40C | -40 | yes | 1.175e-10 | 1.591e-13 | 23.1 | 1.4 | 16.5 |  |
 | nand4_1 | typ_1p20V_25C | 25 | yes | 7.237e-11 | 4.285e-12 | 2.11 | 11 | 0.192 |  |
 | mux4_1 | typ_1p20V_25C | 25 | yes | 3.619e-10 | 4.285e-12 | 3.25 | 4.3 | 0.756 |  |
 | ebufn_2 | typ_1p20V_25C | 25 | yes | 2.027e-10 | 4.285e-12 | 3.94 | 11 | 0.358 |  |
@@ -92,6 +110,15 @@ k_design of every cell at every corner is given below beside its Table 2 value.
 | buf_8 | typ_1p20V_25C | 25 | yes | 5.512e-10 | 4.285e-12 | 5.85 | 11 | 0.532 |  |
 | inv_1 | typ_1p20V_25C | 25 | yes | 5.008e-11 | 4.285e-12 | 5.84 | 11 | 0.531 |  |
 | nand2_1 | typ_1p20V_25C | 25 | yes | 6.448e-11 | 4.285e-12 | 3.76 | 11 | 0.342 |  |
+| inv_2 | typ_1p20V_25C | 25 | yes | 1.002e-10 | 4.285e-12 | 5.85 | 11 | 0.531 |  |
+| inv_4 | typ_1p20V_25C | 25 | yes | 2.004e-10 | 4.285e-12 | 5.85 | 11 | 0.532 |  |
+| buf_1 | typ_1p20V_25C | 25 | yes | 8.714e-11 | 4.285e-12 | 5.08 | 11 | 0.462 |  |
+| buf_2 | typ_1p20V_25C | 25 | yes | 1.441e-10 | 4.285e-12 | 5.61 | 11 | 0.510 |  |
+| buf_4 | typ_1p20V_25C | 25 | yes | 2.678e-10 | 4.285e-12 | 5.68 | 11 | 0.517 |  |
+| nor2_1 | typ_1p20V_25C | 25 | yes | 6.586e-11 | 4.285e-12 | 3.84 | 11 | 0.349 |  |
+| and2_1 | typ_1p20V_25C | 25 | yes | 1.090e-10 | 4.285e-12 | 4.24 | 11 | 0.386 |  |
+| or2_1 | typ_1p20V_25C | 25 | yes | 9.011e-11 | 4.285e-12 | 3.50 | 11 | 0.319 |  |
+| dfrbpq_1 | typ_1p20V_25C | 25 | yes | 3.950e-10 | 4.285e-12 | 2.88 | 1.4 | 2.06 |  |
 | nand4_1 | typ_1p20V_125C | 125 | yes | 1.201e-9 | 2.729e-10 | 0.550 | 11 | 0.0500 |  |
 | mux4_1 | typ_1p20V_125C | 125 | yes | 1.335e-8 | 2.729e-10 | 1.88 | 4.3 | 0.437 |  |
 | ebufn_2 | typ_1p20V_125C | 125 | yes | 6.923e-9 | 2.729e-10 | 2.11 | 11 | 0.192 |  |
@@ -99,6 +126,15 @@ k_design of every cell at every corner is given below beside its Table 2 value.
 | buf_8 | typ_1p20V_125C | 125 | yes | 2.228e-8 | 2.729e-10 | 3.71 | 11 | 0.337 |  |
 | inv_1 | typ_1p20V_125C | 125 | yes | 2.025e-9 | 2.729e-10 | 3.71 | 11 | 0.337 |  |
 | nand2_1 | typ_1p20V_125C | 125 | yes | 2.083e-9 | 2.729e-10 | 1.91 | 11 | 0.173 |  |
+| inv_2 | typ_1p20V_125C | 125 | yes | 4.050e-9 | 2.729e-10 | 3.71 | 11 | 0.337 |  |
+| inv_4 | typ_1p20V_125C | 125 | yes | 8.100e-9 | 2.729e-10 | 3.71 | 11 | 0.337 |  |
+| buf_1 | typ_1p20V_125C | 125 | yes | 3.539e-9 | 2.729e-10 | 3.24 | 11 | 0.295 |  |
+| buf_2 | typ_1p20V_125C | 125 | yes | 5.839e-9 | 2.729e-10 | 3.57 | 11 | 0.324 |  |
+| buf_4 | typ_1p20V_125C | 125 | yes | 1.091e-8 | 2.729e-10 | 3.63 | 11 | 0.330 |  |
+| nor2_1 | typ_1p20V_125C | 125 | yes | 2.259e-9 | 2.729e-10 | 2.07 | 11 | 0.188 |  |
+| and2_1 | typ_1p20V_125C | 125 | yes | 4.119e-9 | 2.729e-10 | 2.52 | 11 | 0.229 |  |
+| or2_1 | typ_1p20V_125C | 125 | yes | 3.265e-9 | 2.729e-10 | 1.99 | 11 | 0.181 |  |
+| dfrbpq_1 | typ_1p20V_125C | 125 | yes | 1.480e-8 | 2.729e-10 | 1.69 | 1.4 | 1.21 |  |
 | nand4_1 | typ_1p20V_150C | 150 | yes | 2.748e-9 | 6.456e-10 | 0.532 | 11 | 0.0484 | extrapolated |
 | mux4_1 | typ_1p20V_150C | 150 | yes | 3.257e-8 | 6.456e-10 | 1.94 | 4.3 | 0.451 | extrapolated |
 | ebufn_2 | typ_1p20V_150C | 150 | yes | 1.652e-8 | 6.456e-10 | 2.13 | 11 | 0.194 | extrapolated |
@@ -106,6 +142,15 @@ k_design of every cell at every corner is given below beside its Table 2 value.
 | buf_8 | typ_1p20V_150C | 150 | yes | 5.264e-8 | 6.456e-10 | 3.71 | 11 | 0.337 | extrapolated |
 | inv_1 | typ_1p20V_150C | 150 | yes | 4.785e-9 | 6.456e-10 | 3.71 | 11 | 0.337 | extrapolated |
 | nand2_1 | typ_1p20V_150C | 150 | yes | 4.897e-9 | 6.456e-10 | 1.90 | 11 | 0.172 | extrapolated |
+| inv_2 | typ_1p20V_150C | 150 | yes | 9.569e-9 | 6.456e-10 | 3.71 | 11 | 0.337 | extrapolated |
+| inv_4 | typ_1p20V_150C | 150 | yes | 1.914e-8 | 6.456e-10 | 3.71 | 11 | 0.337 | extrapolated |
+| buf_1 | typ_1p20V_150C | 150 | yes | 8.356e-9 | 6.456e-10 | 3.24 | 11 | 0.294 | extrapolated |
+| buf_2 | typ_1p20V_150C | 150 | yes | 1.380e-8 | 6.456e-10 | 3.56 | 11 | 0.324 | extrapolated |
+| buf_4 | typ_1p20V_150C | 150 | yes | 2.577e-8 | 6.456e-10 | 3.63 | 11 | 0.330 | extrapolated |
+| nor2_1 | typ_1p20V_150C | 150 | yes | 5.545e-9 | 6.456e-10 | 2.15 | 11 | 0.195 | extrapolated |
+| and2_1 | typ_1p20V_150C | 150 | yes | 9.742e-9 | 6.456e-10 | 2.51 | 11 | 0.229 | extrapolated |
+| or2_1 | typ_1p20V_150C | 150 | yes | 7.820e-9 | 6.456e-10 | 2.02 | 11 | 0.184 | extrapolated |
+| dfrbpq_1 | typ_1p20V_150C | 150 | yes | 3.540e-8 | 6.456e-10 | 1.71 | 1.4 | 1.22 | extrapolated |
 | nand4_1 | slow_1p08V_125C | 125 | yes | 1.676e-10 | 3.683e-11 | 0.569 | 11 | 0.0517 |  |
 | mux4_1 | slow_1p08V_125C | 125 | yes | 2.157e-9 | 3.683e-11 | 2.25 | 4.3 | 0.524 |  |
 | ebufn_2 | slow_1p08V_125C | 125 | yes | 1.022e-9 | 3.683e-11 | 2.31 | 11 | 0.210 |  |
@@ -113,6 +158,15 @@ k_design of every cell at every corner is given below beside its Table 2 value.
 | buf_8 | slow_1p08V_125C | 125 | yes | 3.097e-9 | 3.683e-11 | 3.82 | 11 | 0.347 |  |
 | inv_1 | slow_1p08V_125C | 125 | yes | 2.816e-10 | 3.683e-11 | 3.82 | 11 | 0.348 |  |
 | nand2_1 | slow_1p08V_125C | 125 | yes | 2.899e-10 | 3.683e-11 | 1.97 | 11 | 0.179 |  |
+| inv_2 | slow_1p08V_125C | 125 | yes | 5.631e-10 | 3.683e-11 | 3.82 | 11 | 0.347 |  |
+| inv_4 | slow_1p08V_125C | 125 | yes | 1.126e-9 | 3.683e-11 | 3.82 | 11 | 0.347 |  |
+| buf_1 | slow_1p08V_125C | 125 | yes | 4.880e-10 | 3.683e-11 | 3.31 | 11 | 0.301 |  |
+| buf_2 | slow_1p08V_125C | 125 | yes | 8.105e-10 | 3.683e-11 | 3.67 | 11 | 0.333 |  |
+| buf_4 | slow_1p08V_125C | 125 | yes | 1.519e-9 | 3.683e-11 | 3.75 | 11 | 0.341 |  |
+| nor2_1 | slow_1p08V_125C | 125 | yes | 3.758e-10 | 3.683e-11 | 2.55 | 11 | 0.232 |  |
+| and2_1 | slow_1p08V_125C | 125 | yes | 5.833e-10 | 3.683e-11 | 2.64 | 11 | 0.240 |  |
+| or2_1 | slow_1p08V_125C | 125 | yes | 4.790e-10 | 3.683e-11 | 2.17 | 11 | 0.197 |  |
+| dfrbpq_1 | slow_1p08V_125C | 125 | yes | 2.180e-9 | 3.683e-11 | 1.85 | 1.4 | 1.32 |  |
 | nand4_1 | fast_1p32V_m40C | -40 | yes | 1.989e-10 | 2.014e-12 | 12.3 | 11 | 1.12 |  |
 | mux4_1 | fast_1p32V_m40C | -40 | yes | 7.175e-10 | 2.014e-12 | 13.7 | 4.3 | 3.19 |  |
 | ebufn_2 | fast_1p32V_m40C | -40 | yes | 4.256e-10 | 2.014e-12 | 17.6 | 11 | 1.60 |  |
@@ -120,6 +174,15 @@ k_design of every cell at every corner is given below beside its Table 2 value.
 | buf_8 | fast_1p32V_m40C | -40 | yes | 9.633e-10 | 2.014e-12 | 21.7 | 11 | 1.98 |  |
 | inv_1 | fast_1p32V_m40C | -40 | yes | 8.709e-11 | 2.014e-12 | 21.6 | 11 | 1.97 |  |
 | nand2_1 | fast_1p32V_m40C | -40 | yes | 1.363e-10 | 2.014e-12 | 16.9 | 11 | 1.54 |  |
+| inv_2 | fast_1p32V_m40C | -40 | yes | 1.748e-10 | 2.014e-12 | 21.7 | 11 | 1.97 |  |
+| inv_4 | fast_1p32V_m40C | -40 | yes | 3.501e-10 | 2.014e-12 | 21.7 | 11 | 1.98 |  |
+| buf_1 | fast_1p32V_m40C | -40 | yes | 1.488e-10 | 2.014e-12 | 18.5 | 11 | 1.68 |  |
+| buf_2 | fast_1p32V_m40C | -40 | yes | 2.494e-10 | 2.014e-12 | 20.6 | 11 | 1.88 |  |
+| buf_4 | fast_1p32V_m40C | -40 | yes | 4.565e-10 | 2.014e-12 | 20.6 | 11 | 1.87 |  |
+| nor2_1 | fast_1p32V_m40C | -40 | yes | 1.467e-10 | 2.014e-12 | 18.2 | 11 | 1.66 |  |
+| and2_1 | fast_1p32V_m40C | -40 | yes | 2.095e-10 | 2.014e-12 | 17.3 | 11 | 1.58 |  |
+| or2_1 | fast_1p32V_m40C | -40 | yes | 1.743e-10 | 2.014e-12 | 14.4 | 11 | 1.31 |  |
+| dfrbpq_1 | fast_1p32V_m40C | -40 | yes | 7.658e-10 | 2.014e-12 | 11.9 | 1.4 | 8.49 |  |
 
 ## 5. Stack factors
 

@@ -38,12 +38,12 @@ The reference devices are listed below with the cells that use each type.
 
 | Device | Channel | Flavour | W (um) | L (um) | W/L | Used by |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_pr__nfet_01v8 | n | standard | 1 | 0.15 | 6.667 | nand4_1, mux4_1, ebufn_2, dlxtp_1, sdfxtp_1, buf_8, inv_1, nand2_1 |
+| sky130_fd_pr__nfet_01v8 | n | standard | 1 | 0.15 | 6.667 | nand4_1, mux4_1, ebufn_2, dlxtp_1, sdfxtp_1, buf_8, inv_1, nand2_1, inv_2, inv_4, buf_1, buf_2, buf_4, nor2_1, and2_1, or2_1, dfxtp_1 |
 | sky130_fd_pr__nfet_01v8_lvt | n | lvt | 1 | 0.15 | 6.667 | none |
 | sky130_fd_pr__pfet_01v8 | p | standard | 1 | 0.15 | 6.667 | none |
 | sky130_fd_pr__pfet_01v8_lvt | p | lvt | 1 | 0.15 | 6.667 | none |
-| sky130_fd_pr__pfet_01v8_hvt | p | hvt | 1 | 0.15 | 6.667 | nand4_1, mux4_1, ebufn_2, dlxtp_1, sdfxtp_1, buf_8, inv_1, nand2_1 |
-| sky130_fd_pr__special_nfet_01v8 | n | special | 0.39 | 0.15 | 2.600 | dlxtp_1, sdfxtp_1 |
+| sky130_fd_pr__pfet_01v8_hvt | p | hvt | 1 | 0.15 | 6.667 | nand4_1, mux4_1, ebufn_2, dlxtp_1, sdfxtp_1, buf_8, inv_1, nand2_1, inv_2, inv_4, buf_1, buf_2, buf_4, nor2_1, and2_1, or2_1, dfxtp_1 |
+| sky130_fd_pr__special_nfet_01v8 | n | special | 0.39 | 0.15 | 2.600 | dlxtp_1, sdfxtp_1, dfxtp_1 |
 
 ## 3. Device figures
 
@@ -108,6 +108,15 @@ Each cell's circuit type, the Table 2 value for that type and its transistor cou
 | buf_8 | static logic | 11 | 22 | 22 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
 | inv_1 | static logic | 11 | 2 | 2 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
 | nand2_1 | static logic | 11 | 4 | 4 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| inv_2 | static logic | 11 | 4 | 4 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| inv_4 | static logic | 11 | 8 | 8 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| buf_1 | static logic | 11 | 4 | 4 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| buf_2 | static logic | 11 | 6 | 6 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| buf_4 | static logic | 11 | 10 | 10 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| nor2_1 | static logic | 11 | 4 | 4 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| and2_1 | static logic | 11 | 6 | 6 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| or2_1 | static logic | 11 | 6 | 6 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| dfxtp_1 | flip-flop | 1.4 | 24 | 24 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8 |
 
 k_design of every cell at every corner is given below beside its Table 2 value. A cell whose Liberty is not written at a corner keeps its figures, so that the kits can be compared, and its row gives the reason. The kit comparison's report gives the measured error of every left-out corner and cell.
 
@@ -121,6 +130,15 @@ k_design of every cell at every corner is given below beside its Table 2 value. 
 | buf_8 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 8.356e-12 | 1.140e-13 | 3.33 | 11 | 0.303 |  |
 | inv_1 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 7.597e-13 | 1.140e-13 | 3.33 | 11 | 0.303 |  |
 | nand2_1 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 7.672e-13 | 1.140e-13 | 1.68 | 11 | 0.153 |  |
+| inv_2 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 1.519e-12 | 1.140e-13 | 3.33 | 11 | 0.303 |  |
+| inv_4 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 3.039e-12 | 1.140e-13 | 3.33 | 11 | 0.303 |  |
+| buf_1 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 1.476e-12 | 1.140e-13 | 3.24 | 11 | 0.294 |  |
+| buf_2 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 2.244e-12 | 1.140e-13 | 3.28 | 11 | 0.298 |  |
+| buf_4 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 3.798e-12 | 1.140e-13 | 3.33 | 11 | 0.303 |  |
+| nor2_1 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 7.697e-13 | 1.140e-13 | 1.69 | 11 | 0.153 |  |
+| and2_1 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 2.276e-12 | 1.140e-13 | 3.33 | 11 | 0.303 |  |
+| or2_1 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 1.530e-12 | 1.140e-13 | 2.24 | 11 | 0.203 |  |
+| dfxtp_1 | tt_n40C_1v80 | -40 | no, corner left out by the kit comparison | 8.297e-12 | 7.728e-14 | 4.47 | 1.4 | 3.20 |  |
 | nand4_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 4.418e-13 | 1.297e-13 | 0.426 | 11 | 0.0387 |  |
 | mux4_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 7.877e-12 | 1.297e-13 | 2.34 | 4.3 | 0.543 |  |
 | ebufn_2 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 2.741e-12 | 1.297e-13 | 1.76 | 11 | 0.160 |  |
@@ -129,6 +147,15 @@ k_design of every cell at every corner is given below beside its Table 2 value. 
 | buf_8 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 9.002e-12 | 1.297e-13 | 3.16 | 11 | 0.287 |  |
 | inv_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 8.184e-13 | 1.297e-13 | 3.16 | 11 | 0.287 |  |
 | nand2_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 8.247e-13 | 1.297e-13 | 1.59 | 11 | 0.145 |  |
+| inv_2 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 1.637e-12 | 1.297e-13 | 3.16 | 11 | 0.287 |  |
+| inv_4 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 3.274e-12 | 1.297e-13 | 3.16 | 11 | 0.287 |  |
+| buf_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 1.547e-12 | 1.297e-13 | 2.98 | 11 | 0.271 |  |
+| buf_2 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 2.379e-12 | 1.297e-13 | 3.06 | 11 | 0.278 |  |
+| buf_4 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 4.092e-12 | 1.297e-13 | 3.16 | 11 | 0.287 |  |
+| nor2_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 8.420e-13 | 1.297e-13 | 1.62 | 11 | 0.148 |  |
+| and2_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 2.325e-12 | 1.297e-13 | 2.99 | 11 | 0.272 |  |
+| or2_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 1.648e-12 | 1.297e-13 | 2.12 | 11 | 0.193 |  |
+| dfxtp_1 | tt_025C_1v80 | 25 | no, corner left out by the kit comparison | 8.596e-12 | 9.457e-14 | 3.79 | 1.4 | 2.71 |  |
 | nand4_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 4.061e-12 | 1.561e-12 | 0.325 | 11 | 0.0296 |  |
 | mux4_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 2.827e-11 | 1.561e-12 | 0.697 | 4.3 | 0.162 |  |
 | ebufn_2 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 2.139e-11 | 1.561e-12 | 1.14 | 11 | 0.104 |  |
@@ -137,6 +164,15 @@ k_design of every cell at every corner is given below beside its Table 2 value. 
 | buf_8 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 8.597e-11 | 1.561e-12 | 2.50 | 11 | 0.228 |  |
 | inv_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 7.815e-12 | 1.561e-12 | 2.50 | 11 | 0.228 |  |
 | nand2_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 7.612e-12 | 1.561e-12 | 1.22 | 11 | 0.111 |  |
+| inv_2 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 1.563e-11 | 1.561e-12 | 2.50 | 11 | 0.228 |  |
+| inv_4 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 3.126e-11 | 1.561e-12 | 2.50 | 11 | 0.228 |  |
+| buf_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 1.277e-11 | 1.561e-12 | 2.05 | 11 | 0.186 |  |
+| buf_2 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 2.059e-11 | 1.561e-12 | 2.20 | 11 | 0.200 |  |
+| buf_4 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 3.908e-11 | 1.561e-12 | 2.50 | 11 | 0.228 |  |
+| nor2_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 7.751e-12 | 1.561e-12 | 1.24 | 11 | 0.113 |  |
+| and2_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 1.087e-11 | 1.561e-12 | 1.16 | 11 | 0.105 |  |
+| or2_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 1.169e-11 | 1.561e-12 | 1.25 | 11 | 0.113 |  |
+| dfxtp_1 | tt_100C_1v80 | 100 | no, corner left out by the kit comparison | 4.536e-11 | 1.678e-12 | 1.13 | 1.4 | 0.804 |  |
 | nand4_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 1.542e-11 | 5.509e-12 | 0.350 | 11 | 0.0318 |  |
 | mux4_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 8.834e-11 | 5.509e-12 | 0.617 | 4.3 | 0.143 |  |
 | ebufn_2 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 8.423e-11 | 5.509e-12 | 1.27 | 11 | 0.116 |  |
@@ -145,6 +181,15 @@ k_design of every cell at every corner is given below beside its Table 2 value. 
 | buf_8 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 3.270e-10 | 5.509e-12 | 2.70 | 11 | 0.245 |  |
 | inv_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 2.972e-11 | 5.509e-12 | 2.70 | 11 | 0.245 |  |
 | nand2_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 2.922e-11 | 5.509e-12 | 1.33 | 11 | 0.121 |  |
+| inv_2 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 5.945e-11 | 5.509e-12 | 2.70 | 11 | 0.245 |  |
+| inv_4 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 1.189e-10 | 5.509e-12 | 2.70 | 11 | 0.245 |  |
+| buf_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 5.068e-11 | 5.509e-12 | 2.30 | 11 | 0.209 |  |
+| buf_2 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 7.972e-11 | 5.509e-12 | 2.41 | 11 | 0.219 |  |
+| buf_4 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 1.486e-10 | 5.509e-12 | 2.70 | 11 | 0.245 |  |
+| nor2_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 2.929e-11 | 5.509e-12 | 1.33 | 11 | 0.121 |  |
+| and2_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 4.195e-11 | 5.509e-12 | 1.27 | 11 | 0.115 |  |
+| or2_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 3.755e-11 | 5.509e-12 | 1.14 | 11 | 0.103 |  |
+| dfxtp_1 | tt_125C_1v80 | 125 | no, corner left out by the kit comparison | 1.617e-10 | 5.649e-12 | 1.19 | 1.4 | 0.852 |  |
 | nand4_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 5.723e-11 | 1.913e-11 | 0.374 | 11 | 0.0340 | extrapolated |
 | mux4_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 2.947e-10 | 1.913e-11 | 0.592 | 4.3 | 0.138 | extrapolated |
 | ebufn_2 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 3.214e-10 | 1.913e-11 | 1.40 | 11 | 0.127 | extrapolated |
@@ -153,6 +198,15 @@ k_design of every cell at every corner is given below beside its Table 2 value. 
 | buf_8 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 1.219e-9 | 1.913e-11 | 2.90 | 11 | 0.263 | extrapolated |
 | inv_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 1.108e-10 | 1.913e-11 | 2.90 | 11 | 0.263 | extrapolated |
 | nand2_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 1.097e-10 | 1.913e-11 | 1.43 | 11 | 0.130 | extrapolated |
+| inv_2 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 2.216e-10 | 1.913e-11 | 2.90 | 11 | 0.263 | extrapolated |
+| inv_4 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 4.432e-10 | 1.913e-11 | 2.90 | 11 | 0.263 | extrapolated |
+| buf_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 1.935e-10 | 1.913e-11 | 2.53 | 11 | 0.230 | extrapolated |
+| buf_2 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 3.006e-10 | 1.913e-11 | 2.62 | 11 | 0.238 | extrapolated |
+| buf_4 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 5.540e-10 | 1.913e-11 | 2.90 | 11 | 0.263 | extrapolated |
+| nor2_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 1.093e-10 | 1.913e-11 | 1.43 | 11 | 0.130 | extrapolated |
+| and2_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 1.649e-10 | 1.913e-11 | 1.44 | 11 | 0.131 | extrapolated |
+| or2_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 1.199e-10 | 1.913e-11 | 1.04 | 11 | 0.0949 | extrapolated |
+| dfxtp_1 | tt_150C_1v80 | 150 | no, corner left out by the kit comparison | 5.845e-10 | 1.812e-11 | 1.34 | 1.4 | 0.960 | extrapolated |
 | nand4_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 8.749e-14 | 2.002e-14 | 0.546 | 11 | 0.0497 |  |
 | mux4_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 2.054e-12 | 2.002e-14 | 3.95 | 4.3 | 0.918 |  |
 | ebufn_2 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 5.756e-13 | 2.002e-14 | 2.40 | 11 | 0.218 |  |
@@ -161,6 +215,15 @@ k_design of every cell at every corner is given below beside its Table 2 value. 
 | buf_8 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 1.468e-12 | 2.002e-14 | 3.33 | 11 | 0.303 |  |
 | inv_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 1.335e-13 | 2.002e-14 | 3.33 | 11 | 0.303 |  |
 | nand2_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 1.410e-13 | 2.002e-14 | 1.76 | 11 | 0.160 |  |
+| inv_2 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 2.669e-13 | 2.002e-14 | 3.33 | 11 | 0.303 |  |
+| inv_4 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 5.339e-13 | 2.002e-14 | 3.33 | 11 | 0.303 |  |
+| buf_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 3.232e-13 | 2.002e-14 | 4.04 | 11 | 0.367 |  |
+| buf_2 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 4.470e-13 | 2.002e-14 | 3.72 | 11 | 0.338 |  |
+| buf_4 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 6.675e-13 | 2.002e-14 | 3.33 | 11 | 0.303 |  |
+| nor2_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 1.410e-13 | 2.002e-14 | 1.76 | 11 | 0.160 |  |
+| and2_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 5.094e-13 | 2.002e-14 | 4.24 | 11 | 0.386 |  |
+| or2_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 3.861e-13 | 2.002e-14 | 3.21 | 11 | 0.292 |  |
+| dfxtp_1 | ss_n40C_1v60 | -40 | no, corner left out by the kit comparison | 2.071e-12 | 1.463e-14 | 5.90 | 1.4 | 4.21 |  |
 | nand4_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 1.239e-12 | 3.656e-13 | 0.423 | 11 | 0.0385 |  |
 | mux4_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 1.700e-11 | 3.656e-13 | 1.79 | 4.3 | 0.416 |  |
 | ebufn_2 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 7.481e-12 | 3.656e-13 | 1.71 | 11 | 0.155 |  |
@@ -169,6 +232,15 @@ k_design of every cell at every corner is given below beside its Table 2 value. 
 | buf_8 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 2.676e-11 | 3.656e-13 | 3.33 | 11 | 0.302 |  |
 | inv_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 2.433e-12 | 3.656e-13 | 3.33 | 11 | 0.302 |  |
 | nand2_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 2.441e-12 | 3.656e-13 | 1.67 | 11 | 0.152 |  |
+| inv_2 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 4.866e-12 | 3.656e-13 | 3.33 | 11 | 0.302 |  |
+| inv_4 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 9.732e-12 | 3.656e-13 | 3.33 | 11 | 0.302 |  |
+| buf_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 4.330e-12 | 3.656e-13 | 2.96 | 11 | 0.269 |  |
+| buf_2 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 6.760e-12 | 3.656e-13 | 3.08 | 11 | 0.280 |  |
+| buf_4 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 1.217e-11 | 3.656e-13 | 3.33 | 11 | 0.302 |  |
+| nor2_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 2.469e-12 | 3.656e-13 | 1.69 | 11 | 0.153 |  |
+| and2_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 6.042e-12 | 3.656e-13 | 2.75 | 11 | 0.250 |  |
+| or2_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 3.656e-12 | 3.656e-13 | 1.67 | 11 | 0.151 |  |
+| dfxtp_1 | ff_n40C_1v95 | -40 | no, corner left out by the kit comparison | 2.044e-11 | 2.474e-13 | 3.44 | 1.4 | 2.46 |  |
 
 ## 5. Stack factors
 
