@@ -1,10 +1,11 @@
 // ---------------------------------------------------------------------------
-// logic/mod.rs : Liberty expressions and state enumeration
+// logic/mod.rs : Liberty expressions, states and switch-level levels
 // ---------------------------------------------------------------------------
 
 mod error;
 mod expr;
 mod states;
+pub mod switch;
 
 pub use error::LogicError;
 pub use expr::{parse, parse_when, Expr};
