@@ -11,6 +11,8 @@ pub enum Error {
     Kit(String),
     Deck(String),
     Run { context: String, message: String },
+    /// An op that stepped, or a re-solve that missed its agreement.
+    Solve { context: String, message: String },
     Cache(String),
     Check(String),
     Usage(String),
@@ -22,7 +24,7 @@ impl fmt::Display for Error {
             Error::Io { path, source } => write!(f, "{}: {}", path.display(), source),
             Error::Kit(message) => write!(f, "kit: {message}"),
             Error::Deck(message) => write!(f, "deck: {message}"),
-            Error::Run { context, message } => write!(f, "{context}: {message}"),
+            Error::Run { context, message } | Error::Solve { context, message } => write!(f, "{context}: {message}"),
             Error::Cache(message) => write!(f, "cache: {message}"),
             Error::Check(message) => write!(f, "check: {message}"),
             Error::Usage(message) => write!(f, "usage: {message}"),

@@ -15,7 +15,7 @@ use foldleak::kit::kit::Kit;
 use foldleak::kit::{corners, netlist, stamp};
 use foldleak::liberty::{assemble, write};
 use foldleak::study::{fit, settle, study};
-use foldleak::worker::characterise;
+use foldleak::worker::characterise::{self, Method};
 
 #[derive(Debug, Parser)]
 #[command(name = "foldleak", version, about = "State-dependent leakage characteriser")]
@@ -38,6 +38,9 @@ enum Command {
         corner: String,
         #[arg(long)]
         cell: String,
+        /// Start networks on the cell's nets (taken on its own after a plain run steps)
+        #[arg(long)]
+        start_nets: bool,
     },
     /// Write the library header and footer of one corner
     Header {
@@ -184,6 +187,26 @@ enum Command {
     },
 }
 
+// ---- worker ----
+
+/// The same worker with `--start-nets`, in a process of its own, because a
+/// process holds one ngspice session. The root goes absolute, since the first
+/// worker changed into its run folder.
+fn started_again(root: &Path, kit: &str, corner: &str, cell: &str) -> Result<()> {
+    let program = std::env::current_exe().map_err(|e| Error::Usage(format!("own program: {e}")))?;
+    let status = std::process::Command::new(&program)
+        .arg("characterise")
+        .arg("--root")
+        .arg(root)
+        .args(["--kit", kit, "--corner", corner, "--cell", cell, "--start-nets"])
+        .status()
+        .map_err(io(&program))?;
+    if !status.success() {
+        return Err(Error::Run { context: "characterise --start-nets".to_string(), message: format!("ended with {status}") });
+    }
+    Ok(())
+}
+
 // ---- header ----
 
 /// Writes build/lib/KIT/CORNER/header.lib for every cell of the kit, and the footer.
@@ -204,8 +227,16 @@ fn run() -> Result<()> {
     let root = fs::canonicalize(&cli.root).map_err(io(&cli.root))?;
     let build = root.join("build");
     match cli.command {
-        Command::Characterise { kit, corner, cell } => {
-            let results = characterise::run(&root, &kit, &corner, &cell)?;
+        Command::Characterise { kit, corner, cell, start_nets } => {
+            let method = if start_nets { Method::Started } else { Method::Plain };
+            let results = match characterise::run_with(&root, &kit, &corner, &cell, method) {
+                Err(Error::Solve { context, message }) if method == Method::Plain => {
+                    eprintln!("foldleak: {context}: {message}");
+                    eprintln!("foldleak: {context}: characterised again with start networks on its nets");
+                    return started_again(&root, &kit, &corner, &cell);
+                }
+                other => other?,
+            };
             let low = results.states.iter().map(|s| s.power_w).fold(f64::INFINITY, f64::min);
             let high = results.states.iter().map(|s| s.power_w).fold(0.0, f64::max);
             println!(

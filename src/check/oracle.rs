@@ -14,6 +14,7 @@ use serde::{Deserialize, Serialize};
 use crate::error::{io, Error, Result};
 use crate::kit::kit::{Corner, Kit};
 use crate::liberty::read::{read, Cell};
+use crate::logic::switch;
 use crate::logic::{combinational, parse, parse_when, State, SAMPLE_SEED};
 use crate::spice::trouble;
 use crate::worker::cache::{build_identity, include_closure, program_on_path, write_atomic, Cache, KeyBuilder};
@@ -486,6 +487,21 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
     // driven starts at its logic level by a nodeset
     let three_state = tristate::Output::of(kit_cell)?;
 
+    // Every net that the switch-level levels of a state set starts there, as in
+    // the worker. Latches and flip-flops keep their storage nodesets alone.
+    let started = match (storage, kit_cell.storage.is_empty()) {
+        (None, true) => Some(switch::devices(&subckt.text).map_err(&fail)?),
+        _ => None,
+    };
+    let mut rails = BTreeMap::new();
+    for supply in &kit.supplies {
+        let volts = kit.level(supply, corner)?;
+        if volts != 0.0 && volts != corner.vdd {
+            return Err(fail(format!("supply {} at {volts} V is neither rail", supply.pin)));
+        }
+        rails.insert(supply.pin.clone(), volts == corner.vdd);
+    }
+
     // lines per state
     let mut sources: Vec<Vec<Source>> = Vec::new();
     let mut held: Vec<Vec<Held>> = Vec::new();
@@ -526,6 +542,26 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
             if let tristate::Drive::Open(high) = output.drive(state)? {
                 let volts = if high { corner.vdd } else { 0.0 };
                 write!(instance, "\n.nodeset v(s{index}_{})={volts}", output.pin.to_ascii_lowercase()).unwrap();
+            }
+        }
+        if let Some(devices) = &started {
+            let mut fixed = rails.clone();
+            fixed.extend(state.literals.iter().cloned());
+            let own = three_state.as_ref().map(|output| output.pin.as_str());
+            let mut terms = Vec::new();
+            for (net, high) in switch::levels(devices, &fixed) {
+                if own == Some(net.as_str()) {
+                    continue;
+                }
+                let node = if subckt.ports.contains(&net) {
+                    format!("s{index}_{}", net.to_ascii_lowercase())
+                } else {
+                    format!("x{index}.{}", net.to_ascii_lowercase())
+                };
+                terms.push(format!("v({node})={}", if high { corner.vdd } else { 0.0 }));
+            }
+            if !terms.is_empty() {
+                write!(instance, "\n.nodeset {}", terms.join(" ")).unwrap();
             }
         }
         if let Some(storage) = storage {
@@ -1254,6 +1290,25 @@ mod tests {
             }
         }
         assert_eq!(deck.sources.iter().map(Vec::len).sum::<usize>(), 2 * 6 + 4 * 7, "sources of 2 enabled and 4 held states");
+    }
+
+    #[test]
+    fn combinational_instances_start_at_their_nets_levels() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let corner = kit.corner("ss_n40C_1v60").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__nand4_1");
+        let state = |levels: [bool; 4]| State { literals: pins(&["A", "B", "C", "D"]).into_iter().zip(levels).collect() };
+        let states = [state([false; 4]), state([true, true, true, false]), state([false, false, false, true])];
+        let deck = render(&kit, corner, &cell, &states).unwrap();
+        let nodesets: Vec<&str> = deck.text.lines().filter(|line| line.starts_with(".nodeset")).collect();
+        assert_eq!(
+            nodesets,
+            [
+                ".nodeset v(s0_y)=1.6",
+                ".nodeset v(s1_y)=1.6 v(x1.a_109_47#)=1.6 v(x1.a_193_47#)=1.6 v(x1.a_277_47#)=1.6",
+                ".nodeset v(s2_y)=1.6 v(x2.a_109_47#)=0",
+            ]
+        );
     }
 
     /// Made-up simulated figures of an inverter's two states, 40 and 80 pW.

@@ -72,7 +72,7 @@ pub fn measure(root: &Path, kit_name: &str, corner_name: &str, cell: &str, hold_
     let template_path = job.kit.dir.join("leakage.sp");
     let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
     let text = characterise::render_deck(&job, &template)?;
-    fs::write(run.join("cell.sp"), characterise::prepare_netlist(&job.subckt)).map_err(io(run.join("cell.sp")))?;
+    fs::write(run.join("cell.sp"), characterise::cell_netlist(&job)?).map_err(io(run.join("cell.sp")))?;
     fs::write(run.join("leakage.sp"), &text).map_err(io(run.join("leakage.sp")))?;
     let spiceinit = job.kit.spiceinit_text()?;
     let session = Session::start(&run, &spiceinit).map_err(|e| job.fail(format!("ngspice start: {e}")))?;

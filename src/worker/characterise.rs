@@ -12,11 +12,13 @@ use crate::liberty::read::{self as reader, Cell as KitCell};
 use crate::liberty::write;
 use crate::logic::{combinational, State, SAMPLE_SEED};
 use crate::spice::session::Session;
+use crate::spice::SpiceError;
 use crate::worker::cache::{build_identity, include_closure, loaded_library, write_atomic, Cache, KeyBuilder};
 use crate::worker::extremes::extremes;
 use crate::worker::results::{
     resolve_agrees, PinCapacitance, Readback, Reading, Resolve, Results, Source, StateResult, RESOLVE_FLOOR_A, RESOLVE_REL,
 };
+use crate::worker::start::{expose, Start};
 use crate::worker::storage::{
     hold_start, landed, readback_agrees, settle_agrees, settled, waveform, Levels, Plan, EDGE_S, METHOD, TMAX_S, TSTEP_S,
 };
@@ -26,6 +28,9 @@ use crate::worker::tristate::{self, Drive, Output};
 // ---- solver settings ----
 
 pub const GMIN: f64 = 1e-18;
+
+/// Troubles of an op after which a state is solved again from its nets' levels.
+pub const RESTARTED: [&str; 4] = ["gmin stepping", "source stepping", "a pseudo-transient operating point", "convergence trouble"];
 
 // The re-solve raises gmin tenfold and adds a shunt of the same conductance from
 // every node to ground. sg13g2's PSP models, loaded through OSDI, ignore gmin, so
@@ -60,6 +65,8 @@ pub struct Job {
     pub run_dir: PathBuf,
     /// Sequences and storage nodes of a latch or flip-flop.
     pub storage: Option<Plan>,
+    /// Start networks of the cell's nets, none in a plain run.
+    pub start: Start,
 }
 
 impl Job {
@@ -70,9 +77,26 @@ impl Job {
     pub(crate) fn fail(&self, message: impl Into<String>) -> Error {
         Error::Run { context: self.context(), message: message.into() }
     }
+
+    fn unsolved(&self, message: impl Into<String>) -> Error {
+        Error::Solve { context: self.context(), message: message.into() }
+    }
+}
+
+/// How a worker starts its ops.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Method {
+    /// every op from ngspice's own start
+    Plain,
+    /// start networks on the cell's nets, closed for an op that steps from ngspice's own start
+    Started,
 }
 
 pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result<Job> {
+    prepare_with(root, kit_name, corner_name, cell, Method::Plain)
+}
+
+pub fn prepare_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, method: Method) -> Result<Job> {
     let kit = Kit::load(root, kit_name)?;
     let corner = kit.corner(corner_name)?.clone();
     let full = kit.full_name(cell);
@@ -118,7 +142,15 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
         Kind::ThreeState(output) => Some(output),
         _ => None,
     };
-    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, output, floating, area_um2, units, run_dir, storage })
+    let start = match (&storage, method) {
+        (Some(_), _) | (None, Method::Plain) => Start::none(),
+        (None, Method::Started) => {
+            let solved: Vec<&State> = states.iter().chain(&floating).collect();
+            let own = output.as_ref().map(|output| output.pin.as_str());
+            Start::plan(&kit, &corner, &subckt, &solved, own)?
+        }
+    };
+    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, output, floating, area_um2, units, run_dir, storage, start })
 }
 
 /// How the states of a cell are set.
@@ -186,13 +218,19 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
         inputs.push("* ---- three-state output, held or open ----".to_string());
         inputs.extend(tristate::network(&output.pin, &source(&output.pin), corner.vdd));
     }
+    if !job.start.nets.is_empty() {
+        inputs.push(String::new());
+        inputs.push("* ---- start levels of the cell's nets ----".to_string());
+        inputs.extend(job.start.network(corner.vdd));
+    }
     for port in &job.subckt.ports {
         let output = job.kit_cell.pins.iter().any(|pin| &pin.name == port && pin.direction == "output");
         if !(kit.is_supply(port) || job.inputs.contains(port) || output) {
             return Err(job.fail(format!("subckt port {port} is neither a supply, a driven input nor an output")));
         }
     }
-    let ports: Vec<String> = job.subckt.ports.iter().map(|p| node(p)).collect();
+    let mut ports: Vec<String> = job.subckt.ports.iter().map(|p| node(p)).collect();
+    ports.extend(job.start.exposed().iter().map(|net| net.node.clone()));
     let instance = format!("xdut {} {}", ports.join(" "), job.subckt.name);
 
     fill(
@@ -212,6 +250,11 @@ pub fn render_deck(job: &Job, template: &str) -> Result<String> {
             ("instance", instance),
         ],
     )
+}
+
+/// The netlist written to the run folder, with the started internal nets as ports.
+pub fn cell_netlist(job: &Job) -> Result<String> {
+    expose(&prepare_netlist(&job.subckt), &job.start).map_err(|e| job.fail(e.to_string()))
 }
 
 // ---- measurement ----
@@ -335,7 +378,8 @@ impl Solver<'_> {
         Ok(())
     }
 
-    /// Inputs, then a three-state output held, started at its level or left floating.
+    /// Inputs, then a three-state output held, started at its level or left
+    /// floating. Every start resistor of the cell's nets is opened.
     fn set_state(&mut self, state: &State) -> Result<()> {
         self.set_inputs(state)?;
         if let Some(output) = &self.job.output {
@@ -348,12 +392,38 @@ impl Solver<'_> {
                 self.command(&command)?;
             }
         }
+        for command in self.job.start.open() {
+            self.command(&command)?;
+        }
         Ok(())
     }
 
-    fn solve(&mut self, state: &State) -> Result<(f64, Vec<Reading>)> {
+    /// One op from ngspice's own start. Where it reports one of RESTARTED and the
+    /// deck has start networks, the state is solved again from the switch-level
+    /// levels of the cell's nets, and that op must be clean. Returns the power,
+    /// the readings and whether the state was started.
+    fn solve(&mut self, state: &State) -> Result<(f64, Vec<Reading>, bool)> {
         self.set_state(state)?;
-        self.command("op").map_err(|e| self.job.fail(format!("state {}: {e}", state.when())))?;
+        let started = match self.session.command("op") {
+            Ok(()) => false,
+            Err(SpiceError::Trouble { kind, .. }) if RESTARTED.contains(&kind) && !self.job.start.nets.is_empty() => {
+                self.command("destroy all")?;
+                for command in self.job.start.setting(state) {
+                    self.command(&command)?;
+                }
+                self.command("op")
+                    .map_err(|e| self.job.fail(format!("state {}, started from its nets' levels: {e}", state.when())))?;
+                true
+            }
+            Err(e) => {
+                let failed = self.job.fail(format!("'op': {e}"));
+                let message = format!("state {}: {failed}", state.when());
+                return Err(match e {
+                    SpiceError::Trouble { kind, .. } if RESTARTED.contains(&kind) => self.job.unsolved(message),
+                    _ => self.job.fail(message),
+                });
+            }
+        };
         let mut readings = Vec::new();
         for (src, volts) in &self.sources {
             let values = self.vector(&format!("{}#branch", src.name))?;
@@ -368,19 +438,21 @@ impl Solver<'_> {
         if !(power_w > 0.0) {
             return Err(self.job.fail(format!("state {}: leakage power {power_w:e} W is not positive", state.when())));
         }
-        Ok((power_w, readings))
+        Ok((power_w, readings, started))
     }
 
-    fn solve_again(&mut self, state: &State, power_w: f64, readings: Vec<Reading>) -> Result<StateResult> {
-        let (check_w, _) = self.solve(state)?;
+    fn solve_again(&mut self, state: &State, (power_w, readings, started): (f64, Vec<Reading>, bool)) -> Result<StateResult> {
+        let (check_w, _, check_started) = self.solve(state)?;
         resolve_agrees(power_w, check_w, self.job.corner.vdd)
-            .map_err(|e| self.job.fail(format!("state {}: {e}", state.when())))?;
+            .map_err(|e| self.job.unsolved(format!("state {}: {e}", state.when())))?;
+        let solves = [(started, "solve"), (check_started, "re-solve")];
         Ok(StateResult {
             when: state.when(),
             literals: state.literals.clone(),
             power_w,
             power_resolve_w: check_w,
             readings,
+            started: solves.iter().filter(|(was, _)| *was).map(|(_, name)| name.to_string()).collect(),
             ..StateResult::default()
         })
     }
@@ -423,7 +495,11 @@ impl Solver<'_> {
 
 /// Characterises one cell at one corner, writing results.json and the Liberty fragment.
 pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result<Results> {
-    let job = prepare(root, kit_name, corner_name, cell)?;
+    run_with(root, kit_name, corner_name, cell, Method::Plain)
+}
+
+pub fn run_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, method: Method) -> Result<Results> {
+    let job = prepare_with(root, kit_name, corner_name, cell, method)?;
     let fragment = root.join("build/lib").join(&job.kit.name).join(&job.corner.name).join(format!("{cell}.lib"));
 
     // a failed run leaves no fragment behind
@@ -440,7 +516,7 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
     let deck = render_deck(&job, &template)?;
     let deck_path = job.run_dir.join("leakage.sp");
-    fs::write(job.run_dir.join("cell.sp"), prepare_netlist(&job.subckt)).map_err(io(job.run_dir.join("cell.sp")))?;
+    fs::write(job.run_dir.join("cell.sp"), cell_netlist(&job)?).map_err(io(job.run_dir.join("cell.sp")))?;
     fs::write(&deck_path, &deck).map_err(io(&deck_path))?;
     let spiceinit = job.kit.spiceinit_text()?;
 
@@ -593,20 +669,27 @@ fn simulate(
         solver.command(command)?;
     }
     let mut states = Vec::new();
-    for (state, (power_w, readings)) in job.states.iter().zip(solved) {
-        states.push(solver.solve_again(state, power_w, readings)?);
+    for (state, first) in job.states.iter().zip(solved) {
+        states.push(solver.solve_again(state, first)?);
     }
     let mut floating = Vec::new();
-    for (state, (power_w, readings)) in job.floating.iter().zip(solved_floating) {
-        floating.push(solver.solve_again(state, power_w, readings)?);
+    for (state, first) in job.floating.iter().zip(solved_floating) {
+        floating.push(solver.solve_again(state, first)?);
     }
 
+    let networks = match job.start.nets.len() {
+        0 => Vec::new(),
+        count => vec![format!(
+            "start networks on {count} nets, closed at the nets' switch-level levels for an op that steps from ngspice's own start"
+        )],
+    };
+    let method: Vec<&str> = networks.iter().map(String::as_str).collect();
     Ok(Results {
         sources: solver.sources.iter().map(|(s, _)| s.clone()).collect(),
         states,
         capacitance,
         floating,
-        ..record(job, key, ngspice, resolve, &[], "")
+        ..record(job, key, ngspice, resolve, &method, "")
     })
 }
 
@@ -839,6 +922,7 @@ fn simulate_storage(
             sequence: plan.sequence_text(&plan.sequences[index]),
             readback: held.readback,
             settled_s: Some(held.settled_s),
+            started: Vec::new(),
         });
     }
 
@@ -989,6 +1073,31 @@ mod tests {
         }
     }
 
+    #[test]
+    fn started_deck_exposes_the_nets_that_plain_leaves_inside() {
+        let template = fs::read_to_string(root().join("kits/sky130_fd_sc_hd/leakage.sp")).unwrap();
+        let plain = prepare(&root(), "sky130_fd_sc_hd", "ss_n40C_1v60", "nand4_1").unwrap();
+        assert!(plain.start.nets.is_empty());
+        assert_eq!(cell_netlist(&plain).unwrap(), plain.subckt.text);
+        assert!(!render_deck(&plain, &template).unwrap().contains("start levels"));
+
+        let started = prepare_with(&root(), "sky130_fd_sc_hd", "ss_n40C_1v60", "nand4_1", Method::Started).unwrap();
+        let deck = render_deck(&started, &template).unwrap();
+        for line in [
+            "xdut a b c d vgnd vnb vpb vpwr y i_a_109_47 i_a_193_47 i_a_277_47 sky130_fd_sc_hd__nand4_1",
+            "r_y_high y_high y  1e30",
+            ".nodeset v(i_a_277_47_low)=0 v(i_a_277_47_high)=1.6",
+        ] {
+            assert!(deck.lines().any(|found| found == line), "no line '{line}' in\n{deck}");
+        }
+        let head = cell_netlist(&started).unwrap().lines().next().unwrap().to_string();
+        assert!(head.ends_with("VPWR Y a_109_47# a_193_47# a_277_47#"), "{head}");
+
+        // latches keep the plain deck either way
+        let latch = prepare_with(&root(), "sky130_fd_sc_hd", "ss_n40C_1v60", "dlxtp_1", Method::Started).unwrap();
+        assert!(latch.start.nets.is_empty());
+    }
+
     /// A sg13g2 worker's rendered deck and a made-up ngspice install in a folder of
     /// its own, for cache-key cases.
     struct KeySetup {
@@ -1006,7 +1115,7 @@ mod tests {
             let template = fs::read_to_string(root().join("kits/sg13g2_stdcell/leakage.sp")).unwrap();
             let deck = render_deck(&job, &template).unwrap();
             fs::write(folder.path().join("leakage.sp"), &deck).unwrap();
-            fs::write(folder.path().join("cell.sp"), prepare_netlist(&job.subckt)).unwrap();
+            fs::write(folder.path().join("cell.sp"), cell_netlist(&job).unwrap()).unwrap();
             job.kit.apply_env();
             let spiceinit = job.kit.spiceinit_text().unwrap();
             let resolve = resolve_commands(&job.kit.options).unwrap();

@@ -6,6 +6,7 @@ pub mod cache;
 pub mod characterise;
 pub mod extremes;
 pub mod results;
+pub mod start;
 pub mod storage;
 pub mod template;
 pub mod tristate;

@@ -42,6 +42,10 @@ pub struct StateResult {
     /// Time into the hold from which the power stayed within the re-solve bound of its end value.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub settled_s: Option<f64>,
+    /// Solves (`solve`, `re-solve`) whose op from ngspice's own start stepped, and
+    /// which were solved again from the levels of the cell's nets.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub started: Vec<String>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

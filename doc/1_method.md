@@ -44,3 +44,19 @@ The oracle keeps the `.lib` form, so a fault in the written-out lines shows as a
 Every unit written in a library (time, voltage, current, leakage power, capacitance) is read from the kit's Liberty header, and a header without one fails the run.
 
 The Liberty reader is a small hand parser. It reads every Liberty file of both kits, fails on a malformed value with its line, and counts an unknown attribute as a warning. The `liberty-db` crate (0.17.5) was tried first on both kits' typical files and on a hand-written library. It read the units and leakage values of both kits correctly, but it read `value : zz` as 0 without an error, dropped a `leakage_power_unit` of `"1fW"` without an error, rewrote `when` and `function` strings into its own form, and raised the release build of the crate from 43 s to 3 min 51 s.
+
+## 1.7 Start levels of wide cells
+
+A worker whose plain run fails on a stepping op (gmin or source stepping, the pseudo-transient op or convergence trouble) or on the re-solve's agreement is run again with `--start-nets`. That run finds the level of every internal net and output of a combinational or three-state cell in each state by a switch-level walk of its transistors: an NMOS conducts with its gate high and a PMOS with its gate low, and a net that conducting devices join to one level only, with no device of unknown gate able to join it to the other, takes that level. Each net that some state sets hangs on a low and a high start node as the three-state output does (chapter 3), and its internal nets become ports of the run's netlist. Every op is first taken from ngspice's own start with every start resistor open. An op that steps is taken again with the resistor at each net's level closed (1 ohm), and that op must be clean. `results.json` names the started solves. The oracle sets the same levels by `.nodeset` on every combinational and three-state instance.
+
+The networks stay out of a run whose plain ops are clean. With them in every deck and every op started, sky130 nand4_1 at tt_025C_1v80 with every input low fell into gmin stepping. No default cell's plain run fails, so all 1524 written states of `make` are unchanged to the last digit. A closed start node adds its own 1e17 ohm shunt to its net in the re-solve, at most 2% of the 1 fA floor per net, and an open one carries under 1e-29 A.
+
+The runs below are `foldleak characterise --kit sky130_fd_sc_hd --corner C --cell X` from a scratch root whose `kit.toml` adds the three cells. a2111oi_4 passes plainly at 25 to 150 C, o2111ai_4 at 100 to 150 C, and nand4_4 at 100 and 150 C. nand4_4 at tt_125C_1v80 stepped in state A&!B&C&!D and passes when started. The others fail, with the started run's first failure given.
+
+| Cell      | tt_n40C_1v80                     | tt_025C_1v80 | ss_n40C_1v60                      | ff_n40C_1v95                     |
+|-----------|----------------------------------|--------------|-----------------------------------|----------------------------------|
+| a2111oi_4 | started op steps (!A1&!A2&B1&!C1&D1) | passes plainly | started op steps (!A1&A2&B1&C1&!D1) | started op steps (!A1&!A2&B1&!C1&D1) |
+| o2111ai_4 | re-solve 1.19 times the floor    | 1.11 times   | 1.05 times                        | 1.27 times                       |
+| nand4_4   | 1.004 times                      | 1.002 times  | 1.04 times                        | 1.007 times                      |
+
+In each miss of o2111ai_4 and nand4_4 both ops are clean and the re-solve reads higher than the solve, 1.0 to 1.4 fA apart on states of 75 to 230 fW. Those cells stay out at those corners, and the bound is not raised.
