@@ -88,11 +88,11 @@ Every check below runs in `make test` and fails the run when its bound is missed
 
 **OpenSTA power.** `make power` sets OpenSTA's `report_power` leakage of `designs/leakdemo.v`, mapped onto each written library, against `foldleak power`, which reads each cell's `results.json` and never the library. They must agree within 1% per instance and in total, at three probability sets. The check cannot see `cell_leakage_power`, because the states of every default cell cover all of its probability, and the oracle judges the mean (section 6.3).
 
-**Design check.** `make design` sums the written state of every instance of the same design at three vectors and sets the sum against one `ngspice -b` op of the flattened netlist. The bound is 5% of the op, and 5% of the smallest instance's written state (section 6.4). `foldleak design --corner C --lib FILE` checks another library on the same mapped netlist, and `tests/design_check.sh` fails a copy with inv_1 written 1.5 times too high.
+**Design check.** `foldleak assemble` holds every library to the design check before it is published, and leaves out a corner that misses it. The check sums the written state of every instance of the same design at three vectors and sets the sum against one `ngspice -b` op of the flattened netlist. The bound is 5% of the op, and 5% of the smallest instance's written state (section 6.4). `make design` repeats it on every written library and writes its report. `foldleak design --corner C --lib FILE` checks another library on the same mapped netlist, and `tests/design_check.sh` fails a copy with inv_1 written 1.5 times too high.
 
 **Extrapolation marks.** Every output at a corner outside the models' qualified range of -40 to 125 C says that its values are an extrapolation of the models. `tests/extrapolation_check.sh` requires the mark on every sg13g2 output at typ_1p20V_150C and its absence at typ_1p20V_125C.
 
-**Mapping.** `make mapping` maps `designs/mapdemo.v` onto every written library with Yosys and ABC (`synth/map.tcl`) and fails when any cell of the design is left unmapped. `tests/synth_check.sh` holds the script to its own cases.
+**Mapping.** Each written corner takes the smallest written drive of each mapping function of `kit.toml` (inverter, buffer, two-input gate and D flip-flop, chapter 5.2). `make mapping` maps `designs/mapdemo.v` onto every written library with Yosys and ABC (`synth/map.tcl`), using none of the candidates that the corner does not take, and `designs/mapflop.v` with `dfflibmap` where the corner writes a flip-flop. It fails when any cell of a design is left unmapped, and its report names the chosen cells and says where registers cannot be mapped. `tests/synth_check.sh` holds the script to its own cases.
 
 **Fit.** `foldleak fit` fails unless the items with open figures are exactly the `foldleak:fit:KIT/ITEM` rows of `signoff/pending` (section 8.4).
 

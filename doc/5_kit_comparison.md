@@ -39,16 +39,16 @@ The command fails on any reading or matching error and on a per-kit median that 
 
 ## 5.4 Written corners of this release
 
-The written corners of this release are listed below, from the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45).
+The written corners of this release are listed below, from the comparison run recorded in `reports/compare_KIT.txt` (foldleak 0.1.0 compare, ngspice-45) and the design check of `foldleak assemble` in the same `make`.
 
 | Kit             | Written                                                                                                          | Left out     |
 |-----------------|------------------------------------------------------------------------------------------------------------------|--------------|
 | sg13g2_stdcell  | typ_1p20V_m40C, typ_1p20V_25C, typ_1p20V_125C, typ_1p20V_150C, slow_1p08V_125C, fast_1p32V_m40C (every cell)     | none         |
 | sky130_fd_sc_hd | none                                                                                                             | every corner |
 
-In that run every sg13g2 cell lies within 0.8 to 6.5% (median) of the kit's tables at all three reference corners, dlhq_1 within 1.1 to 5.9%, and the kit's median is 3.7%.
+In that run every sg13g2 cell lies within 0.8 to 6.5% (median) of the kit's tables at all three reference corners, dlhq_1 within 1.1 to 5.9%, and the kit's median is 3.7% over 396 written reference states. Every sg13g2 corner maps onto inv_1, buf_1, nand2_1 and dfrbpq_1.
 
-On sky130 nand4_1 and buf_8 miss at every reference corner, and inv_1 and nand2_1 miss at tt_100C_1v80 (53%), so no corner keeps an inverter, a buffer and a two-input gate, and no sky130 library is written. The sky130 latch meets the tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 (29.4, 29.6 and 34.8%) and misses at tt_100C_1v80 (97.6%). The scan flip-flop misses at all four (71.0, 96.7, 60.2 and 86.4%).
+On sky130 nand4_1 and buf_8 miss at every reference corner, and every cell misses at tt_100C_1v80 (97.2% over all its cells), so no corner that needs tt_100C_1v80 is written. The mapping candidates let two corners pass the comparison: tt_025C_1v80 takes inv_1, buf_2 and nand2_1, and ss_n40C_1v60 inv_1, buf_2 and nor2_1, with 20.2% as the kit's median over their 56 states. ff_n40C_1v95 keeps no two-input gate (nor2_1 50.8%, and2_1 51.8%). Both written libraries then miss the design check's bound on the smallest instance, while they lie within 0.13% of the flattened op: at tt_025C_1v80 the difference is 20.9%, 5.4% and 23.9% of the smallest instance (nand2_1 with both inputs low, 58.6 fW), and at ss_n40C_1v60 81.1%, 17.5% and 17.8% (inv_1 with A low, 16.1 fW). So no sky130 library is written, and both corners stand on `signoff/pending` with these figures. The sky130 latch meets the tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 (29.4, 29.6 and 34.8%) and misses at tt_100C_1v80 (97.6%). The scan flip-flop misses at all four (71.0, 96.7, 60.2 and 86.4%).
 
 The audit in `reports/audit_sky130_fd_sc_hd.txt` shows that the kit's own tables are inconsistent. ss_100C_1v60 leaks more than tt_100C_1v80 in every state of the cells of `kit.toml`, at a lower supply, and the inverters' input-high leakage barely grows with width at 100 C and falls with it at 25 C.
 

@@ -47,7 +47,7 @@ The design check re-simulates. For each vector of `designs/leakdemo.vectors` (al
 
 The netlist is then flattened in `kits/KIT/design.sp` to the kit's subcircuits, with the kit's supplies and options, an ideal source on each input at its level and the outputs open. The disabled three-state driver's output is held by the enabled one, so its written state names Z. A latch that holds is set by `.nodeset` on its storage node and complement, as in the oracle. Every net that a cell drives starts at its logic level by `.nodeset`, because with every input high at typ_1p20V_m40C the design fell into gmin stepping from ngspice's default start. One op per vector sums V times I over every source, and any line that the oracle's classifier rejects fails the run.
 
-The written state sum must match the flattened op within 5%, and the difference must also lie within 5% of the smallest instance's written state. The report prints each vector's difference as a share of the smallest instance. The second bound is there because inv_1 written 1.5 times too high at typ_1p20V_125C is only 3.8%, 2.4% and 4.5% of the sum on the three vectors. `foldleak design --kit KIT --corner C --lib FILE` runs the check of one corner on another library and prints its report without writing it.
+The written state sum must match the flattened op within 5%, and the difference must also lie within 5% of the smallest instance's written state. `foldleak assemble` runs this check on every library that the kit comparison writes, before it is published, and leaves out a corner whose library misses it, with the check's figures as its pending reason. The report prints each vector's difference as a share of the smallest instance. The second bound is there because inv_1 written 1.5 times too high at typ_1p20V_125C is only 3.8%, 2.4% and 4.5% of the sum on the three vectors. `foldleak design --kit KIT --corner C --lib FILE` runs the check of one corner on another library and prints its report without writing it.
 
 ## 6.5 Results of this release
 
