@@ -13,7 +13,9 @@ use serde::{Deserialize, Serialize};
 
 use crate::error::{io, Error, Result};
 use crate::kit::kit::{Corner, Kit};
+use crate::liberty::assemble::read_verdict;
 use crate::liberty::read::{read, Cell};
+use crate::logic::switch;
 use crate::logic::{combinational, parse, parse_when, State, SAMPLE_SEED};
 use crate::spice::trouble;
 use crate::worker::cache::{build_identity, include_closure, program_on_path, write_atomic, Cache, KeyBuilder};
@@ -363,20 +365,61 @@ pub struct Storage {
     /// Nodes at the stored value (true) and at its complement (false).
     pub nodes: Vec<(String, bool)>,
     /// Nodes of a flip-flop's master latch, and the clock that makes it hold the
-    /// stored value. While the clock is low the master follows the data, and a
-    /// nodeset against the data sent sky130 sdfxtp_1 into gmin stepping.
+    /// stored value. While the clock is low the master follows the data: a
+    /// nodeset against the data sent sky130 sdfxtp_1 into gmin stepping, and none
+    /// at all sent sg13g2 dfrbpq_1 there at typ_1p20V_25C.
     pub master: Vec<(String, bool)>,
     pub clock: Option<crate::logic::Expr>,
+    /// The flip-flop's next state, which the open master follows, and the clear and
+    /// preset under which it follows neither.
+    pub next_state: Option<crate::logic::Expr>,
+    pub forcing: Vec<crate::logic::Expr>,
 }
 
 /// States as the oracle enumerates them, in its own pin order. A three-state output
 /// is placed among the inputs where the subcircuit's ports place it. A cell with an
 /// `ff` or `latch` group adds the stored value, named by the output whose function
 /// is the group's variable: a flip-flop holds either value in every input state,
-/// and a latch holds either only while its enable is false. The worker derives its
+/// and a latch holds either only while its enable is false. A state with its clear
+/// or preset active holds the one value that they force. The worker derives its
 /// states apart from this, so that a state missed or added on one side shows as a
 /// difference.
 pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>)> {
+    let (states, stored) = own_enumeration(kit, cell)?;
+    let Some((carrier, clock)) = stored else {
+        return Ok((states, None));
+    };
+    let nodes = kit.storage_nodes(&cell.name)?;
+    let master = match nodes.master {
+        Some([node, complement]) => vec![(node, true), (complement, false)],
+        None => Vec::new(),
+    };
+    let group = cell.storage.first().filter(|group| group.kind == "ff");
+    let expression = |name: &str| -> Result<Option<crate::logic::Expr>> {
+        let text = group.and_then(|group| group.attributes.iter().find(|(key, _)| key == name)).map(|(_, value)| value);
+        text.map(|text| parse(text).map_err(|e| Error::Kit(format!("{}: {name}: {e}", cell.name)))).transpose()
+    };
+    let next_state = expression("next_state")?;
+    let forcing: Vec<crate::logic::Expr> = [expression("clear")?, expression("preset")?].into_iter().flatten().collect();
+    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock, next_state, forcing };
+    Ok((states, Some(storage)))
+}
+
+/// The value that clear_preset_var1 stores while clear and preset are both active.
+fn own_clear_and_preset(text: &str) -> std::result::Result<bool, String> {
+    match text.trim().trim_matches('"') {
+        "L" => Ok(false),
+        "H" => Ok(true),
+        "N" => Err("clear_preset_var1 N (no change) leaves the value to what came before, which no state names".to_string()),
+        "T" => Err("clear_preset_var1 T (toggle) leaves the value to what came before, which no state names".to_string()),
+        "X" => Err("clear_preset_var1 X (unknown) gives no value for a state to name".to_string()),
+        other => Err(format!("clear_preset_var1 {other} is not a Liberty value (L, H, N, T or X)")),
+    }
+}
+
+/// States as `own_states` enumerates them, without the storage nodes, and for a
+/// latch or flip-flop the output that carries the stored value and the clock.
+pub fn own_enumeration(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<(String, Option<crate::logic::Expr>)>)> {
     let inputs = input_ports(kit, cell)?;
     if let Some(output) = tristate::Output::of(cell)? {
         let subckt = kit.subckt(&cell.name)?;
@@ -396,12 +439,14 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
     if cell.storage.len() > 1 {
         return Err(fail(format!("{} storage groups", cell.storage.len())));
     }
+    let asynchronous = ["clear", "preset", "clear_preset_var1", "clear_preset_var2"];
     let known: &[&str] = match group.kind.as_str() {
         "latch" => &["enable", "data_in"],
         "ff" => &["clocked_on", "next_state"],
         other => return Err(fail(format!("the oracle sets no state of a {other} group"))),
     };
-    if let Some((name, _)) = group.attributes.iter().find(|(name, _)| !known.contains(&name.as_str())) {
+    let unknown = |name: &str| !known.contains(&name) && !asynchronous.contains(&name);
+    if let Some((name, _)) = group.attributes.iter().find(|(name, _)| unknown(name)) {
         return Err(fail(format!("the oracle sets no state of a {} with {name}", group.kind)));
     }
     let carrier = cell
@@ -411,18 +456,54 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
         .find(|pin| pin.function.as_deref().and_then(|f| parse(f).ok()) == Some(crate::logic::Expr::Var(group.variables[0].clone())))
         .map(|pin| pin.name.clone())
         .ok_or_else(|| fail(format!("no output carries {}", group.variables[0])))?;
+    let text = |name: &str| group.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value.as_str());
     let expression = |name: &str| -> Result<crate::logic::Expr> {
-        let text = group.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value);
-        parse(text.ok_or_else(|| fail(format!("{} group has no {name}", group.kind)))?).map_err(|e| fail(e.to_string()))
+        parse(text(name).ok_or_else(|| fail(format!("{} group has no {name}", group.kind)))?)
+            .map_err(|e| fail(format!("{} {name}: {e}", group.kind)))
     };
     let (enable, clock) = match group.kind.as_str() {
         "latch" => (Some(expression("enable")?), None),
         _ => (None, Some(expression("clocked_on")?)),
     };
 
+    // clear, preset and what both store
+    let clear = text("clear").map(|_| expression("clear")).transpose()?;
+    let preset = text("preset").map(|_| expression("preset")).transpose()?;
+    let together = match (clear.is_some() && preset.is_some(), text("clear_preset_var1"), text("clear_preset_var2")) {
+        (true, Some(first), second) => {
+            let value = own_clear_and_preset(first).map_err(&fail)?;
+            let complement = if value { "L" } else { "H" };
+            if let Some(second) = second.filter(|second| second.trim().trim_matches('"') != complement) {
+                return Err(fail(format!("clear_preset_var2 {second} leaves Q_N other than the complement of Q at {first}")));
+            }
+            Some(value)
+        }
+        (true, None, _) => return Err(fail(format!("{} group with clear and preset has no clear_preset_var1", group.kind))),
+        (false, None, None) => None,
+        (false, _, _) => return Err(fail(format!("{} group names clear_preset_var1 or clear_preset_var2 without clear and preset", group.kind))),
+    };
+    let active = |expr: &Option<crate::logic::Expr>, values: &BTreeMap<String, bool>| -> Result<bool> {
+        match expr {
+            Some(expr) => expr.eval(values).map_err(|e| fail(e.to_string())),
+            None => Ok(false),
+        }
+    };
+
     let mut states = Vec::new();
     for state in plain {
         let values: BTreeMap<String, bool> = state.literals.iter().cloned().collect();
+        let forced = match (active(&clear, &values)?, active(&preset, &values)?) {
+            (true, true) => together,
+            (true, false) => Some(false),
+            (false, true) => Some(true),
+            (false, false) => None,
+        };
+        if let Some(value) = forced {
+            let mut literals = state.literals.clone();
+            literals.push((carrier.clone(), value));
+            states.push(State { literals });
+            continue;
+        }
         let transparent = match &enable {
             Some(expr) => expr.eval(&values).map_err(|e| fail(e.to_string()))?,
             None => false,
@@ -437,13 +518,7 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
             states.push(State { literals });
         }
     }
-    let nodes = kit.storage_nodes(&cell.name)?;
-    let master = match nodes.master {
-        Some([node, complement]) => vec![(node, true), (complement, false)],
-        None => Vec::new(),
-    };
-    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock };
-    Ok((states, Some(storage)))
+    Ok((states, Some((carrier, clock))))
 }
 
 /// One instance of the cell per state, each with its own supply, well and
@@ -485,6 +560,21 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
     // stepping from the default start, so an open three-state output that is
     // driven starts at its logic level by a nodeset
     let three_state = tristate::Output::of(kit_cell)?;
+
+    // Every net that the switch-level levels of a state set starts there, as in
+    // the worker. Latches and flip-flops keep their storage nodesets alone.
+    let started = match (storage, kit_cell.storage.is_empty()) {
+        (None, true) => Some(switch::devices(&subckt.text).map_err(&fail)?),
+        _ => None,
+    };
+    let mut rails = BTreeMap::new();
+    for supply in &kit.supplies {
+        let volts = kit.level(supply, corner)?;
+        if volts != 0.0 && volts != corner.vdd {
+            return Err(fail(format!("supply {} at {volts} V is neither rail", supply.pin)));
+        }
+        rails.insert(supply.pin.clone(), volts == corner.vdd);
+    }
 
     // lines per state
     let mut sources: Vec<Vec<Source>> = Vec::new();
@@ -528,6 +618,26 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
                 write!(instance, "\n.nodeset v(s{index}_{})={volts}", output.pin.to_ascii_lowercase()).unwrap();
             }
         }
+        if let Some(devices) = &started {
+            let mut fixed = rails.clone();
+            fixed.extend(state.literals.iter().cloned());
+            let own = three_state.as_ref().map(|output| output.pin.as_str());
+            let mut terms = Vec::new();
+            for (net, high) in switch::levels(devices, &fixed) {
+                if own == Some(net.as_str()) {
+                    continue;
+                }
+                let node = if subckt.ports.contains(&net) {
+                    format!("s{index}_{}", net.to_ascii_lowercase())
+                } else {
+                    format!("x{index}.{}", net.to_ascii_lowercase())
+                };
+                terms.push(format!("v({node})={}", if high { corner.vdd } else { 0.0 }));
+            }
+            if !terms.is_empty() {
+                write!(instance, "\n.nodeset {}", terms.join(" ")).unwrap();
+            }
+        }
         if let Some(storage) = storage {
             if let Some(stored) = state.value(&storage.carrier) {
                 let values: BTreeMap<String, bool> = state.literals.iter().cloned().collect();
@@ -535,10 +645,20 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
                     Some(clock) => clock.eval(&values).map_err(|e| fail(e.to_string()))?,
                     None => false,
                 };
-                let master = if holds { storage.master.as_slice() } else { &[] };
+                let mut forced = false;
+                for expression in &storage.forcing {
+                    forced |= expression.eval(&values).map_err(|e| fail(e.to_string()))?;
+                }
+                let master_value = match (&storage.next_state, holds) {
+                    (_, true) => Some(stored),
+                    (Some(next), false) if !forced => Some(next.eval(&values).map_err(|e| fail(e.to_string()))?),
+                    _ => None,
+                };
                 write!(instance, "\n.nodeset").unwrap();
-                for (net, at_q) in storage.nodes.iter().chain(master) {
-                    let volts = if stored == *at_q { corner.vdd } else { 0.0 };
+                let levels = storage.nodes.iter().map(|(net, at_q)| (net, stored == *at_q));
+                let master_levels = storage.master.iter().filter_map(|(net, at_q)| master_value.map(|value| (net, value == *at_q)));
+                for (net, high) in levels.chain(master_levels) {
+                    let volts = if high { corner.vdd } else { 0.0 };
                     write!(instance, " v(x{index}.{})={volts}", net.to_ascii_lowercase()).unwrap();
                 }
 
@@ -801,6 +921,20 @@ fn cache_key(deck: &Deck, deck_path: &Path, program: &Path, spiceinit: &str, ver
 
 // ---- check ----
 
+/// Cells that the kit comparison's verdict writes at a corner, in kit.toml order.
+fn written_at(build: &Path, kit: &Kit, corner: &str) -> Result<Vec<String>> {
+    let verdict = read_verdict(build, &kit.name)?;
+    let judged = verdict
+        .corners
+        .iter()
+        .find(|judged| judged.name == corner)
+        .ok_or_else(|| Error::Check(format!("the verdict of kit {} has no corner {corner}", kit.name)))?;
+    if judged.written.is_empty() {
+        return Err(Error::Check(format!("the verdict of kit {} writes no cell at {corner}", kit.name)));
+    }
+    Ok(judged.written.clone())
+}
+
 /// Checks every selected cell's written states in `lib` (by default
 /// `BUILD/lib/KIT/foldleak_KIT__CORNER.lib`) against a batch op of the kit's
 /// own netlist. Run folders and the cache go under `build`. An empty cell list
@@ -809,7 +943,7 @@ pub fn run(root: &Path, build: &Path, kit: &str, corner: &str, cells: &[String],
     let kit = Kit::load(root, kit)?;
     let corner = kit.corner(corner)?.clone();
     kit.apply_env();
-    let cells: Vec<String> = if cells.is_empty() { kit.cells_at(&corner).to_vec() } else { cells.to_vec() };
+    let cells: Vec<String> = if cells.is_empty() { written_at(build, &kit, &corner.name)? } else { cells.to_vec() };
     let distinct: BTreeSet<String> = cells.iter().map(|cell| kit.full_name(cell)).collect();
     if distinct.len() != cells.len() {
         return Err(Error::Usage(format!("cell list {} names a cell twice", cells.join(","))));
@@ -1256,6 +1390,25 @@ mod tests {
         assert_eq!(deck.sources.iter().map(Vec::len).sum::<usize>(), 2 * 6 + 4 * 7, "sources of 2 enabled and 4 held states");
     }
 
+    #[test]
+    fn combinational_instances_start_at_their_nets_levels() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let corner = kit.corner("ss_n40C_1v60").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__nand4_1");
+        let state = |levels: [bool; 4]| State { literals: pins(&["A", "B", "C", "D"]).into_iter().zip(levels).collect() };
+        let states = [state([false; 4]), state([true, true, true, false]), state([false, false, false, true])];
+        let deck = render(&kit, corner, &cell, &states).unwrap();
+        let nodesets: Vec<&str> = deck.text.lines().filter(|line| line.starts_with(".nodeset")).collect();
+        assert_eq!(
+            nodesets,
+            [
+                ".nodeset v(s0_y)=1.6",
+                ".nodeset v(s1_y)=1.6 v(x1.a_109_47#)=1.6 v(x1.a_193_47#)=1.6 v(x1.a_277_47#)=1.6",
+                ".nodeset v(s2_y)=1.6 v(x2.a_109_47#)=0",
+            ]
+        );
+    }
+
     /// Made-up simulated figures of an inverter's two states, 40 and 80 pW.
     fn inverter_of_40_and_80_pw() -> ([StatePower; 2], Vec<State>) {
         let simulated = [
@@ -1486,12 +1639,90 @@ mod tests {
         assert_eq!(states.len(), 6, "dlhq_1 states found {}, expected 6", states.len());
     }
 
+    #[test]
+    fn own_reset_states_hold_q_low_once() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let (states, stored) = own_enumeration(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dfrtp_1")).unwrap();
+        let found: Vec<String> = states.iter().map(State::when).collect();
+        assert_eq!(found.len(), 12, "found {found:?}");
+        assert_eq!(&found[..3], ["!CLK&!D&!RESET_B&!Q", "!CLK&!D&RESET_B&!Q", "!CLK&!D&RESET_B&Q"], "found {found:?}");
+        assert_eq!(found.iter().filter(|when| when.contains("!RESET_B")).count(), 4, "found {found:?}");
+        assert!(found.iter().filter(|when| when.contains("!RESET_B")).all(|when| when.ends_with("&!Q")), "found {found:?}");
+        assert_eq!(stored.map(|(carrier, _)| carrier), Some("Q".to_string()));
+
+        // clear and preset both active store H, and a released latch with its gate high names no Q
+        let (states, _) = own_enumeration(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dfbbp_1")).unwrap();
+        let both: Vec<String> = states.iter().map(State::when).filter(|when| when.contains("!RESET_B&!SET_B")).collect();
+        assert_eq!(both.len(), 4, "found {both:?}");
+        assert!(both.iter().all(|when| when.ends_with("&Q")), "found {both:?}");
+        let (states, _) = own_enumeration(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dlrtp_1")).unwrap();
+        let found: Vec<String> = states.iter().map(State::when).collect();
+        assert!(found.contains(&"D&GATE&RESET_B".to_string()) && found.contains(&"D&GATE&!RESET_B&!Q".to_string()), "found {found:?}");
+    }
+
+    #[test]
+    fn reset_states_set_the_master_only_while_the_clock_holds() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let corner = kit.corner("tt_025C_1v80").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__dfrtp_1");
+        let (states, storage) = states_of(&kit, "sky130_fd_sc_hd__dfrtp_1");
+        let deck = render_stored(&kit, corner, &cell, &states, storage.as_ref()).unwrap();
+        let nodeset = |when: &str| -> String {
+            let index = states.iter().position(|s| s.when() == when).unwrap_or_else(|| panic!("no state {when}"));
+            let prefix = format!(".nodeset v(x{index}.");
+            deck.text.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no nodeset for {when}")).to_string()
+        };
+        let high = nodeset("CLK&D&!RESET_B&!Q");
+        assert!(high.contains(".a_1108_47#)=0") && high.contains(".a_1283_21#)=1.8"), "found {high}");
+        assert!(high.contains(".a_761_289#)=0") && high.contains(".a_543_47#)=1.8"), "found {high}");
+        let low = nodeset("!CLK&D&!RESET_B&!Q");
+        assert!(low.contains(".a_1108_47#)=0") && !low.contains("a_761_289#"), "found {low}");
+        assert_eq!(deck.held.iter().filter(|held| held.len() == 3).count(), 12, "every state reads node, complement and Q back");
+    }
+
+    #[test]
+    fn own_enumeration_refuses_unset_values_and_garbled_clears() {
+        let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
+        let cell = kit_cell(&kit, "sky130_fd_sc_hd__dfbbp_1");
+        let with = |name: &str, value: &str| {
+            let mut cell = cell.clone();
+            let attribute = cell.storage[0].attributes.iter_mut().find(|(key, _)| key == name).unwrap();
+            attribute.1 = value.to_string();
+            cell
+        };
+        let cases = [
+            ("clear_preset_var1", "N", "clear_preset_var1 N (no change)"),
+            ("clear_preset_var1", "T", "clear_preset_var1 T (toggle)"),
+            ("clear_preset_var1", "X", "clear_preset_var1 X (unknown)"),
+            ("clear_preset_var1", "W", "clear_preset_var1 W is not a Liberty value"),
+            ("clear_preset_var2", "H", "clear_preset_var2 H leaves Q_N"),
+            ("clear", "!(RESET_B", "ff clear"),
+            ("preset", "!SET_B&", "ff preset"),
+            ("clear", "!RESET", "RESET"),
+        ];
+        for (name, value, expected) in cases {
+            let err = own_enumeration(&kit, &with(name, value)).unwrap_err().to_string();
+            assert!(err.contains("sky130_fd_sc_hd__dfbbp_1: ") && err.contains(expected), "{name} {value}: found '{err}', expected '{expected}'");
+        }
+        own_enumeration(&kit, &with("clear_preset_var1", "H")).expect("the kit's own value");
+
+        // a clear without a preset leaves clear_preset_var1 nothing to say
+        let mut lone = cell.clone();
+        lone.storage[0].attributes.retain(|(key, _)| key != "preset");
+        let err = own_enumeration(&kit, &lone).unwrap_err().to_string();
+        assert!(err.contains("without clear and preset"), "found '{err}'");
+        lone.storage[0].attributes.retain(|(key, _)| !key.starts_with("clear_preset"));
+        // SET_B stays an input: 8 cleared states and 16 released ones
+        let count = own_enumeration(&kit, &lone).unwrap().0.len();
+        assert_eq!(count, 24, "a flip-flop with a clear alone: found {count} states, expected 24");
+    }
+
     fn states_of(kit: &Kit, cell: &str) -> (Vec<State>, Option<Storage>) {
         own_states(kit, &kit_cell(kit, cell)).unwrap()
     }
 
     #[test]
-    fn storage_deck_drives_no_output_and_sets_the_master_only_while_it_holds() {
+    fn storage_deck_drives_no_output_and_sets_the_master_at_what_it_holds_or_follows() {
         let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
         let corner = kit.corner("tt_025C_1v80").unwrap();
         let cell = kit_cell(&kit, "sky130_fd_sc_hd__sdfxtp_1");
@@ -1504,10 +1735,15 @@ mod tests {
             let prefix = format!(".nodeset v(x{index}.");
             deck.text.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no nodeset for {when}")).to_string()
         };
-        // clock low: the slave alone, at Q high
+        // clock low: the slave at Q high, the open master at its next state, D low
         let low = nodeset("!CLK&!D&!SCD&!SCE&Q");
         assert!(low.contains(".a_1349_413#)=1.8") && low.contains(".a_1520_315#)=0"), "found {low}");
-        assert!(!low.contains("a_1092_183#"), "the following master is set: {low}");
+        assert!(low.contains(".a_1092_183#)=0") && low.contains(".a_933_413#)=1.8"), "the master is not at D low: {low}");
+        // the scan input is the next state while SCE is high, in both orders of D and SCD
+        let scan = nodeset("!CLK&!D&SCD&SCE&!Q");
+        assert!(scan.contains(".a_1092_183#)=1.8") && scan.contains(".a_1349_413#)=0"), "the master is not at SCD high: {scan}");
+        let scan = nodeset("!CLK&D&!SCD&SCE&Q");
+        assert!(scan.contains(".a_1092_183#)=0") && scan.contains(".a_1349_413#)=1.8"), "the master is not at SCD low: {scan}");
         // clock high: the master as well, at Q low
         let high = nodeset("CLK&!D&!SCD&!SCE&!Q");
         assert!(high.contains(".a_1092_183#)=0") && high.contains(".a_933_413#)=1.8"), "found {high}");
@@ -1520,10 +1756,14 @@ mod tests {
     }
 
     #[test]
-    fn storage_cell_without_nodes_fails() {
+    fn storage_cell_without_an_entry_sets_the_found_nodes() {
         let kit = Kit::load(&root(), "sky130_fd_sc_hd").unwrap();
-        let err = own_states(&kit, &kit_cell(&kit, "sky130_fd_sc_hd__dfxtp_1")).unwrap_err().to_string();
-        assert!(err.contains("[storage.dfxtp_1]"), "found: {err}");
+        let (states, storage) = states_of(&kit, "sky130_fd_sc_hd__dfxtp_1");
+        assert_eq!(states.len(), 8, "dfxtp_1 states found {}, expected 8", states.len());
+        let storage = storage.unwrap();
+        let pairs = |nodes: &[(String, bool)]| nodes.iter().map(|(net, at_q)| format!("{net}={at_q}")).collect::<Vec<_>>();
+        assert_eq!(pairs(&storage.nodes), ["a_891_413#=true", "a_1059_315#=false"], "found {:?}", storage.nodes);
+        assert_eq!(pairs(&storage.master), ["a_634_159#=true", "a_466_413#=false"], "found {:?}", storage.master);
     }
 
     #[test]
