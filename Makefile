@@ -6,8 +6,9 @@ KITS                    := sky130_fd_sc_hd sg13g2_stdcell
 CORNERS_sky130_fd_sc_hd := tt_n40C_1v80 tt_025C_1v80 tt_100C_1v80 tt_125C_1v80 tt_150C_1v80 ss_n40C_1v60 ff_n40C_1v95
 CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p20V_150C slow_1p08V_125C fast_1p32V_m40C
 
-# CELLS and TEMPS add corners at the typical process and nominal supply, and
-# choose the datasheets. Empty means every cell of kit.toml and the locked corners.
+# CELLS names the cells of every corner (any cell of a kit's Liberty, or all) and
+# TEMPS adds corners at the typical process and nominal supply. Empty means the
+# cells of kit.toml with the mapping candidates, and the locked corners.
 CELLS                   :=
 TEMPS                   :=
 
@@ -33,9 +34,9 @@ refs_of      = $(shell sed -n 's/^reference *= *\[\(.*\)\]/\1/p' kits/$(1)/kit.t
 lib_of       = build/lib/$(1)/foldleak_$(1)__$(2).lib
 stamp_of     = build/stamp/$(1)/$(2).stamp
 written_of   = build/lib/$(1)/written.txt
-cells_at     = $(if $(filter $(2),$(EXTRA_$(1))),$(SELECTED_$(1)),$(call cells_of,$(1)))
+cells_at     = $(if $(SELECTED_$(1)),$(SELECTED_$(1)),$(call cells_of,$(1)))
 fragments_of = $(foreach c,$(2),$(foreach x,$(call cells_at,$(1),$(c)),build/lib/$(1)/$(c)/$(x).lib))
-sheets_of    = $(if $(filter undefined,$(origin SELECTED_$(1))),$(call cells_of,$(1)),$(SELECTED_$(1)))
+sheets_of    = $(call cells_at,$(1),)
 
 # Corners and cells from TEMPS and CELLS, as `foldleak corners` last wrote them
 # (EXTRA_KIT, SELECTED_KIT). `all` writes them first and then makes the outputs in
@@ -66,9 +67,10 @@ datasheets: all
 help:
 	@echo "make                every kit and corner characterised, compared with the kit's tables,"
 	@echo "                    and the libraries that pass written (build/lib/KIT/)"
-	@echo "make CELLS='nand4_1 buf_8' TEMPS='-40 25 85 125 150'"
-	@echo "                    adds typical corners at those temperatures for those cells, judged,"
-	@echo "                    oracle-checked and drawn like the locked ones but never signed off"
+	@echo "make CELLS='dfrtp_1 a21oi_1' TEMPS='-40 25 85 125 150'"
+	@echo "                    those cells (any of a kit's Liberty, or all) with the mapping candidates"
+	@echo "                    at every corner, and typical corners at those temperatures, judged,"
+	@echo "                    oracle-checked and drawn like the defaults but never signed off"
 	@echo "make test           unit tests, oracle, mapping, extrapolation marks, power and design checks,"
 	@echo "                    fit, committed reports, datasheet checks and both signoff runs"
 	@echo "make datasheets     SVG and CSV leakage against temperature per cell (build/datasheets/KIT/)"
@@ -105,7 +107,7 @@ $(call stamp_of,$(1),$(2)): $(FOLDLEAK) FORCE
 	@$(FOLDLEAK) stamp --kit $(1) --corner $(2)
 
 build/lib/$(1)/$(2)/%.lib: $(FOLDLEAK) $(call stamp_of,$(1),$(2)) kits/$(1)/kit.toml kits/$(1)/cells.toml kits/$(1)/leakage.sp
-	$$(LAUNCH) $(FOLDLEAK) characterise --kit $(1) --corner $(2) --cell $$*
+	$$(LAUNCH) $(FOLDLEAK) characterise --kit $(1) --corner $(2) --cell $$* --record
 
 build/lib/$(1)/$(2)/header.lib: $(foreach c,$(call cells_at,$(1),$(2)),build/lib/$(1)/$(2)/$(c).lib)
 	$(FOLDLEAK) header --kit $(1) --corner $(2)

@@ -12,6 +12,7 @@ use foldleak::check::{compare, design, oracle, power};
 use foldleak::datasheet;
 use foldleak::error::{io, Error, Result};
 use foldleak::kit::kit::Kit;
+use foldleak::worker::results::failure_path;
 use foldleak::kit::{corners, netlist, stamp};
 use foldleak::liberty::{assemble, write};
 use foldleak::study::{fit, settle, study};
@@ -41,6 +42,10 @@ enum Command {
         /// Start networks on the cell's nets (taken on its own after a plain run steps)
         #[arg(long)]
         start_nets: bool,
+        /// On a failure, leave its reason in the run folder and a fragment that holds
+        /// only a comment, and exit 0, so that the verdict leaves the cell out
+        #[arg(long)]
+        record: bool,
     },
     /// Write the library header and footer of one corner
     Header {
@@ -106,8 +111,8 @@ enum Command {
     Corners {
         #[arg(long = "kit", required = true)]
         kits: Vec<String>,
-        /// Cells to characterise at the added corners and draw, space separated
-        /// (default: every cell of each kit.toml)
+        /// Cells to characterise at every corner, space separated, or all (default:
+        /// the cells of each kit.toml and its mapping candidates)
         #[arg(long, default_value = "", allow_hyphen_values = true)]
         cells: String,
         /// Temperatures in C at the typical process and nominal supply, space separated
@@ -192,13 +197,14 @@ enum Command {
 /// The same worker with `--start-nets`, in a process of its own, because a
 /// process holds one ngspice session. The root goes absolute, since the first
 /// worker changed into its run folder.
-fn started_again(root: &Path, kit: &str, corner: &str, cell: &str) -> Result<()> {
+fn started_again(root: &Path, kit: &str, corner: &str, cell: &str, record: bool) -> Result<()> {
     let program = std::env::current_exe().map_err(|e| Error::Usage(format!("own program: {e}")))?;
     let status = std::process::Command::new(&program)
         .arg("characterise")
         .arg("--root")
         .arg(root)
         .args(["--kit", kit, "--corner", corner, "--cell", cell, "--start-nets"])
+        .args(record.then_some("--record"))
         .status()
         .map_err(io(&program))?;
     if !status.success() {
@@ -207,13 +213,56 @@ fn started_again(root: &Path, kit: &str, corner: &str, cell: &str) -> Result<()>
     Ok(())
 }
 
+/// One worker run. With `record`, a stale failure record is removed on success.
+fn characterise_cell(root: &Path, kit: &str, corner: &str, cell: &str, start_nets: bool, record: bool) -> Result<()> {
+    let method = if start_nets { Method::Started } else { Method::Plain };
+    let results = match characterise::run_with(root, kit, corner, cell, method) {
+        Err(Error::Solve { context, message }) if method == Method::Plain => {
+            eprintln!("foldleak: {context}: {message}");
+            eprintln!("foldleak: {context}: characterised again with start networks on its nets");
+            return started_again(root, kit, corner, cell, record);
+        }
+        other => other?,
+    };
+    let stale = failure_path(root, kit, corner, cell);
+    if record && stale.exists() {
+        fs::remove_file(&stale).map_err(io(&stale))?;
+    }
+    let low = results.states.iter().map(|s| s.power_w).fold(f64::INFINITY, f64::min);
+    let high = results.states.iter().map(|s| s.power_w).fold(0.0, f64::max);
+    println!("{} {} {}: {} states, {:.4e} to {:.4e} W", results.kit, results.corner, results.cell, results.states.len(), low, high);
+    Ok(())
+}
+
+/// Leaves a failed worker's reason in its run folder, its results removed, and a
+/// fragment that holds only a comment, which no library takes because the
+/// verdict leaves the cell out.
+fn record_failure(root: &Path, kit: &str, corner: &str, cell: &str, error: &Error) -> Result<()> {
+    let reason = error.to_string().lines().next().unwrap_or("no reason given").trim().to_string();
+    eprintln!("foldleak: {kit} {corner} {cell} not characterised: {reason}");
+    let path = failure_path(root, kit, corner, cell);
+    let folder = path.parent().expect("run folder");
+    fs::create_dir_all(folder).map_err(io(folder))?;
+    let results = folder.join("results.json");
+    if results.exists() {
+        fs::remove_file(&results).map_err(io(&results))?;
+    }
+    foldleak::worker::cache::write_atomic(&path, &format!("{reason}\n"))?;
+    let fragment = root.join("build/lib").join(kit).join(corner).join(format!("{cell}.lib"));
+    fs::create_dir_all(fragment.parent().expect("fragment folder")).map_err(io(&fragment))?;
+    let comment = reason.replace("*/", "* /");
+    foldleak::worker::cache::write_atomic(&fragment, &format!("  /* {cell} not characterised at {corner}: {comment} */\n"))
+}
+
 // ---- header ----
 
 /// Writes build/lib/KIT/CORNER/header.lib for every cell of the kit, and the footer.
 fn header(root: &Path, build: &Path, kit_name: &str, corner_name: &str) -> Result<()> {
     let kit = Kit::load(root, kit_name)?;
     let corner = kit.corner(corner_name)?;
-    let text = assemble::header_text(build, &kit, corner, kit.cells_at(corner))?;
+    let characterised: Vec<String> =
+        kit.cells_at(corner).iter().filter(|cell| !failure_path(root, &kit.name, &corner.name, cell).exists()).cloned().collect();
+    let text = assemble::header_text(build, &kit, corner, &characterised)?;
     let dir = build.join("lib").join(&kit.name).join(&corner.name);
     fs::create_dir_all(&dir).map_err(io(&dir))?;
     foldleak::worker::cache::write_atomic(&dir.join("header.lib"), &text)?;
@@ -227,29 +276,10 @@ fn run() -> Result<()> {
     let root = fs::canonicalize(&cli.root).map_err(io(&cli.root))?;
     let build = root.join("build");
     match cli.command {
-        Command::Characterise { kit, corner, cell, start_nets } => {
-            let method = if start_nets { Method::Started } else { Method::Plain };
-            let results = match characterise::run_with(&root, &kit, &corner, &cell, method) {
-                Err(Error::Solve { context, message }) if method == Method::Plain => {
-                    eprintln!("foldleak: {context}: {message}");
-                    eprintln!("foldleak: {context}: characterised again with start networks on its nets");
-                    return started_again(&root, &kit, &corner, &cell);
-                }
-                other => other?,
-            };
-            let low = results.states.iter().map(|s| s.power_w).fold(f64::INFINITY, f64::min);
-            let high = results.states.iter().map(|s| s.power_w).fold(0.0, f64::max);
-            println!(
-                "{} {} {}: {} states, {:.4e} to {:.4e} W",
-                results.kit,
-                results.corner,
-                results.cell,
-                results.states.len(),
-                low,
-                high
-            );
-            Ok(())
-        }
+        Command::Characterise { kit, corner, cell, start_nets, record } => match characterise_cell(&root, &kit, &corner, &cell, start_nets, record) {
+            Err(error) if record => record_failure(&root, &kit, &corner, &cell, &error),
+            other => other,
+        },
         Command::Header { kit, corner } => header(&root, &build, &kit, &corner),
         Command::Assemble { kit } => {
             let gate = |kit: &Kit, corner: &foldleak::kit::kit::Corner, library: &Path| design::gate(&root, &build, kit, corner, library);
@@ -309,9 +339,20 @@ fn run() -> Result<()> {
             for path in &written {
                 println!("{} written", path.strip_prefix(&root).unwrap_or(path).display());
             }
-            for plan in plans.iter().filter(|plan| !written.is_empty() && !plan.extra.is_empty()) {
-                let names: Vec<&str> = plan.extra.iter().map(|corner| corner.name.as_str()).collect();
-                println!("  {} adds {} for {}", plan.kit, names.join(", "), plan.cells.join(" "));
+            for plan in plans.iter().filter(|_| !written.is_empty()) {
+                if !plan.extra.is_empty() {
+                    let names: Vec<&str> = plan.extra.iter().map(|corner| corner.name.as_str()).collect();
+                    println!("  {} adds {}", plan.kit, names.join(", "));
+                }
+                if plan.chosen {
+                    println!("  {} characterises {} cells chosen by CELLS and its mapping candidates", plan.kit, plan.cells.len());
+                }
+                if !plan.missing.is_empty() {
+                    println!("  {} lacks {}", plan.kit, plan.missing.join(" "));
+                }
+                if !plan.refused.is_empty() {
+                    println!("  {} refuses {} cells (build/corners/{}.toml)", plan.kit, plan.refused.len(), plan.kit);
+                }
             }
             Ok(())
         }

@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 
 use crate::error::{io, Error, Result};
 use crate::kit::kit::{extra_path, Corner, Kit};
+use crate::liberty::read::{read, Cell, Library};
 use crate::worker::cache::write_atomic;
 
 /// Coldest temperature that TEMPS takes, in C.
@@ -39,52 +40,128 @@ pub fn parse_temps(text: &str) -> Result<Vec<i64>> {
     Ok(temps)
 }
 
-/// Reads CELLS: short names, each once, each a cell of at least one kit. An empty
-/// list stands for every cell of each kit.
-pub fn parse_cells(text: &str, kits: &[Kit]) -> Result<Vec<String>> {
+/// The cell list that CELLS asks for.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Choice {
+    /// The cells of kit.toml and the mapping candidates.
+    Default,
+    /// Every cell of each kit's Liberty that can be characterised.
+    All,
+    Named(Vec<String>),
+}
+
+/// Reads CELLS: empty, `all`, or short names, each once.
+pub fn parse_cells(text: &str) -> Result<Choice> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    if words.is_empty() {
+        return Ok(Choice::Default);
+    }
+    if words.contains(&"all") {
+        if words.len() > 1 {
+            return Err(Error::Usage(format!("CELLS='{}': all stands alone", text.trim())));
+        }
+        return Ok(Choice::All);
+    }
     let mut cells: Vec<String> = Vec::new();
-    for word in text.split_whitespace() {
+    for word in words {
         if cells.iter().any(|cell| cell == word) {
             return Err(Error::Usage(format!("CELLS='{}': {word} is given twice", text.trim())));
         }
-        if !kits.iter().any(|kit| kit.cells.iter().any(|cell| cell == word)) {
-            let known: Vec<String> = kits.iter().map(|kit| format!("{}: {}", kit.name, kit.cells.join(" "))).collect();
-            return Err(Error::Usage(format!(
-                "CELLS='{}': {word} is a cell of no kit.toml ({})",
-                text.trim(),
-                known.join("; ")
-            )));
-        }
         cells.push(word.to_string());
     }
-    Ok(cells)
+    Ok(Choice::Named(cells))
+}
+
+/// Why a cell of a kit's Liberty is not characterised, or None where it can be.
+pub fn refusal(cell: &Cell) -> Option<String> {
+    if let Some(pin) = cell.pins.iter().find(|pin| pin.direction == "inout") {
+        return Some(format!("pin {} is inout", pin.name));
+    }
+    if cell.storage.iter().any(|group| group.kind == "statetable") {
+        return Some("it has a statetable, and the clock-gate cells come with the timing release".to_string());
+    }
+    let logic = cell.pins.iter().any(|pin| pin.direction == "output" && pin.function.is_some()) || !cell.storage.is_empty();
+    if !logic {
+        return Some("it has no function (a fill, decap, tap or diode cell)".to_string());
+    }
+    None
 }
 
 // ---- plan ----
 
-/// What one kit characterises beyond its locked corners.
+/// What one kit characterises.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Plan {
     pub kit: String,
-    /// Cells of CELLS that the kit lists, in kit.toml order.
+    /// Cells characterised at every corner: the cells of CELLS that the kit has,
+    /// or all of its cells, then the mapping candidates; by default those of kit.toml.
     pub cells: Vec<String>,
+    /// Whether CELLS chose the list, so that the run is not held to the signoff lists.
+    pub chosen: bool,
+    /// Cells of CELLS that the kit lacks.
+    pub missing: Vec<String>,
+    /// Cells of the kit's Liberty that CELLS=all passes over, with the reason.
+    pub refused: Vec<(String, String)>,
     /// Corners at TEMPS that the locked limits do not hold.
     pub extra: Vec<Corner>,
 }
 
+/// The short names of a kit's Liberty cells, in the Liberty's order.
+fn library_cells<'a>(kit: &Kit, library: &'a Library) -> Vec<(String, &'a Cell)> {
+    library
+        .cells
+        .iter()
+        .filter_map(|cell| cell.name.strip_prefix(&kit.prefix).map(|short| (short.to_string(), cell)))
+        .collect()
+}
+
+/// The cells of one kit for a choice. A named cell that the kit has but cannot
+/// characterise fails with the reason, before any worker starts.
+pub fn cells_of(kit: &Kit, library: &Library, choice: &Choice) -> Result<(Vec<String>, Vec<String>, Vec<(String, String)>)> {
+    let known = library_cells(kit, library);
+    let mut cells = Vec::new();
+    let mut missing = Vec::new();
+    let mut refused = Vec::new();
+    match choice {
+        Choice::Default => return Ok((kit.cells.clone(), missing, refused)),
+        Choice::All => {
+            for (short, cell) in &known {
+                match refusal(cell) {
+                    Some(reason) => refused.push((short.clone(), reason)),
+                    None => cells.push(short.clone()),
+                }
+            }
+        }
+        Choice::Named(names) => {
+            for name in names {
+                match known.iter().find(|(short, _)| short == name) {
+                    None => missing.push(name.clone()),
+                    Some((_, cell)) => {
+                        if let Some(reason) = refusal(cell) {
+                            return Err(Error::Usage(format!("CELLS: {} is refused, because {reason}", kit.full_name(name))));
+                        }
+                        cells.push(name.clone());
+                    }
+                }
+            }
+        }
+    }
+    for candidate in kit.mapping.candidates() {
+        if !cells.contains(&candidate) {
+            cells.push(candidate);
+        }
+    }
+    Ok((cells, missing, refused))
+}
+
 /// A temperature equal to a locked corner's at the typical process is that corner.
-/// Every other one becomes a corner at the typical process and nominal supply, unless
-/// CELLS names no cell of the kit.
-pub fn plan(kit: &Kit, cells: &[String], temps: &[i64]) -> Result<Plan> {
-    let chosen: Vec<String> = if cells.is_empty() {
-        kit.cells.clone()
-    } else {
-        kit.cells.iter().filter(|cell| cells.contains(cell)).cloned().collect()
-    };
+/// Every other one becomes a corner at the typical process and nominal supply.
+pub fn plan(kit: &Kit, library: &Library, choice: &Choice, temps: &[i64]) -> Result<Plan> {
+    let (cells, missing, refused) = cells_of(kit, library, choice)?;
     let locked: Vec<&Corner> = kit.corners.iter().filter(|corner| !corner.extra).collect();
     let vdd = kit.nominal_vdd()?;
     let mut extra = Vec::new();
-    for &temp in temps.iter().filter(|_| !chosen.is_empty()) {
+    for &temp in temps {
         let typical = locked.iter().any(|corner| corner.process == kit.typical.process && corner.temp == temp as f64);
         if typical {
             continue;
@@ -98,7 +175,7 @@ pub fn plan(kit: &Kit, cells: &[String], temps: &[i64]) -> Result<Plan> {
         }
         extra.push(Corner { name, process: kit.typical.process.clone(), vdd, temp: temp as f64, extra: true });
     }
-    Ok(Plan { kit: kit.name.clone(), cells: chosen, extra })
+    Ok(Plan { kit: kit.name.clone(), cells, chosen: *choice != Choice::Default, missing, refused, extra })
 }
 
 // ---- files ----
@@ -108,12 +185,20 @@ pub fn make_fragment_path(root: &Path) -> PathBuf {
 }
 
 pub fn extra_text(plan: &Plan) -> String {
-    let quoted: Vec<String> = plan.cells.iter().map(|cell| format!("\"{cell}\"")).collect();
+    let quoted = |cells: &[String]| -> String { cells.iter().map(|cell| format!("\"{cell}\"")).collect::<Vec<String>>().join(", ") };
     let mut text = String::new();
     let _ = writeln!(text, "# {}.toml : corners and cells from TEMPS and CELLS, written by foldleak corners", plan.kit);
     let _ = writeln!(text);
-    let _ = writeln!(text, "kit   = \"{}\"", plan.kit);
-    let _ = writeln!(text, "cells = [{}]", quoted.join(", "));
+    let _ = writeln!(text, "kit     = \"{}\"", plan.kit);
+    let _ = writeln!(text, "chosen  = {}", plan.chosen);
+    let _ = writeln!(text, "cells   = [{}]", quoted(&plan.cells));
+    let _ = writeln!(text, "missing = [{}]", quoted(&plan.missing));
+    for (cell, reason) in &plan.refused {
+        let _ = writeln!(text);
+        let _ = writeln!(text, "[[refused]]");
+        let _ = writeln!(text, "cell   = \"{cell}\"");
+        let _ = writeln!(text, "reason = \"{reason}\"");
+    }
     for corner in &plan.extra {
         let _ = writeln!(text);
         let _ = writeln!(text, "[[corner]]");
@@ -156,9 +241,18 @@ pub fn run(root: &Path, kit_names: &[String], cells: &str, temps: &str) -> Resul
         return Err(Error::Usage("corners needs at least one --kit".to_string()));
     }
     let temps = parse_temps(temps)?;
+    let choice = parse_cells(cells)?;
     let kits = kit_names.iter().map(|name| Kit::load_locked(root, name)).collect::<Result<Vec<Kit>>>()?;
-    let cells = parse_cells(cells, &kits)?;
-    let plans = kits.iter().map(|kit| plan(kit, &cells, &temps)).collect::<Result<Vec<Plan>>>()?;
+    let mut plans = Vec::new();
+    for kit in &kits {
+        let library = read(&kit.liberty).map_err(|e| Error::Kit(format!("{}: {e}", kit.liberty.display())))?;
+        plans.push(plan(kit, &library, &choice, &temps)?);
+    }
+    if let Choice::Named(names) = &choice {
+        if let Some(name) = names.iter().find(|name| plans.iter().all(|plan| plan.missing.contains(name))) {
+            return Err(Error::Usage(format!("CELLS: {name} is a cell of no kit ({})", kit_names.join(", "))));
+        }
+    }
 
     let mut written = Vec::new();
     for plan in &plans {
@@ -207,49 +301,96 @@ mod tests {
         }
     }
 
+    fn library(kit: &Kit) -> Library {
+        read(&kit.liberty).unwrap()
+    }
+
     #[test]
-    fn cells_are_each_a_cell_of_a_kit_and_given_once() {
-        let kits = kits();
-        assert_eq!(parse_cells("nand4_1 dlhq_1", &kits).unwrap(), ["nand4_1", "dlhq_1"]);
-        assert!(parse_cells("", &kits).unwrap().is_empty());
-        let err = parse_cells("nand4_1 nand5_1", &kits).unwrap_err().to_string();
-        assert!(err.contains("nand5_1 is a cell of no kit.toml") && err.contains("sg13g2_stdcell: nand4_1"), "found: {err}");
-        let err = parse_cells("sg13g2_nand4_1", &kits).unwrap_err().to_string();
-        assert!(err.contains("sg13g2_nand4_1 is a cell of no kit.toml"), "found: {err}");
-        let err = parse_cells("buf_8 inv_1 buf_8", &kits).unwrap_err().to_string();
+    fn cell_lists_are_empty_all_or_names_each_once() {
+        assert_eq!(parse_cells("  ").unwrap(), Choice::Default);
+        assert_eq!(parse_cells(" all ").unwrap(), Choice::All);
+        assert_eq!(parse_cells("nand4_1 dlhq_1").unwrap(), Choice::Named(vec!["nand4_1".to_string(), "dlhq_1".to_string()]));
+        let err = parse_cells("buf_8 inv_1 buf_8").unwrap_err().to_string();
         assert!(err.contains("buf_8 is given twice"), "found: {err}");
+        let err = parse_cells("all inv_1").unwrap_err().to_string();
+        assert!(err.contains("all stands alone"), "found: {err}");
+    }
+
+    #[test]
+    fn refused_cells_of_each_kind() {
+        let kits = kits();
+        let (sky130, sg13g2) = (library(&kits[0]), library(&kits[1]));
+        let reason = |library: &Library, name: &str| refusal(library.cell(name).unwrap());
+        for name in ["sky130_fd_sc_hd__decap_3", "sky130_fd_sc_hd__diode_2"] {
+            assert!(reason(&sky130, name).is_some_and(|r| r.contains("no function")), "{name}: {:?}", reason(&sky130, name));
+        }
+        assert!(reason(&sg13g2, "sg13g2_fill_1").is_some_and(|r| r.contains("no function")));
+        assert!(reason(&sg13g2, "sg13g2_sighold").is_some_and(|r| r.contains("is inout")), "{:?}", reason(&sg13g2, "sg13g2_sighold"));
+        assert!(reason(&sky130, "sky130_fd_sc_hd__dlclkp_1").is_some_and(|r| r.contains("statetable")));
+        for name in ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__ebufn_2"] {
+            assert_eq!(reason(&sky130, name), None, "{name}");
+        }
+
+        // a named cell that a kit refuses fails with the reason, before any worker
+        let err = cells_of(&kits[1], &sg13g2, &Choice::Named(vec!["sighold".to_string()])).unwrap_err().to_string();
+        assert!(err.contains("sg13g2_sighold is refused, because pin") && err.contains("inout"), "found: {err}");
+        let err = cells_of(&kits[0], &sky130, &Choice::Named(vec!["dlclkp_1".to_string()])).unwrap_err().to_string();
+        assert!(err.contains("sky130_fd_sc_hd__dlclkp_1 is refused") && err.contains("statetable"), "found: {err}");
+
+        // all passes them over with the reason
+        let (cells, _, refused) = cells_of(&kits[1], &sg13g2, &Choice::All).unwrap();
+        assert!(cells.contains(&"a21oi_1".to_string()) && !cells.contains(&"fill_1".to_string()));
+        let names: Vec<&str> = refused.iter().map(|(cell, _)| cell.as_str()).collect();
+        for name in ["antennanp", "decap_4", "fill_1", "sighold", "lgcp_1"] {
+            assert!(names.contains(&name), "{name} not refused: {names:?}");
+        }
+    }
+
+    #[test]
+    fn named_cells_with_the_candidates_and_a_cell_one_kit_lacks() {
+        let kits = kits();
+        let named = Choice::Named(vec!["sdfxtp_1".to_string(), "a21oi_1".to_string()]);
+        let (cells, missing, refused) = cells_of(&kits[1], &library(&kits[1]), &named).unwrap();
+        assert_eq!(missing, ["sdfxtp_1"]);
+        assert!(refused.is_empty());
+        assert_eq!(cells[0], "a21oi_1");
+        assert_eq!(&cells[1..], kits[1].mapping.candidates().as_slice(), "the candidates follow the named cells");
+        let (cells, missing, _) = cells_of(&kits[0], &library(&kits[0]), &named).unwrap();
+        assert!(missing.is_empty() && cells[..2] == ["sdfxtp_1", "a21oi_1"]);
+        let (cells, _, _) = cells_of(&kits[0], &library(&kits[0]), &Choice::Default).unwrap();
+        assert_eq!(cells, kits[0].cells);
     }
 
     #[test]
     fn a_locked_temperature_is_that_corner_and_others_are_added() {
         let kits = kits();
-        let sky130 = plan(&kits[0], &[], &[-40, 25, 85, 125, 150, -5]).unwrap();
+        let sky130 = plan(&kits[0], &library(&kits[0]), &Choice::Default, &[-40, 25, 85, 125, 150, -5]).unwrap();
         let names: Vec<&str> = sky130.extra.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names, ["tt_085C_1v80", "tt_n05C_1v80"]);
         assert_eq!((sky130.extra[0].process.as_str(), sky130.extra[0].vdd, sky130.extra[0].temp), ("tt", 1.8, 85.0));
         assert_eq!(sky130.cells, kits[0].cells);
+        assert!(!sky130.chosen);
 
-        let sg13g2 = plan(&kits[1], &["dlxtp_1".to_string(), "nand4_1".to_string()], &[85, 100]).unwrap();
+        let named = Choice::Named(vec!["nand4_1".to_string()]);
+        let sg13g2 = plan(&kits[1], &library(&kits[1]), &named, &[85, 100]).unwrap();
         let names: Vec<&str> = sg13g2.extra.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names, ["typ_1p20V_85C", "typ_1p20V_100C"]);
-        assert_eq!(sg13g2.cells, ["nand4_1"]);
+        assert_eq!(sg13g2.cells[0], "nand4_1");
+        assert!(sg13g2.chosen);
         assert_eq!(sg13g2.extra[1].vdd, 1.2);
 
         // sky130's tt_100C_1v80 is locked, so 100 C adds nothing there
-        assert!(plan(&kits[0], &[], &[100]).unwrap().extra.is_empty());
-
-        // no cell of the kit, no corner
-        let none = plan(&kits[1], &["dlxtp_1".to_string()], &[85]).unwrap();
-        assert!(none.cells.is_empty() && none.extra.is_empty());
+        assert!(plan(&kits[0], &library(&kits[0]), &Choice::Default, &[100]).unwrap().extra.is_empty());
     }
 
     #[test]
     fn name_of_a_locked_corner_at_another_temperature_fails() {
         let mut kit = Kit::load_locked(&root(), "sg13g2_stdcell").unwrap();
         kit.corners.iter_mut().find(|c| c.name == "typ_1p20V_150C").unwrap().temp = 140.0;
-        let err = plan(&kit, &[], &[150]).unwrap_err().to_string();
+        let library = library(&kit);
+        let err = plan(&kit, &library, &Choice::Default, &[150]).unwrap_err().to_string();
         assert!(err.contains("150 C would be named typ_1p20V_150C, which the locked corner at 140 C already is"), "found: {err}");
-        assert!(plan(&kit, &[], &[140]).unwrap().extra.is_empty());
+        assert!(plan(&kit, &library, &Choice::Default, &[140]).unwrap().extra.is_empty());
     }
 
     /// A project root with both kits' kit.toml and locked limits.
@@ -271,31 +412,36 @@ mod tests {
         let root = folder.path();
         let kits = ["sky130_fd_sc_hd".to_string(), "sg13g2_stdcell".to_string()];
 
-        let (_, written) = run(root, &kits, "nand4_1 inv_1", "25 85").unwrap();
+        let (_, written) = run(root, &kits, "a21oi_1 sdfxtp_1", "25 85").unwrap();
         assert_eq!(written.len(), 3, "written: {written:?}");
         let fragment = fs::read_to_string(make_fragment_path(root)).unwrap();
         assert!(fragment.contains("EXTRA_sg13g2_stdcell             := typ_1p20V_85C\n"), "found:\n{fragment}");
-        assert!(fragment.contains("SELECTED_sky130_fd_sc_hd         := nand4_1 inv_1\n"), "found:\n{fragment}");
+        assert!(fragment.contains("SELECTED_sky130_fd_sc_hd         := a21oi_1 sdfxtp_1 inv_1 inv_2"), "found:\n{fragment}");
+        assert!(fragment.contains("SELECTED_sg13g2_stdcell          := a21oi_1 inv_1 inv_2"), "found:\n{fragment}");
         assert!(fragment.contains("EXTRA_sky130_fd_sc_hd            := tt_085C_1v80\n"), "found:\n{fragment}");
 
         let kit = Kit::load(root, "sg13g2_stdcell").unwrap();
         let added = kit.corner("typ_1p20V_85C").unwrap();
         assert!(added.extra && !kit.corner("typ_1p20V_25C").unwrap().extra);
-        assert_eq!(kit.cells_at(added), ["nand4_1", "inv_1"]);
+        assert_eq!(kit.cells_at(added)[0], "a21oi_1");
         assert_eq!(kit.cells_at(kit.corner("typ_1p20V_25C").unwrap()), kit.cells.as_slice());
+        assert!(kit.chosen && kit.lacking == ["sdfxtp_1"]);
 
-        // the same lists write nothing; a malformed list writes nothing and fails
-        assert!(run(root, &kits, "nand4_1 inv_1", "25 85").unwrap().1.is_empty());
+        // the same lists write nothing; a malformed list, a cell of no kit or a refused
+        // cell writes nothing and fails
+        assert!(run(root, &kits, "a21oi_1 sdfxtp_1", "25 85").unwrap().1.is_empty());
         let before = fs::read_to_string(make_fragment_path(root)).unwrap();
-        for (cells, temps) in [("nand4_1", "85 hot"), ("nand4_1", "85 85"), ("nand4_1", "-300"), ("nand5_1", "85")] {
+        for (cells, temps) in [("nand4_1", "85 hot"), ("nand4_1", "85 85"), ("nand4_1", "-300"), ("nand5_1", "85"), ("fill_1", ""), ("sighold inv_1", "")] {
             assert!(run(root, &kits, cells, temps).is_err(), "CELLS='{cells}' TEMPS='{temps}' passed");
         }
+        let err = run(root, &kits, "nand4_1 nand5_1", "").unwrap_err().to_string();
+        assert!(err.contains("nand5_1 is a cell of no kit"), "found: {err}");
         assert_eq!(fs::read_to_string(make_fragment_path(root)).unwrap(), before);
 
-        // the locked corners alone again
+        // the defaults again
         assert_eq!(run(root, &kits, "", "").unwrap().1.len(), 3);
         let kit = Kit::load(root, "sg13g2_stdcell").unwrap();
-        assert!(kit.corners.iter().all(|c| !c.extra) && kit.selected == kit.cells);
+        assert!(kit.corners.iter().all(|c| !c.extra) && kit.selected == kit.cells && !kit.chosen);
         assert!(run(root, &["nokit".to_string()], "", "85").is_err());
     }
 }

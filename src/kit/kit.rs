@@ -236,9 +236,21 @@ struct LimitsFile {
 #[serde(deny_unknown_fields)]
 struct ExtraFile {
     kit: String,
+    chosen: bool,
     cells: Vec<String>,
+    missing: Vec<String>,
+    #[serde(default)]
+    refused: Vec<Refused>,
     #[serde(default)]
     corner: Vec<Corner>,
+}
+
+/// A cell of the kit's Liberty that CELLS=all passes over, with the reason.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Refused {
+    pub cell: String,
+    pub reason: String,
 }
 
 #[derive(Debug, Clone)]
@@ -272,8 +284,14 @@ pub struct Kit {
     pub devices: Vec<ReferenceDevice>,
     pub missing_devices: Vec<MissingDevice>,
     pub circuits: BTreeMap<String, Circuit>,
-    /// Cells of CELLS that the kit lists: characterised at the added corners and drawn.
+    /// Cells characterised at every corner and drawn: those of kit.toml and the
+    /// mapping candidates, or those that CELLS chose.
     pub selected: Vec<String>,
+    /// Whether CELLS chose the cells, so that the run is not held to the signoff lists.
+    pub chosen: bool,
+    /// Cells of CELLS that the kit lacks, and cells that CELLS=all passes over.
+    pub lacking: Vec<String>,
+    pub refused: Vec<Refused>,
 }
 
 /// Nodes of a latch or flip-flop that hold its stored value, and the hold that
@@ -461,6 +479,9 @@ impl Kit {
             devices: file.device,
             missing_devices: file.missing_device,
             circuits: file.circuit,
+            chosen: false,
+            lacking: Vec::new(),
+            refused: Vec::new(),
         })
     }
 
@@ -476,10 +497,11 @@ impl Kit {
         if file.kit != self.name {
             return Err(stale(format!("names kit '{}'", file.kit)));
         }
-        for cell in &file.cells {
-            if !self.cells.contains(cell) {
-                return Err(stale(format!("cell {cell} is not in kits/{}/kit.toml", self.name)));
-            }
+        if !file.chosen && file.cells != self.cells {
+            return Err(stale(format!("its cells are not those of kits/{}/kit.toml", self.name)));
+        }
+        if let Some(cell) = self.mapping.candidates().iter().find(|cell| !file.cells.contains(cell)) {
+            return Err(stale(format!("mapping candidate {cell} is not among its cells")));
         }
         let vdd = self.nominal_vdd()?;
         for mut corner in file.corner {
@@ -494,7 +516,11 @@ impl Kit {
             corner.extra = true;
             self.corners.push(corner);
         }
+        self.cells = file.cells.clone();
         self.selected = file.cells;
+        self.chosen = file.chosen;
+        self.lacking = file.missing;
+        self.refused = file.refused;
         Ok(())
     }
 
@@ -512,13 +538,9 @@ impl Kit {
         }
     }
 
-    /// Cells characterised at a corner: every cell of kit.toml at a locked corner.
-    pub fn cells_at(&self, corner: &Corner) -> &[String] {
-        if corner.extra {
-            &self.selected
-        } else {
-            &self.cells
-        }
+    /// Cells characterised at a corner, the same at every corner.
+    pub fn cells_at(&self, _corner: &Corner) -> &[String] {
+        &self.cells
     }
 
     /// One sentence naming every cell of the specification that the kit lacks, or

@@ -209,7 +209,11 @@ pub fn run(root: &Path, build: &Path, kit_name: &str, gate: Gate) -> Result<Vec<
             rows.push((row.row.clone(), row.reason.clone()));
         }
     }
-    agree(root, &kit.name, &locked, &rows)?;
+    // A cell list of CELLS is not the signed-off one, so its rows and libraries are
+    // not held to the committed lists.
+    if !kit.chosen {
+        agree(root, &kit.name, &locked, &rows)?;
+    }
 
     let text = serde_json::to_string_pretty(&verdict).map_err(|e| Error::Check(format!("verdict of {}: {e}", kit.name)))?;
     write_atomic(&final_verdict_path(build, &kit.name), &text)?;

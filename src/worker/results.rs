@@ -136,6 +136,12 @@ pub fn resolve_agrees(power_w: f64, check_w: f64, vdd: f64) -> std::result::Resu
     }
 }
 
+/// The record that a worker leaves in place of its results when it fails: the
+/// first line gives the reason.
+pub fn failure_path(root: &std::path::Path, kit: &str, corner: &str, cell: &str) -> std::path::PathBuf {
+    root.join("build/run").join(kit).join(corner).join(cell).join("failed.txt")
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -9,12 +9,12 @@ use std::path::{Path, PathBuf};
 
 use super::matching::{compared_states, match_cell, CellMatch};
 use super::stats::{histogram, median, BOUND};
-use super::verdict::{verdict, CornerInfo, Errors, Inputs, Verdict};
+use super::verdict::{verdict, CornerInfo, Errors, Failures, Inputs, Verdict};
 use crate::error::{io, Error, Result};
 use crate::kit::kit::Kit;
 use crate::liberty::read::read;
 use crate::worker::cache::write_atomic;
-use crate::worker::results::Results;
+use crate::worker::results::{failure_path, Results};
 
 #[derive(Debug, Clone)]
 pub struct Comparison {
@@ -105,6 +105,21 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Comparison> {
         return Err(Error::Kit(format!("kit {} lists no reference corner", kit.name)));
     }
 
+    // workers that failed, at every corner
+    let mut failures = Failures::new();
+    for corner in &kit.corners {
+        for cell in kit.cells_at(corner) {
+            let path = failure_path(root, &kit.name, &corner.name, cell);
+            if path.exists() {
+                let text = fs::read_to_string(&path).map_err(io(&path))?;
+                let reason = text.lines().next().unwrap_or("no reason given").trim().to_string();
+                failures.entry(corner.name.clone()).or_default().insert(cell.clone(), reason);
+            }
+        }
+    }
+
+    // A cell that CELLS chose and that the kit's table cannot judge is left out with
+    // the reason; on the signed-off list it fails the comparison.
     let mut tables = Vec::new();
     let mut matches = Vec::new();
     let mut errors = Errors::new();
@@ -114,18 +129,33 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Comparison> {
         let library = read(&table)
             .map_err(|e| Error::Check(format!("kit {} corner {corner}: kit Liberty {}: {e}", kit.name, table.display())))?;
         for cell in &kit.cells {
+            if failures.get(corner).is_some_and(|failed| failed.contains_key(cell)) {
+                continue;
+            }
             let full = kit.full_name(cell);
-            let kit_cell = library.cell(&full).ok_or_else(|| {
-                Error::Check(format!("kit {} corner {corner}: kit Liberty {} has no cell {full}", kit.name, table.display()))
-            })?;
-            let path = results_path(root, &kit.name, corner, cell);
-            let results = read_results(&path, &kit, corner, cell)?;
-            runs.insert(run_of(&path, &results)?);
-            let matched = compared_states(kit_cell, corner, &results)
-                .and_then(|ours| match_cell(kit_cell, library.units.leakage_power_w, corner, &ours))
-                .map_err(|e| Error::Check(format!("kit {}: {e}", kit.name)))?;
-            errors.entry(corner.clone()).or_default().insert(cell.clone(), matched.errors());
-            matches.push(matched);
+            let judged = || -> Result<(CellMatch, (String, String))> {
+                let kit_cell = library.cell(&full).ok_or_else(|| {
+                    Error::Check(format!("kit {} corner {corner}: kit Liberty {} has no cell {full}", kit.name, table.display()))
+                })?;
+                let path = results_path(root, &kit.name, corner, cell);
+                let results = read_results(&path, &kit, corner, cell)?;
+                let run = run_of(&path, &results)?;
+                let matched = compared_states(kit_cell, corner, &results)
+                    .and_then(|ours| match_cell(kit_cell, library.units.leakage_power_w, corner, &ours))
+                    .map_err(|e| Error::Check(format!("kit {}: {e}", kit.name)))?;
+                Ok((matched, run))
+            };
+            match judged() {
+                Ok((matched, run)) => {
+                    runs.insert(run);
+                    errors.entry(corner.clone()).or_default().insert(cell.clone(), matched.errors());
+                    matches.push(matched);
+                }
+                Err(error) if kit.chosen => {
+                    failures.entry(corner.clone()).or_default().insert(cell.clone(), format!("the kit comparison cannot judge it: {error}"));
+                }
+                Err(error) => return Err(error),
+            }
         }
         tables.push((corner.clone(), table));
     }
@@ -155,6 +185,7 @@ pub fn run(root: &Path, kit_name: &str) -> Result<Comparison> {
         corners: &corners,
         mapping: &kit.mapping,
         errors: &errors,
+        failures: &failures,
     })?;
     let added = kit.corners.iter().filter(|corner| corner.extra).map(|corner| corner.name.clone()).collect();
     Ok(Comparison { missing: kit.missing_text(), kit: kit.name, run, tables, matches, verdict, added })

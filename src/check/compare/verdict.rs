@@ -24,6 +24,9 @@ pub struct CornerInfo {
 /// Per-state errors of every cell at every reference corner, by corner then cell.
 pub type Errors = BTreeMap<String, BTreeMap<String, Vec<f64>>>;
 
+/// Why a cell's worker failed, by corner then cell.
+pub type Failures = BTreeMap<String, BTreeMap<String, String>>;
+
 pub struct Inputs<'a> {
     pub kit: &'a str,
     pub prefix: &'a str,
@@ -34,6 +37,7 @@ pub struct Inputs<'a> {
     pub corners: &'a [CornerInfo],
     pub mapping: &'a Mapping,
     pub errors: &'a Errors,
+    pub failures: &'a Failures,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize)]
@@ -100,12 +104,15 @@ enum Status {
     Needs { missing: Vec<(String, Figure)> },
     /// Not characterised at an added corner, because CELLS leaves it out.
     Absent,
+    /// Its worker failed at this corner, for the reason given.
+    Failed { reason: String },
 }
 
 #[derive(Debug, Clone, PartialEq)]
 enum Figure {
     Cell(f64),
     Corner(Option<f64>, f64),
+    Failed,
 }
 
 /// "a", "a and b", "a, b and c"
@@ -127,6 +134,7 @@ impl Figure {
             Figure::Cell(median) => format!("median error {}", percent(*median)),
             Figure::Corner(Some(pooled), _) => format!("corner left out, pooled median error {}", percent(*pooled)),
             Figure::Corner(None, all) => format!("corner left out, median error {} over all its cells", percent(*all)),
+            Figure::Failed => "not characterised".to_string(),
         }
     }
 }
@@ -143,6 +151,7 @@ impl Status {
                 format!("not written at {}", parts.join("; "))
             }
             Status::Absent => "not characterised at this corner, because CELLS leaves it out".to_string(),
+            Status::Failed { .. } => "not characterised at this corner".to_string(),
         }
     }
 }
@@ -164,13 +173,15 @@ impl Status {
 ///
 /// The per-kit median is then taken over every written reference state.
 pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
-    let Inputs { kit, prefix, run, cells, corners, mapping, errors } = *inputs;
+    let Inputs { kit, prefix, run, cells, corners, mapping, errors, failures } = *inputs;
     let fail = |message: String| Error::Check(format!("kit {kit}: {message}"));
     let full = |cell: &str| format!("{prefix}{cell}");
 
-    // errors for every cell at every reference corner
+    let failure = |corner: &str, cell: &str| failures.get(corner).and_then(|by_cell| by_cell.get(cell)).cloned();
+
+    // errors for every cell at every reference corner where its worker did not fail
     for corner in corners.iter().filter(|corner| corner.reference) {
-        for cell in cells {
+        for cell in cells.iter().filter(|cell| failure(&corner.name, cell).is_none()) {
             let found = errors.get(&corner.name).and_then(|by_cell| by_cell.get(cell));
             if found.is_none_or(Vec::is_empty) {
                 return Err(fail(format!("no compared state of {} at reference corner {}", full(cell), corner.name)));
@@ -189,6 +200,10 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
         let mut kept = Vec::new();
         let mut all = Vec::new();
         for cell in cells {
+            if let Some(reason) = failure(&corner.name, cell) {
+                status.insert((corner.name.clone(), cell.clone()), Status::Failed { reason });
+                continue;
+            }
             let values = errors_of(&corner.name, cell);
             let cell_median = median(values).unwrap();
             medians.entry(corner.name.clone()).or_default().push(CellMedian { cell: cell.clone(), median: cell_median });
@@ -204,7 +219,11 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
         // The pooled median of cells that each pass cannot exceed the bound, so in
         // practice this leaves a corner out only when no cell remains.
         let corner_median = median(&kept);
-        let all_median = median(&all).unwrap();
+        let Some(all_median) = median(&all) else {
+            whole.insert(corner.name.clone(), "left out: no cell was characterised".to_string());
+            corner_figure.insert(corner.name.clone(), Figure::Failed);
+            continue;
+        };
         pooled.insert(corner.name.clone(), corner_median);
         let reason = match corner_median {
             Some(value) if passes(value) => continue,
@@ -263,12 +282,20 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
                 status.insert((corner.name.clone(), cell.clone()), Status::Absent);
                 continue;
             }
+            if let Some(reason) = failure(&corner.name, cell) {
+                status.insert((corner.name.clone(), cell.clone()), Status::Failed { reason });
+                continue;
+            }
             let mut missing = Vec::new();
             for reference in &needed {
                 if let Some(figure) = corner_figure.get(&reference.name) {
                     missing.push((reference.name.clone(), figure.clone()));
-                } else if let Status::Missed { median, .. } = status[&(reference.name.clone(), cell.clone())] {
-                    missing.push((reference.name.clone(), Figure::Cell(median)));
+                } else {
+                    match &status[&(reference.name.clone(), cell.clone())] {
+                        Status::Missed { median, .. } => missing.push((reference.name.clone(), Figure::Cell(*median))),
+                        Status::Failed { .. } => missing.push((reference.name.clone(), Figure::Failed)),
+                        _ => {}
+                    }
                 }
             }
             let found = if missing.is_empty() { Status::Written } else { Status::Needs { missing } };
@@ -336,6 +363,7 @@ pub fn verdict(inputs: &Inputs) -> Result<Verdict> {
                             percent(BOUND)
                         ),
                         Status::Absent => continue,
+                        Status::Failed { reason } => format!("left out: not characterised, {reason}"),
                         Status::Needs { missing } => {
                             let parts: Vec<String> = missing
                                 .iter()
@@ -446,6 +474,10 @@ mod tests {
     }
 
     fn judge(errors: &Errors) -> Result<Verdict> {
+        judge_failed(errors, &Failures::new())
+    }
+
+    fn judge_failed(errors: &Errors, failures: &Failures) -> Result<Verdict> {
         let (cells, corners, mapping) = (cells(), corners(), mapping());
         verdict(&Inputs {
             kit: KIT,
@@ -455,7 +487,40 @@ mod tests {
             corners: &corners,
             mapping: &mapping,
             errors,
+            failures,
         })
+    }
+
+    #[test]
+    fn failed_worker_leaves_its_cell_out_with_the_reason() {
+        // nand4_1's worker failed at ss_n40C_1v60, a reference corner, and at tt_150C_1v80
+        let mut failures = Failures::new();
+        failures.entry("ss_n40C_1v60".to_string()).or_default().insert("nand4_1".to_string(), "gmin stepping on stdout".to_string());
+        failures.entry("tt_150C_1v80".to_string()).or_default().insert("inv_1".to_string(), "a timestep too small".to_string());
+        let mut measured = errors(&[0.1], &[]);
+        measured.get_mut("ss_n40C_1v60").unwrap().remove("nand4_1");
+        let found = judge_failed(&measured, &failures).unwrap();
+
+        assert_eq!(corner(&found, "ss_n40C_1v60").written, ["buf_8", "inv_1", "nand2_1"]);
+        let row = "sky130_fd_sc_hd:liberty:sky130_fd_sc_hd__nand4_1/ss_n40C_1v60/present";
+        assert!(reason(&found, row).starts_with("left out: not characterised, gmin stepping on stdout"), "found: {}", reason(&found, row));
+        // tt_n40C_1v80 shares -40 C with ss_n40C_1v60, so it needs the failed cell there
+        let row = "sky130_fd_sc_hd:liberty:sky130_fd_sc_hd__nand4_1/tt_n40C_1v80/present";
+        assert!(reason(&found, row).contains("ss_n40C_1v60 (not characterised)"), "found: {}", reason(&found, row));
+        // inv_1 failed at tt_150C_1v80 alone, which leaves the corner without an inverter
+        let row = "sky130_fd_sc_hd:liberty:tt_150C_1v80/present";
+        assert!(reason(&found, row).contains("no inverter (sky130_fd_sc_hd__inv_1, not characterised at this corner)"), "found: {}", reason(&found, row));
+        assert_eq!(corner(&found, "tt_125C_1v80").written, CELLS);
+        // the medians leave the failed cell out: 3 cells of 1 state at 4 corners, less one
+        assert_eq!(found.kit_states, 15);
+
+        // every cell failed at a reference corner leaves it out with no figure
+        let mut all = Failures::new();
+        for cell in CELLS {
+            all.entry("ff_n40C_1v95".to_string()).or_default().insert(cell.to_string(), "no model".to_string());
+        }
+        let found = judge_failed(&errors(&[0.1], &[]), &all).unwrap();
+        assert_eq!(reason(&found, "sky130_fd_sc_hd:liberty:ff_n40C_1v95/present"), format!("left out: no cell was characterised ({RUN})"));
     }
 
     fn corner<'a>(verdict: &'a Verdict, name: &str) -> &'a CornerVerdict {
@@ -592,7 +657,7 @@ mod tests {
         corners.push(CornerInfo { name: "tt_085C_1v80".to_string(), process: "tt".to_string(), temp: 85.0, reference: false, cells: only(&["nand4_1", "buf_8", "inv_1", "nand2_1"]) });
         corners.push(CornerInfo { name: "tt_090C_1v80".to_string(), process: "tt".to_string(), temp: 90.0, reference: false, cells: only(&["nand4_1", "buf_8", "nand2_1"]) });
         let (cells, mapping, errors) = (cells(), mapping(), errors(&[0.1], &[]));
-        let inputs = Inputs { kit: KIT, prefix: PREFIX, run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors };
+        let inputs = Inputs { kit: KIT, prefix: PREFIX, run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors, failures: &Failures::new() };
         let found = verdict(&inputs).unwrap();
 
         assert_eq!(corner(&found, "tt_085C_1v80").written, CELLS);
@@ -623,7 +688,7 @@ mod tests {
             }
         }
         let (cells, mapping) = (cells(), mapping());
-        let inputs = Inputs { kit: "sg13g2_stdcell", prefix: "sg13g2_", run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors };
+        let inputs = Inputs { kit: "sg13g2_stdcell", prefix: "sg13g2_", run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors, failures: &Failures::new() };
         verdict(&inputs).unwrap()
     }
 
@@ -656,7 +721,7 @@ mod tests {
         let mut corners = corners();
         corners.push(CornerInfo { name: "hh_077C_1v70".to_string(), process: "hh".to_string(), temp: 77.0, reference: false, cells: None });
         let (cells, mapping, errors) = (cells(), mapping(), errors(&[0.1], &[]));
-        let inputs = Inputs { kit: KIT, prefix: PREFIX, run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors };
+        let inputs = Inputs { kit: KIT, prefix: PREFIX, run: RUN, cells: &cells, corners: &corners, mapping: &mapping, errors: &errors, failures: &Failures::new() };
         let err = verdict(&inputs).unwrap_err().to_string();
         assert!(err.contains("hh_077C_1v70") && err.contains("no reference corner"), "found: {err}");
     }
