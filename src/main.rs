@@ -277,7 +277,9 @@ fn run() -> Result<()> {
     let build = root.join("build");
     match cli.command {
         Command::Characterise { kit, corner, cell, start_nets, record } => match characterise_cell(&root, &kit, &corner, &cell, start_nets, record) {
-            Err(error) if record => record_failure(&root, &kit, &corner, &cell, &error),
+            // only a solve that still fails after the started run is recorded; a kit,
+            // deck, file or read-back error fails the worker as before
+            Err(error @ Error::Solve { .. }) if record => record_failure(&root, &kit, &corner, &cell, &error),
             other => other,
         },
         Command::Header { kit, corner } => header(&root, &build, &kit, &corner),
@@ -286,7 +288,11 @@ fn run() -> Result<()> {
             for path in assemble::run(&root, &build, &kit, &gate)? {
                 println!("{}", path.display());
             }
-            println!("{}", Kit::load(&root, &kit)?.missing_text());
+            let loaded = Kit::load(&root, &kit)?;
+            println!("{}", loaded.missing_text());
+            if loaded.chosen {
+                println!("CELLS chose the cells of {}, so its libraries and rows are not held to the signoff lists", loaded.name);
+            }
             Ok(())
         }
         Command::Oracle { kit, corner, cells, lib } => {

@@ -75,7 +75,10 @@ done << 'EOF'
 temps_word||25 hot|'hot' is not a temperature in C
 temps_repeated||85 25 85|85 C is given twice
 temps_below_limit||-274|-274 C is below -273 C
-cells_unknown|nand4_1 nand5_1|85|nand5_1 is a cell of no kit.toml
+cells_unknown|nand4_1 nand5_1|85|nand5_1 is a cell of no kit
+cells_refused|fill_1 inv_1||sg13g2_fill_1 is refused, because it has no function
+cells_inout|sighold||sg13g2_sighold is refused, because pin
+cells_statetable|dlclkp_1||sky130_fd_sc_hd__dlclkp_1 is refused, because it has a statetable
 EOF
 
 # ---- one added temperature ---------------------------------------------------
@@ -161,19 +164,37 @@ else
   record added_oracle bad "make oracle TEMPS=85 exited $status"
 fi
 
-# ---- fewer cells -------------------------------------------------------------
+# ---- cells chosen by CELLS --------------------------------------------------
 
-# Without inv_1 and nand2_1 the added corner cannot map a design, so it is left out.
-copy_make -j3 all CELLS=nand4_1 TEMPS=85 > "$work/fewer.out" 2>&1
+# Two cells that kit.toml does not list, with the mapping candidates at every corner.
+# sg13g2 lacks dfrtp_1, and sky130 writes no corner, so neither new cell is written
+# there; sg13g2 writes a21oi_1 where it passes. The run is not held to the signoff lists.
+copy_make -j3 all CELLS='a21oi_1 dfrtp_1' > "$work/chosen.out" 2>&1
 status=$?
-sheets_drawn=$(find "$copy/build/datasheets" -name '*.svg' -newer "$work/added.out" | wc -l)
-if [ "$status" -eq 0 ] && [ "$(written_at sg13g2_stdcell typ_1p20V_85C)" = none ] &&
-   grep -q '^sg13g2_stdcell:liberty:typ_1p20V_85C/present .*no inverter (sg13g2_inv_1, not characterised at this corner' \
-     "$copy/build/reports/compare_sg13g2_stdcell.txt" &&
-   [ "$sheets_drawn" -eq 2 ]; then
-  record fewer_cells ok ""
+failure_record=$copy/build/run/sky130_fd_sc_hd/tt_150C_1v80/dfrtp_1/failed.txt
+if [ "$status" -ne 0 ]; then
+  record chosen_cells bad "make all CELLS='a21oi_1 dfrtp_1' exited $status"
+elif ! grep -q "sg13g2_stdcell lacks dfrtp_1" "$work/chosen.out"; then
+  record chosen_cells bad "no line that sg13g2_stdcell lacks dfrtp_1"
+elif ! grep -q "not held to the signoff lists" "$work/chosen.out"; then
+  record chosen_cells bad "no line that the libraries are not held to the signoff lists"
+elif ! grep -q "sky130_fd_sc_hd__dfrtp_1" "$copy/build/reports/compare_sky130_fd_sc_hd.txt"; then
+  record chosen_cells bad "the sky130 comparison does not judge dfrtp_1"
+elif ! written_at sg13g2_stdcell typ_1p20V_25C | grep -qw a21oi_1 ||
+     written_at sg13g2_stdcell typ_1p20V_25C | grep -qw mux4_1; then
+  record chosen_cells bad "typ_1p20V_25C writes '$(written_at sg13g2_stdcell typ_1p20V_25C)', expected a21oi_1 and no mux4_1"
+elif ! grep -q "cell (sg13g2_a21oi_1)" "$copy/build/lib/sg13g2_stdcell/foldleak_sg13g2_stdcell__typ_1p20V_25C.lib"; then
+  record chosen_cells bad "the typ_1p20V_25C library holds no sg13g2_a21oi_1"
 else
-  record fewer_cells bad "exit status $status, typ_1p20V_85C writes '$(written_at sg13g2_stdcell typ_1p20V_85C)', $sheets_drawn datasheets drawn"
+  record chosen_cells ok ""
+fi
+
+# sky130 dfrtp_1's worker fails at tt_150C_1v80 (a move that its step passes over), and
+# the run goes on with the reason left in the run folder
+if [ -s "$failure_record" ] && grep -q "sky130_fd_sc_hd tt_150C_1v80 dfrtp_1 not characterised" "$work/chosen.out"; then
+  record chosen_failure ok ""
+else
+  record chosen_failure miss "no failure record at ${failure_record#"$copy/"}, so the failed-worker path is not exercised here"
 fi
 
 # ---- defaults again ----------------------------------------------------------

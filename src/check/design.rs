@@ -92,7 +92,7 @@ pub fn functions(kit: &Kit) -> Result<Functions> {
         if !plain {
             return Err(Error::Kit(format!("{}: define {} is not LEAK_ and capitals", path.display(), function.define)));
         }
-        if !kit.cells.contains(&function.cell) {
+        if !kit.defaults.contains(&function.cell) {
             return Err(Error::Kit(format!("{}: {} needs {}, which is not in kit.toml cells", path.display(), function.name, function.cell)));
         }
     }

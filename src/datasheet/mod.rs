@@ -13,6 +13,7 @@ use crate::check::compare::{results_path, verdict_path};
 use crate::error::{io, Error, Result};
 use crate::kit::kit::Kit;
 use crate::liberty::assemble::read_verdict;
+use crate::worker::results::failure_path;
 use crate::liberty::write::cell_leakage_w;
 use crate::worker::cache::write_atomic;
 use crate::worker::results::{Extremes, Results};
@@ -149,11 +150,13 @@ pub fn gather(root: &Path, kit_name: &str, cell: &str) -> Result<Sheet> {
     let verdict = read_verdict(&build, &kit.name)?;
     let full = kit.full_name(cell);
 
-    // typical corners that characterise the cell
+    // typical corners that characterise the cell; one where its worker failed has
+    // nothing to draw
     let typical: Vec<&crate::kit::kit::Corner> = kit
         .corners
         .iter()
         .filter(|corner| corner.process == kit.typical.process && kit.cells_at(corner).iter().any(|c| c == cell))
+        .filter(|corner| !failure_path(root, &kit.name, &corner.name, cell).exists())
         .collect();
     if typical.is_empty() {
         return Err(Error::Check(format!("kit {} has no typical corner that characterises {cell}", kit.name)));

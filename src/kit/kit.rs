@@ -271,8 +271,11 @@ pub struct Kit {
     pub spiceinit: PathBuf,
     pub options: String,
     pub qualified: [f64; 2],
-    /// The specification's cells of kit.toml, then the mapping candidates.
+    /// The cells characterised at every corner: by default those of kit.toml, then
+    /// the mapping candidates.
     pub cells: Vec<String>,
+    /// The default list, whatever CELLS chose.
+    pub defaults: Vec<String>,
     pub sections: BTreeMap<String, String>,
     pub mapping: Mapping,
     pub typical: Typical,
@@ -468,6 +471,7 @@ impl Kit {
             options: file.options,
             qualified: file.qualified,
             selected: cells.clone(),
+            defaults: cells.clone(),
             cells,
             sections: file.sections,
             mapping: file.mapping,
@@ -497,7 +501,7 @@ impl Kit {
         if file.kit != self.name {
             return Err(stale(format!("names kit '{}'", file.kit)));
         }
-        if !file.chosen && file.cells != self.cells {
+        if !file.chosen && file.cells != self.defaults {
             return Err(stale(format!("its cells are not those of kits/{}/kit.toml", self.name)));
         }
         if let Some(cell) = self.mapping.candidates().iter().find(|cell| !file.cells.contains(cell)) {
@@ -1114,21 +1118,29 @@ mod tests {
 
     #[test]
     fn stale_or_edited_corner_file_fails() {
-        let good = "kit = \"sg13g2_stdcell\"\ncells = [\"nand4_1\"]\n\n[[corner]]\nname = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0\n";
+        let folder = edited_kit("cells     =", "cells     =");
+        let candidates: Vec<String> = Kit::load_locked(folder.path(), "sg13g2_stdcell").unwrap().mapping.candidates();
+        let quoted: Vec<String> = candidates.iter().map(|cell| format!("\"{cell}\"")).collect();
+        let good = format!(
+            "kit = \"sg13g2_stdcell\"\nchosen = true\ncells = [\"nand4_1\", {}]\nmissing = []\n\n[[corner]]\nname = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0\n",
+            quoted.join(", ")
+        );
         let cases = [
             ("kit = \"sg13g2_stdcell\"", "kit = \"sky130_fd_sc_hd\"", "names kit 'sky130_fd_sc_hd'"),
-            ("[\"nand4_1\"]", "[\"dlxtp_1\"]", "cell dlxtp_1 is not in kits/sg13g2_stdcell/kit.toml"),
+            ("chosen = true", "chosen = false", "its cells are not those of kits/sg13g2_stdcell/kit.toml"),
+            ("\"inv_1\", ", "", "mapping candidate inv_1 is not among its cells"),
+            ("missing = []\n", "", "missing"),
             ("temp = 85.0", "temp = 86.0", "corner typ_1p20V_85C is not the typical corner at 86 C"),
             ("vdd = 1.2", "vdd = 1.08", "is not the typical corner"),
             ("name = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0", "name = \"typ_1p20V_25C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25.0", "repeats the corner typ_1p20V_25C"),
             ("temp = 85.0", "temp = \"hot\"", "run make to write it again"),
         ];
-        let folder = edited_kit("cells     =", "cells     =");
         let path = extra_path(folder.path(), "sg13g2_stdcell");
         fs::create_dir_all(path.parent().unwrap()).unwrap();
-        fs::write(&path, good).unwrap();
+        fs::write(&path, &good).unwrap();
         let kit = Kit::load(folder.path(), "sg13g2_stdcell").unwrap();
         assert!(kit.corner("typ_1p20V_85C").unwrap().extra);
+        assert!(kit.chosen && kit.cells[0] == "nand4_1" && kit.cells.len() == candidates.len() + 1);
         for (from, to, expected) in cases {
             assert!(good.contains(from), "no '{from}'");
             fs::write(&path, good.replacen(from, to, 1)).unwrap();

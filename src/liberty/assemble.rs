@@ -186,9 +186,8 @@ pub fn run(root: &Path, build: &Path, kit_name: &str, gate: Gate) -> Result<Vec<
         written.push(path);
         corners.push_str(&format!("{}\n", corner.name));
     }
-    // a gated corner stands as one row, as a corner that the verdict leaves out does
-    let gated_corners: BTreeSet<String> = gated.iter().filter_map(|row| row_corner(&kit.name, &row.row).map(str::to_string)).collect();
-    verdict.pending.retain(|row| row_corner(&kit.name, &row.row).is_none_or(|corner| !gated_corners.contains(corner)));
+    // the gated corner's row stands beside the rows of the cells that the kit
+    // comparison left out there, so that their figures stay held to the pending list
     verdict.pending.extend(gated);
 
     // Corners added from TEMPS are written or left out by the same verdict, but only

@@ -412,7 +412,7 @@ impl Solver<'_> {
                     self.command(&command)?;
                 }
                 self.command("op")
-                    .map_err(|e| self.job.fail(format!("state {}, started from its nets' levels: {e}", state.when())))?;
+                    .map_err(|e| self.job.unsolved(format!("state {}, started from its nets' levels: {e}", state.when())))?;
                 true
             }
             Err(e) => {
@@ -799,7 +799,8 @@ impl Bench<'_> {
             .map_err(|e| self.job_fail(format!("state {}: {e}", state.when())))?;
 
         let time = self.vector("time")?;
-        landed(&time, steps.len()).map_err(|e| self.job_fail(format!("state {}: {e}", state.when())))?;
+        // a move that the transient stepped over is the solver's trouble, like stepping
+        landed(&time, steps.len()).map_err(|e| Error::Solve { context: self.job.context(), message: format!("state {}: {e}", state.when()) })?;
         let mut trace = vec![0.0; time.len()];
         let mut readings = Vec::new();
         for (source, volts) in &self.sources {

@@ -290,9 +290,14 @@ pub fn report_text(comparison: &Comparison) -> String {
     for cell in &cells {
         write!(text, "{cell:<short_width$}").unwrap();
         for corner in &references {
-            let found = comparison.matches.iter().find(|m| m.cell == *cell && m.corner == *corner).unwrap();
-            let ratios: Vec<f64> = found.pairs.iter().map(|pair| pair.ratio).collect();
-            let figure = format!("{} ({:.3})", or_dash(median(&found.errors())), median(&ratios).unwrap_or(f64::NAN));
+            // a cell whose worker failed at this corner has no match there
+            let figure = match comparison.matches.iter().find(|m| m.cell == *cell && m.corner == *corner) {
+                Some(found) => {
+                    let ratios: Vec<f64> = found.pairs.iter().map(|pair| pair.ratio).collect();
+                    format!("{} ({:.3})", or_dash(median(&found.errors())), median(&ratios).unwrap_or(f64::NAN))
+                }
+                None => "failed".to_string(),
+            };
             write!(text, " {figure:>18}").unwrap();
         }
         writeln!(text).unwrap();

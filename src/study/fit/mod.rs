@@ -162,7 +162,7 @@ pub fn check_kit(kit: &Kit) -> Result<()> {
         let circuit = kit.circuits.get(cell).ok_or_else(|| fail(format!("cell {cell} has no [circuit] type")))?;
         model::table_value(circuit).map_err(|e| fail(format!("cell {cell}: {e}")))?;
     }
-    if let Some(cell) = kit.circuits.keys().find(|cell| !kit.cells.contains(cell)) {
+    if let Some(cell) = kit.circuits.keys().find(|cell| !kit.defaults.contains(cell)) {
         return Err(fail(format!("[circuit] names {cell}, which is not in cells")));
     }
     Ok(())
