@@ -616,3 +616,40 @@ The code read of the first release reproduced the five faults below. Each row na
      - medium
      - The job count is taken with ``OMP_NUM_THREADS`` removed, so it still follows ``taskset``. ``.ci/run`` prints it, and every stage of ``.ci/run`` and of ``make test`` prints its CPU and wall time.
      - ``tests/ci_check.sh``, which fails on the old line (1 job with ``OMP_NUM_THREADS=1``, where 8 cores and 2 under ``taskset -c 0,1`` were expected).
+
+15. Review of the cell list, the mapping candidates and the design gate
+=======================================================================
+
+The cell list of the plan's section 14, the mapping candidates and the design check as the gate of every written library were reviewed by one fresh reviewer given the requirements, the plan and the code. Its four findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B1
+     - The gate's bound on the smallest instance (5 % of it) is tighter than the simulation resolves on sky130. At ss_n40C_1v60 all_low the difference is 13.0 fW (0.129 % of 10.11 pW) against a bound of 0.8 fW (5 % of inv_1's 16.1 fW), while the flattened op's own supply currents fail to balance by 9.9 fA (15.9 fW at 1.6 V), and every written state is accepted at 1 fA of re-solve disagreement (1.6 fW, about 48 fW over 30 instances). The imbalance exceeds the bound in 5 of the 6 sky130 vectors, and a re-solve of the op at 10 times gmin moves it past the bound in 3. So tt_025C_1v80 and ss_n40C_1v60, which pass the kit comparison with the mapping candidates, are left out on a figure that cannot be resolved, and no sky130 library is written.
+     - critical
+     - Open. The bound is the plan's, and a floor from the re-solve's rule (the sum of the instances' floors) or per-instance supplies judged at the oracle's bound would change it, which waits for the plan. Until then both corners stand on the pending list with the gate's figures.
+     - ``foldleak assemble`` on sky130 at every ``make``; rows ``sky130_fd_sc_hd:liberty:tt_025C_1v80/present`` and ``ss_n40C_1v60/present``.
+   * - B2
+     - ``--record`` caught every error of a worker, so a storage pair in ``cells.toml`` swapped against the one found in the netlist became a recorded failure and a pending row to paste, and ``make`` ended at 0.
+     - high
+     - On the default list only a solve that still fails after the started run (stepping, a re-solve miss, a move stepped over) is recorded. A kit, deck, file or read-back error fails the worker and stops ``make``. A list that ``CELLS`` chose records any error, because that run is never signed off.
+     - ``tests/storage_simulation.rs`` ``storage_pair_swapped_in_cells_toml_fails_the_run`` with and without ``--record``; ``tests/temps_check.sh`` case ``chosen_failure``.
+   * - B3
+     - A gated corner replaced the rows of the cells that the kit comparison had left out there with its one row, so nine measured medians at tt_025C_1v80 (nand4_1 97.2 % to or2_1 160.0 %) were no longer held to the pending list.
+     - medium
+     - The gate's corner row stands beside the cells' rows.
+     - ``foldleak assemble`` against ``signoff/pending`` at every ``make``.
+   * - B4
+     - The buffer of ``designs/leakdemo.v`` is bound to buf_8, not to the corner's chosen buffer (buf_1 on sg13g2, buf_2 at sky130 tt_025C_1v80), and ``designs/mapdemo.v`` maps no buffer, so no check maps the chosen buffer.
+     - low
+     - Open. ``leak_buf`` is to be bound to the buffer of ``mapping_CORNER.txt`` as well.
+     - none yet
+
+The reviewer found sound the choice of the smallest drive with ties in list order, the removal of a gated library with its mapping file, the failure of ``foldleak assemble`` on a Yosys or ngspice error in the gate, the one OpenMP thread of every run, the refusals of the cell list, the flip-flop master set from its clock expression, and the sg13g2 design check (largest share 1.13 % of the smallest instance). It did not measure the CI budget, probe the started wide cells, or find a case where a gated reference corner should leave out an unshipped corner.

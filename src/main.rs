@@ -234,6 +234,10 @@ fn characterise_cell(root: &Path, kit: &str, corner: &str, cell: &str, start_net
     Ok(())
 }
 
+fn chosen_list(root: &Path, kit: &str) -> bool {
+    Kit::load(root, kit).is_ok_and(|loaded| loaded.chosen)
+}
+
 /// Leaves a failed worker's reason in its run folder, its results removed, and a
 /// fragment that holds only a comment, which no library takes because the
 /// verdict leaves the cell out.
@@ -277,9 +281,12 @@ fn run() -> Result<()> {
     let build = root.join("build");
     match cli.command {
         Command::Characterise { kit, corner, cell, start_nets, record } => match characterise_cell(&root, &kit, &corner, &cell, start_nets, record) {
-            // only a solve that still fails after the started run is recorded; a kit,
-            // deck, file or read-back error fails the worker as before
-            Err(error @ Error::Solve { .. }) if record => record_failure(&root, &kit, &corner, &cell, &error),
+            // On the signed-off list only a solve that still fails after the started run
+            // is recorded, and a kit, deck, file or read-back error fails the worker. A
+            // list that CELLS chose records any error, because that run is never signed off.
+            Err(error) if record && (matches!(error, Error::Solve { .. }) || chosen_list(&root, &kit)) => {
+                record_failure(&root, &kit, &corner, &cell, &error)
+            }
             other => other,
         },
         Command::Header { kit, corner } => header(&root, &build, &kit, &corner),

@@ -76,6 +76,18 @@ fn storage_pair_swapped_in_cells_toml_fails_the_run() {
     let expected = "cells.toml: dlhq_1 names node, complement (qint_b, qint), but its subckt holds (qint, qint_b)";
     assert!(stderr.contains(expected), "found: {stderr}");
     assert!(!root.join("build/lib").join(KIT).join(CORNER).join("dlhq_1.lib").exists(), "a failed run left a fragment");
+
+    // make's --record keeps this a failure on the default list: only a solve is recorded
+    let recorded = std::process::Command::new(env!("CARGO_BIN_EXE_foldleak"))
+        .args(["characterise", "--root"])
+        .arg(root)
+        .args(["--kit", KIT, "--corner", CORNER, "--cell", "dlhq_1", "--record"])
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .unwrap();
+    assert!(!recorded.status.success(), "--record passed a swapped pair on the default list");
+    assert!(!root.join("build/run").join(KIT).join(CORNER).join("dlhq_1/failed.txt").exists(), "the swapped pair was recorded as a failure");
+    assert!(!root.join("build/lib").join(KIT).join(CORNER).join("dlhq_1.lib").exists(), "--record left a fragment");
 }
 
 #[test]

@@ -28,6 +28,8 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make` writes every library under `build/lib/KIT/` and a datasheet of every cell under `build/datasheets/KIT/`. `make test` runs the unit tests, a rebuild of one changed corner in a copy of the tree, a run with an added temperature and with malformed cell and temperature lists in another copy, the oracle, the mapping, the extrapolation marks, the OpenSTA power and design checks, the fit, the committed reports and datasheets, and both `signoff run`s. `make help` lists the other targets. `LAUNCH` prefixes each worker, for example `make LAUNCH='srun -n1 -c1'`.
 
+`make CELLS='dfrtp_1 a21oi_1'` characterises any cells of the kits' Liberty, with the mapping candidates, at every corner, and `make CELLS=all` every cell of both kits. Such a run is judged and written like the default one, and is never signed off (chapter 4.2).
+
 `.ci/run` installs what the project uses, builds foldleak and runs `make` and `make test` on a clean clone. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
 
 ## 3. Repository
@@ -67,7 +69,8 @@ The outputs of one run are listed below.
 | `build/reports/mapping_KIT_CORNER.txt` | Yosys `stat -liberty` of the mapped design, headed by the library comment's extrapolation sentence if it has one |
 | `build/reports/fit_KIT.md`, `build/reports/fit_KIT.csv` | the static power model fit of chapter 8 |
 | `build/fit/KIT/CORNER/` | the fit's decks, start-up files, logs and sweep outputs, one folder per reference device and one for the off stacks |
-| `build/corners/KIT.toml`, `build/corners/corners.mk` | corners and cells added from `TEMPS` and `CELLS`, written by `foldleak corners` for the worker and for make |
+| `build/corners/KIT.toml`, `build/corners/corners.mk` | the cells of every corner, cells missing or refused, and corners added from `TEMPS`, written by `foldleak corners` for the worker and for make |
+| `build/run/KIT/CORNER/CELL/failed.txt` | the reason of a worker that failed, in place of its results |
 | `build/datasheets/KIT/CELL.svg`, `CELL.csv` | the cell's datasheet and its table |
 | `build/design/KIT/CORNER/` | `designs/leakdemo.v` mapped onto the corner's library, Yosys log and `stat`, and the flattened deck, log and output of each vector under `op/` |
 | `build/power/KIT/CORNER/` | the propagated probabilities of each set, and OpenSTA's `report_power` and log |
