@@ -374,6 +374,14 @@ fn run() -> Result<()> {
                 println!("{}", datasheet::check(&root, &kit, &cell, committed.as_deref())?);
                 return Ok(());
             }
+            // A cell whose worker failed at every typical corner has nothing to draw.
+            let loaded = Kit::load(&root, &kit)?;
+            let typical: Vec<&str> =
+                loaded.corners.iter().filter(|corner| corner.process == loaded.typical.process).map(|corner| corner.name.as_str()).collect();
+            if typical.iter().all(|corner| failure_path(&root, &kit, corner, &cell).exists()) {
+                println!("{kit} {cell}: its worker failed at every typical corner ({}), so no datasheet is drawn", typical.join(" "));
+                return Ok(());
+            }
             let (sheet, svg, _) = datasheet::run(&root, &kit, &cell)?;
             let extremes = &sheet.extremes;
             println!(
