@@ -236,9 +236,21 @@ struct LimitsFile {
 #[serde(deny_unknown_fields)]
 struct ExtraFile {
     kit: String,
+    chosen: bool,
     cells: Vec<String>,
+    missing: Vec<String>,
+    #[serde(default)]
+    refused: Vec<Refused>,
     #[serde(default)]
     corner: Vec<Corner>,
+}
+
+/// A cell of the kit's Liberty that CELLS=all passes over, with the reason.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Refused {
+    pub cell: String,
+    pub reason: String,
 }
 
 #[derive(Debug, Clone)]
@@ -259,8 +271,11 @@ pub struct Kit {
     pub spiceinit: PathBuf,
     pub options: String,
     pub qualified: [f64; 2],
-    /// The specification's cells of kit.toml, then the mapping candidates.
+    /// The cells characterised at every corner: by default those of kit.toml, then
+    /// the mapping candidates.
     pub cells: Vec<String>,
+    /// The default list, whatever CELLS chose.
+    pub defaults: Vec<String>,
     pub sections: BTreeMap<String, String>,
     pub mapping: Mapping,
     pub typical: Typical,
@@ -272,8 +287,14 @@ pub struct Kit {
     pub devices: Vec<ReferenceDevice>,
     pub missing_devices: Vec<MissingDevice>,
     pub circuits: BTreeMap<String, Circuit>,
-    /// Cells of CELLS that the kit lists: characterised at the added corners and drawn.
+    /// Cells characterised at every corner and drawn: those of kit.toml and the
+    /// mapping candidates, or those that CELLS chose.
     pub selected: Vec<String>,
+    /// Whether CELLS chose the cells, so that the run is not held to the signoff lists.
+    pub chosen: bool,
+    /// Cells of CELLS that the kit lacks, and cells that CELLS=all passes over.
+    pub lacking: Vec<String>,
+    pub refused: Vec<Refused>,
 }
 
 /// Nodes of a latch or flip-flop that hold its stored value, and the hold that
@@ -450,6 +471,7 @@ impl Kit {
             options: file.options,
             qualified: file.qualified,
             selected: cells.clone(),
+            defaults: cells.clone(),
             cells,
             sections: file.sections,
             mapping: file.mapping,
@@ -461,6 +483,9 @@ impl Kit {
             devices: file.device,
             missing_devices: file.missing_device,
             circuits: file.circuit,
+            chosen: false,
+            lacking: Vec::new(),
+            refused: Vec::new(),
         })
     }
 
@@ -476,10 +501,11 @@ impl Kit {
         if file.kit != self.name {
             return Err(stale(format!("names kit '{}'", file.kit)));
         }
-        for cell in &file.cells {
-            if !self.cells.contains(cell) {
-                return Err(stale(format!("cell {cell} is not in kits/{}/kit.toml", self.name)));
-            }
+        if !file.chosen && file.cells != self.defaults {
+            return Err(stale(format!("its cells are not those of kits/{}/kit.toml", self.name)));
+        }
+        if let Some(cell) = self.mapping.candidates().iter().find(|cell| !file.cells.contains(cell)) {
+            return Err(stale(format!("mapping candidate {cell} is not among its cells")));
         }
         let vdd = self.nominal_vdd()?;
         for mut corner in file.corner {
@@ -494,7 +520,11 @@ impl Kit {
             corner.extra = true;
             self.corners.push(corner);
         }
+        self.cells = file.cells.clone();
         self.selected = file.cells;
+        self.chosen = file.chosen;
+        self.lacking = file.missing;
+        self.refused = file.refused;
         Ok(())
     }
 
@@ -512,13 +542,9 @@ impl Kit {
         }
     }
 
-    /// Cells characterised at a corner: every cell of kit.toml at a locked corner.
-    pub fn cells_at(&self, corner: &Corner) -> &[String] {
-        if corner.extra {
-            &self.selected
-        } else {
-            &self.cells
-        }
+    /// Cells characterised at a corner, the same at every corner.
+    pub fn cells_at(&self, _corner: &Corner) -> &[String] {
+        &self.cells
     }
 
     /// One sentence naming every cell of the specification that the kit lacks, or
@@ -1092,21 +1118,29 @@ mod tests {
 
     #[test]
     fn stale_or_edited_corner_file_fails() {
-        let good = "kit = \"sg13g2_stdcell\"\ncells = [\"nand4_1\"]\n\n[[corner]]\nname = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0\n";
+        let folder = edited_kit("cells     =", "cells     =");
+        let candidates: Vec<String> = Kit::load_locked(folder.path(), "sg13g2_stdcell").unwrap().mapping.candidates();
+        let quoted: Vec<String> = candidates.iter().map(|cell| format!("\"{cell}\"")).collect();
+        let good = format!(
+            "kit = \"sg13g2_stdcell\"\nchosen = true\ncells = [\"nand4_1\", {}]\nmissing = []\n\n[[corner]]\nname = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0\n",
+            quoted.join(", ")
+        );
         let cases = [
             ("kit = \"sg13g2_stdcell\"", "kit = \"sky130_fd_sc_hd\"", "names kit 'sky130_fd_sc_hd'"),
-            ("[\"nand4_1\"]", "[\"dlxtp_1\"]", "cell dlxtp_1 is not in kits/sg13g2_stdcell/kit.toml"),
+            ("chosen = true", "chosen = false", "its cells are not those of kits/sg13g2_stdcell/kit.toml"),
+            ("\"inv_1\", ", "", "mapping candidate inv_1 is not among its cells"),
+            ("missing = []\n", "", "missing"),
             ("temp = 85.0", "temp = 86.0", "corner typ_1p20V_85C is not the typical corner at 86 C"),
             ("vdd = 1.2", "vdd = 1.08", "is not the typical corner"),
             ("name = \"typ_1p20V_85C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 85.0", "name = \"typ_1p20V_25C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25.0", "repeats the corner typ_1p20V_25C"),
             ("temp = 85.0", "temp = \"hot\"", "run make to write it again"),
         ];
-        let folder = edited_kit("cells     =", "cells     =");
         let path = extra_path(folder.path(), "sg13g2_stdcell");
         fs::create_dir_all(path.parent().unwrap()).unwrap();
-        fs::write(&path, good).unwrap();
+        fs::write(&path, &good).unwrap();
         let kit = Kit::load(folder.path(), "sg13g2_stdcell").unwrap();
         assert!(kit.corner("typ_1p20V_85C").unwrap().extra);
+        assert!(kit.chosen && kit.cells[0] == "nand4_1" && kit.cells.len() == candidates.len() + 1);
         for (from, to, expected) in cases {
             assert!(good.contains(from), "no '{from}'");
             fs::write(&path, good.replacen(from, to, 1)).unwrap();
