@@ -156,3 +156,25 @@ fn dfbbp_1_worker_agrees_with_the_oracle() {
     assert_eq!(both.len(), 4, "found {both:?}");
     assert!(both.iter().all(|line| line.contains(" vdd ")), "found {both:?}");
 }
+
+#[test]
+fn open_latch_under_clear_reads_back_its_output() {
+    // sky130 dlrtp_1 with D and GATE high and RESET_B low: the clear acts after the
+    // loop, whose storage node follows D at the supply, and Q reads 0 V
+    let scratch = common::scratch("clear-open-latch");
+    let root = scratch.path();
+    let output = common::worker(root, "sky130_fd_sc_hd", "tt_025C_1v80", "dlrtp_1");
+    assert!(output.status.success(), "worker failed: {}", String::from_utf8_lossy(&output.stderr));
+    let path = root.join("build/run/sky130_fd_sc_hd/tt_025C_1v80/dlrtp_1/results.json");
+    let results: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    let state = results["states"].as_array().unwrap().iter().find(|s| s["when"] == "D&GATE&!Q&!RESET_B").expect("no open cleared state");
+    let readback = state["readback"].as_array().unwrap();
+    assert_eq!(readback.len(), 1, "found {readback:?}");
+    assert_eq!(readback[0]["node"], "q");
+    let volts = readback[0]["volts"].as_f64().unwrap();
+    assert!(volts.abs() < 0.18, "Q reads {volts} V, expected within 0.18 V of 0 V");
+
+    // a closed state still reads the storage pair
+    let closed = results["states"].as_array().unwrap().iter().find(|s| s["when"] == "D&!GATE&Q&RESET_B").expect("no closed state");
+    assert_eq!(closed["readback"].as_array().unwrap().len(), 2);
+}

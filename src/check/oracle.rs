@@ -374,6 +374,10 @@ pub struct Storage {
     /// preset under which it follows neither.
     pub next_state: Option<crate::logic::Expr>,
     pub forcing: Vec<crate::logic::Expr>,
+    /// A latch's enable and data. An open latch under clear or preset keeps its loop
+    /// at the data, where it is set, and only its output is read back.
+    pub enable: Option<crate::logic::Expr>,
+    pub data_in: Option<crate::logic::Expr>,
 }
 
 /// States as the oracle enumerates them, in its own pin order. A three-state output
@@ -394,14 +398,17 @@ pub fn own_states(kit: &Kit, cell: &Cell) -> Result<(Vec<State>, Option<Storage>
         Some([node, complement]) => vec![(node, true), (complement, false)],
         None => Vec::new(),
     };
-    let group = cell.storage.first().filter(|group| group.kind == "ff");
+    let group = cell.storage.first().filter(|group| group.kind == "ff" || group.kind == "latch");
     let expression = |name: &str| -> Result<Option<crate::logic::Expr>> {
         let text = group.and_then(|group| group.attributes.iter().find(|(key, _)| key == name)).map(|(_, value)| value);
         text.map(|text| parse(text).map_err(|e| Error::Kit(format!("{}: {name}: {e}", cell.name)))).transpose()
     };
     let next_state = expression("next_state")?;
+    let enable = expression("enable")?;
+    let data_in = expression("data_in")?;
     let forcing: Vec<crate::logic::Expr> = [expression("clear")?, expression("preset")?].into_iter().flatten().collect();
-    let storage = Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock, next_state, forcing };
+    let storage =
+        Storage { carrier, nodes: vec![(nodes.node, true), (nodes.complement, false)], master, clock, next_state, forcing, enable, data_in };
     Ok((states, Some(storage)))
 }
 
@@ -654,6 +661,25 @@ pub fn render_stored(kit: &Kit, corner: &Corner, kit_cell: &Cell, states: &[Stat
                     (Some(next), false) if !forced => Some(next.eval(&values).map_err(|e| fail(e.to_string()))?),
                     _ => None,
                 };
+                let open = match &storage.enable {
+                    Some(enable) => enable.eval(&values).map_err(|e| fail(e.to_string()))?,
+                    None => false,
+                };
+                if open && forced {
+                    if let Some(data_in) = &storage.data_in {
+                        let data = data_in.eval(&values).map_err(|e| fail(e.to_string()))?;
+                        write!(instance, "\n.nodeset").unwrap();
+                        for (net, at_q) in &storage.nodes {
+                            let volts = if data == *at_q { corner.vdd } else { 0.0 };
+                            write!(instance, " v(x{index}.{})={volts}", net.to_ascii_lowercase()).unwrap();
+                        }
+                    }
+                    let output = storage.carrier.to_ascii_lowercase();
+                    state_held.push(Held { vector: format!("v(s{index}_{output})"), node: storage.carrier.clone(), high: stored });
+                    held.push(state_held);
+                    blocks.push((label, instance));
+                    continue;
+                }
                 write!(instance, "\n.nodeset").unwrap();
                 let levels = storage.nodes.iter().map(|(net, at_q)| (net, stored == *at_q));
                 let master_levels = storage.master.iter().filter_map(|(net, at_q)| master_value.map(|value| (net, value == *at_q)));

@@ -775,6 +775,15 @@ impl Bench<'_> {
             None => time.len() - 1,
         };
         let mut found = Vec::new();
+        if self.plan.logic.open_and_forced(state)? {
+            let name = self.plan.logic.carrier.to_ascii_lowercase();
+            let trace = self.vector(&name)?;
+            let volts = *trace.get(sample).ok_or_else(|| self.job_fail(format!("{name} has {} samples", trace.len())))?;
+            let rail_v = level(value, vdd);
+            readback_agrees(volts, rail_v, vdd).map_err(|e| self.job_fail(format!("state {}: output {name} {e}", state.when())))?;
+            found.push(Readback { node: name, volts, rail: rail(value)?, rail_v });
+            return Ok(found);
+        }
         for (node, high) in [(&self.plan.nodes.node, value), (&self.plan.nodes.complement, !value)] {
             let name = format!("xdut.{}", node.to_ascii_lowercase());
             let trace = self.vector(&name)?;

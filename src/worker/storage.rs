@@ -222,6 +222,17 @@ impl Logic {
         })
     }
 
+    /// Whether a state holds an open latch under clear or preset. The loop then
+    /// follows the data wherever the clear acts after it (sky130 dlrtp_1, sg13g2
+    /// dlhr_1), so only the output shows the forced value.
+    pub fn open_and_forced(&self, state: &State) -> Result<bool> {
+        let levels = self.input_levels(state)?;
+        match &self.group {
+            Group::Latch { enable, .. } => Ok(self.forced(&levels)?.is_some() && self.eval(enable, &levels)?),
+            _ => Ok(false),
+        }
+    }
+
     fn input_levels(&self, state: &State) -> Result<Levels> {
         let levels: Levels =
             state.literals.iter().filter(|(pin, _)| self.inputs.contains(pin)).cloned().collect();

@@ -20,7 +20,7 @@ The storage node and its complement are found in the kit's netlist. One net driv
 
 ## 2.2 Clear and preset
 
-A group's `clear` and `preset` add their states in the same counting order. A state in which either is active holds only the value that it forces, low for a clear and high for a preset, and names Q at that value once. With both active the stored value is `clear_preset_var1`. Only L and H are taken, because N and T leave the value to what came before and X leaves it unknown, so no state can name it. Such a group is refused with the reason, and so is a `clear_preset_var2` that is not the complement of `clear_preset_var1`, or either of them without both clear and preset. A latch is transparent only while its enable is true and neither clear nor preset is active.
+A group's `clear` and `preset` add their states in the same counting order. A state in which either is active holds only the value that it forces, low for a clear and high for a preset, and names Q at that value once. With both active the stored value is `clear_preset_var1`. Only L and H are taken, because N and T leave the value to what came before and X leaves it unknown, so no state can name it. Such a group is refused with the reason, and so is a `clear_preset_var2` that is not the complement of `clear_preset_var1`, or either of them without both clear and preset. A latch is transparent only while its enable is true and neither clear nor preset is active. In the latches with a clear of both kits (sky130 dlrtp_1, sg13g2 dlhr_1) the clear acts after the loop, so an open latch under clear keeps its storage node at the data while Q is forced. Such a state is read back at Q alone, by the worker and by the oracle, and the oracle sets the loop at the data.
 
 The state counts below equal the number of `when` groups in each kit's own table of the same cell. Neither kit has a latch with both clear and preset.
 
