@@ -203,7 +203,7 @@ A read of the first slice's code found the holes below, each with a case that wa
      - ``characterise --cell dfxtp_1`` exited 0 with 4 states, ``IQ`` as a function, no ``ff`` group and no clock.
      - high
      - A cell with an ``ff``, ``latch`` or ``statetable`` group (the reader now reads statetable) or a three-state output fails with a message that names the missing method.
-     - ``worker::characterise::tests::cells_are_prepared_by_their_kind`` (dlclkp_1's statetable and a flip-flop without storage nodes fail, and nand4_1, dlxtp_1, sdfxtp_1 and dlhq_1 are prepared). Three-state cells, latches and flip-flops are built as sections 9 and 10 describe.
+     - ``worker::characterise::tests::cells_are_prepared_by_their_kind`` (dlclkp_1's statetable fails, and nand4_1, dlxtp_1, sdfxtp_1, dlhq_1 and dfxtp_1, whose pair is found in the netlist, are prepared). Three-state cells, latches and flip-flops are built as sections 9 and 10 describe.
    * - 3
      - The oracle used the worker's ``power()`` and ``input_pins()``, and both decks left an unlisted port undriven, so a sum of the delivering terms only or a dropped pin passed both.
      - high
