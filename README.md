@@ -34,19 +34,19 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 ### 2.1 Whole library
 
-`make CELLS=all` was run once on this machine in a copy of the tree, from an empty `build/`, with foldleak 0.1.0 and ngspice-45 on 6 cores (`taskset -c 2-7 make -j6 all CELLS=all`). It took 465 s of wall time. A first run of the same workers, stopped by a datasheet of a cell that no typical corner characterised, took 435 s of wall time and 2387 s of CPU. sky130_fd_sc_hd characterises 410 cells of its 428 and refuses 18 (decap, diode and bleeder cells without a function, and the six clock gates with a `statetable`), and sg13g2_stdcell characterises 74 of its 84 and refuses 10. The outcome at each reference corner is given below.
+`make CELLS=all` was run once on this machine in a copy of the tree, from an empty `build/`, with foldleak 0.1.0 and ngspice-45 on 6 cores (`taskset -c 2-7 make -j6 all CELLS=all`). It took 504 s of wall time and 2710 s of CPU. sky130_fd_sc_hd characterises 410 cells of its 428 and refuses 18 (decap, diode and bleeder cells without a function, and the six clock gates with a `statetable`), and sg13g2_stdcell characterises 74 of its 84 and refuses 10 (fill, decap and antenna cells, sighold with its `inout` pin, and the two clock gates). The outcome at each reference corner is given below.
 
 | Kit             | Reference corner | Written by the comparison | Left out by its bound | Worker failed | Written after the design check |
 |-----------------|------------------|---------------------------|-----------------------|---------------|--------------------------------|
-| sky130_fd_sc_hd | tt_025C_1v80     | 125                       | 235                   | 50            | 0                              |
-| sky130_fd_sc_hd | tt_100C_1v80     | 0                         | 371                   | 39            | 0                              |
-| sky130_fd_sc_hd | ss_n40C_1v60     | 208                       | 125                   | 77            | 0                              |
-| sky130_fd_sc_hd | ff_n40C_1v95     | 0                         | 325                   | 85            | 0                              |
-| sg13g2_stdcell  | typ_1p20V_25C    | 59                        | 8                     | 7             | 59                             |
-| sg13g2_stdcell  | slow_1p08V_125C  | 59                        | 7                     | 8             | 59                             |
-| sg13g2_stdcell  | fast_1p32V_m40C  | 57                        | 8                     | 9             | 57                             |
+| sky130_fd_sc_hd | tt_025C_1v80     | 128                       | 242                   | 40            | 0                              |
+| sky130_fd_sc_hd | tt_100C_1v80     | 0                         | 381                   | 29            | 0                              |
+| sky130_fd_sc_hd | ss_n40C_1v60     | 217                       | 125                   | 68            | 0                              |
+| sky130_fd_sc_hd | ff_n40C_1v95     | 0                         | 334                   | 76            | 0                              |
+| sg13g2_stdcell  | typ_1p20V_25C    | 62                        | 9                     | 3             | 62                             |
+| sg13g2_stdcell  | slow_1p08V_125C  | 62                        | 8                     | 4             | 62                             |
+| sg13g2_stdcell  | fast_1p32V_m40C  | 60                        | 9                     | 5             | 60                             |
 
-The comparison's per-kit median is 19.3% over 4416 written reference states on sky130 and 3.0% over 1330 on sg13g2. Both sky130 corners that the comparison writes then miss the design check (chapter 5.4), so the run writes no sky130 library, and every sg13g2 corner is written. A worker failed where an op still stepped after its started run or its re-solve missed the floor, where a stored value's move was stepped over, where a latch with a clear read its storage node at the other rail while open and cleared (sky130 dlrtp_1 with D and GATE high and RESET_B low), or where the method does not take the cell (an extra supply such as KAPWR, LOWLVPWR or VPWRIN, a flip-flop whose next state reads its own output, a cell with no input), and each reason is left in the cell's `failed.txt`. CI keeps the default list.
+The comparison's per-kit median is 19.3% over 4536 written reference states on sky130 and 3.0% over 1420 on sg13g2. Both sky130 corners that the comparison writes then miss the design check (chapter 5.4), so the run writes no sky130 library, and every sg13g2 corner is written. A worker failed where an op still stepped after its started run or its re-solve missed the floor, where a stored value's move was stepped over or its settle took longer than a tenth of its hold, or where the method does not take the cell (an extra supply such as KAPWR, LOWLVPWR or VPWRIN, a flip-flop whose next state reads its own output, a tie cell with no input), and each reason is left in the cell's `failed.txt`. CI keeps the default list.
 
 ## 3. Repository
 
