@@ -378,7 +378,7 @@ fn run() -> Result<()> {
             let loaded = Kit::load(&root, &kit)?;
             let typical: Vec<&str> =
                 loaded.corners.iter().filter(|corner| corner.process == loaded.typical.process).map(|corner| corner.name.as_str()).collect();
-            if typical.iter().all(|corner| failure_path(&root, &kit, corner, &cell).exists()) {
+            if !typical.is_empty() && typical.iter().all(|corner| failure_path(&root, &kit, corner, &cell).exists()) {
                 println!("{kit} {cell}: its worker failed at every typical corner ({}), so no datasheet is drawn", typical.join(" "));
                 return Ok(());
             }

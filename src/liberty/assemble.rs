@@ -121,13 +121,14 @@ pub fn header_text(build: &Path, kit: &Kit, corner: &Corner, cells: &[String]) -
 
 // ---- libraries ----
 
-/// Writes the library of every corner that the verdict writes cells at, removes the
-/// library of every other corner, and lists the written corners in written.txt. The signoff
-/// configuration and the pending list must agree with the verdict.
 /// A check that a corner's written library must pass before it is published. It
 /// gives the reason when the corner is to be left out.
 pub type Gate<'a> = &'a dyn Fn(&Kit, &Corner, &Path) -> Result<Option<String>>;
 
+/// Writes the library of every corner that the verdict writes cells at and the gate
+/// passes, removes the library of every other corner, and lists the written corners in
+/// written.txt. The signoff configuration and the pending list must agree with the
+/// gated verdict, which is written for the checks and datasheets.
 pub fn run(root: &Path, build: &Path, kit_name: &str, gate: Gate) -> Result<Vec<PathBuf>> {
     let kit = Kit::load(root, kit_name)?;
     let verdict_path = verdict_path(build, &kit.name);
