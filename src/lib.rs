@@ -10,4 +10,5 @@ pub mod liberty;
 pub mod logic;
 pub mod spice;
 pub mod study;
+pub mod timing;
 pub mod worker;
