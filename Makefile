@@ -12,6 +12,10 @@ CORNERS_sg13g2_stdcell  := typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p20V
 CELLS                   :=
 TEMPS                   :=
 
+# TIMING=all times every written cell at every written corner, and TIMING=sample the
+# cells of kit.toml's [timing] at its corner, as CI does.
+TIMING                  := all
+
 CARGO                   := cargo
 FOLDLEAK                := target/release/foldleak
 LAUNCH                  :=
@@ -23,7 +27,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all outputs datasheets help cells test unit oracle mapping oracle-reports mapping-reports extrapolation fit power design signoff pending samples reports reports-check study settle check-cells FORCE
+.PHONY: all leakage timing outputs datasheets help cells test unit oracle mapping oracle-reports mapping-reports extrapolation fit power design signoff pending samples reports reports-check study settle check-cells FORCE
 
 # cells of kit.toml, then its mapping candidates, each once; reference corners in order
 cell_list    := /^\[/ { section = $$0 } /^cells *=/ || (section == "[mapping]" && /= *\[/) { \
@@ -55,7 +59,10 @@ POWERS   := $(foreach k,$(KITS),build/reports/power_$(k).txt)
 DESIGNS  := $(foreach k,$(KITS),build/reports/design_$(k).txt)
 SOURCES  := $(shell find src -name '*.rs') Cargo.toml Cargo.lock build.rs
 
-all: $(FOLDLEAK)
+all: leakage
+	@$(MAKE) --no-print-directory timing
+
+leakage: $(FOLDLEAK)
 	@$(FOLDLEAK) corners $(foreach k,$(KITS),--kit $(k)) --cells='$(CELLS)' --temps='$(TEMPS)'
 	@$(MAKE) --no-print-directory outputs
 
@@ -71,6 +78,8 @@ help:
 	@echo "                    those cells (any of a kit's Liberty, or all) with the mapping candidates"
 	@echo "                    at every corner, and typical corners at those temperatures, judged,"
 	@echo "                    oracle-checked and drawn like the defaults but never signed off"
+	@echo "make TIMING=sample  the timing of kit.toml's [timing] sample alone, as CI runs it"
+	@echo "make leakage        the leakage libraries alone, without timing"
 	@echo "make test           unit tests, oracle, mapping, extrapolation marks, power and design checks,"
 	@echo "                    fit, committed reports, datasheet checks and both signoff runs"
 	@echo "make datasheets     SVG and CSV leakage against temperature per cell (build/datasheets/KIT/)"
@@ -137,6 +146,32 @@ build/datasheets/$(1)/%.svg: $(FOLDLEAK) $(call written_of,$(1))
 endef
 
 $(foreach k,$(KITS),$(eval $(call kit_rules,$(k))))
+
+# ---- timing ----
+
+# Timing runs in a make of its own after the leakage libraries, because the cells it
+# times are those that the verdict writes. `foldleak timing-plan` lists their workers,
+# and `foldleak timing-lib` merges their tables into the written libraries.
+TIMED := $(foreach k,$(KITS),build/lib/$(k)/timed.txt)
+
+ifneq ($(filter timing,$(MAKECMDGOALS)),)
+include $(foreach k,$(KITS),build/lib/$(k)/timing_$(TIMING).mk)
+endif
+
+define timing_rules
+build/lib/$(1)/timing_$(TIMING).mk: $(FOLDLEAK) $(call written_of,$(1)) kits/$(1)/kit.toml
+	$(FOLDLEAK) timing-plan --kit $(1) --scope $(TIMING)
+
+build/run/$(1)/%/timing.json: $(FOLDLEAK) $(call written_of,$(1)) kits/$(1)/timing.sp
+	$$(LAUNCH) $(FOLDLEAK) time --kit $(1) --corner $$(firstword $$(subst /, ,$$*)) --cell $$(lastword $$(subst /, ,$$*))
+
+build/lib/$(1)/timed.txt: $(FOLDLEAK) $$(TIMINGS_$(1)) FORCE
+	$(FOLDLEAK) timing-lib --kit $(1) --scope $(TIMING)
+endef
+
+$(foreach k,$(KITS),$(eval $(call timing_rules,$(k))))
+
+timing: $(TIMED)
 
 # ---- checks ----
 

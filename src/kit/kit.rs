@@ -212,6 +212,15 @@ struct KitFile {
     missing_device: Vec<MissingDevice>,
     #[serde(default)]
     circuit: BTreeMap<String, Circuit>,
+    timing: TimingSample,
+}
+
+/// The corner and cells whose timing CI characterises, one cell of each arc class.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct TimingSample {
+    pub corner: String,
+    pub cells:  Vec<String>,
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -287,6 +296,7 @@ pub struct Kit {
     pub devices: Vec<ReferenceDevice>,
     pub missing_devices: Vec<MissingDevice>,
     pub circuits: BTreeMap<String, Circuit>,
+    pub timing: TimingSample,
     /// Cells characterised at every corner and drawn: those of kit.toml and the
     /// mapping candidates, or those that CELLS chose.
     pub selected: Vec<String>,
@@ -440,6 +450,13 @@ impl Kit {
                 return Err(Error::Kit(format!("{}: mapping {role} {cell} has no drive strength after its last underscore", path.display())));
             }
         }
+        if !file.reference.contains(&file.timing.corner) {
+            return Err(Error::Kit(format!(
+                "{}: timing corner '{}' is not a reference corner",
+                path.display(),
+                file.timing.corner
+            )));
+        }
         if !file.tables.contains("{corner}") {
             return Err(Error::Kit(format!("{}: tables '{}' has no {{corner}}", path.display(), file.tables)));
         }
@@ -483,6 +500,7 @@ impl Kit {
             devices: file.device,
             missing_devices: file.missing_device,
             circuits: file.circuit,
+            timing: file.timing,
             chosen: false,
             lacking: Vec::new(),
             refused: Vec::new(),

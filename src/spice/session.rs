@@ -169,9 +169,12 @@ fn drain(command: &str) -> Result<(), SpiceError> {
     Err(SpiceError::Undrained { command: command.to_string() })
 }
 
-fn first_trouble(command: &str, from: usize) -> Result<(), SpiceError> {
+fn first_trouble(command: &str, from: usize, allowed: &[&str]) -> Result<(), SpiceError> {
     let record = record();
     for line in record.lines.iter().skip(from) {
+        if allowed.iter().any(|text| line.contains(text)) {
+            continue;
+        }
         if let Some(kind) = trouble(line) {
             return Err(SpiceError::Trouble { command: command.to_string(), kind, line: line.clone() });
         }
@@ -182,9 +185,13 @@ fn first_trouble(command: &str, from: usize) -> Result<(), SpiceError> {
 // Runs a call, waits for its output and fails on the first troubled line. A
 // troubled line is reported ahead of an exit, because it names the cause.
 fn checked(label: &str, call: impl FnOnce() -> Result<(), SpiceError>) -> Result<(), SpiceError> {
+    checked_allowing(label, &[], call)
+}
+
+fn checked_allowing(label: &str, allowed: &[&str], call: impl FnOnce() -> Result<(), SpiceError>) -> Result<(), SpiceError> {
     let from = record().lines.len();
     let outcome = call().and_then(|()| drain(label));
-    first_trouble(label, from)?;
+    first_trouble(label, from, allowed)?;
     outcome
 }
 
@@ -261,6 +268,12 @@ impl Session {
     /// Sends one command and fails on any troubled line that it printed.
     pub fn command(&mut self, command: &str) -> Result<(), SpiceError> {
         checked(command, || send(command))
+    }
+
+    /// Sends one command and fails on any troubled line that it printed, except
+    /// lines that hold one of the allowed texts.
+    pub fn command_allowing(&mut self, command: &str, allowed: &[&str]) -> Result<(), SpiceError> {
+        checked_allowing(command, allowed, || send(command))
     }
 
     /// Real vector of the current plot. A failed op leaves empty vectors,

@@ -1,3 +1,453 @@
 // ---------------------------------------------------------------------------
 // timing/arcs.rs : arcs of a cell from its function strings
 // ---------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::error::{Error, Result};
+use crate::logic::{parse, parse_when, Expr};
+
+use super::measure::Edge;
+
+// ===========================================================================
+// Arc model
+// ===========================================================================
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Combinational,
+    ThreeStateEnable,
+    ThreeStateDisable,
+}
+
+impl Kind {
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            Kind::Combinational => "combinational",
+            Kind::ThreeStateEnable => "three_state_enable",
+            Kind::ThreeStateDisable => "three_state_disable",
+        }
+    }
+
+    fn from_timing_type(text: &str) -> Option<Kind> {
+        match text {
+            "combinational" => Some(Kind::Combinational),
+            "three_state_enable" => Some(Kind::ThreeStateEnable),
+            "three_state_disable" => Some(Kind::ThreeStateDisable),
+            _ => None,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Sense {
+    Positive,
+    Negative,
+    Non,
+}
+
+impl Sense {
+    pub fn name(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+            Sense::Non => "non_unate",
+        }
+    }
+
+    fn of(senses: &BTreeSet<Sense>) -> Option<Sense> {
+        match (senses.contains(&Sense::Positive), senses.contains(&Sense::Negative)) {
+            (true, false) => Some(Sense::Positive),
+            (false, true) => Some(Sense::Negative),
+            (true, true) => Some(Sense::Non),
+            (false, false) => None,
+        }
+    }
+}
+
+/// One side state of an arc: the levels of every other input, the related pin's
+/// edge and the output edge that it gives. For a disable arc the output edge is
+/// Liberty's: rise from 0 to Z, fall from 1 to Z.
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Candidate {
+    pub side:   Vec<(String, bool)>,
+    pub input:  Edge,
+    pub output: Edge,
+    /// the sense of the output to the related pin in this side state
+    pub sense:  Sense,
+}
+
+impl Candidate {
+    pub fn when(&self) -> String {
+        let terms: Vec<String> =
+            self.side.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect();
+        terms.join("&")
+    }
+
+    /// Level of every input before the related pin's edge.
+    pub fn before(&self, related: &str) -> BTreeMap<String, bool> {
+        let mut levels: BTreeMap<String, bool> = self.side.iter().cloned().collect();
+        levels.insert(related.to_string(), self.input == Edge::Fall);
+        levels
+    }
+}
+
+/// One `timing()` group to be characterised.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Arc {
+    pub pin:         String,
+    pub related_pin: String,
+    pub kind:        Kind,
+    pub sense:       Sense,
+    pub when:        Option<String>,
+    pub candidates:  Vec<Candidate>,
+}
+
+impl Arc {
+    pub fn name(&self) -> String {
+        let when = self.when.as_deref().map(|w| format!(" when \"{w}\"")).unwrap_or_default();
+        format!("{} to {} {} {}{when}", self.related_pin, self.pin, self.kind.timing_type(), self.sense.name())
+    }
+
+    pub fn candidates_for(&self, output: Edge) -> Vec<&Candidate> {
+        self.candidates.iter().filter(|candidate| candidate.output == output).collect()
+    }
+}
+
+/// An output pin with its function and, for a three-state output, the
+/// expression under which it is off.
+#[derive(Debug, Clone)]
+pub struct Output {
+    pub pin:         String,
+    pub function:    Expr,
+    pub three_state: Option<Expr>,
+}
+
+impl Output {
+    pub fn parse(pin: &str, function: &str, three_state: Option<&str>) -> Result<Output> {
+        let parsed = |what: &str, text: &str| {
+            parse(text).map_err(|e| Error::Kit(format!("{what} \"{text}\" of output {pin}: {e}")))
+        };
+        Ok(Output {
+            pin:         pin.to_string(),
+            function:    parsed("function", function)?,
+            three_state: three_state.map(|text| parsed("three_state", text)).transpose()?,
+        })
+    }
+}
+
+/// A timing group of the kit's Liberty, as far as the arc list compares it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitArc {
+    pub pin:          String,
+    pub related_pin:  String,
+    pub timing_type:  String,
+    pub timing_sense: Option<String>,
+    pub when:         Option<String>,
+}
+
+impl KitArc {
+    fn name(&self) -> String {
+        let sense = self.timing_sense.as_deref().unwrap_or("no timing_sense");
+        let when = self.when.as_deref().map(|w| format!(" when \"{w}\"")).unwrap_or_default();
+        format!("{} to {} {} {sense}{when}", self.related_pin, self.pin, self.timing_type)
+    }
+}
+
+// ===========================================================================
+// Derivation
+// ===========================================================================
+
+/// Side states of every pin pair, from the Boolean difference of the function
+/// (or of the three_state expression), one set per arc kind.
+#[derive(Debug, Clone, Default)]
+struct Pair {
+    candidates: Vec<Candidate>,
+}
+
+fn every_side(others: &[String]) -> Vec<Vec<(String, bool)>> {
+    (0..1usize << others.len())
+        .map(|bits| {
+            others
+                .iter()
+                .enumerate()
+                .map(|(index, pin)| (pin.clone(), bits >> (others.len() - 1 - index) & 1 == 1))
+                .collect()
+        })
+        .collect()
+}
+
+fn eval(expr: &Expr, side: &[(String, bool)], related: &str, level: bool) -> Result<bool> {
+    let mut levels: BTreeMap<String, bool> = side.iter().cloned().collect();
+    levels.insert(related.to_string(), level);
+    expr.eval(&levels).map_err(|e| Error::Kit(format!("{expr}: {e}")))
+}
+
+fn edge_to(level: bool) -> Edge {
+    if level {
+        Edge::Rise
+    } else {
+        Edge::Fall
+    }
+}
+
+/// Every pin pair and kind that the function strings give, with its side states.
+fn pairs(inputs: &[String], outputs: &[Output]) -> Result<BTreeMap<(String, String, Kind), Pair>> {
+    let mut found: BTreeMap<(String, String, Kind), Pair> = BTreeMap::new();
+    for output in outputs {
+        for related in inputs {
+            let others: Vec<String> = inputs.iter().filter(|pin| *pin != related).cloned().collect();
+            for side in every_side(&others) {
+                let off = |level| match &output.three_state {
+                    Some(expr) => eval(expr, &side, related, level),
+                    None => Ok(false),
+                };
+                let (off_low, off_high) = (off(false)?, off(true)?);
+
+                // combinational: the output enabled on both sides of the edge
+                if !off_low && !off_high {
+                    let low = eval(&output.function, &side, related, false)?;
+                    let high = eval(&output.function, &side, related, true)?;
+                    if low != high {
+                        let sense = if high { Sense::Positive } else { Sense::Negative };
+                        let pair = found.entry((output.pin.clone(), related.clone(), Kind::Combinational)).or_default();
+                        for input in [Edge::Rise, Edge::Fall] {
+                            let output_edge = if sense == Sense::Positive { input } else { input.opposite() };
+                            pair.candidates.push(Candidate { side: side.clone(), input, output: output_edge, sense });
+                        }
+                    }
+                }
+
+                // three-state: the related pin turns the driver on or off
+                if off_low != off_high {
+                    let enabling = edge_to(off_low);
+                    let level = eval(&output.function, &side, related, off_low)?;
+                    let enable_sense = if enabling == Edge::Rise { Sense::Positive } else { Sense::Negative };
+                    let disable_sense = if enable_sense == Sense::Positive { Sense::Negative } else { Sense::Positive };
+                    found.entry((output.pin.clone(), related.clone(), Kind::ThreeStateEnable)).or_default().candidates.push(
+                        Candidate { side: side.clone(), input: enabling, output: edge_to(level), sense: enable_sense },
+                    );
+                    found.entry((output.pin.clone(), related.clone(), Kind::ThreeStateDisable)).or_default().candidates.push(
+                        Candidate { side: side.clone(), input: enabling.opposite(), output: edge_to(!level), sense: disable_sense },
+                    );
+                }
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// The arcs of a cell from its function strings, split as the kit's Liberty
+/// splits them. Every kit arc's sense is derived again from our side states
+/// under its `when`, and a pin pair or kind that one list has and the other
+/// lacks fails with the arc named.
+pub fn derive(cell: &str, inputs: &[String], outputs: &[Output], kit: &[KitArc]) -> Result<Vec<Arc>> {
+    let fail = |message: String| Error::Kit(format!("{cell}: {message}"));
+    let derived = pairs(inputs, outputs)?;
+    let mut arcs = Vec::new();
+
+    // each kit arc against our side states
+    let mut covered: BTreeMap<(String, String, Kind), BTreeSet<Candidate>> = BTreeMap::new();
+    for kit_arc in kit {
+        let Some(kind) = Kind::from_timing_type(&kit_arc.timing_type) else {
+            return Err(fail(format!("the kit's arc {} has a timing_type that this worker does not build", kit_arc.name())));
+        };
+        let key = (kit_arc.pin.clone(), kit_arc.related_pin.clone(), kind);
+        let Some(pair) = derived.get(&key) else {
+            return Err(fail(format!("the kit has the arc {}, which the function strings do not give", kit_arc.name())));
+        };
+
+        // side states that its when allows
+        let mut chosen: Vec<Candidate> = pair.candidates.clone();
+        if let Some(when) = &kit_arc.when {
+            let literals = parse_when(when).map_err(|e| fail(format!("when of the kit's arc {}: {e}", kit_arc.name())))?;
+            if literals.iter().any(|(pin, _)| *pin == kit_arc.related_pin) {
+                return Err(fail(format!("the kit's arc {} holds its related pin in its when", kit_arc.name())));
+            }
+            chosen.retain(|candidate| {
+                literals.iter().all(|(pin, level)| candidate.side.iter().any(|(name, high)| name == pin && high == level))
+            });
+        }
+
+        // a unate kit arc without a when takes the side states of its own sense
+        let stated = kit_arc.timing_sense.as_deref();
+        if kit_arc.when.is_none() && kind == Kind::Combinational {
+            match stated {
+                Some("positive_unate") => chosen.retain(|candidate| candidate.sense == Sense::Positive),
+                Some("negative_unate") => chosen.retain(|candidate| candidate.sense == Sense::Negative),
+                _ => {}
+            }
+        }
+        let senses: BTreeSet<Sense> = chosen.iter().map(|candidate| candidate.sense).collect();
+        let Some(sense) = Sense::of(&senses) else {
+            return Err(fail(format!("no side state moves {} under the kit's arc {}", kit_arc.pin, kit_arc.name())));
+        };
+        if let Some(stated) = stated {
+            if stated != sense.name() {
+                return Err(fail(format!("the kit's arc {} is {sense} by the function strings", kit_arc.name(), sense = sense.name())));
+            }
+        }
+        covered.entry(key).or_default().extend(chosen.iter().cloned());
+        arcs.push(Arc {
+            pin: kit_arc.pin.clone(),
+            related_pin: kit_arc.related_pin.clone(),
+            kind,
+            sense,
+            when: kit_arc.when.clone(),
+            candidates: chosen,
+        });
+    }
+
+    // every derived side state lies under some kit arc
+    for (key, pair) in &derived {
+        let (pin, related, kind) = key;
+        let under = covered.get(key);
+        let missing: Vec<&Candidate> =
+            pair.candidates.iter().filter(|candidate| !under.is_some_and(|set| set.contains(candidate))).collect();
+        if under.is_none() {
+            let senses: BTreeSet<Sense> = pair.candidates.iter().map(|candidate| candidate.sense).collect();
+            let sense = Sense::of(&senses).map(Sense::name).unwrap_or("no sense");
+            return Err(fail(format!(
+                "the function strings give the arc {related} to {pin} {} {sense}, which the kit lacks",
+                kind.timing_type()
+            )));
+        }
+        if let Some(first) = missing.first() {
+            return Err(fail(format!(
+                "the kit's {} arcs of {related} to {pin} leave out the side state {} ({} input)",
+                kind.timing_type(),
+                first.when(),
+                first.input.name()
+            )));
+        }
+    }
+    Ok(arcs)
+}
+
+// ===========================================================================
+// Tests
+// ===========================================================================
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn kit_arc(pin: &str, related: &str, timing_type: &str, sense: &str, when: Option<&str>) -> KitArc {
+        KitArc {
+            pin:          pin.into(),
+            related_pin:  related.into(),
+            timing_type:  timing_type.into(),
+            timing_sense: Some(sense.into()),
+            when:         when.map(Into::into),
+        }
+    }
+
+    #[test]
+    fn nand2_is_negative_unate_with_one_side_state_each() {
+        let outputs = [Output::parse("Y", "!(A&B)", None).unwrap()];
+        let kit = [
+            kit_arc("Y", "A", "combinational", "negative_unate", None),
+            kit_arc("Y", "B", "combinational", "negative_unate", None),
+        ];
+        let arcs = derive("nand2", &names(&["A", "B"]), &outputs, &kit).unwrap();
+        assert_eq!(arcs.len(), 2, "arcs {arcs:?}");
+        let rise = arcs[0].candidates_for(Edge::Rise);
+        assert_eq!(rise.len(), 1, "output rise candidates {rise:?}");
+        assert_eq!((rise[0].when(), rise[0].input), ("B".to_string(), Edge::Fall));
+    }
+
+    #[test]
+    fn a_wrong_sense_or_a_missing_arc_fails_with_the_arc_named() {
+        let outputs = [Output::parse("Y", "!(A&B)", None).unwrap()];
+        let wrong = [
+            kit_arc("Y", "A", "combinational", "positive_unate", None),
+            kit_arc("Y", "B", "combinational", "negative_unate", None),
+        ];
+        let err = derive("nand2", &names(&["A", "B"]), &outputs, &wrong).unwrap_err().to_string();
+        assert!(err.contains("A to Y combinational positive_unate"), "message: {err}");
+
+        let short = [kit_arc("Y", "A", "combinational", "negative_unate", None)];
+        let err = derive("nand2", &names(&["A", "B"]), &outputs, &short).unwrap_err().to_string();
+        assert!(err.contains("B to Y combinational negative_unate") && err.contains("kit lacks"), "message: {err}");
+
+        let extra = [
+            kit_arc("Y", "A", "combinational", "negative_unate", None),
+            kit_arc("Y", "B", "combinational", "negative_unate", None),
+            kit_arc("Y", "C", "combinational", "negative_unate", None),
+        ];
+        let err = derive("nand2", &names(&["A", "B"]), &outputs, &extra).unwrap_err().to_string();
+        assert!(err.contains("C to Y"), "message: {err}");
+    }
+
+    #[test]
+    fn mux_select_split_by_sense_or_by_when() {
+        let outputs = [Output::parse("X", "(A0&!S)|(A1&S)", None).unwrap()];
+        let inputs = names(&["A0", "A1", "S"]);
+
+        // a positive and a negative arc without when
+        let split = [
+            kit_arc("X", "A0", "combinational", "positive_unate", None),
+            kit_arc("X", "A1", "combinational", "positive_unate", None),
+            kit_arc("X", "S", "combinational", "positive_unate", None),
+            kit_arc("X", "S", "combinational", "negative_unate", None),
+        ];
+        let arcs = derive("mux2", &inputs, &outputs, &split).unwrap();
+        let positive = &arcs[2];
+        assert_eq!(positive.candidates.len(), 2, "candidates {:?}", positive.candidates);
+        assert!(positive.candidates.iter().all(|c| c.side == vec![("A0".into(), false), ("A1".into(), true)]));
+
+        // conditional arcs and a non-unate default
+        let conditional = [
+            kit_arc("X", "A0", "combinational", "positive_unate", None),
+            kit_arc("X", "A1", "combinational", "positive_unate", None),
+            kit_arc("X", "S", "combinational", "positive_unate", Some("!A0&A1")),
+            kit_arc("X", "S", "combinational", "non_unate", None),
+        ];
+        let arcs = derive("mux2", &inputs, &outputs, &conditional).unwrap();
+        assert_eq!(arcs[3].candidates.len(), 4, "default arc candidates {:?}", arcs[3].candidates);
+
+        // a when whose sense the function contradicts
+        let contradicted = [
+            kit_arc("X", "A0", "combinational", "positive_unate", None),
+            kit_arc("X", "A1", "combinational", "positive_unate", None),
+            kit_arc("X", "S", "combinational", "positive_unate", Some("A0&!A1")),
+            kit_arc("X", "S", "combinational", "non_unate", None),
+        ];
+        let err = derive("mux2", &inputs, &outputs, &contradicted).unwrap_err().to_string();
+        assert!(err.contains("negative_unate by the function"), "message: {err}");
+    }
+
+    #[test]
+    fn three_state_enable_and_disable_of_an_active_low_enable() {
+        let outputs = [Output::parse("Z", "A", Some("TE_B")).unwrap()];
+        let kit = [
+            kit_arc("Z", "A", "combinational", "positive_unate", None),
+            kit_arc("Z", "TE_B", "three_state_disable", "positive_unate", None),
+            kit_arc("Z", "TE_B", "three_state_enable", "negative_unate", None),
+        ];
+        let arcs = derive("ebufn", &names(&["A", "TE_B"]), &outputs, &kit).unwrap();
+        let data = &arcs[0];
+        assert!(data.candidates.iter().all(|c| c.side == vec![("TE_B".into(), false)]), "{:?}", data.candidates);
+
+        let enable = &arcs[2];
+        let rise = enable.candidates_for(Edge::Rise);
+        assert_eq!((rise.len(), rise[0].input, rise[0].when()), (1, Edge::Fall, "A".to_string()));
+
+        // disable: rise is 0 to Z, so A is low
+        let disable = &arcs[1];
+        let rise = disable.candidates_for(Edge::Rise);
+        assert_eq!((rise.len(), rise[0].input, rise[0].when()), (1, Edge::Rise, "!A".to_string()));
+    }
+
+    #[test]
+    fn an_unknown_timing_type_fails() {
+        let outputs = [Output::parse("Y", "!A", None).unwrap()];
+        let kit = [kit_arc("Y", "A", "rising_edge", "non_unate", None)];
+        let err = derive("inv", &names(&["A"]), &outputs, &kit).unwrap_err().to_string();
+        assert!(err.contains("rising_edge"), "message: {err}");
+    }
+}

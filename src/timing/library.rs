@@ -1,0 +1,171 @@
+// ---------------------------------------------------------------------------
+// timing/library.rs : timed cells and their merge into the libraries
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeSet;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::error::{io, Error, Result};
+use crate::kit::kit::Kit;
+use crate::liberty::assemble::{header_text, library_path, read_verdict};
+use crate::liberty::read::{self as reader, Library};
+use crate::liberty::write::{self, Units};
+use crate::worker::cache::write_atomic;
+
+use super::tables::CellTiming;
+use super::worker::timing_path;
+use super::write::{insert, pin_text, template, thresholds};
+
+/// Which written cells get timing: every one, or the sample of kit.toml's [timing].
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Scope {
+    All,
+    Sample,
+}
+
+impl Scope {
+    pub fn parse(text: &str) -> Result<Scope> {
+        match text {
+            "all" => Ok(Scope::All),
+            "sample" => Ok(Scope::Sample),
+            other => Err(Error::Usage(format!("timing scope '{other}' is neither all nor sample"))),
+        }
+    }
+}
+
+/// A written cell that gets no timing in this release, with the reason.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Untimed {
+    pub corner: String,
+    pub cell:   String,
+    pub reason: String,
+}
+
+/// The timing plan of a kit: (corner, cell) of every timed cell, and the written
+/// cells that are left without timing.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Plan {
+    pub timed:   Vec<(String, String)>,
+    pub untimed: Vec<Untimed>,
+}
+
+fn read_library(path: &Path) -> Result<Library> {
+    reader::read(path).map_err(|e| Error::Kit(format!("{}: {e}", path.display())))
+}
+
+/// Cells that the leakage verdict writes, at the corners it writes them, in kit order.
+pub fn plan(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<Plan> {
+    let kit = Kit::load(root, kit_name)?;
+    let verdict = read_verdict(build, &kit.name)?;
+    let library = read_library(&kit.liberty)?;
+    let mut plan = Plan::default();
+    for corner in &verdict.corners {
+        if corner.written.is_empty() || (scope == Scope::Sample && corner.name != kit.timing.corner) {
+            continue;
+        }
+        for cell in &corner.written {
+            if scope == Scope::Sample && !kit.timing.cells.contains(cell) {
+                continue;
+            }
+            let full = kit.full_name(cell);
+            let kit_cell = library.cell(&full).ok_or_else(|| Error::Kit(format!("{} has no cell {full}", kit.liberty.display())))?;
+            match kit_cell.storage.first() {
+                Some(storage) => plan.untimed.push(Untimed {
+                    corner: corner.name.clone(),
+                    cell:   cell.clone(),
+                    reason: format!("its {} group needs sequential arcs, which are not built", storage.kind),
+                }),
+                None => plan.timed.push((corner.name.clone(), cell.clone())),
+            }
+        }
+    }
+    Ok(plan)
+}
+
+fn read_timing(path: &Path) -> Result<CellTiming> {
+    let text = fs::read_to_string(path).map_err(io(path))?;
+    serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: not a timing result: {e}", path.display())))
+}
+
+/// Rewrites every written library with the timing of its timed cells, and lists
+/// them in timed.txt. A library is rewritten only when its text changes.
+pub fn merge(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<Vec<PathBuf>> {
+    let kit = Kit::load(root, kit_name)?;
+    let verdict = read_verdict(build, &kit.name)?;
+    let plan = plan(root, build, kit_name, scope)?;
+    let library = read_library(&kit.liberty)?;
+    let units = Units::from_library(&library.units)?;
+
+    let mut written = Vec::new();
+    let mut listed = String::new();
+    for corner in verdict.corners.iter().filter(|corner| !corner.written.is_empty()) {
+        let timed: Vec<&String> =
+            plan.timed.iter().filter(|(name, _)| *name == corner.name).map(|(_, cell)| cell).collect();
+        let kit_corner = kit.corner(&corner.name)?;
+        let mut text = header_text(build, &kit, kit_corner, &corner.written)?;
+
+        // timing results of the corner's timed cells
+        let mut timings = Vec::new();
+        for cell in &timed {
+            let path = timing_path(root, &kit.name, &corner.name, cell);
+            let timing = read_timing(&path)?;
+            if timing.kit != kit.name || timing.corner != corner.name || timing.cell != kit.full_name(cell) {
+                return Err(Error::Check(format!(
+                    "{} holds {} {} {}, expected {} {} {}",
+                    path.display(),
+                    timing.kit,
+                    timing.corner,
+                    timing.cell,
+                    kit.name,
+                    corner.name,
+                    kit.full_name(cell)
+                )));
+            }
+            timings.push((cell.to_string(), timing));
+        }
+
+        // thresholds and the templates that the tables name
+        if let Some((_, first)) = timings.first() {
+            if let Some((cell, other)) = timings.iter().find(|(_, timing)| timing.thresholds != first.thresholds) {
+                return Err(Error::Check(format!("{cell} at {} was timed with thresholds {:?}", corner.name, other.thresholds)));
+            }
+            text.push_str(&thresholds(&first.thresholds));
+            let names: BTreeSet<&str> =
+                timings.iter().flat_map(|(_, timing)| timing.arcs.iter().filter_map(|arc| arc.template.as_deref())).collect();
+            for name in names {
+                let found = library
+                    .templates
+                    .iter()
+                    .find(|candidate| candidate.name == name)
+                    .ok_or_else(|| Error::Kit(format!("{} has no template {name}", kit.liberty.display())))?;
+                text.push_str(&template(found));
+            }
+        }
+
+        // cells, the timed ones with their timing groups
+        let fragments = build.join("lib").join(&kit.name).join(&corner.name);
+        for cell in &corner.written {
+            let path = fragments.join(format!("{cell}.lib"));
+            let mut fragment = fs::read_to_string(&path).map_err(io(&path))?;
+            if let Some((_, timing)) = timings.iter().find(|(name, _)| name == cell) {
+                let pins: BTreeSet<&str> = timing.arcs.iter().map(|arc| arc.pin.as_str()).collect();
+                for pin in pins {
+                    fragment = insert(&fragment, pin, &pin_text(timing, pin, &units)?)
+                        .map_err(|e| Error::Check(format!("{}: {e}", path.display())))?;
+                }
+                listed.push_str(&format!("{} {cell}\n", corner.name));
+            }
+            text.push_str(&fragment);
+        }
+        text.push_str(write::footer());
+
+        let path = library_path(build, &kit.name, &corner.name);
+        if fs::read_to_string(&path).ok().as_deref() != Some(text.as_str()) {
+            write_atomic(&path, &text)?;
+        }
+        written.push(path);
+    }
+    write_atomic(&build.join("lib").join(&kit.name).join("timed.txt"), &listed)?;
+    Ok(written)
+}

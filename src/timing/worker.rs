@@ -1,0 +1,798 @@
+// ---------------------------------------------------------------------------
+// timing/worker.rs : one cell's arcs walked in one ngspice session
+// ---------------------------------------------------------------------------
+
+use std::cell::RefCell;
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::error::{io, Error, Result};
+use crate::kit::kit::{Corner, Kit};
+use crate::kit::models::section_lines;
+use crate::liberty::read::{self as reader, Cell as KitCell, Library};
+use crate::spice::session::Session;
+use crate::worker::cache::{build_identity, include_closure, loaded_library, write_atomic, Cache, KeyBuilder};
+use crate::worker::template::fill;
+
+use super::arcs::{derive, Arc, Candidate, Kind, KitArc, Output};
+use super::grid::refine;
+use super::measure::{crossing, settled, started_at_rail, timestep_check, transition, Edge, Ramp};
+use super::sides::{choose, Measured};
+use super::tables::{self, CellTiming, Cost, OutputLimits, Table, Thresholds};
+
+// ===========================================================================
+// Session settings
+// ===========================================================================
+
+/// Transients stop on "timestep too small" at the input source's branch with the
+/// leakage abstol of 1e-18 A on sky130, so timing raises it in the session.
+pub const TIMING_OPTION: &str = "option abstol=1e-15";
+
+/// `tran` step argument. 1 ps or 10 ps let sky130's first timesteps shrink to 1e-24 s.
+pub const TRAN_STEP_S: f64 = 100e-12;
+
+/// Largest timestep, and its share of the faster of input ramp and output transition.
+pub const MAX_STEP_S: f64 = 20e-12;
+pub const STEPS_PER_EDGE: f64 = 40.0;
+
+/// The ramp starts after the operating point, at this time.
+pub const EDGE_START_S: f64 = 50e-12;
+
+/// Hold switch of a three-state output, and the source at half the supply that a
+/// disable edge is measured into.
+pub const SWITCH_ON_OHM: f64 = 1.0;
+pub const SWITCH_OFF_OHM: f64 = 1e12;
+pub const MIDDLE_ON_OHM: f64 = 1e-3;
+
+/// A disable delay ends where the driver's current into the middle source falls
+/// to this share of its enabled value.
+pub const DISABLE_SHARE: f64 = 0.1;
+
+/// A transient that has not settled by this multiple of its expected end fails.
+pub const END_MARGIN: f64 = 4.0;
+
+/// Expected end of a table's first point, which has no neighbour: the fixed stop
+/// of 5 ns plus twenty input ramps.
+const FIRST_END_S: f64 = 5e-9;
+const FIRST_END_RAMPS: f64 = 20.0;
+
+/// reltol of a table's middle point when it is solved again.
+const RELTOL_SHARE: f64 = 0.1;
+const DEFAULT_RELTOL: f64 = 1e-3;
+
+// ===========================================================================
+// Job
+// ===========================================================================
+
+/// Everything one timing worker needs, resolved before ngspice starts.
+pub struct Job {
+    pub kit:        Kit,
+    pub corner:     Corner,
+    pub cell:       String,
+    pub kit_cell:   KitCell,
+    pub inputs:     Vec<String>,
+    pub outputs:    Vec<Output>,
+    pub arcs:       Vec<Arc>,
+    pub thresholds: Thresholds,
+    /// the kit's tables of the same arcs, for their index values and templates
+    pub grids:      Vec<KitGrid>,
+    pub run_dir:    PathBuf,
+}
+
+/// Index values and template of the kit's table for one arc and output edge.
+#[derive(Debug, Clone)]
+pub struct KitGrid {
+    pub arc:       usize,
+    pub output:    Edge,
+    pub template:  Option<String>,
+    pub index_1_s: Vec<f64>,
+    pub index_2_f: Vec<f64>,
+}
+
+impl Job {
+    pub fn context(&self) -> String {
+        format!("{} {} {}", self.kit.name, self.corner.name, self.cell)
+    }
+
+    fn fail(&self, message: impl Into<String>) -> Error {
+        Error::Run { context: self.context(), message: message.into() }
+    }
+}
+
+/// Thresholds of a kit's header; one that is absent fails the run.
+pub fn thresholds(library: &Library, path: &Path) -> Result<Thresholds> {
+    let found = &library.thresholds;
+    let missing = found.missing();
+    if !missing.is_empty() {
+        return Err(Error::Kit(format!("{} has no {} in its header", path.display(), missing.join(", "))));
+    }
+    let value = |slot: Option<f64>| slot.expect("checked by missing()");
+    Ok(Thresholds {
+        input_rise_pct:      value(found.input_rise_pct),
+        input_fall_pct:      value(found.input_fall_pct),
+        output_rise_pct:     value(found.output_rise_pct),
+        output_fall_pct:     value(found.output_fall_pct),
+        slew_lower_rise_pct: value(found.slew_lower_rise_pct),
+        slew_lower_fall_pct: value(found.slew_lower_fall_pct),
+        slew_upper_rise_pct: value(found.slew_upper_rise_pct),
+        slew_upper_fall_pct: value(found.slew_upper_fall_pct),
+        slew_derate:         value(found.slew_derate),
+    })
+}
+
+/// Timing groups of a kit cell that this worker builds, as the arc list compares them.
+pub fn kit_arcs(cell: &KitCell) -> Vec<KitArc> {
+    let mut arcs = Vec::new();
+    for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
+        for timing in &pin.timings {
+            arcs.push(KitArc {
+                pin:          pin.name.clone(),
+                related_pin:  timing.related_pin.clone(),
+                timing_type:  timing.timing_type.clone(),
+                timing_sense: timing.timing_sense.clone(),
+                when:         timing.when.clone(),
+            });
+        }
+    }
+    arcs
+}
+
+fn read_library(path: &Path) -> Result<Library> {
+    reader::read(path).map_err(|e| Error::Kit(format!("{}: {e}", path.display())))
+}
+
+pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result<Job> {
+    let kit = Kit::load(root, kit_name)?;
+    let corner = kit.corner(corner_name)?.clone();
+    let full = kit.full_name(cell);
+    let library = read_library(&kit.liberty)?;
+    let kit_cell = library
+        .cell(&full)
+        .cloned()
+        .ok_or_else(|| Error::Kit(format!("{} has no cell {full}", kit.liberty.display())))?;
+    if let Some(storage) = kit_cell.storage.first() {
+        return Err(Error::Kit(format!(
+            "{full} holds a {} group, and the timing worker builds combinational and three-state arcs only",
+            storage.kind
+        )));
+    }
+
+    // arcs from the function strings, compared with the kit's
+    let inputs = kit_cell.input_pins();
+    let mut outputs = Vec::new();
+    for pin in kit_cell.pins.iter().filter(|pin| pin.direction == "output") {
+        let function = pin.function.as_deref().ok_or_else(|| Error::Kit(format!("{full}: output {} has no function", pin.name)))?;
+        outputs.push(Output::parse(&pin.name, function, pin.three_state.as_deref())?);
+    }
+    let arcs = derive(&full, &inputs, &outputs, &kit_arcs(&kit_cell))?;
+    let thresholds = thresholds(&library, &kit.liberty)?;
+
+    // index values of the corner's own kit tables where the kit ships the corner
+    let shipped = kit.is_reference(&corner.name).then(|| kit.table_for(&corner.name));
+    let grid_library = match &shipped {
+        Some(path) => read_library(path)?,
+        None => library,
+    };
+    let grid_cell = grid_library.cell(&full).ok_or_else(|| Error::Kit(format!("the kit's tables have no cell {full}")))?;
+    let grids = kit_grids(&full, &arcs, grid_cell, &grid_library)?;
+
+    let run_dir = root.join("build/run").join(&kit.name).join(&corner.name).join(&full_short(&kit, &full)).join("timing");
+    Ok(Job { kit, corner, cell: full, kit_cell, inputs, outputs, arcs, thresholds, grids, run_dir })
+}
+
+fn full_short(kit: &Kit, full: &str) -> String {
+    full.strip_prefix(&kit.prefix).unwrap_or(full).to_string()
+}
+
+/// The kit's delay table of every arc and output edge, in seconds and farads.
+fn kit_grids(cell: &str, arcs: &[Arc], kit_cell: &KitCell, library: &Library) -> Result<Vec<KitGrid>> {
+    let time_s = library.units.time_s.ok_or_else(|| Error::Kit(format!("the kit's tables of {cell} have no time_unit")))?;
+    let cap_f = library.units.capacitance_f;
+    let mut grids = Vec::new();
+    for (index, arc) in arcs.iter().enumerate() {
+        let timing = kit_cell
+            .pins
+            .iter()
+            .filter(|pin| pin.name == arc.pin)
+            .flat_map(|pin| pin.timings.iter())
+            .find(|timing| {
+                timing.related_pin == arc.related_pin
+                    && timing.timing_type == arc.kind.timing_type()
+                    && timing.when == arc.when
+                    && timing.timing_sense.as_deref().is_none_or(|sense| sense == arc.sense.name())
+            })
+            .ok_or_else(|| Error::Kit(format!("{cell}: the kit's tables have no arc {}", arc.name())))?;
+        for output in [Edge::Rise, Edge::Fall] {
+            let name = format!("cell_{}", output.name());
+            let table = timing
+                .tables
+                .iter()
+                .find(|table| table.kind == name)
+                .ok_or_else(|| Error::Kit(format!("{cell}: the kit's arc {} has no {name} table", arc.name())))?;
+            if table.index_1.len() < 2 || table.index_2.len() < 2 {
+                return Err(Error::Kit(format!(
+                    "{cell}: the kit's {name} table of {} is not two-dimensional ({} by {})",
+                    arc.name(),
+                    table.index_1.len(),
+                    table.index_2.len()
+                )));
+            }
+            grids.push(KitGrid {
+                arc: index,
+                output,
+                template: Some(table.template.clone()).filter(|name| name != "scalar"),
+                index_1_s: table.index_1.iter().map(|value| value * time_s).collect(),
+                index_2_f: table.index_2.iter().map(|value| value * cap_f).collect(),
+            });
+        }
+    }
+    Ok(grids)
+}
+
+// ===========================================================================
+// Deck
+// ===========================================================================
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+fn source(pin: &str) -> String {
+    format!("v_{}", pin.to_ascii_lowercase())
+}
+
+fn load(pin: &str) -> String {
+    format!("c_load_{}", pin.to_ascii_lowercase())
+}
+
+/// What ngspice prints when a stop condition ends a tran.
+const STOPPED: &str = "tran simulation interrupted";
+
+const HOLD_SWITCH: &str = "s_hold";
+const HOLD_LEVEL: &str = "v_hold_level";
+const HOLD_CONTROL: &str = "v_hold_control";
+const MIDDLE_SOURCE: &str = "v_middle";
+const MIDDLE_RESISTOR: &str = "r_middle";
+
+pub fn render_deck(job: &Job, template: &str) -> Result<String> {
+    let kit = &job.kit;
+    let corner = &job.corner;
+    let subckt = kit.subckt(&job.cell)?;
+
+    let mut supplies = Vec::new();
+    for supply in &kit.supplies {
+        let level = kit.level(supply, corner)?;
+        supplies.push(format!("{:<16} {:<8} 0  dc {level}", source(&supply.pin), node(&supply.pin)));
+    }
+    let inputs: Vec<String> =
+        job.inputs.iter().map(|pin| format!("{:<16} {:<8} 0  pwl 0 0 1 0", source(pin), node(pin))).collect();
+    let loads: Vec<String> =
+        job.outputs.iter().map(|output| format!("{:<16} {:<8} 0  1e-15", load(&output.pin), node(&output.pin))).collect();
+
+    let mut three_state = Vec::new();
+    match job.outputs.iter().filter(|output| output.three_state.is_some()).collect::<Vec<_>>().as_slice() {
+        [] => three_state.push("* none".to_string()),
+        [output] => {
+            let pin = node(&output.pin);
+            three_state.extend([
+                format!("{HOLD_LEVEL:<16} hold     0  dc 0"),
+                format!("{HOLD_CONTROL:<16} hold_on  0  pwl 0 0 1 0"),
+                format!("{HOLD_SWITCH:<16} {pin:<8} hold  hold_on  0  hold_switch"),
+                format!(".model hold_switch sw (vt=0.5 vh=0 ron={SWITCH_ON_OHM:e} roff={SWITCH_OFF_OHM:e})"),
+                format!("{MIDDLE_SOURCE:<16} middle   0  dc {}", corner.vdd / 2.0),
+                format!("{MIDDLE_RESISTOR:<16} {pin:<8} middle  {SWITCH_OFF_OHM:e}"),
+            ]);
+        }
+        several => {
+            return Err(job.fail(format!("has {} three-state outputs, and the deck holds one hold switch", several.len())));
+        }
+    }
+
+    for port in &subckt.ports {
+        let known = kit.is_supply(port) || job.inputs.contains(port) || job.outputs.iter().any(|output| &output.pin == port);
+        if !known {
+            return Err(job.fail(format!("subckt port {port} is neither a supply, a driven input nor an output")));
+        }
+    }
+    let ports: Vec<String> = subckt.ports.iter().map(|port| node(port)).collect();
+    let instance = format!("xdut {} {}", ports.join(" "), subckt.name);
+
+    let section = kit.section(corner)?;
+    fill(
+        template,
+        &[
+            ("kit", kit.name.clone()),
+            ("corner", corner.name.clone()),
+            ("cell", job.cell.clone()),
+            ("models", kit.models.display().to_string()),
+            ("section", section.to_string()),
+            ("section_lines", section_lines(&kit.models, section)?.join("\n")),
+            ("netlist", "cell.sp".to_string()),
+            ("temp", format!("{}", corner.temp)),
+            ("options", kit.options.clone()),
+            ("supplies", supplies.join("\n")),
+            ("inputs", inputs.join("\n")),
+            ("loads", loads.join("\n")),
+            ("three_state", three_state.join("\n")),
+            ("instance", instance),
+        ],
+    )
+}
+
+// ===========================================================================
+// One transient
+// ===========================================================================
+
+/// One grid point of one side state.
+#[derive(Debug, Clone, Copy)]
+pub struct Point {
+    pub slew_s: f64,
+    pub load_f: f64,
+}
+
+/// What a transient found, with the times that size the next one.
+#[derive(Debug, Clone, Copy)]
+struct Found {
+    measured: Measured,
+    /// from the input's threshold crossing to the output's 99 % crossing
+    settle_s: f64,
+}
+
+struct Bench<'a> {
+    job:         &'a Job,
+    session:     Session,
+    reltol:      f64,
+    transients:  usize,
+    /// last PWL text of every source, to skip an alter that changes nothing
+    applied:     BTreeMap<String, String>,
+}
+
+impl Bench<'_> {
+    fn command(&mut self, command: &str) -> Result<()> {
+        self.session.command(command).map_err(|e| self.job.fail(format!("'{command}': {e}")))
+    }
+
+    fn vector(&self, name: &str) -> Result<Vec<f64>> {
+        self.session.vector(name).map_err(|e| self.job.fail(format!("vector {name}: {e}")))
+    }
+
+    fn pwl(&mut self, name: &str, points: &[(f64, f64)]) -> Result<()> {
+        let values: Vec<String> = points.iter().map(|(time, volts)| format!("{time:e} {volts}")).collect();
+        let text = values.join(" ");
+        if self.applied.get(name) == Some(&text) {
+            return Ok(());
+        }
+        self.command(&format!("alter @{name}[pwl] = [ {text} ]"))?;
+        self.applied.insert(name.to_string(), text);
+        Ok(())
+    }
+
+    fn set(&mut self, name: &str, value: f64) -> Result<()> {
+        let text = format!("{value:e}");
+        if self.applied.get(name) == Some(&text) {
+            return Ok(());
+        }
+        self.command(&format!("alter {name} = {text}"))?;
+        self.applied.insert(name.to_string(), text);
+        Ok(())
+    }
+
+    /// A tran that a stop condition ends prints that it was interrupted, which is
+    /// its normal end here; every other troubled line still fails.
+    fn tran(&mut self, stop_s: f64, max_step_s: f64) -> Result<()> {
+        let command = format!("tran {TRAN_STEP_S:e} {stop_s:e} 0 {max_step_s:e}");
+        self.session
+            .command_allowing(&command, &[STOPPED])
+            .map_err(|e| self.job.fail(format!("'{command}': {e}")))
+    }
+
+    /// Runs one arc and side state at one point. The neighbour's results size the
+    /// timestep and the time-out.
+    fn run(&mut self, arc: &Arc, candidate: &Candidate, point: Point, neighbour: Option<Found>, finer: bool) -> Result<Found> {
+        let job = self.job;
+        let vdd = job.corner.vdd;
+        let thresholds = job.thresholds;
+        let level = |high: bool| if high { vdd } else { 0.0 };
+        let place = format!(
+            "arc {} side state \"{}\" ({} input) at {:.4} ns and {:.5} pF",
+            arc.name(),
+            candidate.when(),
+            candidate.input.name(),
+            point.slew_s * 1e9,
+            point.load_f * 1e12
+        );
+
+        // inputs: side levels held, related pin ramped
+        let (lower, upper) = match candidate.input {
+            Edge::Rise => (thresholds.slew_lower_rise_pct, thresholds.slew_upper_rise_pct),
+            Edge::Fall => (thresholds.slew_lower_fall_pct, thresholds.slew_upper_fall_pct),
+        };
+        let ramp = Ramp::from_slew(point.slew_s, lower, upper, thresholds.slew_derate, EDGE_START_S, candidate.input);
+        for (pin, high) in &candidate.side {
+            let volts = level(*high);
+            self.pwl(&source(pin), &[(0.0, volts), (1.0, volts)])?;
+        }
+        self.pwl(&source(&arc.related_pin), &ramp.points(vdd))?;
+        let input_pct = match candidate.input {
+            Edge::Rise => thresholds.input_rise_pct,
+            Edge::Fall => thresholds.input_fall_pct,
+        };
+        let input_s = ramp.crossing_s(input_pct);
+
+        // loads and three-state network
+        for output in &job.outputs {
+            self.set(&load(&output.pin), point.load_f)?;
+        }
+        let three_state = job.outputs.iter().any(|output| output.three_state.is_some());
+        if three_state {
+            let hold = arc.kind == Kind::ThreeStateEnable;
+            let before = if hold { 1.0 } else { 0.0 };
+            self.pwl(HOLD_CONTROL, &[(0.0, before), (EDGE_START_S, before), (EDGE_START_S + 1e-12, 0.0), (1.0, 0.0)])?;
+            self.set(HOLD_LEVEL, level(candidate.output == Edge::Fall))?;
+            let middle = if arc.kind == Kind::ThreeStateDisable { MIDDLE_ON_OHM } else { SWITCH_OFF_OHM };
+            self.set(MIDDLE_RESISTOR, middle)?;
+        }
+
+        // timestep and time-out from the neighbouring point
+        let faster = neighbour.map_or(ramp.full_s, |found| ramp.full_s.min(found.measured.transition_s.max(1e-15)));
+        let mut max_step_s = (faster / STEPS_PER_EDGE).min(MAX_STEP_S);
+        if finer {
+            max_step_s /= 2.0;
+        }
+        let expected_s = match neighbour {
+            Some(found) => input_s + found.settle_s,
+            None => EDGE_START_S + FIRST_END_S + FIRST_END_RAMPS * ramp.full_s,
+        };
+        let stop_s = END_MARGIN * expected_s.max(ramp.full_s + EDGE_START_S);
+
+        let output_pin = node(&arc.pin);
+        self.command("delete all")?;
+        if arc.kind != Kind::ThreeStateDisable {
+            let condition = match candidate.output {
+                Edge::Rise => format!("stop when v({output_pin}) > {:e}", 0.99 * vdd),
+                Edge::Fall => format!("stop when v({output_pin}) < {:e}", 0.01 * vdd),
+            };
+            self.command(&condition)?;
+        }
+        if finer {
+            self.command(&format!("option reltol={:e}", self.reltol * RELTOL_SHARE))?;
+        }
+        let ran = self.tran(stop_s, max_step_s);
+        if finer {
+            self.command(&format!("option reltol={:e}", self.reltol))?;
+        }
+        ran?;
+        self.transients += 1;
+
+        let time = self.vector("time")?;
+        let found = if arc.kind == Kind::ThreeStateDisable {
+            let current = self.vector(&format!("{MIDDLE_SOURCE}#branch"))?;
+            disable_delay(&time, &current, input_s).map(|delay_s| Found {
+                measured: Measured { delay_s, transition_s: 0.0 },
+                settle_s: delay_s,
+            })
+        } else {
+            let volts = self.vector(&output_pin)?;
+            // an enabled output starts at the hold switch's rail, which is the other one
+            let start_rail = level(candidate.output == Edge::Fall);
+            measure_edge(&time, &volts, vdd, start_rail, candidate.output, &thresholds, input_s)
+        };
+        self.command("destroy all")?;
+        found.map_err(|message| job.fail(format!("{place}: {message}")))
+    }
+}
+
+/// Delay and transition of an output edge, and its settle time.
+fn measure_edge(
+    time: &[f64],
+    volts: &[f64],
+    vdd: f64,
+    start_rail: f64,
+    output: Edge,
+    thresholds: &Thresholds,
+    input_s: f64,
+) -> std::result::Result<Found, String> {
+    started_at_rail(volts, start_rail, vdd).map_err(|e| e.to_string())?;
+    let settle = settled(time, volts, output, vdd).map_err(|e| e.to_string())?;
+    let (delay_pct, lower, upper) = match output {
+        Edge::Rise => (thresholds.output_rise_pct, thresholds.slew_lower_rise_pct, thresholds.slew_upper_rise_pct),
+        Edge::Fall => (thresholds.output_fall_pct, thresholds.slew_lower_fall_pct, thresholds.slew_upper_fall_pct),
+    };
+    let crossed = crossing(time, volts, vdd * delay_pct / 100.0, output, EDGE_START_S).map_err(|e| e.to_string())?;
+    let slew = transition(time, volts, vdd * lower / 100.0, vdd * upper / 100.0, output, EDGE_START_S)
+        .map_err(|e| e.to_string())?;
+    Ok(Found {
+        measured: Measured { delay_s: crossed - input_s, transition_s: slew / thresholds.slew_derate },
+        settle_s: settle - input_s,
+    })
+}
+
+/// Time from the enable pin's crossing until the driver's current into the middle
+/// source falls to DISABLE_SHARE of its enabled value.
+pub fn disable_delay(time: &[f64], current: &[f64], input_s: f64) -> std::result::Result<f64, String> {
+    let enabled = current.first().map(|amps| amps.abs()).ok_or("no current sample")?;
+    if enabled <= 0.0 || !enabled.is_finite() {
+        return Err(format!("the enabled driver delivers {enabled:e} A into the middle source"));
+    }
+    let magnitude: Vec<f64> = current.iter().map(|amps| amps.abs()).collect();
+    let ends = crossing(time, &magnitude, DISABLE_SHARE * enabled, Edge::Fall, input_s)
+        .map_err(|e| format!("the driver's current never falls to {:.0} % of {enabled:e} A: {e}", DISABLE_SHARE * 100.0))?;
+    Ok(ends - input_s)
+}
+
+// ===========================================================================
+// Tables
+// ===========================================================================
+
+type PointKey = (usize, u64, u64);
+
+fn key(candidate: usize, point: Point) -> PointKey {
+    (candidate, point.slew_s.to_bits(), point.load_f.to_bits())
+}
+
+/// Transients of one table pair, each cached by side state and point.
+struct TableRun<'a, 'b> {
+    bench:      &'a mut Bench<'b>,
+    arc:        &'a Arc,
+    candidates: Vec<Candidate>,
+    found:      BTreeMap<PointKey, Found>,
+    last:       BTreeMap<usize, Found>,
+}
+
+impl TableRun<'_, '_> {
+    fn at(&mut self, candidate: usize, point: Point) -> Result<Found> {
+        // a disable delay does not depend on the load, which the middle source shorts
+        let point = if self.arc.kind == Kind::ThreeStateDisable { Point { load_f: 0.0, ..point } } else { point };
+        if let Some(found) = self.found.get(&key(candidate, point)) {
+            return Ok(*found);
+        }
+        let neighbour = self.last.get(&candidate).copied();
+        let found = self.bench.run(self.arc, &self.candidates[candidate], point, neighbour, false)?;
+        self.found.insert(key(candidate, point), found);
+        self.last.insert(candidate, found);
+        Ok(found)
+    }
+
+    /// The slowest of the given side states at one point.
+    fn slowest(&mut self, active: &[usize], point: Point) -> Result<(usize, Found)> {
+        let mut best: Option<(usize, Found)> = None;
+        for &candidate in active {
+            let found = self.at(candidate, point)?;
+            if best.is_none_or(|(_, kept)| found.measured.delay_s > kept.measured.delay_s) {
+                best = Some((candidate, found));
+            }
+        }
+        best.ok_or_else(|| Error::Check("no side state to simulate".into()))
+    }
+}
+
+/// One output edge of one arc: side states chosen on the kit's grid, the grid
+/// refined, and the middle point solved again with the finer step.
+fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(Vec<Table>, Vec<String>, usize)> {
+    let context = format!("{} arc {} output {}", bench.job.context(), arc.name(), grid.output.name());
+    let candidates: Vec<Candidate> = arc.candidates_for(grid.output).into_iter().cloned().collect();
+    if candidates.is_empty() {
+        return Err(Error::Check(format!("{context}: no side state gives this output edge")));
+    }
+    let mut run = TableRun { bench, arc, candidates, found: BTreeMap::new(), last: BTreeMap::new() };
+
+    // side states on the kit's grid
+    let (index_1, index_2) = (grid.index_1_s.clone(), grid.index_2_f.clone());
+    let count = run.candidates.len();
+    let chosen = {
+        let mut simulate = |candidate: usize, i: usize, j: usize| -> Result<Measured> {
+            run.at(candidate, Point { slew_s: index_1[i], load_f: index_2[j] }).map(|found| found.measured)
+        };
+        choose(count, (index_1.len(), index_2.len()), &mut simulate)?
+    };
+    let active: Vec<usize> = match chosen.single {
+        Some(candidate) => vec![candidate],
+        None => (0..run.candidates.len()).collect(),
+    };
+
+    // grid refinement with the same side states
+    let run_cell = RefCell::new(run);
+    let refined = {
+        let mut grid_values = |index_1: &[f64], index_2: &[f64]| -> Result<Vec<Vec<Vec<f64>>>> {
+            let mut delay = vec![vec![0.0; index_2.len()]; index_1.len()];
+            let mut slew = delay.clone();
+            for (i, &slew_s) in index_1.iter().enumerate() {
+                for (j, &load_f) in index_2.iter().enumerate() {
+                    let (_, found) = run_cell.borrow_mut().slowest(&active, Point { slew_s, load_f })?;
+                    delay[i][j] = found.measured.delay_s;
+                    slew[i][j] = found.measured.transition_s;
+                }
+            }
+            Ok(vec![delay, slew])
+        };
+        let mut centre = |slew_s: f64, load_f: f64| -> Result<Vec<f64>> {
+            let (_, found) = run_cell.borrow_mut().slowest(&active, Point { slew_s, load_f })?;
+            Ok(vec![found.measured.delay_s, found.measured.transition_s])
+        };
+        refine(&context, index_1.clone(), index_2.clone(), 2, &mut grid_values, &mut centre)?
+    };
+    let mut run = run_cell.into_inner();
+
+    // middle point again at half the step and a tenth of reltol
+    let middle = Point { slew_s: refined.index_1[refined.index_1.len() / 2], load_f: refined.index_2[refined.index_2.len() / 2] };
+    let (candidate, first) = run.slowest(&active, middle)?;
+    let again = run.bench.run(arc, &run.candidates[candidate], middle, Some(first), true)?;
+    let transition_pair = if arc.kind == Kind::ThreeStateDisable {
+        (0.0, 0.0)
+    } else {
+        (first.measured.transition_s, again.measured.transition_s)
+    };
+    timestep_check(
+        &format!("{context} middle point"),
+        (first.measured.delay_s, again.measured.delay_s),
+        transition_pair,
+    )?;
+
+    // tables, the transitions those of the side state that gave the delay
+    let edge = grid.output.name();
+    let mut written = vec![Table {
+        name:      format!("cell_{edge}"),
+        index_1_s: refined.index_1.clone(),
+        index_2_f: refined.index_2.clone(),
+        values_s:  refined.values[0].clone(),
+    }];
+    if arc.kind != Kind::ThreeStateDisable {
+        written.push(Table {
+            name:      format!("{edge}_transition"),
+            index_1_s: refined.index_1.clone(),
+            index_2_f: refined.index_2.clone(),
+            values_s:  refined.values[1].clone(),
+        });
+    }
+    let sides: Vec<String> = active.iter().map(|&candidate| run.candidates[candidate].when()).collect();
+    Ok((written, sides, chosen.transients))
+}
+
+// ===========================================================================
+// Worker
+// ===========================================================================
+
+fn cpu_seconds() -> f64 {
+    // utime and stime of /proc/self/stat, in clock ticks of 1/100 s
+    let Ok(text) = fs::read_to_string("/proc/self/stat") else { return 0.0 };
+    let Some(after) = text.rsplit_once(')').map(|(_, rest)| rest) else { return 0.0 };
+    let fields: Vec<&str> = after.split_whitespace().collect();
+    let ticks = |index: usize| fields.get(index).and_then(|field| field.parse::<f64>().ok()).unwrap_or(0.0);
+    (ticks(11) + ticks(12)) / 100.0
+}
+
+pub fn timing_path(root: &Path, kit: &str, corner: &str, cell: &str) -> PathBuf {
+    root.join("build/run").join(kit).join(corner).join(cell).join("timing.json")
+}
+
+/// Characterises every arc of one cell at one corner, or takes the cached result
+/// of the same key, and writes timing.json beside the cell's results.json.
+pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result<CellTiming> {
+    let job = prepare(root, kit_name, corner_name, cell)?;
+    let short = full_short(&job.kit, &job.cell);
+    let output = timing_path(root, &job.kit.name, &job.corner.name, &short);
+    if output.exists() {
+        fs::remove_file(&output).map_err(io(&output))?;
+    }
+    if job.run_dir.exists() {
+        fs::remove_dir_all(&job.run_dir).map_err(io(&job.run_dir))?;
+    }
+    fs::create_dir_all(&job.run_dir).map_err(io(&job.run_dir))?;
+
+    // rendered deck and netlist
+    let template_path = job.kit.dir.join("timing.sp");
+    let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
+    let deck = render_deck(&job, &template)?;
+    let deck_path = job.run_dir.join("timing.sp");
+    let subckt = job.kit.subckt(&job.cell)?;
+    fs::write(job.run_dir.join("cell.sp"), &subckt.text).map_err(io(job.run_dir.join("cell.sp")))?;
+    fs::write(&deck_path, &deck).map_err(io(&deck_path))?;
+    let spiceinit = job.kit.spiceinit_text()?;
+
+    // session
+    job.kit.apply_env();
+    std::env::set_var("OMP_NUM_THREADS", "1");
+    let mut session = Session::start(&job.run_dir, &spiceinit).map_err(|e| job.fail(format!("ngspice start: {e}")))?;
+    let ngspice = session.version().to_string();
+
+    // cache key
+    let mut key = KeyBuilder::new();
+    key.text("deck", &deck).text("options", &job.kit.options).text("timing option", TIMING_OPTION);
+    for file in include_closure(&deck_path)? {
+        key.file(&file)?;
+    }
+    key.simulator(&loaded_library("libngspice")?, &spiceinit)?;
+    key.text("thresholds", &format!("{:?}", job.thresholds));
+    for grid in &job.grids {
+        key.text("grid", &format!("{grid:?}"));
+    }
+    for arc in &job.arcs {
+        key.text("arc", &format!("{arc:?}"));
+    }
+    key.text("ngspice", &ngspice).text("build", &build_identity()?);
+    let key = key.finish();
+    let cache = Cache::new(root.join("build/cache/timing"));
+    let arcs_expected = job.arcs.len();
+    if let Some(hit) = cache.get::<CellTiming>(&key, |timing| timing.arcs.len() == arcs_expected) {
+        write_timing(&output, &hit)?;
+        return Ok(hit);
+    }
+
+    session.source(&deck_path).map_err(|e| job.fail(format!("deck load: {e}")))?;
+    let reltol = crate::worker::characterise::option_value(&job.kit.options, "reltol")
+        .map(|text| text.parse::<f64>().map_err(|_| job.fail(format!("reltol '{text}' of the kit's options is not a number"))))
+        .transpose()?
+        .unwrap_or(DEFAULT_RELTOL);
+    let mut bench = Bench { job: &job, session, reltol, transients: 0, applied: BTreeMap::new() };
+    bench.command(TIMING_OPTION)?;
+
+    let cpu_before = cpu_seconds();
+    let mut before_refinement = 0;
+    let mut arcs = Vec::new();
+    for (index, arc) in job.arcs.iter().enumerate() {
+        let mut tables = Vec::new();
+        let mut side_states = Vec::new();
+        let mut template = None;
+        for grid in job.grids.iter().filter(|grid| grid.arc == index) {
+            let (written, sides, base) = characterise_table(&mut bench, arc, grid)?;
+            before_refinement += base;
+            tables.extend(written);
+            for side in sides {
+                if !side_states.contains(&side) {
+                    side_states.push(side);
+                }
+            }
+            template = template.or(grid.template.clone());
+        }
+        arcs.push(tables::Arc {
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.kind.timing_type().to_string(),
+            timing_sense: arc.sense.name().to_string(),
+            when: arc.when.clone(),
+            template,
+            side_states,
+            tables,
+        });
+    }
+    let cpu_s = cpu_seconds() - cpu_before;
+
+    // output limits from the largest index values
+    let mut outputs = Vec::new();
+    for output in &job.outputs {
+        let grids: Vec<&KitGrid> = job.grids.iter().filter(|grid| job.arcs[grid.arc].pin == output.pin).collect();
+        let max_capacitance_f = grids.iter().flat_map(|grid| grid.index_2_f.iter().copied()).fold(0.0, f64::max);
+        let max_transition_s = grids.iter().flat_map(|grid| grid.index_1_s.iter().copied()).fold(0.0, f64::max);
+        outputs.push(OutputLimits { pin: output.pin.clone(), max_capacitance_f, max_transition_s });
+    }
+
+    let transients = bench.transients;
+    let timing = CellTiming {
+        key: key.clone(),
+        kit: job.kit.name.clone(),
+        corner: job.corner.name.clone(),
+        cell: job.cell.clone(),
+        ngspice,
+        options: format!("{}; {TIMING_OPTION}", job.kit.options),
+        thresholds: job.thresholds,
+        arcs,
+        outputs,
+        cost: Cost {
+            transients,
+            transients_before_refinement: before_refinement,
+            cpu_s,
+            per_transient_s: if transients > 0 { cpu_s / transients as f64 } else { 0.0 },
+        },
+    };
+    cache.put(&key, &timing)?;
+    write_timing(&output, &timing)?;
+    Ok(timing)
+}
+
+fn write_timing(path: &Path, timing: &CellTiming) -> Result<()> {
+    let text = serde_json::to_string_pretty(timing).map_err(|e| Error::Check(format!("{}: {e}", path.display())))?;
+    let folder = path.parent().expect("timing.json has a folder");
+    fs::create_dir_all(folder).map_err(io(folder))?;
+    write_atomic(path, &text)
+}
