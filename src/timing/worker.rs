@@ -108,7 +108,7 @@ pub fn thresholds(library: &Library, path: &Path) -> Result<Thresholds> {
         return Err(Error::Kit(format!("{} has no {} in its header", path.display(), missing.join(", "))));
     }
     let value = |slot: Option<f64>| slot.expect("checked by missing()");
-    Ok(Thresholds {
+    let read = Thresholds {
         input_rise_pct:      value(found.input_rise_pct),
         input_fall_pct:      value(found.input_fall_pct),
         output_rise_pct:     value(found.output_rise_pct),
@@ -118,7 +118,22 @@ pub fn thresholds(library: &Library, path: &Path) -> Result<Thresholds> {
         slew_upper_rise_pct: value(found.slew_upper_rise_pct),
         slew_upper_fall_pct: value(found.slew_upper_fall_pct),
         slew_derate:         value(found.slew_derate),
-    })
+    };
+
+    // a ramp is built from these, so a bad pair would give a negative or endless edge
+    let bad = |what: String| Error::Kit(format!("{}: {what}", path.display()));
+    for (edge, lower, upper) in [
+        ("rise", read.slew_lower_rise_pct, read.slew_upper_rise_pct),
+        ("fall", read.slew_lower_fall_pct, read.slew_upper_fall_pct),
+    ] {
+        if !(0.0 <= lower && lower < upper && upper <= 100.0) {
+            return Err(bad(format!("slew thresholds of {edge} {lower} % and {upper} % are not a rising pair within 0 to 100 %")));
+        }
+    }
+    if !(read.slew_derate > 0.0 && read.slew_derate.is_finite()) {
+        return Err(bad(format!("slew_derate_from_library {} is not positive", read.slew_derate)));
+    }
+    Ok(read)
 }
 
 /// Timing groups of a kit cell that this worker builds, as the arc list compares them.
@@ -493,8 +508,8 @@ fn measure_edge(
     thresholds: &Thresholds,
     input_s: f64,
 ) -> std::result::Result<Found, String> {
-    started_at_rail(volts, start_rail, vdd).map_err(|e| e.to_string())?;
-    let settle = settled(time, volts, output, vdd).map_err(|e| e.to_string())?;
+    started_at_rail("output", volts, start_rail, vdd).map_err(|e| e.to_string())?;
+    let settle = settled("output", time, volts, output, vdd).map_err(|e| e.to_string())?;
     let (delay_pct, lower, upper) = match output {
         Edge::Rise => (thresholds.output_rise_pct, thresholds.slew_lower_rise_pct, thresholds.slew_upper_rise_pct),
         Edge::Fall => (thresholds.output_fall_pct, thresholds.slew_lower_fall_pct, thresholds.slew_upper_fall_pct),
@@ -584,7 +599,7 @@ fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(V
         let mut simulate = |candidate: usize, i: usize, j: usize| -> Result<Measured> {
             run.at(candidate, Point { slew_s: index_1[i], load_f: index_2[j] }).map(|found| found.measured)
         };
-        choose(count, (index_1.len(), index_2.len()), &mut simulate)?
+        choose(&context, count, (index_1.len(), index_2.len()), &mut simulate)?
     };
     let active: Vec<usize> = match chosen.single {
         Some(candidate) => vec![candidate],
