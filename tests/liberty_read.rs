@@ -549,3 +549,538 @@ fn sg13g2_typical() {
         dff.storage[0].attributes.iter().map(|(name, value)| (name.as_str(), value.as_str())).collect();
     assert_eq!(attributes, [("clear", "!RESET_B"), ("clocked_on", "CLK"), ("next_state", "D")]);
 }
+
+// ===========================================================================
+// Timing groups, templates and thresholds
+// ===========================================================================
+
+// A small timing library, values made up. `{header}` and `{arcs}` are
+// replaced by the cases below; the default arcs exercise every table form.
+const TIMING: &str = r#"library (timing_case) {
+  time_unit : "1ns";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 45;
+  output_threshold_pct_fall : 55;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 80;
+{header}
+  lu_table_template ("del_2_3") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01, 0.1");
+  }
+  lu_table_template (con_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.5");
+  }
+  power_lut_template (pow_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.1");
+  }
+  cell (buf) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+      max_transition : 1.5;
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_rising;
+        rise_constraint (con_2) {
+          values ("0.031, 0.032");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.2;
+{arcs}
+    }
+  }
+}
+"#;
+
+const ARCS: &str = r#"      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise ("del_2_3") {
+          values ("0.11, 0.12, 0.13", \
+                  "0.21, 0.22, 0.23");
+        }
+        cell_fall (del_2_3) {
+          index_1 ("0.02, 0.2");
+          index_2 ("0.002, 0.02, \
+                    0.2");
+          values ("1e-1, +0.5, 7", "-0.0, 12.5E-2, .25");
+        }
+        rise_transition (scalar) {
+          values ("0.0");
+        }
+        fall_transition ("del_2_3") {
+          index_1 ("0.5, 1, 2");
+          index_2 ("0.4");
+          values ("0.41", "0.42", "0.43");
+        }
+        sdf_edges : both_edges;
+        output_current_rise () {
+          vector (ccs) {
+            reference_time : 0.1;
+          }
+        }
+      }
+      timing () {
+        related_pin : "A CLK";
+        timing_type : three_state_disable;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
+        cell_rise (con_2) {
+          values ("0.5, 0.6");
+        }
+      }"#;
+
+fn timing_text(header: &str, arcs: &str) -> String {
+    TIMING.replace("{header}", header).replace("{arcs}", arcs)
+}
+
+fn timing_case(header: &str, arcs: &str) -> Result<Library, LibertyError> {
+    read::parse(&timing_text(header, arcs))
+}
+
+// line in the timing case of the first line holding `text`
+fn timing_line(header: &str, arcs: &str, text: &str) -> usize {
+    let whole = timing_text(header, arcs);
+    whole
+        .lines()
+        .position(|line| line.contains(text))
+        .map(|at| at + 1)
+        .unwrap_or_else(|| panic!("'{text}' not in the case"))
+}
+
+const DERATE: &str = "  slew_derate_from_library : 0.5;";
+
+#[test]
+fn timing_thresholds_and_templates() {
+    let library = timing_case(DERATE, ARCS).unwrap_or_else(|error| panic!("{error}"));
+    let t = &library.thresholds;
+    assert_eq!(
+        (t.input_rise_pct, t.input_fall_pct, t.output_rise_pct, t.output_fall_pct),
+        (Some(50.0), Some(50.0), Some(45.0), Some(55.0))
+    );
+    assert_eq!((t.slew_lower_rise_pct, t.slew_lower_fall_pct), (Some(10.0), Some(20.0)));
+    assert_eq!((t.slew_upper_rise_pct, t.slew_upper_fall_pct, t.slew_derate), (Some(90.0), Some(80.0), Some(0.5)));
+    assert!(t.missing().is_empty(), "missing {:?}", t.missing());
+
+    let kinds: Vec<(&str, &str)> = library.templates.iter().map(|t| (t.kind.as_str(), t.name.as_str())).collect();
+    assert_eq!(
+        kinds,
+        [("lu_table_template", "del_2_3"), ("lu_table_template", "con_2"), ("power_lut_template", "pow_2")]
+    );
+    let del = library.template("lu_table_template", "del_2_3").expect("del_2_3");
+    assert_eq!(del.variables, ["input_net_transition", "total_output_net_capacitance"]);
+    assert_eq!(
+        (del.index_1.as_slice(), del.index_2.as_slice(), del.index_3.as_slice()),
+        (&[0.01, 0.1][..], &[0.001, 0.01, 0.1][..], &[][..])
+    );
+    let con = library.template("lu_table_template", "con_2").expect("con_2");
+    assert_eq!((con.variables.clone(), con.index_2.is_empty()), (vec!["constrained_pin_transition".to_string()], true));
+    assert!(library.template("lu_table_template", "pow_2").is_none(), "pow_2 is a power template");
+    assert_eq!(library.warnings, 1, "warnings: output_current_rise only");
+}
+
+#[test]
+fn timing_tables_in_every_form() {
+    let library = timing_case(DERATE, ARCS).unwrap_or_else(|error| panic!("{error}"));
+    let cell = library.cell("buf").unwrap();
+    let a = cell.pins.iter().find(|pin| pin.name == "A").unwrap();
+    let y = cell.pins.iter().find(|pin| pin.name == "Y").unwrap();
+    assert_eq!((a.max_transition, a.max_capacitance), (Some(1.5), None));
+    assert_eq!((y.max_transition, y.max_capacitance), (None, Some(0.2)));
+    assert_eq!(y.timings.len(), 2);
+
+    let arc = &y.timings[0];
+    assert_eq!(
+        (arc.related_pin.as_str(), arc.timing_type.as_str(), arc.timing_sense.as_deref()),
+        ("A", "combinational", Some("positive_unate"))
+    );
+    assert_eq!((arc.when.as_deref(), arc.sdf_cond.as_deref()), (None, None));
+    assert_eq!(arc.line, timing_line(DERATE, ARCS, "related_pin : \"A\";") - 1, "line of the timing group");
+    let kinds: Vec<(&str, &str)> = arc.tables.iter().map(|t| (t.kind.as_str(), t.template.as_str())).collect();
+    assert_eq!(
+        kinds,
+        [
+            ("cell_rise", "del_2_3"),
+            ("cell_fall", "del_2_3"),
+            ("rise_transition", "scalar"),
+            ("fall_transition", "del_2_3")
+        ]
+    );
+
+    // no index of its own: the template's, rows over index_1
+    let rise = &arc.tables[0];
+    assert_eq!((rise.index_1.as_slice(), rise.index_2.as_slice()), (&[0.01, 0.1][..], &[0.001, 0.01, 0.1][..]));
+    assert_eq!(rise.values, [vec![0.11, 0.12, 0.13], vec![0.21, 0.22, 0.23]]);
+    // own indices, a continuation inside a string, numbers in every spelling
+    let fall = &arc.tables[1];
+    assert_eq!((fall.index_1.as_slice(), fall.index_2.as_slice()), (&[0.02, 0.2][..], &[0.002, 0.02, 0.2][..]));
+    assert_eq!(fall.values, [vec![0.1, 0.5, 7.0], vec![-0.0, 0.125, 0.25]]);
+    assert!(fall.values[1][0].is_sign_negative(), "-0.0 keeps its sign");
+    // scalar: one row of one value, no index
+    let scalar = &arc.tables[2];
+    assert_eq!(
+        (scalar.index_1.is_empty(), scalar.index_2.is_empty(), scalar.values.clone()),
+        (true, true, vec![vec![0.0]])
+    );
+    // a 3 by 1 table against a 2 by 3 template
+    let tall = &arc.tables[3];
+    assert_eq!((tall.index_1.as_slice(), tall.index_2.as_slice()), (&[0.5, 1.0, 2.0][..], &[0.4][..]));
+    assert_eq!(tall.values, [vec![0.41], vec![0.42], vec![0.43]]);
+
+    // several related pins kept whole, a one-dimensional table is one row
+    let arc = &y.timings[1];
+    assert_eq!(
+        (arc.related_pin.as_str(), arc.timing_type.as_str(), arc.timing_sense.as_deref()),
+        ("A CLK", "three_state_disable", None)
+    );
+    assert_eq!((arc.when.as_deref(), arc.sdf_cond.as_deref()), (Some("!CLK"), Some("CLK == 1'b0")));
+    assert_eq!(
+        (arc.tables[0].index_1.as_slice(), arc.tables[0].values.clone()),
+        (&[0.05, 0.5][..], vec![vec![0.5, 0.6]])
+    );
+
+    // constraint arcs sit on the constrained input
+    let listed: Vec<(&str, &str, &str)> = cell
+        .timings()
+        .into_iter()
+        .map(|(pin, t)| (pin.name.as_str(), t.related_pin.as_str(), t.timing_type.as_str()))
+        .collect();
+    assert_eq!(
+        listed,
+        [("A", "CLK", "setup_rising"), ("Y", "A", "combinational"), ("Y", "A CLK", "three_state_disable")]
+    );
+    let setup = &a.timings[0].tables[0];
+    assert_eq!(
+        (setup.kind.as_str(), setup.index_1.as_slice(), setup.values.clone()),
+        ("rise_constraint", &[0.05, 0.5][..], vec![vec![0.031, 0.032]])
+    );
+    assert!(cell.pins.iter().find(|pin| pin.name == "CLK").unwrap().timings.is_empty());
+}
+
+#[test]
+fn timing_header_without_derate_names_it() {
+    let library = timing_case("", ARCS).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(library.thresholds.slew_derate, None, "no default is taken");
+    assert_eq!(library.thresholds.missing(), ["slew_derate_from_library"]);
+    assert_eq!(library.cell("buf").unwrap().timings().len(), 3, "the tables are read all the same");
+    let bare = TIMING
+        .replace("  output_threshold_pct_fall : 55;\n", "")
+        .replace("  slew_lower_threshold_pct_rise : 10;\n", "");
+    let bare = read::parse(&bare.replace("{header}", DERATE).replace("{arcs}", "")).unwrap();
+    assert_eq!(bare.thresholds.missing(), ["output_threshold_pct_fall", "slew_lower_threshold_pct_rise"]);
+}
+
+#[test]
+fn timing_values_count_must_match() {
+    // edit, table as the message names it, rows found, text on the line of its values
+    let faults = [
+        ("\"0.21, 0.22, 0.23\");", "\"0.21, 0.22\");", "cell_rise (del_2_3)", "2 rows of [3, 2]", "values (\"0.11"),
+        (
+            "          values (\"0.11, 0.12, 0.13\", \\\n                  \"0.21, 0.22, 0.23\");",
+            "          values (\"0.11, 0.12, 0.13\");",
+            "cell_rise (del_2_3)",
+            "1 row of 3",
+            "values (\"0.11",
+        ),
+        ("values (\"0.0\");", "values (\"0.0, 0.1\");", "rise_transition (scalar)", "1 row of 2", "values (\"0.0, 0.1"),
+        (
+            "values (\"0.41\", \"0.42\", \"0.43\");",
+            "values (\"0.41, 0.42, 0.43\");",
+            "fall_transition (del_2_3)",
+            "1 row of 3",
+            "values (\"0.41",
+        ),
+        ("values (\"0.5, 0.6\");", "values (\"0.5\", \"0.6\");", "cell_rise (con_2)", "2 rows of 1", "values (\"0.5\""),
+        ("values (\"0.5, 0.6\");", "values ();", "cell_rise (con_2)", "no rows", "values ();"),
+    ];
+    for (from, to, table, found, marker) in faults {
+        assert_eq!(ARCS.matches(from).count(), 1, "'{from}'");
+        let arcs = ARCS.replacen(from, to, 1);
+        let error = fails(timing_case(DERATE, &arcs), table);
+        let LibertyError::Value { line, attribute, value, .. } = &error else {
+            panic!("{table}: found {error:?}, expected a value error")
+        };
+        assert_eq!((attribute.as_str(), value.as_str()), ("values", found), "{table}");
+        assert_eq!(*line, timing_line(DERATE, &arcs, marker), "{table}: line of the values");
+        let text = error.to_string();
+        for part in ["cell buf", "pin Y", "related_pin \"A", table] {
+            assert!(text.contains(part), "message '{text}' does not name {part}");
+        }
+    }
+}
+
+#[test]
+fn timing_table_without_template_fails() {
+    let arcs = ARCS.replacen("cell_rise (\"del_2_3\")", "cell_rise (\"del_9_9\")", 1);
+    let error = fails(timing_case(DERATE, &arcs), "undefined template");
+    assert!(matches!(error, LibertyError::Missing { .. }), "found {error:?}, expected a missing error");
+    assert_eq!(error.line(), Some(timing_line(DERATE, &arcs, "del_9_9")));
+    assert!(error.to_string().contains("del_9_9"), "message '{error}' does not name the template");
+
+    // with indices of its own the template is not needed
+    let arcs = ARCS.replacen("cell_fall (del_2_3)", "cell_fall (del_9_9)", 1);
+    let library = timing_case(DERATE, &arcs).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(library.cell("buf").unwrap().pins[2].timings[0].tables[1].template, "del_9_9");
+}
+
+#[test]
+fn timing_garbled_number_fails() {
+    for (from, to, bad) in [
+        ("0.21, 0.22, 0.23", "0.21, 0.2x2, 0.23", "0.2x2"),
+        ("0.21, 0.22, 0.23", "0.21, 0.22 0.23, 0.24", "0.22 0.23"),
+        ("0.21, 0.22, 0.23", "0.21, , 0.23", ""),
+        ("0.21, 0.22, 0.23", "0.21, 0.22, inf", "inf"),
+        ("0.21, 0.22, 0.23", "0.21, 0.22, 1e999", "1e999"),
+        ("index_1 (\"0.02, 0.2\")", "index_1 (\"0.02, 0.2.1\")", "0.2.1"),
+    ] {
+        let arcs = ARCS.replacen(from, to, 1);
+        let error = fails(timing_case(DERATE, &arcs), to);
+        let LibertyError::Value { line, value, .. } = &error else {
+            panic!("{to}: found {error:?}, expected a value error")
+        };
+        assert_eq!(value, bad, "{to}");
+        let first = if to.starts_with("index") { "index_1 (\"0.02" } else { "values (\"0.11" };
+        assert_eq!(*line, timing_line(DERATE, &arcs, first), "{to}: line");
+        assert!(error.to_string().contains("pin Y"), "{to}: {error}");
+    }
+    let text = timing_text(DERATE, ARCS).replacen("index_1 (\"0.01, 0.1\");", "index_1 (\"0.01, O.1\");", 1);
+    let error = fails(read::parse(&text), "template index");
+    assert!(matches!(&error, LibertyError::Value { value, .. } if value == "O.1"), "found {error:?}");
+    assert!(error.to_string().contains("lu_table_template del_2_3"), "found {error}");
+    let error = fails(timing_case(DERATE.replace("0.5", "half").as_str(), ARCS), "derate");
+    assert!(matches!(error, LibertyError::Value { .. }), "found {error:?}");
+}
+
+#[test]
+fn timing_faults_fail() {
+    let faults = [
+        ("        related_pin : \"A\";\n", "", "timing without related_pin"),
+        ("        rise_transition (scalar) {", "        cell_rise (scalar) {", "second cell_rise"),
+        (
+            "          index_2 (\"0.4\");",
+            "          index_2 (\"0.4\");\n          index_2 (\"0.4\");",
+            "second index_2",
+        ),
+        (
+            "        rise_transition (scalar) {\n          values (\"0.0\");",
+            "        rise_transition (scalar) {",
+            "table without values",
+        ),
+        ("        rise_transition (scalar) {", "        rise_transition () {", "table without template"),
+    ];
+    for (from, to, what) in faults {
+        assert_eq!(ARCS.matches(from).count(), 1, "{what}");
+        let error = fails(timing_case(DERATE, &ARCS.replacen(from, to, 1)), what);
+        assert!(
+            matches!(error, LibertyError::Value { .. } | LibertyError::Missing { .. } | LibertyError::Duplicate { .. }),
+            "{what}: found {error:?}"
+        );
+    }
+    let second = TIMING
+        .replace("  lu_table_template (con_2)", "  lu_table_template (del_2_3) {\n  }\n  lu_table_template (con_2)");
+    let error = fails(read::parse(&second.replace("{header}", DERATE).replace("{arcs}", ARCS)), "second template");
+    assert!(matches!(error, LibertyError::Duplicate { .. }), "found {error:?}");
+}
+
+#[test]
+fn timing_skips_count_warnings() {
+    // ocv and current groups count, sdf_edges and a defined attribute do not
+    let extra = "        sim_opt : \"fast\";\n        ocv_sigma_cell_rise (del_2_3) {\n          values (\"1\");\n        }";
+    let edges = "        sdf_edges : both_edges;";
+    let arcs = ARCS.replacen(edges, &format!("{edges}\n{extra}"), 1);
+    let library = timing_case(&format!("{DERATE}\n  define (sim_opt, timing, string);"), &arcs).unwrap();
+    assert_eq!(library.warnings, 2, "output_current_rise and ocv_sigma_cell_rise");
+    let library = timing_case(DERATE, &arcs).unwrap();
+    assert_eq!(library.warnings, 3, "and sim_opt without define");
+
+    // a table over three indices is left out with a warning
+    let cube =
+        ARCS.replacen("          index_2 (\"0.4\");", "          index_2 (\"0.4\");\n          index_3 (\"1, 2\");", 1);
+    let library = timing_case(DERATE, &cube).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(library.warnings, 2, "output_current_rise and the cube");
+    let kinds: Vec<&str> =
+        library.cell("buf").unwrap().pins[2].timings[0].tables.iter().map(|t| t.kind.as_str()).collect();
+    assert_eq!(kinds, ["cell_rise", "cell_fall", "rise_transition"]);
+}
+
+// ---- kit files ----
+
+fn increasing(index: &[f64]) -> bool {
+    index.windows(2).all(|pair| pair[0] < pair[1])
+}
+
+#[test]
+fn sg13g2_timing() {
+    let library = read::read(&kit_file("ihp-sg13g2", "sg13g2_stdcell_typ_1p20V_25C.lib")).unwrap();
+    let t = &library.thresholds;
+    let read = [
+        t.input_rise_pct,
+        t.input_fall_pct,
+        t.output_rise_pct,
+        t.output_fall_pct,
+        t.slew_lower_rise_pct,
+        t.slew_lower_fall_pct,
+        t.slew_upper_rise_pct,
+        t.slew_upper_fall_pct,
+        t.slew_derate,
+    ];
+    let expected = [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0, 1.0].map(Some);
+    assert_eq!(read, expected, "thresholds");
+    assert!(t.missing().is_empty());
+
+    // bare template name
+    let delay = library.template("lu_table_template", "TIMING_DELAY_7x7ds1").expect("TIMING_DELAY_7x7ds1");
+    assert_eq!(delay.variables, ["input_net_transition", "total_output_net_capacitance"]);
+    assert_eq!((delay.index_1.len(), delay.index_2.len(), delay.index_3.len()), (7, 7, 0));
+    assert_eq!((delay.index_1[0], delay.index_1[6], delay.index_2[0], delay.index_2[6]), (0.0186, 2.5074, 0.001, 0.3));
+    assert!(increasing(&delay.index_1) && increasing(&delay.index_2), "indices increase");
+    assert!(library.template("power_lut_template", "POWER_7x7ds1").is_some(), "power template kept");
+
+    let inv = library.cell("sg13g2_inv_1").unwrap();
+    let y = inv.pins.iter().find(|pin| pin.name == "Y").unwrap();
+    let a = inv.pins.iter().find(|pin| pin.name == "A").unwrap();
+    assert_eq!((y.max_capacitance, a.max_transition), (Some(0.3), Some(2.5074)));
+    assert_eq!(y.timings.len(), 1, "inv_1 Y timing groups");
+    let arc = &y.timings[0];
+    assert_eq!(
+        (arc.related_pin.as_str(), arc.timing_sense.as_deref(), arc.timing_type.as_str()),
+        ("A", Some("negative_unate"), "combinational")
+    );
+    let mut kinds: Vec<&str> = arc.tables.iter().map(|table| table.kind.as_str()).collect();
+    kinds.sort();
+    assert_eq!(kinds, ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]);
+    for table in &arc.tables {
+        assert_eq!(
+            (table.template.as_str(), &table.index_1, &table.index_2),
+            ("TIMING_DELAY_7x7ds1", &delay.index_1, &delay.index_2),
+            "{}",
+            table.kind
+        );
+        assert_eq!(table.values.len(), 7, "{} rows", table.kind);
+        assert!(
+            table.values.iter().all(|row| row.len() == 7 && row.iter().all(|&v| v > 0.0)),
+            "{} is 7 by 7 and positive",
+            table.kind
+        );
+        // delay and slew grow with the load along every row
+        assert!(table.values.iter().all(|row| increasing(row)), "{} grows with load", table.kind);
+    }
+
+    // conditional arcs of the mux select, each `when` with its sdf_cond
+    let mux = library.cell("sg13g2_mux4_1").unwrap();
+    let s0: Vec<&read::Timing> =
+        mux.timings().into_iter().filter(|(_, t)| t.related_pin == "S0").map(|(_, t)| t).collect();
+    assert!(s0.len() >= 3, "S0 arcs: {}", s0.len());
+    assert!(s0.iter().all(|t| t.when.is_some() == t.sdf_cond.is_some()), "when and sdf_cond come together");
+    let conditional = s0.iter().filter(|t| t.when.is_some()).count();
+    assert!(conditional >= 2 && conditional < s0.len(), "S0 has {conditional} conditional arcs of {}", s0.len());
+    let arc = s0.iter().find(|t| t.when.as_deref() == Some("(!A0 * A1 * !S1)")).expect("S0 arc when (!A0 * A1 * !S1)");
+    assert_eq!(arc.sdf_cond.as_deref(), Some("A0 == 1'b0 && A1 == 1'b1 && S1 == 1'b0"));
+    assert_eq!(arc.timing_sense.as_deref(), Some("positive_unate"));
+    assert_eq!(arc.tables.len(), 4);
+
+    // latch constraints sit on D and GATE
+    let latch = library.cell("sg13g2_dlhq_1").unwrap();
+    let constraints: Vec<(&str, &str, &str)> = latch
+        .timings()
+        .into_iter()
+        .filter(|(pin, _)| pin.direction == "input")
+        .map(|(pin, t)| (pin.name.as_str(), t.related_pin.as_str(), t.timing_type.as_str()))
+        .collect();
+    assert_eq!(
+        constraints,
+        [("D", "GATE", "hold_falling"), ("D", "GATE", "setup_falling"), ("GATE", "GATE", "min_pulse_width")]
+    );
+    for (pin, arc) in latch.timings().into_iter().filter(|(pin, _)| pin.direction == "input") {
+        for table in &arc.tables {
+            let (rows, columns) = (table.values.len(), table.values[0].len());
+            if arc.timing_type == "min_pulse_width" {
+                assert_eq!(
+                    (table.template.as_str(), table.index_1.len(), table.index_2.len(), rows, columns),
+                    ("mpw_CONSTRAINT_4x4", 4, 0, 1, 4),
+                    "{} {}",
+                    pin.name,
+                    table.kind
+                );
+            } else {
+                assert_eq!(
+                    (table.template.as_str(), rows, columns),
+                    ("CONSTRAINT_4x4", 4, 4),
+                    "{} {} {}",
+                    pin.name,
+                    arc.timing_type,
+                    table.kind
+                );
+            }
+        }
+    }
+    assert_eq!(library.warnings, 0, "warnings");
+}
+
+#[test]
+fn sky130_timing() {
+    let library = read::read(&kit_file("sky130A", "sky130_fd_sc_hd__tt_025C_1v80.lib")).unwrap();
+    let t = &library.thresholds;
+    assert_eq!(
+        (t.input_rise_pct, t.input_fall_pct, t.output_rise_pct, t.output_fall_pct),
+        (Some(50.0), Some(50.0), Some(50.0), Some(50.0))
+    );
+    assert_eq!(
+        (t.slew_lower_rise_pct, t.slew_lower_fall_pct, t.slew_upper_rise_pct, t.slew_upper_fall_pct),
+        (Some(20.0), Some(20.0), Some(80.0), Some(80.0))
+    );
+    assert_eq!(t.slew_derate, Some(1.0));
+
+    // quoted template name, placeholder indices
+    let delay = library.template("lu_table_template", "del_1_7_7").expect("del_1_7_7");
+    assert_eq!(delay.variables, ["input_net_transition", "total_output_net_capacitance"]);
+    assert_eq!((delay.index_1.len(), delay.index_2.len()), (7, 7));
+    assert!(increasing(&delay.index_1) && increasing(&delay.index_2));
+
+    let ebuf = library.cell("sky130_fd_sc_hd__ebufn_2").unwrap();
+    let z = ebuf.pins.iter().find(|pin| pin.name == "Z").unwrap();
+    assert!(z.max_capacitance.is_some_and(|cap| cap > 0.0) && z.max_transition.is_some(), "Z limits");
+    let disable = z.timings.iter().find(|t| t.timing_type == "three_state_disable").expect("three_state_disable arc");
+    assert_eq!(disable.related_pin, "TE_B");
+    let rise = disable.tables.iter().find(|table| table.kind == "rise_transition").unwrap();
+    assert_eq!(
+        (rise.template.as_str(), rise.index_1.len(), rise.index_2.len(), rise.values.len(), rise.values[0].len()),
+        ("scalar", 0, 0, 1, 1)
+    );
+    let cell_rise = disable.tables.iter().find(|table| table.kind == "cell_rise").unwrap();
+    assert_eq!((cell_rise.template.as_str(), cell_rise.values.len(), cell_rise.values[0].len()), ("del_1_7_7", 7, 7));
+    let types: Vec<&str> = z.timings.iter().map(|t| t.timing_type.as_str()).collect();
+    assert_eq!(types, ["combinational", "three_state_enable", "three_state_disable"]);
+
+    // the mux select drives both ways
+    let mux = library.cell("sky130_fd_sc_hd__mux4_1").unwrap();
+    let senses: Vec<&str> = mux
+        .timings()
+        .into_iter()
+        .filter(|(_, t)| t.related_pin == "S0")
+        .filter_map(|(_, t)| t.timing_sense.as_deref())
+        .collect();
+    assert_eq!(senses, ["positive_unate", "negative_unate"]);
+
+    let timings: usize = library.cells.iter().map(|cell| cell.timings().len()).sum();
+    assert!(timings > 1000, "{timings} timing groups");
+    assert_eq!(library.warnings, 0, "warnings");
+}

@@ -21,8 +21,40 @@ pub struct Library {
     pub default_operating_conditions: Option<String>,
     pub voltage_map: Vec<(String, f64)>,
     pub comment: Option<String>,
+    /// Delay and slew thresholds of the header, each absent unless written.
+    pub thresholds: Thresholds,
+    /// `lu_table_template` and `power_lut_template` groups in file order.
+    pub templates: Vec<Template>,
     pub cells: Vec<Cell>,
     pub warnings: usize,
+}
+
+/// Header thresholds in percent of the swing. An absent one stays absent:
+/// Liberty's defaults are not taken, the caller decides.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Thresholds {
+    pub input_rise_pct: Option<f64>,
+    pub input_fall_pct: Option<f64>,
+    pub output_rise_pct: Option<f64>,
+    pub output_fall_pct: Option<f64>,
+    pub slew_lower_rise_pct: Option<f64>,
+    pub slew_lower_fall_pct: Option<f64>,
+    pub slew_upper_rise_pct: Option<f64>,
+    pub slew_upper_fall_pct: Option<f64>,
+    pub slew_derate: Option<f64>,
+}
+
+/// A table template, `kind` is `lu_table_template` or `power_lut_template`.
+/// Index lists are empty where the template writes none.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Template {
+    pub kind: String,
+    pub name: String,
+    /// variable_1, variable_2, variable_3 in order
+    pub variables: Vec<String>,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub index_3: Vec<f64>,
 }
 
 // SI value of one library unit
@@ -79,6 +111,41 @@ pub struct Pin {
     pub capacitance: Option<f64>,
     pub related_power_pin: Option<String>,
     pub related_ground_pin: Option<String>,
+    pub max_capacitance: Option<f64>,
+    pub max_transition: Option<f64>,
+    /// `timing()` groups: delay arcs on outputs, constraint arcs on the
+    /// constrained input.
+    pub timings: Vec<Timing>,
+}
+
+/// One `timing()` group, tables in library units (time_unit, capacitive_load_unit).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    /// as written, several pins stay one string
+    pub related_pin: String,
+    /// `combinational` when the group names none
+    pub timing_type: String,
+    pub timing_sense: Option<String>,
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    pub tables: Vec<Table>,
+    /// line of the `timing` group
+    pub line: usize,
+}
+
+/// One NLDM table of a timing group. `values[i][j]` is the entry at
+/// `index_1[i]`, `index_2[j]`; a one-dimensional table is one row and a
+/// `scalar` table one row of one value. Indices missing from the group are
+/// the template's.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    /// cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint, ...
+    pub kind: String,
+    /// template name, or `scalar`
+    pub template: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
 }
 
 #[derive(Debug, Clone)]
@@ -92,6 +159,32 @@ impl Library {
     pub fn cell(&self, name: &str) -> Option<&Cell> {
         self.cells.iter().find(|cell| cell.name == name)
     }
+
+    /// Template of this kind (`lu_table_template`, `power_lut_template`) and name.
+    pub fn template(&self, kind: &str, name: &str) -> Option<&Template> {
+        self.templates.iter().find(|template| template.kind == kind && template.name == name)
+    }
+}
+
+impl Thresholds {
+    /// Liberty names of the header attributes that the library leaves out.
+    pub fn missing(&self) -> Vec<&'static str> {
+        [
+            (self.input_rise_pct, "input_threshold_pct_rise"),
+            (self.input_fall_pct, "input_threshold_pct_fall"),
+            (self.output_rise_pct, "output_threshold_pct_rise"),
+            (self.output_fall_pct, "output_threshold_pct_fall"),
+            (self.slew_lower_rise_pct, "slew_lower_threshold_pct_rise"),
+            (self.slew_lower_fall_pct, "slew_lower_threshold_pct_fall"),
+            (self.slew_upper_rise_pct, "slew_upper_threshold_pct_rise"),
+            (self.slew_upper_fall_pct, "slew_upper_threshold_pct_fall"),
+            (self.slew_derate, "slew_derate_from_library"),
+        ]
+        .into_iter()
+        .filter(|(value, _)| value.is_none())
+        .map(|(_, name)| name)
+        .collect()
+    }
 }
 
 impl Cell {
@@ -102,6 +195,11 @@ impl Cell {
             .filter(|pin| pin.direction.eq_ignore_ascii_case("input"))
             .map(|pin| pin.name.clone())
             .collect()
+    }
+
+    /// Every timing group with the pin that holds it, in pin order.
+    pub fn timings(&self) -> Vec<(&Pin, &Timing)> {
+        self.pins.iter().flat_map(|pin| pin.timings.iter().map(move |timing| (pin, timing))).collect()
     }
 }
 
@@ -449,17 +547,12 @@ const LIBRARY_SKIP: &[&str] = &[
     "default_wire_load_area",         "default_wire_load_capacitance",
     "default_wire_load_mode",         "default_wire_load_resistance",
     "default_wire_load_selection",    "delay_model",
-    "in_place_swap_mode",             "input_threshold_pct_fall",
-    "input_threshold_pct_rise",       "input_voltage",
-    "library_features",               "lu_table_template",
-    "normalized_driver_waveform",     "output_threshold_pct_fall",
-    "output_threshold_pct_rise",      "output_voltage",
-    "power_lut_template",             "pulling_resistance_unit",
+    "in_place_swap_mode",             "input_voltage",
+    "library_features",               "normalized_driver_waveform",
+    "output_voltage",                 "pulling_resistance_unit",
     "revision",                       "simulation",
-    "slew_derate_from_library",       "slew_lower_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",  "slew_upper_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",  "technology",
-    "wire_load",                      "wire_load_selection",
+    "technology",                     "wire_load",
+    "wire_load_selection",
 ];
 
 const CELL_SKIP: &[&str] = &[
@@ -482,13 +575,33 @@ const PIN_SKIP: &[&str] = &[
     "fall_capacitance",          "rise_capacitance",
     "fall_capacitance_range",    "rise_capacitance_range",
     "internal_node",             "state_function",
-    "internal_power",            "timing",
+    "internal_power",            "min_capacitance",
     "isolation_cell_data_pin",   "isolation_cell_enable_pin",
     "level_shifter_data_pin",    "nextstate_type",
-    "max_capacitance",           "min_capacitance",
-    "max_transition",            "power_down_function",
+    "power_down_function",
     "input_voltage",             "output_voltage",
 ];
+
+// Attributes of a timing group that name no arc and hold no table, and the
+// noise stages that a pin may carry as well. Other groups than the NLDM
+// tables below (ccs current, receiver capacitance, ocv) count warnings.
+const TIMING_SKIP: &[&str] = &[
+    "related_output_pin",        "sdf_edges",
+    "sdf_cond_start",            "sdf_cond_end",
+    "ccsn_first_stage",          "ccsn_last_stage",
+];
+
+// NLDM tables of a timing group, all in one layout
+const TABLE_KINDS: &[&str] = &[
+    "cell_rise",                 "cell_fall",
+    "rise_transition",           "fall_transition",
+    "rise_constraint",           "fall_constraint",
+    "rise_propagation",          "fall_propagation",
+    "retaining_rise",            "retaining_fall",
+    "retain_rise_slew",          "retain_fall_slew",
+];
+
+const TEMPLATE_KINDS: &[&str] = &["lu_table_template", "power_lut_template"];
 
 const PG_PIN_SKIP: &[&str] = &["physical_connection", "related_bias_pin"];
 
@@ -557,6 +670,101 @@ fn one_name<'a>(group: &Group<'a>, place: &str) -> Result<&'a str, LibertyError>
     }
 }
 
+// "variable_2" is ("variable", 1), "index_3" is ("index", 2)
+fn axis(name: &str) -> Option<(&'static str, usize)> {
+    match name {
+        "variable_1" => Some(("variable", 0)),
+        "variable_2" => Some(("variable", 1)),
+        "variable_3" => Some(("variable", 2)),
+        "index_1" => Some(("index", 0)),
+        "index_2" => Some(("index", 1)),
+        "index_3" => Some(("index", 2)),
+        _ => None,
+    }
+}
+
+// Numbers of an index or of one values row: each argument a quoted list
+// separated by commas, a backslash before a line end inside it is blank.
+// The tables of a kit hold most of its bytes, so one pass reads plain
+// decimals and leaves any other entry to str::parse.
+fn numbers(args: &[&str], line: usize, place: &str, attribute: &str) -> Result<Vec<f64>, LibertyError> {
+    let blank = |byte: u8| byte.is_ascii_whitespace() || byte == b'\\';
+    let mut found = Vec::with_capacity(8);
+    for arg in args {
+        let bytes = arg.as_bytes();
+        let mut at = 0;
+        loop {
+            while at < bytes.len() && blank(bytes[at]) {
+                at += 1;
+            }
+            let start = at;
+            let mut number = decimal(bytes, &mut at);
+            let mut end = at;
+            while at < bytes.len() && blank(bytes[at]) {
+                at += 1;
+            }
+            if at < bytes.len() && bytes[at] != b',' {
+                number = None;
+                while at < bytes.len() && bytes[at] != b',' {
+                    at += 1;
+                }
+                end = at;
+                while end > start && blank(bytes[end - 1]) {
+                    end -= 1;
+                }
+            }
+            match number.or_else(|| arg[start..end].parse::<f64>().ok()) {
+                Some(number) if number.is_finite() => found.push(number),
+                _ => return Err(value_error(line, place, attribute, &arg[start..end], "is not a finite number")),
+            }
+            if at == bytes.len() {
+                break;
+            }
+            at += 1;
+        }
+    }
+    Ok(found)
+}
+
+// A plain decimal such as "-0.0123400" from `at`, which it leaves after the
+// last sign, digit or point. Without an exponent, and with digits and scale
+// exact in a double, one division rounds as str::parse does; otherwise None.
+fn decimal(bytes: &[u8], at: &mut usize) -> Option<f64> {
+    const SCALE: [f64; 23] = [
+        1e0, 1e1, 1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9, 1e10, 1e11, 1e12, 1e13, 1e14, 1e15, 1e16, 1e17, 1e18, 1e19,
+        1e20, 1e21, 1e22,
+    ];
+    let mut position = *at;
+    let negative = bytes.get(position) == Some(&b'-');
+    if negative || bytes.get(position) == Some(&b'+') {
+        position += 1;
+    }
+    // nineteen digits cannot overflow, more are left to str::parse
+    let mut mantissa: u64 = 0;
+    let mut digits = 0usize;
+    let mut point = None;
+    while position < bytes.len() {
+        let byte = bytes[position];
+        if byte.is_ascii_digit() {
+            mantissa = mantissa.wrapping_mul(10).wrapping_add(u64::from(byte - b'0'));
+            digits += 1;
+        } else if byte == b'.' && point.is_none() {
+            point = Some(digits);
+        } else {
+            break;
+        }
+        position += 1;
+    }
+    *at = position;
+    let exact = digits <= 19;
+    let places = digits - point.unwrap_or(digits);
+    if !exact || digits == 0 || mantissa > 1 << 53 || places >= SCALE.len() {
+        return None;
+    }
+    let value = mantissa as f64 / SCALE[places];
+    Some(if negative { -value } else { value })
+}
+
 impl Lower {
     fn known(&self, scope: &str, list: &[&str], name: &str) -> bool {
         list.contains(&name) || self.defined.iter().any(|(group, attribute)| group == scope && attribute == name)
@@ -568,9 +776,13 @@ impl Lower {
             Item::Group(group) => (group.kind, group.line),
         };
         if !self.known(scope, list, name) {
-            self.warnings += 1;
-            self.first_warning.get_or_insert_with(|| format!("line {line}, {name} in {place}"));
+            self.warn(line, name, place);
         }
+    }
+
+    fn warn(&mut self, line: usize, name: &str, place: &str) {
+        self.warnings += 1;
+        self.first_warning.get_or_insert_with(|| format!("line {line}, {name} in {place}"));
     }
 
     fn library(mut self, root: &Group) -> Result<Library, LibertyError> {
@@ -602,9 +814,28 @@ impl Lower {
             default_operating_conditions: None,
             voltage_map: Vec::new(),
             comment: None,
+            thresholds: Thresholds::default(),
+            templates: Vec::new(),
             cells: Vec::new(),
             warnings: 0,
         };
+
+        // templates first, so that a table finds its template wherever the header puts it
+        for item in &root.items {
+            if let Item::Group(group) = item {
+                if TEMPLATE_KINDS.contains(&group.kind) {
+                    let template = self.template(group, &place)?;
+                    if library.template(&template.kind, &template.name).is_some() {
+                        return Err(LibertyError::Duplicate {
+                            line: group.line,
+                            place: place.clone(),
+                            what: format!("{} {}", template.kind, template.name),
+                        });
+                    }
+                    library.templates.push(template);
+                }
+            }
+        }
 
         for item in &root.items {
             match item {
@@ -627,6 +858,23 @@ impl Lower {
                         "nom_process" => library.nom_process = Some(number(value, line, &place, name)?),
                         "default_operating_conditions" => library.default_operating_conditions = Some(value.to_string()),
                         "comment" => library.comment = Some(value.to_string()),
+                        "input_threshold_pct_rise" => library.thresholds.input_rise_pct = Some(number(value, line, &place, name)?),
+                        "input_threshold_pct_fall" => library.thresholds.input_fall_pct = Some(number(value, line, &place, name)?),
+                        "output_threshold_pct_rise" => library.thresholds.output_rise_pct = Some(number(value, line, &place, name)?),
+                        "output_threshold_pct_fall" => library.thresholds.output_fall_pct = Some(number(value, line, &place, name)?),
+                        "slew_lower_threshold_pct_rise" => {
+                            library.thresholds.slew_lower_rise_pct = Some(number(value, line, &place, name)?)
+                        }
+                        "slew_lower_threshold_pct_fall" => {
+                            library.thresholds.slew_lower_fall_pct = Some(number(value, line, &place, name)?)
+                        }
+                        "slew_upper_threshold_pct_rise" => {
+                            library.thresholds.slew_upper_rise_pct = Some(number(value, line, &place, name)?)
+                        }
+                        "slew_upper_threshold_pct_fall" => {
+                            library.thresholds.slew_upper_fall_pct = Some(number(value, line, &place, name)?)
+                        }
+                        "slew_derate_from_library" => library.thresholds.slew_derate = Some(number(value, line, &place, name)?),
                         _ => self.skip("library", LIBRARY_SKIP, item, &place),
                     }
                 }
@@ -661,12 +909,13 @@ impl Lower {
                     _ => return Err(value_error(*line, &place, "voltage_map", &args.join(", "), "needs a name and a voltage")),
                 },
                 Item::Complex { name: "define", .. } => {}
+                Item::Group(group) if TEMPLATE_KINDS.contains(&group.kind) => {}
                 Item::Group(group) if group.kind == "operating_conditions" => {
                     let conditions = self.operating_conditions(group, &place)?;
                     library.operating_conditions.push(conditions);
                 }
                 Item::Group(group) if group.kind == "cell" => {
-                    let cell = self.cell(group, &place)?;
+                    let cell = self.cell(group, &place, &library.templates)?;
                     if library.cell(&cell.name).is_some() {
                         return Err(LibertyError::Duplicate {
                             line: group.line,
@@ -716,7 +965,7 @@ impl Lower {
         Ok(conditions)
     }
 
-    fn cell(&mut self, group: &Group, outer: &str) -> Result<Cell, LibertyError> {
+    fn cell(&mut self, group: &Group, outer: &str, templates: &[Template]) -> Result<Cell, LibertyError> {
         let name = one_name(group, outer)?;
         let place = format!("{outer}, cell {name}");
         let mut cell = Cell {
@@ -753,7 +1002,7 @@ impl Lower {
                     }
                     "pg_pin" => cell.pg_pins.push(self.pg_pin(inner, &place)?),
                     "pin" => {
-                        for pin in self.pins(inner, &place)? {
+                        for pin in self.pins(inner, &place, templates)? {
                             if cell.pins.iter().any(|other| other.name == pin.name) {
                                 return Err(LibertyError::Duplicate {
                                     line: inner.line,
@@ -815,7 +1064,7 @@ impl Lower {
     }
 
     // one pin group can name several pins
-    fn pins(&mut self, group: &Group, outer: &str) -> Result<Vec<Pin>, LibertyError> {
+    fn pins(&mut self, group: &Group, outer: &str, templates: &[Template]) -> Result<Vec<Pin>, LibertyError> {
         if group.args.is_empty() || group.args.iter().any(|name| name.is_empty()) {
             return Err(value_error(group.line, outer, "pin", &group.args.join(", "), "needs a name"));
         }
@@ -827,6 +1076,9 @@ impl Lower {
         let mut capacitance = None;
         let mut related_power_pin = None;
         let mut related_ground_pin = None;
+        let mut max_capacitance = None;
+        let mut max_transition = None;
+        let mut timings = Vec::new();
         for item in &group.items {
             match item {
                 Item::Simple { name: "direction", value, line } => {
@@ -849,16 +1101,27 @@ impl Lower {
                 }
                 Item::Simple { name: "related_power_pin", value, .. } => related_power_pin = Some(value.to_string()),
                 Item::Simple { name: "related_ground_pin", value, .. } => related_ground_pin = Some(value.to_string()),
+                Item::Simple { name: "max_capacitance", value, line } => {
+                    max_capacitance = Some(number(value, *line, &place, "max_capacitance")?)
+                }
+                Item::Simple { name: "max_transition", value, line } => {
+                    max_transition = Some(number(value, *line, &place, "max_transition")?)
+                }
+                Item::Group(inner) if inner.kind == "timing" => timings.push(self.timing(inner, &place, templates)?),
                 _ => self.skip("pin", PIN_SKIP, item, &place),
             }
         }
         let Some(direction) = direction else {
             return Err(LibertyError::Missing { line: group.line, place, what: "direction".into() });
         };
+        // the tables are cloned only for a group of several pins
+        let mut timings = Some(timings);
+        let last = group.args.len() - 1;
         Ok(group
             .args
             .iter()
-            .map(|name| Pin {
+            .enumerate()
+            .map(|(at, name)| Pin {
                 name: name.to_string(),
                 direction: direction.clone(),
                 function: function.clone(),
@@ -867,6 +1130,9 @@ impl Lower {
                 capacitance,
                 related_power_pin: related_power_pin.clone(),
                 related_ground_pin: related_ground_pin.clone(),
+                max_capacitance,
+                max_transition,
+                timings: if at == last { timings.take().unwrap_or_default() } else { timings.clone().unwrap_or_default() },
             })
             .collect())
     }
@@ -888,5 +1154,221 @@ impl Lower {
             }
         }
         Ok(storage)
+    }
+
+    fn template(&mut self, group: &Group, outer: &str) -> Result<Template, LibertyError> {
+        let name = one_name(group, outer)?;
+        let place = format!("{outer}, {} {name}", group.kind);
+        let mut variables: [Option<String>; 3] = Default::default();
+        let mut indices: [Option<Vec<f64>>; 3] = Default::default();
+        for item in &group.items {
+            let slot = match item {
+                Item::Simple { name, .. } | Item::Complex { name, .. } => axis(name),
+                Item::Group(_) => None,
+            };
+            match (item, slot) {
+                (Item::Simple { name, value, line }, Some(("variable", at))) => {
+                    if variables[at].is_some() {
+                        return Err(LibertyError::Duplicate { line: *line, place, what: name.to_string() });
+                    }
+                    variables[at] = Some(value.to_string());
+                }
+                (Item::Complex { name, args, line }, Some(("index", at))) => {
+                    if indices[at].is_some() {
+                        return Err(LibertyError::Duplicate { line: *line, place, what: name.to_string() });
+                    }
+                    indices[at] = Some(numbers(args, *line, &place, name)?);
+                }
+                _ => self.skip(group.kind, &[], item, &place),
+            }
+        }
+        // variable_2 without variable_1 would shift every later axis
+        let count = variables.iter().rposition(Option::is_some).map_or(0, |last| last + 1);
+        if let Some(gap) = variables[..count].iter().position(Option::is_none) {
+            return Err(LibertyError::Missing { line: group.line, place, what: format!("variable_{}", gap + 1) });
+        }
+        let [index_1, index_2, index_3] = indices.map(Option::unwrap_or_default);
+        Ok(Template {
+            kind: group.kind.to_string(),
+            name: name.to_string(),
+            variables: variables.into_iter().flatten().collect(),
+            index_1,
+            index_2,
+            index_3,
+        })
+    }
+
+    fn timing(&mut self, group: &Group, outer: &str, templates: &[Template]) -> Result<Timing, LibertyError> {
+        let mut timing = Timing {
+            related_pin: String::new(),
+            timing_type: String::new(),
+            timing_sense: None,
+            when: None,
+            sdf_cond: None,
+            tables: Vec::new(),
+            line: group.line,
+        };
+        let mut related_pin = None;
+        let mut timing_type = None;
+        for item in &group.items {
+            match item {
+                Item::Simple { name: "related_pin", value, .. } => related_pin = Some(value.to_string()),
+                Item::Simple { name: "timing_type", value, .. } => timing_type = Some(value.to_string()),
+                Item::Simple { name: "timing_sense", value, .. } => timing.timing_sense = Some(value.to_string()),
+                Item::Simple { name: "when", value, .. } => timing.when = Some(value.to_string()),
+                Item::Simple { name: "sdf_cond", value, .. } => timing.sdf_cond = Some(value.to_string()),
+                _ => {}
+            }
+        }
+        let Some(related_pin) = related_pin.filter(|pin| !pin.trim().is_empty()) else {
+            return Err(LibertyError::Missing { line: group.line, place: format!("{outer}, timing"), what: "related_pin".into() });
+        };
+        let mut place = format!("{outer}, timing related_pin \"{related_pin}\"");
+        if let Some(when) = &timing.when {
+            place.push_str(&format!(" when \"{when}\""));
+        }
+        timing.related_pin = related_pin;
+        timing.timing_type = timing_type.unwrap_or_else(|| "combinational".to_string());
+
+        for item in &group.items {
+            match item {
+                Item::Simple { name: "related_pin" | "timing_type" | "timing_sense" | "when" | "sdf_cond", .. } => {}
+                Item::Group(inner) if TABLE_KINDS.contains(&inner.kind) => {
+                    let Some(table) = self.table(inner, &place, templates)? else { continue };
+                    if timing.tables.iter().any(|other| other.kind == table.kind) {
+                        return Err(LibertyError::Duplicate { line: inner.line, place, what: table.kind });
+                    }
+                    timing.tables.push(table);
+                }
+                _ => self.skip("timing", TIMING_SKIP, item, &place),
+            }
+        }
+        Ok(timing)
+    }
+
+    // None for a three-dimensional table, which the model cannot hold and counts a warning
+    fn table(&mut self, group: &Group, outer: &str, templates: &[Template]) -> Result<Option<Table>, LibertyError> {
+        let template = one_name(group, outer)?;
+        let place = format!("{outer}, {} ({template})", group.kind);
+        let mut indices: [Option<Vec<f64>>; 3] = Default::default();
+        let mut values = None;
+        for item in &group.items {
+            match item {
+                Item::Complex { name, args, line } if axis(name).is_some_and(|(what, _)| what == "index") => {
+                    let at = axis(name).map_or(0, |(_, at)| at);
+                    if indices[at].is_some() {
+                        return Err(LibertyError::Duplicate { line: *line, place, what: name.to_string() });
+                    }
+                    indices[at] = Some(numbers(args, *line, &place, name)?);
+                }
+                Item::Complex { name: "values", args, line } => {
+                    if values.is_some() {
+                        return Err(LibertyError::Duplicate { line: *line, place, what: "values".into() });
+                    }
+                    let rows = args.iter().map(|row| numbers(&[row], *line, &place, "values")).collect::<Result<Vec<_>, _>>()?;
+                    values = Some((rows, *line));
+                }
+                _ => self.skip(group.kind, &[], item, &place),
+            }
+        }
+
+        // an index the table leaves out is its template's
+        if template != "scalar" && indices.iter().any(Option::is_none) {
+            match templates.iter().find(|found| found.kind == "lu_table_template" && found.name == template) {
+                Some(found) => {
+                    let from = [&found.index_1, &found.index_2, &found.index_3];
+                    for (index, from) in indices.iter_mut().zip(from) {
+                        index.get_or_insert_with(|| from.clone());
+                    }
+                }
+                None if indices[0].is_none() => {
+                    return Err(LibertyError::Missing {
+                        line: group.line,
+                        place,
+                        what: format!("lu_table_template \"{template}\" for a table without index_1"),
+                    })
+                }
+                None => {}
+            }
+        }
+        let [index_1, index_2, index_3] = indices.map(Option::unwrap_or_default);
+        if !index_3.is_empty() {
+            self.warn(group.line, group.kind, &format!("{place}, which has three indices"));
+            return Ok(None);
+        }
+        let Some((values, line)) = values else {
+            return Err(LibertyError::Missing { line: group.line, place, what: "values".into() });
+        };
+        let (rows, columns) = match (index_1.len(), index_2.len()) {
+            (0, 0) => (1, 1),
+            (0, _) => return Err(LibertyError::Missing { line: group.line, place, what: "index_1 beside index_2".into() }),
+            (length, 0) => (1, length),
+            (rows, columns) => (rows, columns),
+        };
+        if values.len() != rows || values.iter().any(|row| row.len() != columns) {
+            let found = match values.iter().map(Vec::len).collect::<Vec<_>>().as_slice() {
+                [] => "no rows".to_string(),
+                [one] => format!("1 row of {one}"),
+                lengths if lengths.iter().all(|&length| length == lengths[0]) => format!("{} rows of {}", lengths.len(), lengths[0]),
+                lengths => format!("{} rows of {lengths:?}", lengths.len()),
+            };
+            let reason = match (index_1.len(), index_2.len()) {
+                (0, 0) => "does not hold the one value of a scalar table".to_string(),
+                (length, 0) => format!("does not match the {length} entries of index_1 as one row"),
+                (first, second) => format!("does not match index_1 of {first} by index_2 of {second}"),
+            };
+            return Err(value_error(line, &place, "values", &found, &reason));
+        }
+        Ok(Some(Table { kind: group.kind.to_string(), template: template.to_string(), index_1, index_2, values }))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::numbers;
+
+    fn read_one(text: &str) -> Option<f64> {
+        numbers(&[text], 1, "test", "values").ok().map(|found| {
+            assert_eq!(found.len(), 1, "'{text}' read as {found:?}");
+            found[0]
+        })
+    }
+
+    // the hand scan gives the very bits of str::parse
+    #[test]
+    fn numbers_match_str_parse() {
+        let mut spellings: Vec<String> = Vec::new();
+        let mut seed: u64 = 0x9e37_79b9_7f4a_7c15;
+        for round in 0..200_000u64 {
+            seed ^= seed << 13;
+            seed ^= seed >> 7;
+            seed ^= seed << 17;
+            let digits = (seed % 10_u64.pow(1 + (round % 19) as u32)).to_string();
+            let point = (seed >> 40) as usize % (digits.len() + 1);
+            let zeros = "0".repeat((seed >> 50) as usize % 4);
+            let sign = ["", "-", "+"][(seed >> 60) as usize % 3];
+            spellings.push(format!("{sign}{zeros}{}.{}", &digits[..point], &digits[point..]));
+            spellings.push(format!("{sign}{digits}"));
+        }
+        for fixed in [
+            "0", "-0", "-0.0", ".5", "5.", "0.0100000000", "1.5000000000", "9007199254740993", "9007199254740992.5",
+            "0.0000000000000000000000123", "12345678901234567890.5", "1e-3", "2.5E+2", "99999999999999999999",
+            "0.30000000000000004", "1234567890123456789", "0.1234567890123456789",
+        ] {
+            spellings.push(fixed.to_string());
+        }
+        for text in &spellings {
+            let expected = text.parse::<f64>().unwrap_or_else(|_| panic!("'{text}'"));
+            let found = read_one(text).unwrap_or_else(|| panic!("'{text}' not read"));
+            assert_eq!(found.to_bits(), expected.to_bits(), "'{text}': {found:e} against {expected:e}");
+        }
+    }
+
+    #[test]
+    fn numbers_split_and_refuse() {
+        assert_eq!(numbers(&[" 1, 2 ,3", "\\\n 4,\\\n5 "], 1, "t", "v").unwrap(), [1.0, 2.0, 3.0, 4.0, 5.0]);
+        for bad in ["", " ", "1,", ",1", "1 2", "1,,2", "-", ".", "+-1", "1.2.3", "1e", "0x10", "inf", "NaN", "1e400", "1;"] {
+            assert!(numbers(&[bad], 1, "t", "v").is_err(), "'{bad}' was read");
+        }
     }
 }

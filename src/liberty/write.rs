@@ -307,6 +307,9 @@ mod tests {
             capacitance: None,
             related_power_pin: None,
             related_ground_pin: None,
+            max_capacitance: None,
+            max_transition: None,
+            timings: Vec::new(),
         };
         vec![pin("A", "input", None), pin("Y", "output", Some("!A"))]
     }
@@ -381,6 +384,9 @@ mod tests {
             related_power_pin: None,
             related_ground_pin: None,
             clock: false,
+            max_capacitance: None,
+            max_transition: None,
+            timings: Vec::new(),
         };
         let pins = vec![pin("A", "input", None, None), pin("TE_B", "input", None, None), pin("Z", "output", Some("A"), Some("TE_B"))];
         let view = CellView { name: "ebufn", area_um2: 10.0, pins: &pins, supplies: &supplies, storage: &[] };
