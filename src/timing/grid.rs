@@ -14,7 +14,7 @@ pub const MISS_REL: f64     = 0.025;
 pub const MISS_FLOOR_S: f64 = 1e-12;
 
 /// Refinements before a centre that still misses fails the run.
-pub const REFINEMENTS: usize = 2;
+pub const REFINEMENTS: usize = 4;
 
 /// A grid that bilinear interpolation follows at every cell centre.
 #[derive(Clone, Debug, PartialEq)]
@@ -124,8 +124,37 @@ pub fn refine(
                 }
                 if cell_misses {
                     missed += 1;
-                    split_1.push(x);
-                    split_2.push(y);
+
+                    // split only the axis whose edge bends, both where neither edge does
+                    let mut edge_misses = |edge_x: f64, edge_y: f64| -> Result<bool> {
+                        let key = (edge_x.to_bits(), edge_y.to_bits());
+                        if let Entry::Vacant(slot) = simulated.entry(key) {
+                            let found = centre(edge_x, edge_y)?;
+                            centres += 1;
+                            if found.len() != quantities || found.iter().any(|value| !value.is_finite()) {
+                                return Err(fail(format!(
+                                    "the edge point ({edge_x:.4e} s, {edge_y:.4e} F) gave {found:?} for {quantities} quantities"
+                                )));
+                            }
+                            slot.insert(found);
+                        }
+                        let found = &simulated[&key];
+                        for (quantity, table) in tables.iter().enumerate() {
+                            let interpolated_s = table.bilinear(edge_x, edge_y).map_err(|e| fail(e.to_string()))?;
+                            if excess(interpolated_s, found[quantity]) > 1.0 {
+                                return Ok(true);
+                            }
+                        }
+                        Ok(false)
+                    };
+                    let bends_1 = edge_misses(x, index_2[b])?;
+                    let bends_2 = edge_misses(index_1[a], y)?;
+                    if bends_1 || !bends_2 {
+                        split_1.push(x);
+                    }
+                    if bends_2 || !bends_1 {
+                        split_2.push(y);
+                    }
                 }
             }
         }

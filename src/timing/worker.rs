@@ -261,8 +261,8 @@ fn load(pin: &str) -> String {
     format!("c_load_{}", pin.to_ascii_lowercase())
 }
 
-/// What ngspice prints when a stop condition ends a tran.
-const STOPPED: &str = "tran simulation interrupted";
+/// What ngspice prints when a stop condition ends a tran, the first on stderr.
+const STOPPED: [&str; 3] = ["condition met: stop", "doAnalyses: pause requested", "tran simulation interrupted"];
 
 const HOLD_SWITCH: &str = "s_hold";
 const HOLD_LEVEL: &str = "v_hold_level";
@@ -352,6 +352,7 @@ struct Found {
     measured: Measured,
     /// from the input's threshold crossing to the output's 99 % crossing
     settle_s: f64,
+    point:    Point,
 }
 
 struct Bench<'a> {
@@ -398,7 +399,7 @@ impl Bench<'_> {
     fn tran(&mut self, stop_s: f64, max_step_s: f64) -> Result<()> {
         let command = format!("tran {TRAN_STEP_S:e} {stop_s:e} 0 {max_step_s:e}");
         self.session
-            .command_allowing(&command, &[STOPPED])
+            .command_allowing(&command, &STOPPED)
             .map_err(|e| self.job.fail(format!("'{command}': {e}")))
     }
 
@@ -455,8 +456,14 @@ impl Bench<'_> {
         if finer {
             max_step_s /= 2.0;
         }
+        // a neighbour with a smaller load or slew is scaled up, so that the time-out
+        // never falls short of a slower point
         let expected_s = match neighbour {
-            Some(found) => input_s + found.settle_s,
+            Some(found) => {
+                let load = (point.load_f / found.point.load_f.max(1e-18)).max(1.0);
+                let slew = (point.slew_s / found.point.slew_s.max(1e-15)).max(1.0);
+                input_s + found.settle_s * load * slew
+            }
             None => EDGE_START_S + FIRST_END_S + FIRST_END_RAMPS * ramp.full_s,
         };
         let stop_s = END_MARGIN * expected_s.max(ramp.full_s + EDGE_START_S);
@@ -486,12 +493,13 @@ impl Bench<'_> {
             disable_delay(&time, &current, input_s).map(|delay_s| Found {
                 measured: Measured { delay_s, transition_s: 0.0 },
                 settle_s: delay_s,
+                point,
             })
         } else {
             let volts = self.vector(&output_pin)?;
             // an enabled output starts at the hold switch's rail, which is the other one
             let start_rail = level(candidate.output == Edge::Fall);
-            measure_edge(&time, &volts, vdd, start_rail, candidate.output, &thresholds, input_s)
+            measure_edge(&time, &volts, vdd, start_rail, candidate.output, &thresholds, input_s, point)
         };
         self.command("destroy all")?;
         found.map_err(|message| job.fail(format!("{place}: {message}")))
@@ -507,6 +515,7 @@ fn measure_edge(
     output: Edge,
     thresholds: &Thresholds,
     input_s: f64,
+    point: Point,
 ) -> std::result::Result<Found, String> {
     started_at_rail("output", volts, start_rail, vdd).map_err(|e| e.to_string())?;
     let settle = settled("output", time, volts, output, vdd).map_err(|e| e.to_string())?;
@@ -520,6 +529,7 @@ fn measure_edge(
     Ok(Found {
         measured: Measured { delay_s: crossed - input_s, transition_s: slew / thresholds.slew_derate },
         settle_s: settle - input_s,
+        point,
     })
 }
 
