@@ -99,6 +99,7 @@ pub fn merge(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<
 
     let mut written = Vec::new();
     let mut listed = String::new();
+    let mut rows: Vec<(String, String)> = Vec::new();
     for corner in verdict.corners.iter().filter(|corner| !corner.written.is_empty()) {
         let timed: Vec<&String> =
             plan.timed.iter().filter(|(name, _)| *name == corner.name).map(|(_, cell)| cell).collect();
@@ -149,6 +150,13 @@ pub fn merge(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<
             let path = fragments.join(format!("{cell}.lib"));
             let mut fragment = fs::read_to_string(&path).map_err(io(&path))?;
             if let Some((_, timing)) = timings.iter().find(|(name, _)| name == cell) {
+                for left in &timing.left_out {
+                    let release = timing.ngspice.split_whitespace().find(|word| word.starts_with("ngspice-")).unwrap_or("ngspice");
+                    rows.push((
+                        row_key(&timing.cell, &corner.name, &left.arc),
+                        format!("left out: {} (foldleak {} time, {release})", left.reason, env!("CARGO_PKG_VERSION")),
+                    ));
+                }
                 let pins: BTreeSet<&str> = timing.arcs.iter().map(|arc| arc.pin.as_str()).collect();
                 for pin in pins {
                     fragment = insert(&fragment, pin, &pin_text(timing, pin, &units)?)
@@ -166,6 +174,49 @@ pub fn merge(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<
         }
         written.push(path);
     }
+    agree(root, &kit, scope, &plan, &rows)?;
     write_atomic(&build.join("lib").join(&kit.name).join("timed.txt"), &listed)?;
     Ok(written)
+}
+
+/// Pending key of an arc left out of one cell at one corner.
+pub fn row_key(cell: &str, corner: &str, arc: &str) -> String {
+    format!("foldleak:timing:{cell}/{corner}/{arc}")
+}
+
+/// The committed pending list holds exactly the arcs that the timed cells leave
+/// out. A sample run judges only the rows of its own cells and corner.
+fn agree(root: &Path, kit: &Kit, scope: Scope, plan: &Plan, rows: &[(String, String)]) -> Result<()> {
+    let pending_path = root.join("signoff/pending");
+    let pending = fs::read_to_string(&pending_path).map_err(io(&pending_path))?;
+    let judged = |key: &str| -> bool {
+        plan.timed.iter().any(|(corner, cell)| key.starts_with(&format!("foldleak:timing:{}/{corner}/", kit.full_name(cell))))
+    };
+    let mut listed: Vec<(String, String)> = Vec::new();
+    for line in pending.lines().filter(|line| !line.trim_start().starts_with('#')) {
+        let Some(key) = line.split_whitespace().next() else { continue };
+        let ours = kit.cells.iter().any(|cell| key.starts_with(&format!("foldleak:timing:{}/", kit.full_name(cell))));
+        if key.starts_with("foldleak:timing:") && ours && (scope == Scope::All || judged(key)) {
+            let reason = line[line.find(key).unwrap_or(0) + key.len()..].trim().to_string();
+            listed.push((key.to_string(), reason));
+        }
+    }
+    let mut problems = Vec::new();
+    for (row, reason) in rows {
+        match listed.iter().find(|(key, _)| key == row) {
+            None => problems.push(format!("signoff/pending lacks the row: {row}   {reason}")),
+            Some((_, found)) if found != reason => {
+                problems.push(format!("signoff/pending gives {row} another reason; the measured one is: {row}   {reason}"))
+            }
+            Some(_) => {}
+        }
+    }
+    for (key, _) in listed.iter().filter(|(key, _)| !rows.iter().any(|(row, _)| row == key)) {
+        problems.push(format!("signoff/pending holds {key}, which the timing writes"));
+    }
+    if problems.is_empty() || kit.chosen {
+        Ok(())
+    } else {
+        Err(Error::Check(format!("kit {}: the timing and signoff/pending differ:\n  {}", kit.name, problems.join("\n  "))))
+    }
 }

@@ -18,6 +18,9 @@ pub struct CellTiming {
     pub options:    String,
     pub thresholds: Thresholds,
     pub arcs:       Vec<Arc>,
+    /// arcs whose tables missed, left out of the library and listed by name
+    #[serde(default)]
+    pub left_out:   Vec<LeftOut>,
     pub outputs:    Vec<OutputLimits>,
     pub cost:       Cost,
 }
@@ -61,6 +64,14 @@ pub struct Table {
     pub index_1_s: Vec<f64>,
     pub index_2_f: Vec<f64>,
     pub values_s:  Vec<Vec<f64>>,
+}
+
+/// An arc left out of the library, with the reason its tables failed.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct LeftOut {
+    /// `RELATED-PIN-TYPE-SENSE`, with `-when-STATE` for a conditional arc
+    pub arc:    String,
+    pub reason: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

@@ -49,6 +49,9 @@ pub const MIDDLE_ON_OHM: f64 = 1e-3;
 /// to this share of its enabled value.
 pub const DISABLE_SHARE: f64 = 0.1;
 
+/// Time after the enable ramp within which a disabled driver's current must fall.
+pub const DISABLE_WINDOW_S: f64 = 1e-9;
+
 /// A transient that has not settled by this multiple of its expected end fails.
 pub const END_MARGIN: f64 = 4.0;
 
@@ -466,7 +469,14 @@ impl Bench<'_> {
             }
             None => EDGE_START_S + FIRST_END_S + FIRST_END_RAMPS * ramp.full_s,
         };
-        let stop_s = END_MARGIN * expected_s.max(ramp.full_s + EDGE_START_S);
+        let mut stop_s = END_MARGIN * expected_s.max(ramp.full_s + EDGE_START_S);
+
+        // A disable transient has no stop condition, so it runs to a window after the
+        // ramp, four times the neighbour's delay and at least DISABLE_WINDOW_S.
+        if arc.kind == Kind::ThreeStateDisable {
+            let after = neighbour.map_or(DISABLE_WINDOW_S, |found| (END_MARGIN * found.settle_s).max(DISABLE_WINDOW_S));
+            stop_s = EDGE_START_S + ramp.full_s + after;
+        }
 
         let output_pin = node(&arc.pin);
         self.command("delete all")?;
@@ -490,8 +500,8 @@ impl Bench<'_> {
         let time = self.vector("time")?;
         let found = if arc.kind == Kind::ThreeStateDisable {
             let current = self.vector(&format!("{MIDDLE_SOURCE}#branch"))?;
-            disable_delay(&time, &current, input_s).map(|delay_s| Found {
-                measured: Measured { delay_s, transition_s: 0.0 },
+            disable_delay(&time, &current, input_s).map(|(delay_s, fall_s)| Found {
+                measured: Measured { delay_s, transition_s: fall_s },
                 settle_s: delay_s,
                 point,
             })
@@ -534,16 +544,19 @@ fn measure_edge(
 }
 
 /// Time from the enable pin's crossing until the driver's current into the middle
-/// source falls to DISABLE_SHARE of its enabled value.
-pub fn disable_delay(time: &[f64], current: &[f64], input_s: f64) -> std::result::Result<f64, String> {
+/// source falls to DISABLE_SHARE of its enabled value, and the current's fall time
+/// from 90 % to 10 % of that value, which is not written but sizes the timestep.
+pub fn disable_delay(time: &[f64], current: &[f64], input_s: f64) -> std::result::Result<(f64, f64), String> {
     let enabled = current.first().map(|amps| amps.abs()).ok_or("no current sample")?;
     if enabled <= 0.0 || !enabled.is_finite() {
         return Err(format!("the enabled driver delivers {enabled:e} A into the middle source"));
     }
     let magnitude: Vec<f64> = current.iter().map(|amps| amps.abs()).collect();
-    let ends = crossing(time, &magnitude, DISABLE_SHARE * enabled, Edge::Fall, input_s)
-        .map_err(|e| format!("the driver's current never falls to {:.0} % of {enabled:e} A: {e}", DISABLE_SHARE * 100.0))?;
-    Ok(ends - input_s)
+    let never = |e: Error| format!("the driver's current never falls to {:.0} % of {enabled:e} A: {e}", DISABLE_SHARE * 100.0);
+    let ends = crossing(time, &magnitude, DISABLE_SHARE * enabled, Edge::Fall, input_s).map_err(never)?;
+    let fall = transition(time, &magnitude, DISABLE_SHARE * enabled, (1.0 - DISABLE_SHARE) * enabled, Edge::Fall, 0.0)
+        .map_err(|e| format!("the driver's current does not fall from 90 % to 10 %: {e}"))?;
+    Ok((ends - input_s, fall))
 }
 
 // ===========================================================================
@@ -562,7 +575,6 @@ struct TableRun<'a, 'b> {
     arc:        &'a Arc,
     candidates: Vec<Candidate>,
     found:      BTreeMap<PointKey, Found>,
-    last:       BTreeMap<usize, Found>,
 }
 
 impl TableRun<'_, '_> {
@@ -572,11 +584,25 @@ impl TableRun<'_, '_> {
         if let Some(found) = self.found.get(&key(candidate, point)) {
             return Ok(*found);
         }
-        let neighbour = self.last.get(&candidate).copied();
+        let neighbour = self.neighbour(candidate, point);
         let found = self.bench.run(self.arc, &self.candidates[candidate], point, neighbour, false)?;
         self.found.insert(key(candidate, point), found);
-        self.last.insert(candidate, found);
         Ok(found)
+    }
+
+    /// The nearest point of the same side state, by ratio on both axes, among those
+    /// with no larger load where there are any. Its output transition sets the
+    /// timestep, so a neighbour with a larger load, whose edge is slower, would
+    /// leave a fast edge with too coarse a step.
+    fn neighbour(&self, candidate: usize, point: Point) -> Option<Found> {
+        let distance = |other: &Point| {
+            (point.slew_s.max(1e-15) / other.slew_s.max(1e-15)).ln().abs()
+                + (point.load_f.max(1e-18) / other.load_f.max(1e-18)).ln().abs()
+        };
+        let same: Vec<&Found> = self.found.iter().filter(|((index, _, _), _)| *index == candidate).map(|(_, found)| found).collect();
+        let smaller: Vec<&&Found> = same.iter().filter(|found| found.point.load_f <= point.load_f).collect();
+        let pool: Vec<&Found> = if smaller.is_empty() { same } else { smaller.into_iter().copied().collect() };
+        pool.into_iter().min_by(|a, b| distance(&a.point).total_cmp(&distance(&b.point))).copied()
     }
 
     /// The slowest of the given side states at one point.
@@ -600,7 +626,7 @@ fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(V
     if candidates.is_empty() {
         return Err(Error::Check(format!("{context}: no side state gives this output edge")));
     }
-    let mut run = TableRun { bench, arc, candidates, found: BTreeMap::new(), last: BTreeMap::new() };
+    let mut run = TableRun { bench, arc, candidates, found: BTreeMap::new() };
 
     // side states on the kit's grid
     let (index_1, index_2) = (grid.index_1_s.clone(), grid.index_2_f.clone());
@@ -617,6 +643,7 @@ fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(V
     };
 
     // grid refinement with the same side states
+    let disable = arc.kind == Kind::ThreeStateDisable;
     let run_cell = RefCell::new(run);
     let refined = {
         let mut grid_values = |index_1: &[f64], index_2: &[f64]| -> Result<Vec<Vec<Vec<f64>>>> {
@@ -629,13 +656,14 @@ fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(V
                     slew[i][j] = found.measured.transition_s;
                 }
             }
-            Ok(vec![delay, slew])
+            Ok(if disable { vec![delay] } else { vec![delay, slew] })
         };
         let mut centre = |slew_s: f64, load_f: f64| -> Result<Vec<f64>> {
             let (_, found) = run_cell.borrow_mut().slowest(&active, Point { slew_s, load_f })?;
-            Ok(vec![found.measured.delay_s, found.measured.transition_s])
+            Ok(if disable { vec![found.measured.delay_s] } else { vec![found.measured.delay_s, found.measured.transition_s] })
         };
-        refine(&context, index_1.clone(), index_2.clone(), 2, &mut grid_values, &mut centre)?
+        let quantities = if disable { 1 } else { 2 };
+        refine(&context, index_1.clone(), index_2.clone(), quantities, &mut grid_values, &mut centre)?
     };
     let mut run = run_cell.into_inner();
 
@@ -662,7 +690,7 @@ fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(V
         index_2_f: refined.index_2.clone(),
         values_s:  refined.values[0].clone(),
     }];
-    if arc.kind != Kind::ThreeStateDisable {
+    if !disable {
         written.push(Table {
             name:      format!("{edge}_transition"),
             index_1_s: refined.index_1.clone(),
@@ -677,6 +705,16 @@ fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(V
 // ===========================================================================
 // Worker
 // ===========================================================================
+
+/// Name of an arc in a pending row, with no white space.
+pub fn arc_key(arc: &Arc) -> String {
+    let mut key = format!("{}-{}-{}-{}", arc.related_pin, arc.pin, arc.kind.timing_type(), arc.sense.name());
+    if let Some(when) = &arc.when {
+        let state: String = when.chars().filter(|c| !c.is_whitespace() && *c != '(' && *c != ')').collect();
+        key.push_str(&format!("-when-{state}"));
+    }
+    key
+}
 
 fn cpu_seconds() -> f64 {
     // utime and stime of /proc/self/stat, in clock ticks of 1/100 s
@@ -739,7 +777,7 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let key = key.finish();
     let cache = Cache::new(root.join("build/cache/timing"));
     let arcs_expected = job.arcs.len();
-    if let Some(hit) = cache.get::<CellTiming>(&key, |timing| timing.arcs.len() == arcs_expected) {
+    if let Some(hit) = cache.get::<CellTiming>(&key, |timing| timing.arcs.len() + timing.left_out.len() == arcs_expected) {
         write_timing(&output, &hit)?;
         return Ok(hit);
     }
@@ -755,12 +793,22 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let cpu_before = cpu_seconds();
     let mut before_refinement = 0;
     let mut arcs = Vec::new();
-    for (index, arc) in job.arcs.iter().enumerate() {
+    let mut left_out = Vec::new();
+    'arcs: for (index, arc) in job.arcs.iter().enumerate() {
         let mut tables = Vec::new();
         let mut side_states = Vec::new();
         let mut template = None;
         for grid in job.grids.iter().filter(|grid| grid.arc == index) {
-            let (written, sides, base) = characterise_table(&mut bench, arc, grid)?;
+            // an arc whose table misses or whose point fails is left out and listed
+            let (written, sides, base) = match characterise_table(&mut bench, arc, grid) {
+                Ok(found) => found,
+                Err(error) => {
+                    let reason = error.to_string().lines().next().unwrap_or_default().to_string();
+                    eprintln!("foldleak: {}: arc {} left out: {reason}", job.context(), arc.name());
+                    left_out.push(tables::LeftOut { arc: arc_key(arc), reason });
+                    continue 'arcs;
+                }
+            };
             before_refinement += base;
             tables.extend(written);
             for side in sides {
@@ -802,6 +850,7 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
         options: format!("{}; {TIMING_OPTION}", job.kit.options),
         thresholds: job.thresholds,
         arcs,
+        left_out,
         outputs,
         cost: Cost {
             transients,
