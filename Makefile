@@ -27,7 +27,7 @@ export TMPDIR           := /tmp
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all leakage timing outputs datasheets help cells test unit oracle mapping oracle-reports mapping-reports extrapolation fit power design signoff pending samples reports reports-check study settle check-cells FORCE
+.PHONY: all leakage timing timing-check outputs datasheets help cells test unit oracle mapping oracle-reports mapping-reports extrapolation fit power design signoff pending samples reports reports-check study settle check-cells FORCE
 
 # cells of kit.toml, then its mapping candidates, each once; reference corners in order
 cell_list    := /^\[/ { section = $$0 } /^cells *=/ || (section == "[mapping]" && /= *\[/) { \
@@ -89,6 +89,7 @@ help:
 	@echo "make fit            static power model fit of both kits (build/reports/fit_KIT.md and .csv)"
 	@echo "make power          OpenSTA report_power of designs/leakdemo.v against foldleak power"
 	@echo "make design         designs/leakdemo.v on every library against a flattened op"
+	@echo "make timing-check   the written nand4_1 delay against a second ngspice deck"
 	@echo "make signoff        signoff run of both configurations"
 	@echo "make pending        print signoff/pending"
 	@echo "make cells KIT=K    the kit's cells of kit.toml, then its mapping candidates"
@@ -196,6 +197,10 @@ mapping-reports: $(MAPPINGS)
 extrapolation: oracle mapping
 	bash tests/extrapolation_check.sh
 
+# the written nand4_1 delay against a second, hand-written deck
+timing-check: all
+	bash tests/timing_check.sh
+
 # ---- design-level checks ----
 
 # Both checks read build/lib/KIT/written.txt when they run, so they need no make
@@ -245,7 +250,9 @@ check-cells: build/lib/$(KIT)/$(CORNER)/header.lib $(foreach c,$(CELLS),build/li
 
 # samples held to the rebuilt libraries by [[rebuilt]]
 # (sky130 writes no library while the kit comparison leaves every corner out)
-SAMPLES := liberty/foldleak_sg13g2_stdcell__typ_1p20V_125C.lib
+# The typ_1p20V_25C sample carries the timing of kit.toml's [timing] cells, so it is
+# refreshed after a TIMING=sample make, as CI builds it.
+SAMPLES := liberty/foldleak_sg13g2_stdcell__typ_1p20V_125C.lib liberty/foldleak_sg13g2_stdcell__typ_1p20V_25C.lib
 
 # one datasheet per kit, held to the rebuilt one on its plotted values by reports-check
 SHEET_SAMPLES := datasheets/sky130_fd_sc_hd/nand4_1.svg datasheets/sg13g2_stdcell/nand4_1.svg
@@ -336,7 +343,7 @@ settle: $(foreach k,$(KITS),reports/settle_$(k).txt)
 
 # stages in order, each with its wall time and the CPU time of its make
 test: all
-	@for stage in unit "oracle mapping" extrapolation "power design" fit reports-check signoff; do \
+	@for stage in unit "oracle mapping" extrapolation "power design" fit timing-check reports-check signoff; do \
 	    begin=$$(date +%s); \
 	    /usr/bin/time -f '%U %S' -o build/stage.time $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - begin )) s wall, $$(awk '{ printf "%.0f", $$1 + $$2 }' build/stage.time) s CPU"; \

@@ -72,6 +72,26 @@ enum Command {
         #[arg(long, default_value = "all")]
         scope: String,
     },
+    /// Print one entry of a written timing table with its index values, in library units
+    Lookup {
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        #[arg(long)]
+        related: String,
+        /// cell_rise, cell_fall, rise_transition or fall_transition
+        #[arg(long)]
+        table: String,
+        /// row, from 0
+        #[arg(long)]
+        row: usize,
+        /// column, from 0
+        #[arg(long)]
+        column: usize,
+    },
     /// Write the library header and footer of one corner
     Header {
         #[arg(long)]
@@ -348,6 +368,22 @@ fn run() -> Result<()> {
             for path in library::merge(&root, &build, &kit, library::Scope::parse(&scope)?)? {
                 println!("{}", path.display());
             }
+            Ok(())
+        }
+        Command::Lookup { lib, cell, pin, related, table, row, column } => {
+            let library = foldleak::liberty::read::read(&lib).map_err(|e| Error::Check(format!("{}: {e}", lib.display())))?;
+            let found = library
+                .cell(&cell)
+                .and_then(|c| c.pins.iter().find(|p| p.name == pin))
+                .and_then(|p| p.timings.iter().find(|t| t.related_pin == related && t.timing_type == "combinational"))
+                .and_then(|t| t.tables.iter().find(|t| t.kind == table))
+                .ok_or_else(|| Error::Check(format!("{}: no {table} table of {cell} {related} to {pin}", lib.display())))?;
+            let value = found
+                .values
+                .get(row)
+                .and_then(|values| values.get(column))
+                .ok_or_else(|| Error::Check(format!("{table} of {cell} has no entry ({row}, {column})")))?;
+            println!("{} {} {value}", found.index_1[row], found.index_2[column]);
             Ok(())
         }
         Command::Header { kit, corner } => header(&root, &build, &kit, &corner),

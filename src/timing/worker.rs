@@ -413,14 +413,7 @@ impl Bench<'_> {
         let vdd = job.corner.vdd;
         let thresholds = job.thresholds;
         let level = |high: bool| if high { vdd } else { 0.0 };
-        let place = format!(
-            "arc {} side state \"{}\" ({} input) at {:.4} ns and {:.5} pF",
-            arc.name(),
-            candidate.when(),
-            candidate.input.name(),
-            point.slew_s * 1e9,
-            point.load_f * 1e12
-        );
+        let place = point_name(arc, candidate, point);
 
         // inputs: side levels held, related pin ramped
         let (lower, upper) = match candidate.input {
@@ -514,6 +507,18 @@ impl Bench<'_> {
         self.command("destroy all")?;
         found.map_err(|message| job.fail(format!("{place}: {message}")))
     }
+}
+
+/// An arc, side state and grid point, as a failure names them.
+pub fn point_name(arc: &Arc, candidate: &Candidate, point: Point) -> String {
+    format!(
+        "arc {} side state \"{}\" ({} input) at {:.4} ns and {:.5} pF",
+        arc.name(),
+        candidate.when(),
+        candidate.input.name(),
+        point.slew_s * 1e9,
+        point.load_f * 1e12
+    )
 }
 
 /// Delay and transition of an output edge, and its settle time.
@@ -690,14 +695,28 @@ fn characterise_table(bench: &mut Bench, arc: &Arc, grid: &KitGrid) -> Result<(V
         index_2_f: refined.index_2.clone(),
         values_s:  refined.values[0].clone(),
     }];
-    if !disable {
-        written.push(Table {
-            name:      format!("{edge}_transition"),
-            index_1_s: refined.index_1.clone(),
-            index_2_f: refined.index_2.clone(),
-            values_s:  refined.values[1].clone(),
-        });
-    }
+    // A disable edge leaves the output at Z, so its transition tables hold the time in
+    // which the driver's current falls from 90 % to 10 %, at the same points.
+    let transitions = if disable {
+        let mut values = Vec::new();
+        for &slew_s in &refined.index_1 {
+            let mut row = Vec::new();
+            for &load_f in &refined.index_2 {
+                let (_, found) = run.slowest(&active, Point { slew_s, load_f })?;
+                row.push(found.measured.transition_s);
+            }
+            values.push(row);
+        }
+        values
+    } else {
+        refined.values[1].clone()
+    };
+    written.push(Table {
+        name:      format!("{edge}_transition"),
+        index_1_s: refined.index_1.clone(),
+        index_2_f: refined.index_2.clone(),
+        values_s:  transitions,
+    });
     let sides: Vec<String> = active.iter().map(|&candidate| run.candidates[candidate].when()).collect();
     Ok((written, sides, chosen.transients))
 }
@@ -803,7 +822,10 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
             let (written, sides, base) = match characterise_table(&mut bench, arc, grid) {
                 Ok(found) => found,
                 Err(error) => {
-                    let reason = error.to_string().lines().next().unwrap_or_default().to_string();
+                    let text = error.to_string();
+                    let first = text.lines().next().unwrap_or_default();
+                    let prefix = format!("{} arc {} ", job.context(), arc.name());
+                    let reason = first.strip_prefix(&prefix).unwrap_or(first).to_string();
                     eprintln!("foldleak: {}: arc {} left out: {reason}", job.context(), arc.name());
                     left_out.push(tables::LeftOut { arc: arc_key(arc), reason });
                     continue 'arcs;
@@ -869,4 +891,132 @@ fn write_timing(path: &Path, timing: &CellTiming) -> Result<()> {
     let folder = path.parent().expect("timing.json has a folder");
     fs::create_dir_all(folder).map_err(io(folder))?;
     write_atomic(path, &text)
+}
+
+// ===========================================================================
+// Tests
+// ===========================================================================
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::read::parse;
+    use crate::timing::arcs::Sense;
+
+    const HEADER: &str = "library (nokit) {
+  time_unit : \"1ns\";
+  leakage_power_unit : \"1nW\";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+}
+";
+
+    fn thresholds_of(text: &str) -> Result<Thresholds> {
+        let library = parse(text).expect("the header parses");
+        thresholds(&library, Path::new("nokit.lib"))
+    }
+
+    #[test]
+    fn a_header_without_slew_thresholds_fails() {
+        let read = thresholds_of(HEADER).unwrap();
+        assert_eq!((read.slew_lower_rise_pct, read.slew_upper_fall_pct, read.slew_derate), (20.0, 80.0, 1.0));
+
+        let without: String = HEADER.lines().filter(|line| !line.contains("slew_")).map(|line| format!("{line}\n")).collect();
+        let err = thresholds_of(&without).unwrap_err().to_string();
+        for name in ["slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"] {
+            assert!(err.contains(name), "message {err} does not name {name}");
+        }
+    }
+
+    #[test]
+    fn thresholds_that_cannot_build_a_ramp_fail() {
+        let swapped = HEADER.replace("slew_lower_threshold_pct_rise : 20", "slew_lower_threshold_pct_rise : 85");
+        assert!(thresholds_of(&swapped).is_err(), "a lower threshold above the upper one passed");
+        let zero = HEADER.replace("slew_derate_from_library : 1", "slew_derate_from_library : 0");
+        assert!(thresholds_of(&zero).is_err(), "a derate of 0 passed");
+    }
+
+    fn inverter_arc() -> (Arc, Candidate) {
+        let candidate = Candidate { side: Vec::new(), input: Edge::Fall, output: Edge::Rise, sense: Sense::Negative };
+        let arc = Arc {
+            pin:         "Y".into(),
+            related_pin: "A".into(),
+            kind:        Kind::Combinational,
+            sense:       Sense::Negative,
+            when:        None,
+            candidates:  vec![candidate.clone()],
+        };
+        (arc, candidate)
+    }
+
+    const THRESHOLDS: Thresholds = Thresholds {
+        input_rise_pct:      50.0,
+        input_fall_pct:      50.0,
+        output_rise_pct:     50.0,
+        output_fall_pct:     50.0,
+        slew_lower_rise_pct: 20.0,
+        slew_lower_fall_pct: 20.0,
+        slew_upper_rise_pct: 80.0,
+        slew_upper_fall_pct: 80.0,
+        slew_derate:         1.0,
+    };
+
+    #[test]
+    fn a_point_that_never_settles_fails_with_its_arc_and_point() {
+        let (arc, candidate) = inverter_arc();
+        let point = Point { slew_s: 18.6e-12, load_f: 300e-15 };
+        let time: Vec<f64> = (0..=100).map(|step| step as f64 * 10e-12).collect();
+
+        // rises to 95 % of 1.2 V and stays there
+        let stalled: Vec<f64> = time.iter().map(|t| 1.14 * (t / 1e-9).min(1.0)).collect();
+        let message = measure_edge(&time, &stalled, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 60e-12, point)
+            .map(|_| ())
+            .map_err(|message| format!("{}: {message}", point_name(&arc, &candidate, point)))
+            .unwrap_err();
+        assert!(message.contains("does not settle"), "message: {message}");
+        assert!(message.contains("A to Y combinational negative_unate"), "message: {message}");
+        assert!(message.contains("0.0186 ns and 0.30000 pF"), "message: {message}");
+
+        // the same ramp to the rail passes, with its 50 % crossing at 0.5 ns
+        let full: Vec<f64> = time.iter().map(|t| 1.2 * (t / 1e-9).min(1.0)).collect();
+        let found = measure_edge(&time, &full, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 60e-12, point).unwrap();
+        assert!((found.measured.delay_s - 440e-12).abs() < 1e-15, "delay {:e} s, expected 4.4e-10 s", found.measured.delay_s);
+        assert!((found.measured.transition_s - 600e-12).abs() < 1e-15, "transition {:e} s, expected 6e-10 s", found.measured.transition_s);
+    }
+
+    #[test]
+    fn an_output_that_starts_off_its_rail_fails() {
+        let point = Point { slew_s: 18.6e-12, load_f: 1e-15 };
+        let time: Vec<f64> = (0..=100).map(|step| step as f64 * 10e-12).collect();
+        let late: Vec<f64> = time.iter().map(|t| 0.6 + 0.6 * (t / 1e-9).min(1.0)).collect();
+        assert!(measure_edge(&time, &late, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 60e-12, point).is_err(), "an output at half the supply passed");
+    }
+
+    #[test]
+    fn disable_delay_by_hand() {
+        // current falls linearly from 100 uA at 0.2 ns to 0 at 0.3 ns; 10 % at 0.29 ns
+        let time = [0.0, 0.2e-9, 0.3e-9, 1e-9];
+        let current = [-100e-6, -100e-6, 0.0, 0.0];
+        let (delay_s, fall_s) = disable_delay(&time, &current, 0.1e-9).unwrap();
+        assert!((delay_s - 0.19e-9).abs() < 1e-15, "delay {delay_s:e} s, expected 1.9e-10 s");
+        assert!((fall_s - 0.08e-9).abs() < 1e-15, "fall {fall_s:e} s, expected 8e-11 s");
+        assert!(disable_delay(&time, &[0.0; 4], 0.1e-9).is_err(), "a driver that delivers no current passed");
+        assert!(disable_delay(&time, &[-1e-4; 4], 0.1e-9).is_err(), "a current that never falls passed");
+    }
+
+    #[test]
+    fn arc_keys_carry_no_white_space() {
+        let (mut arc, _) = inverter_arc();
+        assert_eq!(arc_key(&arc), "A-Y-combinational-negative_unate");
+        arc.when = Some("(!A2 * A3)".into());
+        assert_eq!(arc_key(&arc), "A-Y-combinational-negative_unate-when-!A2*A3");
+    }
 }
