@@ -653,3 +653,55 @@ The cell list of the plan's section 14, the mapping candidates and the design ch
      - none yet
 
 The reviewer found sound the choice of the smallest drive with ties in list order, the removal of a gated library with its mapping file, the failure of ``foldleak assemble`` on a Yosys or ngspice error in the gate, the one OpenMP thread of every run, the refusals of the cell list, the flip-flop master set from its clock expression, and the sg13g2 design check (largest share 1.13 % of the smallest instance). It did not measure the CI budget, probe the started wide cells, or find a case where a gated reference corner should leave out an unshipped corner.
+
+16. Review of the timing worker and its combinational and three-state arcs
+==========================================================================
+
+Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the requirements of the timing worker and the plan, with ngspice probes at sg13g2 typ_1p20V_25C and sky130 tt_025C_1v80. Its findings, and those of the first runs of the worker, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C1
+     - The refinement of plan 15.5 (both intervals of a missing cell halved, at most twice) cannot meet 2.5 % or 1 ps on sg13g2's load grid, whose first interval runs from 0.001 to 0.0234 pF. Near zero load the delay grows about as the square root of the load, so each halving only halves the miss: inv_1 A falling at 2.352 ns and 3.8 fF reads 180.3 ps against 172.0 ps interpolated after two passes (4.6 %), and nand4_1 and buf_8 fail the same way. Every inverter and buffer would be left out, and with them the corner. Halving both axes also added every slew midpoint (inv_1 reached 50 by 15 points and 3178 transients).
+     - critical
+     - A missing cell probes the midpoints of its two edges, and only the axis whose edge misses is split (both where neither does). Refinement runs up to four passes. inv_1 then needs 18 by 16 points and 1118 transients, buf_8 518. An arc that still misses is left out and listed. The reviewer's alternative, geometric load points added before the first check, was not taken.
+     - ``timing::grid`` tests ``bend_adds_the_midpoint_of_its_interval`` and ``step_fails_with_its_worst_point``; the CI sample at sg13g2 typ_1p20V_25C.
+   * - C2
+     - A timestep from the last point simulated took the output transition of a large load for a small one: buf_8's rise_transition at 0.534 ns and 6.8 fF read 39.9 ps at a 20 ps step against 35.0 ps at 1 ps, and the refinement could never meet it.
+     - high
+     - The step comes from the nearest simulated point of the same side state with no larger load.
+     - sg13g2 buf_8 at typ_1p20V_25C passes its refinement; the middle point of every table is solved again at half the step.
+   * - C3
+     - The budget of plan 15.13 assumes 85 transients a table. Refined tables took 199 to 739 a table edge, and a transient 6.5 to 26 ms on sg13g2 and up to 130 ms on sky130 buf_8 (loads to 5 pF). sg13g2 nand4_1 takes about 86 s of CPU a corner, and mux4_1, with up to 16 side states per point on its select arcs, far more.
+     - high
+     - The cost per cell is measured and given in the README. CI times the sample of ``kit.toml`` ``[timing]`` only.
+     - CI stage times on 2 cores.
+   * - C4
+     - The disable measure of plan 15.7 (the driver's current into a source at half the supply falling to 10 %) does not match the kits: sky130 ebufn_2 0 to Z reads 29.8 to 69.5 ps against the kit's 46.7 to 157.1 ps, and the crossing moves by hundreds of picoseconds with the share on sg13g2 at 2.5 ns. signoff's arcs check does not simulate disable arcs.
+     - high
+     - Open. The plan's measure is built, with a window of its own instead of the stop condition and no rail check. Its transition tables hold the current's 90 % to 10 % fall time, because OpenSTA warns of a disable arc without them.
+     - ``timing::worker`` test ``disable_delay_by_hand``; signoff's reference median at typ_1p20V_25C.
+   * - C5
+     - A ``stop when`` condition outlives its ``tran``, so the next point stops at its first step, and a stopped ``tran`` prints its pause on stderr.
+     - medium
+     - ``delete all`` before each ``tran``; the three lines of a stop are allowed in that command alone.
+     - every timed cell.
+   * - C6
+     - sg13g2 ebufn_2's load indices start at 0.0054993 and 0.0084036 pF, the kit's 0.001 pF plus a pin load, so its first load column is not the same load as the kit's nominal one.
+     - low
+     - Kept: the index is the load at the output, as signoff simulates it. ``max_capacitance`` is the largest load index of the pin's tables.
+     - signoff's reference median at typ_1p20V_25C.
+   * - C7
+     - The enable arc of sg13g2 ebufn_2 misses its own bilinear check at 2.352 ns and 6.9 fF after four passes (10.9 ps against 9.0 ps), because the output floats from the start of a slow enable ramp until the driver turns on.
+     - medium
+     - The arc is left out of typ_1p20V_25C and stands on the pending list with its figure.
+     - ``foldleak timing-lib`` against ``signoff/pending``.
+
+The reviewer found sound the timestep rule at the smallest loads (within 0.32 % of a 0.1 ps reference on inv_1, buf_8 and nand4_1), the middle-point check (0.003 % to 0.08 %), abstol 1e-15 (no "timestep too small" in about 210 sky130 transients, and nand4_1's all-low leakage 55.4 fW at 1e-18, 1e-15 and 1e-12) and the enable switch (sky130 ebufn_2 58.4 ps against the kit's 58.7 ps). Its per-process probe puts the per-point method about 5 times slower than the session on sg13g2 and over 35 times on sky130. It did not check the slow and fast corners, mux4_1's side states, the storage and clock-gate arcs or the Liberty writer.

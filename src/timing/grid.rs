@@ -254,14 +254,14 @@ mod tests {
         let (result, calls) = run(&slews(), &loads(), 2, &bend, &bend);
         let refined = result.unwrap();
 
-        // every cell of the bent interval misses, so each adds its load midpoint too
+        // the bend lies along x alone, so the edge probes split index_1 and leave index_2
         assert_eq!(refined.passes, 1);
         same(&refined.index_1, &[10.0 * PS, 50.0 * PS, 100.0 * PS, 150.0 * PS, 400.0 * PS], "index_1");
-        same(&refined.index_2, &[1.0 * FF, 3.0 * FF, 5.0 * FF, 12.5 * FF, 20.0 * FF], "index_2");
+        same(&refined.index_2, &[1.0 * FF, 5.0 * FF, 20.0 * FF], "index_2");
         assert_eq!(calls.len(), 2);
         assert_eq!((calls[1].0.clone(), calls[1].1.clone()), (refined.index_1.clone(), refined.index_2.clone()));
-        // 3 by 2 cells, then 4 by 4 with no centre in common
-        assert_eq!(refined.centres, 6 + 16);
+        // 3 by 2 centres, 2 edge probes in each of the 2 bent cells, then the 4 new centres
+        assert_eq!(refined.centres, 6 + 4 + 4);
         assert_eq!(refined.values[1][2][0], 100.0 * PS, "on the bend");
     }
 
@@ -294,8 +294,9 @@ mod tests {
             let case = format!("{off:e} s against {flat:e} s");
             if refines {
                 assert_eq!((refined.index_1, refined.index_2), (vec![0.0, 0.5, 1.0, 2.0], vec![0.0, 0.5, 1.0, 2.0]), "{case}");
-                // the untouched cell (1, 1) keeps its centre: 4, then 9 less that one
-                assert_eq!((refined.passes, refined.centres), (1, 4 + 8), "{case}");
+                // neither edge of the cell bends, so both axes split: 4 centres, 2 edge
+                // probes, then 9 centres less the untouched cell (1, 1)
+                assert_eq!((refined.passes, refined.centres), (1, 4 + 2 + 8), "{case}");
             } else {
                 assert_eq!((refined.passes, refined.centres, refined.index_1), (0, 4, index.to_vec()), "{case}");
             }
@@ -304,18 +305,20 @@ mod tests {
 
     #[test]
     fn step_fails_with_its_worst_point() {
-        // a step at x = 40 ps from 0 to 100 (1 + y / 10 fF) ps never meets bilinear;
-        // after 0..100 ps and 0..50 ps are split, the cell 25..50 ps straddles it,
-        // and its centre 37.5 ps lies below the step, so it is simulated 0 s against
-        // half the step, which is largest at the last load centre 8.75 fF:
-        // 100 (1 + 0.875) / 2 = 93.75 ps
+        // A step at x = 40 ps from 0 to 100 (1 + y / 10 fF) ps never meets bilinear. Its
+        // edge probes bend along x alone, so index_1 takes 50, 25, 37.5 and 43.75 ps in
+        // four passes. The cell 37.5..43.75 ps then straddles the step, and its centre
+        // 40.625 ps at 5 fF is simulated 150 ps against the interpolated 75 ps.
         let step = |x: f64, y: f64| vec![if x >= 40.0 * PS { 100.0 * PS * (1.0 + y / (10.0 * FF)) } else { 0.0 }];
         let (result, calls) = run(&[0.0, 100.0 * PS, 200.0 * PS], &[0.0, 10.0 * FF], 1, &step, &step);
         let err = result.unwrap_err().to_string();
-        assert_eq!(calls.len(), 3, "grids");
-        assert!(err.contains("sky130A tt_025C_1v80 inv_1 A->Y cell_rise") && err.contains("after 2 refinements"), "found: {err}");
-        assert!(err.contains("(3.7500e-11 s, 8.7500e-15 F)"), "found: {err}");
-        assert!(err.contains("9.3750e-11 s against 0.0000e0 s simulated"), "found: {err}");
+        assert_eq!(calls.len(), 5, "grids");
+        for (index, grid) in calls.iter().enumerate() {
+            assert_eq!(grid.1, vec![0.0, 10.0 * FF], "index_2 of grid {index} was split");
+        }
+        assert!(err.contains("sky130A tt_025C_1v80 inv_1 A->Y cell_rise") && err.contains("after 4 refinements"), "found: {err}");
+        assert!(err.contains("(4.0625e-11 s, 5.0000e-15 F)"), "found: {err}");
+        assert!(err.contains("7.5000e-11 s against 1.5000e-10 s simulated"), "found: {err}");
     }
 
     #[test]

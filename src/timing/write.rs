@@ -180,6 +180,7 @@ mod tests {
                 slew_upper_fall_pct: 80.0,
                 slew_derate:         1.0,
             },
+            left_out:   Vec::new(),
             arcs:       vec![Arc {
                 pin:          "Y".into(),
                 related_pin:  "A".into(),
