@@ -1,10 +1,10 @@
 # foldleak
 
-foldleak characterises the static power of standard cells state by state and writes it as Liberty, for sky130_fd_sc_hd and sg13g2_stdcell side by side. It also draws a datasheet of each cell and fits a static power model to the results.
+foldleak characterises the static power of standard cells state by state and writes it as Liberty, for sky130_fd_sc_hd and sg13g2_stdcell side by side, with NLDM timing tables of the combinational and three-state cells that it writes. It also draws a datasheet of each cell and fits a static power model to the results.
 
 ## 1. Design
 
-A run starts with `foldleak corners`, which reads the cell and temperature lists, and `foldleak stamp`, which records every corner. Each worker process then owns one libngspice session, one run folder and one kit, corner and cell. It loads the cell's deck once, sets every input state with `alter`, solves it with `op`, and sums V times I over every source of the deck, inputs included. `foldleak compare` sets the states at the kit's reference corners against the kit's own tables and decides which cells and corners are written, and make merges the cells' fragments into one library per kit and corner. The datasheets are drawn last, from the written results.
+A run starts with `foldleak corners`, which reads the cell and temperature lists, and `foldleak stamp`, which records every corner. Each worker process then owns one libngspice session, one run folder and one kit, corner and cell. It loads the cell's deck once, sets every input state with `alter`, solves it with `op`, and sums V times I over every source of the deck, inputs included. `foldleak compare` sets the states at the kit's reference corners against the kit's own tables and decides which cells and corners are written, and make merges the cells' fragments into one library per kit and corner. The datasheets are drawn from the written results. A second worker, `foldleak time`, then characterises the timing arcs of every written cell in a session and deck of its own, and `foldleak timing-lib` merges its tables into the written libraries.
 
 The method is described in the chapters below.
 
@@ -16,6 +16,7 @@ The method is described in the chapters below.
 6. [Oracle and design-level checks](doc/6_checks.md)
 7. [Datasheets](doc/7_datasheets.md)
 8. [Static power model fit](doc/8_fit.md)
+9. [Timing](doc/9_timing.md)
 
 The findings of the design reviews are kept in the [Design review](doc/design_review.rst).
 
@@ -28,9 +29,11 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make` writes every library under `build/lib/KIT/` and a datasheet of every cell under `build/datasheets/KIT/`. `make test` runs the unit tests, a rebuild of one changed corner in a copy of the tree, a run with an added temperature and with malformed cell and temperature lists in another copy, the oracle, the mapping, the extrapolation marks, the OpenSTA power and design checks, the fit, the committed reports and datasheets, and both `signoff run`s. `make help` lists the other targets. `LAUNCH` prefixes each worker, for example `make LAUNCH='srun -n1 -c1'`.
 
+`make` times every written cell at every written corner. `make TIMING=sample` times only the sample of `kit.toml` `[timing]` (nand4_1 and ebufn_2 at each kit's timing corner), as CI does, and `make leakage` writes the libraries without timing.
+
 `make CELLS='dfrtp_1 a21oi_1'` characterises any cells of the kits' Liberty, with the mapping candidates, at every corner, and `make CELLS=all` every cell of both kits. Such a run is judged and written like the default one, and is never signed off (chapter 4.2).
 
-`.ci/run` installs what the project uses, builds foldleak and runs `make` and `make test` on a clean clone. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
+`.ci/run` installs what the project uses, builds foldleak and runs `make leakage`, `make TIMING=sample` and `make TIMING=sample test` on a clean clone. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
 
 ### 2.1 Whole library
 
@@ -59,10 +62,12 @@ The source is laid out as listed below. No file under `src/worker/` imports `src
 | `src/kit/`       | kit description, netlists, model sections, corners and stamps |
 | `src/liberty/`   | reader, writer and library assembly |
 | `src/worker/`    | characterisation, storage and three-state methods, results, worst and least states, weights, templates, cache |
+| `src/timing/`    | timing worker: arcs, crossings, side states, grid refinement, timing groups and the merge into the libraries |
 | `src/check/`     | oracle, kit comparison, OpenSTA power, design check |
 | `src/study/`     | kit-table audit, extracted-netlist study, settle measurement, static power model fit |
 | `src/datasheet/` | SVG and CSV datasheets |
-| `kits/KIT/`      | `kit.toml`, `cells.toml` and the deck templates |
+| `kits/KIT/`      | `kit.toml`, `cells.toml` and the deck templates (`leakage.sp`, `timing.sp`, `oracle.sp`, `design.sp`, `device.sp`) |
+| `bench/`         | the timing worker against one `ngspice -b` process per grid point |
 | `designs/`, `synth/`, `sta/` | designs, Yosys scripts and OpenSTA Tcl of the mapping and design-level checks |
 | `signoff/`       | sign-off configurations and the pending list |
 | `tests/`         | integration tests, check scripts, cases and fault patches |
@@ -86,6 +91,9 @@ The outputs of one run are listed below.
 | `build/reports/fit_KIT.md`, `build/reports/fit_KIT.csv` | the static power model fit of chapter 8 |
 | `build/fit/KIT/CORNER/` | the fit's decks, start-up files, logs and sweep outputs, one folder per reference device and one for the off stacks |
 | `build/corners/KIT.toml`, `build/corners/corners.mk` | the cells of every corner, cells missing or refused, and corners added from `TEMPS`, written by `foldleak corners` for the worker and for make |
+| `build/run/KIT/CORNER/CELL/timing.json`, `timing/` | the cell's timing tables, left-out arcs and cost, and the timing worker's rendered deck, netlist and start-up file |
+| `build/cache/timing/` | timing results keyed like the worker's, with the timing option, thresholds, kit grids and arcs |
+| `build/lib/KIT/timing_SCOPE.mk`, `timed.txt` | the timing workers of a scope for make, and the cells that `foldleak timing-lib` merged |
 | `build/run/KIT/CORNER/CELL/failed.txt` | the reason of a worker that failed, in place of its results |
 | `build/datasheets/KIT/CELL.svg`, `CELL.csv` | the cell's datasheet and its table |
 | `build/design/KIT/CORNER/` | `designs/leakdemo.v` mapped onto the corner's library, Yosys log and `stat`, and the flattened deck, log and output of each vector under `op/` |
@@ -117,4 +125,6 @@ Every check below runs in `make test` and fails the run when its bound is missed
 
 **Committed reports and datasheets.** The `reports-check` stage fails while a report under `reports/` differs from its rebuilt copy. It reads every datasheet back against its records within 1.5 px of either axis and holds the two sample sheets under `datasheets/` to the rebuilt ones by the same bound (section 7.5).
 
-**Sign-off.** `make signoff` runs `signoff run` on `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml`. Its own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options, and each planted fault of the sg13g2 configuration must be caught by the oracle. With no sky130 library written, the sky130 run ends in SIGNOFF OPEN.
+**Timing.** signoff's liberty, arcs and reference checks judge every timing table (chapter 9.8). `tests/timing_check.sh` sets one written nand4_1 delay against a hand-written `ngspice -b` deck within 2 % or 1 ps, and `foldleak timing-lib` fails unless the left-out arcs are exactly the `foldleak:timing:` rows of `signoff/pending`.
+
+**Sign-off.** `make signoff` runs `signoff run` on `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml`. Its own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options, and each planted fault of the sg13g2 configuration must be caught, the leakage faults by the oracle and `timing_rise_fall_swap` by signoff's arcs check. With no sky130 library written, the sky130 run ends in SIGNOFF OPEN.
