@@ -36,8 +36,10 @@ source "$(dirname "$0")/record.sh"
 
 
 # make in the copy, apart from any make that runs this script
+# The copies judge the leakage flow, so they time only the sample of kit.toml [timing],
+# whose results the copy's cache already holds.
 copy_make() {
-  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$copy" "$@"
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$copy" TIMING=sample "$@"
 }
 
 # modification times, one "path time" line per file, in a fixed order

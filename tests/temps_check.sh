@@ -31,8 +31,10 @@ record_logs=$work
 # ---- helpers -----------------------------------------------------------------
 
 # make in the copy, apart from any make that runs this script
+# The copies judge the leakage flow, so they time only the sample of kit.toml [timing],
+# whose results the copy's cache already holds.
 copy_make() {
-  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$copy" "$@"
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$copy" TIMING=sample "$@"
 }
 
 # written cells of a corner in the kit comparison's report, or "none"

@@ -493,7 +493,7 @@ impl Bench<'_> {
         let time = self.vector("time")?;
         let found = if arc.kind == Kind::ThreeStateDisable {
             let current = self.vector(&format!("{MIDDLE_SOURCE}#branch"))?;
-            disable_delay(&time, &current, input_s).map(|(delay_s, fall_s)| Found {
+            disable_delay(&time, &current, EDGE_START_S, input_s).map(|(delay_s, fall_s)| Found {
                 measured: Measured { delay_s, transition_s: fall_s },
                 settle_s: delay_s,
                 point,
@@ -550,15 +550,17 @@ fn measure_edge(
 
 /// Time from the enable pin's crossing until the driver's current into the middle
 /// source falls to DISABLE_SHARE of its enabled value, and the current's fall time
-/// from 90 % to 10 % of that value, which is not written but sizes the timestep.
-pub fn disable_delay(time: &[f64], current: &[f64], input_s: f64) -> std::result::Result<(f64, f64), String> {
+/// from 90 % to 10 % of that value. The fall is searched from the start of the ramp,
+/// because on a slow ramp the driver turns off before the pin's crossing, and the
+/// delay is then negative.
+pub fn disable_delay(time: &[f64], current: &[f64], start_s: f64, input_s: f64) -> std::result::Result<(f64, f64), String> {
     let enabled = current.first().map(|amps| amps.abs()).ok_or("no current sample")?;
     if enabled <= 0.0 || !enabled.is_finite() {
         return Err(format!("the enabled driver delivers {enabled:e} A into the middle source"));
     }
     let magnitude: Vec<f64> = current.iter().map(|amps| amps.abs()).collect();
     let never = |e: Error| format!("the driver's current never falls to {:.0} % of {enabled:e} A: {e}", DISABLE_SHARE * 100.0);
-    let ends = crossing(time, &magnitude, DISABLE_SHARE * enabled, Edge::Fall, input_s).map_err(never)?;
+    let ends = crossing(time, &magnitude, DISABLE_SHARE * enabled, Edge::Fall, start_s).map_err(never)?;
     let fall = transition(time, &magnitude, DISABLE_SHARE * enabled, (1.0 - DISABLE_SHARE) * enabled, Edge::Fall, 0.0)
         .map_err(|e| format!("the driver's current does not fall from 90 % to 10 %: {e}"))?;
     Ok((ends - input_s, fall))
@@ -1005,11 +1007,16 @@ mod tests {
         // current falls linearly from 100 uA at 0.2 ns to 0 at 0.3 ns; 10 % at 0.29 ns
         let time = [0.0, 0.2e-9, 0.3e-9, 1e-9];
         let current = [-100e-6, -100e-6, 0.0, 0.0];
-        let (delay_s, fall_s) = disable_delay(&time, &current, 0.1e-9).unwrap();
+        let (delay_s, fall_s) = disable_delay(&time, &current, 0.05e-9, 0.1e-9).unwrap();
         assert!((delay_s - 0.19e-9).abs() < 1e-15, "delay {delay_s:e} s, expected 1.9e-10 s");
         assert!((fall_s - 0.08e-9).abs() < 1e-15, "fall {fall_s:e} s, expected 8e-11 s");
-        assert!(disable_delay(&time, &[0.0; 4], 0.1e-9).is_err(), "a driver that delivers no current passed");
-        assert!(disable_delay(&time, &[-1e-4; 4], 0.1e-9).is_err(), "a current that never falls passed");
+
+        // a slow ramp whose crossing comes after the driver is off gives a negative delay
+        let (early_s, _) = disable_delay(&time, &current, 0.05e-9, 0.4e-9).unwrap();
+        assert!((early_s + 0.11e-9).abs() < 1e-15, "delay {early_s:e} s, expected -1.1e-10 s");
+
+        assert!(disable_delay(&time, &[0.0; 4], 0.05e-9, 0.1e-9).is_err(), "a driver that delivers no current passed");
+        assert!(disable_delay(&time, &[-1e-4; 4], 0.05e-9, 0.1e-9).is_err(), "a current that never falls passed");
     }
 
     #[test]
