@@ -4,6 +4,8 @@
 
 use crate::error::{Error, Result};
 
+use super::measure::agree;
+
 /// Delay and output transition of one candidate at one table point.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Measured {
@@ -106,10 +108,23 @@ pub fn choose(
         probed.push(runs.all(candidates, i, j)?);
     }
 
-    // slowest at every probe, ties included
-    let single = (0..candidates).find(|&candidate| {
-        probed.iter().all(|results| results[candidate].delay_s >= results[slowest(results)].delay_s)
-    });
+    // Slowest at every probe, where a delay within the timestep check's resolution
+    // of the slowest counts as a tie, because the simulation cannot order them. Of
+    // several such side states the one with the largest sum over the probes is
+    // taken, and of equal sums the earlier.
+    let qualifies = |candidate: usize| {
+        probed.iter().all(|results| {
+            let top_s = results[slowest(results)].delay_s;
+            results[candidate].delay_s >= top_s || agree(top_s, results[candidate].delay_s)
+        })
+    };
+    let sum = |candidate: usize| probed.iter().map(|results| results[candidate].delay_s).sum::<f64>();
+    let single = (0..candidates)
+        .filter(|&candidate| qualifies(candidate))
+        .fold(None, |best: Option<usize>, candidate| match best {
+            Some(kept) if sum(kept) >= sum(candidate) => Some(kept),
+            _ => Some(candidate),
+        });
 
     // fill the table
     let mut candidate = vec![vec![0; shape.1]; shape.0];
@@ -239,6 +254,31 @@ mod tests {
         for slow in [0, 1] {
             let (chosen, _) = run(2, (7, 7), &|candidate, i, j| if candidate == slow && (i, j) != (3, 3) { 30.0 } else { 20.0 });
             assert_eq!((chosen.single, chosen.transients), (Some(slow), 54), "slow candidate {slow}");
+        }
+    }
+
+    #[test]
+    fn delays_within_the_resolution_count_as_ties() {
+        // At 100 ps the timestep check resolves 0.5 ps. Two side states that take turns
+        // at being slower by 0.49 ps are one side state, the one with the larger sum;
+        // by 0.51 ps they are not, and every point takes its own slowest.
+        let probes = probe_points((7, 7));
+        for (gap, single) in [(0.49, true), (0.51, false)] {
+            for first in [0, 1] {
+                let probes = probes.clone();
+                let delays = move |candidate: usize, i: usize, j: usize| {
+                    let ahead = if probes.iter().position(|&p| p == (i, j)).is_some_and(|k| k % 2 == 0) { first } else { 1 - first };
+                    // the middle point is probe 4, so the leader of the even probes wins the sum
+                    if candidate == ahead { 100.0 + gap } else { 100.0 }
+                };
+                let (chosen, _) = run(2, (7, 7), &delays);
+                let case = format!("gap {gap} ps, first leader {first}");
+                if single {
+                    assert_eq!(chosen.single, Some(first), "{case}");
+                } else {
+                    assert_eq!(chosen.single, None, "{case}");
+                }
+            }
         }
     }
 

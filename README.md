@@ -51,6 +51,41 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 The comparison's per-kit median is 19.3% over 4536 written reference states on sky130 and 3.0% over 1420 on sg13g2. Both sky130 corners that the comparison writes then miss the design check (chapter 5.4), so the run writes no sky130 library, and every sg13g2 corner is written. A worker failed where an op still stepped after its started run or its re-solve missed the floor, where a stored value's move was stepped over or its settle took longer than a tenth of its hold, or where the method does not take the cell (an extra supply such as KAPWR, LOWLVPWR or VPWRIN, a flip-flop whose next state reads its own output, a tie cell with no input), and each reason is left in the cell's `failed.txt`. CI keeps the default list.
 
+### 2.2 Timing cost
+
+The cost of the timing worker was measured by running `foldleak time` once on every default combinational and three-state cell of both kits at its timing corner (sky130 tt_025C_1v80, sg13g2 typ_1p20V_25C), one process per cell, five at a time on cores 2 and 4 to 7, with the build of commit a9a2dc7 and an empty timing cache. sky130 cells are timed there although sky130 writes no library, because the worker does not need the verdict when it is run by hand. The figures are listed below. The kit's grid is the transients that choose the side states on the kit's index values, and the delay points are those of the written `cell_rise` and `cell_fall` tables after refinement.
+
+| Kit             | Cell    | Arcs | Left out | Kit's grid | Transients | Delay points | CPU (s) | ms each |
+|-----------------|---------|------|----------|------------|------------|--------------|---------|---------|
+| sky130_fd_sc_hd | nand4_1 |    4 |        0 |        392 |       2101 |         1029 |    35.3 |   16.8 |
+| sky130_fd_sc_hd | ebufn_2 |    2 |        1 |        245 |        465 |          226 |    18.3 |   39.3 |
+| sky130_fd_sc_hd | buf_8   |    1 |        0 |         98 |        717 |          321 |    70.2 |   97.9 |
+| sky130_fd_sc_hd | inv_1   |    1 |        0 |         98 |        904 |          436 |     5.6 |    6.2 |
+| sky130_fd_sc_hd | nand2_1 |    2 |        0 |        196 |       1372 |          667 |    12.8 |    9.3 |
+| sky130_fd_sc_hd | inv_2   |    1 |        0 |         98 |        855 |          413 |     8.5 |    9.9 |
+| sky130_fd_sc_hd | inv_4   |    1 |        0 |         98 |        975 |          472 |    15.7 |   16.1 |
+| sky130_fd_sc_hd | buf_1   |    1 |        0 |         98 |        253 |          127 |     4.0 |   16.0 |
+| sky130_fd_sc_hd | buf_2   |    1 |        0 |         98 |        290 |          144 |     6.2 |   21.2 |
+| sky130_fd_sc_hd | buf_4   |    1 |        0 |         98 |        294 |          144 |     9.6 |   32.6 |
+| sky130_fd_sc_hd | nor2_1  |    2 |        0 |        196 |       1245 |          600 |    10.5 |    8.4 |
+| sky130_fd_sc_hd | and2_1  |    2 |        0 |        196 |        544 |          270 |    12.6 |   23.1 |
+| sky130_fd_sc_hd | or2_1   |    2 |        0 |        196 |        487 |          247 |    10.1 |   20.7 |
+| sg13g2_stdcell  | nand4_1 |    4 |        0 |        392 |       2601 |         1183 |    87.9 |   33.8 |
+| sg13g2_stdcell  | ebufn_2 |    2 |        1 |        196 |        959 |          290 |    35.5 |   37.0 |
+| sg13g2_stdcell  | buf_8   |    1 |        0 |         98 |        518 |          240 |    11.6 |   22.5 |
+| sg13g2_stdcell  | inv_1   |    1 |        0 |         98 |       1118 |          483 |     9.4 |    8.4 |
+| sg13g2_stdcell  | nand2_1 |    2 |        0 |        196 |       1617 |          716 |    25.9 |   16.0 |
+| sg13g2_stdcell  | inv_2   |    1 |        0 |         98 |       1046 |          452 |     9.7 |    9.3 |
+| sg13g2_stdcell  | inv_4   |    0 |        1 |          0 |        556 |            0 |     5.3 |    9.5 |
+| sg13g2_stdcell  | buf_1   |    1 |        0 |         98 |        423 |          198 |     9.0 |   21.2 |
+| sg13g2_stdcell  | buf_2   |    1 |        0 |         98 |        500 |          230 |    10.7 |   21.5 |
+| sg13g2_stdcell  | buf_4   |    1 |        0 |         98 |        497 |          230 |    10.7 |   21.6 |
+| sg13g2_stdcell  | nor2_1  |    2 |        0 |        196 |       1415 |          627 |    24.0 |   16.9 |
+| sg13g2_stdcell  | and2_1  |    2 |        0 |        196 |        998 |          458 |    32.4 |   32.4 |
+| sg13g2_stdcell  | or2_1   |    2 |        0 |        196 |        883 |          409 |    29.8 |   33.7 |
+
+mux4_1 is left out of the table. Its select arcs have up to 16 side states a point on sg13g2 (four conditional arcs and a non-unate default per select pin), and where no side state is the slowest at all five probe points each refined point simulates all of them. A run of an earlier build at sg13g2 typ_1p20V_25C had taken 26 minutes of CPU when it was stopped, and a sky130 run met "timestep too small" on its A1 arc, which was left out. Refinement adds 4 to 11 times the kit's grid in transients. The sg13g2 inv_4 arc and the ebufn_2 enable (sg13g2) and disable (sky130) arcs miss their own bilinear check after four passes and are left out (doc/design_review.rst, section 16).
+
 ## 3. Repository
 
 The source is laid out as listed below. No file under `src/worker/` imports `src/check/` or `src/study/`.
