@@ -703,5 +703,10 @@ Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the re
      - medium
      - The arc is left out of typ_1p20V_25C and stands on the pending list with its figure.
      - ``foldleak timing-lib`` against ``signoff/pending``.
+   * - C8
+     - mux4_1's select arcs carry up to 16 side states a table edge, many of them differing only in the data inputs of the unselected half. Their delays differ below the simulation's resolution, so no one of them was the slowest at all five probe points, and every refined point simulated all of them: a run at sg13g2 typ_1p20V_25C had taken 26 minutes of CPU when it was stopped.
+     - medium
+     - A delay within the timestep check's resolution of the slowest (0.5 % or 0.2 ps) counts as a tie at a probe point, and of the side states that are slowest at all five in that sense the one with the largest sum is taken.
+     - ``timing::sides`` test ``delays_within_the_resolution_count_as_ties`` (0.49 ps and 0.51 ps at 100 ps, both orders).
 
 The reviewer found sound the timestep rule at the smallest loads (within 0.32 % of a 0.1 ps reference on inv_1, buf_8 and nand4_1), the middle-point check (0.003 % to 0.08 %), abstol 1e-15 (no "timestep too small" in about 210 sky130 transients, and nand4_1's all-low leakage 55.4 fW at 1e-18, 1e-15 and 1e-12) and the enable switch (sky130 ebufn_2 58.4 ps against the kit's 58.7 ps). Its per-process probe puts the per-point method about 5 times slower than the session on sg13g2 and over 35 times on sky130. It did not check the slow and fast corners, mux4_1's side states, the storage and clock-gate arcs or the Liberty writer.

@@ -28,7 +28,7 @@ The middle point of every table is solved again with half the largest timestep a
 
 ## 9.4 Side states
 
-Every side state of an arc and output edge is simulated at the table's four corner points and its middle point. Where one is the slowest at all five, it is used for the whole table, and ties go to the earlier one. Otherwise every side state is simulated at every point, and each point takes the slowest. The transition tables hold the transition of the side state that gives the delay.
+Every side state of an arc and output edge is simulated at the table's four corner points and its middle point. Where one is the slowest at all five, it is used for the whole table. A delay within the timestep check's resolution of the slowest (0.5 % or 0.2 ps) counts as a tie, because the simulation cannot order such side states (review C8), and of several side states that are slowest at all five in that sense the one with the largest sum over the five is taken, the earlier one of equal sums. Otherwise every side state is simulated at every point, and each point takes the slowest. The transition tables hold the transition of the side state that gives the delay.
 
 ## 9.5 Grids
 
