@@ -166,7 +166,12 @@ build/lib/$(1)/timing_$(TIMING).mk: $(FOLDLEAK) $(call written_of,$(1)) kits/$(1
 build/run/$(1)/%/timing.json: $(FOLDLEAK) $(call written_of,$(1)) kits/$(1)/timing.sp
 	$$(LAUNCH) $(FOLDLEAK) time --kit $(1) --corner $$(firstword $$(subst /, ,$$*)) --cell $$(lastword $$(subst /, ,$$*))
 
-build/lib/$(1)/timed.txt: $(FOLDLEAK) $$(TIMINGS_$(1)) FORCE
+# The scope file is rewritten only when TIMING changes, as a corner stamp is.
+build/lib/$(1)/timing_scope.txt: FORCE
+	@mkdir -p $$(@D)
+	@echo $(TIMING) | cmp -s - $$@ || echo $(TIMING) > $$@
+
+build/lib/$(1)/timed.txt: $(FOLDLEAK) $$(TIMINGS_$(1)) $(call written_of,$(1)) build/lib/$(1)/timing_scope.txt signoff/pending
 	$(FOLDLEAK) timing-lib --kit $(1) --scope $(TIMING)
 endef
 
