@@ -39,6 +39,20 @@ pub struct Thresholds {
     pub slew_derate:         f64,
 }
 
+/// The thresholds of both kits' headers, for tests.
+#[cfg(test)]
+pub(crate) const TEST_THRESHOLDS: Thresholds = Thresholds {
+    input_rise_pct:      50.0,
+    input_fall_pct:      50.0,
+    output_rise_pct:     50.0,
+    output_fall_pct:     50.0,
+    slew_lower_rise_pct: 20.0,
+    slew_lower_fall_pct: 20.0,
+    slew_upper_rise_pct: 80.0,
+    slew_upper_fall_pct: 80.0,
+    slew_derate:         1.0,
+};
+
 /// One `timing()` group of an output pin.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct Arc {

@@ -13,7 +13,7 @@ use crate::kit::models::section_lines;
 use crate::liberty::read::{self as reader, Cell as KitCell, Library};
 use crate::spice::session::Session;
 use crate::worker::cache::{build_identity, include_closure, loaded_library, write_atomic, Cache, KeyBuilder};
-use crate::worker::template::fill;
+use crate::worker::template::{fill, fresh_run, write_deck};
 
 use super::arcs::{derive, Arc, Candidate, Kind, KitArc, Output};
 use super::grid::refine;
@@ -756,22 +756,12 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let job = prepare(root, kit_name, corner_name, cell)?;
     let short = full_short(&job.kit, &job.cell);
     let output = timing_path(root, &job.kit.name, &job.corner.name, &short);
-    if output.exists() {
-        fs::remove_file(&output).map_err(io(&output))?;
-    }
-    if job.run_dir.exists() {
-        fs::remove_dir_all(&job.run_dir).map_err(io(&job.run_dir))?;
-    }
-    fs::create_dir_all(&job.run_dir).map_err(io(&job.run_dir))?;
+    fresh_run(&job.run_dir, &output)?;
 
     // rendered deck and netlist
-    let template_path = job.kit.dir.join("timing.sp");
-    let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
-    let deck = render_deck(&job, &template)?;
-    let deck_path = job.run_dir.join("timing.sp");
     let subckt = job.kit.subckt(&job.cell)?;
-    fs::write(job.run_dir.join("cell.sp"), &subckt.text).map_err(io(job.run_dir.join("cell.sp")))?;
-    fs::write(&deck_path, &deck).map_err(io(&deck_path))?;
+    let (deck, deck_path) =
+        write_deck(&job.run_dir, &job.kit.dir.join("timing.sp"), |template| render_deck(&job, template), &subckt.text)?;
     let spiceinit = job.kit.spiceinit_text()?;
 
     // session
@@ -959,17 +949,7 @@ mod tests {
         (arc, candidate)
     }
 
-    const THRESHOLDS: Thresholds = Thresholds {
-        input_rise_pct:      50.0,
-        input_fall_pct:      50.0,
-        output_rise_pct:     50.0,
-        output_fall_pct:     50.0,
-        slew_lower_rise_pct: 20.0,
-        slew_lower_fall_pct: 20.0,
-        slew_upper_rise_pct: 80.0,
-        slew_upper_fall_pct: 80.0,
-        slew_derate:         1.0,
-    };
+    const THRESHOLDS: Thresholds = crate::timing::tables::TEST_THRESHOLDS;
 
     #[test]
     fn a_point_that_never_settles_fails_with_its_arc_and_point() {

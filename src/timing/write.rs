@@ -169,17 +169,7 @@ mod tests {
             cell:       "nokit_inv_1".into(),
             ngspice:    "ngspice-45".into(),
             options:    String::new(),
-            thresholds: Thresholds {
-                input_rise_pct:      50.0,
-                input_fall_pct:      50.0,
-                output_rise_pct:     50.0,
-                output_fall_pct:     50.0,
-                slew_lower_rise_pct: 20.0,
-                slew_lower_fall_pct: 20.0,
-                slew_upper_rise_pct: 80.0,
-                slew_upper_fall_pct: 80.0,
-                slew_derate:         1.0,
-            },
+            thresholds: crate::timing::tables::TEST_THRESHOLDS,
             left_out:   Vec::new(),
             arcs:       vec![Arc {
                 pin:          "Y".into(),

@@ -22,7 +22,7 @@ use crate::worker::start::{expose, Start};
 use crate::worker::storage::{
     hold_start, landed, readback_agrees, settle_agrees, settled, waveform, Levels, Plan, EDGE_S, METHOD, TMAX_S, TSTEP_S,
 };
-use crate::worker::template::fill;
+use crate::worker::template::{fill, fresh_run, write_deck};
 use crate::worker::tristate::{self, Drive, Output};
 
 // ---- solver settings ----
@@ -503,21 +503,11 @@ pub fn run_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, meth
     let fragment = root.join("build/lib").join(&job.kit.name).join(&job.corner.name).join(format!("{cell}.lib"));
 
     // a failed run leaves no fragment behind
-    if fragment.exists() {
-        fs::remove_file(&fragment).map_err(io(&fragment))?;
-    }
-    if job.run_dir.exists() {
-        fs::remove_dir_all(&job.run_dir).map_err(io(&job.run_dir))?;
-    }
-    fs::create_dir_all(&job.run_dir).map_err(io(&job.run_dir))?;
+    fresh_run(&job.run_dir, &fragment)?;
 
     // rendered deck and netlist
-    let template_path = job.kit.dir.join("leakage.sp");
-    let template = fs::read_to_string(&template_path).map_err(io(&template_path))?;
-    let deck = render_deck(&job, &template)?;
-    let deck_path = job.run_dir.join("leakage.sp");
-    fs::write(job.run_dir.join("cell.sp"), cell_netlist(&job)?).map_err(io(job.run_dir.join("cell.sp")))?;
-    fs::write(&deck_path, &deck).map_err(io(&deck_path))?;
+    let (deck, deck_path) =
+        write_deck(&job.run_dir, &job.kit.dir.join("leakage.sp"), |template| render_deck(&job, template), &cell_netlist(&job)?)?;
     let spiceinit = job.kit.spiceinit_text()?;
 
     // session, started in the run folder
