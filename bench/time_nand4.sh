@@ -6,16 +6,18 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-kit=sg13g2_stdcell
-corner=typ_1p20V_25C
+# KIT and CORNER choose another kit's nand4_1
+kit=${KIT:-sg13g2_stdcell}
+corner=${CORNER:-typ_1p20V_25C}
 cell=nand4_1
 foldleak=$root/target/release/foldleak
-work=$root/build/bench/time_nand4
+work=$root/build/bench/time_nand4_${KIT:-sg13g2_stdcell}
 
 # STRIDE=n times every n-th point of the per-point method and scales by count
 stride=${STRIDE:-1}
 
-export OMP_NUM_THREADS=1 TMPDIR=${TMPDIR:-/tmp} PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
+pdk=$(sed -n 's/^PDK *= *"\(.*\)"/\1/p' "$root/kits/$kit/kit.toml")
+export OMP_NUM_THREADS=1 TMPDIR=${TMPDIR:-/tmp} PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=$pdk
 
 for tool in ngspice jq awk taskset; do
   if ! command -v "$tool" > /dev/null; then
@@ -251,7 +253,7 @@ agreement=$(awk -F '\t' '
 commit=$(git -C "$root" rev-parse --short HEAD 2>/dev/null || echo unknown)
 {
   echo "run: $(date -u '+%Y-%m-%d %H:%M UTC'), commit $commit, $(ngspice -v 2>/dev/null | sed -n 's/.*\(ngspice-[0-9.]*\).*/\1/p' | head -1), core $core"
-  echo "cell: sg13g2_$cell at $corner, $points table points in $(jq '[.arcs[].tables[] | select(.name | startswith("cell_"))] | length' "$timing") delay tables"
+  echo "cell: $(jq -r '.cell' "$timing") at $corner, $points table points in $(jq '[.arcs[].tables[] | select(.name | startswith("cell_"))] | length' "$timing") delay tables"
   if [ "$stride" -gt 1 ]; then
     echo "per point: every ${stride}th point timed ($sampled of $points), wall and CPU scaled by $points/$sampled"
   fi

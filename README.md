@@ -84,6 +84,8 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 | sg13g2_stdcell  | and2_1  |    2 |        0 |        196 |        998 |          458 |    32.4 |   32.4 |
 | sg13g2_stdcell  | or2_1   |    2 |        0 |        196 |        883 |          409 |    29.8 |   33.7 |
 
+`bench/time_nand4.sh` times the worker on nand4_1 against one `ngspice -b` process per final table point, with the models loaded each time (bench/README.md). On sg13g2 typ_1p20V_25C the worker was 2.0 times as fast, short of the target of 20, because sg13g2's models load in about 0.1 s a process. On sky130 tt_025C_1v80 it was 102 times as fast, where a process spends 3.5 s loading the models.
+
 mux4_1 is left out of the table. Its select arcs have up to 16 side states a point on sg13g2 (four conditional arcs and a non-unate default per select pin), and where no side state is the slowest at all five probe points each refined point simulates all of them. A run of an earlier build at sg13g2 typ_1p20V_25C had taken 26 minutes of CPU when it was stopped, and a sky130 run met "timestep too small" on its A1 arc, which was left out. Refinement adds 4 to 11 times the kit's grid in transients. The sg13g2 inv_4 arc and the ebufn_2 enable (sg13g2) and disable (sky130) arcs miss their own bilinear check after four passes and are left out (doc/design_review.rst, section 16).
 
 ## 3. Repository
