@@ -58,6 +58,7 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 | Kit             | Cell    | Arcs | Left out | Kit's grid | Transients | Delay points | CPU (s) | ms each |
 |-----------------|---------|------|----------|------------|------------|--------------|---------|---------|
 | sky130_fd_sc_hd | nand4_1 |    4 |        0 |        392 |       2101 |         1029 |    35.3 |   16.8 |
+| sky130_fd_sc_hd | mux4_1  |    8 |        0 |       1344 |       2211 |           879 |   265.1 |  119.9 |
 | sky130_fd_sc_hd | ebufn_2 |    2 |        1 |        245 |        465 |          226 |    18.3 |   39.3 |
 | sky130_fd_sc_hd | buf_8   |    1 |        0 |         98 |        717 |          321 |    70.2 |   97.9 |
 | sky130_fd_sc_hd | inv_1   |    1 |        0 |         98 |        904 |          436 |     5.6 |    6.2 |
@@ -86,7 +87,7 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 
 `bench/time_nand4.sh` times the worker on nand4_1 against one `ngspice -b` process per final table point, with the models loaded each time (bench/README.md). On sg13g2 typ_1p20V_25C the worker was 2.0 times as fast, short of the target of 20, because sg13g2's models load in about 0.1 s a process. On sky130 tt_025C_1v80 it was 102 times as fast, where a process spends 3.5 s loading the models.
 
-mux4_1 is left out of the table. Its select arcs have up to 16 side states a point on sg13g2 (four conditional arcs and a non-unate default per select pin), and where no side state is the slowest at all five probe points each refined point simulates all of them. A run of an earlier build at sg13g2 typ_1p20V_25C had taken 26 minutes of CPU when it was stopped, and a sky130 run met "timestep too small" on its A1 arc, which was left out. Refinement adds 4 to 11 times the kit's grid in transients. The sg13g2 inv_4 arc and the ebufn_2 enable (sg13g2) and disable (sky130) arcs miss their own bilinear check after four passes and are left out (doc/design_review.rst, section 16).
+sky130 mux4_1 was run the same way with the build of commit df9f9ae, in which a delay within the timestep check's resolution of the slowest counts as a tie (chapter 9.4), and its select arcs then took one side state a table. sg13g2 mux4_1 is left out of the table. Its select arcs have up to 16 side states a table edge (four conditional arcs and a non-unate default per select pin), and a run of that build at typ_1p20V_25C had taken more than 15 minutes of CPU without finishing when the table was written. Refinement adds 4 to 11 times the kit's grid in transients. The sg13g2 inv_4 arc and the ebufn_2 enable (sg13g2) and disable (sky130) arcs miss their own bilinear check after four passes and are left out (doc/design_review.rst, section 16).
 
 ## 3. Repository
 
