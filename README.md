@@ -85,6 +85,23 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 | sg13g2_stdcell  | and2_1  |    2 |        0 |        196 |        998 |          458 |    32.4 |   32.4 |
 | sg13g2_stdcell  | or2_1   |    2 |        0 |        196 |        883 |          409 |    29.8 |   33.7 |
 
+Every combinational and three-state cell that sg13g2 typ_1p20V_25C writes was also timed in a copy of the tree whose `kit.toml` `[timing]` listed them all, with the build of commit 488781e, and the library was judged by `signoff run signoff/sg13g2_stdcell.toml --only liberty,arcs,reference`. Liberty (312 items), arcs (663 items) and reference passed. The reference check's median over the corner is 3.64 % against the kit's tables (10794 entries). The errors of each cell are listed below: the median against the kit's tables of that corner, from signoff's `reference.typ_1p20V_25C.csv`, and the largest of signoff's arcs items against ngspice. mux4_1 was not timed, and inv_4's only arc is left out (section 2.2 above).
+
+| Cell    | Entries | Median against the kit (%) | Largest against ngspice (%) |
+|---------|---------|----------------------------|-----------------------------|
+| nand4_1 |    2366 |   3.71 |   1.63 |
+| ebufn_2 |     342 |   2.18 |   1.09 |
+| buf_8   |     480 |   6.08 |   0.51 |
+| inv_1   |     966 |   5.63 |   1.31 |
+| nand2_1 |    1432 |   4.86 |   0.55 |
+| inv_2   |     904 |   6.11 |   1.67 |
+| buf_1   |     396 |   1.65 |   0.70 |
+| buf_2   |     460 |   3.15 |   0.59 |
+| buf_4   |     460 |   5.51 |   2.07 |
+| nor2_1  |    1254 |   4.75 |   1.50 |
+| and2_1  |     916 |   1.68 |   0.59 |
+| or2_1   |     818 |   1.54 |   0.76 |
+
 `bench/time_nand4.sh` times the worker on nand4_1 against one `ngspice -b` process per final table point, with the models loaded each time (bench/README.md). On sg13g2 typ_1p20V_25C the worker was 2.0 times as fast, short of the target of 20, because sg13g2's models load in about 0.1 s a process. On sky130 tt_025C_1v80 it was 102 times as fast, where a process spends 3.5 s loading the models.
 
 sky130 mux4_1 was run the same way with the build of commit df9f9ae, in which a delay within the timestep check's resolution of the slowest counts as a tie (chapter 9.4), and its select arcs then took one side state a table. sg13g2 mux4_1 is left out of the table. Its select arcs have up to 16 side states a table edge (four conditional arcs and a non-unate default per select pin), and a run of that build at typ_1p20V_25C had taken more than 15 minutes of CPU without finishing when the table was written. Refinement adds 4 to 11 times the kit's grid in transients. The sg13g2 inv_4 arc and the ebufn_2 enable (sg13g2) and disable (sky130) arcs miss their own bilinear check after four passes and are left out (doc/design_review.rst, section 16).
