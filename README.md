@@ -85,7 +85,7 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 | sg13g2_stdcell  | and2_1  |    2 |        0 |        196 |        998 |          458 |    32.4 |   32.4 |
 | sg13g2_stdcell  | or2_1   |    2 |        0 |        196 |        883 |          409 |    29.8 |   33.7 |
 
-Every combinational and three-state cell that sg13g2 typ_1p20V_25C writes was also timed in a copy of the tree whose `kit.toml` `[timing]` listed them all, with the build of commit 488781e, and the library was judged by `signoff run signoff/sg13g2_stdcell.toml --only liberty,arcs,reference`. Liberty (312 items), arcs (663 items) and reference passed. The reference check's median over the corner is 3.64 % against the kit's tables (10794 entries). The errors of each cell are listed below: the median against the kit's tables of that corner, from signoff's `reference.typ_1p20V_25C.csv`, and the largest of signoff's arcs items against ngspice. mux4_1 was not timed, and inv_4's only arc is left out (section 2.2 above).
+Every combinational and three-state cell that sg13g2 typ_1p20V_25C writes was also timed in a copy of the tree whose `kit.toml` `[timing]` listed them all, with the build of commit 488781e, and the library was judged by `signoff run signoff/sg13g2_stdcell.toml --only liberty,arcs,reference`. Liberty (312 items), arcs (663 items) and reference passed. The reference check's median over the corner is 3.64 % against the kit's tables (10794 entries). The errors of each cell are listed below: the median against the kit's tables of that corner, from signoff's `reference.typ_1p20V_25C.csv`, and the largest of signoff's arcs items against ngspice. mux4_1 was not timed, and inv_4's only arc is left out (the table above).
 
 | Cell    | Entries | Median against the kit (%) | Largest against ngspice (%) |
 |---------|---------|----------------------------|-----------------------------|
