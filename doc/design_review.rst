@@ -708,5 +708,10 @@ Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the re
      - medium
      - A delay within the timestep check's resolution of the slowest (0.5 % or 0.2 ps) counts as a tie at a probe point, and of the side states that are slowest at all five in that sense the one with the largest sum is taken.
      - ``timing::sides`` test ``delays_within_the_resolution_count_as_ties`` (0.49 ps and 0.51 ps at 100 ps, both orders).
+   * - C9
+     - Refined tables written under the kit's 7 by 7 template stopped ABC in the mapping check (``Scl_LibertyScanTable``: the table's index_1 has another count of values than its template's), and templates without index values crashed it.
+     - high
+     - A refined table is written under a template of its own shape, named after the kit's with the shape added, holding its own index values.
+     - ``timing::write`` test ``a_table_of_another_shape_gets_a_template_of_its_own``; ``make mapping`` at sg13g2 typ_1p20V_25C.
 
 The reviewer found sound the timestep rule at the smallest loads (within 0.32 % of a 0.1 ps reference on inv_1, buf_8 and nand4_1), the middle-point check (0.003 % to 0.08 %), abstol 1e-15 (no "timestep too small" in about 210 sky130 transients, and nand4_1's all-low leakage 55.4 fW at 1e-18, 1e-15 and 1e-12) and the enable switch (sky130 ebufn_2 58.4 ps against the kit's 58.7 ps). Its per-process probe puts the per-point method about 5 times slower than the session on sg13g2 and over 35 times on sky130. It did not check the slow and fast corners, mux4_1's side states, the storage and clock-gate arcs or the Liberty writer.

@@ -13,9 +13,9 @@ use crate::liberty::read::{self as reader, Library};
 use crate::liberty::write::{self, Units};
 use crate::worker::cache::write_atomic;
 
-use super::tables::CellTiming;
+use super::tables::{Arc, CellTiming};
 use super::worker::timing_path;
-use super::write::{insert, pin_text, template, thresholds};
+use super::write::{insert, pin_text, template, templates_of, thresholds};
 
 /// Which written cells get timing: every one, or the sample of kit.toml's [timing].
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -132,15 +132,9 @@ pub fn merge(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<
                 return Err(Error::Check(format!("{cell} at {} was timed with thresholds {:?}", corner.name, other.thresholds)));
             }
             text.push_str(&thresholds(&first.thresholds));
-            let names: BTreeSet<&str> =
-                timings.iter().flat_map(|(_, timing)| timing.arcs.iter().filter_map(|arc| arc.template.as_deref())).collect();
-            for name in names {
-                let found = library
-                    .templates
-                    .iter()
-                    .find(|candidate| candidate.name == name)
-                    .ok_or_else(|| Error::Kit(format!("{} has no template {name}", kit.liberty.display())))?;
-                text.push_str(&template(found));
+            let arcs: Vec<&Arc> = timings.iter().flat_map(|(_, timing)| timing.arcs.iter()).collect();
+            for declared in templates_of(&arcs, &library.templates, &units)? {
+                text.push_str(&template(&declared));
             }
         }
 
@@ -159,7 +153,7 @@ pub fn merge(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<
                 }
                 let pins: BTreeSet<&str> = timing.arcs.iter().map(|arc| arc.pin.as_str()).collect();
                 for pin in pins {
-                    fragment = insert(&fragment, pin, &pin_text(timing, pin, &units)?)
+                    fragment = insert(&fragment, pin, &pin_text(timing, pin, &units, &library.templates)?)
                         .map_err(|e| Error::Check(format!("{}: {e}", path.display())))?;
                 }
                 listed.push_str(&format!("{} {cell}\n", corner.name));

@@ -51,12 +51,56 @@ pub fn template(template: &Template) -> String {
     }
     for (index, values) in [&template.index_1, &template.index_2, &template.index_3].iter().enumerate() {
         if !values.is_empty() {
-            let text: Vec<String> = values.iter().map(|value| format!("{value}")).collect();
+            let text: Vec<String> = values.iter().map(|value| number(*value)).collect();
             let _ = writeln!(out, "    index_{} (\"{}\");", index + 1, text.join(", "));
         }
     }
     let _ = writeln!(out, "  }}");
     out
+}
+
+/// The template that a table is written under. ABC's Liberty reader requires a
+/// table's index to have as many values as its template's, so a refined table
+/// gets a template of its own shape, named after the kit's with the shape added,
+/// and its own index values as the default.
+pub fn table_template(kit: &Template, table: &Table, units: &Units) -> Template {
+    let (rows, columns) = (table.index_1_s.len(), table.index_2_f.len());
+    if kit.index_1.len() == rows && kit.index_2.len() == columns {
+        return kit.clone();
+    }
+    Template {
+        kind:      kit.kind.clone(),
+        name:      format!("{}__{rows}x{columns}", kit.name),
+        variables: kit.variables.clone(),
+        index_1:   table.index_1_s.iter().map(|value| value / units.time.1).collect(),
+        index_2:   table.index_2_f.iter().map(|value| value / units.capacitance.1).collect(),
+        index_3:   Vec::new(),
+    }
+}
+
+/// Every template that the tables of these arcs are written under, each once.
+pub fn templates_of(arcs: &[&Arc], kit: &[Template], units: &Units) -> Result<Vec<Template>> {
+    let mut found: Vec<Template> = Vec::new();
+    for arc in arcs {
+        let own = kit_template(arc, kit)?;
+        for written in &arc.tables {
+            let template = table_template(own, written, units);
+            if !found.iter().any(|kept| kept.name == template.name) {
+                found.push(template);
+            }
+        }
+    }
+    Ok(found)
+}
+
+fn kit_template<'a>(arc: &Arc, kit: &'a [Template]) -> Result<&'a Template> {
+    let name = arc
+        .template
+        .as_deref()
+        .ok_or_else(|| Error::Check(format!("arc {} to {} has no template name", arc.related_pin, arc.pin)))?;
+    kit.iter()
+        .find(|template| template.kind == "lu_table_template" && template.name == name)
+        .ok_or_else(|| Error::Kit(format!("the kit's Liberty has no lu_table_template {name}")))
 }
 
 // ---- timing groups ----
@@ -88,11 +132,8 @@ fn table(out: &mut String, table: &Table, template: &str, units: &Units) -> Resu
     Ok(())
 }
 
-fn timing_group(out: &mut String, arc: &Arc, units: &Units) -> Result<()> {
-    let template = arc
-        .template
-        .as_deref()
-        .ok_or_else(|| Error::Check(format!("arc {} to {} has no template name", arc.related_pin, arc.pin)))?;
+fn timing_group(out: &mut String, arc: &Arc, units: &Units, templates: &[Template]) -> Result<()> {
+    let own = kit_template(arc, templates)?;
     let _ = writeln!(out, "      timing () {{");
     let _ = writeln!(out, "        related_pin : \"{}\";", arc.related_pin);
     let _ = writeln!(out, "        timing_sense : {};", arc.timing_sense);
@@ -102,21 +143,21 @@ fn timing_group(out: &mut String, arc: &Arc, units: &Units) -> Result<()> {
         let _ = writeln!(out, "        sdf_cond : \"{when}\";");
     }
     for written in &arc.tables {
-        table(out, written, template, units)?;
+        table(out, written, &table_template(own, written, units).name, units)?;
     }
     let _ = writeln!(out, "      }}");
     Ok(())
 }
 
 /// Limits and timing groups of one output pin, indented to sit inside its pin group.
-pub fn pin_text(timing: &CellTiming, pin: &str, units: &Units) -> Result<String> {
+pub fn pin_text(timing: &CellTiming, pin: &str, units: &Units, templates: &[Template]) -> Result<String> {
     let mut out = String::new();
     if let Some(limits) = timing.outputs.iter().find(|limits| limits.pin == pin) {
         let _ = writeln!(out, "      max_capacitance : {};", number(limits.max_capacitance_f / units.capacitance.1));
         let _ = writeln!(out, "      max_transition : {};", number(limits.max_transition_s / units.time.1));
     }
     for arc in timing.arcs.iter().filter(|arc| arc.pin == pin) {
-        timing_group(&mut out, arc, units)?;
+        timing_group(&mut out, arc, units, templates)?;
     }
     Ok(out)
 }
@@ -186,9 +227,20 @@ mod tests {
         }
     }
 
+    fn kit_templates() -> Vec<Template> {
+        vec![Template {
+            kind:      "lu_table_template".into(),
+            name:      "delay_7x7".into(),
+            variables: vec!["input_net_transition".into(), "total_output_net_capacitance".into()],
+            index_1:   vec![0.01, 0.1],
+            index_2:   vec![0.001, 0.005, 0.02],
+            index_3:   Vec::new(),
+        }]
+    }
+
     #[test]
     fn tables_are_written_in_the_library_units_row_by_slew() {
-        let text = pin_text(&timing(), "Y", &units()).unwrap();
+        let text = pin_text(&timing(), "Y", &units(), &kit_templates()).unwrap();
         assert!(text.contains("max_capacitance : 2.000000e-2;"), "text:\n{text}");
         assert!(text.contains("index_1 (\"1.000000e-2, 1.000000e-1\");"), "text:\n{text}");
         assert!(text.contains("index_2 (\"1.000000e-3, 5.000000e-3, 2.000000e-2\");"), "text:\n{text}");
@@ -201,7 +253,30 @@ mod tests {
     fn a_table_of_the_wrong_shape_fails() {
         let mut timing = timing();
         timing.arcs[0].tables[0].values_s.pop();
-        assert!(pin_text(&timing, "Y", &units()).is_err(), "a short table was written");
+        assert!(pin_text(&timing, "Y", &units(), &kit_templates()).is_err(), "a short table was written");
+    }
+
+    #[test]
+    fn a_table_of_another_shape_gets_a_template_of_its_own() {
+        let mut timing = timing();
+        let same = templates_of(&timing.arcs.iter().collect::<Vec<_>>(), &kit_templates(), &units()).unwrap();
+        assert_eq!(same.iter().map(|t| t.name.as_str()).collect::<Vec<_>>(), ["delay_7x7"]);
+
+        // a third slew row: 3 by 3 under a template of that shape, with the table's index
+        for table in &mut timing.arcs[0].tables {
+            table.index_1_s.push(1e-9);
+            table.values_s.push(vec![1e-10, 2e-10, 3e-10]);
+        }
+        let shaped = templates_of(&timing.arcs.iter().collect::<Vec<_>>(), &kit_templates(), &units()).unwrap();
+        assert_eq!(shaped.len(), 1, "templates {shaped:?}");
+        assert_eq!(shaped[0].name, "delay_7x7__3x3");
+        assert_eq!(shaped[0].index_1.len(), 3, "index_1 {:?}", shaped[0].index_1);
+        assert!((shaped[0].index_1[2] - 1.0).abs() < 1e-12, "index_1 {:?} in ns", shaped[0].index_1);
+        let text = pin_text(&timing, "Y", &units(), &kit_templates()).unwrap();
+        assert!(text.contains("cell_rise (delay_7x7__3x3)"), "text:\n{text}");
+
+        let missing = pin_text(&timing, "Y", &units(), &[]).unwrap_err().to_string();
+        assert!(missing.contains("delay_7x7"), "message: {missing}");
     }
 
     #[test]

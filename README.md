@@ -33,7 +33,7 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make CELLS='dfrtp_1 a21oi_1'` characterises any cells of the kits' Liberty, with the mapping candidates, at every corner, and `make CELLS=all` every cell of both kits. Such a run is judged and written like the default one, and is never signed off (chapter 4.2).
 
-`.ci/run` installs what the project uses, builds foldleak and runs `make leakage`, `make TIMING=sample` and `make TIMING=sample test` on a clean clone. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
+`.ci/run` installs what the project uses, builds foldleak and runs `make leakage`, `make TIMING=sample` and `make TIMING=sample test` on a clean clone. Its timing stage took 86 s of wall time and 124 s of CPU on 2 cores (`taskset -c 0,1`) in the clean-clone run of commit 1267d70. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
 
 ### 2.1 Whole library
 

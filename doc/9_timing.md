@@ -32,7 +32,7 @@ Every side state of an arc and output edge is simulated at the table's four corn
 
 ## 9.5 Grids
 
-Each table starts on the index values of the kit's table for the same cell, pin, arc and edge, from the kit's Liberty of the corner where the kit ships it and from its nominal Liberty elsewhere. Every grid cell's centre is simulated and set against the bilinear value of the table. A miss is more than 2.5 % or 1 ps, whichever is larger. A missing cell then simulates the midpoints of its two edges, and the axis whose edge misses is split at the cell's midpoint, both axes where neither edge misses. This is repeated up to four times (review C1). An arc whose table still misses, or whose point fails, is left out of the library, and `foldleak timing-lib` fails until `signoff/pending` holds exactly the left-out arcs as `foldleak:timing:CELL/CORNER/ARC` rows with their figures. Each table writes its own `index_1` and `index_2` under the kit's template name, and each output gets `max_capacitance` and `max_transition` from the largest load and slew index of its tables.
+Each table starts on the index values of the kit's table for the same cell, pin, arc and edge, from the kit's Liberty of the corner where the kit ships it and from its nominal Liberty elsewhere. Every grid cell's centre is simulated and set against the bilinear value of the table. A miss is more than 2.5 % or 1 ps, whichever is larger. A missing cell then simulates the midpoints of its two edges, and the axis whose edge misses is split at the cell's midpoint, both axes where neither edge misses. This is repeated up to four times (review C1). An arc whose table still misses, or whose point fails, is left out of the library, and `foldleak timing-lib` fails until `signoff/pending` holds exactly the left-out arcs as `foldleak:timing:CELL/CORNER/ARC` rows with their figures. Each table writes its own `index_1` and `index_2`, and each output gets `max_capacitance` and `max_transition` from the largest load and slew index of its tables. A table of the kit's shape is written under the kit's template name, and a refined one under a template of its own shape, named after the kit's with the shape added (`TIMING_DELAY_7x7ds1__18x15`), because ABC's Liberty reader stops on a table whose index has another count of values than its template's (review C9).
 
 ## 9.6 Three-state arcs
 
