@@ -85,22 +85,22 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 | sg13g2_stdcell  | and2_1  |    2 |        0 |        196 |        998 |          458 |    32.4 |   32.4 |
 | sg13g2_stdcell  | or2_1   |    2 |        0 |        196 |        883 |          409 |    29.8 |   33.7 |
 
-Every combinational and three-state cell that sg13g2 typ_1p20V_25C writes was also timed in a copy of the tree whose `kit.toml` `[timing]` listed them all, with the build of commit 488781e, and the library was judged by `signoff run signoff/sg13g2_stdcell.toml --only liberty,arcs,reference`. Liberty (312 items), arcs (663 items) and reference passed. The reference check's median over the corner is 3.64 % against the kit's tables (10794 entries). The errors of each cell are listed below: the median against the kit's tables of that corner, from signoff's `reference.typ_1p20V_25C.csv`, and the largest of signoff's arcs items against ngspice. mux4_1 was not timed, and inv_4's only arc is left out (the table above).
+Every combinational and three-state cell that sg13g2 writes was also timed at its three reference corners, in copies of the tree whose `kit.toml` `[timing]` listed them all at one corner each, with the builds of commits 488781e (typ_1p20V_25C) and c42fe5c (slow_1p08V_125C, fast_1p32V_m40C), and each library was judged by `signoff run signoff/sg13g2_stdcell.toml --only liberty,arcs,reference`. Liberty and reference passed at all three corners, with a median error against the kit's tables of 3.64 %, 3.15 % and 4.03 % over 10794, 9288 and 12216 entries. Arcs passed at typ_1p20V_25C (663 items) and fast_1p32V_m40C (663), and at slow_1p08V_125C missed one item of 663: ebufn_2's enable rise_transition between grid points reads 170 ps against 179.3 ps in ngspice (-5.2 %, at 874 ps and 6.3 fF), so that cell is to be left out of that corner when `make` times it (`signoff/pending`). The errors of each cell are listed below as the median against the kit's tables of the corner (from signoff's `reference.CORNER.csv`) and the largest of signoff's arcs items against ngspice, both in percent. mux4_1 was not timed. These arcs are left out and listed: inv_4 A at all three corners, inv_2 A at slow_1p08V_125C (whose cell then has no arc), ebufn_2's enable at typ_1p20V_25C and its A arc at fast_1p32V_m40C, where a transient's operating point stepped gmin.
 
-| Cell    | Entries | Median against the kit (%) | Largest against ngspice (%) |
-|---------|---------|----------------------------|-----------------------------|
-| nand4_1 |    2366 |   3.71 |   1.63 |
-| ebufn_2 |     342 |   2.18 |   1.09 |
-| buf_8   |     480 |   6.08 |   0.51 |
-| inv_1   |     966 |   5.63 |   1.31 |
-| nand2_1 |    1432 |   4.86 |   0.55 |
-| inv_2   |     904 |   6.11 |   1.67 |
-| buf_1   |     396 |   1.65 |   0.70 |
-| buf_2   |     460 |   3.15 |   0.59 |
-| buf_4   |     460 |   5.51 |   2.07 |
-| nor2_1  |    1254 |   4.75 |   1.50 |
-| and2_1  |     916 |   1.68 |   0.59 |
-| or2_1   |     818 |   1.54 |   0.76 |
+| Cell    | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---------|---------------|-----------------|-----------------|
+| nand4_1 | 3.71 / 1.63   | 3.41 / 0.62   | 3.82 / 0.97   |
+| ebufn_2 | 2.18 / 1.09   | 3.65 / 5.19   | 10.43 / 3.13  |
+| buf_8   | 6.08 / 0.51   | 5.89 / 0.55   | 5.85 / 0.67   |
+| inv_1   | 5.63 / 1.31   | 5.08 / 0.72   | 6.16 / 1.28   |
+| nand2_1 | 4.86 / 0.55   | 4.23 / 1.52   | 5.08 / 1.70   |
+| inv_2   | 6.11 / 1.67   | left out      | 6.87 / 0.69   |
+| buf_1   | 1.65 / 0.70   | 1.33 / 0.60   | 1.89 / 0.79   |
+| buf_2   | 3.15 / 0.59   | 3.15 / 1.81   | 3.22 / 0.76   |
+| buf_4   | 5.51 / 2.07   | 5.20 / 0.39   | 5.25 / 0.71   |
+| nor2_1  | 4.75 / 1.50   | 4.28 / 0.95   | 4.84 / 1.59   |
+| and2_1  | 1.68 / 0.59   | 1.26 / 2.89   | 1.89 / 0.73   |
+| or2_1   | 1.54 / 0.76   | 1.19 / 0.60   | 1.77 / 1.91   |
 
 `bench/time_nand4.sh` times the worker on nand4_1 against one `ngspice -b` process per final table point, with the models loaded each time (bench/README.md). On sg13g2 typ_1p20V_25C the worker was 2.0 times as fast, short of the target of 20, because sg13g2's models load in about 0.1 s a process. On sky130 tt_025C_1v80 it was 102 times as fast, where a process spends 3.5 s loading the models.
 
