@@ -737,13 +737,16 @@ pub fn arc_key(arc: &Arc) -> String {
     key
 }
 
-fn cpu_seconds() -> f64 {
-    // utime and stime of /proc/self/stat, in clock ticks of 1/100 s
-    let Ok(text) = fs::read_to_string("/proc/self/stat") else { return 0.0 };
-    let Some(after) = text.rsplit_once(')').map(|(_, rest)| rest) else { return 0.0 };
+/// CPU time of this process, user and system, from /proc/self/stat in clock ticks
+/// of 1/100 s. An unreadable record fails, so that no cost is written as zero.
+fn cpu_seconds() -> Result<f64> {
+    let path = Path::new("/proc/self/stat");
+    let text = fs::read_to_string(path).map_err(io(path))?;
+    let bad = || Error::Check(format!("{}: no user and system times in '{}'", path.display(), text.trim()));
+    let after = text.rsplit_once(')').map(|(_, rest)| rest).ok_or_else(bad)?;
     let fields: Vec<&str> = after.split_whitespace().collect();
-    let ticks = |index: usize| fields.get(index).and_then(|field| field.parse::<f64>().ok()).unwrap_or(0.0);
-    (ticks(11) + ticks(12)) / 100.0
+    let ticks = |index: usize| fields.get(index).and_then(|field| field.parse::<f64>().ok()).ok_or_else(bad);
+    Ok((ticks(11)? + ticks(12)?) / 100.0)
 }
 
 pub fn timing_path(root: &Path, kit: &str, corner: &str, cell: &str) -> PathBuf {
@@ -801,7 +804,7 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     let mut bench = Bench { job: &job, session, reltol, transients: 0, applied: BTreeMap::new() };
     bench.command(TIMING_OPTION)?;
 
-    let cpu_before = cpu_seconds();
+    let cpu_before = cpu_seconds()?;
     let mut before_refinement = 0;
     let mut arcs = Vec::new();
     let mut left_out = Vec::new();
@@ -843,7 +846,7 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
             tables,
         });
     }
-    let cpu_s = cpu_seconds() - cpu_before;
+    let cpu_s = cpu_seconds()? - cpu_before;
 
     // output limits from the largest index values
     let mut outputs = Vec::new();
