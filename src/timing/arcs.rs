@@ -18,6 +18,10 @@ pub enum Kind {
     Combinational,
     ThreeStateEnable,
     ThreeStateDisable,
+    RisingEdge,
+    FallingEdge,
+    Clear,
+    Preset,
 }
 
 impl Kind {
@@ -26,6 +30,10 @@ impl Kind {
             Kind::Combinational => "combinational",
             Kind::ThreeStateEnable => "three_state_enable",
             Kind::ThreeStateDisable => "three_state_disable",
+            Kind::RisingEdge => "rising_edge",
+            Kind::FallingEdge => "falling_edge",
+            Kind::Clear => "clear",
+            Kind::Preset => "preset",
         }
     }
 
@@ -34,10 +42,31 @@ impl Kind {
             "combinational" => Some(Kind::Combinational),
             "three_state_enable" => Some(Kind::ThreeStateEnable),
             "three_state_disable" => Some(Kind::ThreeStateDisable),
+            "rising_edge" => Some(Kind::RisingEdge),
+            "falling_edge" => Some(Kind::FallingEdge),
+            "clear" => Some(Kind::Clear),
+            "preset" => Some(Kind::Preset),
             _ => None,
         }
     }
 }
+
+/// Timing types of constraints, which the worker does not build yet.
+pub const CONSTRAINTS: [&str; 13] = [
+    "setup_rising",
+    "setup_falling",
+    "hold_rising",
+    "hold_falling",
+    "recovery_rising",
+    "recovery_falling",
+    "removal_rising",
+    "removal_falling",
+    "min_pulse_width",
+    "minimum_period",
+    "skew_rising",
+    "skew_falling",
+    "non_seq_setup_rising",
+];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Sense {
@@ -75,12 +104,17 @@ pub struct Candidate {
     pub output: Edge,
     /// the sense of the output to the related pin in this side state
     pub sense:  Sense,
+    /// the stored value that a latch or flip-flop holds before the edge
+    pub stored: Option<bool>,
 }
 
 impl Candidate {
     pub fn when(&self) -> String {
-        let terms: Vec<String> =
+        let mut terms: Vec<String> =
             self.side.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect();
+        if let Some(stored) = self.stored {
+            terms.push(format!("stored {}", u8::from(stored)));
+        }
         terms.join("&")
     }
 
@@ -133,6 +167,61 @@ impl Output {
             function:    parsed("function", function)?,
             three_state: three_state.map(|text| parsed("three_state", text)).transpose()?,
         })
+    }
+}
+
+/// The stored value of a latch or flip-flop, from its `latch` or `ff` group.
+#[derive(Debug, Clone)]
+pub struct Storage {
+    pub latch:      bool,
+    pub variable:   String,
+    pub complement: String,
+    /// `enable` of a latch, `clocked_on` of a flip-flop
+    pub clock:      Expr,
+    /// `data_in` of a latch, `next_state` of a flip-flop
+    pub data:       Expr,
+    pub clear:      Option<Expr>,
+    pub preset:     Option<Expr>,
+}
+
+impl Storage {
+    /// Reads a `latch` or `ff` group: its two variables and its attributes.
+    pub fn parse(kind: &str, variables: &[String], attributes: &[(String, String)]) -> Result<Storage> {
+        let latch = match kind {
+            "latch" => true,
+            "ff" => false,
+            other => return Err(Error::Kit(format!("a {other} group has no timing method"))),
+        };
+        let [variable, complement] = variables else {
+            return Err(Error::Kit(format!("the {kind} group names {} variables, not two", variables.len())));
+        };
+        let attribute = |name: &str| attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value.as_str());
+        let parsed = |name: &str| -> Result<Option<Expr>> {
+            attribute(name)
+                .map(|text| parse(text).map_err(|e| Error::Kit(format!("{name} \"{text}\" of the {kind} group: {e}"))))
+                .transpose()
+        };
+        let (clock, data) = if latch { ("enable", "data_in") } else { ("clocked_on", "next_state") };
+        let needed = |name: &str| parsed(name)?.ok_or_else(|| Error::Kit(format!("the {kind} group has no {name}")));
+        Ok(Storage {
+            latch,
+            variable: variable.clone(),
+            complement: complement.clone(),
+            clock: needed(clock)?,
+            data: needed(data)?,
+            clear: parsed("clear")?,
+            preset: parsed("preset")?,
+        })
+    }
+
+    /// True where neither clear nor preset acts.
+    fn idle(&self, levels: &BTreeMap<String, bool>) -> Result<bool> {
+        for expr in [&self.clear, &self.preset].into_iter().flatten() {
+            if expr.eval(levels).map_err(|e| Error::Kit(format!("{expr}: {e}")))? {
+                return Ok(false);
+            }
+        }
+        Ok(true)
     }
 }
 
@@ -213,7 +302,7 @@ fn pairs(inputs: &[String], outputs: &[Output]) -> Result<BTreeMap<(String, Stri
                         let pair = found.entry((output.pin.clone(), related.clone(), Kind::Combinational)).or_default();
                         for input in [Edge::Rise, Edge::Fall] {
                             let output_edge = if sense == Sense::Positive { input } else { input.opposite() };
-                            pair.candidates.push(Candidate { side: side.clone(), input, output: output_edge, sense });
+                            pair.candidates.push(Candidate { side: side.clone(), input, output: output_edge, sense, stored: None });
                         }
                     }
                 }
@@ -225,11 +314,118 @@ fn pairs(inputs: &[String], outputs: &[Output]) -> Result<BTreeMap<(String, Stri
                     let enable_sense = if enabling == Edge::Rise { Sense::Positive } else { Sense::Negative };
                     let disable_sense = if enable_sense == Sense::Positive { Sense::Negative } else { Sense::Positive };
                     found.entry((output.pin.clone(), related.clone(), Kind::ThreeStateEnable)).or_default().candidates.push(
-                        Candidate { side: side.clone(), input: enabling, output: edge_to(level), sense: enable_sense },
+                        Candidate { side: side.clone(), input: enabling, output: edge_to(level), sense: enable_sense, stored: None },
                     );
                     found.entry((output.pin.clone(), related.clone(), Kind::ThreeStateDisable)).or_default().candidates.push(
-                        Candidate { side: side.clone(), input: enabling.opposite(), output: edge_to(!level), sense: disable_sense },
+                        Candidate { side: side.clone(), input: enabling.opposite(), output: edge_to(!level), sense: disable_sense, stored: None },
                     );
+                }
+            }
+        }
+    }
+    Ok(found)
+}
+
+fn value(expr: &Expr, levels: &BTreeMap<String, bool>) -> Result<bool> {
+    expr.eval(levels).map_err(|e| Error::Kit(format!("{expr}: {e}")))
+}
+
+/// The output's level when the stored variable holds `stored`.
+fn output_level(output: &Output, storage: &Storage, side: &BTreeMap<String, bool>, stored: bool) -> Result<bool> {
+    let mut levels = side.clone();
+    levels.insert(storage.variable.clone(), stored);
+    levels.insert(storage.complement.clone(), !stored);
+    value(&output.function, &levels)
+}
+
+/// Delay arcs of a latch or flip-flop: data to output through an open latch, the
+/// clock's or enable's active edge to the output, and clear and preset. Each edge
+/// arc has one side state for each stored value that the edge changes.
+fn storage_pairs(inputs: &[String], outputs: &[Output], storage: &Storage) -> Result<BTreeMap<(String, String, Kind), Pair>> {
+    let mut found: BTreeMap<(String, String, Kind), Pair> = BTreeMap::new();
+    for output in outputs {
+        for related in inputs {
+            let others: Vec<String> = inputs.iter().filter(|pin| *pin != related).cloned().collect();
+            for side in every_side(&others) {
+                let at = |level: bool| -> BTreeMap<String, bool> {
+                    let mut levels: BTreeMap<String, bool> = side.iter().cloned().collect();
+                    levels.insert(related.clone(), level);
+                    levels
+                };
+                let (low, high) = (at(false), at(true));
+                if !storage.idle(&low)? || !storage.idle(&high)? {
+                    // clear and preset edges
+                    for (expr, kind, stored) in [(&storage.clear, Kind::Clear, true), (&storage.preset, Kind::Preset, false)] {
+                        let Some(expr) = expr else { continue };
+                        let (before, after) = (value(expr, &low)?, value(expr, &high)?);
+                        if before == after {
+                            continue;
+                        }
+                        // the edge that turns it on, with the other one and the clock idle
+                        let (from, to) = if after { (&low, &high) } else { (&high, &low) };
+                        let other = if kind == Kind::Clear { &storage.preset } else { &storage.clear };
+                        if let Some(other) = other {
+                            if value(other, from)? || value(other, to)? {
+                                continue;
+                            }
+                        }
+                        if value(&storage.clock, from)? || value(&storage.clock, to)? {
+                            continue;
+                        }
+                        let input = if after { Edge::Rise } else { Edge::Fall };
+                        let (old, new) = (output_level(output, storage, from, stored)?, output_level(output, storage, to, !stored)?);
+                        if old == new {
+                            continue;
+                        }
+                        let output_edge = edge_to(new);
+                        let sense = if output_edge == input { Sense::Positive } else { Sense::Negative };
+                        found.entry((output.pin.clone(), related.clone(), kind)).or_default().candidates.push(Candidate {
+                            side: side.clone(),
+                            input,
+                            output: output_edge,
+                            sense,
+                            stored: Some(stored),
+                        });
+                    }
+                    continue;
+                }
+
+                // data through an open latch
+                let (open_low, open_high) = (value(&storage.clock, &low)?, value(&storage.clock, &high)?);
+                if storage.latch && open_low && open_high {
+                    let (data_low, data_high) = (value(&storage.data, &low)?, value(&storage.data, &high)?);
+                    if data_low != data_high {
+                        let (old, new) = (output_level(output, storage, &low, data_low)?, output_level(output, storage, &high, data_high)?);
+                        if old != new {
+                            let sense = if new { Sense::Positive } else { Sense::Negative };
+                            let pair = found.entry((output.pin.clone(), related.clone(), Kind::Combinational)).or_default();
+                            for input in [Edge::Rise, Edge::Fall] {
+                                let output_edge = if sense == Sense::Positive { input } else { input.opposite() };
+                                pair.candidates.push(Candidate { side: side.clone(), input, output: output_edge, sense, stored: None });
+                            }
+                        }
+                    }
+                }
+
+                // the edge that opens the latch or clocks the flip-flop
+                if open_low != open_high {
+                    let input = if open_high { Edge::Rise } else { Edge::Fall };
+                    let kind = if input == Edge::Rise { Kind::RisingEdge } else { Kind::FallingEdge };
+                    let opened = if open_high { &high } else { &low };
+                    let next = value(&storage.data, opened)?;
+                    let stored = !next;
+                    let (old, new) = (output_level(output, storage, opened, stored)?, output_level(output, storage, opened, next)?);
+                    if old != new {
+                        let output_edge = edge_to(new);
+                        let sense = if output_edge == input { Sense::Positive } else { Sense::Negative };
+                        found.entry((output.pin.clone(), related.clone(), kind)).or_default().candidates.push(Candidate {
+                            side: side.clone(),
+                            input,
+                            output: output_edge,
+                            sense,
+                            stored: Some(stored),
+                        });
+                    }
                 }
             }
         }
@@ -241,14 +437,17 @@ fn pairs(inputs: &[String], outputs: &[Output]) -> Result<BTreeMap<(String, Stri
 /// splits them. Every kit arc's sense is derived again from our side states
 /// under its `when`, and a pin pair or kind that one list has and the other
 /// lacks fails with the arc named.
-pub fn derive(cell: &str, inputs: &[String], outputs: &[Output], kit: &[KitArc]) -> Result<Vec<Arc>> {
+pub fn derive(cell: &str, inputs: &[String], outputs: &[Output], storage: Option<&Storage>, kit: &[KitArc]) -> Result<Vec<Arc>> {
     let fail = |message: String| Error::Kit(format!("{cell}: {message}"));
-    let derived = pairs(inputs, outputs)?;
+    let derived = match storage {
+        Some(storage) => storage_pairs(inputs, outputs, storage)?,
+        None => pairs(inputs, outputs)?,
+    };
     let mut arcs = Vec::new();
 
-    // each kit arc against our side states
+    // each kit arc against our side states; constraints are not built yet
     let mut covered: BTreeMap<(String, String, Kind), BTreeSet<Candidate>> = BTreeMap::new();
-    for kit_arc in kit {
+    for kit_arc in kit.iter().filter(|arc| !CONSTRAINTS.contains(&arc.timing_type.as_str())) {
         let Some(kind) = Kind::from_timing_type(&kit_arc.timing_type) else {
             return Err(fail(format!("the kit's arc {} has a timing_type that this worker does not build", kit_arc.name())));
         };
@@ -353,7 +552,7 @@ mod tests {
             kit_arc("Y", "A", "combinational", "negative_unate", None),
             kit_arc("Y", "B", "combinational", "negative_unate", None),
         ];
-        let arcs = derive("nand2", &names(&["A", "B"]), &outputs, &kit).unwrap();
+        let arcs = derive("nand2", &names(&["A", "B"]), &outputs, None, &kit).unwrap();
         assert_eq!(arcs.len(), 2, "arcs {arcs:?}");
         let rise = arcs[0].candidates_for(Edge::Rise);
         assert_eq!(rise.len(), 1, "output rise candidates {rise:?}");
@@ -367,11 +566,11 @@ mod tests {
             kit_arc("Y", "A", "combinational", "positive_unate", None),
             kit_arc("Y", "B", "combinational", "negative_unate", None),
         ];
-        let err = derive("nand2", &names(&["A", "B"]), &outputs, &wrong).unwrap_err().to_string();
+        let err = derive("nand2", &names(&["A", "B"]), &outputs, None, &wrong).unwrap_err().to_string();
         assert!(err.contains("A to Y combinational positive_unate"), "message: {err}");
 
         let short = [kit_arc("Y", "A", "combinational", "negative_unate", None)];
-        let err = derive("nand2", &names(&["A", "B"]), &outputs, &short).unwrap_err().to_string();
+        let err = derive("nand2", &names(&["A", "B"]), &outputs, None, &short).unwrap_err().to_string();
         assert!(err.contains("B to Y combinational negative_unate") && err.contains("kit lacks"), "message: {err}");
 
         let extra = [
@@ -379,7 +578,7 @@ mod tests {
             kit_arc("Y", "B", "combinational", "negative_unate", None),
             kit_arc("Y", "C", "combinational", "negative_unate", None),
         ];
-        let err = derive("nand2", &names(&["A", "B"]), &outputs, &extra).unwrap_err().to_string();
+        let err = derive("nand2", &names(&["A", "B"]), &outputs, None, &extra).unwrap_err().to_string();
         assert!(err.contains("C to Y"), "message: {err}");
     }
 
@@ -395,7 +594,7 @@ mod tests {
             kit_arc("X", "S", "combinational", "positive_unate", None),
             kit_arc("X", "S", "combinational", "negative_unate", None),
         ];
-        let arcs = derive("mux2", &inputs, &outputs, &split).unwrap();
+        let arcs = derive("mux2", &inputs, &outputs, None, &split).unwrap();
         let positive = &arcs[2];
         assert_eq!(positive.candidates.len(), 2, "candidates {:?}", positive.candidates);
         assert!(positive.candidates.iter().all(|c| c.side == vec![("A0".into(), false), ("A1".into(), true)]));
@@ -407,7 +606,7 @@ mod tests {
             kit_arc("X", "S", "combinational", "positive_unate", Some("!A0&A1")),
             kit_arc("X", "S", "combinational", "non_unate", None),
         ];
-        let arcs = derive("mux2", &inputs, &outputs, &conditional).unwrap();
+        let arcs = derive("mux2", &inputs, &outputs, None, &conditional).unwrap();
         assert_eq!(arcs[3].candidates.len(), 4, "default arc candidates {:?}", arcs[3].candidates);
 
         // a when whose sense the function contradicts
@@ -417,7 +616,7 @@ mod tests {
             kit_arc("X", "S", "combinational", "positive_unate", Some("A0&!A1")),
             kit_arc("X", "S", "combinational", "non_unate", None),
         ];
-        let err = derive("mux2", &inputs, &outputs, &contradicted).unwrap_err().to_string();
+        let err = derive("mux2", &inputs, &outputs, None, &contradicted).unwrap_err().to_string();
         assert!(err.contains("negative_unate by the function"), "message: {err}");
     }
 
@@ -429,7 +628,7 @@ mod tests {
             kit_arc("Z", "TE_B", "three_state_disable", "positive_unate", None),
             kit_arc("Z", "TE_B", "three_state_enable", "negative_unate", None),
         ];
-        let arcs = derive("ebufn", &names(&["A", "TE_B"]), &outputs, &kit).unwrap();
+        let arcs = derive("ebufn", &names(&["A", "TE_B"]), &outputs, None, &kit).unwrap();
         let data = &arcs[0];
         assert!(data.candidates.iter().all(|c| c.side == vec![("TE_B".into(), false)]), "{:?}", data.candidates);
 
@@ -443,11 +642,62 @@ mod tests {
         assert_eq!((rise.len(), rise[0].input, rise[0].when()), (1, Edge::Rise, "!A".to_string()));
     }
 
+    fn storage(kind: &str, attributes: &[(&str, &str)]) -> Storage {
+        let attributes: Vec<(String, String)> = attributes.iter().map(|(k, v)| (k.to_string(), v.to_string())).collect();
+        Storage::parse(kind, &names(&["IQ", "IQN"]), &attributes).unwrap()
+    }
+
+    #[test]
+    fn latch_data_and_enable_arcs() {
+        let latch = storage("latch", &[("data_in", "D"), ("enable", "GATE")]);
+        let outputs = [Output::parse("Q", "IQ", None).unwrap()];
+        let kit = [
+            kit_arc("Q", "D", "combinational", "positive_unate", None),
+            kit_arc("Q", "GATE", "rising_edge", "non_unate", None),
+            kit_arc("D", "GATE", "setup_falling", "positive_unate", None),
+        ];
+        let arcs = derive("dlhq", &names(&["D", "GATE"]), &outputs, Some(&latch), &kit).unwrap();
+        assert_eq!(arcs.len(), 2, "arcs {arcs:?}");
+        assert!(arcs[0].candidates.iter().all(|c| c.side == vec![("GATE".into(), true)] && c.stored.is_none()), "{:?}", arcs[0].candidates);
+
+        // Q rises from a stored 0 with D high, and falls from a stored 1 with D low
+        let enable = &arcs[1];
+        let rise = enable.candidates_for(Edge::Rise);
+        let fall = enable.candidates_for(Edge::Fall);
+        assert_eq!((rise.len(), rise[0].stored, rise[0].when()), (1, Some(false), "D&stored 0".to_string()));
+        assert_eq!((fall.len(), fall[0].stored, fall[0].input), (1, Some(true), Edge::Rise));
+    }
+
+    #[test]
+    fn flip_flop_clock_and_clear_arcs() {
+        let flop = storage("ff", &[("next_state", "D"), ("clocked_on", "CLK"), ("clear", "!RESET_B")]);
+        let outputs = [Output::parse("Q", "IQ", None).unwrap()];
+        let kit = [
+            kit_arc("Q", "CLK", "rising_edge", "non_unate", None),
+            kit_arc("Q", "RESET_B", "clear", "positive_unate", None),
+            kit_arc("D", "CLK", "hold_rising", "positive_unate", None),
+        ];
+        let arcs = derive("dfrbpq", &names(&["CLK", "D", "RESET_B"]), &outputs, Some(&flop), &kit).unwrap();
+        let clock = &arcs[0];
+        assert!(clock.candidates.iter().all(|c| c.side.contains(&("RESET_B".into(), true))), "{:?}", clock.candidates);
+        assert_eq!(clock.candidates.len(), 2, "{:?}", clock.candidates);
+
+        // clear: RESET_B falls with CLK low and a stored 1, so Q falls alone
+        let clear = &arcs[1];
+        assert!(clear.candidates_for(Edge::Rise).is_empty(), "{:?}", clear.candidates);
+        let fall = clear.candidates_for(Edge::Fall);
+        assert!(fall.iter().all(|c| c.stored == Some(true) && c.input == Edge::Fall && c.side.contains(&("CLK".into(), false))), "{fall:?}");
+
+        // a kit without the clear arc lacks one that the ff group gives
+        let err = derive("dfrbpq", &names(&["CLK", "D", "RESET_B"]), &outputs, Some(&flop), &kit[..1]).unwrap_err().to_string();
+        assert!(err.contains("RESET_B to Q clear"), "message: {err}");
+    }
+
     #[test]
     fn an_unknown_timing_type_fails() {
         let outputs = [Output::parse("Y", "!A", None).unwrap()];
         let kit = [kit_arc("Y", "A", "rising_edge", "non_unate", None)];
-        let err = derive("inv", &names(&["A"]), &outputs, &kit).unwrap_err().to_string();
+        let err = derive("inv", &names(&["A"]), &outputs, None, &kit).unwrap_err().to_string();
         assert!(err.contains("rising_edge"), "message: {err}");
     }
 }

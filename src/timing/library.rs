@@ -70,11 +70,11 @@ pub fn plan(root: &Path, build: &Path, kit_name: &str, scope: Scope) -> Result<P
             }
             let full = kit.full_name(cell);
             let kit_cell = library.cell(&full).ok_or_else(|| Error::Kit(format!("{} has no cell {full}", kit.liberty.display())))?;
-            match kit_cell.storage.first() {
-                Some(storage) => plan.untimed.push(Untimed {
+            match kit_cell.storage.iter().find(|group| group.kind == "statetable") {
+                Some(table) => plan.untimed.push(Untimed {
                     corner: corner.name.clone(),
                     cell:   cell.clone(),
-                    reason: format!("its {} group needs sequential arcs, which are not built", storage.kind),
+                    reason: format!("its {} group has no timing method", table.kind),
                 }),
                 None => plan.timed.push((corner.name.clone(), cell.clone())),
             }

@@ -15,7 +15,7 @@ use crate::spice::session::Session;
 use crate::worker::cache::{build_identity, include_closure, loaded_library, write_atomic, Cache, KeyBuilder};
 use crate::worker::template::{fill, fresh_run, write_deck};
 
-use super::arcs::{derive, Arc, Candidate, Kind, KitArc, Output};
+use super::arcs::{derive, Arc, Candidate, Kind, KitArc, Output, Storage};
 use super::grid::refine;
 use super::measure::{crossing, settled, started_at_rail, timestep_check, transition, Edge, Ramp};
 use super::sides::{choose, Measured};
@@ -76,6 +76,7 @@ pub struct Job {
     pub kit_cell:   KitCell,
     pub inputs:     Vec<String>,
     pub outputs:    Vec<Output>,
+    pub storage:    Option<Storage>,
     pub arcs:       Vec<Arc>,
     pub thresholds: Thresholds,
     /// the kit's tables of the same arcs, for their index values and templates
@@ -169,12 +170,11 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
         .cell(&full)
         .cloned()
         .ok_or_else(|| Error::Kit(format!("{} has no cell {full}", kit.liberty.display())))?;
-    if let Some(storage) = kit_cell.storage.first() {
-        return Err(Error::Kit(format!(
-            "{full} holds a {} group, and the timing worker builds combinational and three-state arcs only",
-            storage.kind
-        )));
-    }
+    let storage = match kit_cell.storage.as_slice() {
+        [] => None,
+        [group] => Some(Storage::parse(&group.kind, &group.variables, &group.attributes).map_err(|e| Error::Kit(format!("{full}: {e}")))?),
+        several => return Err(Error::Kit(format!("{full} holds {} storage groups, and the timing worker takes one", several.len()))),
+    };
 
     // arcs from the function strings, compared with the kit's
     let inputs = kit_cell.input_pins();
@@ -183,7 +183,7 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
         let function = pin.function.as_deref().ok_or_else(|| Error::Kit(format!("{full}: output {} has no function", pin.name)))?;
         outputs.push(Output::parse(&pin.name, function, pin.three_state.as_deref())?);
     }
-    let arcs = derive(&full, &inputs, &outputs, &kit_arcs(&kit_cell))?;
+    let arcs = derive(&full, &inputs, &outputs, storage.as_ref(), &kit_arcs(&kit_cell))?;
     let thresholds = thresholds(&library, &kit.liberty)?;
 
     // index values of the corner's own kit tables where the kit ships the corner
@@ -196,7 +196,7 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
     let grids = kit_grids(&full, &arcs, grid_cell, &grid_library)?;
 
     let run_dir = root.join("build/run").join(&kit.name).join(&corner.name).join(&full_short(&kit, &full)).join("timing");
-    Ok(Job { kit, corner, cell: full, kit_cell, inputs, outputs, arcs, thresholds, grids, run_dir })
+    Ok(Job { kit, corner, cell: full, kit_cell, inputs, outputs, storage, arcs, thresholds, grids, run_dir })
 }
 
 fn full_short(kit: &Kit, full: &str) -> String {
@@ -221,7 +221,7 @@ fn kit_grids(cell: &str, arcs: &[Arc], kit_cell: &KitCell, library: &Library) ->
                     && timing.timing_sense.as_deref().is_none_or(|sense| sense == arc.sense.name())
             })
             .ok_or_else(|| Error::Kit(format!("{cell}: the kit's tables have no arc {}", arc.name())))?;
-        for output in [Edge::Rise, Edge::Fall] {
+        for output in [Edge::Rise, Edge::Fall].into_iter().filter(|edge| !arc.candidates_for(*edge).is_empty()) {
             let name = format!("cell_{}", output.name());
             let table = timing
                 .tables
@@ -420,12 +420,41 @@ impl Bench<'_> {
             Edge::Rise => (thresholds.slew_lower_rise_pct, thresholds.slew_upper_rise_pct),
             Edge::Fall => (thresholds.slew_lower_fall_pct, thresholds.slew_upper_fall_pct),
         };
-        let ramp = Ramp::from_slew(point.slew_s, lower, upper, thresholds.slew_derate, EDGE_START_S, candidate.input);
-        for (pin, high) in &candidate.side {
-            let volts = level(*high);
-            self.pwl(&source(pin), &[(0.0, volts), (1.0, volts)])?;
+        // a stored value is written first, and the edge comes after it
+        let start_s = match (candidate.stored, job.storage.as_ref().map(|storage| storage.latch)) {
+            // A flip-flop's output moves to the stored value at the writing clock edge, so
+            // the measured edge waits for it, from the neighbour's settle time scaled by load.
+            (Some(_), Some(false)) => {
+                let settle_s = neighbour.map_or(0.0, |found| {
+                    found.settle_s * (point.load_f / found.point.load_f.max(1e-18)).max(1.0)
+                });
+                PRELUDE_EDGE_S.max(PRELUDE_OPEN_S + WRITE_SETTLES * settle_s).min(PRELUDE_LONGEST_S)
+            }
+            (Some(_), _) => PRELUDE_EDGE_S,
+            (None, _) => EDGE_START_S,
+        };
+        let ramp = Ramp::from_slew(point.slew_s, lower, upper, thresholds.slew_derate, start_s, candidate.input);
+        match candidate.stored {
+            Some(stored) => {
+                let storage = job.storage.as_ref().ok_or_else(|| job.fail(format!("{place}: a stored value on a cell without storage")))?;
+                let phases = prelude(storage, &job.inputs, arc, candidate, stored).map_err(|e| job.fail(format!("{place}: {e}")))?;
+                for pin in &job.inputs {
+                    let mut points = steps(&phases, pin, vdd);
+                    if *pin == arc.related_pin {
+                        points.pop();
+                        points.extend(ramp.points(vdd).into_iter().filter(|(time, _)| *time > 0.0));
+                    }
+                    self.pwl(&source(pin), &points)?;
+                }
+            }
+            None => {
+                for (pin, high) in &candidate.side {
+                    let volts = level(*high);
+                    self.pwl(&source(pin), &[(0.0, volts), (1.0, volts)])?;
+                }
+                self.pwl(&source(&arc.related_pin), &ramp.points(vdd))?;
+            }
         }
-        self.pwl(&source(&arc.related_pin), &ramp.points(vdd))?;
         let input_pct = match candidate.input {
             Edge::Rise => thresholds.input_rise_pct,
             Edge::Fall => thresholds.input_fall_pct,
@@ -460,9 +489,9 @@ impl Bench<'_> {
                 let slew = (point.slew_s / found.point.slew_s.max(1e-15)).max(1.0);
                 input_s + found.settle_s * load * slew
             }
-            None => EDGE_START_S + FIRST_END_S + FIRST_END_RAMPS * ramp.full_s,
+            None => start_s + FIRST_END_S + FIRST_END_RAMPS * ramp.full_s,
         };
-        let mut stop_s = END_MARGIN * expected_s.max(ramp.full_s + EDGE_START_S);
+        let mut stop_s = END_MARGIN * expected_s.max(ramp.full_s + start_s);
 
         // A disable transient has no stop condition, so it runs to a window after the
         // ramp, four times the neighbour's delay and at least DISABLE_WINDOW_S.
@@ -474,9 +503,10 @@ impl Bench<'_> {
         let output_pin = node(&arc.pin);
         self.command("delete all")?;
         if arc.kind != Kind::ThreeStateDisable {
+            // the output may move while a stored value is written, so the stop waits for the edge
             let condition = match candidate.output {
-                Edge::Rise => format!("stop when v({output_pin}) > {:e}", 0.99 * vdd),
-                Edge::Fall => format!("stop when v({output_pin}) < {:e}", 0.01 * vdd),
+                Edge::Rise => format!("stop when v({output_pin}) > {:e} when time > {start_s:e}", 0.99 * vdd),
+                Edge::Fall => format!("stop when v({output_pin}) < {:e} when time > {start_s:e}", 0.01 * vdd),
             };
             self.command(&condition)?;
         }
@@ -502,7 +532,7 @@ impl Bench<'_> {
             let volts = self.vector(&output_pin)?;
             // an enabled output starts at the hold switch's rail, which is the other one
             let start_rail = level(candidate.output == Edge::Fall);
-            measure_edge(&time, &volts, vdd, start_rail, candidate.output, &thresholds, input_s, point)
+            measure_edge(&time, &volts, vdd, start_rail, candidate.output, &thresholds, start_s, input_s, point)
         };
         self.command("destroy all")?;
         found.map_err(|message| job.fail(format!("{place}: {message}")))
@@ -521,6 +551,97 @@ pub fn point_name(arc: &Arc, candidate: &Candidate, point: Point) -> String {
     )
 }
 
+/// Phases that write a stored value: a latch is opened with its data at the value
+/// and closed, a flip-flop clocked once with it. Then every input takes the side
+/// state, the related pin at its level before the edge.
+pub const PRELUDE_OPEN_S: f64 = 0.1e-9;
+pub const PRELUDE_CLOSE_S: f64 = 0.6e-9;
+pub const PRELUDE_SIDE_S: f64 = 0.8e-9;
+/// The edge starts this long after the side state, as a constraint's reference
+/// separation does.
+pub const PRELUDE_EDGE_S: f64 = PRELUDE_SIDE_S + 2e-9;
+/// A flip-flop's written output is given this many times the neighbour's settle
+/// time before the edge, and the edge starts no later than PRELUDE_LONGEST_S.
+pub const WRITE_SETTLES: f64 = 2.0;
+pub const PRELUDE_LONGEST_S: f64 = 30e-9;
+/// Rise and fall time of a prelude step.
+pub const PRELUDE_STEP_S: f64 = 20e-12;
+
+type Phase = (f64, BTreeMap<String, bool>);
+
+fn eval_at(expr: &crate::logic::Expr, levels: &BTreeMap<String, bool>) -> std::result::Result<bool, String> {
+    expr.eval(levels).map_err(|e| format!("{expr}: {e}"))
+}
+
+/// Levels of every input at each phase before the edge.
+pub fn prelude(storage: &Storage, inputs: &[String], arc: &Arc, candidate: &Candidate, stored: bool) -> std::result::Result<Vec<Phase>, String> {
+    let mut side: BTreeMap<String, bool> = candidate.side.iter().cloned().collect();
+    side.insert(arc.related_pin.clone(), candidate.input == Edge::Fall);
+
+    // the one pin of the clock or enable, and its active level
+    let clock_pins: Vec<String> = storage.clock.vars().into_iter().collect();
+    let [clock] = clock_pins.as_slice() else {
+        return Err(format!("the clock expression {} names {} pins, and a prelude takes one", storage.clock, clock_pins.len()));
+    };
+    let mut probe = side.clone();
+    probe.insert(clock.clone(), true);
+    let active = eval_at(&storage.clock, &probe)?;
+
+    // data pins set so that the data is the stored value
+    let data_pins: Vec<String> = storage.data.vars().into_iter().filter(|pin| inputs.contains(pin) && pin != clock).collect();
+    let mut write = None;
+    for bits in 0..1usize << data_pins.len() {
+        let mut levels = side.clone();
+        for (index, pin) in data_pins.iter().enumerate() {
+            levels.insert(pin.clone(), bits >> index & 1 == 1);
+        }
+        levels.insert(clock.clone(), !active);
+        if eval_at(&storage.data, &levels)? == stored {
+            write = Some(levels);
+            break;
+        }
+    }
+    let mut write = write.ok_or_else(|| format!("no level of {} writes {}", data_pins.join(", "), u8::from(stored)))?;
+
+    let mut phases = Vec::new();
+    if storage.latch {
+        write.insert(clock.clone(), active);
+        phases.push((0.0, write.clone()));
+        write.insert(clock.clone(), !active);
+        phases.push((PRELUDE_OPEN_S, write));
+    } else {
+        phases.push((0.0, write.clone()));
+        write.insert(clock.clone(), active);
+        phases.push((PRELUDE_OPEN_S, write.clone()));
+        write.insert(clock.clone(), !active);
+        phases.push((PRELUDE_CLOSE_S, write));
+    }
+    phases.push((PRELUDE_SIDE_S, side));
+    Ok(phases)
+}
+
+/// PWL points of one pin through the phases, each change a step of PRELUDE_STEP_S,
+/// and the last level held to the end.
+fn steps(phases: &[Phase], pin: &str, vdd: f64) -> Vec<(f64, f64)> {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let mut points: Vec<(f64, f64)> = Vec::new();
+    let mut last: Option<bool> = None;
+    for (time, levels) in phases {
+        let high = levels.get(pin).copied().unwrap_or(false);
+        match last {
+            None => points.push((0.0, level(high))),
+            Some(previous) if previous != high => {
+                points.push((*time, level(previous)));
+                points.push((time + PRELUDE_STEP_S, level(high)));
+            }
+            Some(_) => {}
+        }
+        last = Some(high);
+    }
+    points.push((1.0, level(last.unwrap_or(false))));
+    points
+}
+
 /// Delay and transition of an output edge, and its settle time.
 fn measure_edge(
     time: &[f64],
@@ -529,17 +650,20 @@ fn measure_edge(
     start_rail: f64,
     output: Edge,
     thresholds: &Thresholds,
+    start_s: f64,
     input_s: f64,
     point: Point,
 ) -> std::result::Result<Found, String> {
-    started_at_rail("output", volts, start_rail, vdd).map_err(|e| e.to_string())?;
+    // the rail is read where the edge starts, after any stored value was written
+    let from = time.iter().rposition(|t| *t <= start_s).unwrap_or(0);
+    started_at_rail("output", &volts[from.min(volts.len().saturating_sub(1))..], start_rail, vdd).map_err(|e| e.to_string())?;
     let settle = settled("output", time, volts, output, vdd).map_err(|e| e.to_string())?;
     let (delay_pct, lower, upper) = match output {
         Edge::Rise => (thresholds.output_rise_pct, thresholds.slew_lower_rise_pct, thresholds.slew_upper_rise_pct),
         Edge::Fall => (thresholds.output_fall_pct, thresholds.slew_lower_fall_pct, thresholds.slew_upper_fall_pct),
     };
-    let crossed = crossing(time, volts, vdd * delay_pct / 100.0, output, EDGE_START_S).map_err(|e| e.to_string())?;
-    let slew = transition(time, volts, vdd * lower / 100.0, vdd * upper / 100.0, output, EDGE_START_S)
+    let crossed = crossing(time, volts, vdd * delay_pct / 100.0, output, start_s).map_err(|e| e.to_string())?;
+    let slew = transition(time, volts, vdd * lower / 100.0, vdd * upper / 100.0, output, start_s)
         .map_err(|e| e.to_string())?;
     Ok(Found {
         measured: Measured { delay_s: crossed - input_s, transition_s: slew / thresholds.slew_derate },
@@ -940,7 +1064,7 @@ mod tests {
     }
 
     fn inverter_arc() -> (Arc, Candidate) {
-        let candidate = Candidate { side: Vec::new(), input: Edge::Fall, output: Edge::Rise, sense: Sense::Negative };
+        let candidate = Candidate { side: Vec::new(), input: Edge::Fall, output: Edge::Rise, sense: Sense::Negative, stored: None };
         let arc = Arc {
             pin:         "Y".into(),
             related_pin: "A".into(),
@@ -962,7 +1086,7 @@ mod tests {
 
         // rises to 95 % of 1.2 V and stays there
         let stalled: Vec<f64> = time.iter().map(|t| 1.14 * (t / 1e-9).min(1.0)).collect();
-        let message = measure_edge(&time, &stalled, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 60e-12, point)
+        let message = measure_edge(&time, &stalled, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 0.0, 60e-12, point)
             .map(|_| ())
             .map_err(|message| format!("{}: {message}", point_name(&arc, &candidate, point)))
             .unwrap_err();
@@ -972,7 +1096,7 @@ mod tests {
 
         // the same ramp to the rail passes, with its 50 % crossing at 0.5 ns
         let full: Vec<f64> = time.iter().map(|t| 1.2 * (t / 1e-9).min(1.0)).collect();
-        let found = measure_edge(&time, &full, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 60e-12, point).unwrap();
+        let found = measure_edge(&time, &full, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 0.0, 60e-12, point).unwrap();
         assert!((found.measured.delay_s - 440e-12).abs() < 1e-15, "delay {:e} s, expected 4.4e-10 s", found.measured.delay_s);
         assert!((found.measured.transition_s - 600e-12).abs() < 1e-15, "transition {:e} s, expected 6e-10 s", found.measured.transition_s);
     }
@@ -982,7 +1106,7 @@ mod tests {
         let point = Point { slew_s: 18.6e-12, load_f: 1e-15 };
         let time: Vec<f64> = (0..=100).map(|step| step as f64 * 10e-12).collect();
         let late: Vec<f64> = time.iter().map(|t| 0.6 + 0.6 * (t / 1e-9).min(1.0)).collect();
-        assert!(measure_edge(&time, &late, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 60e-12, point).is_err(), "an output at half the supply passed");
+        assert!(measure_edge(&time, &late, 1.2, 0.0, Edge::Rise, &THRESHOLDS, 0.0, 60e-12, point).is_err(), "an output at half the supply passed");
     }
 
     #[test]
@@ -1000,6 +1124,46 @@ mod tests {
 
         assert!(disable_delay(&time, &[0.0; 4], 0.05e-9, 0.1e-9).is_err(), "a driver that delivers no current passed");
         assert!(disable_delay(&time, &[-1e-4; 4], 0.05e-9, 0.1e-9).is_err(), "a current that never falls passed");
+    }
+
+    #[test]
+    fn a_flip_flop_is_clocked_once_with_its_stored_value_before_the_edge() {
+        let attributes: Vec<(String, String)> =
+            [("next_state", "D"), ("clocked_on", "CLK"), ("clear", "!RESET_B")].iter().map(|(k, v)| (k.to_string(), v.to_string())).collect();
+        let storage = Storage::parse("ff", &["IQ".to_string(), "IQN".to_string()], &attributes).unwrap();
+        let candidate = Candidate {
+            side:   vec![("D".into(), false), ("RESET_B".into(), true)],
+            input:  Edge::Rise,
+            output: Edge::Fall,
+            sense:  Sense::Negative,
+            stored: Some(true),
+        };
+        let arc = Arc {
+            pin:         "Q".into(),
+            related_pin: "CLK".into(),
+            kind:        Kind::RisingEdge,
+            sense:       Sense::Non,
+            when:        None,
+            candidates:  vec![candidate.clone()],
+        };
+        let inputs = ["CLK".to_string(), "D".to_string(), "RESET_B".to_string()];
+        let phases = prelude(&storage, &inputs, &arc, &candidate, true).unwrap();
+
+        // D at 1 while CLK pulses at 0.1 to 0.6 ns, then D at 0 from 0.8 ns
+        let d = steps(&phases, "D", 1.2);
+        assert_eq!(d, vec![(0.0, 1.2), (0.8e-9, 1.2), (0.8e-9 + PRELUDE_STEP_S, 0.0), (1.0, 0.0)], "D");
+        let clock = steps(&phases, "CLK", 1.2);
+        assert_eq!(clock, vec![(0.0, 0.0), (0.1e-9, 0.0), (0.1e-9 + PRELUDE_STEP_S, 1.2), (0.6e-9, 1.2), (0.6e-9 + PRELUDE_STEP_S, 0.0), (1.0, 0.0)], "CLK");
+        assert_eq!(steps(&phases, "RESET_B", 1.2), vec![(0.0, 1.2), (1.0, 1.2)], "RESET_B");
+
+        // a latch is opened at 0 s and closed at 0.1 ns instead
+        let latch_attributes: Vec<(String, String)> = [("data_in", "D"), ("enable", "GATE")].iter().map(|(k, v)| (k.to_string(), v.to_string())).collect();
+        let latch = Storage::parse("latch", &["IQ".to_string(), "IQN".to_string()], &latch_attributes).unwrap();
+        let candidate = Candidate { side: vec![("D".into(), true)], stored: Some(false), output: Edge::Rise, ..candidate };
+        let arc = Arc { related_pin: "GATE".into(), ..arc };
+        let phases = prelude(&latch, &["D".to_string(), "GATE".to_string()], &arc, &candidate, false).unwrap();
+        assert_eq!(steps(&phases, "GATE", 1.2), vec![(0.0, 1.2), (0.1e-9, 1.2), (0.1e-9 + PRELUDE_STEP_S, 0.0), (1.0, 0.0)], "GATE");
+        assert_eq!(steps(&phases, "D", 1.2), vec![(0.0, 0.0), (0.8e-9, 0.0), (0.8e-9 + PRELUDE_STEP_S, 1.2), (1.0, 1.2)], "D of the latch");
     }
 
     #[test]

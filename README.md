@@ -1,6 +1,6 @@
 # foldleak
 
-foldleak characterises the static power of standard cells state by state and writes it as Liberty, for sky130_fd_sc_hd and sg13g2_stdcell side by side, with NLDM timing tables of the combinational and three-state cells that it writes. It also draws a datasheet of each cell and fits a static power model to the results.
+foldleak characterises the static power of standard cells state by state and writes it as Liberty, for sky130_fd_sc_hd and sg13g2_stdcell side by side, with NLDM timing tables of the delay arcs of the cells that it writes. It also draws a datasheet of each cell and fits a static power model to the results.
 
 ## 1. Design
 
@@ -29,7 +29,7 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make` writes every library under `build/lib/KIT/` and a datasheet of every cell under `build/datasheets/KIT/`. `make test` runs the unit tests, a rebuild of one changed corner in a copy of the tree, a run with an added temperature and with malformed cell and temperature lists in another copy, the oracle, the mapping, the extrapolation marks, the OpenSTA power and design checks, the fit, the committed reports and datasheets, and both `signoff run`s. `make help` lists the other targets. `LAUNCH` prefixes each worker, for example `make LAUNCH='srun -n1 -c1'`.
 
-`make` times every written cell at every written corner. `make TIMING=sample` times only the sample of `kit.toml` `[timing]` (nand4_1 and ebufn_2 at each kit's timing corner), as CI does, and `make leakage` writes the libraries without timing.
+`make` times every written cell at every written corner. `make TIMING=sample` times only the sample of `kit.toml` `[timing]` (nand4_1, ebufn_2 and a latch at each kit's timing corner), as CI does, and `make leakage` writes the libraries without timing.
 
 `make CELLS='dfrtp_1 a21oi_1'` characterises any cells of the kits' Liberty, with the mapping candidates, at every corner, and `make CELLS=all` every cell of both kits. Such a run is judged and written like the default one, and is never signed off (chapter 4.2).
 

@@ -1,6 +1,6 @@
 # 9. Timing
 
-Every written cell with combinational or three-state arcs gets NLDM tables in the same library as its leakage. `foldleak time --kit KIT --corner CORNER --cell CELL` characterises one cell at one corner in one libngspice session. It loads `kits/KIT/timing.sp` once and walks every arc, side state and grid point by `alter` of the input sources, the load and the three-state network, then `tran`, a read of the vectors and `destroy all`. The results go to `build/run/KIT/CORNER/CELL/timing.json`, cached under `build/cache/timing/` by a key of the deck and every file it includes, the simulator, the options, the thresholds, the kit's grids, the arcs and the build. The leakage deck and worker are unchanged.
+Every written cell gets NLDM tables of its delay arcs in the same library as its leakage: combinational and three-state arcs, and the data, enable, clock, clear and preset arcs of latches and flip-flops. Their constraints (setup, hold, pulse width, recovery and removal) are not built yet. `foldleak time --kit KIT --corner CORNER --cell CELL` characterises one cell at one corner in one libngspice session. It loads `kits/KIT/timing.sp` once and walks every arc, side state and grid point by `alter` of the input sources, the load and the three-state network, then `tran`, a read of the vectors and `destroy all`. The results go to `build/run/KIT/CORNER/CELL/timing.json`, cached under `build/cache/timing/` by a key of the deck and every file it includes, the simulator, the options, the thresholds, the kit's grids, the arcs and the build. The leakage deck and worker are unchanged.
 
 Timing runs after the leakage verdict, because only the cells that it writes are timed. `foldleak timing-plan` lists the workers of a kit for make, and `foldleak timing-lib` merges their tables into the written libraries (section 9.7).
 
@@ -40,12 +40,18 @@ For `three_state_enable` the output is held at the rail opposite its enabled lev
 
 For `three_state_disable` the output is held by an ideal source at half the supply, through 1 mohm (1e12 ohm in every other transient). The delay runs from the enable pin's threshold crossing to the moment that the driver's current into that source falls to 10 % of its enabled value. It does not depend on the load, which the source shorts, so each slew is simulated once and its value repeated over the load index. A disable transient has no stop condition and runs to four times the nearest delay after the ramp, and at least 1 ns. The transition tables of a disable arc hold the current's fall time from 90 % to 10 %, because OpenSTA warns of a disable arc without them. `cell_rise` is the 0 to Z edge and `cell_fall` the 1 to Z edge, as OpenSTA reads them. signoff's arcs check does not simulate disable arcs, and the measure differs from the kits' (review C4).
 
-## 9.7 Libraries
+## 9.7 Latches and flip-flops
 
-`foldleak timing-plan --kit KIT --scope SCOPE` writes `build/lib/KIT/timing_SCOPE.mk`, the timing workers of every cell that the final verdict writes at every written corner (`all`), or of the cells of `kit.toml` `[timing]` at its corner (`sample`). A latch or flip-flop is listed there as untimed, because sequential arcs are not built. `foldleak timing-lib` rewrites every written library from the same header and fragments as `foldleak assemble`, adds the thresholds and the templates that the tables name, puts each timed cell's `max_capacitance`, `max_transition` and `timing()` groups at the end of its output pin group, and lists the timed cells in `build/lib/KIT/timed.txt`. A library is rewritten only when its text changes. The leakage groups and figures are unchanged.
+The arcs of a latch or flip-flop are derived from its `latch` or `ff` group and the output's function of the stored variable. A latch's data pin drives the output through the open latch (`combinational`, with the enable active in every side state). The edge of the enable or clock pin that opens the latch or clocks the flip-flop is a `rising_edge` or `falling_edge` arc, with one side state for each stored value that the edge changes, and a clear or preset pin gives a `clear` or `preset` arc from a stored value of 1 or 0, with the clock idle. The kit's constraint groups are passed over in the arc list.
 
-`make` times every written cell at every written corner (`TIMING=all`), and CI the sample (`TIMING=sample`): nand4_1 and ebufn_2 at each kit's timing corner, sg13g2 typ_1p20V_25C and sky130 tt_025C_1v80, where they are written. sky130 writes no library (chapter 5.4), so it has no timing.
+An edge arc first writes its stored value. A latch is opened at 0 s with its data at the stored value, so that the operating point holds it, and closed at 0.1 ns. A flip-flop starts with its clock idle and its data at the stored value, and is clocked at 0.1 ns and back at 0.6 ns. Every input then takes the side state at 0.8 ns, each step 20 ps long, and the measured edge starts 2 ns later. A flip-flop's output settles to the written value after its writing edge, so its edge waits twice the nearest point's settle time, scaled by the load, after the write where that is longer, and starts no later than 30 ns. The stop condition holds off until the edge starts (`stop when v(q) > ... when time > ...`), and the output must lie within 2 % of its rail at that moment.
 
-## 9.8 Checks
+## 9.8 Libraries
+
+`foldleak timing-plan --kit KIT --scope SCOPE` writes `build/lib/KIT/timing_SCOPE.mk`, the timing workers of every cell that the final verdict writes at every written corner (`all`), or of the cells of `kit.toml` `[timing]` at its corner (`sample`). A cell with a `statetable` is listed there as untimed. `foldleak timing-lib` rewrites every written library from the same header and fragments as `foldleak assemble`, adds the thresholds and the templates that the tables name, puts each timed cell's `max_capacitance`, `max_transition` and `timing()` groups at the end of its output pin group, and lists the timed cells in `build/lib/KIT/timed.txt`. A library is rewritten only when its text changes. The leakage groups and figures are unchanged.
+
+`make` times every written cell at every written corner (`TIMING=all`), and CI the sample (`TIMING=sample`): nand4_1, ebufn_2 and a latch (sg13g2 dlhq_1, sky130 dlxtp_1) at each kit's timing corner, sg13g2 typ_1p20V_25C and sky130 tt_025C_1v80, where they are written. sky130 writes no library (chapter 5.4), so it has no timing.
+
+## 9.9 Checks
 
 signoff's liberty, arcs and reference checks judge every table: OpenSTA must read the library with no warning, each delay and slew table must lie within 5 % or 2 ps of ngspice at a grid point, between points and at sharp bends, and the median error against the kit's tables must be at most 25 % at each shipped corner. A cell that misses is to be left out of that corner and listed by name. The project's own checks are the arc list of section 9.2, the timestep check of section 9.3, the refinement of section 9.5, the tests of `src/timing/` (interpolation off the grid in both axes and in the last interval, crossings of a ramp and an exponential, side states in both orders, the timestep bound, a header without slew thresholds, a point that never settles), and `tests/timing_check.sh`. That script runs a hand-written deck of sg13g2 nand4_1 A rising at one written grid point and requires the written `cell_fall` within 2 % or 1 ps, and `cell_rise` outside that bound. The planted fault `timing_rise_fall_swap` exchanges `cell_rise` and `cell_fall` in the writer and must fail signoff's arcs check.
