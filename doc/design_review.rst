@@ -713,5 +713,15 @@ Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the re
      - high
      - A refined table is written under a template of its own shape, named after the kit's with the shape added, holding its own index values.
      - ``timing::write`` test ``a_table_of_another_shape_gets_a_template_of_its_own``; ``make mapping`` at sg13g2 typ_1p20V_25C.
+   * - C10
+     - A flip-flop's edge arc needs its stored value written before the edge, and the output settles to it after the writing clock edge. With the edge at a fixed 2.8 ns, sg13g2 dfrbpq_1's Q had reached 1.1615 V of 1.2 V at 0.3 pF, so every such point failed its rail check.
+     - high
+     - The edge waits twice the nearest point's settle time, scaled by the load, after the write where that is longer, and starts no later than 30 ns. The cost is a long transient at the edge's step: 1.28 s a transient for dfrbpq_1, which CI therefore does not time.
+     - ``timing::worker`` test ``a_flip_flop_is_clocked_once_with_its_stored_value_before_the_edge``; dfrbpq_1 at typ_1p20V_25C against signoff's arcs check.
+   * - C11
+     - The clear and preset arcs take side states with the clock idle only. signoff's arcs check simulated dfrbpq_1's clear from RESET_B in 232.6 to 241.7 ps over its own side states, against 232.7 ps written.
+     - low
+     - Open. The arc passes within 3.9 %, and side states with the clock active are to be added to the clear and preset arcs.
+     - signoff's arcs check of dfrbpq_1 at typ_1p20V_25C.
 
 The reviewer found sound the timestep rule at the smallest loads (within 0.32 % of a 0.1 ps reference on inv_1, buf_8 and nand4_1), the middle-point check (0.003 % to 0.08 %), abstol 1e-15 (no "timestep too small" in about 210 sky130 transients, and nand4_1's all-low leakage 55.4 fW at 1e-18, 1e-15 and 1e-12) and the enable switch (sky130 ebufn_2 58.4 ps against the kit's 58.7 ps). Its per-process probe puts the per-point method about 5 times slower than the session on sg13g2 and over 35 times on sky130. It did not check the slow and fast corners, mux4_1's side states, the storage and clock-gate arcs or the Liberty writer.

@@ -84,6 +84,8 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 | sg13g2_stdcell  | nor2_1  |    2 |        0 |        196 |       1415 |          627 |    24.0 |   16.9 |
 | sg13g2_stdcell  | and2_1  |    2 |        0 |        196 |        998 |          458 |    32.4 |   32.4 |
 | sg13g2_stdcell  | or2_1   |    2 |        0 |        196 |        883 |          409 |    29.8 |   33.7 |
+| sg13g2_stdcell  | dlhq_1  |    2 |        0 |        196 |        407 |          218 |   119.8 |  294.4 |
+| sg13g2_stdcell  | dfrbpq_1 |    2 |        0 |        152 |        324 |          170 |   413.9 | 1277.5 |
 
 Every combinational and three-state cell that sg13g2 writes was also timed at its three reference corners, in copies of the tree whose `kit.toml` `[timing]` listed them all at one corner each, with the builds of commits 488781e (typ_1p20V_25C) and c42fe5c (slow_1p08V_125C, fast_1p32V_m40C), and each library was judged by `signoff run signoff/sg13g2_stdcell.toml --only liberty,arcs,reference`. Liberty and reference passed at all three corners, with a median error against the kit's tables of 3.64 %, 3.15 % and 4.03 % over 10794, 9288 and 12216 entries. Arcs passed at typ_1p20V_25C (663 items) and fast_1p32V_m40C (663), and at slow_1p08V_125C missed one item of 663: ebufn_2's enable rise_transition between grid points reads 170 ps against 179.3 ps in ngspice (-5.2 %, at 874 ps and 6.3 fF), so that cell is to be left out of that corner when `make` times it (`signoff/pending`). The errors of each cell are listed below as the median against the kit's tables of the corner (from signoff's `reference.CORNER.csv`) and the largest of signoff's arcs items against ngspice, both in percent. mux4_1 was not timed. These arcs are left out and listed: inv_4 A at all three corners, inv_2 A at slow_1p08V_125C (whose cell then has no arc), ebufn_2's enable at typ_1p20V_25C and its A arc at fast_1p32V_m40C, where a transient's operating point stepped gmin.
 
@@ -103,6 +105,8 @@ Every combinational and three-state cell that sg13g2 writes was also timed at it
 | or2_1   | 1.54 / 0.76   | 1.19 / 0.60   | 1.77 / 1.91   |
 
 `bench/time_nand4.sh` times the worker on nand4_1 against one `ngspice -b` process per final table point, with the models loaded each time (bench/README.md). On sg13g2 typ_1p20V_25C the worker was 2.0 times as fast, short of the target of 20, because sg13g2's models load in about 0.1 s a process. On sky130 tt_025C_1v80 it was 102 times as fast, where a process spends 3.5 s loading the models.
+
+The latch and the flip-flop were timed later with the builds of their merge (commit 2aedd2b and the one before it), after the delay arcs of latches and flip-flops were added. Their transients are long because every edge follows the write of its stored value (chapter 9.7) at the step that the edge needs: 0.29 s for dlhq_1 and 1.28 s for dfrbpq_1. Both cells' arcs passed signoff's arcs check at typ_1p20V_25C in a copy of the tree whose sample held them, within 1.7 % of ngspice for dlhq_1 and 3.9 % for dfrbpq_1 (its clear arc against the slowest of signoff's side states), with the reference median of the corner at 2.90 %. CI times dlhq_1 and not dfrbpq_1.
 
 sky130 mux4_1 was run the same way with the build of commit df9f9ae, in which a delay within the timestep check's resolution of the slowest counts as a tie (chapter 9.4), and its select arcs then took one side state a table. sg13g2 mux4_1 is left out of the table. Its select arcs have up to 16 side states a table edge (four conditional arcs and a non-unate default per select pin). In a run of that build at typ_1p20V_25C no side state of the non-unate S0 arc was the slowest at all five probe points, so each point took its own slowest, and the transition table, which follows the side state of each point's delay, jumped between neighbours (60.0 ps interpolated against 47.5 ps at 1.07 ns and 5.9 fF after four passes). The arc was left out, and the run was stopped after 62 minutes of CPU, before its S1 arcs. Refinement adds 4 to 11 times the kit's grid in transients. The sg13g2 inv_4 arc and the ebufn_2 enable (sg13g2) and disable (sky130) arcs miss their own bilinear check after four passes and are left out (doc/design_review.rst, section 16).
 
