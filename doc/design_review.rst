@@ -657,7 +657,7 @@ The reviewer found sound the choice of the smallest drive with ties in list orde
 16. Review of the timing worker and its combinational and three-state arcs
 ==========================================================================
 
-Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the requirements of the timing worker and the plan, with ngspice probes at sg13g2 typ_1p20V_25C and sky130 tt_025C_1v80. Its findings, and those of the first runs of the worker, are listed below.
+Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the requirements of the timing worker and the plan, with ngspice probes at sg13g2 typ_1p20V_25C and sky130 tt_025C_1v80, and the latch and flip-flop delay arcs of chapter 9.7 by a second one at the slow corners (C11 and C12). Their findings, and those of the first runs of the worker, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -719,9 +719,17 @@ Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the re
      - The edge waits twice the nearest point's settle time, scaled by the load, after the write where that is longer, and starts no later than 30 ns. The cost is a long transient at the edge's step: 1.28 s a transient for dfrbpq_1, which CI therefore does not time.
      - ``timing::worker`` test ``a_flip_flop_is_clocked_once_with_its_stored_value_before_the_edge``; dfrbpq_1 at typ_1p20V_25C against signoff's arcs check.
    * - C11
-     - The clear and preset arcs take side states with the clock idle only. signoff's arcs check simulated dfrbpq_1's clear from RESET_B in 232.6 to 241.7 ps over its own side states, against 232.7 ps written.
-     - low
-     - Open. The arc passes within 3.9 %, and side states with the clock active are to be added to the clear and preset arcs.
-     - signoff's arcs check of dfrbpq_1 at typ_1p20V_25C.
+     - The clear and preset arcs took side states with the clock idle only. The slow side state holds the clock active: sg13g2 dfrbpq_1's clear at slow_1p08V_125C and 0.108 pF reads 1227.0 ps with the clock idle against 1420.6 ps with it high at a 2.5074 ns slew (15.8 % short), and the kit's table follows the clock-high state within 0.8 % to 3.4 %. At typ_1p20V_25C signoff's arcs check simulated 232.6 to 241.7 ps over its side states against 232.7 ps written.
+     - high
+     - Clear and preset arcs also take side states with the clock active where the data holds the stored value, so that the clock level keeps it, and each point takes the slowest.
+     - ``timing::arcs`` test ``flip_flop_clock_and_clear_arcs`` (three clear side states).
+   * - C12
+     - A flip-flop's first point, and the corner points of the side-state survey, have no simulated neighbour, so their edge starts at 2.8 ns, and the output written at 0.1 ns has not settled at a large load: sg13g2 dfrbpq_1 at slow_1p08V_125C and 0.3 pF reads 0.888 V of 1.08 V at the edge, and sky130 dfxtp_1 at ss_n40C_1v60 and 0.263 pF 0.465 V of 1.6 V (98 % only after 12.08 ns). The point fails its rail check and its arc is left out.
+     - medium
+     - Open. The reviewer proposes a write-only transient for each stored value and load, stopped when the output is within 1 % of its rail, with the edge 2 ns after it.
+     - none yet; dfrbpq_1 is timed at typ_1p20V_25C only.
+
 
 The reviewer found sound the timestep rule at the smallest loads (within 0.32 % of a 0.1 ps reference on inv_1, buf_8 and nand4_1), the middle-point check (0.003 % to 0.08 %), abstol 1e-15 (no "timestep too small" in about 210 sky130 transients, and nand4_1's all-low leakage 55.4 fW at 1e-18, 1e-15 and 1e-12) and the enable switch (sky130 ebufn_2 58.4 ps against the kit's 58.7 ps). Its per-process probe puts the per-point method about 5 times slower than the session on sg13g2 and over 35 times on sky130. It did not check the slow and fast corners, mux4_1's side states, the storage and clock-gate arcs or the Liberty writer.
+
+The second reviewer, given the latch and flip-flop delay arcs of chapter 9.7, found sound the 0.5 ns writing pulse at the slow corners (sky130 dfxtp_1 stores from 0.25 ns at ss_n40C_1v60), the latch's write from any starting state, and the 2 ns from the side state to the edge (sky130 dfxtp_1 at ss_n40C_1v60 and a 5 ns slew gives 1549.2 ps with 2 ns and 1549.3 ps with 10 ns). It did not check constraints, sdfxtp_1, preset arcs, the fast and typical corners, or the middle-point check with the longer waits.

@@ -369,7 +369,9 @@ fn storage_pairs(inputs: &[String], outputs: &[Output], storage: &Storage) -> Re
                                 continue;
                             }
                         }
-                        if value(&storage.clock, from)? || value(&storage.clock, to)? {
+                        // with the clock active, the data must hold the stored value, or the
+                        // clock level would write another one before the edge
+                        if (value(&storage.clock, from)? || value(&storage.clock, to)?) && value(&storage.data, from)? != stored {
                             continue;
                         }
                         let input = if after { Edge::Rise } else { Edge::Fall };
@@ -682,11 +684,14 @@ mod tests {
         assert!(clock.candidates.iter().all(|c| c.side.contains(&("RESET_B".into(), true))), "{:?}", clock.candidates);
         assert_eq!(clock.candidates.len(), 2, "{:?}", clock.candidates);
 
-        // clear: RESET_B falls with CLK low and a stored 1, so Q falls alone
+        // clear: RESET_B falls from a stored 1, so Q falls alone, with CLK low at either
+        // D, and with CLK high only where D holds the 1
         let clear = &arcs[1];
         assert!(clear.candidates_for(Edge::Rise).is_empty(), "{:?}", clear.candidates);
         let fall = clear.candidates_for(Edge::Fall);
-        assert!(fall.iter().all(|c| c.stored == Some(true) && c.input == Edge::Fall && c.side.contains(&("CLK".into(), false))), "{fall:?}");
+        assert!(fall.iter().all(|c| c.stored == Some(true) && c.input == Edge::Fall), "{fall:?}");
+        let states: Vec<String> = fall.iter().map(|c| c.when()).collect();
+        assert_eq!(states, ["!CLK&!D&stored 1", "!CLK&D&stored 1", "CLK&D&stored 1"], "clear side states");
 
         // a kit without the clear arc lacks one that the ff group gives
         let err = derive("dfrbpq", &names(&["CLK", "D", "RESET_B"]), &outputs, Some(&flop), &kit[..1]).unwrap_err().to_string();

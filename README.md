@@ -33,7 +33,7 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make CELLS='dfrtp_1 a21oi_1'` characterises any cells of the kits' Liberty, with the mapping candidates, at every corner, and `make CELLS=all` every cell of both kits. Such a run is judged and written like the default one, and is never signed off (chapter 4.2).
 
-`.ci/run` installs what the project uses, builds foldleak and runs `make leakage`, `make TIMING=sample` and `make TIMING=sample test` on a clean clone. Its timing stage took 86 s of wall time and 124 s of CPU on 2 cores (`taskset -c 0,1`) in the clean-clone run of commit 1267d70. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
+`.ci/run` installs what the project uses, builds foldleak and runs `make leakage`, `make TIMING=sample` and `make TIMING=sample test` on a clean clone. Its timing stage took 165 s of wall time and 259 s of CPU on 2 cores (`taskset -c 0,1`), and the whole run 1519 s, in the clean-clone run of commit 94e09d0. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
 
 ### 2.1 Whole library
 
@@ -106,7 +106,7 @@ Every combinational and three-state cell that sg13g2 writes was also timed at it
 
 `bench/time_nand4.sh` times the worker on nand4_1 against one `ngspice -b` process per final table point, with the models loaded each time (bench/README.md). On sg13g2 typ_1p20V_25C the worker was 2.0 times as fast, short of the target of 20, because sg13g2's models load in about 0.1 s a process. On sky130 tt_025C_1v80 it was 102 times as fast, where a process spends 3.5 s loading the models.
 
-The latch and the flip-flop were timed later with the builds of their merge (commit 2aedd2b and the one before it), after the delay arcs of latches and flip-flops were added. Their transients are long because every edge follows the write of its stored value (chapter 9.7) at the step that the edge needs: 0.29 s for dlhq_1 and 1.28 s for dfrbpq_1. Both cells' arcs passed signoff's arcs check at typ_1p20V_25C in a copy of the tree whose sample held them, within 1.7 % of ngspice for dlhq_1 and 3.9 % for dfrbpq_1 (its clear arc against the slowest of signoff's side states), with the reference median of the corner at 2.90 %. CI times dlhq_1 and not dfrbpq_1.
+The latch and the flip-flop were timed later with the builds of their merge (commit 2aedd2b and the one before it), after the delay arcs of latches and flip-flops were added. Their transients are long because every edge follows the write of its stored value (chapter 9.7) at the step that the edge needs: 0.29 s for dlhq_1 and 1.28 s for dfrbpq_1. Both cells' arcs passed signoff's arcs check at typ_1p20V_25C in a copy of the tree whose sample held them, within 1.7 % of ngspice for dlhq_1 and 3.9 % for dfrbpq_1 (its clear arc against the slowest of signoff's side states), with the reference median of the corner at 2.90 %. CI times dlhq_1 and not dfrbpq_1. The clear and preset arcs have since taken side states with the clock active as well (review C11), and dfrbpq_1 was not judged by signoff again after that change.
 
 sky130 mux4_1 was run the same way with the build of commit df9f9ae, in which a delay within the timestep check's resolution of the slowest counts as a tie (chapter 9.4), and its select arcs then took one side state a table. sg13g2 mux4_1 is left out of the table. Its select arcs have up to 16 side states a table edge (four conditional arcs and a non-unate default per select pin). In a run of that build at typ_1p20V_25C no side state of the non-unate S0 arc was the slowest at all five probe points, so each point took its own slowest, and the transition table, which follows the side state of each point's delay, jumped between neighbours (60.0 ps interpolated against 47.5 ps at 1.07 ns and 5.9 fF after four passes). The arc was left out, and the run was stopped after 62 minutes of CPU, before its S1 arcs. Refinement adds 4 to 11 times the kit's grid in transients. The sg13g2 inv_4 arc and the ebufn_2 enable (sg13g2) and disable (sky130) arcs miss their own bilinear check after four passes and are left out (doc/design_review.rst, section 16).
 

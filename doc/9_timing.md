@@ -42,7 +42,7 @@ For `three_state_disable` the output is held by an ideal source at half the supp
 
 ## 9.7 Latches and flip-flops
 
-The arcs of a latch or flip-flop are derived from its `latch` or `ff` group and the output's function of the stored variable. A latch's data pin drives the output through the open latch (`combinational`, with the enable active in every side state). The edge of the enable or clock pin that opens the latch or clocks the flip-flop is a `rising_edge` or `falling_edge` arc, with one side state for each stored value that the edge changes, and a clear or preset pin gives a `clear` or `preset` arc from a stored value of 1 or 0, with the clock idle. The kit's constraint groups are passed over in the arc list.
+The arcs of a latch or flip-flop are derived from its `latch` or `ff` group and the output's function of the stored variable. A latch's data pin drives the output through the open latch (`combinational`, with the enable active in every side state). The edge of the enable or clock pin that opens the latch or clocks the flip-flop is a `rising_edge` or `falling_edge` arc, with one side state for each stored value that the edge changes, and a clear or preset pin gives a `clear` or `preset` arc from a stored value of 1 or 0, with the clock idle or, where the data holds the stored value, active. The kit's constraint groups are passed over in the arc list.
 
 An edge arc first writes its stored value. A latch is opened at 0 s with its data at the stored value, so that the operating point holds it, and closed at 0.1 ns. A flip-flop starts with its clock idle and its data at the stored value, and is clocked at 0.1 ns and back at 0.6 ns. Every input then takes the side state at 0.8 ns, each step 20 ps long, and the measured edge starts 2 ns later. A flip-flop's output settles to the written value after its writing edge, so its edge waits twice the nearest point's settle time, scaled by the load, after the write where that is longer, and starts no later than 30 ns. The stop condition holds off until the edge starts (`stop when v(q) > ... when time > ...`), and the output must lie within 2 % of its rail at that moment.
 
