@@ -280,6 +280,21 @@ fn edge_to(level: bool) -> Edge {
     }
 }
 
+/// Both input edges of a unate side state of a combinational arc.
+fn push_combinational(
+    found: &mut BTreeMap<(String, String, Kind), Pair>,
+    pin: &str,
+    related: &str,
+    side: &[(String, bool)],
+    sense: Sense,
+) {
+    let pair = found.entry((pin.to_string(), related.to_string(), Kind::Combinational)).or_default();
+    for input in [Edge::Rise, Edge::Fall] {
+        let output = if sense == Sense::Positive { input } else { input.opposite() };
+        pair.candidates.push(Candidate { side: side.to_vec(), input, output, sense, stored: None });
+    }
+}
+
 /// Every pin pair and kind that the function strings give, with its side states.
 fn pairs(inputs: &[String], outputs: &[Output]) -> Result<BTreeMap<(String, String, Kind), Pair>> {
     let mut found: BTreeMap<(String, String, Kind), Pair> = BTreeMap::new();
@@ -299,11 +314,7 @@ fn pairs(inputs: &[String], outputs: &[Output]) -> Result<BTreeMap<(String, Stri
                     let high = eval(&output.function, &side, related, true)?;
                     if low != high {
                         let sense = if high { Sense::Positive } else { Sense::Negative };
-                        let pair = found.entry((output.pin.clone(), related.clone(), Kind::Combinational)).or_default();
-                        for input in [Edge::Rise, Edge::Fall] {
-                            let output_edge = if sense == Sense::Positive { input } else { input.opposite() };
-                            pair.candidates.push(Candidate { side: side.clone(), input, output: output_edge, sense, stored: None });
-                        }
+                        push_combinational(&mut found, &output.pin, related, &side, sense);
                     }
                 }
 
@@ -400,11 +411,7 @@ fn storage_pairs(inputs: &[String], outputs: &[Output], storage: &Storage) -> Re
                         let (old, new) = (output_level(output, storage, &low, data_low)?, output_level(output, storage, &high, data_high)?);
                         if old != new {
                             let sense = if new { Sense::Positive } else { Sense::Negative };
-                            let pair = found.entry((output.pin.clone(), related.clone(), Kind::Combinational)).or_default();
-                            for input in [Edge::Rise, Edge::Fall] {
-                                let output_edge = if sense == Sense::Positive { input } else { input.opposite() };
-                                pair.candidates.push(Candidate { side: side.clone(), input, output: output_edge, sense, stored: None });
-                            }
+                            push_combinational(&mut found, &output.pin, related, &side, sense);
                         }
                     }
                 }
