@@ -694,10 +694,10 @@ Section 15 of the plan (timing) was reviewed by one fresh reviewer, given the re
      - ``delete all`` before each ``tran``; the three lines of a stop are allowed in that command alone.
      - every timed cell.
    * - C6
-     - sg13g2 ebufn_2's load indices start at 0.0054993 and 0.0084036 pF, the kit's 0.001 pF plus a pin load, so its first load column is not the same load as the kit's nominal one.
-     - low
-     - Kept: the index is the load at the output, as signoff simulates it. ``max_capacitance`` is the largest load index of the pin's tables.
-     - signoff's reference median at typ_1p20V_25C.
+     - ebufn_2's tables loaded Z with the whole index, counting its own capacitance twice: 28 % slow in OpenSTA at the first index.
+     - high
+     - Z is loaded with the index less its written capacitance.
+     - ``tests/timing_check.sh`` (ebufn_2 second deck).
    * - C7
      - The enable arc of sg13g2 ebufn_2 misses its own bilinear check at 2.352 ns and 6.9 fF after four passes (10.9 ps against 9.0 ps), because the output floats from the start of a slow enable ramp until the driver turns on.
      - medium

@@ -12,6 +12,7 @@ use crate::kit::kit::{Corner, Kit};
 use crate::kit::models::section_lines;
 use crate::liberty::read::{self as reader, Cell as KitCell, Library};
 use crate::spice::session::Session;
+use crate::worker::results::Results;
 use crate::worker::cache::{build_identity, include_closure, loaded_library, write_atomic, Cache, KeyBuilder};
 use crate::worker::template::{fill, fresh_run, write_deck};
 
@@ -81,7 +82,42 @@ pub struct Job {
     pub thresholds: Thresholds,
     /// the kit's tables of the same arcs, for their index values and templates
     pub grids:      Vec<KitGrid>,
+    /// capacitance that the leakage library writes on an output pin (a three-state
+    /// output's, with the driver off) at the same corner
+    pub own:        Vec<OwnCapacitance>,
     pub run_dir:    PathBuf,
+}
+
+/// Rise and fall capacitance written on an output pin, in farads.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OwnCapacitance {
+    pub pin:    String,
+    pub rise_f: f64,
+    pub fall_f: f64,
+}
+
+/// The external capacitor of a table point. A load index is the net's total
+/// capacitance, which STA sums over every pin on the net, the driver's own
+/// included. So an output that carries a written capacitance of its own is loaded
+/// with the index less that capacitance, its rise_capacitance for a rising output
+/// and its fall_capacitance for a falling one. An index that is not above it fails.
+pub fn external_load_f(index_f: f64, own: Option<&OwnCapacitance>, output: Edge) -> std::result::Result<f64, String> {
+    let Some(own) = own else { return Ok(index_f) };
+    let (name, own_f) = match output {
+        Edge::Rise => ("rise_capacitance", own.rise_f),
+        Edge::Fall => ("fall_capacitance", own.fall_f),
+    };
+    let external_f = index_f - own_f;
+    if external_f > 0.0 {
+        Ok(external_f)
+    } else {
+        Err(format!(
+            "load index {:.6} pF is not above pin {}'s {name} of {:.6} pF, so no external load is left",
+            index_f * 1e12,
+            own.pin,
+            own_f * 1e12
+        ))
+    }
 }
 
 /// Index values and template of the kit's table for one arc and output edge.
@@ -195,8 +231,41 @@ pub fn prepare(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Re
     let grid_cell = grid_library.cell(&full).ok_or_else(|| Error::Kit(format!("the kit's tables have no cell {full}")))?;
     let grids = kit_grids(&full, &arcs, grid_cell, &grid_library)?;
 
-    let run_dir = root.join("build/run").join(&kit.name).join(&corner.name).join(&full_short(&kit, &full)).join("timing");
-    Ok(Job { kit, corner, cell: full, kit_cell, inputs, outputs, storage, arcs, thresholds, grids, run_dir })
+    let cell_dir = root.join("build/run").join(&kit.name).join(&corner.name).join(full_short(&kit, &full));
+    let own = own_capacitance(&cell_dir.join("results.json"), &outputs)?;
+    let run_dir = cell_dir.join("timing");
+    Ok(Job { kit, corner, cell: full, kit_cell, inputs, outputs, storage, arcs, thresholds, grids, own, run_dir })
+}
+
+/// The capacitance that the leakage worker measured, and the library writes, on
+/// every three-state output, read from the cell's results.json at the same corner.
+/// A missing record or pin fails.
+pub fn own_capacitance(path: &Path, outputs: &[Output]) -> Result<Vec<OwnCapacitance>> {
+    let carrying: Vec<&Output> = outputs.iter().filter(|output| output.three_state.is_some()).collect();
+    if carrying.is_empty() {
+        return Ok(Vec::new());
+    }
+    let text = fs::read_to_string(path).map_err(io(path))?;
+    let results: Results = serde_json::from_str(&text).map_err(|e| Error::Check(format!("{}: {e}", path.display())))?;
+    let mut own = Vec::new();
+    for output in carrying {
+        let measured = results
+            .capacitance
+            .iter()
+            .find(|capacitance| capacitance.pin == output.pin)
+            .ok_or_else(|| Error::Check(format!("{}: no capacitance of output {}", path.display(), output.pin)))?;
+        if !(measured.rise_f > 0.0 && measured.fall_f > 0.0) {
+            return Err(Error::Check(format!(
+                "{}: output {}'s capacitance {:e} F rising and {:e} F falling is not positive",
+                path.display(),
+                output.pin,
+                measured.rise_f,
+                measured.fall_f
+            )));
+        }
+        own.push(OwnCapacitance { pin: output.pin.clone(), rise_f: measured.rise_f, fall_f: measured.fall_f });
+    }
+    Ok(own)
 }
 
 fn full_short(kit: &Kit, full: &str) -> String {
@@ -461,9 +530,16 @@ impl Bench<'_> {
         };
         let input_s = ramp.crossing_s(input_pct);
 
-        // loads and three-state network
+        // loads and three-state network; a disable point has no load, which the
+        // middle source shorts
         for output in &job.outputs {
-            self.set(&load(&output.pin), point.load_f)?;
+            let external_f = if arc.kind == Kind::ThreeStateDisable {
+                point.load_f
+            } else {
+                let own = job.own.iter().find(|own| own.pin == output.pin);
+                external_load_f(point.load_f, own, candidate.output).map_err(|e| job.fail(format!("{place}: {e}")))?
+            };
+            self.set(&load(&output.pin), external_f)?;
         }
         let three_state = job.outputs.iter().any(|output| output.three_state.is_some());
         if three_state {
@@ -908,6 +984,9 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
     for grid in &job.grids {
         key.text("grid", &format!("{grid:?}"));
     }
+    for own in &job.own {
+        key.text("own capacitance", &format!("{own:?}"));
+    }
     for arc in &job.arcs {
         key.text("arc", &format!("{arc:?}"));
     }
@@ -1164,6 +1243,66 @@ mod tests {
         let phases = prelude(&latch, &["D".to_string(), "GATE".to_string()], &arc, &candidate, false).unwrap();
         assert_eq!(steps(&phases, "GATE", 1.2), vec![(0.0, 1.2), (0.1e-9, 1.2), (0.1e-9 + PRELUDE_STEP_S, 0.0), (1.0, 0.0)], "GATE");
         assert_eq!(steps(&phases, "D", 1.2), vec![(0.0, 0.0), (0.8e-9, 0.0), (0.8e-9 + PRELUDE_STEP_S, 1.2), (1.0, 1.2)], "D of the latch");
+    }
+
+    #[test]
+    fn a_load_index_holds_the_output_pins_own_capacitance() {
+        let own = OwnCapacitance { pin: "Z".into(), rise_f: 4.4e-15, fall_f: 3.0e-15 };
+        // the rising edge takes rise_capacitance and the falling edge fall_capacitance
+        let rise = external_load_f(5.5e-15, Some(&own), Edge::Rise).unwrap();
+        let fall = external_load_f(5.5e-15, Some(&own), Edge::Fall).unwrap();
+        assert!((rise - 1.1e-15).abs() < 1e-21, "rising load {rise:e} F, expected 1.1e-15 F");
+        assert!((fall - 2.5e-15).abs() < 1e-21, "falling load {fall:e} F, expected 2.5e-15 F");
+        // with the two figures the other way round, the edges take the other figures
+        let swapped = OwnCapacitance { rise_f: 3.0e-15, fall_f: 4.4e-15, ..own.clone() };
+        assert!((external_load_f(5.5e-15, Some(&swapped), Edge::Rise).unwrap() - 2.5e-15).abs() < 1e-21);
+        assert!((external_load_f(5.5e-15, Some(&swapped), Edge::Fall).unwrap() - 1.1e-15).abs() < 1e-21);
+        // a pin without a written capacitance takes the index itself
+        assert_eq!(external_load_f(5.5e-15, None, Edge::Rise).unwrap(), 5.5e-15);
+
+        // just above the pin's own capacitance leaves a load; at it or below fails
+        assert!(external_load_f(4.41e-15, Some(&own), Edge::Rise).is_ok());
+        for index_f in [4.4e-15, 4.39e-15] {
+            let err = external_load_f(index_f, Some(&own), Edge::Rise).unwrap_err();
+            assert!(err.contains("rise_capacitance") && err.contains("pin Z"), "message: {err}");
+        }
+    }
+
+    #[test]
+    fn own_capacitance_comes_from_the_cells_record() {
+        let dir = std::env::temp_dir().join(format!("foldleak-own-{}", std::process::id()));
+        fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("results.json");
+        let buffer = Output::parse("Z", "A", Some("TE_B")).unwrap();
+        let plain = Output::parse("Y", "!A", None).unwrap();
+
+        // a plain output needs no record
+        assert_eq!(own_capacitance(&path, std::slice::from_ref(&plain)).unwrap(), Vec::new());
+        // a three-state output with no record, or a garbled one, fails
+        assert!(own_capacitance(&path, std::slice::from_ref(&buffer)).is_err(), "a missing record passed");
+        fs::write(&path, "{ \"capacitance\": [").unwrap();
+        assert!(own_capacitance(&path, std::slice::from_ref(&buffer)).is_err(), "a garbled record passed");
+
+        let mut record: serde_json::Value = serde_json::json!({
+            "generator": "foldleak", "kit": "nokit", "corner": "typ", "cell": "ebufn_2", "process": "tt",
+            "vdd_v": 1.2, "temp_c": 25.0, "extrapolated": false, "key": "k", "ngspice": "ngspice-45",
+            "options": [], "resolve": { "commands": [], "perturbed": "", "agreement": "" },
+            "sources": [], "states": [],
+            "capacitance": [
+                { "pin": "A", "rise_f": 3.4e-15, "fall_f": 3.1e-15, "cap_f": 3.25e-15 },
+                { "pin": "Z", "rise_f": 4.4e-15, "fall_f": 3.0e-15, "cap_f": 3.7e-15 }
+            ]
+        });
+        fs::write(&path, record.to_string()).unwrap();
+        let own = own_capacitance(&path, &[buffer.clone(), plain]).unwrap();
+        assert_eq!(own, vec![OwnCapacitance { pin: "Z".into(), rise_f: 4.4e-15, fall_f: 3.0e-15 }]);
+
+        // a record without the output's capacitance fails
+        record["capacitance"] = serde_json::json!([{ "pin": "A", "rise_f": 3.4e-15, "fall_f": 3.1e-15, "cap_f": 3.25e-15 }]);
+        fs::write(&path, record.to_string()).unwrap();
+        let err = own_capacitance(&path, std::slice::from_ref(&buffer)).unwrap_err().to_string();
+        assert!(err.contains("no capacitance of output Z"), "message: {err}");
+        fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]

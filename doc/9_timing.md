@@ -32,7 +32,7 @@ Every side state of an arc and output edge is simulated at the table's four corn
 
 ## 9.5 Grids
 
-Each table starts on the index values of the kit's table for the same cell, pin, arc and edge, from the kit's Liberty of the corner where the kit ships it and from its nominal Liberty elsewhere. Every grid cell's centre is simulated and set against the bilinear value of the table. A miss is more than 2.5 % or 1 ps, whichever is larger. A missing cell then simulates the midpoints of its two edges, and the axis whose edge misses is split at the cell's midpoint, both axes where neither edge misses. This is repeated up to four times (review C1). An arc whose table still misses, or whose point fails, is left out of the library, and `foldleak timing-lib` fails until `signoff/pending` holds exactly the left-out arcs as `foldleak:timing:CELL/CORNER/ARC` rows with their figures. Each table writes its own `index_1` and `index_2`, and each output gets `max_capacitance` and `max_transition` from the largest load and slew index of its tables. A table of the kit's shape is written under the kit's template name, and a refined one under a template of its own shape, named after the kit's with the shape added (`TIMING_DELAY_7x7ds1__18x15`), because ABC's Liberty reader stops on a table whose index has another count of values than its template's (review C9).
+Each table starts on the index values of the kit's table for the same cell, pin, arc and edge, from the kit's Liberty of the corner where the kit ships it and from its nominal Liberty elsewhere. Every grid cell's centre is simulated and set against the bilinear value of the table. A miss is more than 2.5 % or 1 ps, whichever is larger. A missing cell then simulates the midpoints of its two edges, and the axis whose edge misses is split at the cell's midpoint, both axes where neither edge misses. This is repeated up to four times (review C1). An arc whose table still misses, or whose point fails, is left out of the library, and `foldleak timing-lib` fails until `signoff/pending` holds exactly the left-out arcs as `foldleak:timing:CELL/CORNER/ARC` rows with their figures. A load index is the net's total capacitance, which OpenSTA sums over every pin on the net, the driver's own included. So an output that carries a written capacitance of its own, a three-state output, is loaded with the index less that capacitance: its `rise_capacitance` for a rising output and its `fall_capacitance` for a falling one, as the leakage worker measured them at the same corner and wrote them (the cell's `results.json`). An index that is not above it fails the point. Every other output is loaded with the index itself, and a disable arc has no load (section 9.6). The kits' own ebufn_2 tables follow the same reading: their load index starts at 1 fF plus Z's capacitance (review C6). Each table writes its own `index_1` and `index_2`, and each output gets `max_capacitance` and `max_transition` from the largest load and slew index of its tables. A table of the kit's shape is written under the kit's template name, and a refined one under a template of its own shape, named after the kit's with the shape added (`TIMING_DELAY_7x7ds1__18x15`), because ABC's Liberty reader stops on a table whose index has another count of values than its template's (review C9).
 
 ## 9.6 Three-state arcs
 
@@ -54,4 +54,4 @@ An edge arc first writes its stored value. A latch is opened at 0 s with its dat
 
 ## 9.9 Checks
 
-signoff's liberty, arcs and reference checks judge every table: OpenSTA must read the library with no warning, each delay and slew table must lie within 5 % or 2 ps of ngspice at a grid point, between points and at sharp bends, and the median error against the kit's tables must be at most 25 % at each shipped corner. A cell that misses is to be left out of that corner and listed by name. The project's own checks are the arc list of section 9.2, the timestep check of section 9.3, the refinement of section 9.5, the tests of `src/timing/` (interpolation off the grid in both axes and in the last interval, crossings of a ramp and an exponential, side states in both orders, the timestep bound, a header without slew thresholds, a point that never settles), and `tests/timing_check.sh`. That script runs a hand-written deck of sg13g2 nand4_1 A rising at one written grid point and requires the written `cell_fall` within 2 % or 1 ps, and `cell_rise` outside that bound. The planted fault `timing_rise_fall_swap` exchanges `cell_rise` and `cell_fall` in the writer and must fail signoff's arcs check.
+signoff's liberty, arcs and reference checks judge every table: OpenSTA must read the library with no warning, each delay and slew table must lie within 5 % or 2 ps of ngspice at a grid point, between points and at sharp bends, and the median error against the kit's tables must be at most 25 % at each shipped corner. A cell that misses is to be left out of that corner and listed by name. The project's own checks are the arc list of section 9.2, the timestep check of section 9.3, the refinement of section 9.5, the tests of `src/timing/` (interpolation off the grid in both axes and in the last interval, crossings of a ramp and an exponential, side states in both orders, the timestep bound, a header without slew thresholds, a point that never settles), and `tests/timing_check.sh`. That script runs a hand-written deck of sg13g2 nand4_1 A rising at one written grid point and requires the written `cell_fall` within 2 % or 1 ps, and `cell_rise` outside that bound. A second deck of sg13g2 ebufn_2 A rising, with TE_B low, loads Z with the first load index less Z's written `rise_capacitance`, and requires the written `cell_rise` within 5 % or 2 ps. signoff's arcs check loads a three-state output with the load index alone, so it reads the ebufn_2 tables against the delay of a load larger by Z's own capacitance, and the items where that misses stand on `signoff/pending` as `tool:` rows. The planted fault `timing_rise_fall_swap` exchanges `cell_rise` and `cell_fall` in the writer and must fail signoff's arcs check.
