@@ -43,7 +43,11 @@ pub const RSHUNT_CHECK_OHM: f64 = 1e17;
 const RAMP_START: f64 = 0.1e-9;
 pub(crate) const RAMP_EDGE: f64 = 100e-12;
 pub(crate) const RAMP_HOLD: f64 = 1.1e-9;
-pub(crate) const TRAN_STEP: f64 = 5e-12;
+/// Largest step of the ramp transient, a hundredth of the edge. The charge is the
+/// sampled current integrated over the timepoints, and at this step buf_4 A's rise
+/// and fall figures agree within 0.02 % at sg13g2 typ_1p20V_25C and move by at most
+/// 0.02 % at half of it (tests/ramp_step.rs).
+pub const RAMP_STEP_S: f64 = 1e-12;
 
 /// The ramps move femtocoulombs, so abstol=1e-18 buys nothing there and stalls sky130's
 /// first timestep on some pins.
@@ -67,6 +71,8 @@ pub struct Job {
     pub storage: Option<Plan>,
     /// Start networks of the cell's nets, none in a plain run.
     pub start: Start,
+    /// Largest step of the pin-capacitance ramps, RAMP_STEP_S.
+    pub ramp_step_s: f64,
 }
 
 impl Job {
@@ -150,7 +156,7 @@ pub fn prepare_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, 
             Start::plan(&kit, &corner, &subckt, &solved, own)?
         }
     };
-    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, output, floating, area_um2, units, run_dir, storage, start })
+    Ok(Job { kit, corner, cell: full, kit_cell, subckt, inputs, states, output, floating, area_um2, units, run_dir, storage, start, ramp_step_s: RAMP_STEP_S })
 }
 
 /// How the states of a cell are set.
@@ -473,7 +479,8 @@ impl Solver<'_> {
             t0 + RAMP_EDGE,
             t1 + RAMP_EDGE
         ))?;
-        self.command(&format!("tran {TRAN_STEP:e} {t2:e} 0 {TRAN_STEP:e}"))?;
+        let step_s = self.job.ramp_step_s;
+        self.command(&format!("tran {step_s:e} {t2:e} 0 {step_s:e}"))?;
         let time = self.vector("time")?;
         let current = self.vector(&format!("{name}#branch"))?;
 
@@ -500,6 +507,11 @@ pub fn run(root: &Path, kit_name: &str, corner_name: &str, cell: &str) -> Result
 
 pub fn run_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, method: Method) -> Result<Results> {
     let job = prepare_with(root, kit_name, corner_name, cell, method)?;
+    run_job(root, &job, cell)
+}
+
+/// Characterises a prepared job of `cell` (the short name, as the fragment is named).
+pub fn run_job(root: &Path, job: &Job, cell: &str) -> Result<Results> {
     let fragment = root.join("build/lib").join(&job.kit.name).join(&job.corner.name).join(format!("{cell}.lib"));
 
     // a failed run leaves no fragment behind
@@ -507,7 +519,7 @@ pub fn run_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, meth
 
     // rendered deck and netlist
     let (deck, deck_path) =
-        write_deck(&job.run_dir, &job.kit.dir.join("leakage.sp"), |template| render_deck(&job, template), &cell_netlist(&job)?)?;
+        write_deck(&job.run_dir, &job.kit.dir.join("leakage.sp"), |template| render_deck(job, template), &cell_netlist(job)?)?;
     let spiceinit = job.kit.spiceinit_text()?;
 
     // session, started in the run folder
@@ -516,12 +528,12 @@ pub fn run_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, meth
     let session = Session::start(&job.run_dir, &spiceinit).map_err(|e| job.fail(format!("ngspice start: {e}")))?;
     let ngspice = session.version().to_string();
 
-    let sources = sources(&job)?;
+    let sources = sources(job)?;
 
     // cache key
     let resolve = resolve_commands(&job.kit.options)?;
     let library = loaded_library("libngspice")?;
-    let key = worker_key(&job, &deck, &deck_path, &spiceinit, &ngspice, &library, &resolve)?;
+    let key = worker_key(job, &deck, &deck_path, &spiceinit, &ngspice, &library, &resolve)?;
     let cache = Cache::new(root.join("build/cache/worker"));
 
     let measured = job.inputs.len() + usize::from(job.output.is_some());
@@ -530,7 +542,7 @@ pub fn run_with(root: &Path, kit_name: &str, corner_name: &str, cell: &str, meth
     let results = match cache.get::<Results>(&key, complete) {
         Some(hit) => hit,
         None => {
-            let results = simulate(&job, session, sources, &key, &ngspice, &resolve)?;
+            let results = simulate(job, session, sources, &key, &ngspice, &resolve)?;
             cache.put(&key, &results)?;
             results
         }
@@ -596,6 +608,7 @@ pub fn worker_key(
     for command in resolve.iter().map(String::as_str).chain([CAP_OPTION]) {
         key.text("command", command);
     }
+    key.text("ramp step", &format!("{:e}", job.ramp_step_s));
     for state in &job.states {
         key.text("state", &state.when());
     }
@@ -845,7 +858,8 @@ impl Bench<'_> {
         let t2 = t1 + RAMP_EDGE + RAMP_HOLD;
         let ramp = [(t0, 0.0), (t0 + RAMP_EDGE, vdd), (t1, vdd), (t1 + RAMP_EDGE, 0.0), (t2, 0.0)];
         self.drive(&steps, Some((pin, &ramp)))?;
-        self.command(&format!("tran {TRAN_STEP:e} {t2:e} 0 {TRAN_STEP:e}"))?;
+        let step_s = self.job.ramp_step_s;
+        self.command(&format!("tran {step_s:e} {t2:e} 0 {step_s:e}"))?;
         let time = self.vector("time")?;
         let name = source(pin);
         let current = self.vector(&format!("{name}#branch"))?;
