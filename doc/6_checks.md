@@ -39,7 +39,7 @@ The two checks are listed below.
 
 The check shares its state values with the writer, because both come from `results.json`, so a wrong simulation passes it. It catches what the library adds to them: a wrong `when`, pg pin or unit. It cannot see `cell_leakage_power`, because the states of every default cell cover all of its probability. The oracle judges the mean.
 
-Note that OpenSTA 3.1.0 carries static probabilities along timing arcs, and these libraries have none. A user of `report_power` on them must set the probability of every instance pin that a `when` names (inputs, Q and Z) with `set_power_activity -pins`, or annotate every net from SAIF or VCD. Otherwise a net driven by a cell is taken at 0.5, and a latch's Q follows its D through the `latch` group. With nand4_1 driving inv_1 and buf_8 at sg13g2 typ_1p20V_125C and the inputs at 0.3, 0.8, 0.6 and 0.1, OpenSTA charged inv_1 at its 0.5 mean (2.43 nW) where the propagated probability of 0.9856 gives 3.48 nW.
+Note that OpenSTA 3.1.0 carries static probabilities along timing arcs, and only the timed cells of the typ_1p20V_25C library have them, where OpenSTA takes Z's probability from A. A user of `report_power` on them must set the probability of every instance pin that a `when` names (inputs, Q and Z) with `set_power_activity -pins`, or annotate every net from SAIF or VCD. Otherwise a net driven by a cell is taken at 0.5, and a latch's Q follows its D through the `latch` group. With nand4_1 driving inv_1 and buf_8 at sg13g2 typ_1p20V_125C and the inputs at 0.3, 0.8, 0.6 and 0.1, OpenSTA charged inv_1 at its 0.5 mean (2.43 nW) where the propagated probability of 0.9856 gives 3.48 nW.
 
 ## 6.4 Design check
 
