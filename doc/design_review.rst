@@ -93,9 +93,9 @@ The cases below were met while the first slice was built, and each was shown by 
      - 1% of the smaller figure, or 1 fA.
      - ``worker::results::tests::resolve_agreement_bounds`` (both orders).
    * - 15
-     - At a 5 ps ramp step, the sampled current missed charge: sg13g2 buf_4 A's fall_capacitance read 11.7 % low, and rise and fall 18 % apart.
+     - The DC part came from one sample carrying trapezoidal ringing: sg13g2 buf_4 A's fall_capacitance read 11.7 % low.
      - medium
-     - The ramp's largest step is 1 ps.
+     - The DC part is the mean over the window's last 0.5 ns.
      - ``tests/ramp_step.rs`` (buf_4 A, the step against half of it).
 
 3. Cases from the second review of the plan

@@ -43,11 +43,8 @@ pub const RSHUNT_CHECK_OHM: f64 = 1e17;
 const RAMP_START: f64 = 0.1e-9;
 pub(crate) const RAMP_EDGE: f64 = 100e-12;
 pub(crate) const RAMP_HOLD: f64 = 1.1e-9;
-/// Largest step of the ramp transient, a hundredth of the edge. The charge is the
-/// sampled current integrated over the timepoints, and at this step buf_4 A's rise
-/// and fall figures agree within 0.02 % at sg13g2 typ_1p20V_25C and move by at most
-/// 0.02 % at half of it (tests/ramp_step.rs).
-pub const RAMP_STEP_S: f64 = 1e-12;
+/// Largest step of the ramp transient.
+pub const RAMP_STEP_S: f64 = 5e-12;
 
 /// The ramps move femtocoulombs, so abstol=1e-18 buys nothing there and stalls sky130's
 /// first timestep on some pins.
@@ -293,6 +290,10 @@ pub fn resolve_commands(kit_options: &str) -> Result<Vec<String>> {
     ])
 }
 
+/// Tail of each ramp window over which the held pin's DC current is averaged; it
+/// lies inside the hold after the edge.
+pub const DC_TAIL_S: f64 = 0.5e-9;
+
 /// Charge over swing of one ramp up and down, less the DC current held at the end of each window.
 /// Returns (rise, fall) capacitance in farads.
 pub fn charge_over_swing(time: &[f64], current: &[f64], edges: [f64; 3], swing: f64) -> Result<(f64, f64)> {
@@ -303,22 +304,35 @@ pub fn charge_over_swing(time: &[f64], current: &[f64], edges: [f64; 3], swing: 
             current.len()
         )));
     }
-    let window = |from: f64, to: f64| -> Result<f64> {
-        let end = time.iter().rposition(|&t| t <= to).ok_or_else(|| Error::Check("empty ramp window".into()))?;
-        let dc = current[end];
+    // linear current between samples, clipped to the window
+    let integral = |from: f64, to: f64| -> f64 {
         let mut charge = 0.0;
         for k in 1..time.len() {
             let (t0, t1) = (time[k - 1].max(from), time[k].min(to));
             if t1 <= t0 {
                 continue;
             }
-            // linear current between samples, clipped to the window
             let slope = (current[k] - current[k - 1]) / (time[k] - time[k - 1]);
             let i0 = current[k - 1] + slope * (t0 - time[k - 1]);
             let i1 = current[k - 1] + slope * (t1 - time[k - 1]);
-            charge += 0.5 * (i0 + i1 - 2.0 * dc) * (t1 - t0);
+            charge += 0.5 * (i0 + i1) * (t1 - t0);
         }
-        Ok(charge)
+        charge
+    };
+    // The trapezoidal rule leaves the held pin's current ringing from sample to
+    // sample after an edge (0.2 uA either way on sg13g2 buf_4 A at a 5 ps step), so
+    // the DC part is the mean over the window's last DC_TAIL_S, not its last sample.
+    let window = |from: f64, to: f64| -> Result<f64> {
+        // a transient ends within rounding of its stop time
+        let slack = 1e-6 * (to - from);
+        let covered = time.first().is_some_and(|&t| t <= from + slack) && time.last().is_some_and(|&t| t >= to - slack);
+        if !(covered && to - from > DC_TAIL_S) {
+            return Err(Error::Check(format!(
+                "ramp window {from:e} to {to:e} s is not covered by the waveform or is not longer than its DC tail of {DC_TAIL_S:e} s"
+            )));
+        }
+        let dc = integral(to - DC_TAIL_S, to) / DC_TAIL_S;
+        Ok(integral(from, to) - dc * (to - from))
     };
     // the source delivers charge on the rise (negative branch current) and takes it back on the fall
     let rise = -window(edges[0], edges[1])? / swing;
@@ -1252,11 +1266,56 @@ mod tests {
     }
 
     #[test]
+    fn dc_part_is_the_mean_of_a_ringing_tail() {
+        // 2 fF driven 0 -> 1.2 V in 100 ps and back at a 5 ps step, with 1 pA of DC
+        // current and, after each edge, a ringing of 0.2 uA that changes sign at every
+        // sample, as the trapezoidal rule leaves it on a held source
+        let c = 2e-15;
+        let vdd = 1.2;
+        let edges = [0.1e-9, 1.3e-9, 2.5e-9];
+        let mut time = Vec::new();
+        let mut current = Vec::new();
+        for step in 0..=500 {
+            let t = step as f64 * 5e-12;
+            let ramp_up = t > 0.1e-9 && t <= 0.2e-9;
+            let ramp_down = t > 1.3e-9 && t <= 1.4e-9;
+            let held = (t > 0.2e-9 && t <= 1.3e-9) || t > 1.4e-9;
+            let edge = if ramp_up { -c * vdd / 100e-12 } else if ramp_down { c * vdd / 100e-12 } else { 0.0 };
+            let ringing = if held { 0.2e-6 * if step % 2 == 0 { 1.0 } else { -1.0 } } else { 0.0 };
+            time.push(t);
+            current.push(edge + ringing - 1e-12);
+        }
+        let (rise, fall) = charge_over_swing(&time, &current, edges, vdd).unwrap();
+        assert!((rise - c).abs() / c < 0.005, "rise {rise:e} F, expected {c:e} F");
+        assert!((fall - c).abs() / c < 0.005, "fall {fall:e} F, expected {c:e} F");
+
+        // the last sample alone would have taken 0.2 uA for the DC part, 0.2 fF per
+        // 1.2 ns at 1.2 V on each edge
+        let last = current[time.iter().rposition(|&t| t <= edges[1]).unwrap()] - (-1e-12);
+        assert!(last.abs() > 0.19e-6, "the ringing at the window's end is {last:e} A");
+    }
+
+    #[test]
+    fn a_window_no_longer_than_its_dc_tail_fails() {
+        let time: Vec<f64> = (0..=440).map(|step| step as f64 * 5e-12).collect();
+        let current = vec![0.0; time.len()];
+        // windows of 0.5 ns, the tail itself, and just over it
+        let err = charge_over_swing(&time, &current, [0.5e-9, 1.0e-9, 2.0e-9], 1.2).unwrap_err().to_string();
+        assert!(err.contains("DC tail"), "message: {err}");
+        let over = charge_over_swing(&time, &current, [0.49e-9, 1.0e-9, 2.0e-9], 1.2).unwrap_err().to_string();
+        assert!(over.contains("wrong sign"), "a window just over its tail was refused: {over}");
+        // a window that runs past the waveform
+        let err = charge_over_swing(&time, &current, [0.0, 1.0e-9, 2.5e-9], 1.2).unwrap_err().to_string();
+        assert!(err.contains("not covered"), "message: {err}");
+    }
+
+    #[test]
     fn charge_with_the_wrong_sign_fails() {
         // current into the source while the pin rises
-        let time = [0.0, 1e-10, 2e-10, 3e-10, 4e-10];
+        let time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9];
         let current = [0.0, 1e-5, 0.0, 0.0, 0.0];
-        assert!(charge_over_swing(&time, &current, [0.0, 2.5e-10, 4e-10], 1.0).is_err());
-        assert!(charge_over_swing(&time, &current[..2], [0.0, 2.5e-10, 4e-10], 1.0).is_err());
+        let err = charge_over_swing(&time, &current, [0.0, 2.5e-9, 4e-9], 1.0).unwrap_err().to_string();
+        assert!(err.contains("wrong sign"), "message: {err}");
+        assert!(charge_over_swing(&time, &current[..2], [0.0, 2.5e-9, 4e-9], 1.0).is_err());
     }
 }

@@ -14,7 +14,7 @@ Every ngspice run, in a session or in batch, gets the kit's start-up file with `
 
 ## 1.2 Pin capacitance
 
-Pin capacitance is charge over swing. The pin is ramped to the supply in 100 ps and back with the other inputs low, and the integrated source current less its DC part is divided by the swing. On NAND and AND inputs, and on multiplexer inputs other than A0, the output then does not switch, so the figure leaves out the charge that the pin carries while it switches the output, and a timed path through such loads reads fast in STA. The ramps run at abstol 1e-15 A and a largest step of 1 ps, a hundredth of the edge, because the charge is the sampled current integrated over the timepoints; at that step buf_4 A's rise and fall figures agree within 0.02 % at sg13g2 typ_1p20V_25C, and half the step moves them by at most 0.02 % (`tests/ramp_step.rs`).
+Pin capacitance is charge over swing. The pin is ramped to the supply in 100 ps and back with the other inputs low, and the integrated source current less its DC part is divided by the swing. On NAND and AND inputs, and on multiplexer inputs other than A0, the output then does not switch, so the figure leaves out the charge that the pin carries while it switches the output, and a timed path through such loads reads fast in STA. The ramps run at abstol 1e-15 A and a largest step of 5 ps. The DC part is the mean current over the last 0.5 ns of each 1.2 ns window, because the trapezoidal rule leaves the held pin's current ringing from one timepoint to the next after an edge, by 0.2 uA either way on sg13g2 buf_4 A, and a single sample would carry that into the charge. buf_4 A's rise and fall figures then agree within 0.02 % at typ_1p20V_25C, and half the step moves them by at most 0.06 % (`tests/ramp_step.rs`).
 
 ## 1.3 Solver options
 
