@@ -53,13 +53,13 @@ The comparison's per-kit median is 19.3% over 4536 written reference states on s
 
 ### 2.2 Timing cost
 
-The cost of the timing worker was measured by running `foldleak time` once on every default combinational and three-state cell of both kits at its timing corner (sky130 tt_025C_1v80, sg13g2 typ_1p20V_25C), one process per cell, five at a time on cores 2 and 4 to 7, with the build of commit a9a2dc7 and an empty timing cache. The two ebufn_2 rows were measured again with the build of commit 0749ee9, in which a three-state output is loaded with the load index less its own capacitance (chapter 9.5), both cells at once on cores 6 and 7. Their transients took about twice as long as in the earlier rows, which loaded Z with the whole index, and where that time goes was not measured. sky130 cells are timed there although sky130 writes no library, because the worker does not need the verdict when it is run by hand. The figures are listed below. The kit's grid is the transients that choose the side states on the kit's index values, and the delay points are those of the written `cell_rise` and `cell_fall` tables after refinement.
+The cost of the timing worker was measured by running `foldleak time` once on every default combinational and three-state cell of both kits at its timing corner (sky130 tt_025C_1v80, sg13g2 typ_1p20V_25C), one process per cell, five at a time on cores 2 and 4 to 7, with the build of commit a9a2dc7 and an empty timing cache. The two ebufn_2 rows were measured again with the build of commit 2a859d3, in which a three-state output is loaded with the load index less its own capacitance (chapter 9.5), both cells at once on cores 6 and 7 of an otherwise idle machine. Their transients took two to three times as long as in the earlier rows, which loaded Z with the whole index, and where that time goes was not measured. Three runs of that build took 141.8 to 154.5 s of CPU for sg13g2 and 62.8 to 66.4 s for sky130, the other two alongside other jobs. sky130 cells are timed there although sky130 writes no library, because the worker does not need the verdict when it is run by hand. The figures are listed below. The kit's grid is the transients that choose the side states on the kit's index values, and the delay points are those of the written `cell_rise` and `cell_fall` tables after refinement.
 
 | Kit             | Cell    | Arcs | Left out | Kit's grid | Transients | Delay points | CPU (s) | ms each |
 |-----------------|---------|------|----------|------------|------------|--------------|---------|---------|
 | sky130_fd_sc_hd | nand4_1 |    4 |        0 |        392 |       2101 |         1029 |    35.3 |   16.8 |
 | sky130_fd_sc_hd | mux4_1  |    8 |        0 |       1344 |       2211 |           879 |   265.1 |  119.9 |
-| sky130_fd_sc_hd | ebufn_2 |    2 |        1 |        245 |        598 |          284 |    42.9 |   71.7 |
+| sky130_fd_sc_hd | ebufn_2 |    2 |        1 |        245 |        598 |          284 |    64.9 |  108.5 |
 | sky130_fd_sc_hd | buf_8   |    1 |        0 |         98 |        717 |          321 |    70.2 |   97.9 |
 | sky130_fd_sc_hd | inv_1   |    1 |        0 |         98 |        904 |          436 |     5.6 |    6.2 |
 | sky130_fd_sc_hd | nand2_1 |    2 |        0 |        196 |       1372 |          667 |    12.8 |    9.3 |
@@ -72,7 +72,7 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 | sky130_fd_sc_hd | and2_1  |    2 |        0 |        196 |        544 |          270 |    12.6 |   23.1 |
 | sky130_fd_sc_hd | or2_1   |    2 |        0 |        196 |        487 |          247 |    10.1 |   20.7 |
 | sg13g2_stdcell  | nand4_1 |    4 |        0 |        392 |       2601 |         1183 |    87.9 |   33.8 |
-| sg13g2_stdcell  | ebufn_2 |    2 |        1 |        196 |       1163 |          319 |   105.3 |   90.5 |
+| sg13g2_stdcell  | ebufn_2 |    2 |        1 |        196 |       1195 |          319 |   142.7 |  119.4 |
 | sg13g2_stdcell  | buf_8   |    1 |        0 |         98 |        518 |          240 |    11.6 |   22.5 |
 | sg13g2_stdcell  | inv_1   |    1 |        0 |         98 |       1118 |          483 |     9.4 |    8.4 |
 | sg13g2_stdcell  | nand2_1 |    2 |        0 |        196 |       1617 |          716 |    25.9 |   16.0 |
@@ -89,12 +89,12 @@ The cost of the timing worker was measured by running `foldleak time` once on ev
 
 Every combinational and three-state cell that sg13g2 writes was also timed at its three reference corners, in copies of the tree whose `kit.toml` `[timing]` listed them all at one corner each, with the builds of commits 488781e (typ_1p20V_25C) and c42fe5c (slow_1p08V_125C, fast_1p32V_m40C), and each library was judged by `signoff run signoff/sg13g2_stdcell.toml --only liberty,arcs,reference`. Liberty and reference passed at all three corners, with a median error against the kit's tables of 3.64 %, 3.15 % and 4.03 % over 10794, 9288 and 12216 entries. Arcs passed at typ_1p20V_25C (663 items) and fast_1p32V_m40C (663), and at slow_1p08V_125C missed one item of 663, an ebufn_2 enable transition. The errors of each cell are listed below as the median against the kit's tables of the corner (from signoff's `reference.CORNER.csv`) and the largest of signoff's arcs items against ngspice, both in percent. mux4_1 was not timed. These arcs are left out and listed: inv_4 A at all three corners, inv_2 A at slow_1p08V_125C (whose cell then has no arc), ebufn_2's enable at typ_1p20V_25C and its A arc at fast_1p32V_m40C, where a transient's operating point stepped gmin.
 
-Those ebufn_2 figures loaded Z with the whole load index. ebufn_2 was timed again at each corner with the build of commit 0749ee9, alone in a copy of the tree, and judged the same way, and its row below is from those runs. Its reference medians are 1.76 % and 1.70 % at typ_1p20V_25C and slow_1p08V_125C. signoff's arcs check loads Z with the index alone, so it reads the A to Z tables against the delay of a load larger by Z's own capacitance. It passed the other ten ebufn_2 items, each reading the table fast by 0.8 % to 4.7 %, and missed two at each corner at light loads (-11.8 % and -13.0 % at 31.3 and 22.7 fF at typ_1p20V_25C, -11.6 % and -33.0 % at 8.4 fF at slow_1p08V_125C). `signoff/pending` lists them, as `tool:` rows at typ_1p20V_25C and in the row of slow_1p08V_125C. The enable arc is now left out by its own check at all three corners, and at fast_1p32V_m40C, with the A arc left out as before, the cell keeps only its disable arc, which signoff's reference check cannot compare, so it fails that corner.
+Those ebufn_2 figures loaded Z with the whole load index. ebufn_2 was timed again at each corner with the build of commit 2a859d3, alone in a copy of the tree, and judged the same way, and its row below is from those runs. Its reference medians are 1.76 % and 1.67 % at typ_1p20V_25C and slow_1p08V_125C. signoff's arcs check loads Z with the index alone, so it reads the A to Z tables against the delay of a load larger by Z's own capacitance. It passed the other ten ebufn_2 items, each reading the table fast by 0.8 % to 4.7 %, and missed two at each corner at light loads (-11.8 % and -12.9 % at 31.3 and 22.7 fF at typ_1p20V_25C, -11.6 % and -33.0 % at 8.4 fF at slow_1p08V_125C). `signoff/pending` lists them, as `tool:` rows at typ_1p20V_25C and in the row of slow_1p08V_125C. The enable arc is now left out by its own check at all three corners, and at fast_1p32V_m40C, with the A arc left out as before, the cell keeps only its disable arc, which signoff's reference check cannot compare, so it fails that corner.
 
 | Cell    | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---------|---------------|-----------------|-----------------|
 | nand4_1 | 3.71 / 1.63   | 3.41 / 0.62   | 3.82 / 0.97   |
-| ebufn_2 | 1.76 / tool   | 1.70 / tool   | fails         |
+| ebufn_2 | 1.76 / tool   | 1.67 / tool   | fails         |
 | buf_8   | 6.08 / 0.51   | 5.89 / 0.55   | 5.85 / 0.67   |
 | inv_1   | 5.63 / 1.31   | 5.08 / 0.72   | 6.16 / 1.28   |
 | nand2_1 | 4.86 / 0.55   | 4.23 / 1.52   | 5.08 / 1.70   |
