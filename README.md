@@ -33,7 +33,7 @@ The project needs ngspice 45 with its shared library (libngspice), Yosys with AB
 
 `make CELLS='dfrtp_1 a21oi_1'` characterises any cells of the kits' Liberty, with the mapping candidates, at every corner, and `make CELLS=all` every cell of both kits. Such a run is judged and written like the default one, and is never signed off (chapter 4.2).
 
-`.ci/run` installs what the project uses, builds foldleak and runs `make leakage`, `make TIMING=sample` and `make TIMING=sample test` on a clean clone. Its timing stage took 165 s of wall time and 259 s of CPU on 2 cores (`taskset -c 0,1`), and the whole run 1519 s, in the clean-clone run of commit 94e09d0. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
+`.ci/run` installs what the project uses, builds foldleak and runs `make leakage`, `make TIMING=sample` and `make TIMING=sample test` on a clean clone. Its timing stage took 490 s of wall time and 781 s of CPU on 2 cores (`taskset -c 0,1`), and the whole run 3274 s, in the clean-clone run of commit 87b330c. The same run's cargo build took 143 s, against 76 s in the clean-clone run of commit e806f79 with the same dependencies, so part of that time is the machine's. It takes its job count from every core that the run may use (`nproc` without `OMP_NUM_THREADS`, which `nproc` honours, so the count still follows `taskset`), prints it, and prints the CPU and wall time of each stage.
 
 ### 2.1 Whole library
 
@@ -186,6 +186,6 @@ Every check below runs in `make test` and fails the run when its bound is missed
 
 **Committed reports and datasheets.** The `reports-check` stage fails while a report under `reports/` differs from its rebuilt copy. It reads every datasheet back against its records within 1.5 px of either axis and holds the two sample sheets under `datasheets/` to the rebuilt ones by the same bound (section 7.5).
 
-**Timing.** signoff's liberty, arcs and reference checks judge every timing table (chapter 9.8). `tests/timing_check.sh` sets one written nand4_1 delay against a hand-written `ngspice -b` deck within 2 % or 1 ps, and `foldleak timing-lib` fails unless the left-out arcs are exactly the `foldleak:timing:` rows of `signoff/pending`.
+**Timing.** signoff's liberty, arcs and reference checks judge every timing table (chapter 9.8). `tests/timing_check.sh` sets one written nand4_1 delay against a hand-written `ngspice -b` deck within 2 % or 1 ps, and one ebufn_2 A to Z delay, with Z loaded by the load index less its written capacitance, within 5 % or 2 ps, and `foldleak timing-lib` fails unless the left-out arcs are exactly the `foldleak:timing:` rows of `signoff/pending`.
 
-**Sign-off.** `make signoff` runs `signoff run` on `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml`. Its own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options, and each planted fault of the sg13g2 configuration must be caught, the leakage faults by the oracle and `timing_rise_fall_swap` by signoff's arcs check. With no sky130 library written, the sky130 run ends in SIGNOFF OPEN.
+**Sign-off.** `make signoff` runs `signoff run` on `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml`. Its own checks (logic, liberty, arcs, rebuilt) judge the libraries against fresh ngspice runs of the same netlists and options, and each planted fault of the sg13g2 configuration must be caught, the leakage faults by the oracle and `timing_rise_fall_swap` by signoff's arcs check. With no sky130 library written, the sky130 run ends in SIGNOFF OPEN. The sg13g2 run ends in SIGNOFF OPEN as well, because its arcs check loads ebufn_2's Z with the load index alone and misses two light-load items (the `tool:` rows of `signoff/pending`).
